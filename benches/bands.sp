@@ -1,0 +1,111 @@
+* ------------------------------------------------------------------
+* bands.sp   line delay at the presets of every band
+* ------------------------------------------------------------------
+
+.include $ROOT/circuits/vcdl.sp
+.include $ROOT/benches/lane_load.sp
+
+.param period = 20n
+.param edge   = 80p
+.param slot   = 60n
+
+vdd vdd 0 {vdd}
+
+* ------------------------------------------------------------------
+* Reference, 50 MHz through a 500 ohm source
+* ------------------------------------------------------------------
+
+* The period exceeds the slowest band's delay, so each ck16 edge follows
+* the ck0 edge that launched it within one cycle.
+vref refsrc 0 pulse(0 {vdd} 2n {edge} {edge} {period/2-edge} {period})
+rref refsrc ref 500
+cref ref 0 5f
+
+* ------------------------------------------------------------------
+* Band and preset sequence
+* ------------------------------------------------------------------
+
+* Fast preset with bands 0 to 3, then slow preset with bands 3 to 0. The
+* first slow slot is twice as long so that vctrl settles through the
+* preset switch before it is timed.
+vpf preset_fast 0 pwl(0 {vdd} {4*slot} {vdd} {4*slot+100p} 0)
+vps preset_slow 0 pwl(0 0 {4*slot} 0 {4*slot+100p} {vdd})
+vb0 band0 0 pwl(0 0 {slot} 0 {slot+100p} {vdd} {2*slot} {vdd} {2*slot+100p} 0
++ {3*slot} 0 {3*slot+100p} {vdd} {6*slot} {vdd} {6*slot+100p} 0 {7*slot} 0 {7*slot+100p} {vdd}
++ {8*slot} {vdd} {8*slot+100p} 0)
+vb1 band1 0 pwl(0 0 {2*slot} 0 {2*slot+100p} {vdd} {7*slot} {vdd} {7*slot+100p} 0)
+vup up 0 0
+vdn dn 0 0
+
+* ------------------------------------------------------------------
+* Line, bias, pump presets and loop capacitor
+* ------------------------------------------------------------------
+
+xrx ref refp refn ckref vdd 0 ref_rx
+cckref ckref 0 3f
+xline refp refn
++ t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n
++ t6p t6n t7p t7n t8p t8n t9p t9n t10p t10n t11p t11n
++ t12p t12n t13p t13n t14p t14n t15p t15n t16p t16n
++ vbp vbn band0 band1 vdd 0 vcdl
+xbias vctrl vbp vbn vdd 0 bias_rep
+xpump up dn vctrl vbn band0 band1 preset_fast preset_slow rail vdd 0 cp_sb
+crail rail 0 2f
+xcloop vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+
+* ------------------------------------------------------------------
+* Phase buffers, lane loads on the two timed taps
+* ------------------------------------------------------------------
+
+xbuf0 t0p t0n ck0 vdd 0 phase_buf
+xload0 ck0 vdd 0 lane_load
+xbuf1 t1p t1n ph1 vdd 0 phase_buf
+cph1 ph1 0 5f
+xbuf2 t2p t2n ph2 vdd 0 phase_buf
+cph2 ph2 0 5f
+xbuf3 t3p t3n ph3 vdd 0 phase_buf
+cph3 ph3 0 5f
+xbuf4 t4p t4n ph4 vdd 0 phase_buf
+cph4 ph4 0 5f
+xbuf5 t5p t5n ph5 vdd 0 phase_buf
+cph5 ph5 0 5f
+xbuf6 t6p t6n ph6 vdd 0 phase_buf
+cph6 ph6 0 5f
+xbuf7 t7p t7n ph7 vdd 0 phase_buf
+cph7 ph7 0 5f
+xbuf8 t8p t8n ph8 vdd 0 phase_buf
+cph8 ph8 0 5f
+xbuf9 t9p t9n ph9 vdd 0 phase_buf
+cph9 ph9 0 5f
+xbuf10 t10p t10n ph10 vdd 0 phase_buf
+cph10 ph10 0 5f
+xbuf11 t11p t11n ph11 vdd 0 phase_buf
+cph11 ph11 0 5f
+xbuf12 t12p t12n ph12 vdd 0 phase_buf
+cph12 ph12 0 5f
+xbuf13 t13p t13n ph13 vdd 0 phase_buf
+cph13 ph13 0 5f
+xbuf14 t14p t14n ph14 vdd 0 phase_buf
+cph14 ph14 0 5f
+xbuf15 t15p t15n ph15 vdd 0 phase_buf
+cph15 ph15 0 5f
+xbuf16 t16p t16n ck16 vdd 0 phase_buf
+xload16 ck16 vdd 0 lane_load
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran 50p 600n
+let ck0 = v(ck0)
+let ck16 = v(ck16)
+let band0 = v(band0)
+let band1 = v(band1)
+let preset_fast = v(preset_fast)
+let preset_slow = v(preset_slow)
+let vctrl = v(vctrl)
+wrdata bands.txt ck0 ck16 band0 band1 preset_fast preset_slow vctrl
+.endc
+
+.end

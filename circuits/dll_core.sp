@@ -1,0 +1,146 @@
+* ------------------------------------------------------------------
+* dll_core.sp   analog top of the 16-phase DLL
+* ------------------------------------------------------------------
+
+.subckt dll_core ref
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
++ ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
++ clk_div ref_lost lead lag lock early dropped clear rail
++ band0 band1 preset_fast preset_slow vdd vss
+
+* ------------------------------------------------------------------
+* Reference and line
+* ------------------------------------------------------------------
+
+xrx    ref refp refn ckref vdd vss ref_rx
+
+xline  refp refn
++ t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n
++ t6p t6n t7p t7n t8p t8n t9p t9n t10p t10n t11p t11n
++ t12p t12n t13p t13n t14p t14n t15p t15n t16p t16n
++ vbp vbn band0 band1 vdd vss vcdl
+
+* ------------------------------------------------------------------
+* Phase buffers
+* ------------------------------------------------------------------
+
+* ph[k] is tap k for k = 1 to 15, ph[0] is tap 16 (ck16)
+xbuf0  t0p t0n ck0 vdd vss phase_buf
+xbuf1  t1p t1n ph1 vdd vss phase_buf
+xbuf2  t2p t2n ph2 vdd vss phase_buf
+xbuf3  t3p t3n ph3 vdd vss phase_buf
+xbuf4  t4p t4n ph4 vdd vss phase_buf
+xbuf5  t5p t5n ph5 vdd vss phase_buf
+xbuf6  t6p t6n ph6 vdd vss phase_buf
+xbuf7  t7p t7n ph7 vdd vss phase_buf
+xbuf8  t8p t8n ph8 vdd vss phase_buf
+xbuf9  t9p t9n ph9 vdd vss phase_buf
+xbuf10 t10p t10n ph10 vdd vss phase_buf
+xbuf11 t11p t11n ph11 vdd vss phase_buf
+xbuf12 t12p t12n ph12 vdd vss phase_buf
+xbuf13 t13p t13n ph13 vdd vss phase_buf
+xbuf14 t14p t14n ph14 vdd vss phase_buf
+xbuf15 t15p t15n ph15 vdd vss phase_buf
+xbuf16 t16p t16n ph0 vdd vss phase_buf
+
+* ------------------------------------------------------------------
+* Detector, PFD, pump, bias
+* ------------------------------------------------------------------
+
+xdet   ck0 ph2 ph6 ph10 ph0 clear lead lag lock early dropped vdd vss lock_det
+xpfd   ck0 ph0 lead lag lock up dn vdd vss pfd_dyn
+xpump  up dn vctrl vbn band0 band1 preset_fast preset_slow rail vdd vss cp_sb
+xbias  vctrl vbp vbn vdd vss bias_rep
+
+* Loop capacitor, bottom plate on vdd so that vctrl follows a supply step
+xcloop vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27       $ 1.46 pF, sets g near 0.14 with the band 0 pump
+
+* ------------------------------------------------------------------
+* Divider and reference monitor
+* ------------------------------------------------------------------
+
+* The TSPC divider starts by itself, so its reset is held off here.
+xdiv   ckref vdd clk_div vdd vss div4_tspc
+xmon   clk_div ref_lost vdd vss ref_mon
+
+* ------------------------------------------------------------------
+* Lane load replica on ck0
+* ------------------------------------------------------------------
+
+* ck16 leaves the macro as ph0 and carries a lane load. ck0 gets the same
+* load here, wire included, so the PFD aligns two equally loaded buffers.
+rck1   ck0  ck1r sky130_fd_pr__res_generic_m2 w=0.14 l=50   $ 50 um of met2
+rck2   ck1r ck2r sky130_fd_pr__res_generic_m2 w=0.14 l=50   $ 50 um of met2
+rck3   ck2r ck3r sky130_fd_pr__res_generic_m2 w=0.14 l=50   $ 50 um of met2
+cck0   ck0  vss  5f                                          $ met2 estimate, 0.2 fF/um
+cck1   ck1r vss  10f                                         $ met2 estimate
+cck2   ck2r vss  10f                                         $ met2 estimate
+cck3   ck3r vss  5f                                          $ met2 estimate
+xckn0  vss  ck3r vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ sampler clock nfet
+xckpa0 vdd  ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ sampler clock pfet
+xckpb0 vdd  ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ sampler clock pfet
+xckn1  vss  ck3r vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ sampler clock nfet
+xckpa1 vdd  ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ sampler clock pfet
+xckpb1 vdd  ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ sampler clock pfet
+xckn2  vss  ck3r vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ sampler clock nfet
+xckpa2 vdd  ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ sampler clock pfet
+xckpb2 vdd  ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ sampler clock pfet
+xckn3  vss  ck3r vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ sampler clock nfet
+xckpa3 vdd  ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ sampler clock pfet
+xckpb3 vdd  ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ sampler clock pfet
+
+* ------------------------------------------------------------------
+* Detector-side dummies
+* ------------------------------------------------------------------
+
+* ck0 carries the lock_det clock (nfet 9.66 um, pfet 7.14 um) and the PFD
+* input (1 um each). Every other buffer gets dummy gates up to that load,
+* less what its own detector and PFD inputs already present.
+xdn0  vss ph0  vss vss sky130_fd_pr__nfet_01v8 w=9.24 l=0.15 ad=2.68 as=2.68 pd=19.1 ps=19.1   $ ck0 load less own inputs
+xdp0  vdd ph0  vdd vdd sky130_fd_pr__pfet_01v8 w=6.3 l=0.15 ad=1.83 as=1.83 pd=13.2 ps=13.2   $ ck0 load less own inputs
+xdn1  vss ph1  vss vss sky130_fd_pr__nfet_01v8 w=10.66 l=0.15 ad=3.09 as=3.09 pd=21.9 ps=21.9   $ ck0 load less own inputs
+xdp1  vdd ph1  vdd vdd sky130_fd_pr__pfet_01v8 w=8.14 l=0.15 ad=2.36 as=2.36 pd=16.9 ps=16.9   $ ck0 load less own inputs
+xdn2  vss ph2  vss vss sky130_fd_pr__nfet_01v8 w=10.24 l=0.15 ad=2.97 as=2.97 pd=21.1 ps=21.1   $ ck0 load less own inputs
+xdp2  vdd ph2  vdd vdd sky130_fd_pr__pfet_01v8 w=7.3 l=0.15 ad=2.12 as=2.12 pd=15.2 ps=15.2   $ ck0 load less own inputs
+xdn3  vss ph3  vss vss sky130_fd_pr__nfet_01v8 w=10.66 l=0.15 ad=3.09 as=3.09 pd=21.9 ps=21.9   $ ck0 load less own inputs
+xdp3  vdd ph3  vdd vdd sky130_fd_pr__pfet_01v8 w=8.14 l=0.15 ad=2.36 as=2.36 pd=16.9 ps=16.9   $ ck0 load less own inputs
+xdn4  vss ph4  vss vss sky130_fd_pr__nfet_01v8 w=10.66 l=0.15 ad=3.09 as=3.09 pd=21.9 ps=21.9   $ ck0 load less own inputs
+xdp4  vdd ph4  vdd vdd sky130_fd_pr__pfet_01v8 w=8.14 l=0.15 ad=2.36 as=2.36 pd=16.9 ps=16.9   $ ck0 load less own inputs
+xdn5  vss ph5  vss vss sky130_fd_pr__nfet_01v8 w=10.66 l=0.15 ad=3.09 as=3.09 pd=21.9 ps=21.9   $ ck0 load less own inputs
+xdp5  vdd ph5  vdd vdd sky130_fd_pr__pfet_01v8 w=8.14 l=0.15 ad=2.36 as=2.36 pd=16.9 ps=16.9   $ ck0 load less own inputs
+xdn6  vss ph6  vss vss sky130_fd_pr__nfet_01v8 w=10.24 l=0.15 ad=2.97 as=2.97 pd=21.1 ps=21.1   $ ck0 load less own inputs
+xdp6  vdd ph6  vdd vdd sky130_fd_pr__pfet_01v8 w=7.3 l=0.15 ad=2.12 as=2.12 pd=15.2 ps=15.2   $ ck0 load less own inputs
+xdn7  vss ph7  vss vss sky130_fd_pr__nfet_01v8 w=10.66 l=0.15 ad=3.09 as=3.09 pd=21.9 ps=21.9   $ ck0 load less own inputs
+xdp7  vdd ph7  vdd vdd sky130_fd_pr__pfet_01v8 w=8.14 l=0.15 ad=2.36 as=2.36 pd=16.9 ps=16.9   $ ck0 load less own inputs
+xdn8  vss ph8  vss vss sky130_fd_pr__nfet_01v8 w=10.66 l=0.15 ad=3.09 as=3.09 pd=21.9 ps=21.9   $ ck0 load less own inputs
+xdp8  vdd ph8  vdd vdd sky130_fd_pr__pfet_01v8 w=8.14 l=0.15 ad=2.36 as=2.36 pd=16.9 ps=16.9   $ ck0 load less own inputs
+xdn9  vss ph9  vss vss sky130_fd_pr__nfet_01v8 w=10.66 l=0.15 ad=3.09 as=3.09 pd=21.9 ps=21.9   $ ck0 load less own inputs
+xdp9  vdd ph9  vdd vdd sky130_fd_pr__pfet_01v8 w=8.14 l=0.15 ad=2.36 as=2.36 pd=16.9 ps=16.9   $ ck0 load less own inputs
+xdn10 vss ph10 vss vss sky130_fd_pr__nfet_01v8 w=10.24 l=0.15 ad=2.97 as=2.97 pd=21.1 ps=21.1   $ ck0 load less own inputs
+xdp10 vdd ph10 vdd vdd sky130_fd_pr__pfet_01v8 w=7.3 l=0.15 ad=2.12 as=2.12 pd=15.2 ps=15.2   $ ck0 load less own inputs
+xdn11 vss ph11 vss vss sky130_fd_pr__nfet_01v8 w=10.66 l=0.15 ad=3.09 as=3.09 pd=21.9 ps=21.9   $ ck0 load less own inputs
+xdp11 vdd ph11 vdd vdd sky130_fd_pr__pfet_01v8 w=8.14 l=0.15 ad=2.36 as=2.36 pd=16.9 ps=16.9   $ ck0 load less own inputs
+xdn12 vss ph12 vss vss sky130_fd_pr__nfet_01v8 w=10.66 l=0.15 ad=3.09 as=3.09 pd=21.9 ps=21.9   $ ck0 load less own inputs
+xdp12 vdd ph12 vdd vdd sky130_fd_pr__pfet_01v8 w=8.14 l=0.15 ad=2.36 as=2.36 pd=16.9 ps=16.9   $ ck0 load less own inputs
+xdn13 vss ph13 vss vss sky130_fd_pr__nfet_01v8 w=10.66 l=0.15 ad=3.09 as=3.09 pd=21.9 ps=21.9   $ ck0 load less own inputs
+xdp13 vdd ph13 vdd vdd sky130_fd_pr__pfet_01v8 w=8.14 l=0.15 ad=2.36 as=2.36 pd=16.9 ps=16.9   $ ck0 load less own inputs
+xdn14 vss ph14 vss vss sky130_fd_pr__nfet_01v8 w=10.66 l=0.15 ad=3.09 as=3.09 pd=21.9 ps=21.9   $ ck0 load less own inputs
+xdp14 vdd ph14 vdd vdd sky130_fd_pr__pfet_01v8 w=8.14 l=0.15 ad=2.36 as=2.36 pd=16.9 ps=16.9   $ ck0 load less own inputs
+xdn15 vss ph15 vss vss sky130_fd_pr__nfet_01v8 w=10.66 l=0.15 ad=3.09 as=3.09 pd=21.9 ps=21.9   $ ck0 load less own inputs
+xdp15 vdd ph15 vdd vdd sky130_fd_pr__pfet_01v8 w=8.14 l=0.15 ad=2.36 as=2.36 pd=16.9 ps=16.9   $ ck0 load less own inputs
+
+* ------------------------------------------------------------------
+* Wire estimates
+* ------------------------------------------------------------------
+
+cw_refp  refp  vss 3f
+cw_refn  refn  vss 3f
+cw_ckref ckref vss 3f
+cw_vctrl vctrl vss 2f   $ keeps vss-referenced load on vctrl far below 0.6 % of C_loop
+cw_vbp   vbp   vss 20f  $ runs along all 18 cells
+cw_vbn   vbn   vss 20f  $ runs along all 18 cells
+cw_up    up    vss 2f
+cw_dn    dn    vss 2f
+cw_ck0   ck0   vss 4f
+
+.ends dll_core

@@ -1,0 +1,97 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# run_loop.py   two preset starts of the transistor loop
+# ------------------------------------------------------------------
+"""Runs the line-short and line-long starts of benches/loop.sp side by side,
+one ngspice process and one folder each, then prints the loop figures."""
+
+import os
+import subprocess
+import sys
+
+import loop_figures
+
+# Bands that hold 200 MHz at each corner, from the bands bench. The short
+# start takes the fast preset of a band whose fast end is below 0.8 T where
+# one exists, so lead overrides; the long start takes a slow preset above
+# 1.33 T, so lag overrides.
+STARTS = {
+    "tt_1v80_27c":  {"short": (0, "fast"), "long": (1, "slow")},
+    "ss_1v71_125c": {"short": (0, "fast"), "long": (0, "slow")},
+    "ff_1v89_m40c": {"short": (1, "fast"), "long": (2, "slow")},
+}
+
+
+def deck(root, header, netlist, band, preset):
+    body = open(os.path.join(root, "benches", "loop.sp")).read().replace("$ROOT", root)
+    title, _, rest = body.partition("\n")
+    return "\n".join([
+        title,
+        f".include {header}",
+        f".include {netlist}",
+        f".param band0_on = {band & 1}",
+        f".param band1_on = {band >> 1}",
+        f".param fast_on  = {1 if preset == 'fast' else 0}",
+        f".param slow_on  = {1 if preset == 'slow' else 0}",
+        rest,
+    ])
+
+
+def failed(log_path):
+    """An ngspice run that stopped early or reported an error."""
+    with open(log_path) as handle:
+        text = handle.read()
+    for mark in ("Error", "error:", "Transient solution failed", "timestep too small"):
+        if mark in text:
+            return mark
+    return None
+
+
+def main():
+    root = os.getcwd()
+    folder = os.environ["SIGNOFF_DIR"]
+    corner = os.environ["SIGNOFF_CORNER"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    if corner not in STARTS:
+        print(f"run_loop: no start bands for corner {corner}", file=sys.stderr)
+        return 2
+
+    runs = {}
+    for name, (band, preset) in STARTS[corner].items():
+        work = os.path.join(folder, name)
+        os.makedirs(work, exist_ok=True)
+        with open(os.path.join(work, "loop.sp"), "w") as handle:
+            handle.write(deck(root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], band, preset))
+        log = open(os.path.join(work, "run.log"), "w")
+        runs[name] = (subprocess.Popen(["ngspice", "-b", "loop.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT),
+                      log, band, preset)
+
+    problems = []
+    for name, (process, log, band, preset) in runs.items():
+        code = process.wait()
+        log.close()
+        mark = failed(os.path.join(folder, name, "run.log"))
+        if code or mark:
+            problems.append(f"{name} start: ngspice exit {code}, {mark or 'no error text'}")
+    if problems:
+        print("run_loop: " + "; ".join(problems), file=sys.stderr)
+        return 1
+
+    try:
+        starts = []
+        for name, (_, _, band, preset) in runs.items():
+            figures = loop_figures.start_figures(os.path.join(folder, name, "loop.txt"), vdd)
+            print(f"{name}_band = {band}")
+            for key in ("start_error_ps", "hold_error_ps", "final_error_ps", "cycles"):
+                print(f"{name}_{key} = {figures[key]:.4g}")
+            starts.append(figures)
+        for key, value in loop_figures.worst(starts).items():
+            print(f"{key} = {value:.4g}")
+    except loop_figures.MeasureError as error:
+        print(f"run_loop: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,115 @@
+# ------------------------------------------------------------------
+# test_bands_figures.py   known answers for the bands bench figures
+# ------------------------------------------------------------------
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import bands_figures  # noqa: E402
+from loop_figures import MeasureError  # noqa: E402
+
+VDD = 1.8
+PERIOD = 20e-9
+CYCLES = 3
+STEP = 50e-12
+ORDER = [(band, "fast") for band in range(4)] + [(band, "slow") for band in range(4)]
+
+
+def level(moment, start, width):
+    rise = (moment - start) / 60e-12
+    fall = (moment - start - width) / 60e-12
+    return VDD * (min(max(rise + 0.5, 0.0), 1.0) - min(max(fall + 0.5, 0.0), 1.0))
+
+
+def write_table(path, delay, order=ORDER):
+    """ck0 at PERIOD from 2 ns, ck16 each ck0 pulse delayed by its own setting's delay."""
+    total = len(order) * CYCLES * PERIOD
+    launches = []
+    cycle = 0
+    while cycle * PERIOD + 2e-9 < total:
+        start = cycle * PERIOD + 2e-9
+        launches.append((start, delay[order[int(start // (CYCLES * PERIOD))]]))
+        cycle += 1
+    rows = []
+    moment = 0.0
+    while moment < total:
+        band, preset = order[int(moment // (CYCLES * PERIOD))]
+        ck0 = max(level(moment, start, PERIOD / 2) for start, _ in launches)
+        ck16 = max(level(moment, start + d, PERIOD / 2) for start, d in launches)
+        rows.append([moment, ck0, ck16, VDD * (band & 1), VDD * (band >> 1),
+                     VDD if preset == "fast" else 0.0, VDD if preset == "slow" else 0.0])
+        moment += STEP
+    with open(path, "w") as handle:
+        handle.write("time v(ck0) v(ck16) v(band0) v(band1) v(preset_fast) v(preset_slow)\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
+    return path
+
+
+DELAY = {(0, "fast"): 3.2e-9, (0, "slow"): 6.5e-9, (1, "fast"): 4.5e-9, (1, "slow"): 9.0e-9,
+         (2, "fast"): 6.0e-9, (2, "slow"): 12.4e-9, (3, "fast"): 7.3e-9, (3, "slow"): 14.9e-9}
+
+
+def measure(path):
+    columns, time_name = bands_figures.read_table(str(path))
+    return bands_figures.delays(columns, time_name, VDD)
+
+
+def test_known_delays_and_figures(tmp_path):
+    found = measure(write_table(tmp_path / "b.txt", DELAY))
+    for key, value in DELAY.items():
+        assert found[key] == pytest.approx(value, abs=5e-12)
+    figures = bands_figures.figures(found)
+    assert figures["fastest_ns"] == pytest.approx(3.2, abs=0.01)
+    assert figures["slowest_ns"] == pytest.approx(14.9, abs=0.01)
+    # overlaps: 30.8 %, 33.3 %, 41.1 %
+    assert figures["overlap_min_pct"] == pytest.approx(100 * (6.5 - 4.5) / 6.5, abs=0.2)
+    assert figures["fast_end_max_ns"] == pytest.approx(7.3, abs=0.01)
+
+
+def test_setting_order_does_not_matter(tmp_path):
+    shuffled = list(reversed(ORDER))
+    found = measure(write_table(tmp_path / "b.txt", DELAY, shuffled))
+    assert found[(2, "slow")] == pytest.approx(12.4e-9, abs=5e-12)
+    assert found[(1, "fast")] == pytest.approx(4.5e-9, abs=5e-12)
+
+
+def test_worst_overlap_in_both_orders():
+    first = dict(DELAY)
+    first[(1, "fast")] = 6.3e-9      # 3.1 % between bands 0 and 1
+    second = dict(DELAY)
+    second[(3, "fast")] = 12.0e-9    # 3.2 % between bands 2 and 3
+    assert bands_figures.figures(first)["overlap_min_pct"] == pytest.approx(100 * 0.2 / 6.5, abs=0.01)
+    assert bands_figures.figures(second)["overlap_min_pct"] == pytest.approx(100 * 0.4 / 12.4, abs=0.01)
+
+
+def test_gap_gives_negative_overlap():
+    gap = dict(DELAY)
+    gap[(2, "fast")] = 9.9e-9
+    assert bands_figures.figures(gap)["overlap_min_pct"] == pytest.approx(-10.0, abs=0.05)
+
+
+def test_missing_setting_fails(tmp_path):
+    path = write_table(tmp_path / "b.txt", DELAY, ORDER[:-1] + [ORDER[-2]])
+    with pytest.raises(MeasureError):
+        measure(path)
+
+
+def test_lost_edges_fail(tmp_path):
+    path = write_table(tmp_path / "b.txt", DELAY)
+    header, *lines = path.read_text().splitlines()
+    rows = [line.split() for line in lines]
+    for row in rows:
+        if 100e-9 < float(row[0]) < 180e-9:
+            row[2] = "0.0"
+    path.write_text("\n".join([header] + [" ".join(row) for row in rows]) + "\n")
+    with pytest.raises(MeasureError):
+        measure(path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure(tmp_path / "none.txt")
