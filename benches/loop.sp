@@ -73,7 +73,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 50p 350n
+tran 50p 520n
 let ck0 = v(xdut.ck0)
 let ck16 = v(ph0)
 let lock = v(lock)

@@ -18,8 +18,8 @@ import loop_figures  # noqa: E402
 def main(folder, output):
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     figure, (error_axis, vctrl_axis) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=90)
-    for name, label in (("loop_short.txt", "line-short start"), ("loop_long.txt", "line-long start")):
-        columns, time_name = loop_figures.read_table(os.path.join(folder, name))
+    for name, label in (("short", "line-short start"), ("long", "line-long start")):
+        columns, time_name = loop_figures.read_table(os.path.join(folder, name, "loop.txt"))
         time = columns[time_name]
         starts = loop_figures.crossings(time, loop_figures.signal(columns, "ck0"), vdd / 2, True)
         errors = loop_figures.cycle_errors(time, loop_figures.signal(columns, "ck0"),

@@ -1,0 +1,89 @@
+=====================================
+araneus-taps bench run times
+=====================================
+
+1. Unit cost
+============
+
+The unit cost of the transistor loop was measured on one core, at the slow
+corner (ss_1v71_125c), on the line-short deck that scripts/run_loop.py writes
+for bench loop. The deck was run twice by plain ngspice 45 with KLU, the trap
+method and a 50 ps print step: once with a 0.05 ns stop (operating point
+alone) and once with a 20 ns stop. Other simulations shared the machine, so
+the figures are CPU seconds, not wall time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU seconds
+   * - operating point
+     - 51.6
+   * - operating point and 20 ns
+     - 64.6
+   * - 20 ns of transient alone
+     - 13.0
+
+One dll_core with its 16 lane loads holds about 1,150 MOSFETs. Its cost is
+about 0.65 CPU seconds a nanosecond (11 CPU minutes a microsecond), with the
+matrix load, not the solve, taking four fifths of it. The operating point
+costs almost a minute because of the dynamic latches and the monitor's
+Schmitt trigger. The earlier estimate of 5 CPU minutes a microsecond was low
+by about two, and the operating point was not in it.
+
+2. Rebased table
+================
+
+The table below gives the CPU minutes a corner of each bench now built, from
+the runs named, and the estimate for the benches not built yet, rebased on
+the unit cost above. The loop bench runs its two starts as two processes, so
+its wall time is about half its CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it runs
+     - CPU minutes a corner
+     - Source
+   * - loop
+     - two starts of 520 ns each
+     - 12 to 16
+     - signoff sim at three corners (350 ns runs: 10.7 to 12.2)
+   * - bands
+     - 600 ns of line, buffers, bias and pump presets
+     - 7
+     - signoff sim at tt (7.2)
+   * - lock_det
+     - five detector copies, 200 MHz
+     - 3 to 4
+     - signoff sim at three corners
+   * - div_mon
+     - two dividers and monitors, 1 us stops
+     - 2
+     - signoff sim at three corners
+   * - pfd_cp
+     - skew sweep, overrides and presets
+     - 6
+     - signoff sim at tt
+   * - bias, phase_buf
+     - held vctrl slots, six buffers
+     - 2 each
+     - signoff sim at tt
+   * - spe, line (not built)
+     - front end of about 300 devices, 8 seeds
+     - 1 a sample
+     - estimate from the unit cost
+   * - ripple, power (not built)
+     - loop in lock, 200 ns each
+     - 3 each
+     - estimate from the unit cost
+   * - agree (not built)
+     - two 300 ns loop runs
+     - 7
+     - estimate from the unit cost
+
+3. CI
+=====
+
+CI_WALL_TIME
