@@ -33,8 +33,10 @@ The table below lists the findings of the first review.
        releases it on the falling edge of ck0. A sticky dropped flag catches
        any fall of lock.
      - Built: bench loop, one start line-short under lead and one line-long
-       under lag, at every corner. Not built yet: the ten-cycle first-pulse
-       bench at D = 0.9 T and 1.25 T, and the model's reference steps.
+       under lag, at every corner. At ss the fast preset of band 0 already
+       lies at 0.81 T, so that start begins inside the window and the PFD
+       alone closes it. Not built yet: the ten-cycle first-pulse bench at
+       D = 0.9 T and 1.25 T, and the model's reference steps.
    * - R2
      - A model with twice or half the loop gain stays inside the 20 %
        agreement row, because a phase step passes straight through a DLL.
@@ -127,9 +129,10 @@ specification. Each entry gives what was run and its outcome.
      - major
      - Clamp and rail thresholds are placed outside each preset by more than
        clamp turn-on, offset and drift.
-     - Bench pfd_cp prints the clamp and rail levels against the presets.
-       Not built yet: model clamp curve and periods just below each band's
-       slow-preset delay.
+     - Built: rows clamp_fast_inside, clamp_slow_inside,
+       clamp_fast_outside and clamp_slow_outside on bench pfd_cp, at every
+       corner. Not built yet: the model's clamp curve and periods just below
+       each band's slow-preset delay.
    * - S2
      - ck0's buffer has no lane load in the IP, so the loop aligns unequal
        buffers and the wrap step is about 35 ps long.

@@ -48,12 +48,13 @@ its wall time is about half its CPU time.
      - Source
    * - loop
      - two starts of 520 ns each
-     - 12 to 16
-     - signoff sim at three corners (350 ns runs: 10.7 to 12.2)
+     - 16 to 24
+     - signoff sim at three corners (350 ns runs: 10.7 to 23 CPU minutes a
+       corner), and 11 to 15.5 minutes of wall time a start in CI
    * - bands
      - 600 ns of line, buffers, bias and pump presets
-     - 7
-     - signoff sim at tt (7.2)
+     - 7 to 9
+     - signoff sim at tt (7.2), and 8 to 9 minutes of wall time in CI
    * - lock_det
      - five detector copies, 200 MHz
      - 3 to 4
@@ -86,4 +87,8 @@ its wall time is about half its CPU time.
 3. CI
 =====
 
-CI_WALL_TIME
+One whole run of `.ci/run` on a clean clone, with an empty HOME, took 1000 s
+of wall time on this 8-core machine on 2026-12-20, of which the sign-off's
+spec check took 958 s. That run also measured the loop at 520 ns a start,
+which the table above uses. The machine of a later session may have only 2
+cores, where the same run is expected to take about three times as long.

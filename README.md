@@ -38,7 +38,34 @@ phase detector compares two equally loaded buffers.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic, with estimated wire loads and
+junction areas, in the sign-off run of `.ci/run` on 2026-12-20 (the
+configuration signoff/araneus.toml, corners tt_1v80_27c, ss_1v71_125c and
+ff_1v89_m40c). Nothing is extracted yet, and no figure comes from the model.
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Line delay, band 0 at its fast preset (bands) | ≤ 5 ns | 2.82 ns | 3.69 ns | 2.01 ns |
+| Line delay, band 3 at its slow preset (bands) | ≥ 10 ns | 15.13 ns | 17.13 ns | 11.23 ns |
+| Smallest overlap of adjacent bands (bands) | ≥ 5 % | 31.5 % | 26.0 % | 30.8 % |
+| Widest band (bands, project row) | < 2.6:1 | 2.15 | 1.96 | 2.16 |
+| Phase error over the last 20 of 100 cycles, transistor loop (loop) | ≤ 30 ps | 7.2 ps | 14.7 ps | 5.7 ps |
+| Phase error at the start (loop) | ≥ 500 ps | 1847 ps | 925 ps | 1831 ps |
+| Lock held through the last 20 cycles (loop) | 1 | 1 | 1 | 1 |
+| Duty of the 16 phases in lock (loop, stretch) | 47 to 53 % | 51.0 to 51.3 % | 50.7 to 51.0 % | 50.9 to 51.3 % |
+| Pump offset, zero-charge skew (pfd_cp, project row) | ≤ 8 ps | 3.6 ps | 4.4 ps | 1.0 ps |
+
+The loop bench starts the whole transistor dll_core twice at 200 MHz, once
+from the fast preset of a band (the line short, lead overriding) and once from
+a slow preset (the line long, lag overriding), with the band and preset held
+by bench sources. At ss the fast preset of band 0 already lies at 0.81 T, so
+that start begins inside the detector's window. Static phase error under
+mismatch, tap spacing, jitter, power, loop bandwidth, lock time and the logic
+are not built yet, and stand on the pending list with their reasons.
+
+![Lock transient at tt](doc/lock_transient.png)
+
+The plot is written by scripts/plot_lock.py from the loop run above.
 
 ## 3. Use
 
