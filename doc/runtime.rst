@@ -89,7 +89,7 @@ its wall time is about half its CPU time.
 
 One whole run of `.ci/run` on a clean clone, with an empty HOME, took 1006 s
 of wall time on this 8-core machine on 2026-12-20, of which the sign-off's
-spec check took 943 s and the unit tests 29 s. It ended SIGNOFF OPEN. That run also measured the loop at 520 ns a start,
-which the table above uses. On a machine with only 2 cores the same run is
-expected to take about three times as long, which is an estimate, not a
-measurement.
+spec check took 943 s and the unit tests 29 s. It ended SIGNOFF OPEN. The
+same run measured the loop at 520 ns a start, which the table above uses. On
+a machine with only 2 cores the run is expected to take about three times as
+long, which is an estimate, not a measurement.
