@@ -13,7 +13,11 @@ BLOCKS     := vcdl_cell bias pfd_cp lock_det div_mon phase_buf ref_rx
 
 MODEL_DIR = build/signoff/araneus/spec/model
 
-.PHONY: tuning loop sim test unit signoff venv clean loop100 gap gap100 synth ctrl_power ramp crossings
+DRAWN      := pfd_dyn cp_sb bias_rep
+LAYOUT_PY  ?= $(or $(PYTHON_EXE),python3)
+GDS        := $(DRAWN:%=build/gds/%.gds)
+
+.PHONY: tuning loop sim test unit signoff venv clean loop100 gap gap100 synth ctrl_power ramp crossings layout
 
 # transistor loop at one corner, figures and lock transient
 loop:
@@ -57,12 +61,19 @@ ramp:
 crossings:
 	signoff sim $(SWEEPS) $(BLOCKS) --corner $(CROSSINGS) -j 1 --out build/crossings
 
+# drawn blocks, one klayout.db script each
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py layout/kit.py
+	mkdir -p build/gds
+	$(LAYOUT_PY) layout/$*.py $@
+
 test: unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 venv:
