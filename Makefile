@@ -17,7 +17,7 @@ DRAWN      := pfd_dyn cp_sb bias_rep
 LAYOUT_PY  ?= $(or $(PYTHON_EXE),python3)
 GDS        := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: tuning loop sim test unit signoff venv clean loop100 gap gap100 synth ctrl_power ramp crossings layout
+.PHONY: tuning loop sim test unit signoff venv clean loop100 gap gap100 synth ctrl_power ramp crossings layout layout_png
 
 # transistor loop at one corner, figures and lock transient
 loop:
@@ -67,6 +67,10 @@ layout: $(GDS)
 build/gds/%.gds: layout/%.py layout/kit.py
 	mkdir -p build/gds
 	$(LAYOUT_PY) layout/$*.py $@
+
+# PNG views of the drawn blocks for the docs (generated, committed)
+layout_png: $(GDS)
+	for cell in $(DRAWN); do $(LAYOUT_PY) layout/plot.py build/gds/$$cell.gds doc/$${cell}_layout.png; done
 
 test: unit signoff
 
