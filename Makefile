@@ -77,7 +77,9 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# the drawn blocks alone first (short), then the IP
 signoff: layout
+	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
 	signoff run $(CONFIG)
 
 venv:
