@@ -18,9 +18,12 @@ def main(gds, png, width=900):
         sys.exit(f"plot.py: no layer properties at {lyp}")
     view.load_layer_props(lyp)
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
-    height = max(200, int(width * box.height() / max(box.width(), 1e-9)))
+
+    # frame the cell itself, with a small margin, at its own aspect ratio
+    box = view.cellview(0).layout().top_cell().dbbox()
+    box = box.enlarged(0.03 * max(box.width(), box.height()))
+    height = max(100, int(width * box.height() / max(box.width(), 1e-9)))
+    view.zoom_box(box)
     view.save_image(png, width, height)
 
 
