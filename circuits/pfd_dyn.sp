@@ -49,21 +49,4 @@ xn8    rst    br     rx     vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  a
 xn9    rst    bf     rx     vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.29  pd=4.58 ps=2.29 $ parallel pair
 xn14   rx     lock   vss    vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.29  as=0.58  pd=2.29 ps=4.58 $ series with the pair
 
-* wire estimates
-cw_sr     sr     vss  0.3f
-cw_ar     ar     vss  0.5f
-cw_br     br     vss  0.8f
-cw_tr     tr     vss  0.2f
-cw_sf     sf     vss  0.3f
-cw_af     af     vss  0.5f
-cw_bf     bf     vss  0.8f
-cw_tf     tf     vss  0.2f
-cw_lag_n  lag_n  vss  0.3f
-cw_lead_n lead_n vss  0.3f
-cw_ur     ur     vss  0.2f
-cw_uf     uf     vss  0.2f
-cw_nb     nb     vss  0.2f
-cw_rst    rst    vss  1.0f
-cw_rx     rx     vss  0.2f
-
 .ends pfd_dyn
