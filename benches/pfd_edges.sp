@@ -1,0 +1,148 @@
+* ------------------------------------------------------------------
+* pfd_edges.sp   up and dn pulse widths for coincident inputs
+* ------------------------------------------------------------------
+
+.include $ROOT/benches/lane_load.sp
+
+.param period = 5n
+.param edge   = 80p
+.param start  = 1n
+.param skew   = 20p
+
+vdd vdd 0 {vdd}
+
+* ------------------------------------------------------------------
+* Clock driver as phase_buf's output stage, lane load on its output
+* ------------------------------------------------------------------
+
+.subckt ck_driver x out vdd vss
+xn1  y    x    vss  vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xp1  y    x    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+xn2  out  y    vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+xp2  out  y    vdd  vdd  sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xlane out vdd vss lane_load
+.ends ck_driver
+
+* ------------------------------------------------------------------
+* cp_sb's input gate on up or dn, with what it drives
+* ------------------------------------------------------------------
+
+* The nand's other inputs are held at their enabled level, as in lock.
+.subckt pump_input in vdd vss
+xpg1  in_n  in   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xpg2  in_n  vdd  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xpg7  in_n  vdd  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xng1  in_n  in   g1   vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.22  pd=3.58 ps=1.79
+xng2  g1    vdd  g2   vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.22  as=0.22  pd=1.79 ps=1.79
+xng7  g2    vdd  vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.22  as=0.435 pd=1.79 ps=3.58
+xpa1  a1    in_n vdd  vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xna1  a1    in_n vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnb0  in_n  vdd  b1   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpb0  in_n  vss  b1   vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xpb2  b2    b1   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xnb2  b2    b1   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends pump_input
+
+* ------------------------------------------------------------------
+* Detector under test, with lock high and no override
+* ------------------------------------------------------------------
+
+.subckt pfd_under_test ref_x fb_x up dn vdd vss
+xdref  ref_x  ckref  vdd  vss  ck_driver
+xdfb   fb_x   ckfb   vdd  vss  ck_driver
+rlock  vdd    lock   1k
+rlead  lead   vss    1k
+rlag   lag    vss    1k
+xpfd   ckref  ckfb   lead lag lock up dn vdd vss pfd_dyn
+xup    up     vdd    vss  pump_input
+xdn    dn     vdd    vss  pump_input
+.ends pfd_under_test
+
+* ------------------------------------------------------------------
+* Edges
+* ------------------------------------------------------------------
+
+* One source drives both inputs of xsame. xlate and xearly move the
+* feedback edge by the skew, so their width differences show the sign
+* and scale that the figure is read in.
+vsrc   src    0  pulse(0 {vdd} {start}      {edge} {edge} {period/2-edge} {period})
+vlate  src_l  0  pulse(0 {vdd} {start+skew} {edge} {edge} {period/2-edge} {period})
+vearly src_e  0  pulse(0 {vdd} {start-skew} {edge} {edge} {period/2-edge} {period})
+rsrc   src    x   500
+rlate  src_l  x_l 500
+rref_l src    xr_l 500
+rearly src_e  x_e 500
+rref_e src    xr_e 500
+
+xsame  x    x    up   dn   vdd 0 pfd_under_test
+xlate  xr_l x_l  up_l dn_l vdd 0 pfd_under_test
+xearly xr_e x_e  up_e dn_e vdd 0 pfd_under_test
+
+.save v(vdd) v(up) v(dn) v(up_l) v(dn_l) v(up_e) v(dn_e)
+
+* ------------------------------------------------------------------
+* Pulse widths at vdd/2 on cycles 2 to 4
+* ------------------------------------------------------------------
+
+.control
+set num_threads=1
+tran 1p 21n 0 2p
+
+let half = v(vdd)[0]/2
+let worst = 0
+let failed = 0
+let k = 2
+while k le 4
+  let wur = -1
+  let wuf = -1
+  let wdr = -1
+  let wdf = -1
+  meas tran wur when v(up)=$&half rise=$&k
+  meas tran wuf when v(up)=$&half fall=$&k
+  meas tran wdr when v(dn)=$&half rise=$&k
+  meas tran wdf when v(dn)=$&half fall=$&k
+  if wur < 0 or wuf < 0 or wdr < 0 or wdf < 0
+    let failed = 1
+  end
+  let diff = (wuf - wur) - (wdf - wdr)
+  if abs(diff) > worst
+    let worst = abs(diff)
+  end
+  let k = k + 1
+end
+
+let lur = -1
+let luf = -1
+let ldr = -1
+let ldf = -1
+let eur = -1
+let euf = -1
+let edr = -1
+let edf = -1
+meas tran lur when v(up_l)=$&half rise=3
+meas tran luf when v(up_l)=$&half fall=3
+meas tran ldr when v(dn_l)=$&half rise=3
+meas tran ldf when v(dn_l)=$&half fall=3
+meas tran eur when v(up_e)=$&half rise=3
+meas tran euf when v(up_e)=$&half fall=3
+meas tran edr when v(dn_e)=$&half rise=3
+meas tran edf when v(dn_e)=$&half fall=3
+if lur < 0 or luf < 0 or ldr < 0 or ldf < 0 or eur < 0 or euf < 0 or edr < 0 or edf < 0
+  let failed = 1
+end
+
+if failed = 0
+  let width_skew = worst*1e12
+  let up_width = (wuf - wur)*1e12
+  let late_fb_diff = ((luf - lur) - (ldf - ldr))*1e12
+  let early_fb_diff = ((euf - eur) - (edf - edr))*1e12
+  echo width_skew_ps = $&width_skew
+  echo up_width_ps = $&up_width
+  echo late_fb_diff_ps = $&late_fb_diff
+  echo early_fb_diff_ps = $&early_fb_diff
+else
+  echo pfd_edges: an up or dn crossing is missing and no figure is printed
+end
+.endc
+
+.end
