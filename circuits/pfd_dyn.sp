@@ -42,8 +42,8 @@ xn5f   uf     lead_n vss    vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.29  a
 * One complex gate starts the reset as soon as both halves have fired.
 * The overlap that it leaves is just enough for both pump switch pairs
 * to steer fully, which removes the dead zone.
-xp8    nb     br     vdd    vdd  sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87  as=0.435 pd=6.58 ps=3.29 $ series pair, wide for a fast reset edge
-xp9    rst    bf     nb     vdd  sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.435 as=0.87  pd=3.29 ps=6.58 $ series pair
+xp8    nb     br     vdd    vdd  sky130_fd_pr__pfet_01v8 w=4   l=0.15 ad=1.16  as=0.58  pd=8.58 ps=4.29 $ series pair, wide for a fast reset edge on the drawn rst wire
+xp9    rst    bf     nb     vdd  sky130_fd_pr__pfet_01v8 w=4   l=0.15 ad=0.58  as=1.16  pd=4.29 ps=8.58 $ series pair
 xp14   rst    lock   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ holds reset while lock is low
 xn8    rst    br     rx     vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.29  pd=4.58 ps=2.29 $ parallel pair over xn14, 2x for stack
 xn9    rst    bf     rx     vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.29  pd=4.58 ps=2.29 $ parallel pair

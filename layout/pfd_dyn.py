@@ -29,8 +29,8 @@ COLUMNS = [
     ("ar",     2, 1),      # 3  xp3r xn3r
     ("ckref",  1, 1),      # 4  xp1r xn2r
     ("rst",    1, 1),      # 5  xp2r xn1r
-    ("br",     3, 2),      # 6  xp8  xn8
-    ("bf",     3, 2),      # 7  xp9  xn9
+    ("br",     4, 2),      # 6  xp8  xn8
+    ("bf",     4, 2),      # 7  xp9  xn9
     ("lock",   2, 2),      # 8  xp14 xn14
     ("rst",    1, 1),      # 9  xp2f xn1f
     ("ckfb",   1, 1),      # 10 xp1f xn2f
@@ -58,12 +58,14 @@ NFET_GAPS = [
 ]
 
 # Horizontal met2 tracks over the pfet row; nets on one track never
-# overlap in x.
+# overlap in x. rst and ar set the reset time, so they take the lowest
+# tracks, and static lag_n runs between ar and br, which move in
+# opposite directions during reset.
 TRACKS = {
     "up": 0, "rst": 0, "dn": 0,
     "ar": 1, "af": 1, "lead_n": 1,
-    "br": 2, "bf": 2,
-    "lag_n": 3,
+    "lag_n": 2,
+    "br": 3, "bf": 3,
 }
 INPUTS = ["ckref", "ckfb", "lock", "lag", "lead"]
 
@@ -72,8 +74,8 @@ INPUTS = ["ckref", "ckfb", "lock", "lag", "lead"]
 # ------------------------------------------------------------------
 
 GATE        = 0.15
-CONTACT_OFF = 0.40     # gate centre to contact centre, clears a via pad beside a riser
-END_DIFF    = 0.47     # gate edge to diffusion end past a contact
+CONTACT_OFF = 0.35     # gate centre to contact centre, clears a via pad beside a riser
+END_DIFF    = 0.42     # gate edge to diffusion end past a contact
 SHARED_GAP  = 2 * (CONTACT_OFF - GATE / 2)
 BREAK_GAP   = 2 * END_DIFF + kit.DIFF_SPACE
 
@@ -84,11 +86,13 @@ Y_NDIFF_TOP = 2.5
 Y_GATE_PAD  = 2.8
 Y_PDIFF_BOT = 3.15     # 0.235 from the poly contacts (licon.9 with psdm.5a)
 Y_NWELL_BOT = 2.9
-Y_TRACK     = [3.45, 3.85, 4.25, 4.65]
+Y_TRACK     = [3.45, 3.9, 4.35, 4.8]
 Y_RX_TRACK  = 1.5
-Y_VDD       = 6.625
+Y_VDD       = Y_PDIFF_BOT + max(wp for net, wp, wn in COLUMNS) + kit.DIFF_SPACE + TAP_H / 2
 
-M1_CONTACT  = 0.23     # met1 over an mcon column
+M1_PAD      = 0.23     # met1 over one mcon
+M1_WIRE     = 0.14
+M2_WIRE     = 0.14
 VIA_PAD_W   = 0.26
 VIA_PAD_L   = 0.32
 
@@ -200,14 +204,7 @@ def draw_row(draw, centres, gaps, widths, pfet):
             draw.rect(kit.LI, x - kit.LI_WIDTH / 2, Y_VSS, x + kit.LI_WIDTH / 2, li_top)
         else:
             draw.rect(kit.LI, x - kit.LI_WIDTH / 2, li_bottom, x + kit.LI_WIDTH / 2, li_top)
-            mcons = int((li_top - li_bottom - kit.CONTACT) / 0.36) + 1
-            lowest = (li_bottom + li_top) / 2 - (mcons - 1) * 0.18
-            for step in range(mcons):
-                draw.centred(kit.MCON, x, lowest + 0.36 * step, kit.CONTACT, kit.CONTACT)
-            m1_bottom = lowest - kit.CONTACT / 2 - kit.MET1_MCON_ENC_END
-            m1_top = lowest + 0.36 * (mcons - 1) + kit.CONTACT / 2 + kit.MET1_MCON_ENC_END
-            draw.rect(kit.MET1, x - M1_CONTACT / 2, m1_bottom, x + M1_CONTACT / 2, m1_top)
-            sites.append((net, x, m1_bottom, m1_top))
+            sites.append((net, x, li_bottom, li_top))
     return sites
 
 
@@ -222,7 +219,7 @@ def draw_gates(draw, centres):
                      kit.CONTACT + 2 * kit.LICON_POLY_ENC_END)
         draw.centred(kit.LICON, x, Y_GATE_PAD, kit.CONTACT, kit.CONTACT)
         draw.centred(kit.LI, x, Y_GATE_PAD, kit.LI_WIDTH, 0.35)
-        draw.centred(kit.MCON, x, Y_GATE_PAD, kit.CONTACT, kit.CONTACT)
+        mcon(draw, x, Y_GATE_PAD)
         pads.setdefault(net, []).append(x)
     first, last = centres[0], centres[-1]
     draw.rect(kit.NPC, first - 0.3, Y_GATE_PAD - 0.185, last + 0.3, Y_GATE_PAD + 0.185)
@@ -239,32 +236,49 @@ def via(draw, x, y):
     draw.centred(kit.MET2, x, y, VIA_PAD_L, VIA_PAD_W)
 
 
+def mcon(draw, x, y):
+    draw.centred(kit.MCON, x, y, kit.CONTACT, kit.CONTACT)
+    draw.centred(kit.MET1, x, y, M1_PAD, kit.CONTACT + 2 * kit.MET1_MCON_ENC_END)
+
+
 def riser(draw, x, y_from, y_to):
-    draw.rect(kit.MET1, x - M1_CONTACT / 2, min(y_from, y_to), x + M1_CONTACT / 2, max(y_from, y_to))
+    draw.rect(kit.MET1, x - M1_WIRE / 2, min(y_from, y_to), x + M1_WIRE / 2, max(y_from, y_to))
 
 
 def wire(draw, pads, psites, nsites):
-    """Tie each net's gate pads and contacts to its met2 track."""
+    """Tie each net's gate pads and contacts to its met2 track.
+
+    Metal is kept to the via stacks and the risers between them, because
+    wiring on rst, ar and br lengthens the reset overlap.
+    """
     points = {}
-    for net, x, bottom, top in psites + nsites:
+    for net, x, bottom, top in psites:
         if net not in TRACKS:
             continue
         y = Y_TRACK[TRACKS[net]]
-        riser(draw, x, bottom, y + VIA_PAD_L / 2)
-        riser(draw, x, top, y - VIA_PAD_L / 2)
+        reach = kit.CONTACT / 2 + 0.085
+        draw.rect(kit.LI, x - kit.LI_WIDTH / 2, min(bottom, y - reach), x + kit.LI_WIDTH / 2, max(top, y + reach))
+        mcon(draw, x, y)
+        points.setdefault(net, set()).add(x)
+    for net, x, bottom, top in nsites:
+        if net not in TRACKS:
+            continue
+        y = Y_TRACK[TRACKS[net]]
+        low = min(top - 0.085, Y_NDIFF_TOP - 0.2)   # keeps its met1 clear of the gate pads
+        mcon(draw, x, low)
+        riser(draw, x, low, y)
         points.setdefault(net, set()).add(x)
     for net, xs in pads.items():
         if net not in TRACKS:
             continue
         for x in xs:
-            riser(draw, x, Y_GATE_PAD - 0.145, Y_TRACK[TRACKS[net]] + VIA_PAD_L / 2)
+            riser(draw, x, Y_GATE_PAD, Y_TRACK[TRACKS[net]])
             points.setdefault(net, set()).add(x)
     for net, xs in points.items():
         y = Y_TRACK[TRACKS[net]]
         for x in xs:
             via(draw, x, y)
-        draw.rect(kit.MET2, min(xs) - VIA_PAD_L / 2, y - VIA_PAD_W / 2,
-                  max(xs) + VIA_PAD_L / 2, y + VIA_PAD_W / 2)
+        draw.rect(kit.MET2, min(xs), y - M2_WIRE / 2, max(xs), y + M2_WIRE / 2)
     return points
 
 
@@ -272,9 +286,9 @@ def wire_rx(draw, nsites):
     """The nfet stack node rx sits on both sides of xn9."""
     xs = [x for net, x, bottom, top in nsites if net == "rx"]
     for x in xs:
+        mcon(draw, x, Y_RX_TRACK)
         via(draw, x, Y_RX_TRACK)
-    draw.rect(kit.MET2, min(xs) - VIA_PAD_L / 2, Y_RX_TRACK - VIA_PAD_W / 2,
-              max(xs) + VIA_PAD_L / 2, Y_RX_TRACK + VIA_PAD_W / 2)
+    draw.rect(kit.MET2, min(xs), Y_RX_TRACK - M2_WIRE / 2, max(xs), Y_RX_TRACK + M2_WIRE / 2)
 
 
 # ------------------------------------------------------------------
@@ -314,7 +328,7 @@ def draw_rails(draw, width):
 def draw_ports(draw, pads, points):
     for net in INPUTS:
         x = pads[net][0]
-        draw.rect(kit.MET1, x - M1_CONTACT / 2, Y_GATE_PAD - 0.2, x + M1_CONTACT / 2, Y_GATE_PAD + 0.2)
+        draw.rect(kit.MET1, x - M1_PAD / 2, Y_GATE_PAD - 0.2, x + M1_PAD / 2, Y_GATE_PAD + 0.2)
         draw.label(net, kit.MET1, kit.MET1_PIN, kit.MET1_LABEL,
                    x - 0.07, Y_GATE_PAD - 0.07, x + 0.07, Y_GATE_PAD + 0.07)
     for net in ("up", "dn"):
