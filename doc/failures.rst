@@ -1287,3 +1287,30 @@ fast end of band 1 past 0.9 T.
 Fix: the 0.9 T start at tt takes band 0. The 1.25 T start stays in band 1,
 because in band 0 lock fell in its first cycle, at 1.24 T, near the
 window's lag edge of about 1.31 T.
+
+14. Drawn pfd_dyn
+=================
+
+Figures in this section come from the extracted layout of pfd_dyn (signoff
+sim, capacitance only) with the other blocks as schematics, unless named.
+
+14.1 Reset overlap grew with the drawn wiring
+---------------------------------------------
+
+Symptom: with pfd_dyn simulated from its first extraction, pump_offset at
+ss (bench pfd_cp) rose to 9.90 ps against 8, where the schematic gave
+5.89 ps in the CI sign-off run. At tt the up pulse of bench pfd_edges
+widened from 163 ps (schematic with its wire estimates) to 207 ps.
+
+Cause: the drawn rst net carried 3.1 fF of wiring against its 1.0 fF
+estimate, and ar 1.9 fF against 0.5 fF. rst sets the reset time. Runs of
+pfd_edges at tt on that extraction with one net's wiring capacitors
+removed shortened the pulse by 29 ps for rst, 11 ps for ar and 4 ps for
+br, and the longer overlap integrates more of the pump's up and dn
+mismatch.
+
+Fix: the metal of every signal net was cut to its via stacks and the
+risers between them, and the tracks were reordered so that rst and ar sit
+lowest. That brought rst to 2.4 fF and pump_offset at ss to 9.23 ps, which
+was not enough, so the reset pull-up pair xp8 and xp9 was widened from 3
+to 4 um. pump_offset is now 7.17 ps at ss and 3.43 ps at tt.
