@@ -75,9 +75,8 @@ INPUTS = ["ckref", "ckfb", "lock", "lag", "lead"]
 
 GATE        = 0.15
 CONTACT_OFF = 0.35     # gate centre to contact centre, clears a via pad beside a riser
-END_DIFF    = 0.42     # gate edge to diffusion end past a contact
-SHARED_GAP  = 2 * (CONTACT_OFF - GATE / 2)
-BREAK_GAP   = 2 * END_DIFF + kit.DIFF_SPACE
+RAIL_OFF    = 0.215    # rail contacts carry li alone, so they sit at the minimum
+RAILS       = ("vdd", "vss")
 
 TAP_H       = 0.41
 RAIL_H      = 0.48
@@ -136,13 +135,27 @@ class Drawing:
 # Placement
 # ------------------------------------------------------------------
 
+def offset(net):
+    return RAIL_OFF if net in RAILS else CONTACT_OFF
+
+
+def end_diff(net):
+    """Gate edge to the diffusion end beyond a contact of net."""
+    return offset(net) - GATE / 2 + kit.CONTACT / 2 + kit.LICON_DIFF_ENC_END
+
+
+def row_gap(gap):
+    if gap[0] == "e":
+        return end_diff(gap[1])
+    if gap[0] == "b":
+        return end_diff(gap[1]) + kit.DIFF_SPACE + end_diff(gap[2])
+    if gap[0] == "c":
+        return 2 * (CONTACT_OFF - GATE / 2)   # room for both gates' poly pads
+    return kit.POLY_SPACE
+
+
 def gap_width(index):
-    kinds = (PFET_GAPS[index][0], NFET_GAPS[index][0])
-    if "e" in kinds:
-        return END_DIFF
-    if "b" in kinds:
-        return BREAK_GAP
-    return SHARED_GAP
+    return max(row_gap(PFET_GAPS[index]), row_gap(NFET_GAPS[index]))
 
 
 def column_centres():
@@ -162,12 +175,12 @@ def contact_sites(gaps, centres):
         if gap[0] == "e":
             column = right if right is not None else left
             side = -1 if right is not None else 1
-            sites.append((gap[1], centres[column] + side * CONTACT_OFF, column, column))
+            sites.append((gap[1], centres[column] + side * offset(gap[1]), column, column))
         elif gap[0] == "c":
             sites.append((gap[1], (centres[left] + centres[right]) / 2, left, right))
         elif gap[0] == "b":
-            sites.append((gap[1], centres[left] + CONTACT_OFF, left, left))
-            sites.append((gap[2], centres[right] - CONTACT_OFF, right, right))
+            sites.append((gap[1], centres[left] + offset(gap[1]), left, left))
+            sites.append((gap[2], centres[right] - offset(gap[2]), right, right))
     return sites
 
 
@@ -184,14 +197,23 @@ def draw_row(draw, centres, gaps, widths, pfet):
     for index, x in enumerate(centres):
         y0, y1 = span(widths[index])
         left, right = gaps[index], gaps[index + 1]
-        reach_left = END_DIFF if left[0] in "eb" else (x - centres[index - 1]) / 2 - GATE / 2
-        reach_right = END_DIFF if right[0] in "eb" else (centres[index + 1] - x) / 2 - GATE / 2
+        if left[0] in "eb":
+            reach_left = end_diff(left[-1])
+        else:
+            reach_left = (x - centres[index - 1]) / 2 - GATE / 2
+        if right[0] in "eb":
+            reach_right = end_diff(right[1])
+        else:
+            reach_right = (centres[index + 1] - x) / 2 - GATE / 2
         draw.rect(kit.DIFF, x - GATE / 2 - reach_left, y0, x + GATE / 2 + reach_right, y1)
 
     # contacts, their li and met1
     sites = []
     for net, x, left, right in contact_sites(gaps, centres):
         y0, y1 = span(min(widths[left], widths[right]))
+        if net in RAILS:
+            # rail li then stays clear of the gate pads in the channel
+            y0, y1 = (y0 + 0.1, y1) if pfet else (y0, y1 - 0.1)
         count = int((y1 - y0 - 2 * kit.LICON_DIFF_ENC_END - kit.CONTACT) / (2 * kit.CONTACT)) + 1
         first = (y0 + y1) / 2 - (count - 1) * kit.CONTACT
         for step in range(count):
@@ -314,7 +336,7 @@ def draw_rails(draw, width):
         draw.rect(kit.LI, 0, y - TAP_H / 2, width, y + TAP_H / 2)
         draw.rect(kit.MET1, 0, y - RAIL_H / 2, width, y + RAIL_H / 2)
         count = int((width - 0.3) / 0.36)
-        start = (width - 0.36 * (count - 1)) / 2
+        start = round((width - 0.36 * (count - 1)) / 2 / kit.GRID) * kit.GRID
         for step in range(count):
             draw.centred(kit.LICON, start + 0.36 * step, y, kit.CONTACT, kit.CONTACT)
             draw.centred(kit.MCON, start + 0.36 * step, y, kit.CONTACT, kit.CONTACT)
