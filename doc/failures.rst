@@ -1313,4 +1313,5 @@ Fix: the metal of every signal net was cut to its via stacks and the
 risers between them, and the tracks were reordered so that rst and ar sit
 lowest. That brought rst to 2.4 fF and pump_offset at ss to 9.23 ps, which
 was not enough, so the reset pull-up pair xp8 and xp9 was widened from 3
-to 4 um. pump_offset is now 7.17 ps at ss and 3.43 ps at tt.
+to 4 um. With the final layout (24.8 fF of wiring, rst 2.4 fF) pump_offset
+is 7.27 ps at ss, 3.45 ps at tt and 1.20 ps at ff.
