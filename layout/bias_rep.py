@@ -242,7 +242,6 @@ SPINES = {
     "atail": 2.7,
     "na":    3.4,
     "vdd":   4.6,
-    "vrep":  5.3,
     "vbn":   6.2,
     "vctrl": 7.9,
     "vbp":   8.6,
@@ -284,7 +283,7 @@ row1_top = y1 + 8 + 0.53
 # Channel 1 and row 2: amplifier pair, replica nfets, follower
 # ------------------------------------------------------------------
 
-c1 = Channel(row1_top + 0.3, ["na vfl", "vrep", "vctrl", "vdd", "vbn"])
+c1 = Channel(row1_top + 0.3, ["na vfl", "atail", "amir", "vdd", "vbn"])
 y2 = c1.top + 0.3 + 0.53
 c1.connect(c1_drops)
 
@@ -294,29 +293,31 @@ xc, low, high = tap(x, y2, 8, "vss", "p")
 c2_drops.append(("vss", xc, high))
 x += TAP_W + GAP
 
-# The pair shares its source, mirrored about atail
-width, sd, gates = mos(x, y2, 6, 0.35, ["amir", "atail", "vbn"], ["vrep", "vctrl"], "n",
-                       lvt=True, gate_up=False)
-c2_drops += sd
-c1.connect(gates)
+# The pair shares its source. Its gates face the replica drains, so
+# vrep stays inside one channel.
+width, sd, gates = mos(x, y2 + 8 - 6 - 0.53, 6, 0.35, ["amir", "atail", "vbn"], ["vrep", "vctrl"],
+                       "n", lvt=True)
+c1.connect(sd)
+c2_drops += gates
 x += width + GAP
 
-# Replica of a cell half for the amplifier
-width, sd, gates = mos(x, y2, 1.5, 0.3, ["vrep", "rt1"], ["vdd"], "n", lvt=True, gate_up=False)
+# Replica of a cell half for the amplifier, tops aligned so the drains
+# reach channel 2 directly
+width, sd, gates = mos(x, y2 + 8 - 1.5, 1.5, 0.3, ["vrep", "rt1"], ["vdd"], "n", lvt=True, gate_up=False)
 c2_drops += sd
 c1.connect(gates)
 x += width + GAP
-width, sd, gates = mos(x, y2, 5, 0.5, ["rt1", "vss"], ["vbn"], "n", gate_up=False)
+width, sd, gates = mos(x, y2 + 8 - 5, 5, 0.5, ["rt1", "vss"], ["vbn"], "n", gate_up=False)
 c2_drops += sd
 c1.connect(gates)
 x += width + GAP
 
 # Replica for vbp
-width, sd, gates = mos(x, y2, 0.75, 0.3, ["vbp", "rt2"], ["vdd"], "n", lvt=True, gate_up=False)
+width, sd, gates = mos(x, y2 + 8 - 0.75, 0.75, 0.3, ["vbp", "rt2"], ["vdd"], "n", lvt=True, gate_up=False)
 c2_drops += sd
 c1.connect(gates)
 x += width + GAP
-width, sd, gates = mos(x, y2, 2.5, 0.5, ["rt2", "vss"], ["vbn"], "n", gate_up=False)
+width, sd, gates = mos(x, y2 + 8 - 2.5, 2.5, 0.5, ["rt2", "vss"], ["vbn"], "n", gate_up=False)
 c2_drops += sd
 c1.connect(gates)
 x += width + GAP
@@ -337,7 +338,7 @@ row2_top = y2 + 8
 # Channel 2 and row 3: mirror, replica pfets, resistor
 # ------------------------------------------------------------------
 
-c2 = Channel(row2_top + 0.3, ["rt1 rt2", "vss", "atail", "vbp", "vrep", "amir", "vbn", "vdd"])
+c2 = Channel(row2_top + 0.3, ["rt1 rt2", "vss", "vctrl", "vbp", "vrep", "amir", "vbn", "vdd"])
 y3 = c2.top + 0.4
 c2.connect(c2_drops)
 
@@ -354,10 +355,14 @@ c2.connect(sd)
 c3_drops += gates
 x += width + 0.18 + kit.NWELL_SPACE + 0.18
 
-# Replica pfets in a well of their own
-width, sd, gates = mos(x, y3, 1.1, 0.35, ["vdd", "vrep", "vdd"], ["vrep", "vctrl"], "p", lvt=True)
+# Replica pfets in a well of their own. The diode's gate is strapped
+# to its drain on the left, so vrep never reaches channel 3.
+width, sd, gates = mos(x, y3, 1.1, 0.35, ["vrep", "vdd", "vrep"], ["vrep", "vctrl"], "p", lvt=True)
 c2.connect(sd)
-c3_drops += gates
+c3_drops += gates[1:]
+strap_top = y3 + 1.1 + 0.2 + 0.31
+box(kit.MET1, x + 0.055, y3 + 0.9, x + 0.285, strap_top, "vrep")
+box(kit.MET1, x + 0.055, strap_top - 0.29, gates[0][1] + 0.145, strap_top, "vrep")
 x += width + GAP
 width, sd, gates = mos(x, y3, 0.55, 0.35, ["vdd", "vbp", "vdd"], ["vbp", "vbp"], "p", lvt=True)
 c2.connect(sd)
@@ -393,7 +398,7 @@ row3_top = y3 + 4 + 0.53
 # Channel 3: gates of row 3
 # ------------------------------------------------------------------
 
-c3 = Channel(row3_top + 0.3, ["amir vbp", "vrep vctrl"])
+c3 = Channel(row3_top + 0.3, ["amir vbp", "vctrl"])
 c3.connect(c3_drops)
 
 # ------------------------------------------------------------------
@@ -417,7 +422,7 @@ for net in ("vctrl", "vbp", "vbn", "vdd", "vss"):
     ys = c2.y[net] if net in c2.y else c1.y[net]
     pin = db.Box(um(xs - SPINE / 2), um(ys - 0.2), um(xs + SPINE / 2), um(ys + 0.2))
     label(kit.MET3_LABEL, kit.MET3_PIN, net, xs, ys, pin)
-label(kit.MET3_LABEL, None, "vrep", SPINES["vrep"], c2.y["vrep"])
+label(kit.MET2_LABEL, None, "vrep", sum(c2.xs["vrep"]) / 2, c2.y["vrep"])
 label(kit.MET2_LABEL, None, "rt1", sum(c2.xs["rt1"]) / 2, c2.y["rt1"])
 
 # ------------------------------------------------------------------
