@@ -33,10 +33,11 @@ xm_fl vdd vfl vbn vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=2
 * current settles it within 5 ns at ss. Sixteen fingers of 8 um.
 xm_at atail na vss vss sky130_fd_pr__nfet_01v8 w=128 l=0.5 nf=16 ad=18.56 as=20.88 pd=4.64 ps=21.22
 
-* lvt pair. Its gate is most of the capacitance on vrep, and the vrep
-* pole sets the phase margin at the slow preset, so W stops at 6.
-xm_a1 amir vrep  atail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=0.87 pd=6.58 ps=0.29
-xm_a2 vbn  vctrl atail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=0.87 pd=6.58 ps=0.29
+* lvt pair at its shortest modelled length. Its gate is most of the
+* capacitance on vrep, and the vrep pole sets the phase margin at the
+* slow preset, so W stops at 7.
+xm_a1 amir vrep  atail vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.3 ad=2.03 as=1.015 pd=7.58 ps=0.29
+xm_a2 vbn  vctrl atail vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.3 ad=2.03 as=1.015 pd=7.58 ps=0.29
 
 * Mirror at minimum length keeps its pole well above the loop's unity
 * gain. vbn is the dominant pole, on the gates of the 36 tails. Two
@@ -48,13 +49,13 @@ xm_m2 vbn  amir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1
 * Replica half-cells
 * ------------------------------------------------------------------
 
-* Full-width copy of a vcdl_cell half for the amplifier. Its load
-* conductance sets the vrep pole, which at half width rang at the slow
-* preset at ss.
-xm_r1d vrep vrep  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.1  l=0.35 ad=0.16  as=0.32   pd=1.39 ps=2.78
-xm_r1b vrep vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.1  l=0.35 ad=0.16  as=0.32   pd=1.39 ps=2.78
-xm_r1i vrep vdd   rt1 vss sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.3  ad=0.435 as=0.2175 pd=3.58 ps=1.79
-xm_r1t rt1  vbn   vss vss sky130_fd_pr__nfet_01v8     w=5    l=0.5  ad=1.45  as=1.45   pd=10.58 ps=10.58
+* Copy of a vcdl_cell half at twice its width for the amplifier. Its
+* load conductance sets the vrep pole, which rang at the slow preset at
+* ss at half and at full width. The tail is two fingers of 5 um.
+xm_r1d vrep vrep  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2  l=0.35 ad=0.638 as=0.319 pd=2.78  ps=0.29
+xm_r1b vrep vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2  l=0.35 ad=0.638 as=0.319 pd=2.78  ps=0.29
+xm_r1i vrep vdd   rt1 vss sky130_fd_pr__nfet_01v8_lvt w=3    l=0.3  ad=0.87  as=0.87  pd=6.58  ps=6.58
+xm_r1t rt1  vbn   vss vss sky130_fd_pr__nfet_01v8     w=10   l=0.5  nf=2 ad=2.9 as=1.45 pd=11.16 ps=0.58
 
 * Half-width half-cell with both loads diode-connected, so its output
 * is a copy of vctrl that drives the 36 load gates of the line.
