@@ -49,13 +49,13 @@ xm_m2 vbn  amir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1
 * Replica half-cells
 * ------------------------------------------------------------------
 
-* Copy of a vcdl_cell half at twice its width for the amplifier. Its
-* load conductance sets the vrep pole, which rang at the slow preset at
-* ss at half and at full width. The tail is two fingers of 5 um.
-xm_r1d vrep vrep  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2  l=0.35 ad=0.638 as=0.319 pd=2.78  ps=0.29
-xm_r1b vrep vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2  l=0.35 ad=0.638 as=0.319 pd=2.78  ps=0.29
-xm_r1i vrep vdd   rt1 vss sky130_fd_pr__nfet_01v8_lvt w=3    l=0.3  ad=0.87  as=0.87  pd=6.58  ps=6.58
-xm_r1t rt1  vbn   vss vss sky130_fd_pr__nfet_01v8     w=10   l=0.5  nf=2 ad=2.9 as=1.45 pd=11.16 ps=0.58
+* Copy of a vcdl_cell half at 1.5 times its width for the amplifier.
+* Its load conductance sets the vrep pole, which rang at the slow preset
+* at ss at half and at full width.
+xm_r1d vrep vrep  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.65 l=0.35 ad=0.479 as=0.239 pd=2.23 ps=0.29
+xm_r1b vrep vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.65 l=0.35 ad=0.479 as=0.239 pd=2.23 ps=0.29
+xm_r1i vrep vdd   rt1 vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.3  ad=0.653 as=0.653 pd=2.83 ps=2.83
+xm_r1t rt1  vbn   vss vss sky130_fd_pr__nfet_01v8     w=7.5  l=0.5  ad=2.175 as=2.175 pd=8.08 ps=8.08
 
 * Half-width half-cell with both loads diode-connected, so its output
 * is a copy of vctrl that drives the 36 load gates of the line.

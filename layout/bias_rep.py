@@ -303,11 +303,11 @@ x += width + GAP
 
 # Replica of a cell half for the amplifier, tops aligned so the drains
 # reach channel 2 directly
-width, sd, gates = mos(x, y2 + 8 - 3, 3, 0.3, ["vrep", "rt1"], ["vdd"], "n", lvt=True, gate_up=False)
+width, sd, gates = mos(x, y2 + 8 - 2.25, 2.25, 0.3, ["vrep", "rt1"], ["vdd"], "n", lvt=True, gate_up=False)
 c2_drops += sd
 c1.connect(gates)
 x += width + GAP
-width, sd, gates = mos(x, y2 + 8 - 5, 5, 0.5, ["rt1", "vss", "rt1"], ["vbn", "vbn"], "n", gate_up=False)
+width, sd, gates = mos(x, y2 + 8 - 7.5, 7.5, 0.5, ["rt1", "vss"], ["vbn"], "n", gate_up=False)
 c2_drops += sd
 c1.connect(gates)
 x += width + GAP
@@ -357,18 +357,18 @@ x += width + 0.18 + kit.NWELL_SPACE + 0.18
 
 # Replica pfets in a well of their own. The diode's gate is strapped
 # to its drain on the left, so vrep never reaches channel 3.
-width, sd, gates = mos(x, y3, 2.2, 0.35, ["vrep", "vdd", "vrep"], ["vrep", "vctrl"], "p", lvt=True)
+width, sd, gates = mos(x, y3, 1.65, 0.35, ["vrep", "vdd", "vrep"], ["vrep", "vctrl"], "p", lvt=True)
 c2.connect(sd)
 c3_drops += gates[1:]
-strap_top = y3 + 2.2 + 0.2 + 0.31
-box(kit.MET1, x + 0.055, y3 + 2.0, x + 0.285, strap_top, "vrep")
+strap_top = y3 + 1.65 + 0.2 + 0.31
+box(kit.MET1, x + 0.055, y3 + 1.45, x + 0.285, strap_top, "vrep")
 box(kit.MET1, x + 0.055, strap_top - 0.29, gates[0][1] + 0.145, strap_top, "vrep")
 x += width + GAP
 width, sd, gates = mos(x, y3, 0.55, 0.35, ["vdd", "vbp", "vdd"], ["vbp", "vbp"], "p", lvt=True)
 c2.connect(sd)
 c3_drops += gates
 x += width + GAP
-xc, low, high = tap(x, y3, 2.2, "vdd", "n")
+xc, low, high = tap(x, y3, 1.65, "vdd", "n")
 c2.connect([("vdd", xc, low)])
 x += TAP_W
 
