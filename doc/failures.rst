@@ -1287,3 +1287,82 @@ fast end of band 1 past 0.9 T.
 Fix: the 0.9 T start at tt takes band 0. The 1.25 T start stays in band 1,
 because in band 0 lock fell in its first cycle, at 1.24 T, near the
 window's lag edge of about 1.31 T.
+
+14. Drawn replica bias
+======================
+
+14.1 vbn slow under every gate it drives
+----------------------------------------
+
+Symptom: bench bias_step (bias_rep alone, vbn loaded by copies of the 18
+cell tails, the 17 phase buffer tails and the pump reference) gave 11.7 ns
+at tt against 5 ns (signoff sim, schematic). Without the buffer copies
+the same deck gave 3.0 ns.
+
+Cause: the buffer tails (W 6 um, L 1 um) put about 0.65 pF on vbn beside
+the 0.35 pF of the cell tails, and the amplifier's tail of 6.4 reference
+diodes was sized for the line alone.
+
+Fix: the amplifier's tail went to W 128 um (25.6 reference diodes), with
+the floor follower scaled with it to W 64 um, the pair to W 6 um and the
+mirror to W 8 um. The half-width replica then rang at the slow preset
+(5.4 ns at ss), and the replica of the amplifier went to full width
+(3.93 ns at ss, 3.17 ns at tt, 2.51 ns at ff, signoff sim, schematic).
+
+14.2 Wiring on vrep took the phase margin
+-----------------------------------------
+
+Symptom: the first extraction gave 5.91 ns at ss, 4.77 ns at tt and
+3.61 ns at ff in bench bias_step (signoff run of the block's
+configuration), against 3.93 ns at ss on the schematic.
+
+Cause: vrep carried 9.6 fF of wiring, a met3 spine from the pair's gates
+below row 2 to the replica diode's gate above row 3. Adding 9 fF to vrep
+alone moved the schematic at ss from 3.88 to 4.66 ns at the slow preset,
+while 8 fF on amir, 29 fF on atail or 23 fF on vbn moved it by 0.1 ns at
+most.
+
+Fix: the pair's gates face the replica drains, the replica diode's gate
+is strapped to its drain in its own row, and the short replica devices
+sit at the top of row 2, so vrep stays in one channel (4.5 fF, 4.68 ns at
+ss). The replica was then widened to 1.5 times the cell and the pair went
+to W 7 um at L 0.3 um, which raises the vrep pole. On the extraction
+bench bias_step now gives 3.27 ns at tt, 4.16 ns at ss and 2.53 ns at ff
+(signoff run). A replica at twice the cell gave 3.17, 4.00 and 2.45 ns
+for about 46 uA more at the fast preset.
+
+14.3 Bench bias rings with the line alone (open)
+------------------------------------------------
+
+Symptom: bench bias on the extracted bias_rep gave 6.70 ns at tt and
+7.84 ns at ss against the project's 5 ns, with 45 % and 46 % overshoot at
+the slow preset (signoff sim of the models configuration with the layout
+key). The earlier amplifier gave 2.48 ns with 3 % overshoot at tt on the
+schematic.
+
+Cause: bench bias loads vbn with the line alone, about 0.4 pF, where
+dll_core adds the phase buffer tails and the pump reference for about
+1.05 pF. The amplifier sized for the full load crosses unity gain about
+2.6 times higher on the line alone, close to the vrep pole at the slow
+preset. A series RC from vbn to vss (2 to 8 kohm, 0.2 to 0.4 pF, tried
+with ideal parts on the schematic) slowed the full-load step at ss to
+5.3 to 7.6 ns. A smaller pair (W 3 to 4 um) settled bench bias_step
+without its buffer copies in 2.2 to 3.4 ns but missed 5 ns on the full
+load at ss (6.1 to 8.4 ns, schematic).
+
+Fix: not yet. Bench bias needs the phase buffer tails on vbn, as in
+dll_core, or the amplifier needs a compensation that holds its phase
+margin over both loads.
+
+14.4 Bias current of the faster amplifier
+-----------------------------------------
+
+Symptom: bench bias reads 289 uA from the bias supply at the fast preset
+at tt on the extraction, against 133 uA with the earlier amplifier on the
+schematic (signoff sim).
+
+Cause: the amplifier's tail carries 25.6 reference diodes instead of 6.4,
+and its replica 1.5 times a cell's current instead of half.
+
+Fix: not yet. The extra 0.28 mW counts against the power row, which is
+already missed.
