@@ -49,13 +49,22 @@ xm_m2 vbn  amir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1
 * Replica half-cells
 * ------------------------------------------------------------------
 
-* Copy of a vcdl_cell half at 1.5 times its width for the amplifier.
-* Its load conductance sets the vrep pole, which rang at the slow preset
-* at ss at half and at full width.
-xm_r1d vrep vrep  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.65 l=0.35 ad=0.479 as=0.239 pd=2.23 ps=0.29
-xm_r1b vrep vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.65 l=0.35 ad=0.479 as=0.239 pd=2.23 ps=0.29
-xm_r1i vrep vdd   rt1 vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.3  ad=0.653 as=0.653 pd=2.83 ps=2.83
-xm_r1t rt1  vbn   vss vss sky130_fd_pr__nfet_01v8     w=7.5  l=0.5  ad=2.175 as=2.175 pd=8.08 ps=8.08
+* Copy of a vcdl_cell half for the amplifier, three half-width units in
+* parallel. The units keep the widths of the vbp replica, so both
+* replicas fall in the same model bins and vbp tracks vctrl. Three units
+* give the vrep pole the conductance it needs at the slow preset.
+xm_r1da vrep vrep  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 ad=0.08  as=0.16  pd=0.84 ps=1.68
+xm_r1db vrep vrep  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 ad=0.08  as=0.16  pd=0.84 ps=1.68
+xm_r1dc vrep vrep  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 ad=0.08  as=0.16  pd=0.84 ps=1.68
+xm_r1ba vrep vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 ad=0.08  as=0.16  pd=0.84 ps=1.68
+xm_r1bb vrep vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 ad=0.08  as=0.16  pd=0.84 ps=1.68
+xm_r1bc vrep vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 ad=0.08  as=0.16  pd=0.84 ps=1.68
+xm_r1ia vrep vdd   rt1 vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.3  ad=0.22  as=0.22  pd=2.08 ps=2.08
+xm_r1ib vrep vdd   rt1 vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.3  ad=0.22  as=0.22  pd=2.08 ps=2.08
+xm_r1ic vrep vdd   rt1 vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.3  ad=0.22  as=0.22  pd=2.08 ps=2.08
+xm_r1ta rt1  vbn   vss vss sky130_fd_pr__nfet_01v8     w=2.5  l=0.5  ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_r1tb rt1  vbn   vss vss sky130_fd_pr__nfet_01v8     w=2.5  l=0.5  ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_r1tc rt1  vbn   vss vss sky130_fd_pr__nfet_01v8     w=2.5  l=0.5  ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * Half-width half-cell with both loads diode-connected, so its output
 * is a copy of vctrl that drives the 36 load gates of the line.

@@ -23,17 +23,19 @@ layout = db.Layout()
 layout.dbu = DBU
 top = layout.create_cell("bias_rep")
 
-# Shapes of each layer, with the net of every conductor
+# Shapes of each layer, and the net of every conductor
 shapes = {}
 wired = []
+labels = []
 
 
-def um(value):
+def snap(value):
+    """um to database units on the 5 nm grid."""
     return int(round(value / DBU / 5.0)) * 5
 
 
 def box(layer, x1, y1, x2, y2, net=None):
-    b = db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2)))
+    b = db.Box(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
     shapes.setdefault(layer, db.Region()).insert(b)
     if net is not None:
         wired.append((layer, net, b))
@@ -44,11 +46,9 @@ def square(layer, xc, yc, size, net=None):
     return box(layer, xc - size / 2, yc - size / 2, xc + size / 2, yc + size / 2, net)
 
 
-def label(layer_label, layer_pin, text, x, y, pin=None):
-    index = layout.layer(*layer_label)
-    top.shapes(index).insert(db.Text(text, db.Trans(um(x), um(y))))
-    if pin is not None:
-        shapes.setdefault(layer_pin, db.Region()).insert(pin)
+def label(layer, text, x, y):
+    top.shapes(layout.layer(*layer)).insert(db.Text(text, db.Trans(snap(x), snap(y))))
+    labels.append(text)
 
 
 # ------------------------------------------------------------------
@@ -122,7 +122,7 @@ def mos(x, y, wf, l, nets, gates, kind, lvt=False, gate_up=True):
     for i, net in enumerate(nets):
         x1 = x + i * (SD + l)
         xc, m1_low, m1_high = column(x1, y, y + wf, net)
-        sd_drops.append((net, xc, m1_high if gate_up is False else m1_low))
+        sd_drops.append((net, xc, m1_low if gate_up else m1_high))
 
     bar_y = y + wf + 0.2 if gate_up else y - 0.2 - 0.33
     gate_drops = []
@@ -192,11 +192,12 @@ def segment(x, y, body, net_left, net_right):
 # Wiring: met1 drops onto met2 buses, met3 spines between channels
 # ------------------------------------------------------------------
 
-def drop(net, x, y_edge, y_bus):
+def drop(net, x, y_edge, y_bus, via=True):
     """met1 from a device edge to its bus, with via1 at the bus."""
     box(kit.MET1, x - 0.115, y_edge, x + 0.115, y_bus, net)
     box(kit.MET1, x - 0.13, y_bus - 0.16, x + 0.13, y_bus + 0.16, net)
-    square(kit.VIA1, x, y_bus, kit.VIA1_SIZE)
+    if via:
+        square(kit.VIA1, x, y_bus, kit.VIA1_SIZE)
 
 
 def spine(net, x, ys):
@@ -216,10 +217,17 @@ class Channel:
                 self.y[net] = y_base + 0.3 + i * TRACK
         self.top = y_base + 0.3 + (len(tracks) - 1) * TRACK + 0.3
         self.xs = {}
+        self.vias = {}
 
     def connect(self, drops):
         for net, x, y_edge in drops:
-            drop(net, x, y_edge, self.y[net])
+            # Drops that meet from both sides share one via
+            near = [v for v in self.vias.get(net, []) if abs(v - x) < 0.4]
+            drop(net, x, y_edge, self.y[net], via=not near)
+            if near:
+                box(kit.MET1, x, self.y[net] - 0.16, near[0], self.y[net] + 0.16, net)
+            else:
+                self.vias.setdefault(net, []).append(x)
             self.xs.setdefault(net, []).append(x)
 
     def reach(self, net, x):
@@ -241,7 +249,7 @@ SPINES = {
     "amir":  1.9,
     "atail": 2.7,
     "na":    3.4,
-    "vdd":   4.6,
+    "vdd":   5.0,
     "vbn":   6.2,
     "vctrl": 7.9,
     "vbp":   8.6,
@@ -303,11 +311,13 @@ x += width + GAP
 
 # Replica of a cell half for the amplifier, tops aligned so the drains
 # reach channel 2 directly
-width, sd, gates = mos(x, y2 + 8 - 2.25, 2.25, 0.3, ["vrep", "rt1"], ["vdd"], "n", lvt=True, gate_up=False)
+width, sd, gates = mos(x, y2 + 8 - 0.75, 0.75, 0.3, ["vrep", "rt1", "vrep", "rt1"], ["vdd"] * 3, "n",
+                       lvt=True, gate_up=False)
 c2_drops += sd
 c1.connect(gates)
 x += width + GAP
-width, sd, gates = mos(x, y2 + 8 - 7.5, 7.5, 0.5, ["rt1", "vss"], ["vbn"], "n", gate_up=False)
+width, sd, gates = mos(x, y2 + 8 - 2.5, 2.5, 0.5, ["rt1", "vss", "rt1", "vss"], ["vbn"] * 3, "n",
+                       gate_up=False)
 c2_drops += sd
 c1.connect(gates)
 x += width + GAP
@@ -331,14 +341,13 @@ x += width + GAP
 
 xc, low, high = tap(x, y2, 8, "vss", "p")
 c2_drops.append(("vss", xc, high))
-right_edge = x + TAP_W + 0.3
 row2_top = y2 + 8
 
 # ------------------------------------------------------------------
 # Channel 2 and row 3: mirror, replica pfets, resistor
 # ------------------------------------------------------------------
 
-c2 = Channel(row2_top + 0.3, ["rt1 rt2", "vss", "vctrl", "vbp", "vrep", "amir", "vbn", "vdd"])
+c2 = Channel(row2_top + 0.3, ["rt1 rt2", "vss", "vctrl", "vbn", "vbp", "vrep", "amir", "vdd"])
 y3 = c2.top + 0.4
 c2.connect(c2_drops)
 
@@ -355,41 +364,48 @@ c2.connect(sd)
 c3_drops += gates
 x += width + 0.18 + kit.NWELL_SPACE + 0.18
 
-# Replica pfets in a well of their own. The diode's gate is strapped
-# to its drain on the left, so vrep never reaches channel 3.
-width, sd, gates = mos(x, y3, 1.65, 0.35, ["vrep", "vdd", "vrep"], ["vrep", "vctrl"], "p", lvt=True)
+# Replica pfets in a well of their own, three diode fingers and three
+# load fingers. The diodes' bar is strapped to their left drain, so vrep
+# never reaches channel 3.
+width, sd, gates = mos(x, y3, 0.55, 0.35, ["vrep", "vdd", "vrep", "vdd"], ["vrep"] * 3, "p",
+                       lvt=True)
 c2.connect(sd)
-c3_drops += gates[1:]
-strap_top = y3 + 1.65 + 0.2 + 0.31
-box(kit.MET1, x + 0.055, y3 + 1.45, x + 0.285, strap_top, "vrep")
-box(kit.MET1, x + 0.055, strap_top - 0.29, gates[0][1] + 0.145, strap_top, "vrep")
+strap_top = y3 + 0.55 + 0.2 + 0.31
+box(kit.MET1, x + 0.055, y3 + 0.35, x + 0.285, strap_top, "vrep")
+box(kit.MET1, x + 0.055, strap_top - 0.29, gates[0][1], strap_top, "vrep")
+x += width + GAP
+width, sd, gates = mos(x, y3, 0.55, 0.35, ["vdd", "vrep", "vdd", "vrep"], ["vctrl"] * 3, "p",
+                       lvt=True)
+c2.connect(sd)
+c3_drops += gates
 x += width + GAP
 width, sd, gates = mos(x, y3, 0.55, 0.35, ["vdd", "vbp", "vdd"], ["vbp", "vbp"], "p", lvt=True)
 c2.connect(sd)
 c3_drops += gates
 x += width + GAP
-xc, low, high = tap(x, y3, 1.65, "vdd", "n")
+xc, low, high = tap(x, y3, 0.55, "vdd", "n")
 c2.connect([("vdd", xc, low)])
 x += TAP_W
 
-# Reference resistor in three segments of 5 um, vdd at the bottom left
+# Reference resistor in four segments of 3.75 um, vdd at the bottom left
+# and vfl at the top left
 x_res = x + 0.65
 y_res = y3 + 0.45
-left, right = segment(x_res, y_res, 5, "vdd", "r_ab")
-c2.connect([("vdd", left, y_res + 0.05)])
-joint_right = right
-left_b, right_b = segment(x_res, y_res + 1, 5, "r_bc", "r_ab")
-box(kit.MET1, joint_right - 0.6, y_res + 0.05, joint_right + 0.6, y_res + 1.30, "r_ab")
-left_c, right_c = segment(x_res, y_res + 2, 5, "r_bc", "vfl")
+left_a, right_a = segment(x_res, y_res, 3.75, "vdd", "r_ab")
+c2.connect([("vdd", left_a, y_res + 0.05)])
+left_b, _ = segment(x_res, y_res + 1, 3.75, "r_bc", "r_ab")
+box(kit.MET1, right_a - 0.6, y_res + 0.05, right_a + 0.6, y_res + 1.30, "r_ab")
+_, right_c = segment(x_res, y_res + 2, 3.75, "r_bc", "r_cd")
 box(kit.MET1, left_b - 0.6, y_res + 1.05, left_b + 0.6, y_res + 2.30, "r_bc")
-SPINES["vfl"] = right_c
-res_top = y_res + 2 + RES_W + 0.46
+left_d, _ = segment(x_res, y_res + 3, 3.75, "vfl", "r_cd")
+box(kit.MET1, right_c - 0.6, y_res + 2.05, right_c + 0.6, y_res + 3.30, "r_cd")
+SPINES["vfl"] = left_d
 
 # vfl leaves the top segment on met3
-y_end = y_res + 2 + RES_W / 2
-box(kit.MET1, right_c - 0.5, y_end - 0.16, right_c + 0.1, y_end + 0.16, "vfl")
-square(kit.VIA1, right_c - 0.33, y_end, kit.VIA1_SIZE)
-box(kit.MET2, right_c - 0.5, y_end - 0.2, right_c + 0.2, y_end + 0.2, "vfl")
+y_end = y_res + 3 + RES_W / 2
+box(kit.MET1, left_d - 0.1, y_end - 0.16, left_d + 0.5, y_end + 0.16, "vfl")
+square(kit.VIA1, left_d + 0.33, y_end, kit.VIA1_SIZE)
+box(kit.MET2, left_d - 0.2, y_end - 0.2, left_d + 0.5, y_end + 0.2, "vfl")
 vfl_end = y_end
 
 row3_top = y3 + 4 + 0.53
@@ -417,13 +433,17 @@ for c in (c0, c1, c2, c3):
 # Labels
 # ------------------------------------------------------------------
 
+# Ports on their spines, probed nets on their buses
 for net in ("vctrl", "vbp", "vbn", "vdd", "vss"):
     xs = SPINES[net]
-    ys = c2.y[net] if net in c2.y else c1.y[net]
-    pin = db.Box(um(xs - SPINE / 2), um(ys - 0.2), um(xs + SPINE / 2), um(ys + 0.2))
-    label(kit.MET3_LABEL, kit.MET3_PIN, net, xs, ys, pin)
-label(kit.MET2_LABEL, None, "vrep", sum(c2.xs["vrep"]) / 2, c2.y["vrep"])
-label(kit.MET2_LABEL, None, "rt1", sum(c2.xs["rt1"]) / 2, c2.y["rt1"])
+    ys = c2.y[net]
+    label(kit.MET3_LABEL, net, xs, ys)
+    box(kit.MET3_PIN, xs - SPINE / 2, ys - 0.2, xs + SPINE / 2, ys + 0.2)
+for net in ("vrep", "rt1"):
+    label(kit.MET2_LABEL, net, (min(c2.xs[net]) + max(c2.xs[net])) / 2, c2.y[net])
+
+# A label that names no drawn net would leave a probe unconnected
+assert set(labels) <= {net for _, net, _ in wired}, "label without a net"
 
 # ------------------------------------------------------------------
 # Merge and write
@@ -434,7 +454,7 @@ CLOSE = {kit.NSDM: 0.2, kit.PSDM: 0.2, kit.LVTN: 0.2, kit.NPC: 0.14, kit.NWELL: 
 for layer, region in shapes.items():
     region = region.merged()
     if layer in CLOSE:
-        grow = um(CLOSE[layer])
+        grow = snap(CLOSE[layer])
         region = region.sized(grow).sized(-grow)
     top.shapes(layout.layer(*layer)).insert(region)
 
