@@ -1325,19 +1325,18 @@ most.
 Fix: the pair's gates face the replica drains, the replica diode's gate
 is strapped to its drain in its own row, and the short replica devices
 sit at the top of row 2, so vrep stays in one channel (4.5 fF, 4.68 ns at
-ss). The replica was then widened to 1.5 times the cell and the pair went
-to W 7 um at L 0.3 um, which raises the vrep pole. On the extraction
-bench bias_step now gives 3.27 ns at tt, 4.16 ns at ss and 2.53 ns at ff
-(signoff run). A replica at twice the cell gave 3.17, 4.00 and 2.45 ns
-for about 46 uA more at the fast preset.
+ss). The pair then went to W 7 um at L 0.3 um and the replica to three
+half-width units (section 14.5), which raise the vrep pole. On the
+extraction bench bias_step now gives 3.36 ns at tt, 4.28 ns at ss and
+2.58 ns at ff (signoff run of the block's configuration).
 
 14.3 Bench bias rings with the line alone (open)
 ------------------------------------------------
 
-Symptom: bench bias on the extracted bias_rep gave 6.70 ns at tt and
-7.84 ns at ss against the project's 5 ns, with 45 % and 46 % overshoot at
+Symptom: bench bias on the extracted bias_rep gave 6.11 ns at tt and
+7.95 ns at ss against the project's 5 ns, with 42 % and 46 % overshoot at
 the slow preset (signoff sim of the models configuration with the layout
-key). The earlier amplifier gave 2.48 ns with 3 % overshoot at tt on the
+key). The same circuit gave 3.99 ns at tt on the schematic. The earlier amplifier gave 2.48 ns with 3 % overshoot at tt on the
 schematic.
 
 Cause: bench bias loads vbn with the line alone, about 0.4 pF, where
@@ -1357,12 +1356,31 @@ margin over both loads.
 14.4 Bias current of the faster amplifier
 -----------------------------------------
 
-Symptom: bench bias reads 289 uA from the bias supply at the fast preset
+Symptom: bench bias reads 299 uA from the bias supply at the fast preset
 at tt on the extraction, against 133 uA with the earlier amplifier on the
 schematic (signoff sim).
 
 Cause: the amplifier's tail carries 25.6 reference diodes instead of 6.4,
 and its replica 1.5 times a cell's current instead of half.
 
-Fix: not yet. The extra 0.28 mW counts against the power row, which is
+Fix: not yet. The extra 0.30 mW counts against the power row, which is
 already missed.
+
+14.5 A wider replica moved vbp
+------------------------------
+
+Symptom: with the amplifier's replica drawn at 1.5 times the cell's
+widths (W 1.65, 2.25 and 7.5 um), bench bands at tt gave 3.38 ns at the
+fastest and 17.43 ns at the slowest against 3.12 and 15.46 ns (signoff
+sim, schematic and extraction alike), and bench bias read vbp 39 mV above
+vctrl at the fast preset against 9 mV below.
+
+Cause: the vbp replica keeps its half-width devices, and the models bin
+the lvt devices by width, so the two replicas no longer set the same
+voltages for the same current density. vbn fell by 23 mV.
+
+Fix: the amplifier's replica is three half-width units in parallel,
+repeated instances of the vbp replica's sizes. Bench bias then reads
+vbp 9.5 mV below vctrl and vbn within 0.1 mV of the earlier design at the
+fast preset at tt (extraction), and bench bands at tt gives 3.13 ns at
+the fastest and 15.45 ns at the slowest on the extraction.
