@@ -357,11 +357,14 @@ xc, low, high = tap(x, y3, 4, "vdd", "n")
 c2.connect([("vdd", xc, low)])
 x += TAP_W + GAP
 
-# Mirror fingers interleaved, m1 outside, m2 inside
+# Mirror fingers interleaved, m1 outside, m2 inside. The bar is strapped
+# to the left drain, so amir never reaches channel 3.
 width, sd, gates = mos(x, y3, 4, 0.35, ["amir", "vdd", "vbn", "vdd", "amir"], ["amir"] * 4, "p",
                        lvt=True)
 c2.connect(sd)
-c3_drops += gates
+strap_top = y3 + 4 + 0.2 + 0.31
+box(kit.MET1, x + 0.055, y3 + 3.5, x + 0.285, strap_top, "amir")
+box(kit.MET1, x + 0.055, strap_top - 0.29, gates[0][1], strap_top, "amir")
 x += width + 0.18 + kit.NWELL_SPACE + 0.18
 
 # Replica pfets in a well of their own, three diode fingers and three
@@ -414,7 +417,7 @@ row3_top = y3 + 4 + 0.53
 # Channel 3: gates of row 3
 # ------------------------------------------------------------------
 
-c3 = Channel(row3_top + 0.3, ["amir vbp", "vctrl"])
+c3 = Channel(row3_top + 0.3, ["vbp", "vctrl"])
 c3.connect(c3_drops)
 
 # ------------------------------------------------------------------
