@@ -1327,17 +1327,17 @@ is strapped to its drain in its own row, and the short replica devices
 sit at the top of row 2, so vrep stays in one channel (4.5 fF, 4.68 ns at
 ss). The pair then went to W 7 um at L 0.3 um and the replica to three
 half-width units (section 14.5), which raise the vrep pole. On the
-extraction bench bias_step now gives 3.36 ns at tt, 4.28 ns at ss and
+extraction bench bias_step now gives 3.35 ns at tt, 4.27 ns at ss and
 2.58 ns at ff (signoff run of the block's configuration).
 
 14.3 Bench bias rings with the line alone (open)
 ------------------------------------------------
 
-Symptom: bench bias on the extracted bias_rep gave 6.11 ns at tt and
-7.95 ns at ss against the project's 5 ns, with 42 % and 46 % overshoot at
+Symptom: bench bias on the extracted bias_rep gave 6.09 ns at tt and
+7.92 ns at ss against the project's 5 ns, with 42 % and 45 % overshoot at
 the slow preset (signoff sim of the models configuration with the layout
-key). The same circuit gave 3.99 ns at tt on the schematic. The earlier amplifier gave 2.48 ns with 3 % overshoot at tt on the
-schematic.
+key). The same circuit gave 3.99 ns at tt on the schematic, and the
+earlier amplifier 2.48 ns with 3 % overshoot at tt on the schematic.
 
 Cause: bench bias loads vbn with the line alone, about 0.4 pF, where
 dll_core adds the phase buffer tails and the pump reference for about
@@ -1383,4 +1383,4 @@ Fix: the amplifier's replica is three half-width units in parallel,
 repeated instances of the vbp replica's sizes. Bench bias then reads
 vbp 9.5 mV below vctrl and vbn within 0.1 mV of the earlier design at the
 fast preset at tt (extraction), and bench bands at tt gives 3.13 ns at
-the fastest and 15.45 ns at the slowest on the extraction.
+the fastest and 15.44 ns at the slowest on the extraction.

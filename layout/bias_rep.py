@@ -151,8 +151,7 @@ def tap(x, y, height, net, kind):
         box(kit.NSDM, x - 0.125, y - 0.125, x + TAP_W + 0.125, y + height + 0.125)
         # wider than the kit's enclosure, so the well column meets its width rule
         box(kit.NWELL, x - 0.22, y - 0.22, x + TAP_W + 0.22, y + height + 0.22)
-    xc, m1_low, m1_high = column(x, y, y + height, net, tap=True)
-    return xc, m1_low, m1_high
+    return column(x, y, y + height, net, tap=True)
 
 
 # ------------------------------------------------------------------
@@ -241,7 +240,7 @@ class Channel:
 
 
 # ------------------------------------------------------------------
-# Spines, one a net that spans channels
+# Spines of the nets that span channels
 # ------------------------------------------------------------------
 
 SPINES = {
@@ -267,17 +266,20 @@ xc, low, high = tap(x, y1, 8, "vss", "p")
 c0.connect([("vss", xc, low)])
 x += TAP_W + GAP
 
+# xm_ra beside the tail it sets
 c1_drops = []
 width, sd, gates = mos(x, y1, 5, 0.5, ["na", "vss"], ["na"], "n")
 c0.connect(sd)
 c1_drops += gates
 x += width + GAP
 
+# xm_at, sixteen fingers
 width, sd, gates = mos(x, y1, 8, 0.5, ["vss", "atail"] * 8 + ["vss"], ["na"] * 16, "n")
 c0.connect(sd)
 c1_drops += gates
 x += width + GAP
 
+# xm_rb
 width, sd, gates = mos(x, y1, 4, 1, ["na", "vfl"], ["vfl"], "n")
 c0.connect(sd)
 c1_drops += gates
