@@ -1358,8 +1358,8 @@ half-width units (section 15.5), which raise the vrep pole. On the
 extraction bench bias_step now gives 3.35 ns at tt, 4.27 ns at ss and
 2.58 ns at ff (signoff run of the block's configuration).
 
-15.3 Bench bias rings with the line alone (open)
-------------------------------------------------
+15.3 Bench bias rings with the line alone
+-----------------------------------------
 
 Symptom: bench bias on the extracted bias_rep gave 6.09 ns at tt and
 7.92 ns at ss against the project's 5 ns, with 42 % and 45 % overshoot at
@@ -1377,9 +1377,12 @@ with ideal parts on the schematic) slowed the full-load step at ss to
 without its buffer copies in 2.2 to 3.4 ns but missed 5 ns on the full
 load at ss (6.1 to 8.4 ns, schematic).
 
-Fix: not yet. Bench bias needs the phase buffer tails on vbn, as in
-dll_core, or the amplifier needs a compensation that holds its phase
-margin over both loads.
+Fix: bench bias now loads vbn as dll_core does, with a phase_buf on each
+of the 17 taps (each output on one inverter gate) and a copy of cp_sb's
+reference leg. On the extracted bias_rep it reads 3.17 ns (tt), 4.05 ns
+(ss) and 2.44 ns (ff) against 5 ns, with the headroom unchanged at 126.7,
+41.0 and 166.9 mV (signoff sim of the models configuration). The bench
+now takes about 154 CPU seconds a corner, against 46 before.
 
 15.4 Bias current of the faster amplifier
 -----------------------------------------
