@@ -175,6 +175,13 @@ def pump_levels(vdd):
 def run_fits(root, folder, vdd, bands=tuple(range(model_fits.BANDS))):
     """Block runs at the corner, returning the model's parameters, with
     line fits of the given bands alone."""
+    fits = block_fits(root, folder, vdd)
+    add_lines(root, folder, fits, bands)
+    return fits
+
+
+def block_fits(root, folder, vdd):
+    """Pump, clamp and PFD fits and the loop capacitor, with no line yet."""
     levels_pump = pump_levels(vdd)
     low, high = levels_pump[0] - 0.01 * vdd, levels_pump[-1] + 0.01 * vdd
     waves, pump_sweeps, pump_stop = model_fits.ramps(low, high, vdd, PUMP_RAMP, PUMP_HOLD)
@@ -214,15 +221,35 @@ def run_fits(root, folder, vdd, bands=tuple(range(model_fits.BANDS))):
         raise MeasureError("fit_pfd: no loop capacitance printed")
     overlap, skew_width = model_fits.pfd_overlap(os.path.join(pfd_job[0], "pfd.txt"), vdd, QUIET + 2 * 5e-9 - 1e-9)
 
-    # line, one run a band, a second try with longer plateaus
-    levels = line_levels(preset_fast, preset_slow, vdd)
-    lines = {}
+    return {
+        "vdd": vdd,
+        "c_loop": c_values[0],
+        "preset_fast": preset_fast,
+        "preset_slow": preset_slow,
+        "rail_fast": rails[0],
+        "rail_slow": rails[1],
+        "pfd_reset": overlap,
+        "pfd_skew_width": skew_width,
+        "line": {},
+        "pump": pumps,
+        "clamp": clamp,
+    }
+
+
+def add_lines(root, folder, fits, bands):
+    """Line fits of those bands that fits does not hold yet, one run a
+    band, with a second try at longer plateaus. Band 0 also gives the
+    reference delay."""
+    vdd = fits["vdd"]
+    levels = line_levels(fits["preset_fast"], fits["preset_slow"], vdd)
+    lines = fits["line"]
+    wanted = [band for band in bands if band not in lines]
     for margin in MARGINS:
         jobs = {}
-        for band in bands:
+        for band in wanted:
             if band in lines:
                 continue
-            guesses = delay_guesses(band, levels, pumps[0], margin)
+            guesses = delay_guesses(band, levels, fits["pump"][0], margin)
             pwl, timed, stop = plateaus(levels, BAND_PERIODS[band], guesses)
             job = write(os.path.join(folder, f"fit_line_b{band}"), "line.sp",
                         deck(root, "model_line.sp",
@@ -236,29 +263,15 @@ def run_fits(root, folder, vdd, bands=tuple(range(model_fits.BANDS))):
                 delays = model_fits.plateau_delays(os.path.join(job_folder, "line.txt"), vdd, timed)
                 lines[band] = list(zip(levels, delays))
                 if band == 0:
-                    ref_delay = model_fits.reference_delay(os.path.join(job_folder, "line.txt"), vdd,
-                                                           timed[len(timed) // 2][0])
+                    fits["ref_delay"] = model_fits.reference_delay(os.path.join(job_folder, "line.txt"), vdd,
+                                                                   timed[len(timed) // 2][0])
             except model_fits.PlateauShort as error:
                 short.append(str(error))
         if not short:
             break
     if short:
         raise MeasureError("; ".join(short))
-
-    return {
-        "vdd": vdd,
-        "c_loop": c_values[0],
-        "preset_fast": preset_fast,
-        "preset_slow": preset_slow,
-        "rail_fast": rails[0],
-        "rail_slow": rails[1],
-        "pfd_reset": overlap,
-        "pfd_skew_width": skew_width,
-        "ref_delay": ref_delay,
-        "line": lines,
-        "pump": pumps,
-        "clamp": clamp,
-    }
+    return fits
 
 
 def print_fits(fits):
@@ -497,12 +510,7 @@ def agree_fits(root, folder, vdd, period):
     for band in range(2, model_fits.BANDS):
         if not model_agree.higher_band_may_win(fits["line"], fits["preset_fast"], fits["preset_slow"], periods):
             break
-
-        # band 0 carries the reference delay fit, so it is run again
-        more = run_fits(root, os.path.join(folder, f"fit_more_b{band}"), vdd, bands=(0, band))
-        if more["line"][0] != fits["line"][0]:
-            raise MeasureError(f"band 0 fitted again beside band {band} gave another line")
-        fits["line"][band] = more["line"][band]
+        add_lines(root, folder, fits, (band,))
     model_agree.check_band_order(fits["line"])
     return fits
 

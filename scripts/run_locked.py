@@ -24,7 +24,6 @@ SLOW_PRESET = 23 / 40
 # that point. A step near the slow preset, where the bias current is
 # lowest, takes about 9 ns before the delay stops moving fast.
 SETTLE = 9e-9
-BAND0_CORNERS = ("tt_1v80_27c", "ss_1v71_125c")
 SWEEP = [
     (0, FAST_PRESET, 19e-9),
     (0, (FAST_PRESET + SLOW_PRESET) / 2, 20e-9),
@@ -117,14 +116,11 @@ def held_points(root, folder, vdd, sweep):
     return [(band, share * vdd, delay) for (band, share, _), delay in zip(sweep, delays)]
 
 
-def held_sweep(root, folder, vdd, corner):
+def held_sweep(root, folder, vdd):
     # Band 0's slots lead the sweep, so a run cut after them reads them
-    # exactly as the whole sweep does. The cut run is tried only at the
-    # corners where band 0 has reached the period, and the whole sweep
-    # follows if it does not.
-    points = []
-    if corner in BAND0_CORNERS:
-        points = held_points(root, folder, vdd, [slot for slot in SWEEP if slot[0] == 0])
+    # exactly as the whole sweep does. The whole sweep follows only where
+    # band 0 does not reach the period.
+    points = held_points(root, folder, vdd, [slot for slot in SWEEP if slot[0] == 0])
     if not figures.brackets(points, 0, PERIOD):
         points = held_points(root, folder, vdd, SWEEP)
     for band, vctrl, delay in points:
@@ -227,7 +223,7 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
-        band, vstart = held_sweep(root, folder, vdd, os.environ.get("SIGNOFF_CORNER", ""))
+        band, vstart = held_sweep(root, folder, vdd)
         print(f"start_band = {band}")
         print(f"start_vctrl_v = {vstart:.4f}")
         if sys.argv[1] == "ripple":

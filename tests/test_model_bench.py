@@ -52,3 +52,109 @@ def test_all_bands_fitted_need_no_stand_in():
 def test_no_band_between_the_presets_fails():
     with pytest.raises(MeasureError):
         model_bench.agree_parameters(fits({0: line(0.95), 1: line(0.65)}), PERIOD)
+
+
+# ------------------------------------------------------------------
+# Fits made once
+# ------------------------------------------------------------------
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+
+
+@pytest.fixture
+def fake_runs(monkeypatch):
+    """Replace ngspice and the fit readers, and log the folders of each
+    batch of runs. A band's line is 3 ns a band slower at every level."""
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    runs = []
+    short = set()
+
+    def run_all(jobs, processes=2):
+        runs.append([os.path.basename(folder) for folder, _ in jobs])
+        for folder, _ in jobs:
+            open(os.path.join(folder, "run.log"), "w").close()
+
+    def plateau_delays(path, vdd, timed):
+        band = int(os.path.basename(os.path.dirname(path))[len("fit_line_b"):])
+        if band in short:
+            short.discard(band)
+            raise model_fits.PlateauShort(f"band {band} short")
+        return [3e-9 * (band + 1) + 0.5e-9 * k for k in range(len(timed))]
+
+    printed = {"v(vpre)": [0.675, 1.035], "c_loop": [1.47e-12]}
+    monkeypatch.setattr(model_bench, "run_all", run_all)
+    monkeypatch.setattr(model_fits, "printed_values", lambda text, name: printed[name])
+    monkeypatch.setattr(model_fits, "read_ramps", lambda *args: {band: None for band in range(4)})
+    monkeypatch.setattr(model_fits, "ramp_curves", lambda sweep: ([20e-6] * 46, [21e-6] * 46, [0.0] * 46))
+    monkeypatch.setattr(model_fits, "ramp_rails", lambda *args: (0.63, 1.08))
+    monkeypatch.setattr(model_fits, "pfd_overlap", lambda *args: (160e-12, 204e-12))
+    monkeypatch.setattr(model_fits, "plateau_delays", plateau_delays)
+    monkeypatch.setattr(model_fits, "reference_delay", lambda *args: 1.05e-9)
+    return runs, short, printed
+
+
+def read(path):
+    with open(path) as handle:
+        return handle.read()
+
+
+def test_added_band_reuses_the_block_fits(fake_runs, tmp_path):
+    runs, _, _ = fake_runs
+    fits = model_bench.run_fits(ROOT, str(tmp_path), 1.8, bands=(0, 1))
+    assert runs == [["fit_pump", "fit_pfd"], ["fit_line_b0", "fit_line_b1"]]
+    band0 = list(fits["line"][0])
+    model_bench.add_lines(ROOT, str(tmp_path), fits, (2,))
+    assert runs[2:] == [["fit_line_b2"]]
+    assert sorted(fits["line"]) == [0, 1, 2]
+    assert fits["line"][0] == band0
+    assert fits["line"][2][0][1] == pytest.approx(9e-9)
+    assert fits["ref_delay"] == pytest.approx(1.05e-9)
+
+
+def test_added_band_writes_the_deck_of_a_fresh_fit(fake_runs, tmp_path):
+    fits = model_bench.run_fits(ROOT, str(tmp_path / "once"), 1.8, bands=(0, 1))
+    model_bench.add_lines(ROOT, str(tmp_path / "once"), fits, (2,))
+    fresh = model_bench.run_fits(ROOT, str(tmp_path / "fresh"), 1.8, bands=(0, 2))
+    added = read(tmp_path / "once" / "fit_line_b2" / "line.sp")
+    assert added == read(tmp_path / "fresh" / "fit_line_b2" / "line.sp")
+    assert added != read(tmp_path / "once" / "fit_line_b1" / "line.sp")
+    assert fits["line"][2] == fresh["line"][2]
+
+
+def test_agree_fits_runs_the_block_fits_once(fake_runs, monkeypatch, tmp_path):
+    runs, _, _ = fake_runs
+    monkeypatch.setattr(model_bench.model_agree, "higher_band_may_win", lambda lines, *args: max(lines) < 2)
+    fits = model_bench.agree_fits(ROOT, str(tmp_path), 1.8, PERIOD)
+    assert runs == [["fit_pump", "fit_pfd"], ["fit_line_b0", "fit_line_b1"], ["fit_line_b2"]]
+    assert sorted(fits["line"]) == [0, 1, 2]
+
+
+def test_short_plateau_runs_that_band_again_alone(fake_runs, tmp_path):
+    runs, short, _ = fake_runs
+    fits = model_bench.run_fits(ROOT, str(tmp_path), 1.8, bands=(0, 1))
+    first = read(tmp_path / "fit_line_b1" / "line.sp")
+    short.add(2)
+    model_bench.add_lines(ROOT, str(tmp_path), fits, (2,))
+    assert runs[2:] == [["fit_line_b2"], ["fit_line_b2"]]
+    assert sorted(fits["line"]) == [0, 1, 2]
+    assert read(tmp_path / "fit_line_b1" / "line.sp") == first
+
+
+def test_band_short_at_every_margin_fails(fake_runs, monkeypatch, tmp_path):
+    fits = model_bench.run_fits(ROOT, str(tmp_path), 1.8, bands=(0, 1))
+
+    def always_short(path, vdd, timed):
+        raise model_fits.PlateauShort("band 2 short")
+
+    monkeypatch.setattr(model_fits, "plateau_delays", always_short)
+    with pytest.raises(MeasureError):
+        model_bench.add_lines(ROOT, str(tmp_path), fits, (2,))
+    assert 2 not in fits["line"]
+
+
+def test_one_preset_printed_fails(fake_runs, tmp_path):
+    _, _, printed = fake_runs
+    printed["v(vpre)"] = [0.675]
+    with pytest.raises(MeasureError):
+        model_bench.run_fits(ROOT, str(tmp_path), 1.8, bands=(0, 1))

@@ -34,7 +34,7 @@ def delay_table(band0, band1):
 
 def test_band_zero_alone_when_it_brackets(monkeypatch, capsys):
     runs = fake_runs(monkeypatch, delay_table((3.1e-9, 4.2e-9, 6.2e-9), (4.4e-9, 5.9e-9, 8.6e-9)))
-    band, vstart = run_locked.held_sweep("root", "folder", VDD, "tt_1v80_27c")
+    band, vstart = run_locked.held_sweep("root", "folder", VDD)
     assert band == 0
     assert len(runs) == 1 and {band for band, _ in runs[0]} == {0}
     assert run_locked.SLOW_PRESET * VDD > vstart > (run_locked.FAST_PRESET + run_locked.SLOW_PRESET) / 2 * VDD
@@ -43,19 +43,25 @@ def test_band_zero_alone_when_it_brackets(monkeypatch, capsys):
 
 def test_whole_sweep_when_band_zero_is_short(monkeypatch):
     runs = fake_runs(monkeypatch, delay_table((2.1e-9, 2.9e-9, 4.1e-9), (3.0e-9, 4.0e-9, 5.6e-9)))
-    band, vstart = run_locked.held_sweep("root", "folder", VDD, "ss_1v71_125c")
+    band, vstart = run_locked.held_sweep("root", "folder", VDD)
     assert band == 1
     assert len(runs) == 2 and [slot[:2] for slot in run_locked.SWEEP] == runs[1]
 
 
-def test_whole_sweep_at_once_at_other_corners(monkeypatch):
-    runs = fake_runs(monkeypatch, delay_table((3.1e-9, 4.2e-9, 6.2e-9), (4.4e-9, 5.9e-9, 8.6e-9)))
-    band, _ = run_locked.held_sweep("root", "folder", VDD, "ff_1v89_m40c")
-    assert band == 0
-    assert len(runs) == 1 and [slot[:2] for slot in run_locked.SWEEP] == runs[0]
+def test_band_zero_slots_lead_the_whole_sweep():
+    band0 = [slot for slot in run_locked.SWEEP if slot[0] == 0]
+    assert run_locked.SWEEP[:len(band0)] == band0
+
+
+def test_band_one_taken_from_the_whole_sweep_when_band_zero_is_long(monkeypatch):
+    runs = fake_runs(monkeypatch, delay_table((5.3e-9, 7.0e-9, 9.9e-9), (4.4e-9, 5.9e-9, 8.6e-9)))
+    band, vstart = run_locked.held_sweep("root", "folder", VDD)
+    assert band == 1
+    assert len(runs) == 2 and {band for band, _ in runs[0]} == {0}
+    assert run_locked.FAST_PRESET * VDD < vstart < (run_locked.FAST_PRESET + run_locked.SLOW_PRESET) / 2 * VDD
 
 
 def test_no_band_brackets_fails(monkeypatch):
     fake_runs(monkeypatch, delay_table((2.1e-9, 2.9e-9, 4.1e-9), (2.2e-9, 3.0e-9, 4.2e-9)))
     with pytest.raises(run_locked.figures.MeasureError):
-        run_locked.held_sweep("root", "folder", VDD, "tt_1v80_27c")
+        run_locked.held_sweep("root", "folder", VDD)
