@@ -72,7 +72,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save xdut.ck0 ph0 lock dropped rail lead lag xdut.vctrl
-tran 50p $STOP
+tran 50p $STOP 0 $STEP
 let ck0 = v(xdut.ck0)
 let ck16 = v(ph0)
 let lock = v(lock)

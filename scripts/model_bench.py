@@ -485,6 +485,12 @@ AGREE_BASELINE = 4
 MODEL_JUMP_CYCLE = 500     # the model has locked by then in every band
 EDGE = 80e-12
 
+# Near lock the loop moves the line by a few ps a cycle, the size of the
+# integration error on its edges, so the transistor run caps its step at
+# 12.5 ps. A 6.25 ps cap moved step_error_pct by 1.1 points at tt, where
+# 25 ps and 50 ps were 9 and 17 points off.
+AGREE_STEP = 12.5e-12
+
 
 def agree_band(fits, period):
     """The band whose lock level for period and for the stretched period
@@ -570,7 +576,8 @@ def run_agree(root, folder, fits, params):
     job = write(os.path.join(folder, "loop"), "agree.sp",
                 deck(root, "model_agree.sp",
                      {"band0_on": band & 1, "band1_on": band >> 1, "release": 3e-9, "vctrl_start": f"{level:.5f}"},
-                     {"$REFERENCE": reference_pwl(edges, vdd), "$STOP": f"{edges[-1] + period:.6e}"}))
+                     {"$REFERENCE": reference_pwl(edges, vdd), "$STOP": f"{edges[-1] + period:.6e}",
+                      "$STEP": f"{AGREE_STEP:.4g}"}))
     run_all([job])
     columns, time_name = read_table(os.path.join(job[0], "agree.txt"))
     time = columns[time_name]
