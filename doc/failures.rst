@@ -1211,8 +1211,8 @@ Fix: none yet. A longer settle or a start without the forced pump would
 change the compared corrections, so the agreement row keeps the present
 start until section 12.7 is resolved.
 
-12.12 The transistor loop's corrections move with the time step (open)
------------------------------------------------------------------------
+12.12 The transistor loop's corrections move with the time step
+---------------------------------------------------------------
 
 Symptom: the transistor loop deck of bench agree (commit 28519f1,
 schematic) was run again in plain ngspice with its maximum time step
@@ -1227,9 +1227,106 @@ line's edges. With a 50 ps print step and no explicit limit, ngspice caps
 the step at 50 ps, and two thirds of the steps of the tt run sat at that
 cap.
 
-Fix: none yet. The run keeps its 50 ps step, and the 100 ps step was
-rejected as a cost saving. Whether 50 ps has converged is open, and bears
-on section 12.7.
+Fix: the 100 ps step was rejected as a cost saving. The 50 ps step had
+not converged either, and the run now caps its step at 12.5 ps (section
+12.13).
+
+12.13 Step correction at a converged time step (open)
+-----------------------------------------------------
+
+Symptom: with the step of the transistor loop run halved from 50 to
+25 ps, step_error_pct moved from 102.8 to 94.3 % at tt and from 83.3 to
+63.7 % at ss, so the 50 ps run of section 12.12 had not converged.
+
+The transistor loop decks that bench agree wrote at tt and ss in the CI
+sign-off run of commit b490639 (schematic, with the circuits of this
+commit) were run again in plain ngspice with the sign-off's settings, one
+process a core, changing only the maximum time step. Each was compared
+with the model run of the same sign-off run. The table below gives the
+figures and the CPU seconds of each loop run under /usr/bin/time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step cap
+     - step_error_pct
+     - g_transistor_phase
+     - g_transistor_period
+     - CPU seconds
+   * - tt_1v80_27c
+     - 50 ps
+     - 102.8
+     - 0.294
+     - 0.150
+     - 368
+   * - tt_1v80_27c
+     - 25 ps
+     - 94.3
+     - 0.297
+     - 0.169
+     - 543
+   * - tt_1v80_27c
+     - 12.5 ps
+     - 85.3
+     - 0.267
+     - 0.160
+     - 888
+   * - tt_1v80_27c
+     - 6.25 ps
+     - 86.4
+     - 0.265
+     - 0.164
+     - 1,872
+   * - tt_1v80_27c
+     - 50 ps, trtol 1
+     - 91.1
+     - 0.309
+     - 0.151
+     - 965
+   * - ss_1v71_125c
+     - 50 ps
+     - 83.3
+     - 0.180
+     - 0.072
+     - not measured
+   * - ss_1v71_125c
+     - 25 ps
+     - 63.7
+     - 0.205
+     - 0.126
+     - 713
+   * - ss_1v71_125c
+     - 12.5 ps
+     - 63.9
+     - 0.202
+     - 0.141
+     - 1,278
+
+From 12.5 to 6.25 ps the figure moved by 1.1 points at tt, and from 25
+to 12.5 ps by 0.2 points at ss, so 12.5 ps has converged at both corners.
+The fitted gains of the transistor run still move by up to 12 %, because
+they are fitted over the tail of each correction, where the drift of
+section 12.11 weighs most. A tighter truncation tolerance (trtol 1) at
+the 50 ps cap cost more than the 12.5 ps cap and stayed 6 points off.
+
+Cause: at the converged step the worst cycle at both corners is the first
+edge launched after the phase step. On it the transistor line is longer by
+27.4 ps (tt) and 24.5 ps (ss), the model's line by 64.9 and 49.1 ps. The
+transistor's peak correction, one edge later, is 44.0 and 38.5 ps against
+the model's 65.5 and 50.1 ps. A model edge takes its whole delay as it
+enters, and the step's PFD pulse has ended by then, while the transistor
+line takes up the change of vctrl through bias_rep during the edge's
+transit. The smaller peak also shows that the 500 ps pulse of the step
+moves the transistor line by about a third less than the model's DC pump
+current predicts. After the peak the transistor correction carries the
+drift of section 12.11: the baseline still falls by 2.8 to 7.5 ps a cycle
+at tt, and the phase step's correction ends at -18.5 ps rather than zero.
+
+Fix: bench agree caps the loop run's step at 12.5 ps. The row stays open
+at 85.3 % (tt) and 63.9 % (ss) on the schematic. The first-edge timing,
+the charge of a long PFD pulse and the unsettled start remain, and are
+not tuned against the row.
 
 13. Integration of the changed blocks
 =====================================

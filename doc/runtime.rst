@@ -63,15 +63,17 @@ and, where the row names two frequencies, for each of them.
        section 12.10)
    * - agree
      - pump, PFD and C_loop fits and the lines of bands 0 and 1, with a
-       higher band's line only where that band could still be chosen at
-       200 MHz (band 2 at ff), then one transistor loop run with a phase
-       step and a 2 % period step that ends after its last compared edge,
-       and the same steps on the model
-     - 585 (tt) with the fits and the loop run saving only their traces,
-       against 814 (tt), 870 (ss) and 1,511 (ff, where band 2 is fitted in
-       a second pass) with every node saved, of which the loop run took
-       690 at ff. With all four line fits the bench took 944 at tt on a
-       less loaded machine
+       higher band's line added to the same fits only where that band
+       could still be chosen at 200 MHz (band 2 at ff), then one
+       transistor loop run at a 12.5 ps step cap with a phase step and a
+       2 % period step that ends after its last compared edge, and the
+       same steps on the model
+     - AGREETT (tt) at the 12.5 ps step cap, against 585 (tt) at 50 ps
+       with the fits and the loop run saving only their traces, and 814
+       (tt), 870 (ss) and 1,511 (ff, with a second pass of the pump, PFD
+       and band 0 fits beside band 2) with every node saved, of which the
+       loop run took 690 at ff. With all four line fits the bench took
+       944 at tt on a less loaded machine
    * - spe
      - lock point on a 100-device deck, then a five-cycle skew sweep of the
        front end at a 10 ps step, 8 seeds at 100 and 200 MHz. The sweep
@@ -87,10 +89,10 @@ and, where the row names two frequencies, for each of them.
        and 301 with the five-cycle sweep. Plain ngspice ran seed 1's two
        sweep decks back to back in 27.6 and 42.5
    * - ripple
-     - held line sweep of 61 ns in band 0 at tt and ss (129 ns in bands 0
-       and 1 elsewhere), then 262 ns of the loop started in lock at a 25 ps
-       step
-     - 496 (tt), 385 (ss)
+     - held line sweep of 61 ns in band 0, followed by the whole 129 ns
+       in bands 0 and 1 where band 0 does not reach the period (ff), then
+       262 ns of the loop started in lock at a 25 ps step
+     - 496 (tt), 385 (ss), 582 (ff, with both held sweeps)
    * - power
      - held line sweep of 61 ns, 86 ns of the loop in lock, dll_ctrl estimate
      - 189 (tt)
@@ -131,6 +133,27 @@ save only the traces that they write. The runs of bands, model and agree
 at tt, line at ss and first_pulse at tt with the save lists (signoff sim,
 schematic, the five benches at once on the 8 cores, /usr/bin/time) printed
 every figure equal to the runs before the change.
+
+Bench agree caps the step of its transistor loop run at 12.5 ps, where the
+step correction has converged (design failures section 12.13). The loop
+run alone took 368 CPU seconds at 50 ps, 543 at 25 ps and 888 at 12.5 ps
+at tt, and 713 at 25 ps and 1,278 at 12.5 ps at ss (plain ngspice on the
+decks of the CI sign-off run of b490639, schematic, one process a core,
+/usr/bin/time). At ff the bench used to run the pump, PFD and band 0 fits
+a second time beside band 2's line, and now adds band 2's line to the fits
+made once. Replayed on the stored outputs of that CI run at ff, every deck
+that the bench writes, the model's parameter file and every figure that it
+prints were equal to the run before the change. The second pass had taken
+about 330 CPU seconds there, an estimate from its file times on a loaded
+machine.
+
+Benches ripple and power try the band 0 held sweep at every corner, and
+run the whole sweep only where band 0 does not reach the period. At ff
+band 0's slow preset reads 4.48 ns, so the band 0 run of 61 ns comes on top
+of the whole sweep there. That run took 52 CPU seconds alone and read band
+0's three delays equal to the whole sweep's. Bench ripple at ff took 582
+CPU seconds this way (signoff sim, schematic) and printed every figure
+equal to the CI sign-off run of b490639 (dj_pkpk_ps 27.431).
 
 The bands, pfd_cp, lock_det and div_mon figures are user and system CPU
 seconds of `signoff sim` under /usr/bin/time, one corner at a time, with
