@@ -68,7 +68,7 @@ and, where the row names two frequencies, for each of them.
        transistor loop run at a 12.5 ps step cap with a phase step and a
        2 % period step that ends after its last compared edge, and the
        same steps on the model
-     - AGREETT (tt) at the 12.5 ps step cap, against 585 (tt) at 50 ps
+     - 1,104 (tt) at the 12.5 ps step cap, against 585 (tt) at 50 ps
        with the fits and the loop run saving only their traces, and 814
        (tt), 870 (ss) and 1,511 (ff, with a second pass of the pump, PFD
        and band 0 fits beside band 2) with every node saved, of which the
@@ -139,7 +139,9 @@ step correction has converged (design failures section 12.13). The loop
 run alone took 368 CPU seconds at 50 ps, 543 at 25 ps and 888 at 12.5 ps
 at tt, and 713 at 25 ps and 1,278 at 12.5 ps at ss (plain ngspice on the
 decks of the CI sign-off run of b490639, schematic, one process a core,
-/usr/bin/time). At ff the bench used to run the pump, PFD and band 0 fits
+/usr/bin/time). The whole bench at tt took 1,104 CPU seconds at the
+12.5 ps cap against 585 at 50 ps (signoff sim, schematic, /usr/bin/time),
+and printed step_error_pct 85.27 % as the plain run did. At ff the bench used to run the pump, PFD and band 0 fits
 a second time beside band 2's line, and now adds band 2's line to the fits
 made once. Replayed on the stored outputs of that CI run at ff, every deck
 that the bench writes, the model's parameter file and every figure that it
