@@ -1302,6 +1302,18 @@ figures and the CPU seconds of each loop run under /usr/bin/time.
      - 0.202
      - 0.141
      - 1,278
+   * - ff_1v89_m40c
+     - 50 ps
+     - 59.3
+     - 0.039
+     - 0.235
+     - not measured
+   * - ff_1v89_m40c
+     - 12.5 ps
+     - 63.9
+     - 0.024
+     - 0.195
+     - 854
 
 From 12.5 to 6.25 ps the figure moved by 1.1 points at tt, and from 25
 to 12.5 ps by 0.2 points at ss, so 12.5 ps has converged at both corners.
@@ -1323,8 +1335,14 @@ current predicts. After the peak the transistor correction carries the
 drift of section 12.11: the baseline still falls by 2.8 to 7.5 ps a cycle
 at tt, and the phase step's correction ends at -18.5 ps rather than zero.
 
-Fix: bench agree caps the loop run's step at 12.5 ps. The row stays open
-at 85.3 % (tt) and 63.9 % (ss) on the schematic. The first-edge timing,
+At ff (band 1) only the 12.5 ps step was added, so convergence there is
+not shown. Its start is further from settled than at tt: the baseline
+rises from -134 to -47 ps over the six edges before the phase step, and
+the phase step's correction ends at 72 ps, where the model's ends at 3 ps.
+
+Fix: bench agree caps the loop run's step at 12.5 ps, and printed 85.27 %
+at tt under signoff sim, equal to the plain run. The row stays open at
+85.3 % (tt), 63.9 % (ss) and 63.9 % (ff) on the schematic. The first-edge timing,
 the charge of a long PFD pulse and the unsettled start remain, and are
 not tuned against the row.
 

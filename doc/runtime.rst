@@ -135,19 +135,19 @@ schematic, the five benches at once on the 8 cores, /usr/bin/time) printed
 every figure equal to the runs before the change.
 
 Bench agree caps the step of its transistor loop run at 12.5 ps, where the
-step correction has converged (design failures section 12.13). The loop
-run alone took 368 CPU seconds at 50 ps, 543 at 25 ps and 888 at 12.5 ps
-at tt, and 713 at 25 ps and 1,278 at 12.5 ps at ss (plain ngspice on the
-decks of the CI sign-off run of b490639, schematic, one process a core,
-/usr/bin/time). The whole bench at tt took 1,104 CPU seconds at the
-12.5 ps cap against 585 at 50 ps (signoff sim, schematic, /usr/bin/time),
-and printed step_error_pct 85.27 % as the plain run did. At ff the bench used to run the pump, PFD and band 0 fits
-a second time beside band 2's line, and now adds band 2's line to the fits
-made once. Replayed on the stored outputs of that CI run at ff, every deck
-that the bench writes, the model's parameter file and every figure that it
-prints were equal to the run before the change. The second pass had taken
-about 330 CPU seconds there, an estimate from its file times on a loaded
-machine.
+step correction has converged (design failures section 12.13). The loop run
+alone took 368 CPU seconds at 50 ps, 543 at 25 ps and 888 at 12.5 ps at tt,
+713 at 25 ps and 1,278 at 12.5 ps at ss, and 854 at 12.5 ps at ff (plain
+ngspice on the decks of the CI sign-off run of b490639, schematic, one
+process a core, /usr/bin/time). The whole bench at tt took 1,104 CPU seconds
+at the 12.5 ps cap against 585 at 50 ps (signoff sim, schematic,
+/usr/bin/time), and printed step_error_pct 85.27 % as the plain run did. At
+ff the bench used to run the pump, PFD and band 0 fits a second time beside
+band 2's line, and now adds band 2's line to the fits made once. Replayed on
+the stored outputs of that CI run at ff, every deck that the bench writes,
+the model's parameter file and every figure that it prints were equal to the
+run before the change. The second pass had taken about 330 CPU seconds
+there, an estimate from its file times on a loaded machine.
 
 Benches ripple and power try the band 0 held sweep at every corner, and
 run the whole sweep only where band 0 does not reach the period. At ff
