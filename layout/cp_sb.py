@@ -1,0 +1,482 @@
+# ------------------------------------------------------------------
+# cp_sb.py   layout of the replica-biased charge pump
+# ------------------------------------------------------------------
+"""Draw cp_sb: cp_sb.py GDS.
+
+Devices sit in rows with their gates horizontal. Every terminal drops a
+met1 stub into the met2 track of its net in the channel below its row,
+and met3 columns join the tracks of one net across channels.
+"""
+
+import os
+import re
+import sys
+
+import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCHEMATIC = os.path.join(ROOT, "circuits", "cp_sb.sp")
+CELL = "cp_sb"
+
+PORTS = ["up", "dn", "vctrl", "vbn", "band0", "band1", "preset_fast",
+         "preset_slow", "rail", "vdd", "vss"]
+PROBES = ["vfp", "vsp", "divf"]
+
+# ------------------------------------------------------------------
+# Pitches
+# ------------------------------------------------------------------
+SD        = 0.29    # source or drain length, contact and spacings
+STUB      = 0.26    # met1 stub width, holds a via1 with side enclosure
+TRACK     = 0.28    # met2 track width, holds a via2
+TRACK_PITCH = 0.46
+SPINE     = 0.34    # met3 column width
+SPINE_PITCH = 0.7
+GAP_X     = 1.1     # island edge to next island, beyond W
+TAP_H     = 0.41
+TAP_GAP   = 0.45    # tap diffusion to device diffusion
+
+
+# ------------------------------------------------------------------
+# Schematic
+# ------------------------------------------------------------------
+def read_devices(path):
+    devices = {}
+    for line in open(path):
+        line = line.split("$")[0].strip()
+        if not line or line[0] != "x":
+            continue
+        words = line.split()
+        name = words[0]
+        model = next(w for w in words if w.startswith("sky130_fd_pr__"))
+        nets = words[1:words.index(model)]
+        params = dict(re.findall(r"(\w+)=([\d.]+)", line))
+        devices[name] = {"name": name, "model": model, "nets": nets,
+                         "w": float(params.get("w", 0)),
+                         "l": float(params.get("l", 0))}
+    return devices
+
+
+# ------------------------------------------------------------------
+# Drawing
+# ------------------------------------------------------------------
+class Canvas:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(CELL)
+        self.layers = {}
+
+    def layer(self, spec):
+        if spec not in self.layers:
+            self.layers[spec] = self.layout.layer(*spec)
+        return self.layers[spec]
+
+    def box(self, spec, x1, y1, x2, y2):
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        self.cell.shapes(self.layer(spec)).insert(
+            db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
+
+    def text(self, spec, name, x, y):
+        self.cell.shapes(self.layer(spec)).insert(
+            db.DText(name, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+    def write(self, path):
+        for spec in list(self.layers):
+            region = db.Region(self.cell.shapes(self.layer(spec)))
+            if spec in (kit.MET1_LABEL, kit.MET2_LABEL):
+                continue
+            self.cell.shapes(self.layer(spec)).clear()
+            self.cell.shapes(self.layer(spec)).insert(region.merged())
+        self.layout.write(path)
+
+
+def snap(value):
+    return round(value / kit.GRID) * kit.GRID
+
+
+def cut(canvas, spec, x, y, size):
+    canvas.box(spec, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+# ------------------------------------------------------------------
+# Transistor, gate horizontal, drain at the bottom
+# ------------------------------------------------------------------
+class Terminal:
+    def __init__(self, net, x, y):
+        self.net = net
+        self.x = x
+        self.y = y
+
+
+def mosfet(canvas, device, x0, top, body):
+    """Island of width W from x0, top edge at top. Returns the stub terminals."""
+    w, length = device["w"], device["l"]
+    drain, gate, source, _ = device["nets"]
+    if drain == body:
+        drain, source = source, drain
+    bottom = top - 2 * SD - length
+    gate_lo = bottom + SD
+    gate_hi = gate_lo + length
+    gate_y = (gate_lo + gate_hi) / 2
+
+    canvas.box(kit.DIFF, x0, bottom, x0 + w, top)
+    canvas.box(kit.POLY, x0 - kit.POLY_OVER_DIFF, gate_lo, x0 + w + 0.16, gate_hi)
+    pad_h = max(length, 0.33)
+    canvas.box(kit.POLY, x0 + w + 0.16, gate_y - pad_h / 2, x0 + w + 0.49, gate_y + pad_h / 2)
+
+    # gate contact, 0.235 from the p diffusion
+    gx = x0 + w + 0.325
+    cut(canvas, kit.LICON, gx, gate_y, kit.CONTACT)
+    canvas.box(kit.NPC, gx - 0.185, gate_y - 0.185, gx + 0.185, gate_y + 0.185)
+    canvas.box(kit.LI, gx - 0.085, gate_y - 0.175, gx + 0.085, gate_y + 0.175)
+    cut(canvas, kit.MCON, gx, gate_y, kit.CONTACT)
+    terminals = [Terminal(gate, gx, gate_y + 0.145)]
+
+    # contact rows
+    count = max(1, int((w - 0.08 - 0.17) / 0.34 + 1e-9) + 1)
+    span = (count - 1) * 0.34
+    xs = [x0 + w / 2 - span / 2 + i * 0.34 for i in range(count)]
+    s_y = top - 0.06 - 0.085
+    d_y = bottom + 0.06 + 0.085
+    for x in xs:
+        cut(canvas, kit.LICON, x, s_y, kit.CONTACT)
+        cut(canvas, kit.LICON, x, d_y, kit.CONTACT)
+    canvas.box(kit.LI, xs[0] - 0.185, d_y - 0.085, xs[-1] + 0.185, d_y + 0.085)
+    dx = x0 + w / 2
+    cut(canvas, kit.MCON, dx, d_y, kit.CONTACT)
+    terminals.append(Terminal(drain, dx, d_y + 0.145))
+
+    if source == body:
+        canvas.box(kit.LI, xs[0] - 0.185, s_y - 0.085, xs[-1] + 0.185, top + TAP_GAP + 0.1)
+    else:
+        sx = x0 - 0.35
+        canvas.box(kit.LI, sx - 0.085, s_y - 0.085, xs[-1] + 0.185, s_y + 0.085)
+        cut(canvas, kit.MCON, sx, s_y, kit.CONTACT)
+        terminals.append(Terminal(source, sx, s_y + 0.145))
+    return terminals, bottom
+
+
+def island_lvt(device):
+    return device["model"].endswith("_lvt")
+
+
+# ------------------------------------------------------------------
+# Rows
+# ------------------------------------------------------------------
+class Row:
+    def __init__(self, kind, names, mirror_from=None):
+        self.kind = kind            # "p", "n" or "res"
+        self.names = names
+        self.mirror_from = mirror_from
+
+
+def device_row(canvas, devices, row, x_start, top):
+    """Tap strip on top, islands below. Returns terminals and the lowest edge."""
+    body = "vdd" if row.kind == "p" else "vss"
+    island_top = top - TAP_H - TAP_GAP
+    x = x_start
+    terminals, lowest = [], island_top
+    spans, lvt_spans = [], []
+    for name in row.names:
+        if name is None:
+            x += 1.0
+            continue
+        device = devices.pop(name)
+        found, bottom = mosfet(canvas, device, x, island_top, body)
+        terminals += found
+        lowest = min(lowest, bottom)
+        if island_lvt(device):
+            lvt_spans.append((x, x + device["w"], bottom, island_top))
+        spans.append(x + device["w"])
+        x += device["w"] + GAP_X
+    x_end = x - GAP_X + 0.6
+
+    # tap strip and rail
+    tap_lo = top - TAP_H
+    canvas.box(kit.TAP, x_start - 0.6, tap_lo, x_end, top)
+    xx = x_start - 0.45
+    while xx < x_end - 0.15:
+        cut(canvas, kit.LICON, xx, tap_lo + TAP_H / 2, kit.CONTACT)
+        xx += 0.34
+    canvas.box(kit.LI, x_start - 0.6, tap_lo + 0.04, x_end, top - 0.04)
+    xx = x_start - 0.45
+    while xx < x_end - 0.15:
+        cut(canvas, kit.MCON, xx, tap_lo + TAP_H / 2, kit.CONTACT)
+        xx += 0.7
+    canvas.box(kit.MET1, x_start - 0.6, tap_lo, x_end, top)
+
+    # implants and wells
+    implant_split = island_top + TAP_GAP / 2
+    device_implant = kit.PSDM if row.kind == "p" else kit.NSDM
+    tap_implant = kit.NSDM if row.kind == "p" else kit.PSDM
+    canvas.box(device_implant, x_start - 0.75, lowest - 0.2, x_end + 0.15, implant_split)
+    canvas.box(tap_implant, x_start - 0.75, implant_split, x_end + 0.15, top + 0.125)
+    if row.kind == "p":
+        canvas.box(kit.NWELL, x_start - 0.8, lowest - 0.2, x_end + 0.2, top + 0.2)
+    for x1, x2, y1, y2 in lvt_spans:
+        canvas.box(kit.LVTN, x1 - 0.2, y1 + SD - 0.2, x2 + 0.2, y2 - SD + 0.2)
+    return terminals, lowest, x_end, (tap_lo + top) / 2
+
+
+# ------------------------------------------------------------------
+# Poly resistors, vertical, contact heads at both ends
+# ------------------------------------------------------------------
+HEAD = 2.08
+RES_PITCH = 1.1
+
+
+def resistor(canvas, x0, bottom, width, length, xhigh):
+    """Body from bottom to bottom + length. Returns head centres (low, high)."""
+    top = bottom + length
+    canvas.box(kit.POLY, x0, bottom - HEAD, x0 + width, top + HEAD)
+    canvas.box(kit.POLY_RES, x0, bottom, x0 + width, top)
+    xc = x0 + width / 2
+    for y1, y2 in ((bottom - 2.0, bottom), (top, top + 2.0)):
+        canvas.box(kit.LICON, xc - 0.095, y1, xc + 0.095, y2)
+    canvas.box(kit.LI, x0, bottom - HEAD, x0 + width, bottom + 0.08)
+    canvas.box(kit.LI, x0, top - 0.08, x0 + width, top + HEAD)
+    return (xc, bottom - HEAD + 0.2), (xc, top + HEAD - 0.2)
+
+
+def resistor_chain(canvas, x_start, bottom, width, length, count, xhigh):
+    """A serpentine of count units. Node k sits at the bottom for even k."""
+    heads = []
+    x = x_start
+    for _ in range(count):
+        heads.append(resistor(canvas, x, bottom, width, length, xhigh))
+        x += RES_PITCH
+    top = bottom + length
+    for k in range(1, count):
+        left = x_start + (k - 1) * RES_PITCH
+        if k % 2 == 0:
+            canvas.box(kit.LI, left, bottom - HEAD, left + RES_PITCH + width, bottom - HEAD + 0.5)
+        else:
+            canvas.box(kit.LI, left, top + HEAD - 0.5, left + RES_PITCH + width, top + HEAD)
+    x_end = x - RES_PITCH + width
+    marker = kit.URPM if xhigh else kit.RPM
+    canvas.box(marker, x_start - 0.3, bottom - HEAD - 0.2, x_end + 0.3, top + HEAD + 0.2)
+    canvas.box(kit.PSDM, x_start - 0.11, bottom - HEAD - 0.11, x_end + 0.11, top + HEAD + 0.11)
+    canvas.box(kit.NPC, x_start - 0.095, bottom - HEAD - 0.095, x_end + 0.095, top + HEAD + 0.095)
+    return heads, x_end
+
+
+def node_terminal(canvas, heads, k, net):
+    """Stub terminal of chain node k (0 .. len(heads))."""
+    unit = k if k > 0 else 1
+    low, high = heads[unit - 1]
+    xc, y = low if k % 2 == 0 else high
+    cut(canvas, kit.MCON, xc, y, kit.CONTACT)
+    return Terminal(net, xc, y + 0.145)
+
+
+# ------------------------------------------------------------------
+# Channels, met2 tracks and met3 columns
+# ------------------------------------------------------------------
+def channel(canvas, terminals, top, x_lo, x_hi, extra=()):
+    nets = []
+    for term in terminals:
+        if term.net not in nets:
+            nets.append(term.net)
+    for net in extra:
+        if net not in nets:
+            nets.append(net)
+    tracks = {}
+    y = top - TRACK / 2
+    for net in nets:
+        tracks[net] = y
+        canvas.box(kit.MET2, x_lo, y - TRACK / 2, x_hi, y + TRACK / 2)
+        y -= TRACK_PITCH
+    for term in terminals:
+        ty = tracks[term.net]
+        canvas.box(kit.MET1, term.x - STUB / 2, ty - 0.16, term.x + STUB / 2, term.y)
+        cut(canvas, kit.VIA1, term.x, ty, kit.VIA1_SIZE)
+    return tracks, y + TRACK_PITCH - TRACK / 2
+
+
+def via_stack(canvas, x, y, from_met1):
+    if from_met1:
+        cut(canvas, kit.VIA1, x, y, kit.VIA1_SIZE)
+        canvas.box(kit.MET2, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    cut(canvas, kit.VIA2, x, y, kit.VIA2_SIZE)
+
+
+def columns(canvas, landings, via1_xs, x_lo, x_hi, keepout):
+    """Join every net's landings with one met3 column. landings: net -> [(y, met1)]."""
+    used = []   # (x, y_lo, y_hi)
+    placed = {}
+    for net, points in sorted(landings.items(), key=lambda item: -len(item[1])):
+        if len(points) < 2:
+            continue
+        ys = [p[0] for p in points]
+        y_lo, y_hi = min(ys) - 0.2, max(ys) + 0.2
+        x = x_lo
+        while x < x_hi:
+            clash = any(abs(x - ux) < SPINE_PITCH - 1e-6 and y_lo < uy2 + 0.5 and uy1 - 0.5 < y_hi
+                        for ux, uy1, uy2 in used)
+            clash = clash or any(abs(x - vx) < 0.4 for vy, vx in via1_xs if vy in ys)
+            clash = clash or any(kx1 - 1.4 < x < kx2 + 1.4 and y_lo < ky2 + 1.4 and ky1 - 1.4 < y_hi
+                                 for kx1, ky1, kx2, ky2 in keepout)
+            if not clash:
+                break
+            x += 0.1
+        else:
+            raise SystemExit(f"cp_sb.py: no column for {net}")
+        used.append((x, y_lo, y_hi))
+        placed[net] = x
+        canvas.box(kit.MET3, x - SPINE / 2, y_lo, x + SPINE / 2, y_hi)
+        for y, met1 in points:
+            via_stack(canvas, x, y, met1)
+    return placed
+
+
+# ------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------
+def units(prefix, first, last):
+    return [f"{prefix}{i:02d}" for i in range(first, last + 1)]
+
+
+def pairs(first, last, copy_first=False):
+    names = []
+    for i in range(first, last + 1):
+        pair = [f"xps{i:02d}", f"xpc{i:02d}"]
+        names += pair[::-1] if copy_first else pair
+    return names
+
+
+UP_P = ["xpua1", "xpua2", "xpub0", "xpub2", "xpuk1", "xpuk2", "xput", "xpuc"]
+DN_P = ["xpdn1", "xpdn2", "xpdb0", "xpdb2", "xpdk1", "xpdk2", "xpdt", "xpdc"]
+UP_N = ["xnua1", "xnua2", "xnub0", "xnub2", "xnuk1", "xnuk2", "xnut", "xnuc"]
+DN_N = ["xndn1", "xndn2", "xndb0", "xndb2", "xndk1", "xndk2", "xndt", "xndc"]
+
+ROWS = [
+    # band decode, nand and nor gates, comparator outputs, rail, presets
+    Row("p", ["xpda1", "xpda2", "xpdb", "xpdc1", "xpdc2", "xpia", "xpib", "xpic",
+              None, "xpfr1", "xpfr2", "xpg1", "xpg2", "xpg7", "xpg4", "xpg5", "xpg8",
+              None, "xpfi", "xpfo", "xpsi", "xprl1", "xprl2", "xppfi", "xppsi"]),
+    Row("n", ["xnda1", "xnda2", "xndb", "xndc1", "xndc2", "xnia", "xnib", "xnic",
+              None, "xnfr1", "xnfr2", "xng1", "xng2", "xng7", "xng4", "xng5", "xng8",
+              None, "xnfi", "xnfo", "xnsi", "xnrl1", "xnrl2", "xnpfi", "xnpsi"]),
+    # up and dn drivers, mirror images
+    Row("p", UP_P + [None] + DN_P[::-1]),
+    Row("n", UP_N + [None] + DN_N[::-1]),
+    # steering, follower loads, clamp pairs and loads, preset switches
+    Row("p", ["xpsm", "xpsd", "xpul", "xpucl", None, "xpoa", "xpob", None,
+              "xpcp", "xpft", "xpfa", "xpfb", None, "xppf", "xpps", None, "xpsa", "xpsb"]),
+    Row("n", ["xnsm", "xnsd", "xndl", "xndcl", None, "xnoa", "xnob", "xnot", None,
+              "xnsk0", "xnsk1", "xnref", None, "xncb", "xncp", "xnst", "xnsa", "xnsb",
+              "xnfa", "xnfb", None, "xnpf", "xnps"]),
+    # pfet units, source and copy legs interleaved, group switches at the ends
+    Row("p", ["xws0", "xwc0", "xwsa", "xwca"] + units("xpu", 1, 4) + pairs(1, 7)
+        + units("xpu", 5, 6)),
+    Row("p", units("xpu", 7, 8) + pairs(8, 15, copy_first=True) + units("xpu", 9, 13)
+        + ["xwsb", "xwcb", "xwsc", "xwcc"]),
+]
+
+DIVIDER_NODES = {0: "vss", 14: "divf", 15: "vfp", 23: "vsp", 24: "divs", 40: "vdd"}
+
+
+def row_width(devices, row):
+    width = 0.6
+    for name in row.names:
+        width += 1.0 if name is None else devices[name]["w"] + GAP_X
+    return width - GAP_X + 0.6
+
+
+def capacitor(canvas, x0, y0, size, vss_y, vdum_y):
+    """MIM unit with its plates taken down to the vss and vdum tracks."""
+    plate = kit.MET3_CAPM_ENC + 0.06
+    canvas.box(kit.CAPM, x0, y0, x0 + size, y0 + size)
+    canvas.box(kit.MET3, x0 - plate, y0 - plate, x0 + size + plate, y0 + size + plate)
+    canvas.box(kit.MET4, x0 + 0.2, y0 + 0.2, x0 + size - 0.2, y0 + size - 0.2)
+    y = y0 + 0.6
+    while y < y0 + size - 0.5:
+        x = x0 + 0.6
+        while x < x0 + size - 0.5:
+            cut(canvas, kit.VIA3, x, y, kit.VIA3_SIZE)
+            x += 0.8
+        y += 0.8
+
+    # bottom plate leg to vss
+    leg_x = x0 + 1.0
+    canvas.box(kit.MET3, leg_x - SPINE / 2, vss_y - 0.2, leg_x + SPINE / 2, y0)
+    via_stack(canvas, leg_x, vss_y, False)
+
+    # top plate over met4 to a met3 leg beside the plate
+    top_x = x0 + size + plate + 1.4
+    canvas.box(kit.MET4, x0 + size - 1.0, y0 + 1.0, top_x + 0.3, y0 + 2.0)
+    cut(canvas, kit.VIA3, top_x, y0 + 1.5, kit.VIA3_SIZE)
+    canvas.box(kit.MET3, top_x - SPINE / 2, vdum_y - 0.2, top_x + SPINE / 2, y0 + 1.5 + 0.3)
+    via_stack(canvas, top_x, vdum_y, False)
+    return (x0 - plate, min(vss_y, vdum_y), top_x + SPINE, y0 + size + plate)
+
+
+def main(path):
+    devices = read_devices(SCHEMATIC)
+    widths = [row_width(devices, row) for row in ROWS]
+    x_lo = -1.0
+    res_units = 40 * RES_PITCH + 1.6 + 10 * RES_PITCH
+    x_hi = max(max(widths), res_units) + 0.6
+
+    canvas = Canvas()
+    landings, via1_points, rails = {}, [], []
+
+    # device rows, each with its channel below
+    top = 0.0
+    for row in ROWS:
+        terminals, lowest, x_end, rail_y = device_row(canvas, devices, row, 0.0, top)
+        rails.append(("vdd" if row.kind == "p" else "vss", rail_y))
+        tracks, ch_bottom = channel(canvas, terminals, lowest - 0.45, x_lo, x_hi)
+        for net, y in tracks.items():
+            landings.setdefault(net, []).append((y, False))
+        for term in terminals:
+            via1_points.append((tracks[term.net], term.x))
+        top = ch_bottom - 0.55
+
+    # divider and comparator bias resistor
+    res_bottom = top - HEAD - 0.6
+    heads, div_end = resistor_chain(canvas, 0.0, res_bottom, 0.69, 1.0, 40, False)
+    terminals = [node_terminal(canvas, heads, k, net) for k, net in DIVIDER_NODES.items()]
+    rcb_start = div_end + 1.6
+    rcb_heads, rcb_end = resistor_chain(canvas, rcb_start, res_bottom, 0.35, 5.0, 10, True)
+    terminals.append(node_terminal(canvas, rcb_heads, 0, "vdd"))
+    terminals.append(node_terminal(canvas, rcb_heads, 10, "cbn"))
+    lowest = res_bottom - HEAD - 0.5
+    tracks, ch_bottom = channel(canvas, terminals, lowest, x_lo, x_hi, extra=("vdum",))
+    for net, y in tracks.items():
+        landings.setdefault(net, []).append((y, False))
+    for term in terminals:
+        via1_points.append((tracks[term.net], term.x))
+    for net, y in rails:
+        landings.setdefault(net, []).append((y, True))
+
+    # loop capacitor of the dummy node over the divider
+    keepout = [capacitor(canvas, 20.0, res_bottom - HEAD, 10.0, tracks["vss"], tracks["vdum"])]
+    columns(canvas, landings, via1_points, 0.3, x_hi - 0.3, keepout)
+
+    # labels on the lowest track of each port and probed net
+    for net in PORTS + PROBES:
+        if net not in landings:
+            raise SystemExit(f"cp_sb.py: net {net} not drawn")
+        y, met1 = min(point for point in landings[net] if not point[1])
+        canvas.box(kit.MET2_PIN, x_lo, y - 0.1, x_lo + 0.3, y + 0.1)
+        canvas.text(kit.MET2_LABEL, net, x_lo + 0.15, y)
+
+    for name in [f"xr{k:02d}" for k in range(1, 41)] + ["xrcb", "xcdum"]:
+        devices.pop(name)
+    if devices:
+        raise SystemExit("cp_sb.py: not placed: " + " ".join(sorted(devices)))
+    canvas.box(kit.BOUNDARY, x_lo - 1.0, ch_bottom - 0.5, x_hi + 1.0, 0.5)
+    print("row widths", " ".join(f"{w:.1f}" for w in widths),
+          f"size {x_hi - x_lo + 2:.1f} x {0.5 - ch_bottom + 0.5:.1f}")
+    canvas.write(path)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: cp_sb.py GDS")
+    main(sys.argv[1])
