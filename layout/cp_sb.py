@@ -276,24 +276,32 @@ def node_terminal(canvas, heads, k, net):
 # ------------------------------------------------------------------
 # Channels, met2 tracks and met3 columns
 # ------------------------------------------------------------------
-def channel(canvas, terminals, top, x_lo, x_hi, extra=()):
+class Landing:
+    """A met2 track, or a met1 rail reached through a via1, on one net."""
+
+    def __init__(self, net, y, xs, rail=None):
+        self.net = net
+        self.y = y
+        self.xs = list(xs)
+        self.rail = rail        # (x_lo, x_hi) of a met1 rail
+
+
+def channel(canvas, terminals, top, extra=()):
     nets = []
     for term in terminals:
         if term.net not in nets:
             nets.append(term.net)
-    for net in extra:
-        if net not in nets:
-            nets.append(net)
+    nets += [net for net in extra if net not in nets]
     tracks = {}
     y = top - TRACK / 2
     for net in nets:
-        tracks[net] = y
-        canvas.box(kit.MET2, x_lo, y - TRACK / 2, x_hi, y + TRACK / 2)
+        tracks[net] = Landing(net, y, [])
         y -= TRACK_PITCH
     for term in terminals:
-        ty = tracks[term.net]
-        canvas.box(kit.MET1, term.x - STUB / 2, ty - 0.16, term.x + STUB / 2, term.y)
-        cut(canvas, kit.VIA1, term.x, ty, kit.VIA1_SIZE)
+        track = tracks[term.net]
+        track.xs.append(term.x)
+        canvas.box(kit.MET1, term.x - STUB / 2, track.y - 0.16, term.x + STUB / 2, term.y)
+        cut(canvas, kit.VIA1, term.x, track.y, kit.VIA1_SIZE)
     return tracks, y + TRACK_PITCH - TRACK / 2
 
 
@@ -304,33 +312,53 @@ def via_stack(canvas, x, y, from_met1):
     cut(canvas, kit.VIA2, x, y, kit.VIA2_SIZE)
 
 
-def columns(canvas, landings, via1_xs, x_lo, x_hi, keepout):
-    """Join every net's landings with one met3 column. landings: net -> [(y, met1)]."""
-    used = []   # (x, y_lo, y_hi)
-    placed = {}
-    for net, points in sorted(landings.items(), key=lambda item: -len(item[1])):
+def columns(canvas, landings, x_lo, x_hi, keepout):
+    """Join the landings of each net with one met3 column, near their stubs."""
+    by_net = {}
+    for landing in landings:
+        by_net.setdefault(landing.net, []).append(landing)
+    used = []
+    order = sorted(by_net.items(), key=lambda item: -(max(l.y for l in item[1]) - min(l.y for l in item[1])))
+    for net, points in order:
         if len(points) < 2:
             continue
-        ys = [p[0] for p in points]
+        ys = [p.y for p in points]
         y_lo, y_hi = min(ys) - 0.2, max(ys) + 0.2
-        x = x_lo
-        while x < x_hi:
-            clash = any(abs(x - ux) < SPINE_PITCH - 1e-6 and y_lo < uy2 + 0.5 and uy1 - 0.5 < y_hi
-                        for ux, uy1, uy2 in used)
-            clash = clash or any(abs(x - vx) < 0.4 for vy, vx in via1_xs if vy in ys)
-            clash = clash or any(kx1 - 1.4 < x < kx2 + 1.4 and y_lo < ky2 + 1.4 and ky1 - 1.4 < y_hi
-                                 for kx1, ky1, kx2, ky2 in keepout)
-            if not clash:
-                break
-            x += 0.1
-        else:
+        xs = sorted(x for p in points for x in p.xs)
+        lo = max([x_lo] + [p.rail[0] for p in points if p.rail])
+        hi = min([x_hi] + [p.rail[1] for p in points if p.rail])
+        centre = xs[len(xs) // 2] if xs else (lo + hi) / 2
+        stubs = [x for p in points for x in p.xs]
+        found = None
+        for step in range(int(2 * (x_hi - x_lo) / 0.1) + 2):
+            x = snap(centre + (step + 1) // 2 * 0.1 * (1 if step % 2 else -1))
+            if not lo <= x <= hi:
+                continue
+            if any(abs(x - ux) < SPINE_PITCH - 1e-6 and y_lo < uy2 + 0.5 and uy1 - 0.5 < y_hi
+                   for ux, uy1, uy2 in used):
+                continue
+            if any(abs(x - sx) < 0.4 for sx in stubs):
+                continue
+            if any(kx1 - 1.4 < x < kx2 + 1.4 and y_lo < ky2 + 1.4 and ky1 - 1.4 < y_hi
+                   for kx1, ky1, kx2, ky2 in keepout):
+                continue
+            found = x
+            break
+        if found is None:
             raise SystemExit(f"cp_sb.py: no column for {net}")
-        used.append((x, y_lo, y_hi))
-        placed[net] = x
-        canvas.box(kit.MET3, x - SPINE / 2, y_lo, x + SPINE / 2, y_hi)
-        for y, met1 in points:
-            via_stack(canvas, x, y, met1)
-    return placed
+        used.append((found, y_lo, y_hi))
+        canvas.box(kit.MET3, found - SPINE / 2, y_lo, found + SPINE / 2, y_hi)
+        for p in points:
+            via_stack(canvas, found, p.y, p.rail is not None)
+            if p.rail is None:
+                p.xs.append(found)
+
+
+def draw_tracks(canvas, landings):
+    for landing in landings:
+        if landing.rail is None:
+            x1, x2 = min(landing.xs) - 0.3, max(landing.xs) + 0.3
+            canvas.box(kit.MET2, x1, landing.y - TRACK / 2, x2, landing.y + TRACK / 2)
 
 
 # ------------------------------------------------------------------
@@ -387,7 +415,7 @@ def row_width(devices, row):
     return width - GAP_X + 0.6
 
 
-def capacitor(canvas, x0, y0, size, vss_y, vdum_y):
+def capacitor(canvas, x0, y0, size, vss_track, vdum_track):
     """MIM unit with its plates taken down to the vss and vdum tracks."""
     plate = kit.MET3_CAPM_ENC + 0.06
     canvas.box(kit.CAPM, x0, y0, x0 + size, y0 + size)
@@ -403,11 +431,15 @@ def capacitor(canvas, x0, y0, size, vss_y, vdum_y):
 
     # bottom plate leg to vss
     leg_x = x0 + 1.0
+    vss_track.xs.append(leg_x)
+    vss_y = vss_track.y
     canvas.box(kit.MET3, leg_x - SPINE / 2, vss_y - 0.2, leg_x + SPINE / 2, y0)
     via_stack(canvas, leg_x, vss_y, False)
 
     # top plate over met4 to a met3 leg beside the plate
     top_x = x0 + size + plate + 1.4
+    vdum_track.xs.append(top_x)
+    vdum_y = vdum_track.y
     canvas.box(kit.MET4, x0 + size - 1.0, y0 + 1.0, top_x + 0.3, y0 + 2.0)
     cut(canvas, kit.VIA3, top_x, y0 + 1.5, kit.VIA3_SIZE)
     canvas.box(kit.MET3, top_x - SPINE / 2, vdum_y - 0.2, top_x + SPINE / 2, y0 + 1.5 + 0.3)
@@ -418,23 +450,20 @@ def capacitor(canvas, x0, y0, size, vss_y, vdum_y):
 def main(path):
     devices = read_devices(SCHEMATIC)
     widths = [row_width(devices, row) for row in ROWS]
-    x_lo = -1.0
     res_units = 40 * RES_PITCH + 1.6 + 10 * RES_PITCH
     x_hi = max(max(widths), res_units) + 0.6
 
     canvas = Canvas()
-    landings, via1_points, rails = {}, [], []
+    landings = []
 
     # device rows, each with its channel below
     top = 0.0
     for row in ROWS:
         terminals, lowest, x_end, rail_y = device_row(canvas, devices, row, 0.0, top)
-        rails.append(("vdd" if row.kind == "p" else "vss", rail_y))
-        tracks, ch_bottom = channel(canvas, terminals, lowest - 0.45, x_lo, x_hi)
-        for net, y in tracks.items():
-            landings.setdefault(net, []).append((y, False))
-        for term in terminals:
-            via1_points.append((tracks[term.net], term.x))
+        net = "vdd" if row.kind == "p" else "vss"
+        landings.append(Landing(net, rail_y, [], rail=(0.0, x_end - 0.3)))
+        tracks, ch_bottom = channel(canvas, terminals, lowest - 0.45)
+        landings += tracks.values()
         top = ch_bottom - 0.55
 
     # divider and comparator bias resistor
@@ -445,34 +474,31 @@ def main(path):
     rcb_heads, rcb_end = resistor_chain(canvas, rcb_start, res_bottom, 0.35, 5.0, 10, True)
     terminals.append(node_terminal(canvas, rcb_heads, 0, "vdd"))
     terminals.append(node_terminal(canvas, rcb_heads, 10, "cbn"))
-    lowest = res_bottom - HEAD - 0.5
-    tracks, ch_bottom = channel(canvas, terminals, lowest, x_lo, x_hi, extra=("vdum",))
-    for net, y in tracks.items():
-        landings.setdefault(net, []).append((y, False))
-    for term in terminals:
-        via1_points.append((tracks[term.net], term.x))
-    for net, y in rails:
-        landings.setdefault(net, []).append((y, True))
+    tracks, ch_bottom = channel(canvas, terminals, res_bottom - HEAD - 0.5, extra=("vdum",))
+    landings += tracks.values()
 
     # loop capacitor of the dummy node over the divider
     keepout = [capacitor(canvas, 20.0, res_bottom - HEAD, 10.0, tracks["vss"], tracks["vdum"])]
-    columns(canvas, landings, via1_points, 0.3, x_hi - 0.3, keepout)
+    columns(canvas, landings, 0.3, x_hi - 0.3, keepout)
+    draw_tracks(canvas, landings)
 
     # labels on the lowest track of each port and probed net
     for net in PORTS + PROBES:
-        if net not in landings:
+        found = [l for l in landings if l.net == net and l.rail is None]
+        if not found:
             raise SystemExit(f"cp_sb.py: net {net} not drawn")
-        y, met1 = min(point for point in landings[net] if not point[1])
-        canvas.box(kit.MET2_PIN, x_lo, y - 0.1, x_lo + 0.3, y + 0.1)
-        canvas.text(kit.MET2_LABEL, net, x_lo + 0.15, y)
+        track = min(found, key=lambda l: l.y)
+        x = min(track.xs) - 0.3
+        canvas.box(kit.MET2_PIN, x, track.y - 0.1, x + 0.3, track.y + 0.1)
+        canvas.text(kit.MET2_LABEL, net, x + 0.15, track.y)
 
     for name in [f"xr{k:02d}" for k in range(1, 41)] + ["xrcb", "xcdum"]:
         devices.pop(name)
     if devices:
         raise SystemExit("cp_sb.py: not placed: " + " ".join(sorted(devices)))
-    canvas.box(kit.BOUNDARY, x_lo - 1.0, ch_bottom - 0.5, x_hi + 1.0, 0.5)
+    canvas.box(kit.BOUNDARY, -1.0, ch_bottom - 0.5, x_hi + 0.5, 0.5)
     print("row widths", " ".join(f"{w:.1f}" for w in widths),
-          f"size {x_hi - x_lo + 2:.1f} x {0.5 - ch_bottom + 0.5:.1f}")
+          f"size {x_hi + 1.5:.1f} x {1.0 - ch_bottom:.1f}")
     canvas.write(path)
 
 
