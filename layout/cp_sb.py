@@ -68,6 +68,10 @@ class Canvas:
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(CELL)
         self.layers = {}
+        self.axis = None        # mirror line of a flipped row
+
+    def fy(self, y):
+        return y if self.axis is None else 2 * self.axis - y
 
     def layer(self, spec):
         if spec not in self.layers:
@@ -76,7 +80,7 @@ class Canvas:
 
     def box(self, spec, x1, y1, x2, y2):
         x1, x2 = sorted((x1, x2))
-        y1, y2 = sorted((y1, y2))
+        y1, y2 = sorted((self.fy(y1), self.fy(y2)))
         self.cell.shapes(self.layer(spec)).insert(
             db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
 
@@ -134,7 +138,7 @@ def mosfet(canvas, device, x0, top, body):
     canvas.box(kit.NPC, gx - 0.185, gate_y - 0.185, gx + 0.185, gate_y + 0.185)
     canvas.box(kit.LI, gx - 0.085, gate_y - 0.175, gx + 0.085, gate_y + 0.175)
     cut(canvas, kit.MCON, gx, gate_y, kit.CONTACT)
-    terminals = [Terminal(gate, gx, gate_y + 0.145)]
+    terminals = [Terminal(gate, gx, canvas.fy(gate_y))]
 
     # contact rows
     count = max(1, int((w - 0.08 - 0.17) / 0.34 + 1e-9) + 1)
@@ -148,7 +152,7 @@ def mosfet(canvas, device, x0, top, body):
     canvas.box(kit.LI, xs[0] - 0.185, d_y - 0.085, xs[-1] + 0.185, d_y + 0.085)
     dx = x0 + w / 2
     cut(canvas, kit.MCON, dx, d_y, kit.CONTACT)
-    terminals.append(Terminal(drain, dx, d_y + 0.145))
+    terminals.append(Terminal(drain, dx, canvas.fy(d_y)))
 
     if source == body:
         canvas.box(kit.LI, xs[0] - 0.185, s_y - 0.085, xs[-1] + 0.185, top + TAP_GAP + 0.1)
@@ -156,7 +160,7 @@ def mosfet(canvas, device, x0, top, body):
         sx = x0 - 0.35
         canvas.box(kit.LI, sx - 0.085, s_y - 0.085, xs[-1] + 0.185, s_y + 0.085)
         cut(canvas, kit.MCON, sx, s_y, kit.CONTACT)
-        terminals.append(Terminal(source, sx, s_y + 0.145))
+        terminals.append(Terminal(source, sx, canvas.fy(s_y)))
     return terminals, bottom
 
 
@@ -168,10 +172,11 @@ def island_lvt(device):
 # Rows
 # ------------------------------------------------------------------
 class Row:
-    def __init__(self, kind, names, mirror_from=None):
-        self.kind = kind            # "p", "n" or "res"
+    def __init__(self, kind, names, paired=False):
+        self.kind = kind            # "p" or "n"
         self.names = names
-        self.mirror_from = mirror_from
+        self.paired = paired        # islands stand under those of the row above
+        self.pitches = None
 
 
 def device_row(canvas, devices, row, x_start, top):
@@ -181,9 +186,9 @@ def device_row(canvas, devices, row, x_start, top):
     x = x_start
     terminals, lowest = [], island_top
     spans, lvt_spans = [], []
-    for name in row.names:
+    for index, name in enumerate(row.names):
         if name is None:
-            x += 1.0
+            x += row.pitches[index] if row.pitches else 1.0
             continue
         device = devices.pop(name)
         found, bottom = mosfet(canvas, device, x, island_top, body)
@@ -192,8 +197,8 @@ def device_row(canvas, devices, row, x_start, top):
         if island_lvt(device):
             lvt_spans.append((x, x + device["w"], bottom, island_top))
         spans.append(x + device["w"])
-        x += device["w"] + GAP_X
-    x_end = x - GAP_X + 0.6
+        x += row.pitches[index] if row.pitches else device["w"] + GAP_X
+    x_end = max(spans) + 0.6 + 0.5
 
     # tap strip and rail
     tap_lo = top - TAP_H
@@ -219,7 +224,7 @@ def device_row(canvas, devices, row, x_start, top):
         canvas.box(kit.NWELL, x_start - 0.8, lowest - 0.2, x_end + 0.2, top + 0.2)
     for x1, x2, y1, y2 in lvt_spans:
         canvas.box(kit.LVTN, x1 - 0.2, y1 + SD - 0.2, x2 + 0.2, y2 - SD + 0.2)
-    return terminals, lowest, x_end, (tap_lo + top) / 2
+    return terminals, lowest, x_end, canvas.fy((tap_lo + top) / 2)
 
 
 # ------------------------------------------------------------------
@@ -270,7 +275,7 @@ def node_terminal(canvas, heads, k, net):
     low, high = heads[unit - 1]
     xc, y = low if k % 2 == 0 else high
     cut(canvas, kit.MCON, xc, y, kit.CONTACT)
-    return Terminal(net, xc, y + 0.145)
+    return Terminal(net, xc, y)
 
 
 # ------------------------------------------------------------------
@@ -286,12 +291,60 @@ class Landing:
         self.rail = rail        # (x_lo, x_hi) of a met1 rail
 
 
+QUIET = {"vdd", "vss", "pbias", "nbias", "cbn", "cbp", "vbn", "vfp", "vsp", "divf", "divs",
+         "band0", "band1", "en_a", "en_b", "en_c", "off_a", "off_b", "off_c", "da", "dc",
+         "preset_fast", "preset_slow", "pf_n", "ps_n", "free", "free_m", "vdum", "vctrl",
+         "src_0", "src_a", "src_b", "src_c", "cpy_0", "cpy_a", "cpy_b", "cpy_c", "ot", "oa"}
+
+
+def interleave(nets):
+    """Put a quiet net between two switching ones where there is one left.
+
+    Tracks of switching nets in opposite phase (ua2 and ub2) coupled by
+    3 fF when they lay side by side.
+    """
+    quiet = [net for net in nets if net in QUIET]
+    busy = [net for net in nets if net not in QUIET]
+    order = []
+    for net in busy:
+        order.append(net)
+        if quiet:
+            order.append(quiet.pop(0))
+    return order + quiet
+
+
+def stack_order(nets, terminals, top):
+    """Order tracks so that no stub from above crosses one from below.
+
+    A stub from the row above ends on its track and a stub from the row
+    below rises to its own, so where two of different nets stand within a
+    stub pitch, the upper one's track must lie above the lower one's.
+    """
+    above = [t for t in terminals if t.y > top]
+    below = [t for t in terminals if t.y <= top]
+    after = {net: set() for net in nets}
+    for upper in above:
+        for lower in below:
+            if upper.net != lower.net and abs(upper.x - lower.x) < STUB + 0.15:
+                after[lower.net].add(upper.net)
+    order, placed = [], set()
+    while len(order) < len(nets):
+        ready = [net for net in nets if net not in placed and after[net] <= placed]
+        if not ready:
+            raise SystemExit("cp_sb.py: crossing stubs in a shared channel: "
+                             + " ".join(net for net in nets if net not in placed))
+        order.append(ready[0])
+        placed.add(ready[0])
+    return order
+
+
 def channel(canvas, terminals, top, extra=()):
     nets = []
     for term in terminals:
         if term.net not in nets:
             nets.append(term.net)
     nets += [net for net in extra if net not in nets]
+    nets = stack_order(interleave(nets), terminals, top)
     tracks = {}
     y = top - TRACK / 2
     for net in nets:
@@ -299,9 +352,19 @@ def channel(canvas, terminals, top, extra=()):
         y -= TRACK_PITCH
     for term in terminals:
         track = tracks[term.net]
+        if term.y > track.y:
+            canvas.box(kit.MET1, term.x - STUB / 2, track.y - 0.16, term.x + STUB / 2, term.y + 0.145)
+        else:
+            canvas.box(kit.MET1, term.x - STUB / 2, term.y - 0.145, term.x + STUB / 2, track.y + 0.16)
+
+        # stubs of one net from above and below that nearly meet share a via
+        near = [x for x in track.xs if abs(x - term.x) < 0.45]
+        if near:
+            canvas.box(kit.MET1, min(near + [term.x]) - STUB / 2, track.y - 0.16,
+                       max(near + [term.x]) + STUB / 2, track.y + 0.16)
+        else:
+            cut(canvas, kit.VIA1, term.x, track.y, kit.VIA1_SIZE)
         track.xs.append(term.x)
-        canvas.box(kit.MET1, term.x - STUB / 2, track.y - 0.16, term.x + STUB / 2, term.y)
-        cut(canvas, kit.VIA1, term.x, track.y, kit.VIA1_SIZE)
     return tracks, y + TRACK_PITCH - TRACK / 2
 
 
@@ -382,37 +445,52 @@ UP_N = ["xnua1", "xnua2", "xnub0", "xnub2", "xnuk1", "xnuk2", "xnut", "xnuc"]
 DN_N = ["xndn1", "xndn2", "xndb0", "xndb2", "xndk1", "xndk2", "xndt", "xndc"]
 
 ROWS = [
-    # band decode, nand and nor gates, comparator outputs, rail, presets
-    Row("p", ["xpda1", "xpda2", "xpdb", "xpdc1", "xpdc2", "xpia", "xpib", "xpic",
-              None, "xpfr1", "xpfr2", "xpg1", "xpg2", "xpg7", "xpg4", "xpg5", "xpg8",
-              None, "xpfi", "xpfo", "xpsi", "xprl1", "xprl2", "xppfi", "xppsi"]),
-    Row("n", ["xnda1", "xnda2", "xndb", "xndc1", "xndc2", "xnia", "xnib", "xnic",
-              None, "xnfr1", "xnfr2", "xng1", "xng2", "xng7", "xng4", "xng5", "xng8",
-              None, "xnfi", "xnfo", "xnsi", "xnrl1", "xnrl2", "xnpfi", "xnpsi"]),
-    # up and dn drivers, mirror images
-    Row("p", UP_P + [None] + DN_P[::-1]),
-    Row("n", UP_N + [None] + DN_N[::-1]),
-    # steering, follower loads, clamp pairs and loads, preset switches
-    Row("p", ["xpsm", "xpsd", "xpul", "xpucl", None, "xpoa", "xpob", None,
-              "xpcp", "xpft", "xpfa", "xpfb", None, "xppf", "xpps", None, "xpsa", "xpsb"]),
-    Row("n", ["xnsm", "xnsd", "xndl", "xndcl", None, "xnoa", "xnob", "xnot", None,
-              "xnsk0", "xnsk1", "xnref", None, "xncb", "xncp", "xnst", "xnsa", "xnsb",
-              "xnfa", "xnfb", None, "xnpf", "xnps"]),
+    # preset nor, up and dn gates and drivers as mirror images
+    Row("p", ["xpfr1", "xpfr2", "xpg1", "xpg2", "xpg7"] + UP_P + [None] + DN_P[::-1]
+        + ["xpg8", "xpg5", "xpg4"]),
+    Row("n", ["xnfr1", "xnfr2", "xng1", "xng2", "xng7"] + UP_N + [None] + DN_N[::-1]
+        + ["xng8", "xng5", "xng4"], paired=True),
+    # clamp comparators and rail, steering under the drivers, follower,
+    # sink mirror, preset switches
+    Row("p", ["xpcp", "xpft", "xpfa", "xpfb", "xpfi", "xpfo", None, None, "xpsa", "xpsb",
+              "xpsi", "xprl1", "xprl2", None, "xpsm", "xpsd", "xpul", "xpucl", None,
+              "xpoa", "xpob", None, None, None, None, "xppfi", "xppf", "xppsi", "xpps"]),
+    Row("n", ["xncb", "xncp", "xnfa", "xnfb", "xnfi", "xnfo", None, "xnst", "xnsa", "xnsb",
+              "xnsi", "xnrl1", "xnrl2", None, "xnsm", "xnsd", "xndl", "xndcl", None,
+              "xnoa", "xnob", "xnot", "xnsk0", "xnsk1", "xnref", "xnpfi", "xnpf", "xnpsi", "xnps"],
+        paired=True),
     # pfet units, source and copy legs interleaved, group switches at the ends
     Row("p", ["xws0", "xwc0", "xwsa", "xwca"] + units("xpu", 1, 4) + pairs(1, 7)
         + units("xpu", 5, 6)),
     Row("p", units("xpu", 7, 8) + pairs(8, 15, copy_first=True) + units("xpu", 9, 13)
         + ["xwsb", "xwcb", "xwsc", "xwcc"]),
+    # band decode
+    Row("p", ["xpda1", "xpda2", "xpdb", "xpdc1", "xpdc2", "xpia", "xpib", "xpic"]),
+    Row("n", ["xnda1", "xnda2", "xndb", "xndc1", "xndc2", "xnia", "xnib", "xnic"], paired=True),
 ]
 
 DIVIDER_NODES = {0: "vss", 14: "divf", 15: "vfp", 23: "vsp", 24: "divs", 40: "vdd"}
 
 
+def pitch(devices, name):
+    return 1.0 if name is None else devices[name]["w"] + GAP_X
+
+
+def pair_rows(devices, rows):
+    """Give a paired row and the row above it the same slot pitches."""
+    for upper, lower in zip(rows, rows[1:]):
+        if lower.paired:
+            if len(upper.names) != len(lower.names):
+                raise SystemExit("cp_sb.py: paired rows differ in length")
+            pitches = [max(pitch(devices, a), pitch(devices, b))
+                       for a, b in zip(upper.names, lower.names)]
+            upper.pitches = lower.pitches = pitches
+
+
 def row_width(devices, row):
-    width = 0.6
-    for name in row.names:
-        width += 1.0 if name is None else devices[name]["w"] + GAP_X
-    return width - GAP_X + 0.6
+    if row.pitches:
+        return sum(row.pitches) - GAP_X + 1.2
+    return sum(pitch(devices, name) for name in row.names) - GAP_X + 1.2
 
 
 def capacitor(canvas, x0, y0, size, vss_track, vdum_track):
@@ -449,6 +527,7 @@ def capacitor(canvas, x0, y0, size, vss_track, vdum_track):
 
 def main(path):
     devices = read_devices(SCHEMATIC)
+    pair_rows(devices, ROWS)
     widths = [row_width(devices, row) for row in ROWS]
     res_units = 40 * RES_PITCH + 1.6 + 10 * RES_PITCH
     x_hi = max(max(widths), res_units) + 0.6
@@ -456,22 +535,45 @@ def main(path):
     canvas = Canvas()
     landings = []
 
-    # device rows, each with its channel below
+    # device rows; a paired n row is drawn upside down under its p row,
+    # and the two share the channel between them
     top = 0.0
-    for row in ROWS:
+    index = 0
+    while index < len(ROWS):
+        row = ROWS[index]
         terminals, lowest, x_end, rail_y = device_row(canvas, devices, row, 0.0, top)
         net = "vdd" if row.kind == "p" else "vss"
         landings.append(Landing(net, rail_y, [], rail=(0.0, x_end - 0.3)))
-        tracks, ch_bottom = channel(canvas, terminals, lowest - 0.45)
+        lower = ROWS[index + 1] if index + 1 < len(ROWS) else None
+        if lower is None or not lower.paired:
+            tracks, ch_bottom = channel(canvas, terminals, lowest - 0.45)
+            landings += tracks.values()
+            top = ch_bottom - 0.55
+            index += 1
+            continue
+
+        # dry run for the nets of the lower row, then the shared channel
+        dry = Canvas()
+        found, low_lower, _, _ = device_row(dry, dict(devices), lower, 0.0, 0.0)
+        count = len({t.net for t in terminals + found})
+        ch_bottom = lowest - 0.45 - count * TRACK_PITCH + (TRACK_PITCH - TRACK)
+        canvas.axis = (ch_bottom - 0.45 + low_lower) / 2
+        below, _, x_end, rail_y = device_row(canvas, devices, lower, 0.0, 0.0)
+        canvas.axis = None
+        landings.append(Landing("vss", rail_y, [], rail=(0.0, x_end - 0.3)))
+        tracks, ch_end = channel(canvas, terminals + below, lowest - 0.45)
         landings += tracks.values()
-        top = ch_bottom - 0.55
+        top = 2 * ((ch_bottom - 0.45 + low_lower) / 2) - 0.55
+        index += 2
 
     # divider and comparator bias resistor
-    res_bottom = top - HEAD - 0.6
+    longest = max(1.0, devices["xrcb"]["l"] / 10)
+    res_bottom = top - 0.9 - HEAD - longest
     heads, div_end = resistor_chain(canvas, 0.0, res_bottom, 0.69, 1.0, 40, False)
     terminals = [node_terminal(canvas, heads, k, net) for k, net in DIVIDER_NODES.items()]
     rcb_start = div_end + 1.6
-    rcb_heads, rcb_end = resistor_chain(canvas, rcb_start, res_bottom, 0.35, 5.0, 10, True)
+    segment = devices["xrcb"]["l"] / 10
+    rcb_heads, rcb_end = resistor_chain(canvas, rcb_start, res_bottom, 0.35, segment, 10, True)
     terminals.append(node_terminal(canvas, rcb_heads, 0, "vdd"))
     terminals.append(node_terminal(canvas, rcb_heads, 10, "cbn"))
     tracks, ch_bottom = channel(canvas, terminals, res_bottom - HEAD - 0.5, extra=("vdum",))
