@@ -4,7 +4,7 @@
 
 .param tper  = 5n
 .param tedge = 50p
-.param tlow  = 135p
+.param tlow  = 126p
 
 vdd vdd 0 {vdd}
 

@@ -109,9 +109,6 @@ xnsk1  ns       nbias       vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=2  
 * each ends in a complementary pair forced to cross by a weak latch.
 * Steering then happens at the crossings, whatever the switch
 * thresholds, so the up and dn pulses come out equally wide.
-* Every device from the gates to the switch drivers has twice its first
-* width, because the drawn wiring puts 8 to 20 fF on each of these nodes
-* and the latch then held pulses of the detector's reset overlap.
 
 * gate
 * A held preset blocks both switches, so the preset divider alone sets
@@ -120,54 +117,54 @@ xpfr1  free_m   preset_fast vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.1
 xpfr2  free     preset_slow free_m vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.145 as=0.29  pd=1.29 ps=2.58 $ nor
 xnfr1  free     preset_fast vss    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor
 xnfr2  free     preset_slow vss    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor
-xpg1   up_n     up          vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ nand, same as dn side
-xpg2   up_n     fast_ok     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ nand
-xpg7   up_n     free        vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ nand
-xng1   up_n     up          ug     vss  sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.87 as=0.44  pd=6.58 ps=3.29 $ stack of three, 3x
-xng2   ug       fast_ok     ug2    vss  sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.44  as=0.44  pd=3.29 ps=3.29 $ stack of three
-xng7   ug2      free        vss    vss  sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.44  as=0.87 pd=3.29 ps=6.58 $ stack of three
-xpg4   dn_n     dn          vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ nand, same as up side
-xpg5   dn_n     slow_ok     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ nand
-xpg8   dn_n     free        vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ nand
-xng4   dn_n     dn          dg     vss  sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.87 as=0.44  pd=6.58 ps=3.29 $ stack of three, 3x
-xng5   dg       slow_ok     dg2    vss  sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.44  as=0.44  pd=3.29 ps=3.29 $ stack of three
-xng8   dg2      free        vss    vss  sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.44  as=0.87 pd=3.29 ps=6.58 $ stack of three
+xpg1   up_n     up          vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ nand, same as dn side
+xpg2   up_n     fast_ok     vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ nand
+xpg7   up_n     free        vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ nand
+xng1   up_n     up          ug     vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.22  pd=3.58 ps=1.79 $ stack of three, 3x
+xng2   ug       fast_ok     ug2    vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.22  as=0.22  pd=1.79 ps=1.79 $ stack of three
+xng7   ug2      free        vss    vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.22  as=0.435 pd=1.79 ps=3.58 $ stack of three
+xpg4   dn_n     dn          vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ nand, same as up side
+xpg5   dn_n     slow_ok     vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ nand
+xpg8   dn_n     free        vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ nand
+xng4   dn_n     dn          dg     vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.22  pd=3.58 ps=1.79 $ stack of three, 3x
+xng5   dg       slow_ok     dg2    vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.22  as=0.22  pd=1.79 ps=1.79 $ stack of three
+xng8   dg2      free        vss    vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.22  as=0.435 pd=1.79 ps=3.58 $ stack of three
 
 * up split
-xpua1  ua1      up_n        vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ balanced inverter
-xnua1  ua1      up_n        vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ balanced inverter
-xpua2  ua2      ua1         vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ balanced inverter
-xnua2  ua2      ua1         vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ balanced inverter
-xnub0  up_n     vdd         ub1    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate, stands in for one inverter delay
-xpub0  up_n     vss         ub1    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ pass gate
-xpub2  ub2      ub1         vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ balanced inverter
-xnub2  ub2      ub1         vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ balanced inverter
-xpuk1  ua2      ub2         vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.3  ad=0.244 as=0.244 pd=2.26 ps=2.26 $ weak latch, aligns the pair
-xnuk1  ua2      ub2         vss    vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.3  ad=0.244 as=0.244 pd=2.26 ps=2.26 $ weak latch
-xpuk2  ub2      ua2         vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.3  ad=0.244 as=0.244 pd=2.26 ps=2.26 $ weak latch
-xnuk2  ub2      ua2         vss    vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.3  ad=0.244 as=0.244 pd=2.26 ps=2.26 $ weak latch
-xput   up_t     ua2         vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ sharp edge on the switch gates
-xnut   up_t     ua2         vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ sharp edge on the switch gates
-xpuc   up_c     ub2         vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ as xput
-xnuc   up_c     ub2         vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ as xnut
+xpua1  ua1      up_n        vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ balanced inverter
+xnua1  ua1      up_n        vss    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ balanced inverter
+xpua2  ua2      ua1         vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ balanced inverter
+xnua2  ua2      ua1         vss    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ balanced inverter
+xnub0  up_n     vdd         ub1    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pass gate, stands in for one inverter delay
+xpub0  up_n     vss         ub1    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ pass gate
+xpub2  ub2      ub1         vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ balanced inverter
+xnub2  ub2      ub1         vss    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ balanced inverter
+xpuk1  ua2      ub2         vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak latch, aligns the pair
+xnuk1  ua2      ub2         vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak latch
+xpuk2  ub2      ua2         vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak latch
+xnuk2  ub2      ua2         vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak latch
+xput   up_t     ua2         vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ sharp edge on the switch gates
+xnut   up_t     ua2         vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ sharp edge on the switch gates
+xpuc   up_c     ub2         vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ as xput
+xnuc   up_c     ub2         vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ as xnut
 
 * dn split, same devices
-xpdn1  da1      dn_n        vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ as xpua1
-xndn1  da1      dn_n        vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xnua1
-xpdn2  da2      da1         vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ as xpua2
-xndn2  da2      da1         vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xnua2
-xndb0  dn_n     vdd         db1    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xnub0
-xpdb0  dn_n     vss         db1    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ as xpub0
-xpdb2  db2      db1         vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ as xpub2
-xndb2  db2      db1         vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xnub2
-xpdk1  da2      db2         vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.3  ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xpuk1
-xndk1  da2      db2         vss    vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.3  ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xnuk1
-xpdk2  db2      da2         vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.3  ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xpuk2
-xndk2  db2      da2         vss    vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.3  ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xnuk2
-xpdt   dn_t     da2         vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ as xput
-xndt   dn_t     da2         vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ as xnut
-xpdc   dn_c     db2         vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ as xpuc
-xndc   dn_c     db2         vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ as xnuc
+xpdn1  da1      dn_n        vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ as xpua1
+xndn1  da1      dn_n        vss    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xnua1
+xpdn2  da2      da1         vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ as xpua2
+xndn2  da2      da1         vss    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xnua2
+xndb0  dn_n     vdd         db1    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xnub0
+xpdb0  dn_n     vss         db1    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ as xpub0
+xpdb2  db2      db1         vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ as xpub2
+xndb2  db2      db1         vss    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xnub2
+xpdk1  da2      db2         vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xpuk1
+xndk1  da2      db2         vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xnuk1
+xpdk2  db2      da2         vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xpuk2
+xndk2  db2      da2         vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xnuk2
+xpdt   dn_t     da2         vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ as xput
+xndt   dn_t     da2         vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ as xnut
+xpdc   dn_c     db2         vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ as xpuc
+xndc   dn_c     db2         vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ as xnuc
 
 * ------------------------------------------------------------------
 * Steering switches
@@ -202,7 +199,7 @@ xcdum  vdum   vss    sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF holds vdum th
 * ------------------------------------------------------------------
 * The clamps take a few uA of their own from a kit resistor, so their
 * speed holds in every band and with vbn at the floor.
-xrcb   vdd    cbn    vss  sky130_fd_pr__res_xhigh_po_0p35 l=17 $ about 100 kohm, 10 uA
+xrcb   vdd    cbn    vss  sky130_fd_pr__res_xhigh_po_0p35 l=50 $ about 290 kohm, 4 uA
 xncb   cbn      cbn         vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ long for matching with the tails
 xncp   cbp      cbn         vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ copies xncb into the pfet diode
 xpcp   cbp      cbp         vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58 $ pfet diode for the fast tail
@@ -212,7 +209,7 @@ xpcp   cbp      cbp         vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=2  
 * ------------------------------------------------------------------
 * Fast side: out fb falls when vctrl is below the fast clamp tap. The
 * pfet pair puts its gate charge on the vdd-referenced tail, not on vss.
-xpft   ft       cbp         vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58 $ copy of xpcp, about 10 uA
+xpft   ft       cbp         vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58 $ copy of xpcp, about 4 uA
 xpfa   fa       vctrl       ft     vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=1    ad=0.29  as=0.145 pd=2.58 ps=1.29 $ lvt keeps the tail saturated, 1 um2 for about 5 mV offset
 xpfb   fb       divf        ft     vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=1    ad=0.29  as=0.145 pd=2.58 ps=1.29 $ matches xpfa
 xnfa   fa       fa          vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ mirror load
@@ -223,7 +220,7 @@ xpfo   fast_ok  fast_hit    vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.1
 xnfo   fast_ok  fast_hit    vss    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ restoring inverter
 
 * Slow side: out sb rises when vctrl is above the slow clamp tap
-xnst   st       cbn         vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ copy of xncb, about 10 uA
+xnst   st       cbn         vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ copy of xncb, about 4 uA
 xnsa   sa       vctrl       st     vss  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29  as=0.145 pd=2.58 ps=1.29 $ 1 um2 for about 5 mV offset
 xnsb   sb       divs        st     vss  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29  as=0.145 pd=2.58 ps=1.29 $ matches xnsa
 xpsa   sa       sa          vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ mirror load

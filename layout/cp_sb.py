@@ -451,22 +451,23 @@ ROWS = [
     Row("n", ["xnfr1", "xnfr2", "xng1", "xng2", "xng7"] + UP_N + [None] + DN_N[::-1]
         + ["xng8", "xng5", "xng4"], paired=True),
     # clamp comparators and rail, steering under the drivers, follower,
-    # sink mirror, preset switches
+    # sink mirror
     Row("p", ["xpcp", "xpft", "xpfa", "xpfb", "xpfi", "xpfo", None, None, "xpsa", "xpsb",
               "xpsi", "xprl1", "xprl2", None, "xpsm", "xpsd", "xpul", "xpucl", None,
-              "xpoa", "xpob", None, None, None, None, "xppfi", "xppf", "xppsi", "xpps"]),
+              "xpoa", "xpob", None, None, None, None]),
     Row("n", ["xncb", "xncp", "xnfa", "xnfb", "xnfi", "xnfo", None, "xnst", "xnsa", "xnsb",
               "xnsi", "xnrl1", "xnrl2", None, "xnsm", "xnsd", "xndl", "xndcl", None,
-              "xnoa", "xnob", "xnot", "xnsk0", "xnsk1", "xnref", "xnpfi", "xnpf", "xnpsi", "xnps"],
-        paired=True),
+              "xnoa", "xnob", "xnot", "xnsk0", "xnsk1", "xnref"], paired=True),
+    # band decode and preset switches
+    Row("p", ["xpda1", "xpda2", "xpdb", "xpdc1", "xpdc2", "xpia", "xpib", "xpic", None,
+              "xppfi", "xppf", "xppsi", "xpps"]),
+    Row("n", ["xnda1", "xnda2", "xndb", "xndc1", "xndc2", "xnia", "xnib", "xnic", None,
+              "xnpfi", "xnpf", "xnpsi", "xnps"], paired=True),
     # pfet units, source and copy legs interleaved, group switches at the ends
     Row("p", ["xws0", "xwc0", "xwsa", "xwca"] + units("xpu", 1, 4) + pairs(1, 7)
         + units("xpu", 5, 6)),
     Row("p", units("xpu", 7, 8) + pairs(8, 15, copy_first=True) + units("xpu", 9, 13)
         + ["xwsb", "xwcb", "xwsc", "xwcc"]),
-    # band decode
-    Row("p", ["xpda1", "xpda2", "xpdb", "xpdc1", "xpdc2", "xpia", "xpib", "xpic"]),
-    Row("n", ["xnda1", "xnda2", "xndb", "xndc1", "xndc2", "xnia", "xnib", "xnic"], paired=True),
 ]
 
 DIVIDER_NODES = {0: "vss", 14: "divf", 15: "vfp", 23: "vsp", 24: "divs", 40: "vdd"}
