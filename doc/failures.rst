@@ -1311,11 +1311,11 @@ cell at vctrl 0.9 V passes no pulse up to about 205 ps wide at up, and
 wider pulses give a net charge of -1.1 to +0.2 fC that changes sign with
 the width.
 
-Attempts: rows paired under one shared channel brought up_n from 17 to
-11 fF, and the drivers next to the steering switches brought up_t and
-dn_t from 16 to 22 fF down to 10 to 13 fF, without passing the pulse.
-Twice the driver widths in the extracted netlist let up_t pulse, but up_c
-and dn_c fell only to 1.77 V and 1.31 V. Four times the widths made
+Attempts: rows paired under one shared channel, with the drivers above
+the steering switches, brought up_n and dn_n from 17 and 20 fF to 11 and
+10 fF and dn_t from 16 to 10 fF, without passing the pulse. The drivers
+drawn at twice their widths let up_t pulse, but up_c and dn_c fell only
+to 1.77 V and 1.31 V. Doubling them again in that extracted netlist made
 every switch gate swing, with a net charge of -1.3 fC a cycle at 0.9 V
 (about 35 ps of pump current). The circuit keeps its first sizes.
 
