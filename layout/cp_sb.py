@@ -4,7 +4,8 @@
 """Draw cp_sb: cp_sb.py GDS.
 
 Devices sit in rows with their gates horizontal. Every terminal drops a
-met1 stub into the met2 track of its net in the channel below its row,
+met1 stub into the met2 track of its net in the channel beside its row,
+an n row drawn upside down under its p row shares that row's channel,
 and met3 columns join the tracks of one net across channels.
 """
 
