@@ -290,67 +290,80 @@ class Landing:
         self.y = y
         self.xs = list(xs)
         self.rail = rail        # (x_lo, x_hi) of a met1 rail
+        self.room = (-1e9, 1e9)  # x range the track may grow into
 
 
-QUIET = {"vdd", "vss", "pbias", "nbias", "cbn", "cbp", "vbn", "vfp", "vsp", "divf", "divs",
-         "band0", "band1", "en_a", "en_b", "en_c", "off_a", "off_b", "off_c", "da", "dc",
-         "preset_fast", "preset_slow", "pf_n", "ps_n", "free", "free_m", "vdum", "vctrl",
-         "src_0", "src_a", "src_b", "src_c", "cpy_0", "cpy_a", "cpy_b", "cpy_c", "ot", "oa"}
+SUPPLIES = {"vdd", "vss"}
 
 
-def interleave(nets):
-    """Put a quiet net between two switching ones where there is one left.
+class NoColumn(Exception):
+    """A net whose tracks leave no common place for its column."""
 
-    Tracks of switching nets in opposite phase (ua2 and ub2) coupled by
-    3 fF when they lay side by side.
+
+def plan_tracks(above, below, solo=()):
+    """Pack the nets of a channel into track rows, top row first.
+
+    Nets whose stubs lie apart share a row. A stub from the row above ends
+    on its track and a stub from the row below rises to its own, so where
+    two of different nets stand within a stub pitch, the upper one's track
+    must lie above the lower one's.
     """
-    quiet = [net for net in nets if net in QUIET]
-    busy = [net for net in nets if net not in QUIET]
-    order = []
-    for net in busy:
-        order.append(net)
-        if quiet:
-            order.append(quiet.pop(0))
-    return order + quiet
-
-
-def stack_order(nets, terminals, top):
-    """Order tracks so that no stub from above crosses one from below.
-
-    A stub from the row above ends on its track and a stub from the row
-    below rises to its own, so where two of different nets stand within a
-    stub pitch, the upper one's track must lie above the lower one's.
-    """
-    above = [t for t in terminals if t.y > top]
-    below = [t for t in terminals if t.y <= top]
-    after = {net: set() for net in nets}
+    nets, spans = [], {}
+    for term in above + below:
+        if term.net not in nets:
+            nets.append(term.net)
+        lo, hi = spans.get(term.net, (term.x, term.x))
+        spans[term.net] = (min(lo, term.x), max(hi, term.x))
+    for net in sorted(solo):
+        if net in nets or net == "vdum":
+            if net not in nets:
+                nets.append(net)
+            spans[net] = None
+    over = {net: set() for net in nets}
     for upper in above:
         for lower in below:
             if upper.net != lower.net and abs(upper.x - lower.x) < STUB + 0.15:
-                after[lower.net].add(upper.net)
-    order, placed = [], set()
-    while len(order) < len(nets):
-        ready = [net for net in nets if net not in placed and after[net] <= placed]
+                over[lower.net].add(upper.net)
+
+    rows, plan = [], {}
+    while len(plan) < len(nets):
+        ready = [net for net in nets if net not in plan and over[net] <= set(plan)]
         if not ready:
             raise SystemExit("cp_sb.py: crossing stubs in a shared channel: "
-                             + " ".join(net for net in nets if net not in placed))
-        order.append(ready[0])
-        placed.add(ready[0])
-    return order
+                             + " ".join(net for net in nets if net not in plan))
+        net = ready[0]
+        first = max([plan[other] + 1 for other in over[net]], default=0)
+        index = first
+        while spans[net] is not None and index < len(rows) and any(
+                spans[other] is None or not (spans[net][1] + 0.9 < spans[other][0]
+                                             or spans[other][1] + 0.9 < spans[net][0])
+                for other in rows[index]):
+            index += 1
+        if spans[net] is None:
+            index = max(first, len(rows))
+        while index >= len(rows):
+            rows.append([])
+        rows[index].append(net)
+        plan[net] = index
+    return plan, rows, spans
 
 
-def channel(canvas, terminals, top, extra=()):
-    nets = []
-    for term in terminals:
-        if term.net not in nets:
-            nets.append(term.net)
-    nets += [net for net in extra if net not in nets]
-    nets = stack_order(interleave(nets), terminals, top)
+def channel(canvas, terminals, top, plan):
+    """Draw the stubs of a channel; tracks are drawn once columns are placed."""
+    rank, rows, spans = plan
     tracks = {}
-    y = top - TRACK / 2
-    for net in nets:
+    for net, index in rank.items():
+        y = top - TRACK / 2 - index * TRACK_PITCH
         tracks[net] = Landing(net, y, [])
-        y -= TRACK_PITCH
+        # room that this track may grow into for a column
+        lo, hi = -1e9, 1e9
+        for other in rows[index]:
+            if other != net and spans[other] is not None and spans[net] is not None:
+                if spans[other][1] < spans[net][0]:
+                    lo = max(lo, spans[other][1] + 0.9)
+                if spans[other][0] > spans[net][1]:
+                    hi = min(hi, spans[other][0] - 0.9)
+        tracks[net].room = (lo, hi)
     for term in terminals:
         track = tracks[term.net]
         if term.y > track.y:
@@ -366,7 +379,7 @@ def channel(canvas, terminals, top, extra=()):
         else:
             cut(canvas, kit.VIA1, term.x, track.y, kit.VIA1_SIZE)
         track.xs.append(term.x)
-    return tracks, y + TRACK_PITCH - TRACK / 2
+    return tracks, top - len(rows) * TRACK_PITCH + (TRACK_PITCH - TRACK)
 
 
 def via_stack(canvas, x, y, from_met1):
@@ -389,8 +402,8 @@ def columns(canvas, landings, x_lo, x_hi, keepout):
         ys = [p.y for p in points]
         y_lo, y_hi = min(ys) - 0.2, max(ys) + 0.2
         xs = sorted(x for p in points for x in p.xs)
-        lo = max([x_lo] + [p.rail[0] for p in points if p.rail])
-        hi = min([x_hi] + [p.rail[1] for p in points if p.rail])
+        lo = max([x_lo] + [p.rail[0] for p in points if p.rail] + [p.room[0] for p in points])
+        hi = min([x_hi] + [p.rail[1] for p in points if p.rail] + [p.room[1] for p in points])
         centre = xs[len(xs) // 2] if xs else (lo + hi) / 2
         stubs = [x for p in points for x in p.xs]
         found = None
@@ -409,7 +422,7 @@ def columns(canvas, landings, x_lo, x_hi, keepout):
             found = x
             break
         if found is None:
-            raise SystemExit(f"cp_sb.py: no column for {net}")
+            raise NoColumn(net)
         used.append((found, y_lo, y_hi))
         canvas.box(kit.MET3, found - SPINE / 2, y_lo, found + SPINE / 2, y_hi)
         for p in points:
@@ -527,7 +540,7 @@ def capacitor(canvas, x0, y0, size, vss_track, vdum_track):
     return (x0 - plate, min(vss_y, vdum_y), top_x + SPINE, y0 + size + plate)
 
 
-def main(path):
+def draw(solo):
     devices = read_devices(SCHEMATIC)
     pair_rows(devices, ROWS)
     widths = [row_width(devices, row) for row in ROWS]
@@ -548,7 +561,8 @@ def main(path):
         landings.append(Landing(net, rail_y, [], rail=(0.0, x_end - 0.3)))
         lower = ROWS[index + 1] if index + 1 < len(ROWS) else None
         if lower is None or not lower.paired:
-            tracks, ch_bottom = channel(canvas, terminals, lowest - 0.45)
+            plan = plan_tracks(terminals, [], solo=solo)
+            tracks, ch_bottom = channel(canvas, terminals, lowest - 0.45, plan)
             landings += tracks.values()
             top = ch_bottom - 0.55
             index += 1
@@ -557,13 +571,13 @@ def main(path):
         # dry run for the nets of the lower row, then the shared channel
         dry = Canvas()
         found, low_lower, _, _ = device_row(dry, dict(devices), lower, 0.0, 0.0)
-        count = len({t.net for t in terminals + found})
-        ch_bottom = lowest - 0.45 - count * TRACK_PITCH + (TRACK_PITCH - TRACK)
+        plan = plan_tracks(terminals, found, solo=solo)
+        ch_bottom = lowest - 0.45 - len(plan[1]) * TRACK_PITCH + (TRACK_PITCH - TRACK)
         canvas.axis = (ch_bottom - 0.45 + low_lower) / 2
         below, _, x_end, rail_y = device_row(canvas, devices, lower, 0.0, 0.0)
         canvas.axis = None
         landings.append(Landing("vss", rail_y, [], rail=(0.0, x_end - 0.3)))
-        tracks, ch_end = channel(canvas, terminals + below, lowest - 0.45)
+        tracks, _ = channel(canvas, terminals + below, lowest - 0.45, plan)
         landings += tracks.values()
         top = 2 * ((ch_bottom - 0.45 + low_lower) / 2) - 0.55
         index += 2
@@ -578,7 +592,8 @@ def main(path):
     rcb_heads, rcb_end = resistor_chain(canvas, rcb_start, res_bottom, 0.35, segment, 10, True)
     terminals.append(node_terminal(canvas, rcb_heads, 0, "vdd"))
     terminals.append(node_terminal(canvas, rcb_heads, 10, "cbn"))
-    tracks, ch_bottom = channel(canvas, terminals, res_bottom - HEAD - 0.5, extra=("vdum",))
+    plan = plan_tracks(terminals, [], solo=solo | {"vdum"})
+    tracks, ch_bottom = channel(canvas, terminals, res_bottom - HEAD - 0.5, plan)
     landings += tracks.values()
 
     # loop capacitor of the dummy node over the divider
@@ -603,6 +618,20 @@ def main(path):
     canvas.box(kit.BOUNDARY, -1.0, ch_bottom - 0.5, x_hi + 0.5, 0.5)
     print("row widths", " ".join(f"{w:.1f}" for w in widths),
           f"size {x_hi + 1.5:.1f} x {1.0 - ch_bottom:.1f}")
+    return canvas
+
+
+def main(path):
+    # a net that finds no column gets a track of its own in every channel
+    solo = set(SUPPLIES)
+    while True:
+        try:
+            canvas = draw(solo)
+            break
+        except NoColumn as error:
+            if str(error) in solo:
+                raise SystemExit(f"cp_sb.py: no column for {error}")
+            solo.add(str(error))
     canvas.write(path)
 
 
