@@ -1295,33 +1295,33 @@ window's lag edge of about 1.31 T.
 ----------------------------------------------------------
 
 Symptom: on the extracted cp_sb, bench pump_charge prints no offset at
-any corner, because up alone for the width of the detector's reset
-overlap (161 ps) delivers only 0.10 (tt and ss) and 0.11 to 0.27 (ff) of
-its charge. Bench pfd_cp on the extraction reads a zero-charge skew of
-15.4 ps (tt) and 26.1 ps (ss) against 8, where the schematic gave 4.20
-and 5.89, and its skew sweep from -100 to +100 ps moves less than
-0.02 fC (signoff sim, extraction).
+tt and ss, because up alone for the width of the detector's reset
+overlap (161 ps) delivers only 0.04 to 0.19 of its charge. Bench pfd_cp
+on the extraction at tt reads a zero-charge skew of 10.4 ps against 8,
+where the schematic gave 4.20, because skews of -20, 0 and +20 ps give
+less than 0.08 fC while -100 and +100 ps give 5.2 and -5.9 fC (signoff
+sim, extraction).
 
-Cause: the drawn wiring puts 10 to 13 fF on each node of the up and dn
+Cause: the drawn wiring puts 7 to 10 fF on each node of the up and dn
 drivers (up_n, ua2, ub2, up_t, up_c and their dn copies), where the
 schematic's estimates were 0.3 to 1 fF. The gate, the split and the
 output stage then take longer than the pulse, and the weak latch pulls
 both halves back before they cross. A plain ngspice run of the extracted
-cell at vctrl 0.9 V passes no pulse up to about 205 ps wide at up, and
-wider pulses give a net charge of -1.1 to +0.2 fC that changes sign with
-the width.
+cell at vctrl 0.9 V passes no pulse 160 ps wide at up, and pulses of
+about 205 and 255 ps give net charges of -2.5 and -1.5 fC.
 
 Attempts: rows paired under one shared channel, with the drivers above
-the steering switches, brought up_n and dn_n from 17 and 20 fF to 11 and
-10 fF and dn_t from 16 to 10 fF, without passing the pulse. The drivers
-drawn at twice their widths let up_t pulse, but up_c and dn_c fell only
-to 1.77 V and 1.31 V. Doubling them again in that extracted netlist made
-every switch gate swing, with a net charge of -1.3 fC a cycle at 0.9 V
-(about 35 ps of pump current). The circuit keeps its first sizes.
+the steering switches and nets that lie apart on one track row, brought
+up_n and dn_n from 17 and 20 fF in the first drawing to 8 and 7 fF,
+without passing the pulse. The drivers drawn at twice their widths let
+up_t pulse, but up_c and dn_c fell only to 1.77 V and 1.31 V. Doubling
+them again in that extracted netlist made every switch gate swing, with
+a net charge of -1.3 fC a cycle at 0.9 V (about 35 ps of pump current).
+The circuit keeps its first sizes.
 
 Fix: not yet. The driver needs a latency well below the reset overlap
 with about 10 fF on each node (fewer stages, and the complementary branch
-without its pass gate), or the detector a wider reset overlap; local
+without its pass gate), or the detector a wider reset overlap. Local
 wiring of the driver in diffusion and li1 would take part of the load
 away.
 
@@ -1329,22 +1329,22 @@ away.
 ----------------------------------------------------
 
 Symptom: bench pfd_cp on the extracted cp_sb leaves rail low 10.9 ns
-after vctrl passes a clamp tap by 80 mV, at tt and ss, so
-clamp_fast_outside and clamp_slow_outside fail, and bench railed_lag at
-tt stops vctrl 266.8 mV beyond the fast preset against 160 mV on the
-schematic (signoff sim, extraction). A plain ngspice run of the cell with
-vctrl stepped 35 mV past a tap raises rail in 15.2 ns (fast) and 11.5 ns
-(slow) on the extraction, against 4.9 and 2.7 ns on the schematic.
+after vctrl passes the fast tap by 80 mV, at tt and ss, so
+clamp_fast_outside fails, and bench railed_lag at tt stops vctrl
+240.2 mV beyond the fast preset against 160 mV on the schematic (signoff
+sim, extraction). A plain ngspice run of the cell with vctrl stepped
+35 mV past a tap raises rail in 12.7 ns (fast) and 9.4 ns (slow) on the
+extraction, against 4.9 and 2.7 ns on the schematic.
 
 Cause: the comparators run at 4 uA and end in a weak pull-up or
-pull-down, and the extraction gives 5 to 6 fF on fa, fb, sa and sb, 6 fF
-on fast_hit and 14 fF on fast_ok, against 0.5 to 1 fF in the estimates.
+pull-down, and the extraction gives 4 to 5 fF on fa, fb, sa, sb and
+fast_hit and 11 fF on fast_ok, against 0.5 to 1 fF in the estimates.
 
 Attempts: the comparator outputs, the rail gate and the comparators now
-sit side by side in one pair of rows, which took fb from 20 to 6 fF. A
-comparator bias of 10 uA (xrcb of 17 um) brought the step response to
-11.4 and 11.1 ns, still past the 10.9 ns at which pfd_cp samples rail, so
-it is not kept.
+sit side by side in one pair of rows, which took fb from 20 fF in the
+first drawing to 4 fF. A comparator bias of 10 uA (xrcb of 17 um)
+brought the step response of the previous drawing from 15.2 to 11.4 ns,
+still past the 10.9 ns at which pfd_cp samples rail, so it is not kept.
 
 Fix: not yet. The comparators need a faster output stage for about
 10 fF of load, or more current, which counts against the power row.
