@@ -70,9 +70,13 @@ class Canvas:
         self.cell = self.layout.create_cell(CELL)
         self.layers = {}
         self.axis = None        # mirror line of a flipped row
+        self.x_axis = None      # mirror line of a device drawn right to left
 
     def fy(self, y):
         return y if self.axis is None else 2 * self.axis - y
+
+    def fx(self, x):
+        return x if self.x_axis is None else 2 * self.x_axis - x
 
     def layer(self, spec):
         if spec not in self.layers:
@@ -80,7 +84,7 @@ class Canvas:
         return self.layers[spec]
 
     def box(self, spec, x1, y1, x2, y2):
-        x1, x2 = sorted((x1, x2))
+        x1, x2 = sorted((self.fx(x1), self.fx(x2)))
         y1, y2 = sorted((self.fy(y1), self.fy(y2)))
         self.cell.shapes(self.layer(spec)).insert(
             db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
@@ -139,7 +143,7 @@ def mosfet(canvas, device, x0, top, body):
     canvas.box(kit.NPC, gx - 0.185, gate_y - 0.185, gx + 0.185, gate_y + 0.185)
     canvas.box(kit.LI, gx - 0.085, gate_y - 0.175, gx + 0.085, gate_y + 0.175)
     cut(canvas, kit.MCON, gx, gate_y, kit.CONTACT)
-    terminals = [Terminal(gate, gx, canvas.fy(gate_y))]
+    terminals = [Terminal(gate, canvas.fx(gx), canvas.fy(gate_y))]
 
     # contact rows
     count = max(1, int((w - 0.08 - 0.17) / 0.34 + 1e-9) + 1)
@@ -153,7 +157,7 @@ def mosfet(canvas, device, x0, top, body):
     canvas.box(kit.LI, xs[0] - 0.185, d_y - 0.085, xs[-1] + 0.185, d_y + 0.085)
     dx = x0 + w / 2
     cut(canvas, kit.MCON, dx, d_y, kit.CONTACT)
-    terminals.append(Terminal(drain, dx, canvas.fy(d_y)))
+    terminals.append(Terminal(drain, canvas.fx(dx), canvas.fy(d_y)))
 
     if source == body:
         canvas.box(kit.LI, xs[0] - 0.185, s_y - 0.085, xs[-1] + 0.185, top + TAP_GAP + 0.1)
@@ -161,7 +165,7 @@ def mosfet(canvas, device, x0, top, body):
         sx = x0 - 0.35
         canvas.box(kit.LI, sx - 0.085, s_y - 0.085, xs[-1] + 0.185, s_y + 0.085)
         cut(canvas, kit.MCON, sx, s_y, kit.CONTACT)
-        terminals.append(Terminal(source, sx, canvas.fy(s_y)))
+        terminals.append(Terminal(source, canvas.fx(sx), canvas.fy(s_y)))
     return terminals, bottom
 
 
@@ -173,10 +177,11 @@ def island_lvt(device):
 # Rows
 # ------------------------------------------------------------------
 class Row:
-    def __init__(self, kind, names, paired=False):
+    def __init__(self, kind, names, paired=False, mirrored=()):
         self.kind = kind            # "p" or "n"
         self.names = names
         self.paired = paired        # islands stand under those of the row above
+        self.mirrored = set(mirrored)   # drawn right to left in their slot
         self.pitches = None
 
 
@@ -192,12 +197,17 @@ def device_row(canvas, devices, row, x_start, top):
             x += row.pitches[index] if row.pitches else 1.0
             continue
         device = devices.pop(name)
+        step = row.pitches[index] if row.pitches else device["w"] + GAP_X
+        if name in row.mirrored:
+            canvas.x_axis = x + step / 2
         found, bottom = mosfet(canvas, device, x, island_top, body)
+        island = sorted((canvas.fx(x), canvas.fx(x + device["w"])))
+        canvas.x_axis = None
         terminals += found
         lowest = min(lowest, bottom)
         if island_lvt(device):
-            lvt_spans.append((x, x + device["w"], bottom, island_top))
-        spans.append(x + device["w"])
+            lvt_spans.append((island[0], island[1], bottom, island_top))
+        spans.append(island[1])
         x += row.pitches[index] if row.pitches else device["w"] + GAP_X
     x_end = max(spans) + 0.6 + 0.5
 
@@ -331,7 +341,7 @@ def plan_tracks(above, below, solo=()):
         if not ready:
             raise SystemExit("cp_sb.py: crossing stubs in a shared channel: "
                              + " ".join(net for net in nets if net not in plan))
-        net = ready[0]
+        net = min(ready, key=lambda n: (spans[n] is None, spans[n][0] if spans[n] else 0))
         first = max([plan[other] + 1 for other in over[net]], default=0)
         index = first
         while spans[net] is not None and index < len(rows) and any(
@@ -389,6 +399,18 @@ def via_stack(canvas, x, y, from_met1):
     cut(canvas, kit.VIA2, x, y, kit.VIA2_SIZE)
 
 
+def clash(landing, x, landings):
+    """Would the track, grown to a column at x, reach another track of its row?"""
+    lo, hi = min(landing.xs + [x]) - 0.3, max(landing.xs + [x]) + 0.3
+    for other in landings:
+        if (other is landing or other.rail is not None or not other.xs
+                or abs(other.y - landing.y) > 0.01):
+            continue
+        if lo < max(other.xs) + 0.3 + kit.MET2_SPACE and min(other.xs) - 0.3 - kit.MET2_SPACE < hi:
+            return True
+    return False
+
+
 def columns(canvas, landings, x_lo, x_hi, keepout):
     """Join the landings of each net with one met3 column, near their stubs."""
     by_net = {}
@@ -418,6 +440,8 @@ def columns(canvas, landings, x_lo, x_hi, keepout):
                 continue
             if any(kx1 - 1.4 < x < kx2 + 1.4 and y_lo < ky2 + 1.4 and ky1 - 1.4 < y_hi
                    for kx1, ky1, kx2, ky2 in keepout):
+                continue
+            if any(clash(p, x, landings) for p in points if p.rail is None):
                 continue
             found = x
             break
@@ -453,30 +477,32 @@ def pairs(first, last, copy_first=False):
     return names
 
 
-UP_P = ["xpua1", "xpua2", "xpub0", "xpub2", "xpuk1", "xpuk2", "xput", "xpuc"]
-DN_P = ["xpdn1", "xpdn2", "xpdb0", "xpdb2", "xpdk1", "xpdk2", "xpdt", "xpdc"]
-UP_N = ["xnua1", "xnua2", "xnub0", "xnub2", "xnuk1", "xnuk2", "xnut", "xnuc"]
-DN_N = ["xndn1", "xndn2", "xndb0", "xndb2", "xndk1", "xndk2", "xndt", "xndc"]
+UP_P = ["xpg7", "xpg2", "xpg1", "xpua1", "xpub0", "xpua2", "xpub2", "xpuk1", "xpuk2",
+        "xput", "xpuc", "xpul", "xpucl"]
+UP_N = ["xng7", "xng2", "xng1", "xnua1", "xnub0", "xnua2", "xnub2", "xnuk1", "xnuk2",
+        "xnut", "xnuc", "xnsm", "xnsd"]
+DN_P = ["xpg8", "xpg5", "xpg4", "xpdn1", "xpdb0", "xpdn2", "xpdb2", "xpdk1", "xpdk2",
+        "xpdt", "xpdc", "xpsd", "xpsm"]
+DN_N = ["xng8", "xng5", "xng4", "xndn1", "xndb0", "xndn2", "xndb2", "xndk1", "xndk2",
+        "xndt", "xndc", "xndl", "xndcl"]
 
 ROWS = [
-    # preset nor, up and dn gates and drivers as mirror images
-    Row("p", ["xpfr1", "xpfr2", "xpg1", "xpg2", "xpg7"] + UP_P + [None] + DN_P[::-1]
-        + ["xpg8", "xpg5", "xpg4"]),
-    Row("n", ["xnfr1", "xnfr2", "xng1", "xng2", "xng7"] + UP_N + [None] + DN_N[::-1]
-        + ["xng8", "xng5", "xng4"], paired=True),
-    # clamp comparators and rail, steering under the drivers, follower,
-    # sink mirror
+    # up and dn drivers as mirror images in signal-flow order, the
+    # steering switches of both in the middle
+    Row("p", UP_P + [None] + DN_P[::-1], mirrored=DN_P),
+    Row("n", UP_N + [None] + DN_N[::-1], paired=True, mirrored=DN_N),
+    # clamp comparators and rail, follower, sink mirror
     Row("p", ["xpcp", "xpft", "xpfa", "xpfb", "xpfi", "xpfo", None, None, "xpsa", "xpsb",
-              "xpsi", "xprl1", "xprl2", None, "xpsm", "xpsd", "xpul", "xpucl", None,
+              "xpsi", "xprl1", "xprl2", None,
               "xpoa", "xpob", None, None, None, None]),
     Row("n", ["xncb", "xncp", "xnfa", "xnfb", "xnfi", "xnfo", None, "xnst", "xnsa", "xnsb",
-              "xnsi", "xnrl1", "xnrl2", None, "xnsm", "xnsd", "xndl", "xndcl", None,
+              "xnsi", "xnrl1", "xnrl2", None,
               "xnoa", "xnob", "xnot", "xnsk0", "xnsk1", "xnref"], paired=True),
-    # band decode and preset switches
+    # band decode, preset switches and the preset nor
     Row("p", ["xpda1", "xpda2", "xpdb", "xpdc1", "xpdc2", "xpia", "xpib", "xpic", None,
-              "xppfi", "xppf", "xppsi", "xpps"]),
+              "xppfi", "xppf", "xppsi", "xpps", None, "xpfr1", "xpfr2"]),
     Row("n", ["xnda1", "xnda2", "xndb", "xndc1", "xndc2", "xnia", "xnib", "xnic", None,
-              "xnpfi", "xnpf", "xnpsi", "xnps"], paired=True),
+              "xnpfi", "xnpf", "xnpsi", "xnps", None, "xnfr1", "xnfr2"], paired=True),
     # pfet units, source and copy legs interleaved, group switches at the ends
     Row("p", ["xws0", "xwc0", "xwsa", "xwca"] + units("xpu", 1, 4) + pairs(1, 7)
         + units("xpu", 5, 6)),
