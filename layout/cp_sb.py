@@ -119,6 +119,7 @@ class Terminal:
         self.net = net
         self.x = x
         self.y = y
+        self.strap = 0.0        # a supply gate's x offset to its strap, or 0
 
 
 def mosfet(canvas, device, x0, top, body):
@@ -200,8 +201,18 @@ def device_row(canvas, devices, row, x_start, top):
         step = row.pitches[index] if row.pitches else device["w"] + GAP_X
         if name in row.mirrored:
             canvas.x_axis = x + step / 2
-        found, bottom = mosfet(canvas, device, x, island_top, body)
-        island = sorted((canvas.fx(x), canvas.fx(x + device["w"])))
+
+        # paired islands are right-aligned, so the two gate contacts of a
+        # slot stand one over the other; the pass gates keep theirs apart
+        # for their straps
+        aligned = row.pitches and name not in STRAPPED
+        left = x + (step - GAP_X - device["w"] if aligned else 0.0)
+        found, bottom = mosfet(canvas, device, left, island_top, body)
+        island = sorted((canvas.fx(left), canvas.fx(left + device["w"])))
+        if name in STRAPPED:
+            for term in found:
+                if term.net in SUPPLIES and term.net != body:
+                    term.strap = canvas.fx(left + 0.15) - canvas.fx(left) if row.kind == "p" else 1e-6
         canvas.x_axis = None
         terminals += found
         lowest = min(lowest, bottom)
@@ -304,6 +315,22 @@ class Landing:
 
 
 SUPPLIES = {"vdd", "vss"}
+
+# The pass gates' gates go straight up to the opposite rail in met3, so
+# the drivers' channel carries no supply track.
+STRAPPED = {"xpub0", "xnub0", "xpdb0", "xndb0"}
+
+
+def strap(canvas, term, rail_y):
+    """Take a supply gate across the channel to the other row's rail."""
+    x = term.x + (term.strap if abs(term.strap) > 1e-3 else 0.0)
+    canvas.box(kit.MET1, min(term.x - 0.145, x - 0.16), term.y - 0.16,
+               max(term.x + 0.145, x + 0.16), term.y + 0.16)
+    via_stack(canvas, x, term.y, True)
+    canvas.box(kit.MET3, x - SPINE / 2, min(term.y, rail_y) - 0.2,
+               x + SPINE / 2, max(term.y, rail_y) + 0.2)
+    via_stack(canvas, x, rail_y, True)
+    return (x, min(term.y, rail_y) - 0.2, max(term.y, rail_y) + 0.2)
 
 
 class NoColumn(Exception):
@@ -411,12 +438,12 @@ def clash(landing, x, landings):
     return False
 
 
-def columns(canvas, landings, x_lo, x_hi, keepout):
+def columns(canvas, landings, x_lo, x_hi, keepout, straps):
     """Join the landings of each net with one met3 column, near their stubs."""
     by_net = {}
     for landing in landings:
         by_net.setdefault(landing.net, []).append(landing)
-    used = []
+    used = list(straps)
     order = sorted(by_net.items(), key=lambda item: -(max(l.y for l in item[1]) - min(l.y for l in item[1])))
     for net, points in order:
         if len(points) < 2:
@@ -575,6 +602,7 @@ def draw(solo):
 
     canvas = Canvas()
     landings = []
+    straps = []
 
     # device rows; a paired n row is drawn upside down under its p row,
     # and the two share the channel between them
@@ -597,12 +625,19 @@ def draw(solo):
         # dry run for the nets of the lower row, then the shared channel
         dry = Canvas()
         found, low_lower, _, _ = device_row(dry, dict(devices), lower, 0.0, 0.0)
+        upper_straps = [t for t in terminals if t.strap]
+        terminals = [t for t in terminals if not t.strap]
+        found = [t for t in found if not t.strap]
         plan = plan_tracks(terminals, found, solo=solo)
         ch_bottom = lowest - 0.45 - len(plan[1]) * TRACK_PITCH + (TRACK_PITCH - TRACK)
         canvas.axis = (ch_bottom - 0.45 + low_lower) / 2
+        upper_rail = rail_y
         below, _, x_end, rail_y = device_row(canvas, devices, lower, 0.0, 0.0)
         canvas.axis = None
         landings.append(Landing("vss", rail_y, [], rail=(0.0, x_end - 0.3)))
+        straps += [strap(canvas, t, rail_y) for t in upper_straps]
+        straps += [strap(canvas, t, upper_rail) for t in below if t.strap]
+        below = [t for t in below if not t.strap]
         tracks, _ = channel(canvas, terminals + below, lowest - 0.45, plan)
         landings += tracks.values()
         top = 2 * ((ch_bottom - 0.45 + low_lower) / 2) - 0.55
@@ -624,7 +659,7 @@ def draw(solo):
 
     # loop capacitor of the dummy node over the divider
     keepout = [capacitor(canvas, 20.0, res_bottom - HEAD, 10.0, tracks["vss"], tracks["vdum"])]
-    columns(canvas, landings, 0.3, x_hi - 0.3, keepout)
+    columns(canvas, landings, 0.3, x_hi - 0.3, keepout, straps)
     draw_tracks(canvas, landings)
 
     # labels on the lowest track of each port and probed net
