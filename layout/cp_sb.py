@@ -38,6 +38,7 @@ SPINE_PITCH = 0.7
 GAP_X     = 1.1     # island edge to next island, beyond W
 TAP_H     = 0.41
 TAP_GAP   = 0.45    # tap diffusion to device diffusion
+PAIR_GAP  = 0.45    # island edge to the first track of a shared channel
 
 
 # ------------------------------------------------------------------
@@ -120,10 +121,12 @@ class Terminal:
         self.x = x
         self.y = y
         self.strap = 0.0        # a supply gate's x offset to its strap, or 0
+        self.driver = False     # belongs to an up or dn switch driver
 
 
-def mosfet(canvas, device, x0, top, body):
-    """Island of width W from x0, top edge at top. Returns the stub terminals."""
+def mosfet(canvas, device, x0, top, body, tap):
+    """Island of width W from x0, top edge at top, body source tied up to
+    the tap edge at tap. Returns the stub terminals."""
     w, length = device["w"], device["l"]
     drain, gate, source, _ = device["nets"]
     if drain == body:
@@ -161,7 +164,7 @@ def mosfet(canvas, device, x0, top, body):
     terminals.append(Terminal(drain, canvas.fx(dx), canvas.fy(d_y)))
 
     if source == body:
-        canvas.box(kit.LI, xs[0] - 0.185, s_y - 0.085, xs[-1] + 0.185, top + TAP_GAP + 0.1)
+        canvas.box(kit.LI, xs[0] - 0.185, s_y - 0.085, xs[-1] + 0.185, tap + 0.1)
     else:
         sx = x0 - 0.35
         canvas.box(kit.LI, sx - 0.085, s_y - 0.085, xs[-1] + 0.185, s_y + 0.085)
@@ -190,6 +193,7 @@ def device_row(canvas, devices, row, x_start, top):
     """Tap strip on top, islands below. Returns terminals and the lowest edge."""
     body = "vdd" if row.kind == "p" else "vss"
     island_top = top - TAP_H - TAP_GAP
+    height = max(2 * SD + devices[name]["l"] for name in row.names if name)
     x = x_start
     terminals, lowest = [], island_top
     spans, lvt_spans = [], []
@@ -207,8 +211,16 @@ def device_row(canvas, devices, row, x_start, top):
         # for their straps
         aligned = row.pitches and name not in STRAPPED
         left = x + (step - GAP_X - device["w"] if aligned else 0.0)
-        found, bottom = mosfet(canvas, device, left, island_top, body)
+        if name in STEERING_N:
+            left = x + 0.92   # no stub of these faces a p stub of another net
+        # drain edges line up along the channel, so short devices reach
+        # it as directly as long ones
+        drop = height - 2 * SD - device["l"]
+        found, bottom = mosfet(canvas, device, left, island_top - drop, body,
+                               island_top + TAP_GAP)
         island = sorted((canvas.fx(left), canvas.fx(left + device["w"])))
+        for term in found:
+            term.driver = name in DRIVERS
         if name in STRAPPED:
             for term in found:
                 if term.net in SUPPLIES and term.net != body:
@@ -217,7 +229,7 @@ def device_row(canvas, devices, row, x_start, top):
         terminals += found
         lowest = min(lowest, bottom)
         if island_lvt(device):
-            lvt_spans.append((island[0], island[1], bottom, island_top))
+            lvt_spans.append((island[0], island[1], bottom, island_top - drop))
         spans.append(island[1])
         x += row.pitches[index] if row.pitches else device["w"] + GAP_X
     x_end = max(spans) + 0.6 + 0.5
@@ -337,6 +349,13 @@ class NoColumn(Exception):
     """A net whose tracks leave no common place for its column."""
 
 
+def reach(span, centre):
+    """Distance of a span's far end from the channel's centre; solo tracks last."""
+    if span is None:
+        return (0, 0.0)
+    return (1, round(max(centre - span[0], span[1] - centre), 2))
+
+
 def plan_tracks(above, below, solo=()):
     """Pack the nets of a channel into track rows, top row first.
 
@@ -362,13 +381,28 @@ def plan_tracks(above, below, solo=()):
             if upper.net != lower.net and abs(upper.x - lower.x) < STUB + 0.15:
                 over[lower.net].add(upper.net)
 
+    # a driver's own nets go first, in the same order in either driver, so
+    # the up and dn copies get the same track rows; then the outermost
+    # spans from both ends
+    xs = [term.x for term in above + below]
+    centre = (min(xs) + max(xs)) / 2 if xs else 0.0
+    own = {term.net for term in above + below if term.driver}
+    own -= {term.net for term in above + below if not term.driver}
+    origin = max([term.x for term in above + below if term.driver], default=0.0)
+
+    def order(net):
+        if net in own and spans[net] is not None:
+            return (0, round(origin - spans[net][1], 2), 0)
+        first, distance = reach(spans[net], centre)
+        return (1, -first, -distance)
+
     rows, plan = [], {}
     while len(plan) < len(nets):
         ready = [net for net in nets if net not in plan and over[net] <= set(plan)]
         if not ready:
             raise SystemExit("cp_sb.py: crossing stubs in a shared channel: "
                              + " ".join(net for net in nets if net not in plan))
-        net = min(ready, key=lambda n: (spans[n] is None, spans[n][0] if spans[n] else 0))
+        net = min(ready, key=order)
         first = max([plan[other] + 1 for other in over[net]], default=0)
         index = first
         while spans[net] is not None and index < len(rows) and any(
@@ -451,8 +485,8 @@ def columns(canvas, landings, x_lo, x_hi, keepout, straps):
         ys = [p.y for p in points]
         y_lo, y_hi = min(ys) - 0.2, max(ys) + 0.2
         xs = sorted(x for p in points for x in p.xs)
-        lo = max([x_lo] + [p.rail[0] for p in points if p.rail] + [p.room[0] for p in points])
-        hi = min([x_hi] + [p.rail[1] for p in points if p.rail] + [p.room[1] for p in points])
+        lo = max([x_lo] + [p.rail[0] for p in points if p.rail])
+        hi = min([x_hi] + [p.rail[1] for p in points if p.rail])
         centre = xs[len(xs) // 2] if xs else (lo + hi) / 2
         stubs = [x for p in points for x in p.xs]
         found = None
@@ -513,18 +547,24 @@ DN_P = ["xpg8", "xpg5", "xpg4", "xpdn1", "xpdb0", "xpdn2", "xpdb2", "xpdk1", "xp
 DN_N = ["xng8", "xng5", "xng4", "xndn1", "xndb0", "xndn2", "xndb2", "xndk1", "xndk2",
         "xndt", "xndc", "xndl", "xndcl"]
 
+DRIVERS = set(UP_P + UP_N + DN_P + DN_N)
+STEERING_N = {"xnsm", "xnsd", "xndl", "xndcl"}
+FOLLOWER_P = ["xpoa", "xpob", None, None, None, None]
+FOLLOWER_N = ["xnoa", "xnob", "xnot", "xnsk0", "xnsk1", "xnref"]
+FAST_P = ["xpcp", "xpft", "xpfa", "xpfb", "xpfi", "xpfo"]
+FAST_N = ["xncb", "xncp", "xnfa", "xnfb", "xnfi", "xnfo"]
+SLOW_P = [None, None, "xprl1", "xprl2", None, "xpsa", "xpsb", "xpsi"]
+SLOW_N = [None, None, "xnrl1", "xnrl2", "xnst", "xnsa", "xnsb", "xnsi"]
+
 ROWS = [
-    # up and dn drivers as mirror images in signal-flow order, the
-    # steering switches of both in the middle
-    Row("p", UP_P + [None] + DN_P[::-1], mirrored=DN_P),
-    Row("n", UP_N + [None] + DN_N[::-1], paired=True, mirrored=DN_N),
-    # clamp comparators and rail, follower, sink mirror
-    Row("p", ["xpcp", "xpft", "xpfa", "xpfb", "xpfi", "xpfo", None, None, "xpsa", "xpsb",
-              "xpsi", "xprl1", "xprl2", None,
-              "xpoa", "xpob", None, None, None, None]),
-    Row("n", ["xncb", "xncp", "xnfa", "xnfb", "xnfi", "xnfo", None, "xnst", "xnsa", "xnsb",
-              "xnsi", "xnrl1", "xnrl2", None,
-              "xnoa", "xnob", "xnot", "xnsk0", "xnsk1", "xnref"], paired=True),
+    # fast clamp comparator, the up driver from its gate to its steering
+    # switches, then the follower and sink mirror
+    Row("p", FAST_P + [None] + UP_P + [None] + FOLLOWER_P),
+    Row("n", FAST_N + [None] + UP_N + [None] + FOLLOWER_N, paired=True),
+    # rail gate and slow comparator, then the dn driver, a copy of the up
+    # one standing under it
+    Row("p", SLOW_P + [None] + DN_P),
+    Row("n", SLOW_N + [None] + DN_N, paired=True),
     # band decode, preset switches and the preset nor
     Row("p", ["xpda1", "xpda2", "xpdb", "xpdc1", "xpdc2", "xpia", "xpib", "xpic", None,
               "xppfi", "xppf", "xppsi", "xpps", None, "xpfr1", "xpfr2"]),
@@ -628,9 +668,12 @@ def draw(solo):
         upper_straps = [t for t in terminals if t.strap]
         terminals = [t for t in terminals if not t.strap]
         found = [t for t in found if not t.strap]
-        plan = plan_tracks(terminals, found, solo=solo)
-        ch_bottom = lowest - 0.45 - len(plan[1]) * TRACK_PITCH + (TRACK_PITCH - TRACK)
-        canvas.axis = (ch_bottom - 0.45 + low_lower) / 2
+        # a driver's channel packs every net, and a net short of a column
+        # gets its own row in the other channels instead
+        drivers = any(t.driver for t in terminals + found)
+        plan = plan_tracks(terminals, found, solo=SUPPLIES if drivers else solo)
+        ch_bottom = lowest - PAIR_GAP - len(plan[1]) * TRACK_PITCH + (TRACK_PITCH - TRACK)
+        canvas.axis = (ch_bottom - PAIR_GAP + low_lower) / 2
         upper_rail = rail_y
         below, _, x_end, rail_y = device_row(canvas, devices, lower, 0.0, 0.0)
         canvas.axis = None
@@ -638,9 +681,9 @@ def draw(solo):
         straps += [strap(canvas, t, rail_y) for t in upper_straps]
         straps += [strap(canvas, t, upper_rail) for t in below if t.strap]
         below = [t for t in below if not t.strap]
-        tracks, _ = channel(canvas, terminals + below, lowest - 0.45, plan)
+        tracks, _ = channel(canvas, terminals + below, lowest - PAIR_GAP, plan)
         landings += tracks.values()
-        top = 2 * ((ch_bottom - 0.45 + low_lower) / 2) - 0.55
+        top = 2 * ((ch_bottom - PAIR_GAP + low_lower) / 2) - 0.55
         index += 2
 
     # divider and comparator bias resistor
@@ -653,7 +696,9 @@ def draw(solo):
     rcb_heads, rcb_end = resistor_chain(canvas, rcb_start, res_bottom, 0.35, segment, 10, True)
     terminals.append(node_terminal(canvas, rcb_heads, 0, "vdd"))
     terminals.append(node_terminal(canvas, rcb_heads, 10, "cbn"))
-    plan = plan_tracks(terminals, [], solo=solo | {"vdum"})
+    # every net of the divider gets a track row of its own, so columns can
+    # land anywhere along it
+    plan = plan_tracks(terminals, [], solo=solo | {"vdum"} | {t.net for t in terminals})
     tracks, ch_bottom = channel(canvas, terminals, res_bottom - HEAD - 0.5, plan)
     landings += tracks.values()
 
