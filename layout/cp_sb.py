@@ -31,6 +31,7 @@ PROBES = ["vfp", "vsp", "divf"]
 # ------------------------------------------------------------------
 SD        = 0.29    # source or drain length, contact and spacings
 STUB      = 0.26    # met1 stub width, holds a via1 with side enclosure
+NARROW    = 0.17    # met1 stub width away from its contact and via
 TRACK     = 0.28    # met2 track width, holds a via2
 TRACK_PITCH = 0.46
 SPINE     = 0.34    # met3 column width
@@ -323,7 +324,6 @@ class Landing:
         self.y = y
         self.xs = list(xs)
         self.rail = rail        # (x_lo, x_hi) of a met1 rail
-        self.room = (-1e9, 1e9)  # x range the track may grow into
 
 
 SUPPLIES = {"vdd", "vss"}
@@ -426,21 +426,14 @@ def channel(canvas, terminals, top, plan):
     for net, index in rank.items():
         y = top - TRACK / 2 - index * TRACK_PITCH
         tracks[net] = Landing(net, y, [])
-        # room that this track may grow into for a column
-        lo, hi = -1e9, 1e9
-        for other in rows[index]:
-            if other != net and spans[other] is not None and spans[net] is not None:
-                if spans[other][1] < spans[net][0]:
-                    lo = max(lo, spans[other][1] + 0.9)
-                if spans[other][0] > spans[net][1]:
-                    hi = min(hi, spans[other][0] - 0.9)
-        tracks[net].room = (lo, hi)
     for term in terminals:
         track = tracks[term.net]
-        if term.y > track.y:
-            canvas.box(kit.MET1, term.x - STUB / 2, track.y - 0.16, term.x + STUB / 2, term.y + 0.145)
-        else:
-            canvas.box(kit.MET1, term.x - STUB / 2, term.y - 0.145, term.x + STUB / 2, track.y + 0.16)
+
+        # narrow stub between the contact pad and the via pad
+        canvas.box(kit.MET1, term.x - STUB / 2, term.y - 0.145, term.x + STUB / 2, term.y + 0.145)
+        canvas.box(kit.MET1, term.x - STUB / 2, track.y - 0.16, term.x + STUB / 2, track.y + 0.16)
+        canvas.box(kit.MET1, term.x - NARROW / 2, min(term.y, track.y),
+                   term.x + NARROW / 2, max(term.y, track.y))
 
         # stubs of one net from above and below that nearly meet share a via
         near = [x for x in track.xs if abs(x - term.x) < 0.45]
