@@ -550,19 +550,21 @@ SLOW_P = [None, None, "xprl1", "xprl2", None, "xpsa", "xpsb", "xpsi"]
 SLOW_N = [None, None, "xnrl1", "xnrl2", "xnst", "xnsa", "xnsb", "xnsi"]
 
 ROWS = [
-    # fast clamp comparator, the up driver from its gate to its steering
-    # switches, then the follower and sink mirror
-    Row("p", FAST_P + [None] + UP_P + [None] + FOLLOWER_P),
-    Row("n", FAST_N + [None] + UP_N + [None] + FOLLOWER_N, paired=True),
-    # rail gate and slow comparator, then the dn driver, a copy of the up
-    # one standing under it
-    Row("p", SLOW_P + [None] + DN_P),
-    Row("n", SLOW_N + [None] + DN_N, paired=True),
-    # band decode, preset switches and the preset nor
-    Row("p", ["xpda1", "xpda2", "xpdb", "xpdc1", "xpdc2", "xpia", "xpib", "xpic", None,
-              "xppfi", "xppf", "xppsi", "xpps", None, "xpfr1", "xpfr2"]),
-    Row("n", ["xnda1", "xnda2", "xndb", "xndc1", "xndc2", "xnia", "xnib", "xnic", None,
-              "xnpfi", "xnpf", "xnpsi", "xnps", None, "xnfr1", "xnfr2"], paired=True),
+    # the up driver from its gate to its steering switches, then the
+    # follower and sink mirror
+    Row("p", [None] * 8 + UP_P + [None] + FOLLOWER_P),
+    Row("n", [None] * 8 + UP_N + [None] + FOLLOWER_N, paired=True),
+    # the dn driver, a copy of the up one standing under it
+    Row("p", [None] * 8 + DN_P),
+    Row("n", [None] * 8 + DN_N, paired=True),
+    # clamp comparators and rail gate, band decode, preset switches and
+    # the preset nor
+    Row("p", FAST_P + [None] + SLOW_P + [None]
+        + ["xpda1", "xpda2", "xpdb", "xpdc1", "xpdc2", "xpia", "xpib", "xpic", None,
+           "xppfi", "xppf", "xppsi", "xpps", None, "xpfr1", "xpfr2"]),
+    Row("n", FAST_N + [None] + SLOW_N + [None]
+        + ["xnda1", "xnda2", "xndb", "xndc1", "xndc2", "xnia", "xnib", "xnic", None,
+           "xnpfi", "xnpf", "xnpsi", "xnps", None, "xnfr1", "xnfr2"], paired=True),
     # pfet units, source and copy legs interleaved, group switches at the ends
     Row("p", ["xws0", "xwc0", "xwsa", "xwca"] + units("xpu", 1, 4) + pairs(1, 7)
         + units("xpu", 5, 6)),
