@@ -510,10 +510,14 @@ def columns(canvas, landings, x_lo, x_hi, keepout, straps):
 
 
 def draw_tracks(canvas, landings):
+    """Narrow met2 tracks, full width only at their vias."""
     for landing in landings:
         if landing.rail is None:
             x1, x2 = min(landing.xs) - 0.3, max(landing.xs) + 0.3
-            canvas.box(kit.MET2, x1, landing.y - TRACK / 2, x2, landing.y + TRACK / 2)
+            canvas.box(kit.MET2, x1, landing.y - kit.MET2_WIDTH / 2, x2, landing.y + kit.MET2_WIDTH / 2)
+            for x in landing.xs:
+                canvas.box(kit.MET2, max(x1, x - 0.3), landing.y - TRACK / 2,
+                           min(x2, x + 0.3), landing.y + TRACK / 2)
 
 
 # ------------------------------------------------------------------
