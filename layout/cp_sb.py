@@ -72,13 +72,9 @@ class Canvas:
         self.cell = self.layout.create_cell(CELL)
         self.layers = {}
         self.axis = None        # mirror line of a flipped row
-        self.x_axis = None      # mirror line of a device drawn right to left
 
     def fy(self, y):
         return y if self.axis is None else 2 * self.axis - y
-
-    def fx(self, x):
-        return x if self.x_axis is None else 2 * self.x_axis - x
 
     def layer(self, spec):
         if spec not in self.layers:
@@ -86,7 +82,7 @@ class Canvas:
         return self.layers[spec]
 
     def box(self, spec, x1, y1, x2, y2):
-        x1, x2 = sorted((self.fx(x1), self.fx(x2)))
+        x1, x2 = sorted((x1, x2))
         y1, y2 = sorted((self.fy(y1), self.fy(y2)))
         self.cell.shapes(self.layer(spec)).insert(
             db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
@@ -121,7 +117,7 @@ class Terminal:
         self.net = net
         self.x = x
         self.y = y
-        self.strap = 0.0        # a supply gate's x offset to its strap, or 0
+        self.strap = None       # x offset of a supply gate's strap
         self.driver = False     # belongs to an up or dn switch driver
 
 
@@ -148,7 +144,7 @@ def mosfet(canvas, device, x0, top, body, tap):
     canvas.box(kit.NPC, gx - 0.185, gate_y - 0.185, gx + 0.185, gate_y + 0.185)
     canvas.box(kit.LI, gx - 0.085, gate_y - 0.175, gx + 0.085, gate_y + 0.175)
     cut(canvas, kit.MCON, gx, gate_y, kit.CONTACT)
-    terminals = [Terminal(gate, canvas.fx(gx), canvas.fy(gate_y))]
+    terminals = [Terminal(gate, gx, canvas.fy(gate_y))]
 
     # contact rows
     count = max(1, int((w - 0.08 - 0.17) / 0.34 + 1e-9) + 1)
@@ -162,7 +158,7 @@ def mosfet(canvas, device, x0, top, body, tap):
     canvas.box(kit.LI, xs[0] - 0.185, d_y - 0.085, xs[-1] + 0.185, d_y + 0.085)
     dx = x0 + w / 2
     cut(canvas, kit.MCON, dx, d_y, kit.CONTACT)
-    terminals.append(Terminal(drain, canvas.fx(dx), canvas.fy(d_y)))
+    terminals.append(Terminal(drain, dx, canvas.fy(d_y)))
 
     if source == body:
         canvas.box(kit.LI, xs[0] - 0.185, s_y - 0.085, xs[-1] + 0.185, tap + 0.1)
@@ -170,7 +166,7 @@ def mosfet(canvas, device, x0, top, body, tap):
         sx = x0 - 0.35
         canvas.box(kit.LI, sx - 0.085, s_y - 0.085, xs[-1] + 0.185, s_y + 0.085)
         cut(canvas, kit.MCON, sx, s_y, kit.CONTACT)
-        terminals.append(Terminal(source, canvas.fx(sx), canvas.fy(s_y)))
+        terminals.append(Terminal(source, sx, canvas.fy(s_y)))
     return terminals, bottom
 
 
@@ -182,11 +178,10 @@ def island_lvt(device):
 # Rows
 # ------------------------------------------------------------------
 class Row:
-    def __init__(self, kind, names, paired=False, mirrored=()):
+    def __init__(self, kind, names, paired=False):
         self.kind = kind            # "p" or "n"
         self.names = names
         self.paired = paired        # islands stand under those of the row above
-        self.mirrored = set(mirrored)   # drawn right to left in their slot
         self.pitches = None
 
 
@@ -204,8 +199,6 @@ def device_row(canvas, devices, row, x_start, top):
             continue
         device = devices.pop(name)
         step = row.pitches[index] if row.pitches else device["w"] + GAP_X
-        if name in row.mirrored:
-            canvas.x_axis = x + step / 2
 
         # paired islands are right-aligned, so the two gate contacts of a
         # slot stand one over the other; the pass gates keep theirs apart
@@ -214,25 +207,25 @@ def device_row(canvas, devices, row, x_start, top):
         left = x + (step - GAP_X - device["w"] if aligned else 0.0)
         if name in STEERING_N:
             left = x + 0.92   # no stub of these faces a p stub of another net
+
         # drain edges line up along the channel, so short devices reach
         # it as directly as long ones
         drop = height - 2 * SD - device["l"]
         found, bottom = mosfet(canvas, device, left, island_top - drop, body,
                                island_top + TAP_GAP)
-        island = sorted((canvas.fx(left), canvas.fx(left + device["w"])))
+        island = (left, left + device["w"])
         for term in found:
             term.driver = name in DRIVERS
         if name in STRAPPED:
             for term in found:
                 if term.net in SUPPLIES and term.net != body:
-                    term.strap = canvas.fx(left + 0.15) - canvas.fx(left) if row.kind == "p" else 1e-6
-        canvas.x_axis = None
+                    term.strap = 0.15 if row.kind == "p" else 0.0
         terminals += found
         lowest = min(lowest, bottom)
         if island_lvt(device):
             lvt_spans.append((island[0], island[1], bottom, island_top - drop))
         spans.append(island[1])
-        x += row.pitches[index] if row.pitches else device["w"] + GAP_X
+        x += step
     x_end = max(spans) + 0.6 + 0.5
 
     # tap strip and rail
@@ -335,7 +328,7 @@ STRAPPED = {"xpub0", "xnub0", "xpdb0", "xndb0"}
 
 def strap(canvas, term, rail_y):
     """Take a supply gate across the channel to the other row's rail."""
-    x = term.x + (term.strap if abs(term.strap) > 1e-3 else 0.0)
+    x = term.x + term.strap
     canvas.box(kit.MET1, min(term.x - 0.145, x - 0.16), term.y - 0.16,
                max(term.x + 0.145, x + 0.16), term.y + 0.16)
     via_stack(canvas, x, term.y, True)
@@ -664,9 +657,9 @@ def draw(solo):
         # dry run for the nets of the lower row, then the shared channel
         dry = Canvas()
         found, low_lower, _, _ = device_row(dry, dict(devices), lower, 0.0, 0.0)
-        upper_straps = [t for t in terminals if t.strap]
-        terminals = [t for t in terminals if not t.strap]
-        found = [t for t in found if not t.strap]
+        upper_straps = [t for t in terminals if t.strap is not None]
+        terminals = [t for t in terminals if t.strap is None]
+        found = [t for t in found if t.strap is None]
         # a driver's channel packs every net, and a net short of a column
         # gets its own row in the other channels instead
         drivers = any(t.driver for t in terminals + found)
@@ -678,8 +671,8 @@ def draw(solo):
         canvas.axis = None
         landings.append(Landing("vss", rail_y, [], rail=(0.0, x_end - 0.3)))
         straps += [strap(canvas, t, rail_y) for t in upper_straps]
-        straps += [strap(canvas, t, upper_rail) for t in below if t.strap]
-        below = [t for t in below if not t.strap]
+        straps += [strap(canvas, t, upper_rail) for t in below if t.strap is not None]
+        below = [t for t in below if t.strap is None]
         tracks, _ = channel(canvas, terminals + below, lowest - PAIR_GAP, plan)
         landings += tracks.values()
         top = 2 * ((ch_bottom - PAIR_GAP + low_lower) / 2) - 0.55
