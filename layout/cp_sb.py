@@ -39,7 +39,7 @@ SPINE_PITCH = 0.7
 GAP_X     = 1.1     # island edge to next island, beyond W
 TAP_H     = 0.41
 TAP_GAP   = 0.45    # tap diffusion to device diffusion
-PAIR_GAP  = 0.45    # island edge to the first track of a shared channel
+PAIR_GAP  = 0.2     # island edge to the first track of a shared channel
 
 
 # ------------------------------------------------------------------
