@@ -1296,55 +1296,183 @@ window's lag edge of about 1.31 T.
 
 Symptom: on the extracted cp_sb, bench pump_charge prints no offset at
 tt and ss, because up alone for the width of the detector's reset
-overlap (161 ps) delivers only 0.04 to 0.19 of its charge. Bench pfd_cp
-on the extraction at tt reads a zero-charge skew of 10.4 ps against 8,
-where the schematic gave 4.20, because skews of -20, 0 and +20 ps give
-less than 0.08 fC while -100 and +100 ps give 5.2 and -5.9 fC (signoff
-sim, extraction).
+overlap (161 ps) delivers less than half of its charge. In the first
+drawings it delivered 0.04 to 0.19 at tt and ss, and bench pfd_cp on the
+extraction at tt read a zero-charge skew of 10.4 ps against 8, where the
+schematic gave 4.20 (signoff sim, extraction).
 
-Cause: the drawn wiring puts 7 to 10 fF on each node of the up and dn
+Cause: the drawn wiring puts several fF on each node of the up and dn
 drivers (up_n, ua2, ub2, up_t, up_c and their dn copies), where the
 schematic's estimates were 0.3 to 1 fF. The gate, the split and the
 output stage then take longer than the pulse, and the weak latch pulls
-both halves back before they cross. A plain ngspice run of the extracted
-cell at vctrl 0.9 V passes no pulse 160 ps wide at up, and pulses of
-about 205 and 255 ps give net charges of -2.5 and -1.5 fC.
+both halves back before they cross.
 
-Attempts: rows paired under one shared channel, with the drivers above
-the steering switches and nets that lie apart on one track row, brought
-up_n and dn_n from 17 and 20 fF in the first drawing to 8 and 7 fF,
-without passing the pulse. The drivers drawn at twice their widths let
-up_t pulse, but up_c and dn_c fell only to 1.77 V and 1.31 V. Doubling
-them again in that extracted netlist made every switch gate swing, with
-a net charge of -1.3 fC a cycle at 0.9 V (about 35 ps of pump current).
-The circuit keeps its first sizes.
+Attempts: the drivers were redrawn in four steps. The table below gives
+the wire capacitance of each driver node in fF, summed over the
+extraction's capacitors of the net (signoff extract of each drawing).
 
-Fix: not yet. The driver needs a latency well below the reset overlap
-with about 10 fF on each node (fewer stages, and the complementary branch
-without its pass gate), or the detector a wider reset overlap. Local
-wiring of the driver in diffusion and li1 would take part of the load
-away.
+.. list-table::
+   :header-rows: 1
 
-14.2 Clamp comparators slow on the extraction (open)
-----------------------------------------------------
+   * - Drawing
+     - up_n
+     - ua2
+     - ub2
+     - up_t
+     - up_c
+     - dn_n
+     - da2
+     - db2
+     - dn_t
+     - dn_c
+   * - Packed rows, drivers above the steering switches
+     - 7.9
+     - 8.3
+     - 7.3
+     - 10.0
+     - 7.7
+     - 7.1
+     - 7.0
+     - 7.0
+     - 6.5
+     - 7.6
+   * - Mirror-image driver clusters in signal-flow order, each with its
+       steering switches
+     - 8.1
+     - 8.6
+     - 8.2
+     - 5.5
+     - 5.2
+     - 8.2
+     - 8.5
+     - 8.4
+     - 5.6
+     - 5.5
+   * - Pass-gate gates strapped to the opposite rail in met3, p and n gate
+       contacts of a slot one over the other, tracks packed from the ends
+     - 6.2
+     - 6.2
+     - 6.9
+     - 4.5
+     - 3.9
+     - 6.1
+     - 6.1
+     - 6.3
+     - 4.8
+     - 4.0
+   * - Each driver alone in its row pair, dn a copy of up, drain edges on
+       the channel, narrow stubs and tracks, first track 0.2 um from the
+       islands
+     - 4.3
+     - 4.2
+     - 4.3
+     - 3.4
+     - 2.9
+     - 4.4
+     - 4.2
+     - 4.5
+     - 3.0
+     - 3.0
 
-Symptom: bench pfd_cp on the extracted cp_sb leaves rail low 10.9 ns
-after vctrl passes the fast tap by 80 mV, at tt and ss, so
-clamp_fast_outside fails, and bench railed_lag at tt stops vctrl
+The second step shortened only the switch gates, because the shared
+channel kept 13 track rows and every stub still crossed it. Strapping
+the pass-gate supplies and standing the gate contacts of a p and n pair
+one over the other took the channel to 6 rows. Putting the long
+follower and comparator devices in the same row pair set the short
+devices' drains 2 um back from the channel and raised every node again
+by 1 to 2 fF, so the drain edges of a row now line up along the channel
+and the comparators moved beside the band decode. Closing the gap after
+an island whose neighbour has no source stub, and a track pitch of
+0.42 um, broke li1 and met1 spacing and are not kept.
+
+On the last drawing (signoff run of cp_sb, extraction) up alone
+delivers 0.76 to 0.77 of its charge at tt's fast preset, 0.24 to 0.34
+at tt's slow preset, 0.09 to 0.18 at ss and 1.16 to 1.47 at ff. Where
+the pulses pass in part the pair leaves a large net charge, -84 to
+-139 ps of pump current at tt, and ff prints offset_ps 142 (slow preset,
+band 3), with 1.1 to 6.0 ps at ff's fast preset. Bench pfd_cp at tt
+(signoff sim, extraction) reads a zero-charge skew of 43.5 ps, with
+-2.5 fC at zero skew, so this figure is worse than on the first drawing,
+where no pulse passed at all.
+
+Plain ngspice runs of the pump_charge deck at tt, slow preset and band 0
+on the extracted netlist, with the wire capacitors of the 18 driver
+nodes scaled, show where the pulses pass. On the third drawing up alone
+delivered 1.05 (offset -21 ps) with the capacitors halved. On the last
+drawing it delivers 0.07 as drawn, 0.64 at 0.75 of the capacitance and
+1.09 (offset -17 ps) at 0.6, so the driver needs about 2.5 fF a node.
+In the same runs twice the widths of the split inverters passed 0.74 of
+the charge with -82 ps, and a weak latch of L 0.6 passed 0.20.
+
+Fix: not yet. Every terminal still costs a met1 stub across the shared
+channel, and every node a met2 track of about 10 um. Drawing each
+inverter as one p and n pair on a common poly gate with the drains
+joined in li1 would remove both stubs of a stage. Otherwise the driver
+needs fewer stages (the complementary branch without its pass gate), or
+the detector a wider reset overlap.
+
+14.2 Clamp comparators slow on the extraction
+---------------------------------------------
+
+Symptom: bench pfd_cp on the extracted cp_sb left rail low 10.9 ns
+after vctrl passed the fast tap by 80 mV, at tt and ss, so
+clamp_fast_outside failed, and bench railed_lag at tt stopped vctrl
 240.2 mV beyond the fast preset against 160 mV on the schematic (signoff
 sim, extraction). A plain ngspice run of the cell with vctrl stepped
-35 mV past a tap raises rail in 12.7 ns (fast) and 9.4 ns (slow) on the
+35 mV past a tap raised rail in 12.7 ns (fast) and 9.4 ns (slow) on the
 extraction, against 4.9 and 2.7 ns on the schematic.
 
 Cause: the comparators run at 4 uA and end in a weak pull-up or
-pull-down, and the extraction gives 4 to 5 fF on fa, fb, sa, sb and
-fast_hit and 11 fF on fast_ok, against 0.5 to 1 fF in the estimates.
+pull-down, and the first drawings gave 4 to 5 fF on fa, fb, sa, sb and
+fast_hit and 11 to 13 fF on fast_ok and slow_ok, against 0.5 to 1 fF in
+the estimates.
 
-Attempts: the comparator outputs, the rail gate and the comparators now
-sit side by side in one pair of rows, which took fb from 20 fF in the
-first drawing to 4 fF. A comparator bias of 10 uA (xrcb of 17 um)
-brought the step response of the previous drawing from 15.2 to 11.4 ns,
+Attempts: the comparator outputs, the rail gate and the comparators
+were first placed side by side in one pair of rows, which took fb from
+20 fF in the first drawing to 4 fF. A comparator bias of 10 uA (xrcb of
+17 um) brought the step response of that drawing from 15.2 to 11.4 ns,
 still past the 10.9 ns at which pfd_cp samples rail, so it is not kept.
 
-Fix: not yet. The comparators need a faster output stage for about
-10 fF of load, or more current, which counts against the power row.
+Fix: the comparators and the rail gate now share a row pair with the
+band decode, whose channel holds only short nets, with the drain edges
+of the long-channel devices and the short ones on one line, narrow stubs
+and narrow tracks. The table below gives the wire capacitance of the
+comparator nodes in fF (signoff extract).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawing
+     - fa
+     - fb
+     - sa
+     - sb
+     - fast_hit
+     - fast_ok
+     - slow_ok
+     - rail
+   * - Comparators beside the drivers' steering switches
+     - 3.6
+     - 4.3
+     - 3.7
+     - 4.4
+     - 4.9
+     - 10.8
+     - 13.0
+     - 3.3
+   * - Comparators beside the band decode
+     - 2.9
+     - 3.0
+     - 2.6
+     - 2.9
+     - 3.1
+     - 6.3
+     - 6.7
+     - 2.2
+
+Bench pfd_cp on the extraction (signoff sim) now reads rail at 1.80 V
+(tt) and 1.71 V (ss) in both clamp_fast_outside and clamp_slow_outside,
+against at least 1.5 V. Bench railed_lag at tt (signoff sim,
+extraction) stops vctrl 209.4 mV beyond the fast preset, with rail
+6.3 ns after vctrl crosses the clamp tap, so railed_fast_stop stays
+missed as on the schematic (160 mV against 80).
