@@ -216,6 +216,7 @@ def device_row(canvas, devices, row, x_start, top):
         island = (left, left + device["w"])
         for term in found:
             term.driver = name in DRIVERS
+        # a p pass gate's strap steps right, clear of its n partner's
         if name in STRAPPED:
             for term in found:
                 if term.net in SUPPLIES and term.net != body:
@@ -414,7 +415,7 @@ def plan_tracks(above, below, solo=()):
 
 def channel(canvas, terminals, top, plan):
     """Draw the stubs of a channel; tracks are drawn once columns are placed."""
-    rank, rows, spans = plan
+    rank, rows, _ = plan
     tracks = {}
     for net, index in rank.items():
         y = top - TRACK / 2 - index * TRACK_PITCH
@@ -548,7 +549,8 @@ SLOW_N = [None, None, "xnrl1", "xnrl2", "xnst", "xnsa", "xnsb", "xnsi"]
 
 ROWS = [
     # the up driver from its gate to its steering switches, then the
-    # follower and sink mirror
+    # follower and sink mirror; the gates stand over the fast comparator's
+    # output, so fast_ok drops straight down
     Row("p", [None] * 8 + UP_P + [None] + FOLLOWER_P),
     Row("n", [None] * 8 + UP_N + [None] + FOLLOWER_N, paired=True),
     # the dn driver, a copy of the up one standing under it
