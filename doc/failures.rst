@@ -1390,10 +1390,11 @@ delivers 0.76 to 0.77 of its charge at tt's fast preset, 0.24 to 0.34
 at tt's slow preset, 0.09 to 0.18 at ss and 1.16 to 1.47 at ff. Where
 the pulses pass in part the pair leaves a large net charge, -84 to
 -139 ps of pump current at tt, and ff prints offset_ps 142 (slow preset,
-band 3), with 1.1 to 6.0 ps at ff's fast preset. Bench pfd_cp at tt
-(signoff sim, extraction) reads a zero-charge skew of 43.5 ps, with
--2.5 fC at zero skew, so this figure is worse than on the first drawing,
-where no pulse passed at all.
+band 3), with 1.1 to 6.0 ps at ff's fast preset. Bench pfd_cp
+(signoff sim, extraction) reads a zero-charge skew of 43.5 ps (tt),
+9.72 ps (ss) and 76.8 ps (ff), with -2.5 fC at zero skew at tt, where
+the first drawing, which passed no pulse at all, read 10.4 ps (tt) and
+23.7 ps (ss).
 
 Plain ngspice runs of the pump_charge deck at tt, slow preset and band 0
 on the extracted netlist, with the wire capacitors of the 18 driver
@@ -1471,8 +1472,8 @@ comparator nodes in fF (signoff extract).
      - 2.2
 
 Bench pfd_cp on the extraction (signoff sim) now reads rail at 1.80 V
-(tt) and 1.71 V (ss) in both clamp_fast_outside and clamp_slow_outside,
-against at least 1.5 V. Bench railed_lag at tt (signoff sim,
+(tt), 1.71 V (ss) and 1.89 V (ff) in both clamp_fast_outside and
+clamp_slow_outside, against at least 1.5 V. Bench railed_lag at tt (signoff sim,
 extraction) stops vctrl 209.4 mV beyond the fast preset, with rail
 6.3 ns after vctrl crosses the clamp tap, so railed_fast_stop stays
 missed as on the schematic (160 mV against 80).
