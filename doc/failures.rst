@@ -1394,7 +1394,9 @@ band 3), with 1.1 to 6.0 ps at ff's fast preset. Bench pfd_cp
 (signoff sim, extraction) reads a zero-charge skew of 43.5 ps (tt),
 9.72 ps (ss) and 76.8 ps (ff), with -2.5 fC at zero skew at tt, where
 the first drawing, which passed no pulse at all, read 10.4 ps (tt) and
-23.7 ps (ss).
+23.7 ps (ss). Bench loop at tt (signoff sim, extraction) holds the line
+37.6 ps off with lock asserted and reads fe_gap 9.62 ps, against 41.5 and
+17.6 ps on the first drawing and 11.2 and 4.97 ps on the schematic.
 
 Plain ngspice runs of the pump_charge deck at tt, slow preset and band 0
 on the extracted netlist, with the wire capacitors of the 18 driver
