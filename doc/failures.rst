@@ -1402,10 +1402,11 @@ Plain ngspice runs of the pump_charge deck at tt, slow preset and band 0
 on the extracted netlist, with the wire capacitors of the 18 driver
 nodes scaled, show where the pulses pass. On the third drawing up alone
 delivered 1.05 (offset -21 ps) with the capacitors halved. On the last
-drawing it delivers 0.07 as drawn, 0.64 at 0.75 of the capacitance and
-1.09 (offset -17 ps) at 0.6, so the driver needs about 2.5 fF a node.
-In the same runs twice the widths of the split inverters passed 0.74 of
-the charge with -82 ps, and a weak latch of L 0.6 passed 0.20.
+drawing before the narrow tracks it delivered 0.07 as drawn, 0.64 at
+0.75 of the capacitance and 1.09 (offset -17 ps) at 0.6, so the driver
+needs about 2.5 fF a node. On an intermediate drawing of 5 to 6 fF a
+node, twice the widths of the split inverters passed 0.74 of the charge
+with -82 ps, and a weak latch of L 0.6 passed 0.20, in the same runs.
 
 Fix: not yet. Every terminal still costs a met1 stub across the shared
 channel, and every node a met2 track of about 10 um. Drawing each
