@@ -116,7 +116,12 @@ and, where the row names two frequencies, for each of them.
    * - div_mon
      - two divider and monitor pairs for 3.5 us at a 1 ns step cap
      - 54 (tt), 37 (ss), 42 (ff)
-   * - bias, vcdl_cell, ref_rx
+   * - bias
+     - line with a phase_buf on each of its 17 taps and a copy of the
+       pump's reference leg on vbn, held vctrl for 900 ns
+     - 154 (tt) on the extracted bias_rep, against 46 with the line
+       alone on vbn
+   * - vcdl_cell, ref_rx
      - block benches of the first loop
      - part of the 900 taken by six block benches in the first loop
    * - logic
@@ -242,6 +247,42 @@ their results.
    * - make crossings
      - the block benches at four crossings of the corner ranges
      - 2,316
+
+Drawn blocks
+------------
+
+Each drawn block has a configuration of its own, which checks its layout in
+KLayout's and Magic's DRC decks, matches it in Netgen, extracts it
+(capacitance only) and runs its bench on the extraction. The table below
+gives the CPU time of each bench at one corner and of the whole
+configuration (signoff run, /usr/bin/time), measured while other runs
+shared the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Bench
+     - Bench CPU seconds a corner
+     - Whole configuration, CPU seconds
+   * - pfd_dyn
+     - pfd_edges, 21 ns at 200 MHz through phase_buf's output stage
+     - 27.0 (tt), 42.9 (ss), 28.7 (ff)
+     - 110, with the planted layout fault
+   * - cp_sb
+     - pump_charge, eight held levels (four bands at two presets)
+     - 161 (tt), 149 (ss), 191 (ff)
+     - 533 (two cores)
+   * - bias_rep
+     - bias_step, two 20 mV steps at each preset with every gate on vbn
+     - 14.6 (tt), 14.3 (ss), 15.1 (ff)
+     - 57, with the planted layout fault
+
+The models configuration extracts pfd_dyn and bias_rep once for each run
+and simulates their extractions in every bench. Bench loop at tt took 548
+CPU seconds with a drawn cp_sb and 627 on the schematic (signoff sim),
+so the capacitance-only extraction does not raise the transistor runs'
+cost by a measurable amount.
 
 3. CI
 =====
