@@ -325,8 +325,15 @@ table below lists both.
      - major
      - The drawn blocks' rows are 3 ps and 5 ps, and the pump's figure is
        the worst of every band at both presets.
-     - Not built yet: benches pfd_edges and pump_charge come with the
-       layout of pfd_dyn and cp_sb.
+     - Benches pfd_edges and pump_charge run on the extractions in the
+       blocks' own configurations. pfd_edges reads 0.60 ps (tt), 0.69 ps
+       (ss) and 1.22 ps (ff) against 3. pump_charge misses 5 ps already
+       on the schematic, 13.4 ps at band 0's fast preset (signoff sim
+       --schematic), and on the extraction the drawn switch drivers drop
+       the reset-overlap pulses (design failures section 16.1). At the
+       slow presets of bands 2 and 3, the bands used at 100 MHz, the
+       schematic gives -2.4 ps (tt), 2.1 to 3.6 ps (ss) and -0.3 to
+       -0.8 ps (ff), small beside spe's zero-charge skew at 100 MHz.
    * - R16
      - The bands cover 90 and 220 MHz at every corner, so the planned
        cal_fail cases lock and no reference in range reaches the too-fast or
