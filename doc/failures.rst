@@ -1656,7 +1656,12 @@ channel, and every node a met2 track of about 10 um. Drawing each
 inverter as one p and n pair on a common poly gate with the drains
 joined in li1 would remove both stubs of a stage. Otherwise the driver
 needs fewer stages (the complementary branch without its pass gate), or
-the detector a wider reset overlap.
+the detector a wider reset overlap. A driver that fails at 3 fF a node
+has too little margin for any drawing, so the circuit change is the
+likely mend. Until then the models configuration gives only pfd_dyn and
+bias_rep their layout key, and every bench of the loop simulates cp_sb's
+schematic, which has no wire estimates left. The pending list holds this
+as cp_sb_in_loop.
 
 16.2 Clamp comparators slow on the extraction
 ---------------------------------------------

@@ -103,7 +103,44 @@ failures section 13.3.
 
 ![Tuning curves](doc/tuning_curves.png)
 
-## 3. Calibration and lock
+## 3. Layout
+
+The phase detector, the charge pump and the replica bias are drawn by one
+short klayout.db script each (layout/), which places the devices in matched
+groups and wires them by hand. `make layout` writes their GDS under
+build/gds, and each block has a sign-off configuration of its own
+(signoff/pfd_dyn.toml, cp_sb.toml, bias_rep.toml) that checks it in
+KLayout's and Magic's DRC decks, matches it in Netgen, extracts it
+(capacitance only) and runs its bench on the extraction, driven through a
+real source impedance and loaded by its next stage. The table below gives
+the figures of the CI run named in section 2.
+
+| Block | Area | Wiring | DRC, LVS | Bench on the extraction | Limit | tt | ss | ff | State |
+|---|---|---|---|---|---|---|---|---|---|
+| pfd_dyn | AREA_PFD µm² | WIRE_PFD fF | clean, match | up less dn pulse width (pfd_edges) | ≤ 3 ps | SKEW_TT ps | SKEW_SS ps | SKEW_FF ps | met |
+| cp_sb | AREA_CP µm² | WIRE_CP fF | clean, match | pump offset, worst of 4 bands at 2 presets (pump_charge) | ≤ 5 ps | no value | no value | 142 ps | open |
+| bias_rep | AREA_BR µm² | WIRE_BR fF | clean, match | vbn settling after a 20 mV step (bias_step) | ≤ 5 ns | BR_TT ns | BR_SS ns | BR_FF ns | BR_STATE |
+
+The drawn pfd_dyn and bias_rep replace their schematics in every bench of
+the IP's configuration. The drawn cp_sb does not yet: its switch drivers
+carry 2.9 to 4.5 fF of wiring a node, and they let the detector's 161 ps
+reset-overlap pulses through only where each node carries about 2.5 fF or
+less (design failures section 16.1). pump_charge therefore prints no offset
+at tt and ss, and the loop simulates cp_sb's schematic until the driver is
+mended. On the extraction bench pfd_cp reads a zero-charge skew of 43.5 ps
+(tt), 9.72 ps (ss) and 76.8 ps (ff) against 8, and bench loop at tt holds
+37.6 ps off lock against 30 (signoff sim). The schematic misses 5 ps too,
+with 13.4 ps at band 0's fast preset (signoff sim --schematic).
+
+![pfd_dyn layout](doc/pfd_dyn_layout.png)
+
+![cp_sb layout](doc/cp_sb_layout.png)
+
+![bias_rep layout](doc/bias_rep_layout.png)
+
+The views are drawn by layout/plot.py from the GDS (`make layout_png`).
+
+## 4. Calibration and lock
 
 dll_ctrl (rtl/dll_ctrl.sv) runs on clk_div, a quarter of the reference. It
 calibrates the band from band 0 upwards. For each band it presets vctrl to
@@ -144,7 +181,7 @@ pins.
 An override takes effect at the next calibration, so it is written together
 with relock.
 
-## 4. Use
+## 5. Use
 
 The commands below need `signoff`, the project's sign-off tool, on the PATH,
 the sky130A kit under `$PDK_ROOT`, ngspice and Python 3. Only a run whose last
@@ -166,13 +203,14 @@ control ramps, and the block benches at the crossings of the corner ranges.
 
     make ramp crossings
 
-## 5. Contents
+## 6. Contents
 
 The table below lists the folders of the project.
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one ngspice subcircuit a block; vcdl and dll_core are parents |
+| layout/ | klayout.db scripts of the drawn blocks, the kit's layers and rules, the layout view |
 | benches/ | ngspice decks of the benches and the lane load fixture |
 | scripts/ | bench runners, measurements and plots (Python) |
 | rtl/ | dll_ctrl, synthesisable SystemVerilog |
