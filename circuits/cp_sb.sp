@@ -293,4 +293,104 @@ xr38   div38  div37  vss  sky130_fd_pr__res_high_po_0p69 l=1
 xr39   div39  div38  vss  sky130_fd_pr__res_high_po_0p69 l=1
 xr40   vdd    div39  vss  sky130_fd_pr__res_high_po_0p69 l=1
 
+* ------------------------------------------------------------------
+* Wire estimates
+* ------------------------------------------------------------------
+cw_en_a      en_a      vss  0.5f
+cw_da        da        vss  0.5f
+cw_en_b      en_b      vss  0.5f
+cw_dc        dc        vss  0.5f
+cw_en_c      en_c      vss  0.5f
+cw_off_a     off_a     vss  0.5f
+cw_off_b     off_b     vss  0.5f
+cw_off_c     off_c     vss  0.5f
+cw_pbias     pbias     vss  2f
+cw_src_0     src_0     vss  0.5f
+cw_ps        ps        vss  0.5f
+cw_src_a     src_a     vss  0.5f
+cw_src_b     src_b     vss  0.5f
+cw_src_c     src_c     vss  0.5f
+cw_cpy_0     cpy_0     vss  0.5f
+cw_nbias     nbias     vss  1f
+cw_cpy_a     cpy_a     vss  0.5f
+cw_cpy_b     cpy_b     vss  0.5f
+cw_cpy_c     cpy_c     vss  0.5f
+cw_ns        ns        vss  0.5f
+cw_up_n      up_n      vss  0.5f
+cw_fast_ok   fast_ok   vss  1f
+cw_free      free      vss  1f
+cw_free_m    free_m    vss  0.3f
+cw_ug2       ug2       vss  0.3f
+cw_dg2       dg2       vss  0.3f
+cw_ug        ug        vss  0.5f
+cw_dn_n      dn_n      vss  0.5f
+cw_slow_ok   slow_ok   vss  1f
+cw_dg        dg        vss  0.5f
+cw_ua1       ua1       vss  0.5f
+cw_ua2       ua2       vss  0.5f
+cw_ub1       ub1       vss  0.5f
+cw_ub2       ub2       vss  0.5f
+cw_up_t      up_t      vss  1f
+cw_up_c      up_c      vss  1f
+cw_da1       da1       vss  0.5f
+cw_da2       da2       vss  0.5f
+cw_db1       db1       vss  0.5f
+cw_db2       db2       vss  0.5f
+cw_dn_t      dn_t      vss  1f
+cw_dn_c      dn_c      vss  1f
+cw_vdum      vdum      vss  2f
+cw_oa        oa        vss  0.5f
+cw_ot        ot        vss  0.5f
+cw_cbn       cbn       vss  1f
+cw_cbp       cbp       vss  1f
+cw_ft        ft        vss  0.5f
+cw_fa        fa        vss  0.5f
+cw_fb        fb        vss  0.5f
+cw_divf      divf      vss  0.3f
+cw_fast_hit  fast_hit  vss  0.5f
+cw_st        st        vss  0.5f
+cw_sa        sa        vss  0.5f
+cw_sb        sb        vss  0.5f
+cw_divs      divs      vss  0.3f
+cw_rl        rl        vss  0.5f
+cw_pf_n      pf_n      vss  0.5f
+cw_vfp       vfp       vss  0.3f
+cw_ps_n      ps_n      vss  0.5f
+cw_vsp       vsp       vss  0.3f
+cw_div01     div01     vss  0.3f
+cw_div02     div02     vss  0.3f
+cw_div03     div03     vss  0.3f
+cw_div04     div04     vss  0.3f
+cw_div05     div05     vss  0.3f
+cw_div06     div06     vss  0.3f
+cw_div07     div07     vss  0.3f
+cw_div08     div08     vss  0.3f
+cw_div09     div09     vss  0.3f
+cw_div10     div10     vss  0.3f
+cw_div11     div11     vss  0.3f
+cw_div12     div12     vss  0.3f
+cw_div13     div13     vss  0.3f
+cw_div16     div16     vss  0.3f
+cw_div17     div17     vss  0.3f
+cw_div18     div18     vss  0.3f
+cw_div19     div19     vss  0.3f
+cw_div20     div20     vss  0.3f
+cw_div21     div21     vss  0.3f
+cw_div22     div22     vss  0.3f
+cw_div25     div25     vss  0.3f
+cw_div26     div26     vss  0.3f
+cw_div27     div27     vss  0.3f
+cw_div28     div28     vss  0.3f
+cw_div29     div29     vss  0.3f
+cw_div30     div30     vss  0.3f
+cw_div31     div31     vss  0.3f
+cw_div32     div32     vss  0.3f
+cw_div33     div33     vss  0.3f
+cw_div34     div34     vss  0.3f
+cw_div35     div35     vss  0.3f
+cw_div36     div36     vss  0.3f
+cw_div37     div37     vss  0.3f
+cw_div38     div38     vss  0.3f
+cw_div39     div39     vss  0.3f
+
 .ends cp_sb

@@ -1497,7 +1497,9 @@ of the 17 taps (each output on one inverter gate) and a copy of cp_sb's
 reference leg. On the extracted bias_rep it reads 3.17 ns (tt), 4.05 ns
 (ss) and 2.44 ns (ff) against 5 ns, with the headroom unchanged at 126.7,
 41.0 and 166.9 mV (signoff sim of the models configuration). The bench
-now takes about 154 CPU seconds a corner, against 46 before.
+now takes about 154 CPU seconds a corner, against 46 before. These
+figures belong to the resized amplifier, which section 15.6 takes back
+out of the loop for now.
 
 15.4 Bias current of the faster amplifier
 -----------------------------------------
@@ -1530,6 +1532,28 @@ repeated instances of the vbp replica's sizes. Bench bias then reads
 vbp 9.5 mV below vctrl and vbn within 0.1 mV of the earlier design at the
 fast preset at tt (extraction), and bench bands at tt gives 3.13 ns at
 the fastest and 15.44 ns at the slowest on the extraction.
+
+15.6 The resized amplifier moved the loop's fitted gain (open)
+----------------------------------------------------------------
+
+Symptom: the first CI run with the drawn blocks (commit f1f4a0a, .ci/run
+on a clean clone) failed bench model at tt, where the resized bias_rep
+gave loop_gain_max 0.190 a cycle, gain_fit_check 33.1 % against 20 and
+model_lock_ok_error 950 cycles against 0 (signoff sim at tt, every block
+a schematic). The same run with the earlier amplifier gave 0.155, 2.9 %
+and 0 cycles, as in the CI run of b490639.
+
+Cause: not found yet. The faster amplifier changes how vbn follows vctrl
+within a cycle, and the model's gain fit, taken from held runs, no
+longer predicts the settling of the transistor runs at tt.
+
+Fix: not yet. The earlier amplifier is back in circuits/bias_rep.sp, so
+the loop keeps the design that passed bench model, and bench bias, which
+now loads vbn with every gate on it, misses its 5 ns with that
+amplifier (pending row bias_settling). The drawing of the resized
+bias_rep (sections 15.1 to 15.5, branch work/bias_rep, commit 118e0f7)
+passed DRC, LVS, bias_step and its planted fault in its own
+configuration, and comes back with the amplifier's next attempt.
 
 16. Drawn charge pump
 =====================
@@ -1658,10 +1682,10 @@ joined in li1 would remove both stubs of a stage. Otherwise the driver
 needs fewer stages (the complementary branch without its pass gate), or
 the detector a wider reset overlap. A driver that fails at 3 fF a node
 has too little margin for any drawing, so the circuit change is the
-likely mend. Until then the models configuration gives only pfd_dyn and
-bias_rep their layout key, and every bench of the loop simulates cp_sb's
-schematic, which has no wire estimates left. The pending list holds this
-as cp_sb_in_loop.
+likely mend. Until then the models configuration does not give cp_sb
+its layout key, and every bench of the loop simulates cp_sb's schematic
+with its wire estimates (section 16.3). The pending list holds this as
+cp_sb_in_loop.
 
 16.2 Clamp comparators slow on the extraction
 ---------------------------------------------
@@ -1728,3 +1752,25 @@ clamp_slow_outside, against at least 1.5 V. Bench railed_lag at tt (signoff sim,
 extraction) stops vctrl 209.4 mV beyond the fast preset, with rail
 6.3 ns after vctrl crosses the clamp tap, so railed_fast_stop stays
 missed as on the schematic (160 mV against 80).
+
+16.3 Without wire estimates the schematic pump holds a dead zone
+---------------------------------------------------------------
+
+Symptom: the CI run of commit f1f4a0a, whose cp_sb schematic had lost
+its wire estimates for LVS, failed bench loop at tt with hold_error
+44.3 ps against 30: the line-short start settled at +24.8 ps and the
+line-long one at -15.5 ps. With every block a schematic and cp_sb
+without its estimates the starts settled at +0.8 and +12.3 ps, and with
+the estimates back (pfd_dyn and bias_rep extracted) at -4.3 and -5.7 ps
+(signoff sim of bench loop at tt).
+
+Cause: the switch drivers' weak latches align the up and dn edges only
+inside a narrow band of node capacitance. Without wiring the latches
+win for small pulses, and with the drawn wiring (section 16.1) the
+pulses die.
+
+Fix: circuits/cp_sb.sp keeps its wire estimates, so the loop simulates
+the pump that passed every row before. The drawn cp_sb's LVS against
+that schematic then fails on the estimates, which are ideal capacitors
+(pending row cp_sb:lvs). The driver itself needs the change of section
+16.1.

@@ -119,8 +119,8 @@ and, where the row names two frequencies, for each of them.
    * - bias
      - line with a phase_buf on each of its 17 taps and a copy of the
        pump's reference leg on vbn, held vctrl for 900 ns
-     - 154 (tt) on the extracted bias_rep, against 46 with the line
-       alone on vbn
+     - 154 (tt) with the resized amplifier of design failures section
+       15.1, against 46 with the line alone on vbn
    * - vcdl_cell, ref_rx
      - block benches of the first loop
      - part of the 900 taken by six block benches in the first loop
@@ -256,7 +256,8 @@ KLayout's and Magic's DRC decks, matches it in Netgen, extracts it
 (capacitance only) and runs its bench on the extraction. The table below
 gives the CPU time of each bench at one corner and of the whole
 configuration (signoff run, /usr/bin/time), measured while other runs
-shared the machine.
+shared the machine. The bias_rep row belongs to the drawing of the resized
+amplifier (design failures section 15.6), which is not on main.
 
 .. list-table::
    :header-rows: 1
@@ -278,11 +279,11 @@ shared the machine.
      - 14.6 (tt), 14.3 (ss), 15.1 (ff)
      - 57, with the planted layout fault
 
-The models configuration extracts pfd_dyn and bias_rep once for each run
-and simulates their extractions in every bench. Bench loop at tt took 548
-CPU seconds with a drawn cp_sb and 627 on the schematic (signoff sim),
-so the capacitance-only extraction does not raise the transistor runs'
-cost by a measurable amount.
+The models configuration extracts pfd_dyn once for each run and simulates
+its extraction in every bench. Bench loop at tt took 548 CPU seconds with
+a drawn cp_sb and 627 on the schematic (signoff sim), so the
+capacitance-only extraction does not raise the transistor runs' cost by a
+measurable amount.
 
 3. CI
 =====

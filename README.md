@@ -105,38 +105,45 @@ failures section 13.3.
 
 ## 3. Layout
 
-The phase detector, the charge pump and the replica bias are drawn by one
-short klayout.db script each (layout/), which places the devices in matched
-groups and wires them by hand. `make layout` writes their GDS under
-build/gds, and each block has a sign-off configuration of its own
-(signoff/pfd_dyn.toml, cp_sb.toml, bias_rep.toml) that checks it in
-KLayout's and Magic's DRC decks, matches it in Netgen, extracts it
-(capacitance only) and runs its bench on the extraction, driven through a
-real source impedance and loaded by its next stage. The table below gives
-the figures of the CI run named in section 2.
+The phase detector and the charge pump are drawn by one short klayout.db
+script each (layout/), which places the devices in matched groups and wires
+them by hand. `make layout` writes their GDS under build/gds, and each block
+has a sign-off configuration of its own (signoff/pfd_dyn.toml and
+signoff/cp_sb.toml) that checks it in KLayout's and Magic's DRC decks,
+matches it in Netgen, extracts it (capacitance only) and runs its bench on
+the extraction, driven through a real source impedance and loaded by its
+next stage. The table below gives the figures of the CI run named in
+section 2.
 
-| Block | Area | Wiring | DRC, LVS | Bench on the extraction | Limit | tt | ss | ff | State |
-|---|---|---|---|---|---|---|---|---|---|
-| pfd_dyn | AREA_PFD µm² | WIRE_PFD fF | clean, match | up less dn pulse width (pfd_edges) | ≤ 3 ps | SKEW_TT ps | SKEW_SS ps | SKEW_FF ps | met |
-| cp_sb | AREA_CP µm² | WIRE_CP fF | clean, match | pump offset, worst of 4 bands at 2 presets (pump_charge) | ≤ 5 ps | no value | no value | 142 ps | open |
-| bias_rep | AREA_BR µm² | WIRE_BR fF | clean, match | vbn settling after a 20 mV step (bias_step) | ≤ 5 ns | BR_TT ns | BR_SS ns | BR_FF ns | BR_STATE |
+| Block | Area | Wiring | DRC | LVS | Bench on the extraction | Limit | tt | ss | ff | State |
+|---|---|---|---|---|---|---|---|---|---|---|
+| pfd_dyn | 124.9 µm² | 24.8 fF | clean | match | up less dn pulse width (pfd_edges) | ≤ 3 ps | 0.60 ps | 0.69 ps | 1.22 ps | met |
+| cp_sb | 4,294.7 µm² | 517.0 fF | clean | open | pump offset, worst of 4 bands at 2 presets (pump_charge) | ≤ 5 ps | no value | no value | 142 ps | open |
+| bias_rep | | | | | vbn settling after a 20 mV step (bias_step) | ≤ 5 ns | | | | not on main |
 
-The drawn pfd_dyn and bias_rep replace their schematics in every bench of
-the IP's configuration. The drawn cp_sb does not yet: its switch drivers
-carry 2.9 to 4.5 fF of wiring a node, and they let the detector's 161 ps
-reset-overlap pulses through only where each node carries about 2.5 fF or
-less (design failures section 16.1). pump_charge therefore prints no offset
-at tt and ss, and the loop simulates cp_sb's schematic until the driver is
-mended. On the extraction bench pfd_cp reads a zero-charge skew of 43.5 ps
-(tt), 9.72 ps (ss) and 76.8 ps (ff) against 8, and bench loop at tt holds
-37.6 ps off lock against 30 (signoff sim). The schematic misses 5 ps too,
-with 13.4 ps at band 0's fast preset (signoff sim --schematic).
+The drawn pfd_dyn replaces its schematic in every bench of the IP's
+configuration. The drawn cp_sb does not yet. Its switch drivers carry 2.9 to
+4.5 fF of wiring a node, and they let the detector's 161 ps reset-overlap
+pulses through only where each node carries about 2.5 fF or less (design
+failures section 16.1), so pump_charge prints no offset at tt and ss. On the
+extraction bench pfd_cp reads a zero-charge skew of 43.5 ps (tt), 9.72 ps
+(ss) and 76.8 ps (ff) against 8, and bench loop at tt holds 37.6 ps off lock
+against 30 (signoff sim). The loop therefore simulates cp_sb's schematic
+with its wire estimates, and without them the schematic pump holds a dead
+zone (section 16.3). LVS against that schematic fails on the estimates; the
+drawing matched the schematic without them. The schematic misses 5 ps on
+pump_charge too, with 13.4 ps at band 0's fast preset (signoff sim
+--schematic).
+
+bias_rep was drawn for a faster amplifier, which met bias_step on its
+extraction (3.35, 4.27 and 2.58 ns) and passed DRC, LVS and its planted
+fault, but moved the loop's fitted gain past bench model's rows at tt
+(design failures sections 15.1 to 15.6). The loop keeps the earlier
+amplifier, which has no drawing yet.
 
 ![pfd_dyn layout](doc/pfd_dyn_layout.png)
 
 ![cp_sb layout](doc/cp_sb_layout.png)
-
-![bias_rep layout](doc/bias_rep_layout.png)
 
 The views are drawn by layout/plot.py from the GDS (`make layout_png`).
 
