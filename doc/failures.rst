@@ -1431,6 +1431,24 @@ was not enough, so the reset pull-up pair xp8 and xp9 was widened from 3
 to 4 um. With the final layout (24.8 fF of wiring, rst 2.4 fF) pump_offset
 is 7.27 ps at ss, 3.45 ps at tt and 1.20 ps at ff.
 
+14.2 Static phase error with the extracted detector (open)
+----------------------------------------------------------
+
+Symptom: in the CI run of commit 37aee38, with pfd_dyn simulated from its
+extraction, bench spe read 3.6 to 56.2 ps (tt), 0.5 to 77.2 ps (ss) and
+2.3 to 48.2 ps (ff) over its 8 seeds at 100 and 200 MHz, against 1.6 to
+41.2, 2.2 to 47.4 and 0.6 to 36.5 ps on the schematic in the CI run of
+b490639. The row was missed before and is missed by more now.
+
+Cause: not analysed yet. The extraction adds 3.1 fF on rst and 1.9 fF on
+ar (section 14.1), which moves pfd_cp's zero-charge skew at ss from 5.9
+to 7.3 ps without mismatch. Whether a seed draws the same mismatch for
+a device of the schematic and of the extraction, whose devices signoff
+renumbers, was not checked, so the seeds of the two runs may not be
+comparable one by one.
+
+Fix: not yet.
+
 15. Drawn replica bias
 ======================
 

@@ -289,7 +289,7 @@ measurable amount.
 =====
 
 The whole of `.ci/run` was run on a clean clone with an empty HOME and
-shared/ beside it, on this 8-core machine. The table below gives the three
+shared/ beside it, on this 8-core machine. The table below gives the five
 runs, with the CPU time that .ci/run prints.
 
 .. list-table::
@@ -311,6 +311,15 @@ runs, with the CPU time that .ci/run prints.
      - 51 min
      - 316.1
      - SIGNOFF OPEN
+   * - f1f4a0a, 2026-12-21
+     - 59 min
+     - 355.6
+     - SIGNOFF FAIL (the drawn blocks' first return to the loop, design
+       failures sections 15.6 and 16.3)
+   * - 37aee38, 2026-12-21
+     - 49 min
+     - 302.4
+     - SIGNOFF OPEN
 
 The run on 28519f1 shared the machine with other simulations at the
 lowest priority. It gave bench bands a 30-minute limit in place of 10,
@@ -320,9 +329,16 @@ run. Between it and 35be7d5 the benches were cut as section 2 and design
 failures sections 6.5, 6.6, 11.7 and 12.10 describe, and every figure that a row judges
 stayed the same, except for changes under 0.3 % in div_mon and lock_det,
 0.27 ps in the loop's hold error at ss, 0.06 ps in fe_gap and 0.22 % in
-power. In the last run the sign-off's spec check took 2,128 s and its faults
+power. In the run on 35be7d5 the sign-off's spec check took 2,128 s and its faults
 899 s. That is still about 1.6 times the 200 CPU minutes and 30 minutes that
 CI may use, so the item stays on the pending list as ci_budget. On a
 machine with only 2 cores the run is expected to take about 160 minutes,
 which is an estimate from the CPU time, not a measurement, and is past CI's
 two-hour limit.
+
+The run on 37aee38 adds the configurations of the drawn pfd_dyn and cp_sb
+ahead of the IP's (about 4 CPU minutes together), simulates pfd_dyn's
+extraction in every bench, runs bench agree at its converged 12.5 ps step
+and bench bias with every gate on vbn. Its spec check took 2,037 s and its
+faults 626 s. It is still about 1.5 times the 200 CPU minutes and 1.6 times
+the 30 minutes that CI may use, so ci_budget stays on the pending list.

@@ -42,11 +42,13 @@ phase detector compares two equally loaded buffers.
 ## 2. Results
 
 The table below gives every row of the specification at each corner. A
-figure marked S comes from the schematic (estimated wire loads and junction
-areas), M from the real-number model fitted to schematic block runs at the
-same corner, and E from an estimate. Figures come from the sign-off run of
-`.ci/run` on a clean clone of commit 35be7d5 on 2026-12-21. Nothing is
-extracted yet. A row marked open stands on `signoff/pending` with its reason.
+figure marked X comes from a run in which pfd_dyn is simulated from its
+extracted layout and every other block from its schematic, S from the
+schematic alone (estimated wire loads and junction areas), M from the
+real-number model fitted to such block runs at the same corner, and E from
+an estimate. Figures come from the sign-off run of `.ci/run` on a clean
+clone of commit 37aee38 on 2026-12-21. A row marked open stands on
+`signoff/pending` with its reason.
 
 | Row (bench) | Limit | tt | ss | ff | From | State |
 |---|---|---|---|---|---|---|
@@ -57,17 +59,17 @@ extracted yet. A row marked open stands on `signoff/pending` with its reason.
 | False locks over the grid (model) | 0 | 0 | 0 | 0 | M | met |
 | Lowest loop bandwidth (model) | ≥ 1 % of f_ref | 1.93 % | 1.19 % | 2.46 % | M | met |
 | Highest loop bandwidth (model) | ≤ 5 % of f_ref | 2.47 % | 1.90 % | 3.25 % | M | met |
-| Model against transistors, step correction (agree) | ≤ 20 % | 102.8 % | 83.3 % | 59.3 % | M and S | open |
-| Hold error, last 20 cycles (loop) | ≤ 30 ps | 11.2 ps | 12.2 ps | 20.7 ps | S | met |
-| Start error (loop) | ≥ 500 ps | 1902 ps | 936 ps | 1851 ps | S | met |
-| Lock held through the last 20 cycles (loop) | 1 | 1 | 1 | 1 | S | met |
-| Static phase error, 8 seeds, 100 and 200 MHz (spe) | ≤ 30 ps | 1.6 to 41.2 ps | 2.2 to 47.4 ps | 0.6 to 36.5 ps | S | open |
-| Worst tap step, 8 seeds, 200 MHz (line) | ≤ 10 % of T/16 | | 7.7 to 22.4 % (seed 5 gave no value) | | S | open |
-| Supply jitter, 20 mV at 20 MHz (ripple) | ≤ 15 ps pk-pk | 43.7 ps | 45.0 ps | 27.4 ps | S | open |
+| Model against transistors, step correction (agree) | ≤ 20 % | 86.3 % | 64.4 % | 35.6 % | M and X | open |
+| Hold error, last 20 cycles (loop) | ≤ 30 ps | 12.0 ps | 11.5 ps | 19.8 ps | X | met |
+| Start error (loop) | ≥ 500 ps | 1902 ps | 936 ps | 1852 ps | X | met |
+| Lock held through the last 20 cycles (loop) | 1 | 1 | 1 | 1 | X | met |
+| Static phase error, 8 seeds, 100 and 200 MHz (spe) | ≤ 30 ps | 3.6 to 56.2 ps | 0.5 to 77.2 ps | 2.3 to 48.2 ps | X | open |
+| Worst tap step, 8 seeds, 200 MHz (line) | ≤ 10 % of T/16 | | 9.7 to 23.5 % (seed 5 gave no value) | | X | open |
+| Supply jitter, 20 mV at 20 MHz (ripple) | ≤ 15 ps pk-pk | 42.2 ps | 44.2 ps | 26.4 ps | X | open |
 | Random jitter (rj) | ≤ 6 ps rms | | | | E | not built |
-| Power at 200 MHz with buffers (power) | ≤ 6 mW | 6.54 mW | | | S and E | open |
-| Power, stretch (power) | ≤ 4 mW | 6.54 mW | | | S and E | stretch, missed |
-| Duty of the 16 phases, stretch (loop) | 47 to 53 % | 51.6 to 52.2 % | 51.7 to 52.4 % | 51.5 to 51.9 % | S | stretch, met |
+| Power at 200 MHz with buffers (power) | ≤ 6 mW | 6.54 mW | | | X and E | open |
+| Power, stretch (power) | ≤ 4 mW | 6.54 mW | | | X and E | stretch, missed |
+| Duty of the 16 phases, stretch (loop) | 47 to 53 % | 51.6 to 52.2 % | 51.7 to 52.4 % | 51.5 to 51.9 % | X | stretch, met |
 | Logic bench failures, 40 cases (logic) | 0 | 0 | | | model | met |
 | Unknown outputs after reset (reset) | 0 | 0 | | | Icarus | met |
 | Stock flow of dll_ctrl (flow) | slack ≥ 0, no violation | | | | | not built |
@@ -83,13 +85,36 @@ run are in the table below.
 |---|---|---|---|---|---|
 | Buffer skew, two buffers on one tap, 8 seeds (phase_buf) | ≤ 6 ps | 25 to 60 ps | 29 to 70 ps | 18 to 44 ps | open |
 | Buffer delay change for a 20 mV supply step (phase_buf) | ≤ 3 ps | 3.33 ps | 5.19 ps | 2.25 ps | open |
+| vbn settling with every gate on vbn (bias) | ≤ 5 ns | 10.8 ns | 15.8 ns | 7.8 ns | open |
 | Project bandwidth window (model) | 1.5 to 4 % | 1.93 to 2.47 % | 1.19 to 1.90 % | 2.46 to 3.25 % | open at ss |
 | Largest fitted loop gain a cycle (model) | ≤ 0.19 | 0.155 | 0.119 | 0.204 | open at ff |
 | Lock on release at the highest gain (model) | ≤ 1.2 T | 1.10 T | 1.02 T | 1.27 T | open at ff |
 | Lock held through the first cycle at 1.25 T (first_pulse) | 1 | 0 | 0 | | open |
-| Loop error less the front end's zero-charge skew (loop) | ≤ 5 ps | 4.97 ps | 9.8 ps | 10.8 ps | open at ss and ff |
-| Pump zero-charge skew (pfd_cp) | ≤ 8 ps | 4.2 ps | 5.9 ps | 0.5 ps | met |
-| Lag held 200 ns, stop past the fast preset (railed_lag) | ≤ 80 mV | 160 mV | 131 mV | 191 mV | open |
+| Loop error less the front end's zero-charge skew (loop) | ≤ 5 ps | 14.85 ps | 7.07 ps | 6.34 ps | open |
+| Pump zero-charge skew (pfd_cp) | ≤ 8 ps | 3.45 ps | 7.27 ps | 1.20 ps | met |
+| Lag held 200 ns, stop past the fast preset (railed_lag) | ≤ 80 mV | 162 mV | 132 mV | 191 mV | open |
+
+The table below sets the rows whose benches hold pfd_dyn on its schematic
+(CI run of b490639, every block a schematic) beside the same rows with its
+extraction (CI run of 37aee38). Between the two runs pfd_dyn's reset
+pull-ups were widened for the drawn rst wire, and bench agree moved to its
+converged 12.5 ps step, so agree's two columns differ by that too.
+
+| Row (bench) | Limit | tt S / X | ss S / X | ff S / X |
+|---|---|---|---|---|
+| Hold error (loop) | ≤ 30 ps | 11.2 / 12.0 ps | 12.2 / 11.5 ps | 20.7 / 19.8 ps |
+| Loop error less the zero-charge skew (loop) | ≤ 5 ps | 4.97 / 14.85 ps | 9.8 / 7.07 ps | 10.8 / 6.34 ps |
+| Static phase error, worst seed (spe) | ≤ 30 ps | 41.2 / 56.2 ps | 47.4 / 77.2 ps | 36.5 / 48.2 ps |
+| Worst tap step (line) | ≤ 10 % of T/16 | | 22.4 / 23.5 % | |
+| Pump zero-charge skew (pfd_cp) | ≤ 8 ps | 4.20 / 3.45 ps | 5.89 / 7.27 ps | 0.49 / 1.20 ps |
+| Supply jitter (ripple) | ≤ 15 ps pk-pk | 43.7 / 42.2 ps | 45.0 / 44.2 ps | 27.4 / 26.4 ps |
+| Power (power) | ≤ 6 mW | 6.54 / 6.54 mW | | |
+| Lag held, stop past the fast preset (railed_lag) | ≤ 80 mV | 160 / 162 mV | 131 / 132 mV | 191 / 191 mV |
+| Model against transistors (agree) | ≤ 20 % | 102.8 / 86.3 % | 83.3 / 64.4 % | 59.3 / 35.6 % |
+
+The bands, model, lock_det, div_mon and first_pulse rows gave the same
+figures in both runs. Design failures section 14.2 holds the static phase
+error's growth, which is not analysed yet.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
