@@ -17,7 +17,7 @@ DRAWN      := pfd_dyn cp_sb
 LAYOUT_PY  ?= $(or $(PYTHON_EXE),python3)
 GDS        := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: tuning loop sim test unit signoff venv clean loop100 gap gap100 synth ctrl_power ramp crossings layout layout_png
+.PHONY: driver_study tuning loop sim test unit signoff venv clean loop100 gap gap100 synth ctrl_power ramp crossings layout layout_png
 
 # transistor loop at one corner, figures and lock transient
 loop:
@@ -60,6 +60,10 @@ ramp:
 # block benches at the crossings of the corner ranges, outside CI
 crossings:
 	signoff sim $(SWEEPS) $(BLOCKS) --corner $(CROSSINGS) -j 1 --out build/crossings
+
+# pump charge against wiring on the switch drivers, outside CI
+driver_study:
+	for corner in tt ss ff; do scripts/driver_study.sh build/driver_study $$corner 0 2 4 6 8 || exit 1; done
 
 # drawn blocks, one klayout.db script each
 layout: $(GDS)

@@ -11,14 +11,15 @@ vdd vdd 0 {vdd}
 * ------------------------------------------------------------------
 * Tail bias
 * ------------------------------------------------------------------
-* vbn is bias_rep's steady value at the held vctrl, read from its
-* schematic in an operating point at each corner with vctrl at 15/40 and
-* 23/40 of vdd, behind 4.7 kohm, the rise of vbn for 10 uA drawn from it
-* at tt. The corner is told by its supply. The line's 18 tails load vbn
-* as one wide device.
-vbn_s  vbn_s  0    0.95
-rbn    vbn_s  vbn  4.7k
-xtails 0      vbn  0    0    sky130_fd_pr__nfet_01v8 w=90 l=0.5 ad=26.1 as=26.1 pd=180.6 ps=180.6
+* bias_rep sets vbn and vbp from the held vctrl, as in dll_core. The
+* line's 18 tails load vbn and its 36 load gates load vbp, each as one
+* wide device, with dll_core's wire estimates.
+.include circuits/bias_rep.sp
+xbias  vctrl  vbp  vbn  vdd  0  bias_rep
+xtails 0      vbn  0    0    sky130_fd_pr__nfet_01v8     w=90   l=0.5  ad=26.1 as=26.1 pd=180.6 ps=180.6
+xloads vdd    vbp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=39.6 l=0.35 ad=5.76 as=11.52 pd=50.04 ps=100.08
+cw_vbn vbn    0    20f
+cw_vbp vbp    0    20f
 
 * ------------------------------------------------------------------
 * Detector output stage
@@ -91,27 +92,13 @@ echo vsp_v = $vsp
 let supply = v(vdd)
 set vd = "$&supply"
 
-* bias_rep's vbn at each preset, tt unless the supply names ss or ff
-set vbn_fast = 0.9513
-set vbn_slow = 0.7949
-if supply lt 1.75
-  set vbn_fast = 0.9138
-  set vbn_slow = 0.7617
-end
-if supply gt 1.85
-  set vbn_fast = 0.9925
-  set vbn_slow = 0.8330
-end
-
 foreach preset 0 1
   if $preset eq 0
     set level = fast
     alter vhold dc = $vfp
-    alter vbn_s dc = $vbn_fast
   else
     set level = slow
     alter vhold dc = $vsp
-    alter vbn_s dc = $vbn_slow
   end
   foreach band 0 1 2 3
     set b0 = 0

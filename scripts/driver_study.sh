@@ -1,0 +1,79 @@
+#!/bin/sh
+# ------------------------------------------------------------------
+# driver_study.sh   pump charge against wiring on the switch drivers
+# ------------------------------------------------------------------
+# usage: driver_study.sh OUT_DIR CORNER CAP_FF...
+# Each run adds CAP_FF to vss on every node of the up and dn drivers of
+# the schematic pump and runs bench pump_charge in bands 0 and 3.
+set -eu
+
+out=$1
+corner=$2
+shift 2
+root=$(cd "$(dirname "$0")/.." && pwd)
+circuit=${STUDY_CIRCUIT:-$root/circuits/cp_sb.sp}
+lib=${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined
+nodes=${STUDY_NODES:-"ui ua1 ub1 up_t up_c di da1 db1 dn_t dn_c"}
+
+case $corner in
+    tt) vdd=1.80 temp=27  res=nom  cap=nom  rescap=res_typical__cap_typical ;;
+    ss) vdd=1.71 temp=125 res=high cap=high rescap=res_high__cap_high ;;
+    ff) vdd=1.89 temp=-40 res=low  cap=low  rescap=res_low__cap_low ;;
+    *)  echo "driver_study.sh: unknown corner $corner" >&2; exit 2 ;;
+esac
+
+mkdir -p "$out"
+cat > "$out/.spiceinit" <<EOF
+set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+setcs sourcepath = ( \$sourcepath '$root' )
+EOF
+
+for wire in "$@"; do
+    run=$out/${corner}_${wire}f
+    mkdir -p "$run"
+    cp "$out/.spiceinit" "$run/.spiceinit"
+
+    # pump with the study capacitors before its end
+    {
+        sed '/^\.ends cp_sb/d' "$circuit"
+        for node in $nodes; do
+            echo "cstudy_$node $node vss ${wire}f"
+        done
+        echo ".ends cp_sb"
+    } > "$run/cp_sb_wired.sp"
+
+    # header, then the bench body in bands 0 and 3
+    {
+        echo "* driver wiring study, $corner, ${wire} fF a node"
+        echo ".param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"
+        echo ".include $lib/continuous/parameters_fet_$corner.spice"
+        echo ".include $lib/continuous/parameters_res_$res.spice"
+        echo ".include $lib/continuous/parameters_cap_$cap.spice"
+        for part in global fet bjt diodes resistors capacitors; do
+            echo ".include $lib/continuous/models_$part.spice"
+        done
+        echo ".include $lib/corners/$corner.spice"
+        echo ".include $lib/corners/$corner/specialized_cells.spice"
+        echo ".include $lib/rescap/$rescap.spice"
+        echo ".include $lib/rescap/${rescap}__lin.spice"
+        echo ".option seed=1 method=trap klu"
+        echo ".temp $temp"
+        echo ".param vdd=$vdd"
+        echo ".include cp_sb_wired.sp"
+        sed -e '1d' -e "s/foreach band 0 1 2 3/foreach band ${STUDY_BANDS:-0 3}/" "$root/benches/pump_charge.sp"
+    } > "$run/run.sp"
+
+    (cd "$run" && ngspice -b run.sp > run.log 2>&1) || {
+        echo "driver_study.sh: ngspice failed in $run" >&2
+        exit 1
+    }
+    if grep -q -i 'error' "$run/run.log"; then
+        echo "driver_study.sh: error in $run/run.log" >&2
+        exit 1
+    fi
+    grep -E '^(offset|up_alone_share|icp)_' "$run/run.log" | sed "s/^/$corner ${wire}fF /"
+done
