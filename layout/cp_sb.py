@@ -537,15 +537,19 @@ def pairs(first, last, copy_first=False):
 
 
 UP_P = ["xpue1", "xpue2", "xpue3", "xpui", "xpua1", "xpub0", "xput", "xpuc", "xpuk1", "xpuk2",
-        "xpul", "xpucl"]
+        "xpul", None, "xpucl"]
 UP_N = ["xnue1", "xnue2", "xnue3", "xnui", "xnua1", "xnub0", "xnut", "xnuc", "xnuk1", "xnuk2",
-        "xnsm", "xnsd"]
+        "xnsm", None, "xnsd"]
 DN_P = ["xpde1", "xpde2", None, "xpdi", "xpdn1", "xpdb0", "xpdt", "xpdc", "xpdk1", "xpdk2",
-        "xpsd", "xpsm"]
+        "xpsd", None, "xpsm"]
 DN_N = ["xnde1", "xnde2", None, "xndi", "xndn1", "xndb0", "xndt", "xndc", "xndk1", "xndk2",
-        "xndl", "xndcl"]
+        None, "xndl", "xndcl"]
 
 DRIVERS = set(UP_P + UP_N + DN_P + DN_N) - {None}
+
+# The empty slot between the two switches of a steering pair keeps one
+# switch's gate stub away from the other's source stub on the common node,
+# so the two gates couple alike into ns or ps.
 STEERING_N = {"xnsm", "xnsd", "xndl", "xndcl"}
 FOLLOWER_P = ["xpoa", "xpob", None, None, None, None, None, None]
 FOLLOWER_N = ["xnoa", "xnob", "xnot", "xnsr", "xnsk0", "xnsk1", "xnse", "xnref"]

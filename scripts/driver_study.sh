@@ -5,6 +5,7 @@
 # usage: driver_study.sh OUT_DIR CORNER CAP_FF...
 # Each run adds CAP_FF to vss on every node of the up and dn drivers of
 # the schematic pump and runs bench pump_charge in bands 0 and 3.
+# STUDY_NODES may name other nodes, each as NODE or NODE:CAP_FF.
 set -eu
 
 out=$1
@@ -40,8 +41,11 @@ for wire in "$@"; do
     # pump with the study capacitors before its end
     {
         sed '/^\.ends cp_sb/d' "$circuit"
-        for node in $nodes; do
-            echo "cstudy_$node $node vss ${wire}f"
+        for entry in $nodes; do
+            node=${entry%%:*}
+            value=$wire
+            [ "$entry" = "$node" ] || value=${entry#*:}
+            echo "cstudy_$node $node vss ${value}f"
         done
         echo ".ends cp_sb"
     } > "$run/cp_sb_wired.sp"
