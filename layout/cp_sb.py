@@ -537,13 +537,13 @@ def pairs(first, last, copy_first=False):
 
 
 UP_P = ["xpue1", "xpue2", "xpue3", "xpui", "xpua1", "xpub0", "xput", "xpuc", "xpuk1", "xpuk2",
-        "xpul", None, "xpucl"]
+        None, "xpul", None, "xpucl"]
 UP_N = ["xnue1", "xnue2", "xnue3", "xnui", "xnua1", "xnub0", "xnut", "xnuc", "xnuk1", "xnuk2",
-        "xnsm", None, "xnsd"]
+        None, "xnsm", None, "xnsd"]
 DN_P = ["xpde1", "xpde2", None, "xpdi", "xpdn1", "xpdb0", "xpdt", "xpdc", "xpdk1", "xpdk2",
-        "xpsd", None, "xpsm"]
+        None, "xpsd", None, "xpsm"]
 DN_N = ["xnde1", "xnde2", None, "xndi", "xndn1", "xndb0", "xndt", "xndc", "xndk1", "xndk2",
-        None, "xndl", "xndcl"]
+        None, None, "xndl", "xndcl"]
 
 DRIVERS = set(UP_P + UP_N + DN_P + DN_N) - {None}
 
