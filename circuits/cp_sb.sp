@@ -32,19 +32,20 @@ xnic   off_c    en_c        vss    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.1
 * I_tail. The width centres the loop gain in its window: settling runs
 * at W 1.25 gave 0.085 to 0.13 a cycle over the corners.
 xnref  pbias    vbn         vss    vss  sky130_fd_pr__nfet_01v8     w=1.6  l=0.5  ad=0.464 as=0.464 pd=3.78 ps=3.78 $ same L as the cell tail, W sets the loop gain
-xpu01  pbias    pbias       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit, long for output resistance and matching
-xpu02  pbias    pbias       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpu03  pbias    pbias       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpu04  pbias    pbias       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpu05  pbias    pbias       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpu06  pbias    pbias       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpu07  pbias    pbias       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpu08  pbias    pbias       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpu09  pbias    pbias       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpu10  pbias    pbias       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpu11  pbias    pbias       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpu12  pbias    pbias       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpu13  pbias    pbias       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpre   pref     vss         vdd    vdd  sky130_fd_pr__pfet_01v8     w=3.5  l=0.15 ad=1.02  as=1.02  pd=7.58 ps=7.58 $ always on, drops what xpse adds to each leg
+xpu01  pbias    pbias       pref   vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit, long for output resistance and matching
+xpu02  pbias    pbias       pref   vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpu03  pbias    pbias       pref   vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpu04  pbias    pbias       pref   vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpu05  pbias    pbias       pref   vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpu06  pbias    pbias       pref   vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpu07  pbias    pbias       pref   vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpu08  pbias    pbias       pref   vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpu09  pbias    pbias       pref   vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpu10  pbias    pbias       pref   vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpu11  pbias    pbias       pref   vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpu12  pbias    pbias       pref   vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpu13  pbias    pbias       pref   vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
 
 * ------------------------------------------------------------------
 * Band-scaled pfet units

@@ -576,7 +576,7 @@ ROWS = [
         + ["xnda1", "xnda2", "xndb", "xndc1", "xndc2", "xnia", "xnib", "xnic", None,
            "xnpfi", "xnpf", "xnpsi", "xnps", None, "xnfr1", "xnfr2"], paired=True),
     # pfet units, source and copy legs interleaved, group switches at the ends
-    Row("p", ["xpse", "xpce", "xws0", "xwc0", "xwsa", "xwca"] + units("xpu", 1, 4) + pairs(1, 7)
+    Row("p", ["xpre", "xpse", "xpce", "xws0", "xwc0", "xwsa", "xwca"] + units("xpu", 1, 4) + pairs(1, 7)
         + units("xpu", 5, 6)),
     Row("p", units("xpu", 7, 8) + pairs(8, 15, copy_first=True) + units("xpu", 9, 13)
         + ["xwsb", "xwcb", "xwsc", "xwcc"]),
