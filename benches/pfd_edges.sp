@@ -27,15 +27,20 @@ xlane out vdd vss lane_load
 * cp_sb's input gate on up or dn, with what it drives
 * ------------------------------------------------------------------
 
+* The nand's other inputs are held at their enabled level, as in lock.
 .subckt pump_input in vdd vss
-xpi   i     in   vdd  vdd  sky130_fd_pr__pfet_01v8 w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
-xni   i     in   vss  vss  sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
-xpa1  a1    i    vdd  vdd  sky130_fd_pr__pfet_01v8 w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
-xna1  a1    i    vss  vss  sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
-xnb0  i     vdd  b1   vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
-xpb0  i     vss  b1   vdd  sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
-xpt   t     b1   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
-xnt   t     b1   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xpg1  in_n  in   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xpg2  in_n  vdd  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xpg7  in_n  vdd  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xng1  in_n  in   g1   vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.22  pd=3.58 ps=1.79
+xng2  g1    vdd  g2   vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.22  as=0.22  pd=1.79 ps=1.79
+xng7  g2    vdd  vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.22  as=0.435 pd=1.79 ps=3.58
+xpa1  a1    in_n vdd  vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xna1  a1    in_n vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnb0  in_n  vdd  b1   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpb0  in_n  vss  b1   vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xpb2  b2    b1   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xnb2  b2    b1   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends pump_input
 
 * ------------------------------------------------------------------

@@ -1588,11 +1588,12 @@ schematic gave 4.20 (signoff sim, extraction).
 
 Cause: the drawn wiring puts several fF on each node of the up and dn
 drivers (up_n, ua2, ub2, up_t, up_c and their dn copies), where the
-schematic's estimates were 0.3 to 1 fF. The gate, the split and the
-output stage then take longer than the pulse, and the weak latch pulls
-both halves back before they cross.
+schematic's estimates were 0.3 to 1 fF. Every stage of that driver was
+of minimum width, so its node held more wire than gate, and the gate,
+the split and the output stage then took longer than the pulse, while
+the weak latch pulled both halves back before they crossed.
 
-Attempts: the drivers were redrawn in four steps. The table below gives
+Attempts on the drawing: the drivers were first redrawn in four steps. The table below gives
 the wire capacitance of each driver node in fF, summed over the
 extraction's capacitors of the net (signoff extract of each drawing).
 
@@ -1693,16 +1694,173 @@ needs about 2.5 fF a node. On an intermediate drawing of 5 to 6 fF a
 node, twice the widths of the split inverters passed 0.74 of the charge
 with -82 ps, and a weak latch of L 0.6 passed 0.20, in the same runs.
 
-Fix: not yet. Every terminal still costs a met1 stub across the shared
-channel, and every node a met2 track of about 10 um. Drawing each
-inverter as one p and n pair on a common poly gate with the drains
-joined in li1 would remove both stubs of a stage. Otherwise the driver
-needs fewer stages (the complementary branch without its pass gate), or
-the detector a wider reset overlap. A driver that fails at 3 fF a node
-has too little margin for any drawing, so the circuit change is the
-likely mend. Until then the models configuration does not give cp_sb
-its layout key, and every bench of the loop simulates cp_sb's schematic
-with its wire estimates (section 16.3). The pending list holds this as
+Attempts on the circuit: a plain ngspice study (make target
+driver_study) adds one capacitor to vss on every inner node of both
+drivers of the schematic pump and runs the pump_charge deck in bands 0
+and 3 at both presets. The table below gives the worst share that up
+alone delivers and the offset range in ps over those four levels (band 0
+alone where only one band is named). Drivers A and B ran on the earlier
+bench with its vbn table, the later rows on the bench with bias_rep.
+A to C had the capacitor on up and dn as well, the later rows not,
+since the detector's wiring sets the load of those two nets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Driver
+     - Corner
+     - 0 fF: share, offset
+     - 4 fF: share, offset
+     - 8 fF: share, offset
+   * - Earlier driver, estimates removed
+     - tt
+     - 1.09, -2.4 to 13.4
+     -
+     -
+   * - Earlier driver, estimates removed
+     - ss
+     - 1.12, -3.0 to 13.4
+     - 0.06, none
+     -
+   * - A: nand and latch removed, inverter and pass gate of minimum width
+       fed by the detector
+     - tt
+     - 0.91, -24.6 to -7.6
+     -
+     - 0.09, none
+   * - B: input inverter (p 4 um, n 2 um), complement inverter p 2 um,
+       n 1 um, pass gate p 2 um, n 1 um, output stage p 4 um, n 2 um, no
+       latch (band 0)
+     - tt
+     - 0.91, 13.7 to 19.7
+     - 0.82, 20.8 to 25.2
+     - 0.50, 8.0 to 18.8
+   * - C: B with a complement inverter as wide as the input one
+     - tt
+     - 0.94, -25.7 to 5.5
+     - 0.88, -17.2 to 3.3
+     - 0.54, -7.3 to 6.4
+   * - C
+     - ss
+     - 1.03, -12.5 to 11.5
+     - 0.72, -7.9 to 11.2
+     - 0.08, none
+   * - C
+     - ff
+     - 0.89, -4.0 to 6.3
+     - 0.87, -24.5 to 3.2
+     - 0.82, -8.0 to 4.6
+   * - D: input and complement inverters p 6 um, n 3 um, pass gate p 3 um,
+       n 1.5 um, output stage p 6 um, n 3 um, output latch p 0.84 um,
+       n 0.42 um
+     - tt
+     - 0.92, -39.3 to 3.2
+     -
+     -
+   * - D (band 0)
+     - ss
+     - 1.01, -3.1 to 8.5
+     -
+     - 0.73, -0.3 to 0.8
+   * - D without its latch (band 0)
+     - ss
+     - 1.01, -15.4 to 7.3
+     -
+     - 0.74, 0.2 to 4.6
+   * - E: D with an output stage of p 2 um, n 1 um and a latch of L 0.3
+     - tt
+     - 0.91, -13.6 to 1.7
+     -
+     -
+   * - E (band 0)
+     - ss
+     -
+     -
+     - 0.02, none
+   * - F: D with an output stage of p 4 um, n 2 um (kept)
+     - tt (band 3)
+     - 1.00, -25.4 to -1.6
+     -
+     -
+   * - F (band 0)
+     - ss
+     -
+     -
+     - 0.69, -3.0 to 4.0
+
+The minimum-width driver A drops the pulse at 8 fF like the earlier one.
+Widening every stage lets the pulse through 8 fF at ss, and the output
+latch, now a fifth of the output stage, takes the slow preset's offset
+at ss from -15.4 to -3.1 ps without holding the pulse. The offset at the
+slow preset falls as the output stage gets stronger (-13.6, -17.0,
+-25.4 and -39.3 ps at tt in band 3 for output pfets of 2, 3, 4 and 6 um),
+so F is the compromise between a pulse that survives the wiring and a
+fixed charge at the slow preset.
+
+Driver F was taken into the pump and drawn (commits 5572c24 to 5428904).
+Its pulse path holds an input inverter, then a pass gate and an inverter
+on the true side and two inverters on the complement side, and the
+output latch. The clamps and presets no longer gate the pulse. They open
+series switches in the sink leg (xnse, matched by xnsr in the mirror's
+diode) and in the source leg (xpse, matched by xpce in the copy leg),
+and an always-on switch in the reference diodes keeps the pump current
+at its earlier value (37.9 against 38.7 uA in band 0 at tt's fast
+preset). That schematic has no wire estimates, and its drawing (still
+placed in rows and wired by the track planner) is DRC-clean in both
+decks and matches it in Netgen, with 5511 um2 and 621.6 fF of wiring.
+
+On the first extraction of that drawing the driver nodes carried 3.5 to
+7.1 fF, and the first run of cp_sb on it (signoff run) read offsets of
+42 to 65 ps at the fast preset and 134 to 340 ps at the slow one. A
+schematic run at tt with the extraction's ground capacitance on the
+driver nodes gave -10.1 to 5.9 ps, and one with the 1.67 fF that the
+extraction put between dn_t and ps (and the 1.56 fF between ua1 and
+up_on) added gave 141 and 451 ps in band 3, so the coupling into the
+source leg's common node, not the load, made that charge. The dn dummy
+gate loads stood under the source stubs of ps in the steering slots.
+They were moved one slot, which left 1.16 fF from dn_t and 0.98 fF from
+dn_c into ps. On that drawing up alone delivers 1.04 to 1.33 of its
+charge at the fast preset at every corner, with offsets of -9.6 to
+0.9 ps (tt), -6.2 to 7.6 ps (ss) and -4.4 to 4.0 ps (ff), but the slow
+preset still reads 39.6 to 76.8 ps (tt), 19.7 to 32.7 ps (ff) and 82.2
+to 112.7 ps at ss, where up alone delivers only 0.33 to 0.41 (signoff
+run of cp_sb, extraction). An empty slot before each steering pair,
+with the dn dummy loads beside the switches, brought the two couplings
+into ps to 1.15 and 1.07 fF and those into ns to 0.32 and 0.25 fF
+(signoff extract). With the reference switch added, bench pump_charge
+at tt reads -15.0 to -0.6 ps at the fast preset and 25.1 to 50.3 ps at
+the slow one, and up alone delivers 0.85 to 1.30 of its charge (signoff
+sim, extraction, driver nodes 3.5 to 7.0 fF).
+
+The offsets scale with the inverse of the band's current, so they are a
+fixed charge of about -0.25 fC a cycle at the fast preset and +0.3 fC
+at the slow one at tt, against -0.03 and -0.14 fC on the schematic.
+A coupling difference of 0.1 fF between the two driver outputs and the
+common node of a steering pair moves 0.18 fC at each edge, and the
+edge at the start of a pulse leaves through the main switch while the
+one at its end leaves through the dummy, so the drawing must balance
+those couplings far better than the planner's tracks do, or the
+steering pairs' common nodes must be kept out of the drivers' wiring
+altogether.
+
+In the models configuration with the extraction before the reference
+switch, bench pfd_cp reads a pump_offset of 3.46 ps (tt), 7.58 ps (ss)
+and 3.42 ps (ff) against 8, and every clamp row is met (signoff sim).
+Bench loop at tt, however, gives hold_error 45.6 ps before the
+reference switch and 88.3 ps with it, against 30. In the first of those
+runs the line-short start fell from 84 to 5 ps over its last 24 cycles,
+so it was still settling in the hold window. With the reference switch
+the two starts settle at +5.7 and -5.2 ps, with fe_gap 14.0 ps. With driver F's schematic in
+place of the extraction the same bench gives 91.9 ps (signoff sim).
+Main's pump holds 12.0 ps in the last CI run, so driver F would lose a
+row that is met.
+
+Fix: not yet. The loop keeps the earlier pump schematic with its wire
+estimates, as section 16.3 describes. Driver F passes the pulse on the
+drawing, but it needs the hand-drawn clusters, with the steering
+switches at the driver outputs and balanced couplings into ns and ps,
+and the loop's slow settling with it must be understood before it
+replaces the earlier driver. The pending list holds this as
 cp_sb_in_loop.
 
 16.2 Clamp comparators slow on the extraction
@@ -1791,4 +1949,5 @@ Fix: circuits/cp_sb.sp keeps its wire estimates, so the loop simulates
 the pump that passed every row before. The drawn cp_sb's LVS against
 that schematic then fails on the estimates, which are ideal capacitors
 (pending row cp_sb:lvs). The driver itself needs the change of section
-16.1.
+16.1, where driver F without estimates did not remove the slow settling
+of bench loop at tt.

@@ -509,16 +509,9 @@ def draw_tracks(canvas, landings):
         if landing.rail is None:
             x1, x2 = min(landing.xs) - 0.3, max(landing.xs) + 0.3
             canvas.box(kit.MET2, x1, landing.y - kit.MET2_WIDTH / 2, x2, landing.y + kit.MET2_WIDTH / 2)
-            pads = []
-            for x in sorted(landing.xs):
-                lo, hi = max(x1, x - 0.3), min(x2, x + 0.3)
-                # pads closer than the met2 space merge, so no notch is left
-                if pads and lo - pads[-1][1] < kit.MET2_SPACE + 0.01:
-                    pads[-1][1] = max(pads[-1][1], hi)
-                else:
-                    pads.append([lo, hi])
-            for lo, hi in pads:
-                canvas.box(kit.MET2, lo, landing.y - TRACK / 2, hi, landing.y + TRACK / 2)
+            for x in landing.xs:
+                canvas.box(kit.MET2, max(x1, x - 0.3), landing.y - TRACK / 2,
+                           min(x2, x + 0.3), landing.y + TRACK / 2)
 
 
 # ------------------------------------------------------------------
@@ -536,23 +529,19 @@ def pairs(first, last, copy_first=False):
     return names
 
 
-UP_P = ["xpue1", "xpue2", "xpue3", "xpui", "xpua1", "xpub0", "xput", "xpuc", "xpuk1", "xpuk2",
-        None, "xpul", None, "xpucl"]
-UP_N = ["xnue1", "xnue2", "xnue3", "xnui", "xnua1", "xnub0", "xnut", "xnuc", "xnuk1", "xnuk2",
-        None, "xnsm", None, "xnsd"]
-DN_P = ["xpde1", "xpde2", None, "xpdi", "xpdn1", "xpdb0", "xpdt", "xpdc", "xpdk1", "xpdk2",
-        None, "xpsd", None, "xpsm"]
-DN_N = ["xnde1", "xnde2", None, "xndi", "xndn1", "xndb0", "xndt", "xndc", "xndk1", "xndk2",
-        None, None, "xndl", "xndcl"]
+UP_P = ["xpg7", "xpg2", "xpg1", "xpua1", "xpub0", "xpua2", "xpub2", "xpuk1", "xpuk2",
+        "xput", "xpuc", "xpul", "xpucl"]
+UP_N = ["xng7", "xng2", "xng1", "xnua1", "xnub0", "xnua2", "xnub2", "xnuk1", "xnuk2",
+        "xnut", "xnuc", "xnsm", "xnsd"]
+DN_P = ["xpg8", "xpg5", "xpg4", "xpdn1", "xpdb0", "xpdn2", "xpdb2", "xpdk1", "xpdk2",
+        "xpdt", "xpdc", "xpsd", "xpsm"]
+DN_N = ["xng8", "xng5", "xng4", "xndn1", "xndb0", "xndn2", "xndb2", "xndk1", "xndk2",
+        "xndt", "xndc", "xndl", "xndcl"]
 
-DRIVERS = set(UP_P + UP_N + DN_P + DN_N) - {None}
-
-# The empty slot between the two switches of a steering pair keeps one
-# switch's gate stub away from the other's source stub on the common node,
-# so the two gates couple alike into ns or ps.
+DRIVERS = set(UP_P + UP_N + DN_P + DN_N)
 STEERING_N = {"xnsm", "xnsd", "xndl", "xndcl"}
-FOLLOWER_P = ["xpoa", "xpob", None, None, None, None, None, None]
-FOLLOWER_N = ["xnoa", "xnob", "xnot", "xnsr", "xnsk0", "xnsk1", "xnse", "xnref"]
+FOLLOWER_P = ["xpoa", "xpob", None, None, None, None]
+FOLLOWER_N = ["xnoa", "xnob", "xnot", "xnsk0", "xnsk1", "xnref"]
 FAST_P = ["xpcp", "xpft", "xpfa", "xpfb", "xpfi", "xpfo"]
 FAST_N = ["xncb", "xncp", "xnfa", "xnfb", "xnfi", "xnfo"]
 SLOW_P = [None, None, "xprl1", "xprl2", None, "xpsa", "xpsb", "xpsi"]
@@ -576,7 +565,7 @@ ROWS = [
         + ["xnda1", "xnda2", "xndb", "xndc1", "xndc2", "xnia", "xnib", "xnic", None,
            "xnpfi", "xnpf", "xnpsi", "xnps", None, "xnfr1", "xnfr2"], paired=True),
     # pfet units, source and copy legs interleaved, group switches at the ends
-    Row("p", ["xpre", "xpse", "xpce", "xws0", "xwc0", "xwsa", "xwca"] + units("xpu", 1, 4) + pairs(1, 7)
+    Row("p", ["xws0", "xwc0", "xwsa", "xwca"] + units("xpu", 1, 4) + pairs(1, 7)
         + units("xpu", 5, 6)),
     Row("p", units("xpu", 7, 8) + pairs(8, 15, copy_first=True) + units("xpu", 9, 13)
         + ["xwsb", "xwcb", "xwsc", "xwcc"]),
