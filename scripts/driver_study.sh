@@ -3,9 +3,11 @@
 # driver_study.sh   pump charge against wiring on the switch drivers
 # ------------------------------------------------------------------
 # usage: driver_study.sh OUT_DIR CORNER CAP_FF...
-# Each run adds CAP_FF to vss on every node of the up and dn drivers of
-# the schematic pump and runs bench pump_charge in bands 0 and 3.
-# STUDY_NODES may name other nodes, each as NODE or NODE:CAP_FF.
+# Each run adds CAP_FF to vss on every inner node of the up and dn
+# drivers of the schematic pump, whose wire estimates are dropped, and
+# runs bench pump_charge in bands 0 and 3. STUDY_NODES may name other
+# nodes, each as NODE or NODE:CAP_FF, STUDY_CIRCUIT another pump and
+# STUDY_BANDS other bands.
 set -eu
 
 out=$1
@@ -14,7 +16,7 @@ shift 2
 root=$(cd "$(dirname "$0")/.." && pwd)
 circuit=${STUDY_CIRCUIT:-$root/circuits/cp_sb.sp}
 lib=${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined
-nodes=${STUDY_NODES:-"ui ua1 ub1 up_t up_c di da1 db1 dn_t dn_c"}
+nodes=${STUDY_NODES:-"up_n ua1 ua2 ub1 ub2 up_t up_c dn_n da1 da2 db1 db2 dn_t dn_c"}
 
 case $corner in
     tt) vdd=1.80 temp=27  res=nom  cap=nom  rescap=res_typical__cap_typical ;;
@@ -38,9 +40,9 @@ for wire in "$@"; do
     mkdir -p "$run"
     cp "$out/.spiceinit" "$run/.spiceinit"
 
-    # pump with the study capacitors before its end
+    # pump without its wire estimates, study capacitors before its end
     {
-        sed '/^\.ends cp_sb/d' "$circuit"
+        sed -e '/^\.ends cp_sb/d' -e '/^cw_/d' "$circuit"
         for entry in $nodes; do
             node=${entry%%:*}
             value=$wire
