@@ -271,9 +271,10 @@ amplifier (design failures section 15.6), which is not on main.
      - 27.0 (tt), 42.9 (ss), 28.7 (ff)
      - 110, with the planted layout fault
    * - cp_sb
-     - pump_charge, eight held levels (four bands at two presets)
-     - 161 (tt), 149 (ss), 191 (ff)
-     - 533 (two cores)
+     - pump_charge, eight held levels (four bands at two presets), with
+       bias_rep on vbn and vbp
+     - 236 to 273 (tt, driver F of design failures section 16.1)
+     - 713 (three cores)
    * - bias_rep
      - bias_step, two 20 mV steps at each preset with every gate on vbn
      - 14.6 (tt), 14.3 (ss), 15.1 (ff)
