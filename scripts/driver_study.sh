@@ -25,8 +25,10 @@ case $corner in
     *)  echo "driver_study.sh: unknown corner $corner" >&2; exit 2 ;;
 esac
 
-mkdir -p "$out"
-cat > "$out/.spiceinit" <<EOF
+for wire in "$@"; do
+    run=$out/${corner}_${wire}f
+    mkdir -p "$run"
+    cat > "$run/.spiceinit" <<EOF
 set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -34,11 +36,6 @@ set numdgt=10
 set ngbehavior=hsa
 setcs sourcepath = ( \$sourcepath '$root' )
 EOF
-
-for wire in "$@"; do
-    run=$out/${corner}_${wire}f
-    mkdir -p "$run"
-    cp "$out/.spiceinit" "$run/.spiceinit"
 
     # pump without its wire estimates, study capacitors before its end
     {
