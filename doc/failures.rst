@@ -1787,6 +1787,21 @@ since the detector's wiring sets the load of those two nets.
      -
      -
      - 0.69, -3.0 to 4.0
+   * - F with the reference switch of the fix below
+     - tt
+     - 0.90, -23.3 to 6.6
+     - 0.89, -16.0 to 4.0
+     - 0.88, -9.7 to 1.3
+   * - F with the reference switch
+     - ss
+     - 0.99, -1.9 to 12.3
+     - 0.92, -8.6 to 6.5
+     - 0.53, -15.0 to 30.9
+   * - F with the reference switch
+     - ff
+     - 0.86, 1.1 to 9.4
+     - 0.85, -4.8 to 5.5
+     - 0.86, -8.4 to 3.0
 
 The minimum-width driver A drops the pulse at 8 fF like the earlier one.
 Widening every stage lets the pulse through 8 fF at ss, and the output
@@ -1795,7 +1810,10 @@ at ss from -15.4 to -3.1 ps without holding the pulse. The offset at the
 slow preset falls as the output stage gets stronger (-13.6, -17.0,
 -25.4 and -39.3 ps at tt in band 3 for output pfets of 2, 3, 4 and 6 um),
 so F is the compromise between a pulse that survives the wiring and a
-fixed charge at the slow preset.
+fixed charge at the slow preset. F passes 0.85 or more of the charge up
+to 8 fF at tt and ff and up to 4 fF at ss, where 8 fF leaves 0.53 at the
+slow preset, and its offset moves by up to 46 ps over that range, so it
+is far more robust than the earlier driver but still not flat.
 
 Driver F was taken into the pump and drawn (commits 5572c24 to 5428904).
 Its pulse path holds an input inverter, then a pass gate and an inverter
@@ -1803,7 +1821,7 @@ on the true side and two inverters on the complement side, and the
 output latch. The clamps and presets no longer gate the pulse. They open
 series switches in the sink leg (xnse, matched by xnsr in the mirror's
 diode) and in the source leg (xpse, matched by xpce in the copy leg),
-and an always-on switch in the reference diodes keeps the pump current
+and an always-on switch in the reference diodes (xpre) keeps the pump current
 at its earlier value (37.9 against 38.7 uA in band 0 at tt's fast
 preset). That schematic has no wire estimates, and its drawing (still
 placed in rows and wired by the track planner) is DRC-clean in both
