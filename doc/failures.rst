@@ -1812,7 +1812,7 @@ slow preset falls as the output stage gets stronger (-13.6, -17.0,
 so F is the compromise between a pulse that survives the wiring and a
 fixed charge at the slow preset. F passes 0.85 or more of the charge up
 to 8 fF at tt and ff and up to 4 fF at ss, where 8 fF leaves 0.53 at the
-slow preset, and its offset moves by up to 46 ps over that range, so it
+slow preset, and its offset moves by up to 33 ps over that range, so it
 is far more robust than the earlier driver but still not flat.
 
 Driver F was taken into the pump and drawn (commits 5572c24 to 5428904).
