@@ -1948,7 +1948,7 @@ extraction) stops vctrl 209.4 mV beyond the fast preset, with rail
 missed as on the schematic (160 mV against 80).
 
 16.3 Without wire estimates the schematic pump holds a dead zone
----------------------------------------------------------------
+----------------------------------------------------------------
 
 Symptom: the CI run of commit f1f4a0a, whose cp_sb schematic had lost
 its wire estimates for LVS, failed bench loop at tt with hold_error
