@@ -17,7 +17,7 @@ DRAWN      := pfd_dyn cp_sb
 LAYOUT_PY  ?= $(or $(PYTHON_EXE),python3)
 GDS        := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: tuning loop sim test unit signoff venv clean loop100 gap gap100 synth ctrl_power ramp crossings layout layout_png
+.PHONY: tuning loop sim test unit signoff venv clean loop100 gap gap100 synth ctrl_power ramp crossings layout layout_png spe_split
 
 # transistor loop at one corner, figures and lock transient
 loop:
@@ -34,6 +34,19 @@ gap:
 
 gap100:
 	signoff sim $(SWEEPS) gap --corner $(CORNER) -j 1 --at fref_mhz=100 --out build/signoff/gap100
+
+# bench spe of two seeds on the extraction and the schematic, then one
+# seed split by block: make spe_split CORNER=ss_1v71_125c SEED=2 (outside CI)
+SEED      ?= 1
+SPLIT_DIR  = build/spe_split/$(CORNER)
+SPLIT_RUN  = spec/spe/$(CORNER)_fref_mhz_100.0_sample_$(SEED)
+
+spe_split:
+	signoff sim $(CONFIG) spe --corner $(CORNER) --samples 2 --at fref_mhz=100 -j 1 --out $(SPLIT_DIR)/drawn
+	signoff sim $(CONFIG) spe --corner $(CORNER) --samples 2 --at fref_mhz=100 -j 1 --schematic --out $(SPLIT_DIR)/schematic
+	SPICE_USERINIT_DIR=$(abspath $(SPLIT_DIR))/drawn/spice PYTHONPATH=scripts \
+	    python3 scripts/spe_split.py $(SPLIT_DIR)/drawn/$(SPLIT_RUN) $(SPLIT_DIR)/schematic/$(SPLIT_RUN) \
+	    --out $(SPLIT_DIR)/seed$(SEED)
 
 # tuning curves from the fits of the last sign-off run
 tuning:
