@@ -18,11 +18,15 @@ LINE_PATH = {"xrxb": "ref_rx", "xs14": "vcdl_cell", "xs15": "vcdl_cell", "xs16":
 SWEEP_ONLY = {"xrxa": "ref_rx", "xs0": "vcdl_cell", "xs1": "vcdl_cell", "xbuf0": "phase_buf",
               "xdet": "lock_det", "xpfd": "pfd_dyn", "xpump": "cp_sb"}
 
+# Groups of devices: (instance, pattern of the device names inside it)
 GROUPS = {
-    "pfd":     ["xpfd"],
-    "pump":    ["xpump"],
-    "buffers": ["xbuf0", "xbuf16"],
-    "ref_rx":  ["xrxa", "xrxb"],
+    "pfd":          [("xpfd", r".*")],
+    "pump":         [("xpump", r".*")],
+    "pump_sources": [("xpump", r"x(nref|pu\d+|ps\d+|pc\d+|nsk\d|ws.|wc.)")],
+    "pump_drive":   [("xpump", r"x(pg\d|ng\d|[pn](ua|ub|uk|dn|db|dk)\d|[pn](ut|uc|dt|dc)"
+                               r"|nsm|nsd|psm|psd|pul|pucl|ndl|ndcl)")],
+    "buffers":      [("xbuf0", r".*"), ("xbuf16", r".*")],
+    "ref_rx":       [("xrxa", r".*"), ("xrxb", r".*")],
 }
 
 MISMATCH_LINE = ".param MC_MM_SWITCH=1"
@@ -98,6 +102,12 @@ def device_names(netlist, instances):
     return names
 
 
+def in_group(name, members):
+    """Whether a full device name falls in a group's members."""
+    _, instance, device = name.split(".")[:3]
+    return any(instance == owner and re.fullmatch(pattern, device) for owner, pattern in members)
+
+
 def nominal_header(text):
     if text.count(MISMATCH_LINE) != 1:
         raise MeasureError("the header does not switch mismatch on exactly once")
@@ -154,7 +164,7 @@ def run_variant(root, folder, header, netlist, vdd, period, values):
     def altered(where, name, text, deck_root):
         cards = alter_lines(name, values)
         if cards:
-            text = text.replace(".control\n", ".control\n" + "\n".join(cards) + "\n", 1)
+            text = text.replace("\n.control\n", "\n.control\n" + "\n".join(cards) + "\n", 1)
         return plain(where, name, text, deck_root)
 
     front_end.run_deck = altered
@@ -198,8 +208,8 @@ def main():
 
     for variant in args.variants.split(","):
         mode, _, groups = variant.partition(":")
-        chosen = {name for group in groups.split("+") if group for instance in GROUPS[group]
-                  for name in names if name.split(".")[1] == instance}
+        chosen = {name for group in groups.split("+") if group for name in names
+                  if in_group(name, GROUPS[group])}
         if mode == "matched":
             use_header, values = header, {}
         elif mode == "nominal":

@@ -103,3 +103,12 @@ def test_alter_cards_only_for_held_devices():
     cards = spe_split.alter_lines("sweep", values)
     assert "alter @m.xpfd.xn1.msky130_fd_pr__nfet_01v8[delvto] = 1.000000000e-02" in cards
     assert len(cards) == 2
+
+
+def test_pump_groups_split_the_drive_from_the_sources():
+    drive, sources = spe_split.GROUPS["pump_drive"], spe_split.GROUPS["pump_sources"]
+    assert spe_split.in_group("m.xpump.xpdc.msky130_fd_pr__pfet_01v8", drive)
+    assert not spe_split.in_group("m.xpump.xpdc1.msky130_fd_pr__pfet_01v8", drive)
+    assert spe_split.in_group("m.xpump.xps07.msky130_fd_pr__pfet_01v8_lvt", sources)
+    assert not spe_split.in_group("m.xpump.xpsa.msky130_fd_pr__pfet_01v8", sources)
+    assert not spe_split.in_group("m.xpfd.xps07.msky130_fd_pr__pfet_01v8_lvt", sources)
