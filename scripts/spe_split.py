@@ -216,6 +216,8 @@ def main():
             use_header, values = plain_header, {}
         elif mode == "only":
             use_header, values = plain_header, {name: drawn[name] for name in sorted(chosen)}
+        elif mode == "plain":
+            use_header, values = plain_header, {name: plain[name] for name in sorted(chosen)}
         elif mode == "without":
             use_header, values = header, {name: plain[name] for name in sorted(chosen)}
         else:
