@@ -9,15 +9,15 @@ xp1r   sr     ckref  vdd    vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.145 a
 xp2r   ar     rst    sr     vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.145 pd=2.58 ps=1.29 $ series pair
 xn1r   ar     rst    vss    vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ discharges ar only, sets the reset speed
 xp3r   br     ar     vdd    vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ restores br in reset, wide for a short reset
-xn2r   br     ckref  tr     vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.145 pd=2.58 ps=1.29 $ series pair, fast evaluate
-xn3r   tr     ar     vss    vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.145 as=0.29  pd=1.29 ps=2.58 $ series pair
+xn2r   br     ckref  tr     vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.145 pd=4.58 ps=1.29 $ series pair, 2 um to halve the threshold spread that sets the evaluate edge
+xn3r   tr     ar     vss    vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.145 as=0.29  pd=1.29 ps=2.58 $ series pair, narrow to keep ar's load
 
 * feedback half, same devices
 xp1f   sf     ckfb   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.145 as=0.29  pd=1.29 ps=2.58 $ as xp1r
 xp2f   af     rst    sf     vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.145 pd=2.58 ps=1.29 $ as xp2r
 xn1f   af     rst    vss    vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ as xn1r
 xp3f   bf     af     vdd    vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ as xp3r
-xn2f   bf     ckfb   tf     vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.145 pd=2.58 ps=1.29 $ as xn2r
+xn2f   bf     ckfb   tf     vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.145 pd=4.58 ps=1.29 $ as xn2r
 xn3f   tf     af     vss    vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.145 as=0.29  pd=1.29 ps=2.58 $ as xn3r
 
 * override inverters

@@ -27,13 +27,13 @@ COLUMNS = [
     ("lag_n",  2, 2),      # 1  xp5r xn5r
     ("br",     2, 2),      # 2  xp4r xn4r
     ("ar",     2, 1),      # 3  xp3r xn3r
-    ("ckref",  1, 1),      # 4  xp1r xn2r
+    ("ckref",  1, 2),      # 4  xp1r xn2r
     ("rst",    1, 1),      # 5  xp2r xn1r
     ("br",     4, 2),      # 6  xp8  xn8
     ("bf",     4, 2),      # 7  xp9  xn9
     ("lock",   2, 2),      # 8  xp14 xn14
     ("rst",    1, 1),      # 9  xp2f xn1f
-    ("ckfb",   1, 1),      # 10 xp1f xn2f
+    ("ckfb",   1, 2),      # 10 xp1f xn2f
     ("af",     2, 1),      # 11 xp3f xn3f
     ("bf",     2, 2),      # 12 xp4f xn4f
     ("lead_n", 2, 2),      # 13 xp5f xn5f
