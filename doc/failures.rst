@@ -1440,14 +1440,208 @@ extraction, bench spe read 3.6 to 56.2 ps (tt), 0.5 to 77.2 ps (ss) and
 41.2, 2.2 to 47.4 and 0.6 to 36.5 ps on the schematic in the CI run of
 b490639. The row was missed before and is missed by more now.
 
-Cause: not analysed yet. The extraction adds 3.1 fF on rst and 1.9 fF on
-ar (section 14.1), which moves pfd_cp's zero-charge skew at ss from 5.9
-to 7.3 ps without mismatch. Whether a seed draws the same mismatch for
-a device of the schematic and of the extraction, whose devices signoff
-renumbers, was not checked, so the seeds of the two runs may not be
-comparable one by one.
+Cause of the growth: a seed does not give a drawn device the threshold
+offset that it gives the device's schematic twin. The kit's mismatch
+section draws one offset (delvto) for each MOSFET as ngspice expands the
+netlist, so the offset a device gets depends on its place in that order.
+Magic lists the 30 devices of pfd_dyn in another order than the
+schematic, so at one seed they carry the same 30 draws in another
+assignment. Every other device of the front end (565 of them) carries
+the same offset in both runs, which was checked by printing delvto of
+every device of the sweep deck at tt_1v80_27c, seed 1. Each run is a
+valid sample, but the seeds of a schematic run and of an extracted run
+are not comparable one by one. The study scripts/spe_split.py
+(make spe_split) puts the extraction's devices in the schematic's
+order, so that each drawn device takes its twin's offset, and then
+runs the front end of bench spe through front_end.py.
 
-Fix: not yet.
+The table below gives static_error_ps at 100 MHz for the two worst seeds
+of the CI runs, with zero_skew_buffered_ps (the skew of zero charge at
+ck0 and ck16) in parentheses. The present schematic has no wire
+estimates, and the extraction in schematic order carries the drawn
+wiring with the schematic's offsets (signoff sim of bench spe, and
+spe_split on the same samples).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, seed
+     - Schematic, CI of b490639
+     - Present schematic
+     - Extraction, CI of 37aee38
+     - Extraction in schematic order
+   * - tt_1v80_27c, 1
+     - 32.43 (-17.93)
+     - 44.06 (-6.35)
+     - 48.20 (-2.25)
+     - 32.95 (-17.46)
+   * - tt_1v80_27c, 2
+     - 41.20 (24.48)
+     - 41.02 (24.06)
+     - 56.19 (39.42)
+     - 43.51 (26.75)
+   * - ss_1v71_125c, 1
+     - 42.67 (-19.68)
+     - 76.44 (14.02)
+     - 77.21 (14.93)
+     - 44.87 (-17.45)
+   * - ss_1v71_125c, 2
+     - 47.42 (27.35)
+     - 48.25 (28.23)
+     - 76.17 (56.06)
+     - 46.89 (26.79)
+
+With the offsets matched, the extraction reads within -0.5 to +2.3 ps of
+the schematic of b490639, so the drawn wiring adds little and the growth
+in CI is the new assignment of pfd_dyn's offsets. The present schematic
+reads 11 and 32 ps above the matched extraction at seed 1, which shows
+how strongly the detector's wiring bears on some draws. The row is
+judged on the extraction, so that schematic is not mended here.
+
+Split by block: spe_split runs the front end once without mismatch and
+then with one group of devices carrying its seed's offsets, set by alter
+cards before every analysis. The table below gives the change of
+zero_skew_ps from the run without mismatch (10.89 ps at tt, 13.83 ps at
+ss), at 100 MHz on the extraction in schematic order. The buffers are
+xbuf0 and xbuf16. The rest (line stages, bias, detector, both ref_rx
+stand-ins and the lane loads) was run at seed 2 only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, seed
+     - pfd_dyn
+     - cp_sb (switch drive, sources)
+     - phase_buf
+     - Rest
+     - All, zero_skew_ps
+     - Gap bound
+   * - tt_1v80_27c, 1
+     - -8.5
+     - -23.3
+     - +52.4
+     - not run
+     - 32.80
+     - 0.15
+   * - tt_1v80_27c, 2
+     - -9.3
+     - +23.2 (+20.5, +4.7)
+     - +15.3
+     - 0.0
+     - 43.48
+     - 0.03
+   * - ss_1v71_125c, 1
+     - -12.0
+     - -26.4
+     - +66.3
+     - not run
+     - 44.69
+     - 0.18
+   * - ss_1v71_125c, 2
+     - -11.7
+     - +26.5 (+24.4, +5.3)
+     - +16.0
+     - +3.6
+     - 46.79
+     - 0.09
+
+The groups add up to within 3.3 ps of the run with every offset. A
+control that set pfd_dyn's or cp_sb's devices to their nominal offsets
+through the same alter cards gave the run without mismatch to 0.01 ps.
+The phase buffers lead at seed 1, where they put 58.6 ps (ss) between
+the taps and ck0 and ck16 (section 5.7). The pump leads at seed 2, and
+four fifths of its share comes from its switch drive (the gate, the
+split, the weak latch and the output stages that time up_t and dn_t, all
+near minimum size) and one fifth from its current sources. pfd_dyn's
+own offsets move the skew by -8.5 to -12.0 ps with the schematic's
+assignment, and by about +3 to +20 ps with the assignment of the first
+extraction (the matched share plus the difference between the last two
+columns of the first table). The gap bound stays below 0.2 ps.
+
+Detector sensitivity: bench pfd_edges on the extraction at tt_1v80_27c,
+with one device's delvto moved by +20 mV through alter, gives the change
+of up less dn width below, in ps. Every other device moved it by less
+than 0.15 ps. With the kit's spread (about 20 mV for an nfet of W 1 um,
+11 mV for an nfet or pfet of W 2 um) these sensitivities give an
+estimated sigma of 6.6 ps for the width difference, two thirds of it
+from the evaluate nfets xn2r and xn2f.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Change for +20 mV
+   * - xn2r, xn2f (evaluate, W 1)
+     - -3.74, +3.71
+   * - xn1r, xn1f (ar discharge, W 1)
+     - +2.03, -2.07
+   * - xp3r, xp3f (br and bf restore, W 2)
+     - -1.67, +1.60
+   * - xn4r, xn4f (output, W 2)
+     - +1.56, -1.57
+   * - xp4r, xp4f (output, W 2)
+     - +1.42, -1.37
+   * - xn3r, xn3f (evaluate stack, W 1)
+     - -0.85, +0.86
+
+Attempt 1: xn2r and xn2f were widened from 1 to 2 um, in the schematic
+and in the drawing. A first step also widened xn3r and xn3f, which
+loaded ar and stretched the up pulse at tt from 175.9 to 190.4 ps, so
+they stay at 1 um. The signoff run of pfd_dyn's configuration passes
+(DRC, LVS, width_skew_ps 0.98 at tt, 0.02 at ss, 1.44 at ff, planted
+fault caught), with the up pulse at 183.4 ps at tt. Bench pfd_cp reads
+pump_offset 3.82 ps at tt and 7.61 ps at ss against 8, where the first
+extraction gave 3.45 and 7.27 ps (signoff sim, extraction). The table below
+gives the same runs as the first two tables with the widened devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, seed
+     - Extraction, signoff sim
+     - Extraction in schematic order
+     - pfd_dyn's share
+   * - tt_1v80_27c, no mismatch
+     - not run
+     - 9.77
+     - 0
+   * - tt_1v80_27c, 1
+     - 31.58
+     - 34.35
+     - -5.7
+   * - tt_1v80_27c, 2
+     - 47.81
+     - 49.87
+     - -5.9
+   * - ss_1v71_125c, no mismatch
+     - not run
+     - 12.39
+     - 0
+   * - ss_1v71_125c, 1
+     - 49.43
+     - 42.90
+     - -8.0
+   * - ss_1v71_125c, 2
+     - 54.29
+     - 52.75
+     - -7.1
+
+The detector's own share fell by about a third and the skew without
+mismatch by 1.1 to 1.4 ps. At seed 2 the total rose by about 6 ps,
+because the detector's share had partly cancelled the pump's. The
+extraction as signoff samples it reads 31.6 to 54.3 ps against 48.2 to
+77.2 ps before, but most of that change is again a new assignment of the
+detector's offsets, because the redrawn cell lists its devices in yet
+another order.
+
+What is left: the row reads 31.6 to 54.3 ps at these seeds against 30,
+and its largest shares lie outside the detector. Meeting it needs the phase
+buffers' offset (section 5.7) and the pump's switch drive brought down
+by roughly a factor of three. In cp_sb that means larger or longer devices
+in the gate, the split and the latch of both drivers, whose offsets turn
+into pulse width on the slow internal edges. Comparing a drawn block
+with its schematic seed by seed needs the extraction in schematic order,
+as spe_split writes it.
 
 15. Drawn replica bias
 ======================
