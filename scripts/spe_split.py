@@ -158,7 +158,11 @@ def alter_lines(deck_name, values):
 # ------------------------------------------------------------------
 
 def run_variant(root, folder, header, netlist, vdd, period, values):
-    """zero_charge with the given delvto values set before every analysis."""
+    """zero_charge with the given delvto values set before every analysis.
+
+    Only MOSFET offsets are set, so the kit's resistors and capacitors keep
+    the mismatch that the header gives them.
+    """
     plain = front_end.run_deck
 
     def altered(where, name, text, deck_root):
