@@ -1459,8 +1459,9 @@ The table below gives static_error_ps at 100 MHz for the two worst seeds
 of the CI runs, with zero_skew_buffered_ps (the skew of zero charge at
 ck0 and ck16) in parentheses. The present schematic has no wire
 estimates, and the extraction in schematic order carries the drawn
-wiring with the schematic's offsets (signoff sim of bench spe, and
-spe_split on the same samples).
+wiring with the schematic's offsets (signoff sim of bench spe, which
+reproduced the figures of the CI run of 37aee38, and spe_split on the
+same samples).
 
 .. list-table::
    :header-rows: 1
@@ -1492,7 +1493,8 @@ spe_split on the same samples).
      - 46.89 (26.79)
 
 With the offsets matched, the extraction reads within -0.5 to +2.3 ps of
-the schematic of b490639, so the drawn wiring adds little and the growth
+the schematic of b490639 (whose reset pull-up was still 3 um wide,
+section 14.1), so the drawn wiring adds little and the growth
 in CI is the new assignment of pfd_dyn's offsets. The present schematic
 reads 11 and 32 ps above the matched extraction at seed 1, which shows
 how strongly the detector's wiring bears on some draws. The row is
@@ -1504,7 +1506,8 @@ cards before every analysis. The table below gives the change of
 zero_skew_ps from the run without mismatch (10.89 ps at tt, 13.83 ps at
 ss), at 100 MHz on the extraction in schematic order. The buffers are
 xbuf0 and xbuf16. The rest (line stages, bias, detector, both ref_rx
-stand-ins and the lane loads) was run at seed 2 only.
+stand-ins and the lane loads) was run at seed 2 only. Each of these runs
+costs about 115 CPU seconds.
 
 .. list-table::
    :header-rows: 1
