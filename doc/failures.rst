@@ -1635,9 +1635,10 @@ because the detector's share had partly cancelled the pump's. The
 extraction as signoff samples it reads 31.6 to 54.3 ps against 48.2 to
 77.2 ps before, but most of that change is again a new assignment of the
 detector's offsets, because the redrawn cell lists its devices in yet
-another order. Over all 16 samples bench spe reads 3.57 to 54.29 ps at
-ss, 8 of them above 30 (signoff sim, extraction), against 0.5 to 77.2 ps
-in the CI run of 37aee38.
+another order. Over all 16 samples bench spe reads 2.34 to 47.81 ps at
+tt (4 of them above 30) and 3.57 to 54.29 ps at ss (8 above 30), against
+3.6 to 56.2 and 0.5 to 77.2 ps in the CI run of 37aee38 (signoff sim,
+extraction).
 
 What is left: the row reads 31.6 to 54.3 ps at these seeds against 30,
 and its largest shares lie outside the detector. Meeting it needs the phase
