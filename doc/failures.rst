@@ -1561,7 +1561,7 @@ assignment, and by about +3 to +20 ps with the assignment of the first
 extraction (the matched share plus the difference between the last two
 columns of the first table). The gap bound stays below 0.2 ps.
 
-Detector sensitivity: bench pfd_edges on the extraction at tt_1v80_27c,
+Detector sensitivity: bench pfd_edges on the first extraction at tt_1v80_27c,
 with one device's delvto moved by +20 mV through alter, gives the change
 of up less dn width below, in ps. Every other device moved it by less
 than 0.15 ps. With the kit's spread (about 20 mV for an nfet of W 1 um,
@@ -1594,7 +1594,7 @@ they stay at 1 um. The signoff run of pfd_dyn's configuration passes
 (DRC, LVS, width_skew_ps 0.98 at tt, 0.02 at ss, 1.44 at ff, planted
 fault caught), with the up pulse at 183.4 ps at tt. Bench pfd_cp reads
 pump_offset 3.82 ps at tt and 7.61 ps at ss against 8, where the first
-extraction gave 3.45 and 7.27 ps (signoff sim, extraction). The table below
+extraction gave 3.45 and 7.27 ps (section 14.1). The table below
 gives the same runs as the first two tables with the widened devices.
 
 .. list-table::
