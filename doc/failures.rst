@@ -1555,13 +1555,14 @@ The phase buffers lead at seed 1, where they put 58.6 ps (ss) between
 the taps and ck0 and ck16 (section 5.7). The pump leads at seed 2, and
 four fifths of its share comes from its switch drive (the gate, the
 split, the weak latch and the output stages that time up_t and dn_t, all
-near minimum size) and one fifth from its current sources. pfd_dyn's
-own offsets move the skew by -8.5 to -12.0 ps with the schematic's
+near minimum size) and one fifth from its current sources. pfd_dyn's own
+offsets move the skew by -8.5 to -12.0 ps with the schematic's
 assignment, and by about +3 to +20 ps with the assignment of the first
 extraction (the matched share plus the difference between the last two
-columns of the first table). The two ref_rx stand-ins alone move the skew by -0.4 and
--0.05 ps at ss, seeds 1 and 2 (run with the drawing of attempt 1), because
-the skew is read between the taps. The gap bound stays below 0.2 ps.
+columns of the first table). The two ref_rx stand-ins alone move the
+skew by -0.4 and -0.05 ps at ss, seeds 1 and 2 (run with the drawing of
+attempt 1), because the skew is read between the taps. The gap bound
+stays below 0.2 ps.
 
 Detector sensitivity: bench pfd_edges on the first extraction at tt_1v80_27c,
 with one device's delvto moved by +20 mV through alter, gives the change
