@@ -326,7 +326,7 @@ Cause: the kit's pfet_01v8 bins start above that width.
 Fix: W 0.42 um is the narrowest pfet used.
 
 5.5 Mirrors on lvt pfets spread the edge
----------------------------------------
+----------------------------------------
 
 Symptom: a fold with lvt pfet diode and cross-coupled loads, a W 6 um
 L 0.5 um pair and a tail of half a cell delayed the edge by 1.38 to
@@ -548,7 +548,7 @@ before the sequencer reads them, and searching is decoded from the state.
 The estimate is now 0.134 mW (same script and assumptions).
 
 8. Model and logic bench
-=================
+========================
 
 8.1 Every case ran the first case
 ---------------------------------
@@ -664,7 +664,7 @@ by the logic at all, which is why the rail threshold must sit between the
 preset and the switch block in cp_sb.
 
 9. Hand-over and railed-lag benches
-============================
+===================================
 
 9.1 Lock fell on the second rise at 1.27 T
 ------------------------------------------
@@ -780,7 +780,7 @@ quiet window and prints dj_quiet_ps, so the drift left over shows beside the
 ripple figure. A longer lead-in costs about 0.65 CPU s a nanosecond.
 
 10.3 Supply ripple reaches the last tap through the line (open)
---------------------------------------------------------------
+---------------------------------------------------------------
 
 Symptom: dj_pkpk_ps misses the specification's 15 ps at every corner. Each
 run below is bench ripple on the schematic with 20 mV pk-pk at 20 MHz on vdd.
