@@ -2,6 +2,9 @@
 * model_pfd.sp   PFD reset overlap and loop capacitor
 * ------------------------------------------------------------------
 
+.include $ROOT/circuits/vcdl.sp
+.include $ROOT/benches/vbn_load.sp
+
 .param edge   = 80p
 .param period = 5n
 .param quiet  = 2n
@@ -38,6 +41,7 @@ vfo  free_fast 0 0
 vso  free_slow 0 0
 xpump up dn vctrl vbn band0 band1 free_fast free_slow rail vdd 0 cp_sb
 xbias vctrl vbp vbn vdd 0 bias_rep
+xload vbp vbn band0 band1 vdd 0 vbn_load
 crail rail 0 2f
 
 * ------------------------------------------------------------------

@@ -2,6 +2,9 @@
 * model_pump.sp   preset levels, pump currents, clamps and rail
 * ------------------------------------------------------------------
 
+.include $ROOT/circuits/vcdl.sp
+.include $ROOT/benches/vbn_load.sp
+
 vdd vdd 0 {vdd}
 
 * ------------------------------------------------------------------
@@ -16,6 +19,11 @@ vpd  pre_dn   0 0
 xpre pre_up pre_dn vpre vbn_pre 0 0 pre_fast pre_slow rail_pre vdd 0 cp_sb
 xbpre vpre vbp_pre vbn_pre vdd 0 bias_rep
 crpre rail_pre 0 2f
+
+* Only the operating points read the presets. 1 pF, about the gates on
+* vbn in dll_core, keeps this second bias_rep from ringing through the
+* ramps below, where it would only cost time steps.
+cbpre vbn_pre 0 1p
 
 * ------------------------------------------------------------------
 * Pump at a held control voltage
@@ -35,6 +43,9 @@ vfo  free_fast 0 0
 vso  free_slow 0 0
 xpump up dn vctrl vbn band0 band1 free_fast free_slow rail vdd 0 cp_sb
 xbias vctrl vbp vbn vdd 0 bias_rep
+
+* vbn and vbp carry the line and buffers, as in dll_core
+xload vbp vbn band0 band1 vdd 0 vbn_load
 crail rail 0 2f
 
 .control
