@@ -13,7 +13,7 @@ BLOCKS     := vcdl_cell bias pfd_cp lock_det div_mon phase_buf ref_rx
 
 MODEL_DIR = build/signoff/araneus/spec/model
 
-DRAWN      := pfd_dyn cp_sb
+DRAWN      := pfd_dyn cp_sb bias_rep
 LAYOUT_PY  ?= $(or $(PYTHON_EXE),python3)
 GDS        := $(DRAWN:%=build/gds/%.gds)
 

@@ -1515,9 +1515,7 @@ of the 17 taps (each output on one inverter gate) and a copy of cp_sb's
 reference leg. On the extracted bias_rep it reads 3.17 ns (tt), 4.05 ns
 (ss) and 2.44 ns (ff) against 5 ns, with the headroom unchanged at 126.7,
 41.0 and 166.9 mV (signoff sim of the models configuration). The bench
-now takes about 154 CPU seconds a corner, against 46 before. These
-figures belong to the resized amplifier, which section 15.6 takes back
-out of the loop for now.
+now takes about 154 CPU seconds a corner, against 46 before.
 
 15.4 Bias current of the faster amplifier
 -----------------------------------------
@@ -1530,7 +1528,10 @@ Cause: the amplifier's tail carries 25.6 reference diodes instead of 6.4,
 and its replica 1.5 times a cell's current instead of half.
 
 Fix: not yet. The extra 0.30 mW counts against the power row, which is
-already missed.
+already missed. At the fast preset the bias supply reads 220.7 uA at ss
+and 429.1 uA at ff (bench bias on the extraction, signoff sim). Bench
+power has not been run with this amplifier, so the 6.54 mW of the last
+CI run plus 0.30 mW, about 6.84 mW at tt, is an estimate.
 
 15.5 A wider replica moved vbp
 ------------------------------
@@ -1551,27 +1552,58 @@ vbp 9.5 mV below vctrl and vbn within 0.1 mV of the earlier design at the
 fast preset at tt (extraction), and bench bands at tt gives 3.13 ns at
 the fastest and 15.44 ns at the slowest on the extraction.
 
-15.6 The resized amplifier moved the loop's fitted gain (open)
-----------------------------------------------------------------
+15.6 The resized amplifier moved the loop's fitted gain
+-------------------------------------------------------
 
 Symptom: the first CI run with the drawn blocks (commit f1f4a0a, .ci/run
 on a clean clone) failed bench model at tt, where the resized bias_rep
 gave loop_gain_max 0.190 a cycle, gain_fit_check 33.1 % against 20 and
 model_lock_ok_error 950 cycles against 0 (signoff sim at tt, every block
 a schematic). The same run with the earlier amplifier gave 0.155, 2.9 %
-and 0 cycles, as in the CI run of b490639.
+and 0 cycles, as in the CI run of b490639. Run again with the resized
+amplifier (signoff sim at tt, schematic bias_rep, extracted pfd_dyn),
+bench model gave 0.190 a cycle, 37.3 % and 950 cycles. Its line fits
+agreed with the earlier amplifier's within 0.5 % and its band 0 pump
+currents within 0.3 %, but in bands 1 to 3 the fitted up and dn currents
+jumped from level to level. In band 3 they ran from 2.7 to 26.4 uA over
+0.65 to 1.1 V, where the earlier amplifier gave a smooth 19.3 to 4.9 uA,
+so both the highest and the lowest fitted gain fell in band 3 (0.190 at
+129.6 MHz and 0.115 at 122.1 MHz) and the model's own settling matched
+neither.
 
-Cause: not found yet. The faster amplifier changes how vbn follows vctrl
-within a cycle, and the model's gain fit, taken from held runs, no
-longer predicts the settling of the transistor runs at tt.
+Cause: the pump and PFD fit decks of bench model bias cp_sb from a
+bias_rep whose vbn carries only the pump's reference leg, where dll_core
+hangs the 18 cell tails and 17 buffer tails on it. Without that load the
+amplifier rings. With the pump alone and vctrl held at 0.9 V at tt, vbn
+of the resized amplifier swung from 0.773 to 0.960 V, and that of the
+earlier amplifier from 0.829 to 0.873 V. With the held line and its
+buffers on vbn they held a flat 0.851 and 0.850 V (plain ngspice on the
+bench's tt netlists). The pump currents were read through that
+oscillation. The transistor loop, which loads vbn fully, was never
+affected. Loaded, the earlier amplifier's pump currents moved by under
+1 %, so its good agreement did not rest on the missing load. The ringing
+also cost time steps, and the pump run took over four times as long.
 
-Fix: not yet. The earlier amplifier is back in circuits/bias_rep.sp, so
-the loop keeps the design that passed bench model, and bench bias, which
-now loads vbn with every gate on it, misses its 5 ns with that
-amplifier (pending row bias_settling). The drawing of the resized
-bias_rep (sections 15.1 to 15.5, branch work/bias_rep, commit 118e0f7)
-passed DRC, LVS, bias_step and its planted fault in its own
-configuration, and comes back with the amplifier's next attempt.
+Fix: the pump and PFD fit decks load vbn and vbp with the line and its 17
+buffers as dll_core places them, held with a static input. The second
+bias_rep of the pump deck, which sets the presets and is read only at its
+operating points, carries 1 pF on its vbn so that it does not ring
+through the ramps. With the resized amplifier bench model at tt then gave
+loop_gain_max 0.155 a cycle, gain_fit_check 6.66 % and
+model_lock_ok_error 0 cycles, with band 3's pump currents within 0.5 % of
+the earlier amplifier's (signoff sim, schematic bias_rep, extracted
+pfd_dyn). The bench took 878 CPU seconds against 920 with the ringing
+pump fit. The loaded pump sweep alone takes about 145 CPU seconds at tt
+against 38 unloaded (plain ngspice, earlier amplifier).
+
+The resized amplifier and its drawing are back in the loop. On its
+extraction bench bias reads 3.17 ns (tt), 4.05 ns (ss) and 2.44 ns (ff)
+against 5 ns, with 16.8 % overshoot at ss, the headroom at 126.7, 41.0
+and 166.9 mV and bench bands at tt at 3.129 ns fastest and 15.443 ns
+slowest (signoff sim of the models configuration with the layout key).
+Its own configuration passes DRC, LVS, bench bias_step (3.35, 4.27 and
+2.58 ns) and the planted layout fault (signoff run of bias_rep). Bench
+model on the extraction is given in the table below.
 
 16. Drawn charge pump
 =====================

@@ -256,8 +256,7 @@ KLayout's and Magic's DRC decks, matches it in Netgen, extracts it
 (capacitance only) and runs its bench on the extraction. The table below
 gives the CPU time of each bench at one corner and of the whole
 configuration (signoff run, /usr/bin/time), measured while other runs
-shared the machine. The bias_rep row belongs to the drawing of the resized
-amplifier (design failures section 15.6), which is not on main.
+shared the machine.
 
 .. list-table::
    :header-rows: 1
@@ -277,7 +276,8 @@ amplifier (design failures section 15.6), which is not on main.
    * - bias_rep
      - bias_step, two 20 mV steps at each preset with every gate on vbn
      - 14.6 (tt), 14.3 (ss), 15.1 (ff)
-     - 57, with the planted layout fault
+     - 57, with the planted layout fault, and 85 in a later run on two
+       cores
 
 The models configuration extracts pfd_dyn once for each run and simulates
 its extraction in every bench. Bench loop at tt took 548 CPU seconds with
