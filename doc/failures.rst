@@ -1602,8 +1602,43 @@ against 5 ns, with 16.8 % overshoot at ss, the headroom at 126.7, 41.0
 and 166.9 mV and bench bands at tt at 3.129 ns fastest and 15.443 ns
 slowest (signoff sim of the models configuration with the layout key).
 Its own configuration passes DRC, LVS, bench bias_step (3.35, 4.27 and
-2.58 ns) and the planted layout fault (signoff run of bias_rep). Bench
-model on the extraction is given in the table below.
+2.58 ns) and the planted layout fault (signoff run of bias_rep). The
+table below gives bench model with the extracted bias_rep and pfd_dyn and
+the loaded pump fit (signoff sim, one corner at a time). The misses at ss
+and ff stay on the pending list, at about their earlier
+figures (0.204 a cycle and 1.27 T at ff, 1.19 % at ss).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - loop_gain_max
+     - gain_fit_check
+     - bandwidth_window_low
+     - model_release_lock
+     - model_lock_ok_error
+     - CPU seconds
+   * - tt_1v80_27c
+     - 0.155
+     - 6.06 %
+     - 1.93 %
+     - 1.098 T
+     - 0
+     - 878
+   * - ss_1v71_125c
+     - 0.116
+     - 6.55 %
+     - 1.36 %
+     - 1.006 T
+     - 0
+     - 747
+   * - ff_1v89_m40c
+     - 0.202
+     - 7.26 %
+     - 2.44 %
+     - 1.267 T
+     - 0
+     - 1,150
 
 16. Drawn charge pump
 =====================
