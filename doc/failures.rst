@@ -1605,8 +1605,9 @@ Its own configuration passes DRC, LVS, bench bias_step (3.35, 4.27 and
 2.58 ns) and the planted layout fault (signoff run of bias_rep). The
 table below gives bench model with the extracted bias_rep and pfd_dyn and
 the loaded pump fit (signoff sim, one corner at a time). The misses at ss
-and ff stay on the pending list, at about their earlier
-figures (0.204 a cycle and 1.27 T at ff, 1.19 % at ss).
+and ff stay on the pending list. Before, with the earlier amplifier and
+the unloaded pump fit, they read 0.204 a cycle and 1.27 T at ff and
+1.19 % at ss.
 
 .. list-table::
    :header-rows: 1
