@@ -2,7 +2,6 @@
 * model_pfd.sp   PFD reset overlap and loop capacitor
 * ------------------------------------------------------------------
 
-.include $ROOT/circuits/vcdl.sp
 .include $ROOT/benches/vbn_load.sp
 
 .param edge   = 80p
@@ -41,7 +40,7 @@ vfo  free_fast 0 0
 vso  free_slow 0 0
 xpump up dn vctrl vbn band0 band1 free_fast free_slow rail vdd 0 cp_sb
 xbias vctrl vbp vbn vdd 0 bias_rep
-xload vbp vbn band0 band1 vdd 0 vbn_load
+xload vbp vbn vdd 0 vbn_load
 crail rail 0 2f
 
 * ------------------------------------------------------------------

@@ -2,7 +2,6 @@
 * model_pump.sp   preset levels, pump currents, clamps and rail
 * ------------------------------------------------------------------
 
-.include $ROOT/circuits/vcdl.sp
 .include $ROOT/benches/vbn_load.sp
 
 vdd vdd 0 {vdd}
@@ -44,8 +43,8 @@ vso  free_slow 0 0
 xpump up dn vctrl vbn band0 band1 free_fast free_slow rail vdd 0 cp_sb
 xbias vctrl vbp vbn vdd 0 bias_rep
 
-* vbn and vbp carry the line and buffers, as in dll_core
-xload vbp vbn band0 band1 vdd 0 vbn_load
+* vbn and vbp carry every tail that dll_core hangs on them
+xload vbp vbn vdd 0 vbn_load
 crail rail 0 2f
 
 .control

@@ -1,59 +1,79 @@
 * ------------------------------------------------------------------
-* vbn_load.sp   held line and phase buffers on vbp and vbn
+* vbn_load.sp   held copies of every tail on vbp and vbn
 * ------------------------------------------------------------------
 
-* The line and its 17 buffers as dll_core places them, with the line's
-* input held through 1 kohm, so vbn carries every gate that it carries
-* in the loop. With vbn left to the pump alone bias_rep rings, and the
-* pump currents read through it are wrong.
+* Delay cell without its band loads, held with inp high and inn low,
+* so the tail and the vbp loads sit where the replica puts them
+.subckt cell_load vbp vbn vdd vss
+xm_inp outn vdd  tail vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3  ad=0.435 as=0.2175 pd=3.58 ps=1.79
+xm_inn outp vss  tail vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3  ad=0.435 as=0.2175 pd=3.58 ps=1.79
+xm_tail tail vbn vss  vss sky130_fd_pr__nfet_01v8     w=5   l=0.5  ad=1.45  as=1.45   pd=10.58 ps=10.58
+xm_dp outp outp  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1.1 l=0.35 ad=0.16  as=0.32   pd=1.39 ps=2.78
+xm_bp outp vbp   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1.1 l=0.35 ad=0.16  as=0.32   pd=1.39 ps=2.78
+xm_dn outn outn  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1.1 l=0.35 ad=0.16  as=0.32   pd=1.39 ps=2.78
+xm_bn outn vbp   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1.1 l=0.35 ad=0.16  as=0.32   pd=1.39 ps=2.78
+cw_outp outp vss 1f
+cw_outn outn vss 1f
+cw_tail tail vss 0.3f
+.ends cell_load
 
-.subckt vbn_load vbp vbn band0 band1 vdd vss
+* Phase buffer input stage, held with inp high and inn low
+.subckt buffer_load vbn vdd vss
+xmt s vbn vss vss sky130_fd_pr__nfet_01v8 w=6    l=1   ad=1.74  as=1.74  pd=12.58 ps=12.58
+xm1 a vdd s   vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.3 ad=0.435 as=0.218 pd=3.58  ps=1.79
+xm2 b vss s   vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.3 ad=0.435 as=0.218 pd=3.58  ps=1.79
+xpa a a   vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.3 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xpb b b   vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.3 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xqa a b   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26  ps=2.26
+xqb b a   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26  ps=2.26
+.ends buffer_load
 
-rinp vdd inp 1k
-rinn inn vss 1k
+* The 18 cell tails and 17 buffer tails that dll_core hangs on vbn, with
+* the cells' loads on vbp. bias_rep rings without them, so every bench
+* that biases a block from its own bias_rep carries this load.
+.subckt vbn_load vbp vbn vdd vss
 
-xline inp inn
-+ t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n
-+ t6p t6n t7p t7n t8p t8n t9p t9n t10p t10n t11p t11n
-+ t12p t12n t13p t13n t14p t14n t15p t15n t16p t16n
-+ vbp vbn band0 band1 vdd vss vcdl
+* stages 0 to 17
+xcell0  vbp vbn vdd vss cell_load
+xcell1  vbp vbn vdd vss cell_load
+xcell2  vbp vbn vdd vss cell_load
+xcell3  vbp vbn vdd vss cell_load
+xcell4  vbp vbn vdd vss cell_load
+xcell5  vbp vbn vdd vss cell_load
+xcell6  vbp vbn vdd vss cell_load
+xcell7  vbp vbn vdd vss cell_load
+xcell8  vbp vbn vdd vss cell_load
+xcell9  vbp vbn vdd vss cell_load
+xcell10 vbp vbn vdd vss cell_load
+xcell11 vbp vbn vdd vss cell_load
+xcell12 vbp vbn vdd vss cell_load
+xcell13 vbp vbn vdd vss cell_load
+xcell14 vbp vbn vdd vss cell_load
+xcell15 vbp vbn vdd vss cell_load
+xcell16 vbp vbn vdd vss cell_load
+xcell17 vbp vbn vdd vss cell_load
 
-* buffers
-xbuf0  t0p  t0n  ph0  vbn vdd vss phase_buf
-xbuf1  t1p  t1n  ph1  vbn vdd vss phase_buf
-xbuf2  t2p  t2n  ph2  vbn vdd vss phase_buf
-xbuf3  t3p  t3n  ph3  vbn vdd vss phase_buf
-xbuf4  t4p  t4n  ph4  vbn vdd vss phase_buf
-xbuf5  t5p  t5n  ph5  vbn vdd vss phase_buf
-xbuf6  t6p  t6n  ph6  vbn vdd vss phase_buf
-xbuf7  t7p  t7n  ph7  vbn vdd vss phase_buf
-xbuf8  t8p  t8n  ph8  vbn vdd vss phase_buf
-xbuf9  t9p  t9n  ph9  vbn vdd vss phase_buf
-xbuf10 t10p t10n ph10 vbn vdd vss phase_buf
-xbuf11 t11p t11n ph11 vbn vdd vss phase_buf
-xbuf12 t12p t12n ph12 vbn vdd vss phase_buf
-xbuf13 t13p t13n ph13 vbn vdd vss phase_buf
-xbuf14 t14p t14n ph14 vbn vdd vss phase_buf
-xbuf15 t15p t15n ph15 vbn vdd vss phase_buf
-xbuf16 t16p t16n ph16 vbn vdd vss phase_buf
+* phase buffers 0 to 16
+xbuf0   vbn vdd vss buffer_load
+xbuf1   vbn vdd vss buffer_load
+xbuf2   vbn vdd vss buffer_load
+xbuf3   vbn vdd vss buffer_load
+xbuf4   vbn vdd vss buffer_load
+xbuf5   vbn vdd vss buffer_load
+xbuf6   vbn vdd vss buffer_load
+xbuf7   vbn vdd vss buffer_load
+xbuf8   vbn vdd vss buffer_load
+xbuf9   vbn vdd vss buffer_load
+xbuf10  vbn vdd vss buffer_load
+xbuf11  vbn vdd vss buffer_load
+xbuf12  vbn vdd vss buffer_load
+xbuf13  vbn vdd vss buffer_load
+xbuf14  vbn vdd vss buffer_load
+xbuf15  vbn vdd vss buffer_load
+xbuf16  vbn vdd vss buffer_load
 
-* buffer outputs, held
-cph0  ph0  vss 5f
-cph1  ph1  vss 5f
-cph2  ph2  vss 5f
-cph3  ph3  vss 5f
-cph4  ph4  vss 5f
-cph5  ph5  vss 5f
-cph6  ph6  vss 5f
-cph7  ph7  vss 5f
-cph8  ph8  vss 5f
-cph9  ph9  vss 5f
-cph10 ph10 vss 5f
-cph11 ph11 vss 5f
-cph12 ph12 vss 5f
-cph13 ph13 vss 5f
-cph14 ph14 vss 5f
-cph15 ph15 vss 5f
-cph16 ph16 vss 5f
+* rails along the line, wire estimates of vcdl and dll_core
+cw_vbp vbp vss 30f
+cw_vbn vbn vss 30f
 
 .ends vbn_load

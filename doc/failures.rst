@@ -1584,17 +1584,22 @@ affected. Loaded, the earlier amplifier's pump currents moved by under
 1 %, so its good agreement did not rest on the missing load. The ringing
 also cost time steps, and the pump run took over four times as long.
 
-Fix: the pump and PFD fit decks load vbn and vbp with the line and its 17
-buffers as dll_core places them, held with a static input. The second
-bias_rep of the pump deck, which sets the presets and is read only at its
-operating points, carries 1 pF on its vbn so that it does not ring
-through the ramps. With the resized amplifier bench model at tt then gave
+Fix: the pump and PFD fit decks load vbn and vbp with every tail that
+dll_core hangs on them. The second bias_rep of the pump deck, which sets
+the presets and is read only at its operating points, carries 1 pF on its
+vbn so that it does not ring through the ramps. With the line and its 17
+buffers held on vbn and the resized amplifier, bench model at tt gave
 loop_gain_max 0.155 a cycle, gain_fit_check 6.66 % and
 model_lock_ok_error 0 cycles, with band 3's pump currents within 0.5 % of
 the earlier amplifier's (signoff sim, schematic bias_rep, extracted
 pfd_dyn). The bench took 878 CPU seconds against 920 with the ringing
-pump fit. The loaded pump sweep alone takes about 145 CPU seconds at tt
-against 38 unloaded (plain ngspice, earlier amplifier).
+pump fit. That pump sweep took 121 CPU seconds at tt against 38 unloaded.
+Held copies of the 18 cell tails with their loads on vbp and of the 17
+buffer input stages, the copies of bench bias_step, gave the same pump
+currents and preset levels to four digits in 69 CPU seconds (plain
+ngspice on the tt deck of the extracted bias_rep). Both fit decks and
+bench bias_step therefore share those copies, and bias_step reads the
+same 3.35, 4.27 and 2.58 ns with them.
 
 The resized amplifier and its drawing are back in the loop. On its
 extraction bench bias reads 3.17 ns (tt), 4.05 ns (ss) and 2.44 ns (ff)
@@ -1604,7 +1609,8 @@ slowest (signoff sim of the models configuration with the layout key).
 Its own configuration passes DRC, LVS, bench bias_step (3.35, 4.27 and
 2.58 ns) and the planted layout fault (signoff run of bias_rep). The
 table below gives bench model with the extracted bias_rep and pfd_dyn and
-the loaded pump fit (signoff sim, one corner at a time). The misses at ss
+the held line on vbn in the pump fit, and at tt also with the held copies
+(signoff sim, one corner at a time). The misses at ss
 and ff stay on the pending list. Before, with the earlier amplifier and
 the unloaded pump fit, they read 0.204 a cycle and 1.27 T at ff and
 1.19 % at ss.
@@ -1626,6 +1632,13 @@ the unloaded pump fit, they read 0.204 a cycle and 1.27 T at ff and
      - 1.098 T
      - 0
      - 878
+   * - tt_1v80_27c, held copies
+     - 0.155
+     - 6.88 %
+     - 1.94 %
+     - 1.098 T
+     - 0
+     - 624
    * - ss_1v71_125c
      - 0.116
      - 6.55 %

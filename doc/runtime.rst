@@ -179,11 +179,11 @@ period after its edge leaves the line, so a shorter schedule would change
 how long each level settles and move the fitted delays (design failures
 section 12.10). A pump ramp of 400 ns moved the pump currents by about 1 %
 and the slow rail level by 3.6 mV (plain ngspice on the tt deck).
-Since the pump and PFD fit decks carry the held line and its buffers on
-vbn (design failures section 15.6), the pump sweeps take about 145 CPU
-seconds at tt (plain ngspice), and bench model took 878 (tt), 747 (ss)
-and 1,150 (ff) CPU seconds with the extracted bias_rep and pfd_dyn
-(signoff sim).
+Since the pump and PFD fit decks carry held copies of every tail on vbn
+(design failures section 15.6), the pump sweeps take 69 CPU seconds at tt
+(plain ngspice), and bench model took 624 CPU seconds at tt with the
+extracted bias_rep and pfd_dyn (signoff sim). With the held line itself
+in place of the copies it took 878 (tt), 747 (ss) and 1,150 (ff).
 
 The loop, ripple and power rows were measured again on 2026-12-21, with
 /usr/bin/time around `signoff sim` on the schematic and two simulations of
