@@ -1563,7 +1563,7 @@ a schematic). The same run with the earlier amplifier gave 0.155, 2.9 %
 and 0 cycles, as in the CI run of b490639. Run again with the resized
 amplifier (signoff sim at tt, schematic bias_rep, extracted pfd_dyn),
 bench model gave 0.190 a cycle, 37.3 % and 950 cycles. Its line fits
-agreed with the earlier amplifier's within 0.5 % and its band 0 pump
+agreed with the earlier amplifier's within 0.6 % and its band 0 pump
 currents within 0.3 %, but in bands 1 to 3 the fitted up and dn currents
 jumped from level to level. In band 3 they ran from 2.7 to 26.4 uA over
 0.65 to 1.1 V, where the earlier amplifier gave a smooth 19.3 to 4.9 uA,
@@ -1582,7 +1582,8 @@ bench's tt netlists). The pump currents were read through that
 oscillation. The transistor loop, which loads vbn fully, was never
 affected. Loaded, the earlier amplifier's pump currents moved by under
 1 %, so its good agreement did not rest on the missing load. The ringing
-also cost time steps, and the pump run took over four times as long.
+also cost time steps, and the pump run took over 240 CPU seconds
+against 38.
 
 Fix: the pump and PFD fit decks load vbn and vbp with every tail that
 dll_core hangs on them. The second bias_rep of the pump deck, which sets
@@ -1610,10 +1611,9 @@ Its own configuration passes DRC, LVS, bench bias_step (3.35, 4.27 and
 2.58 ns) and the planted layout fault (signoff run of bias_rep). The
 table below gives bench model with the extracted bias_rep and pfd_dyn and
 the held line on vbn in the pump fit, and at tt also with the held copies
-(signoff sim, one corner at a time). The misses at ss
-and ff stay on the pending list. Before, with the earlier amplifier and
-the unloaded pump fit, they read 0.204 a cycle and 1.27 T at ff and
-1.19 % at ss.
+(signoff sim, one corner at a time). The misses at ss and ff stay on the
+pending list. Before, with the earlier amplifier and the unloaded pump
+fit, they read 0.204 a cycle and 1.27 T at ff and 1.19 % at ss.
 
 .. list-table::
    :header-rows: 1
