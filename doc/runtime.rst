@@ -120,7 +120,9 @@ and, where the row names two frequencies, for each of them.
      - line with a phase_buf on each of its 17 taps and a copy of the
        pump's reference leg on vbn, held vctrl for 900 ns
      - 154 (tt) with the resized amplifier of design failures section
-       15.1, against 46 with the line alone on vbn
+       15.1, against 46 with the line alone on vbn, and 226 (tt), 179
+       (ss) and 369 (ff) on its extraction in a later run on a shared
+       machine
    * - vcdl_cell, ref_rx
      - block benches of the first loop
      - part of the 900 taken by six block benches in the first loop
