@@ -1610,7 +1610,7 @@ slowest (signoff sim of the models configuration with the layout key).
 Its own configuration passes DRC, LVS, bench bias_step (3.35, 4.27 and
 2.58 ns) and the planted layout fault (signoff run of bias_rep). The
 table below gives bench model with the extracted bias_rep and pfd_dyn and
-the held line on vbn in the pump fit, and at tt also with the held copies
+the held line on vbn in the pump fit, and also with the held copies
 (signoff sim, one corner at a time). The misses at ss and ff stay on the
 pending list. Before, with the earlier amplifier and the unloaded pump
 fit, they read 0.204 a cycle and 1.27 T at ff and 1.19 % at ss.
@@ -1653,6 +1653,13 @@ fit, they read 0.204 a cycle and 1.27 T at ff and 1.19 % at ss.
      - 1.267 T
      - 0
      - 1,150
+   * - ff_1v89_m40c, held copies
+     - 0.202
+     - 7.51 %
+     - 2.48 %
+     - 1.266 T
+     - 0
+     - 944
 
 16. Drawn charge pump
 =====================
