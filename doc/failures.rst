@@ -1646,6 +1646,13 @@ fit, they read 0.204 a cycle and 1.27 T at ff and 1.19 % at ss.
      - 1.006 T
      - 0
      - 747
+   * - ss_1v71_125c, held copies
+     - 0.116
+     - 6.54 %
+     - 1.36 %
+     - 1.006 T
+     - 0
+     - 604
    * - ff_1v89_m40c
      - 0.202
      - 7.26 %

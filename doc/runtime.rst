@@ -183,8 +183,8 @@ section 12.10). A pump ramp of 400 ns moved the pump currents by about 1 %
 and the slow rail level by 3.6 mV (plain ngspice on the tt deck).
 Since the pump and PFD fit decks carry held copies of every tail on vbn
 (design failures section 15.6), the pump sweeps take 69 CPU seconds at tt
-(plain ngspice), and bench model took 624 CPU seconds at tt with the
-extracted bias_rep and pfd_dyn (signoff sim). With the held line itself
+(plain ngspice), and bench model took 624 (tt), 604 (ss) and 944 (ff)
+CPU seconds with the extracted bias_rep and pfd_dyn (signoff sim). With the held line itself
 in place of the copies it took 878 (tt), 747 (ss) and 1,150 (ff).
 
 The loop, ripple and power rows were measured again on 2026-12-21, with
