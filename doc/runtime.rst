@@ -120,7 +120,9 @@ and, where the row names two frequencies, for each of them.
      - line with a phase_buf on each of its 17 taps and a copy of the
        pump's reference leg on vbn, held vctrl for 900 ns
      - 154 (tt) with the resized amplifier of design failures section
-       15.1, against 46 with the line alone on vbn
+       15.1, against 46 with the line alone on vbn, and 226 (tt), 179
+       (ss) and 369 (ff) on its extraction in a later run on a shared
+       machine
    * - vcdl_cell, ref_rx
      - block benches of the first loop
      - part of the 900 taken by six block benches in the first loop
@@ -179,6 +181,11 @@ period after its edge leaves the line, so a shorter schedule would change
 how long each level settles and move the fitted delays (design failures
 section 12.10). A pump ramp of 400 ns moved the pump currents by about 1 %
 and the slow rail level by 3.6 mV (plain ngspice on the tt deck).
+Since the pump and PFD fit decks carry held copies of every tail on vbn
+(design failures section 15.6), the pump sweeps take 69 CPU seconds at tt
+(plain ngspice), and bench model took 624 (tt), 604 (ss) and 944 (ff)
+CPU seconds with the extracted bias_rep and pfd_dyn (signoff sim). With the held line itself
+in place of the copies it took 878 (tt), 747 (ss) and 1,150 (ff).
 
 The loop, ripple and power rows were measured again on 2026-12-21, with
 /usr/bin/time around `signoff sim` on the schematic and two simulations of
@@ -256,8 +263,7 @@ KLayout's and Magic's DRC decks, matches it in Netgen, extracts it
 (capacitance only) and runs its bench on the extraction. The table below
 gives the CPU time of each bench at one corner and of the whole
 configuration (signoff run, /usr/bin/time), measured while other runs
-shared the machine. The bias_rep row belongs to the drawing of the resized
-amplifier (design failures section 15.6), which is not on main.
+shared the machine.
 
 .. list-table::
    :header-rows: 1
@@ -278,7 +284,8 @@ amplifier (design failures section 15.6), which is not on main.
    * - bias_rep
      - bias_step, two 20 mV steps at each preset with every gate on vbn
      - 14.6 (tt), 14.3 (ss), 15.1 (ff)
-     - 57, with the planted layout fault
+     - 57, with the planted layout fault, and 85 in a later run on two
+       cores
 
 The models configuration extracts pfd_dyn once for each run and simulates
 its extraction in every bench. Bench loop at tt took 548 CPU seconds with
