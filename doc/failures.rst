@@ -1,6 +1,6 @@
 =====================================
 araneus-taps design failures
-=====================================
+============================
 
 Each note gives the symptom, its cause and the fix. Figures are from the
 schematic, in the bench and corner named.
@@ -472,7 +472,7 @@ for a failed solve. Bypass in pfd_cp moved the zero-charge skew from 4.20
 to 6.23 ps. Both benches therefore stay as they were (open).
 
 6.6 Loop, ripple and power benches over their CPU share (open)
-----------------------------------------------------------------
+--------------------------------------------------------------
 
 Symptom: at tt bench loop took 726 CPU s, ripple 664 and power 284 (signoff
 sim, schematic, on a shared machine), well above the share that the CI
@@ -1194,7 +1194,7 @@ rather than 50 ps saved no CPU time, because more steps were rejected, and
 it moved band 0's delays by up to 0.31 % (plain ngspice on the tt decks).
 
 12.11 The phase step comes before the start has settled (open)
----------------------------------------------------------------
+--------------------------------------------------------------
 
 Symptom: in bench agree at tt (band 1, schematic, the CI sign-off run on
 commit 28519f1) the line was 40, 30, 25 and 24 ps long over the four
@@ -1875,6 +1875,28 @@ fit, they read 0.204 a cycle and 1.27 T at ff and 1.19 % at ss.
      - 1.266 T
      - 0
      - 944
+
+15.7 Runs that gave no value with the resized amplifier (open)
+--------------------------------------------------------------
+
+Symptom: in the CI run of commit 1ad51f4, the first with the extracted
+bias_rep in every bench, bench agree at ff gave no value, because the
+operating point of its transistor loop failed in gmin and source
+stepping with a singular matrix (last node named: the reference
+resistor's inner node in bias_rep's extraction). Bench phase_buf gave no
+value in 6 of its 48 runs, among them sample 7 at ss at 100 and 200 MHz,
+with a time step too small at the initial time point in a buffer's tail.
+For the CI run of 37aee38, with the earlier amplifier on the schematic,
+the pending list records a value from every run of both benches.
+
+Cause: not analysed. Bench phase_buf biases its four line stages and its
+buffers from its own bias_rep, whose vbn carries less than dll_core hangs
+on it, and section 15.6 found the resized amplifier ringing under a light
+load. Whether that or the extraction's nodes stop these runs was not
+checked.
+
+Fix: not yet. The rows of both benches were already missed and stand on
+the pending list (model_agreement, buffer_skew).
 
 16. Drawn charge pump
 =====================

@@ -280,15 +280,15 @@ shared the machine.
      - pump_charge, eight held levels (four bands at two presets), with
        bias_rep on vbn and vbp
      - 236 to 273 (tt, driver F of design failures section 16.1)
-     - 713 (three cores)
+     - 713 (three cores, the pump in place)
    * - bias_rep
      - bias_step, two 20 mV steps at each preset with every gate on vbn
      - 14.6 (tt), 14.3 (ss), 15.1 (ff)
      - 57, with the planted layout fault, and 85 in a later run on two
        cores
 
-The models configuration extracts pfd_dyn once for each run and simulates
-its extraction in every bench. Bench loop at tt took 548 CPU seconds with
+The models configuration extracts pfd_dyn and bias_rep once for each run
+and simulates their extractions in every bench. Bench loop at tt took 548 CPU seconds with
 a drawn cp_sb and 627 on the schematic (signoff sim), so the
 capacitance-only extraction does not raise the transistor runs' cost by a
 measurable amount.
@@ -297,7 +297,7 @@ measurable amount.
 =====
 
 The whole of `.ci/run` was run on a clean clone with an empty HOME and
-shared/ beside it, on this 8-core machine. The table below gives the five
+shared/ beside it, on this 8-core machine. The table below gives the six
 runs, with the CPU time that .ci/run prints.
 
 .. list-table::
@@ -328,6 +328,10 @@ runs, with the CPU time that .ci/run prints.
      - 49 min
      - 302.4
      - SIGNOFF OPEN
+   * - 1ad51f4, 2026-12-21
+     - 70 min
+     - 422.4
+     - SIGNOFF OPEN
 
 The run on 28519f1 shared the machine with other simulations at the
 lowest priority. It gave bench bands a 30-minute limit in place of 10,
@@ -350,3 +354,13 @@ extraction in every bench, runs bench agree at its converged 12.5 ps step
 and bench bias with every gate on vbn. Its spec check took 2,037 s and its
 faults 626 s. It is still about 1.5 times the 200 CPU minutes and 1.6 times
 the 30 minutes that CI may use, so ci_budget stays on the pending list.
+
+The run on 1ad51f4 adds bias_rep's configuration, simulates the
+extractions of pfd_dyn and bias_rep in every bench, and loads vbn in bench
+model's pump and PFD fits with copies of every tail on it (design failures
+section 15.6). Its spec check took 2,748 s and its faults 1,040 s, and the
+three drawn blocks' configurations took about 5 minutes together. The run
+had the machine to itself. It is about 2.1 times the 200 CPU minutes and
+2.3 times the 30 minutes that CI may use, so ci_budget stays on the
+pending list. Which benches grew was not measured one by one.
+

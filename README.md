@@ -42,79 +42,93 @@ phase detector compares two equally loaded buffers.
 ## 2. Results
 
 The table below gives every row of the specification at each corner. A
-figure marked X comes from a run in which pfd_dyn is simulated from its
-extracted layout and every other block from its schematic, S from the
-schematic alone (estimated wire loads and junction areas), M from the
-real-number model fitted to such block runs at the same corner, and E from
-an estimate. Figures come from the sign-off run of `.ci/run` on a clean
-clone of commit 37aee38 on 2026-12-21. A row marked open stands on
-`signoff/pending` with its reason.
+figure marked X comes from a run in which pfd_dyn and bias_rep are
+simulated from their extracted layouts and every other block from its
+schematic, S from the schematic alone (estimated wire loads and junction
+areas), M from the real-number model fitted to such block runs at the same
+corner, and E from an estimate. Figures come from the sign-off run of
+`.ci/run` on a clean clone of commit 1ad51f4 on 2026-12-21. A row marked
+open stands on `signoff/pending` with its reason.
 
 | Row (bench) | Limit | tt | ss | ff | From | State |
 |---|---|---|---|---|---|---|
-| Fastest band at its fast preset (bands) | ≤ 5 ns | 3.12 ns | 4.07 ns | 2.24 ns | S | met |
-| Slowest band at its slow preset (bands) | ≥ 10 ns | 15.46 ns | 17.50 ns | 11.67 ns | S | met |
-| Smallest band overlap (bands) | ≥ 5 % | 33.7 % | 28.4 % | 33.1 % | S | met |
+| Fastest band at its fast preset (bands) | ≤ 5 ns | 3.13 ns | 4.07 ns | 2.23 ns | X | met |
+| Slowest band at its slow preset (bands) | ≥ 10 ns | 15.44 ns | 17.46 ns | 11.65 ns | X | met |
+| Smallest band overlap (bands) | ≥ 5 % | 33.5 % | 28.2 % | 33.0 % | X | met |
 | Cycles to lock_ok, worst of the grid (model) | ≤ 1,000 | 329 | 273 | 385 | M | met |
 | False locks over the grid (model) | 0 | 0 | 0 | 0 | M | met |
-| Lowest loop bandwidth (model) | ≥ 1 % of f_ref | 1.93 % | 1.19 % | 2.46 % | M | met |
-| Highest loop bandwidth (model) | ≤ 5 % of f_ref | 2.47 % | 1.90 % | 3.25 % | M | met |
-| Model against transistors, step correction (agree) | ≤ 20 % | 86.3 % | 64.4 % | 35.6 % | M and X | open |
-| Hold error, last 20 cycles (loop) | ≤ 30 ps | 12.0 ps | 11.5 ps | 19.8 ps | X | met |
-| Start error (loop) | ≥ 500 ps | 1902 ps | 936 ps | 1852 ps | X | met |
+| Lowest loop bandwidth (model) | ≥ 1 % of f_ref | 1.94 % | 1.36 % | 2.48 % | M | met |
+| Highest loop bandwidth (model) | ≤ 5 % of f_ref | 2.46 % | 1.84 % | 3.22 % | M | met |
+| Model against transistors, step correction (agree) | ≤ 20 % | 55.2 % | 32.6 % | no value | M and X | open |
+| Hold error, last 20 cycles (loop) | ≤ 30 ps | 7.1 ps | 12.1 ps | 20.9 ps | X | met |
+| Start error (loop) | ≥ 500 ps | 1926 ps | 937 ps | 1862 ps | X | met |
 | Lock held through the last 20 cycles (loop) | 1 | 1 | 1 | 1 | X | met |
-| Static phase error, 8 seeds, 100 and 200 MHz (spe) | ≤ 30 ps | 3.6 to 56.2 ps | 0.5 to 77.2 ps | 2.3 to 48.2 ps | X | open |
-| Worst tap step, 8 seeds, 200 MHz (line) | ≤ 10 % of T/16 | | 9.7 to 23.5 % (seed 5 gave no value) | | X | open |
-| Supply jitter, 20 mV at 20 MHz (ripple) | ≤ 15 ps pk-pk | 42.2 ps | 44.2 ps | 26.4 ps | X | open |
+| Static phase error, 8 seeds, 100 and 200 MHz (spe) | ≤ 30 ps | 2.0 to 88.4 ps | 4.2 to 124.9 ps | 1.6 to 69.1 ps | X | open |
+| Worst tap step, 8 seeds, 200 MHz (line) | ≤ 10 % of T/16 | | 10.7 to 22.8 % (seed 6 gave no value) | | X | open |
+| Supply jitter, 20 mV at 20 MHz (ripple) | ≤ 15 ps pk-pk | 41.7 ps | 39.9 ps | 25.4 ps | X | open |
 | Random jitter (rj) | ≤ 6 ps rms | | | | E | not built |
-| Power at 200 MHz with buffers (power) | ≤ 6 mW | 6.54 mW | | | X and E | open |
-| Power, stretch (power) | ≤ 4 mW | 6.54 mW | | | X and E | stretch, missed |
+| Power at 200 MHz with buffers (power) | ≤ 6 mW | 6.76 mW | | | X and E | open |
+| Power, stretch (power) | ≤ 4 mW | 6.76 mW | | | X and E | stretch, missed |
 | Duty of the 16 phases, stretch (loop) | 47 to 53 % | 51.6 to 52.2 % | 51.7 to 52.4 % | 51.5 to 51.9 % | X | stretch, met |
 | Logic bench failures, 40 cases (logic) | 0 | 0 | | | model | met |
 | Unknown outputs after reset (reset) | 0 | 0 | | | Icarus | met |
 | Stock flow of dll_ctrl (flow) | slack ≥ 0, no violation | | | | | not built |
 
 The power figure holds the transistor loop in lock with its 16 lane loads
-(6.39 mW, schematic) and a gate-level estimate of dll_ctrl at 50 MHz from
-OpenSTA with every input toggling once in ten cycles (0.15 mW, estimate).
+(schematic with the extracted pfd_dyn and bias_rep) and adds a gate-level
+estimate of dll_ctrl at 50 MHz from OpenSTA with every input toggling once
+in ten cycles (0.15 mW, estimate). Bench agree at ff gave no value,
+because the operating point of its transistor loop ended in a singular
+matrix (design failures section 15.7).
 
 The project's own rows add the block budgets. Their figures from the same
 run are in the table below.
 
 | Row (bench) | Limit | tt | ss | ff | State |
 |---|---|---|---|---|---|
-| Buffer skew, two buffers on one tap, 8 seeds (phase_buf) | ≤ 6 ps | 25 to 60 ps | 29 to 70 ps | 18 to 44 ps | open |
-| Buffer delay change for a 20 mV supply step (phase_buf) | ≤ 3 ps | 3.33 ps | 5.19 ps | 2.25 ps | open |
-| vbn settling with every gate on vbn (bias) | ≤ 5 ns | 10.8 ns | 15.8 ns | 7.8 ns | open |
-| Project bandwidth window (model) | 1.5 to 4 % | 1.93 to 2.47 % | 1.19 to 1.90 % | 2.46 to 3.25 % | open at ss |
-| Largest fitted loop gain a cycle (model) | ≤ 0.19 | 0.155 | 0.119 | 0.204 | open at ff |
-| Lock on release at the highest gain (model) | ≤ 1.2 T | 1.10 T | 1.02 T | 1.27 T | open at ff |
+| Buffer skew, two buffers on one tap, 8 seeds (phase_buf) | ≤ 6 ps | 8.4 to 62.0 ps | 12.0 to 78.9 ps | 4.9 to 42.3 ps | open |
+| Buffer delay change for a 20 mV supply step (phase_buf) | ≤ 3 ps | 3.27 ps | 5.50 ps | 2.20 ps | open |
+| vbn settling with every gate on vbn (bias) | ≤ 5 ns | 3.17 ns | 4.05 ns | 2.44 ns | met |
+| Project bandwidth window (model) | 1.5 to 4 % | 1.94 to 2.46 % | 1.36 to 1.84 % | 2.48 to 3.22 % | open at ss |
+| Largest fitted loop gain a cycle (model) | ≤ 0.19 | 0.155 | 0.116 | 0.202 | open at ff |
+| Lock on release at the highest gain (model) | ≤ 1.2 T | 1.10 T | 1.01 T | 1.27 T | open at ff |
 | Lock held through the first cycle at 1.25 T (first_pulse) | 1 | 0 | 0 | | open |
-| Loop error less the front end's zero-charge skew (loop) | ≤ 5 ps | 14.85 ps | 7.07 ps | 6.34 ps | open |
-| Pump zero-charge skew (pfd_cp) | ≤ 8 ps | 3.45 ps | 7.27 ps | 1.20 ps | met |
-| Lag held 200 ns, stop past the fast preset (railed_lag) | ≤ 80 mV | 162 mV | 132 mV | 191 mV | open |
+| Loop error less the front end's zero-charge skew (loop) | ≤ 5 ps | 13.3 ps | 7.17 ps | 16.12 ps | open |
+| Pump zero-charge skew (pfd_cp) | ≤ 8 ps | 3.46 ps | 7.28 ps | 1.20 ps | met |
+| Lag held 200 ns, stop past the fast preset (railed_lag) | ≤ 80 mV | 163 mV | 133 mV | 195 mV | open |
 
-The table below sets the rows whose benches hold pfd_dyn on its schematic
-(CI run of b490639, every block a schematic) beside the same rows with its
-extraction (CI run of 37aee38). Between the two runs pfd_dyn's reset
-pull-ups were widened for the drawn rst wire, and bench agree moved to its
-converged 12.5 ps step, so agree's two columns differ by that too.
+Buffer skew gave no value in 6 of its 48 runs (section 15.7), and its
+range is over the runs that gave one.
 
-| Row (bench) | Limit | tt S / X | ss S / X | ff S / X |
+The table below sets rows of three CI runs side by side: every block a
+schematic (S, commit b490639), pfd_dyn extracted (X1, commit 37aee38) and
+pfd_dyn and bias_rep extracted (X2, commit 1ad51f4). Between the first two
+pfd_dyn's reset pull-ups were widened for the drawn rst wire and bench
+agree moved to its converged 12.5 ps step. Between the last two the
+resized bias amplifier came in with its drawing, and bench model's fits
+began to load vbn as dll_core does. A seed gives each device the offset
+of its place in the netlist, so the mismatch rows of the three runs are
+different draws (design failures section 14.2).
+
+| Row (bench) | Limit | tt S / X1 / X2 | ss S / X1 / X2 | ff S / X1 / X2 |
 |---|---|---|---|---|
-| Hold error (loop) | ≤ 30 ps | 11.2 / 12.0 ps | 12.2 / 11.5 ps | 20.7 / 19.8 ps |
-| Loop error less the zero-charge skew (loop) | ≤ 5 ps | 4.97 / 14.85 ps | 9.8 / 7.07 ps | 10.8 / 6.34 ps |
-| Static phase error, worst seed (spe) | ≤ 30 ps | 41.2 / 56.2 ps | 47.4 / 77.2 ps | 36.5 / 48.2 ps |
-| Worst tap step (line) | ≤ 10 % of T/16 | | 22.4 / 23.5 % | |
-| Pump zero-charge skew (pfd_cp) | ≤ 8 ps | 4.20 / 3.45 ps | 5.89 / 7.27 ps | 0.49 / 1.20 ps |
-| Supply jitter (ripple) | ≤ 15 ps pk-pk | 43.7 / 42.2 ps | 45.0 / 44.2 ps | 27.4 / 26.4 ps |
-| Power (power) | ≤ 6 mW | 6.54 / 6.54 mW | | |
-| Lag held, stop past the fast preset (railed_lag) | ≤ 80 mV | 160 / 162 mV | 131 / 132 mV | 191 / 191 mV |
-| Model against transistors (agree) | ≤ 20 % | 102.8 / 86.3 % | 83.3 / 64.4 % | 59.3 / 35.6 % |
+| Hold error (loop) | ≤ 30 ps | 11.2 / 12.0 / 7.1 ps | 12.2 / 11.5 / 12.1 ps | 20.7 / 19.8 / 20.9 ps |
+| Loop error less the zero-charge skew (loop) | ≤ 5 ps | 4.97 / 14.85 / 13.3 ps | 9.8 / 7.07 / 7.17 ps | 10.8 / 6.34 / 16.12 ps |
+| Static phase error, worst seed (spe) | ≤ 30 ps | 41.2 / 56.2 / 88.4 ps | 47.4 / 77.2 / 124.9 ps | 36.5 / 48.2 / 69.1 ps |
+| Worst tap step (line) | ≤ 10 % of T/16 | | 22.4 / 23.5 / 22.8 % | |
+| Pump zero-charge skew (pfd_cp) | ≤ 8 ps | 4.20 / 3.45 / 3.46 ps | 5.89 / 7.27 / 7.28 ps | 0.49 / 1.20 / 1.20 ps |
+| Supply jitter (ripple) | ≤ 15 ps pk-pk | 43.7 / 42.2 / 41.7 ps | 45.0 / 44.2 / 39.9 ps | 27.4 / 26.4 / 25.4 ps |
+| Power (power) | ≤ 6 mW | 6.54 / 6.54 / 6.76 mW | | |
+| Lag held, stop past the fast preset (railed_lag) | ≤ 80 mV | 160 / 162 / 163 mV | 131 / 132 / 133 mV | 191 / 191 / 195 mV |
+| Model against transistors (agree) | ≤ 20 % | 102.8 / 86.3 / 55.2 % | 83.3 / 64.4 / 32.6 % | 59.3 / 35.6 / no value |
+| vbn settling (bias) | ≤ 5 ns | 2.48 / 10.8 / 3.17 ns | 3.80 / 15.8 / 4.05 ns | 1.88 / 7.8 / 2.44 ns |
 
-The bands, model, lock_det, div_mon and first_pulse rows gave the same
-figures in both runs. Design failures section 14.2 holds the static phase
-error's growth, which is not analysed yet.
+Bench bias loaded vbn with the line alone in the run of b490639 and with
+every gate on vbn in the later two. cp_sb is simulated from its schematic
+in all three runs (section 3). The growth of the static phase error from
+S to X1 is a new assignment of pfd_dyn's offsets, and with the
+schematic's assignment the extraction reads within 2.3 ps of it (design
+failures section 14.2); the run of X2 was not split.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
@@ -130,40 +144,40 @@ failures section 13.3.
 
 ## 3. Layout
 
-The phase detector and the charge pump are drawn by one short klayout.db
-script each (layout/), which places the devices in matched groups and wires
-them by hand. `make layout` writes their GDS under build/gds, and each block
-has a sign-off configuration of its own (signoff/pfd_dyn.toml and
-signoff/cp_sb.toml) that checks it in KLayout's and Magic's DRC decks,
-matches it in Netgen, extracts it (capacitance only) and runs its bench on
-the extraction, driven through a real source impedance and loaded by its
-next stage. The table below gives the figures of the CI run named in
-section 2.
+The phase detector, the charge pump and the replica bias are drawn by one
+short klayout.db script each (layout/), which places the devices in
+matched groups and wires them. `make layout` writes their GDS under
+build/gds, and each block has a sign-off configuration of its own
+(signoff/pfd_dyn.toml, signoff/cp_sb.toml and signoff/bias_rep.toml) that
+checks it in KLayout's and Magic's DRC decks, matches it in Netgen,
+extracts it (capacitance only) and runs its bench on the extraction, driven
+through a real source impedance and loaded by its next stage. The table
+below gives the figures of the CI run named in section 2.
 
 | Block | Area | Wiring | DRC | LVS | Bench on the extraction | Limit | tt | ss | ff | State |
 |---|---|---|---|---|---|---|---|---|---|---|
 | pfd_dyn | 124.9 µm² | 24.8 fF | clean | match | up less dn pulse width (pfd_edges) | ≤ 3 ps | 0.60 ps | 0.69 ps | 1.22 ps | met |
-| cp_sb | 4,294.7 µm² | 517.0 fF | clean | open | pump offset, worst of 4 bands at 2 presets (pump_charge) | ≤ 5 ps | no value | no value | 142 ps | open |
-| bias_rep | | | | | vbn settling after a 20 mV step (bias_step) | ≤ 5 ns | | | | not on main |
+| cp_sb | 4,294.7 µm² | 517.0 fF | clean | open | pump offset, worst of 4 bands at 2 presets (pump_charge) | ≤ 5 ps | no value | no value | 140.5 ps | open |
+| bias_rep | 822.2 µm² | 107.9 fF | clean | match | vbn settling after a 20 mV step with every gate on vbn (bias_step) | ≤ 5 ns | 3.35 ns | 4.27 ns | 2.58 ns | met |
 
-The drawn pfd_dyn replaces its schematic in every bench of the IP's
-configuration. The drawn cp_sb does not yet. Its switch drivers carry 2.9 to
-4.5 fF of wiring a node, and they let the detector's 161 ps reset-overlap
-pulses through only where each node carries about 2.5 fF or less (design
-failures section 16.1), so pump_charge prints no offset at tt and ss. On the
-extraction bench pfd_cp reads a zero-charge skew of 43.5 ps (tt), 9.72 ps
-(ss) and 76.8 ps (ff) against 8, and bench loop at tt holds 37.6 ps off lock
-against 30 (signoff sim). The loop therefore simulates cp_sb's schematic
-with its wire estimates, and without them the schematic pump holds a dead
-zone (section 16.3). LVS against that schematic fails on the estimates; the
-drawing matched the schematic without them. The schematic misses 5 ps on
-pump_charge too, with 13.4 ps at band 0's fast preset (signoff sim
---schematic).
+The drawn pfd_dyn and bias_rep replace their schematics in every bench of
+the IP's configuration. The drawn cp_sb does not yet. Its switch drivers
+carry 2.9 to 4.5 fF of wiring a node, and they let the detector's 161 ps
+reset-overlap pulses through only where each node carries about 2.5 fF or
+less (design failures section 16.1), so pump_charge prints no offset at tt
+and ss. The loop therefore simulates cp_sb's schematic with its wire
+estimates, and without them the schematic pump holds a dead zone (section
+16.3). LVS against that schematic fails on the estimates, which are ideal
+capacitors. A redesigned driver with an input inverter, stronger stages
+and series switches for the clamps and presets passed the pulses with 3.5
+to 7.0 fF a node and met pfd_cp on its extraction (3.46, 7.58 and 3.42 ps),
+but its slow-preset charge reached 50.3 ps in pump_charge and bench loop at
+tt held 45.6 ps off lock against 30, so it is not in place (section 16.1).
 
 bias_rep is drawn for the faster amplifier, which settles vbn within 5 ns
-under every gate on it. Its extraction meets bias_step (3.35, 4.27 and
-2.58 ns) and passes DRC, LVS and its planted fault, and the loop simulates
-that extraction (design failures sections 15.1 to 15.6).
+under every gate on it. Bench model's fits now load vbn as dll_core does,
+which removed the ringing that had moved the fitted gain with this
+amplifier (design failures section 15.6).
 
 ![pfd_dyn layout](doc/pfd_dyn_layout.png)
 
