@@ -1889,11 +1889,16 @@ with a time step too small at the initial time point in a buffer's tail.
 For the CI run of 37aee38, with the earlier amplifier on the schematic,
 the pending list records a value from every run of both benches.
 
-Cause: not analysed. Bench phase_buf biases its four line stages and its
-buffers from its own bias_rep, whose vbn carries less than dll_core hangs
-on it, and section 15.6 found the resized amplifier ringing under a light
-load. Whether that or the extraction's nodes stop these runs was not
-checked.
+Cause: not found. In both runs of sample 7 at ss the operating point
+that the transient starts from has vbn at 1.708 V and vbp at 0.386 V
+with vctrl at 0.983 V, where samples 1 to 6 and 8 give vbn 0.760 to
+0.765 V (run logs of that CI run). bias_rep's amplifier then sits at its
+upper rail. Whether this is a second stable state of the circuit under
+that draw or a false solution of the operating point was not checked,
+nor whether the 4 other runs that signoff counts and the agree run at ff
+fail the same way. Bench phase_buf biases its four line stages and its
+buffers from its own bias_rep, whose vbn carries less than dll_core
+hangs on it.
 
 Fix: not yet. The rows of both benches were already missed and stand on
 the pending list (model_agreement, buffer_skew).
