@@ -33,7 +33,7 @@ def main(folder, output):
     error_axis.legend(fontsize=8)
     vctrl_axis.set_ylabel("vctrl (V)")
     vctrl_axis.set_xlabel("time (ns)")
-    figure.suptitle("Transistor loop at 200 MHz, schematic, " + os.environ.get("SIGNOFF_CORNER", "tt_1v80_27c"),
+    figure.suptitle("Transistor loop at 200 MHz, " + os.environ.get("SIGNOFF_CORNER", "tt_1v80_27c"),
                     fontsize=9)
     figure.tight_layout()
     figure.savefig(output)

@@ -235,8 +235,9 @@ the sky130A kit under `$PDK_ROOT`, ngspice and Python 3. Only a run whose last
 line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
 item is on the pending list (`signoff/pending`).
 
-The main job runs the transistor loop at the typical corner, prints its
-figures and writes the lock transient to `doc/lock_transient.png`:
+The main job builds the drawn blocks' layouts, runs the transistor loop at
+the typical corner, prints its figures and writes the lock transient to
+`build/lock_transient.png`:
 
     make venv loop
 
