@@ -392,35 +392,34 @@ xc, low, high = tap(x, y3, 0.55, "vdd", "n")
 c2.connect([("vdd", xc, low)])
 x += TAP_W
 
-# Reference resistor in four segments of 3.75 um, vdd at the bottom left
-# and vfl at the top left
-x_res = x + 0.65
-y_res = y3 + 0.45
-left_a, right_a = segment(x_res, y_res, 3.75, "vdd", "r_ab")
-c2.connect([("vdd", left_a, y_res + 0.05)])
-left_b, _ = segment(x_res, y_res + 1, 3.75, "r_bc", "r_ab")
-box(kit.MET1, right_a - 0.6, y_res + 0.05, right_a + 0.6, y_res + 1.30, "r_ab")
-_, right_c = segment(x_res, y_res + 2, 3.75, "r_bc", "r_cd")
-box(kit.MET1, left_b - 0.6, y_res + 1.05, left_b + 0.6, y_res + 2.30, "r_bc")
-left_d, _ = segment(x_res, y_res + 3, 3.75, "vfl", "r_cd")
-box(kit.MET1, right_c - 0.6, y_res + 2.05, right_c + 0.6, y_res + 3.30, "r_cd")
-SPINES["vfl"] = left_d
-
-# vfl leaves the top segment on met3
-y_end = y_res + 3 + RES_W / 2
-box(kit.MET1, left_d - 0.1, y_end - 0.16, left_d + 0.5, y_end + 0.16, "vfl")
-square(kit.VIA1, left_d + 0.33, y_end, kit.VIA1_SIZE)
-box(kit.MET2, left_d - 0.2, y_end - 0.2, left_d + 0.5, y_end + 0.2, "vfl")
-vfl_end = y_end
-
 row3_top = y3 + 4 + 0.53
 
 # ------------------------------------------------------------------
 # Channel 3: gates of row 3
 # ------------------------------------------------------------------
 
-c3 = Channel(row3_top + 0.3, ["vbp", "vctrl"])
+c3 = Channel(row3_top + 0.3, ["vbp", "vctrl", "vdd"])
 c3.connect(c3_drops)
+
+# ------------------------------------------------------------------
+# Row 4: reference resistor
+# ------------------------------------------------------------------
+
+# One straight bar, as in the schematic. A bar folded in four left three
+# inner nets between the kit's voltage-dependent bodies, and the
+# operating point of some mismatch draws settled those at 1e15 V.
+x_res = 0.5
+y_res = c3.top + 0.6
+left, right = segment(x_res, y_res, 15, "vdd", "vfl")
+c3.connect([("vdd", left, y_res + 0.05)])
+SPINES["vfl"] = right
+
+# vfl leaves the bar's right head on met3
+y_end = y_res + RES_W / 2
+box(kit.MET1, right - 0.5, y_end - 0.16, right + 0.1, y_end + 0.16, "vfl")
+square(kit.VIA1, right - 0.33, y_end, kit.VIA1_SIZE)
+box(kit.MET2, right - 0.5, y_end - 0.2, right + 0.2, y_end + 0.2, "vfl")
+vfl_end = y_end
 
 # ------------------------------------------------------------------
 # Spines and buses
