@@ -8,8 +8,9 @@
 * Reference and floor
 * ------------------------------------------------------------------
 
-* About 110 kohm sets a few uA through the two diodes below. Drawn in
-* four segments of 3.75 um in series, whose contact heads add about 4 %.
+* About 110 kohm sets a few uA through the two diodes below. Drawn as
+* one straight bar, so its extraction has no inner net (design failures
+* section 15.7).
 xr_ref vdd vfl vss sky130_fd_pr__res_xhigh_po_0p35 l=15
 
 * Upper diode level-shifts the floor reference, sized with xm_fl.

@@ -1876,8 +1876,8 @@ fit, they read 0.204 a cycle and 1.27 T at ff and 1.19 % at ss.
      - 0
      - 944
 
-15.7 Runs that gave no value with the resized amplifier (open)
---------------------------------------------------------------
+15.7 Runs that gave no value with the resized amplifier
+------------------------------------------------------
 
 Symptom: in the CI run of commit 1ad51f4, the first with the extracted
 bias_rep in every bench, bench agree at ff gave no value, because the
@@ -1886,22 +1886,30 @@ stepping with a singular matrix (last node named: the reference
 resistor's inner node in bias_rep's extraction). Bench phase_buf gave no
 value in 6 of its 48 runs, among them sample 7 at ss at 100 and 200 MHz,
 with a time step too small at the initial time point in a buffer's tail.
-For the CI run of 37aee38, with the earlier amplifier on the schematic,
-the pending list records a value from every run of both benches.
+In both runs of sample 7 the operating point had vbn at 1.708 V and vbp
+at 0.386 V, where the other samples gave vbn 0.760 to 0.765 V.
 
-Cause: not found. In both runs of sample 7 at ss the operating point
-that the transient starts from has vbn at 1.708 V and vbp at 0.386 V
-with vctrl at 0.983 V, where samples 1 to 6 and 8 give vbn 0.760 to
-0.765 V (run logs of that CI run). bias_rep's amplifier then sits at its
-upper rail. Whether this is a second stable state of the circuit under
-that draw or a false solution of the operating point was not checked,
-nor whether the 4 other runs that signoff counts and the agree run at ff
-fail the same way. Bench phase_buf biases its four line stages and its
-buffers from its own bias_rep, whose vbn carries less than dll_core
-hangs on it.
+Cause: a false operating point, not a state of the circuit. The drawing
+folded the reference resistor (res_xhigh_po_0p35, l 15 um) into four
+segments of 3.75 um, so the extraction held three inner nets between
+four of the kit's resistor bodies, whose resistance grows with the
+voltage across them. At a large voltage such a body passes a bounded
+current, and in the log of sample 7 at ss (signoff sim of bench
+phase_buf, commit eab98c8) the three nets sat at -1.6e15, -5.5e13 and
+1.9e15 V, which balances every node within the relative tolerance and
+left the amplifier at its upper rail.
 
-Fix: not yet. The rows of both benches were already missed and stand on
-the pending list (model_agreement, buffer_skew).
+Fix: the resistor is drawn as one straight bar of 15 um, as in the
+schematic, so the extraction holds one resistor and no inner net
+(area 870.5 against 822.2 um2). Bench phase_buf at ss then gives a value
+in all 16 runs, 11.2 to 76.7 ps (signoff sim, extracted bias_rep), and
+bias_step reads 2.58 to 4.29 ns (signoff run of bias_rep, which passes
+with the planted well-tap fault caught). Plain ngspice runs of the
+bias_step deck with vbn and vbp started at vdd and 0 V, or both at 0 V,
+and vctrl held at the fast preset, settle vbn at 0.891 V from either
+start at ss and at 0.971 V from the high start at ff within 60 ns, so
+the amplifier leaves its upper rail (runs of bias_rep's extraction,
+no mismatch).
 
 16. Drawn charge pump
 =====================
