@@ -1909,7 +1909,10 @@ bias_step deck with vbn and vbp started at vdd and 0 V, or both at 0 V,
 and vctrl held at the fast preset, settle vbn at 0.891 V from either
 start at ss and at 0.971 V from the high start at ff within 60 ns, so
 the amplifier leaves its upper rail (runs of bias_rep's extraction,
-no mismatch).
+no mismatch). Bench agree at ff now finds its operating point and gives
+a value, 92.9 % against 20 for the phase step and 8.5 % for the period
+step (signoff sim, commit 528daee), so model_agreement stays missed
+there too.
 
 16. Drawn charge pump
 =====================
