@@ -1911,7 +1911,7 @@ start at ss and at 0.971 V from the high start at ff within 60 ns, so
 the amplifier leaves its upper rail (runs of bias_rep's extraction,
 no mismatch). Bench agree at ff now finds its operating point and gives
 a value, 92.9 % against 20 for the phase step and 8.5 % for the period
-step (signoff sim, commit 528daee), so model_agreement stays missed
+step (signoff sim, commit 1ebaca8), so model_agreement stays missed
 there too.
 
 16. Drawn charge pump
