@@ -212,14 +212,17 @@ xcdum  vdum   vss    sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF holds vdum th
 * Sink amplifier
 * ------------------------------------------------------------------
 * A single stage with xnsk0 as its second stage, Miller compensated
-* across xnsk0. Its tail comes from the comparator bias and not from
-* nbias, so the loop starts with nbias at either rail.
+* across xnsk0 with a series resistor. Without the resistor the loop
+* rang for over 40 ns after a vctrl ramp at tt. The tail comes from the
+* comparator bias and not from nbias, so the loop starts with nbias at
+* either rail.
 xnma   amp_d    copy_out    amp_t  vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16  as=0.58  pd=8.58 ps=4.29 $ lvt for input range down to the fast clamp at ss
 xnmb   nbias    vctrl       amp_t  vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16  as=0.58  pd=8.58 ps=4.29 $ matches xnma
 xpma   amp_d    amp_d       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58 $ long load for gain
 xpmb   nbias    amp_d       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58 $ matches xpma
-xnmt   amp_t    cbn         vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58 $ twice xncb, about 8 uA, sets the slew on xcmc
-xcmc   nbias  copy_out  sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ about 0.25 pF, compensation
+xnmt   amp_t    cbn         vss    vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58 ps=8.58 $ four times xncb, about 16 uA, for bandwidth
+xcmc   nbias  comp  sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ about 0.25 pF
+xrcz   comp   copy_out  vss  sky130_fd_pr__res_xhigh_po_0p35 l=3.5 $ about 20 kohm, moves the zero into the left half plane
 
 * ------------------------------------------------------------------
 * Comparator bias
