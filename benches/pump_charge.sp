@@ -80,7 +80,9 @@ xnl    rail_n  rail  0    0    sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=
 
 * The held currents are operating points with up or dn forced. The
 * forced pulses don't serve, because vdum leaves vctrl while one side is
-* held, and the pump had not settled 2 ns into such a pulse.
+* held, and the pump had not settled 2 ns into such a pulse. These
+* operating points use source stepping, because gmin stepping at ff
+* overflowed in the model of the sink amplifier's resistor.
 .control
 set num_threads=1
 set worst = 0
@@ -117,6 +119,7 @@ foreach preset 0 1
     alter vb0 dc = $b0
     alter vb1 dc = $b1
 
+    option gminsteps=0
     alter vlag dc = 0
     op
     let held = abs(i(vhold))
@@ -127,6 +130,7 @@ foreach preset 0 1
     let held = abs(i(vhold))
     set idn_held = "$&held"
     alter vlead dc = $vd
+    option gminsteps=10
     destroy all
 
     tran 5p 40n 0 5p
