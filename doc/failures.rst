@@ -2299,3 +2299,106 @@ that schematic then fails on the estimates, which are ideal capacitors
 (pending row cp_sb:lvs). The driver itself needs the change of section
 16.1, where driver F without estimates did not remove the slow settling
 of bench loop at tt.
+
+16.4 Driver F with matched legs, without wire estimates (open)
+--------------------------------------------------------------
+
+Symptom: with driver F, the copy leg held at vctrl and the legs' enable
+switches on the supply side of the source units and the sink, bench loop
+at tt (signoff sim, schematic) held the line-short start at 110.3 ps
+against 30 and the line-long start at 10.1 ps. The short start
+overshot to +661 ps when the forced phase ended and then decayed by
+about 0.15 a cycle, so it was still settling in the hold window. Main's
+pump in the same bench overshot to +152 ps and held 7.1 ps.
+
+Cause: the first forced cycle after the preset moved vctrl by 42 mV,
+against 75 mV with main's pump (the same runs), so the forced phase ran
+one cycle longer. The supply-side enables are the likely source. They
+cut the legs while a preset is held, and when they close again the
+units' sources and the sink's source step, which pbias and nbias see
+through the gate capacitance. With the enables moved to the drain side
+the same cycle moved vctrl by 100 mV. A sink amplifier without a series resistor in
+its Miller path also rang for over 40 ns after a 325 mV vctrl ramp
+(plain ngspice, tt), but mending it alone took the hold error only to
+99.0 ps.
+
+Fix: the copy leg repeats the source leg, the steering switches and the
+sink, and an amplifier holds its middle node at vctrl, so the source and
+sink devices of both legs see the same drain voltages. The Miller path
+holds 20 kohm, and the amplifier settles from nbias and copy_out at
+either rail at every corner and at both presets (plain ngspice). The
+enables sit on the drain side, the source enable W 2 um and the sink
+enable W 4 um, which moved the fixed charge at tt's slow preset in band
+3 from -20.6 to -16.7 ps. Bench loop at tt then reads hold_error
+19.4 ps with lock asserted and fe_gap 15.0 ps (signoff sim, schematic).
+
+The table below gives the driver study of the kept pump (scripts/
+driver_study.sh, nodes ui ua1 ub1 up_t up_c and their dn copies, bands
+0 to 3, both presets, 161 ps overlap). The edge is the slowest 10 to
+90 % edge of the four switch gates in the first forced pulses. Current
+mismatch is the up less dn held current over their mean, from operating
+points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, wiring
+     - Worst share
+     - Offset (ps)
+     - Current mismatch
+     - Slowest edge
+   * - tt, 0 fF
+     - 0.93
+     - -16.7 to -2.4
+     - 0.020 %
+     - 33.9 ps
+   * - tt, 8 fF
+     - 0.79
+     - -8.4 to 17.0
+     - 0.020 %
+     - 57.4 ps
+   * - ss, 0 fF
+     - 0.97
+     - -3.9 to 7.5
+     - 0.029 %
+     - 44.0 ps
+   * - ss, 8 fF
+     - 0.13
+     - 1.1 to 92.4
+     - 0.029 %
+     - 88.0 ps
+   * - ff, 0 fF
+     - 0.85
+     - -3.2 to 4.4
+     - 0.021 %
+     - 26.9 ps
+   * - ff, 8 fF
+     - 0.82
+     - -5.1 to 3.7
+     - 0.021 %
+     - 47.2 ps
+
+Where the share is low the offset is only a per-band figure, since the
+bench prints no offset_ps when a pulse is dropped. At ss with 8 fF the
+slow preset passes 0.13 to 0.25 of up's charge. The sink switch needs
+up_t within about 0.3 V of vdd at vctrl's slow level, and in a plain
+ngspice run of driver F there up_t peaked at 1.49 V. The forced pulses'
+edges of 73 ps at ss with 8 fF (measured on the drain-side pump before
+the enable resize, where the detector copy's pulse ends clear of the
+forced edge) ask for an overlap of about 220 ps. With 261 ps that pump passed 1.11
+or more of up's charge at ss with 8 fF in every band at both presets,
+with offsets of -16.6 to 6.1 ps (driver study, STUDY_WIDTH_PS 226).
+On the first version of this pump, wider or narrower stages (input
+inverter p 4 to 10 um, complement inverter p 4 to 8 um, pass gate n 1.5
+to 4 um, output stage p 3 to 8 um with its latch) all passed less than
+driver F's sizes at ss with 8 fF. The detector copy's output peaked at
+1.63 V with driver F's input inverter, so a wider one slows the pulse
+before the driver.
+
+Still open: the pump's offset at 0 fF reaches -16.7 ps at tt's slow
+preset in band 3, a fixed charge of about -0.1 fC a cycle that did not
+follow the steering switches' widths, and the detector's overlap is
+still 161 ps. Bench pfd_cp at tt reads pump_offset 2.12 ps with every
+clamp row met, bench railed_lag at tt stops vctrl 160.4 mV past the
+fast preset (main 163 mV), and bench loop reads hold_error 15.3 ps and
+fe_gap 13.6 ps at ss, 17.8 and 6.2 ps at ff (signoff sim, schematic).
