@@ -46,6 +46,7 @@ class Drawing:
         self.shapes.setdefault(layer, db.Region()).insert(box)
 
     def centred(self, layer, x, y, width, height):
+        x, y = round(x / kit.GRID) * kit.GRID, round(y / kit.GRID) * kit.GRID
         self.rect(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
     def label(self, net, layer, pin, text, x, y):
@@ -109,9 +110,11 @@ def gap_need(left, right, gap):
     if gap is None:
         return 0.0
     if isinstance(gap, tuple):
-        return reach(left.l) + END + BREAK + END + reach(right.l)
+        # wide enough for a contact of the other row midway
+        return reach(left.l) + 0.7 + reach(right.l)
     if left and right:
-        return reach(left.l) + reach(right.l)
+        step = 0.26 + 0.1 if left.w != right.w else 0.0
+        return max(reach(left.l) + reach(right.l), step)
     # the empty column next to an end contact may carry a rail's li
     side = left or right
     return reach(side.l) + 0.275
@@ -159,7 +162,8 @@ class Strip:
                 need = max(need, (pad_prev + pad_here) / 2 + 0.21 - (width_prev + width_here) / 2)
             width = max(d.l for d in (pdev, ndev) if d)
             x += need
-            centres.append(x + width / 2)
+            centres.append(round((x + width / 2) / kit.GRID) * kit.GRID)
+            x = centres[-1] - width / 2
             x += width
         last = self.columns[-1]
         need = max(gap_need(last[0], None, self.gaps["p"][-1]),
@@ -171,6 +175,7 @@ class Strip:
     def contacts(self, row):
         pick = 0 if row == "p" else 1
         found = []
+        snapped = []
         for index, gap in enumerate(self.gaps[row]):
             left = index - 1 if index > 0 and self.columns[index - 1][pick] else None
             right = index if index < len(self.columns) and self.columns[index][pick] else None
@@ -184,14 +189,17 @@ class Strip:
             elif left is not None and right is not None:
                 xl = self.centres[left] + self.columns[left][pick].l / 2
                 xr = self.centres[right] - self.columns[right][pick].l / 2
-                found.append((gap, (xl + xr) / 2, left, right))
+                x = max((xl + xr) / 2, xl + reach(self.columns[left][pick].l))
+                found.append((gap, min(x, xr - reach(self.columns[right][pick].l)), left, right))
             elif left is not None:
                 dl = self.columns[left][pick]
                 found.append((gap, self.centres[left] + dl.l / 2 + reach(dl.l), left, left))
             else:
                 dr = self.columns[right][pick]
                 found.append((gap, self.centres[right] - dr.l / 2 - reach(dr.l), right, right))
-        return found
+        for net, x, left, right in found:
+            snapped.append((net, round(x / kit.GRID) * kit.GRID, left, right))
+        return snapped
 
     def diff_span(self, row, w):
         if row == "p":
@@ -225,6 +233,11 @@ class Strip:
             shared_r = isinstance(gap_r, str) and index + 1 < len(self.columns) and self.columns[index + 1][pick]
             lo = lo if shared_l else lo - END
             hi = hi if shared_r else hi + END
+            # a wider device keeps 0.26 of diffusion past its gate
+            if shared_l and self.columns[index - 1][pick].w < dev.w:
+                lo = min(lo, xc - dev.l / 2 - 0.26)
+            if shared_r and self.columns[index + 1][pick].w < dev.w:
+                hi = max(hi, xc + dev.l / 2 + 0.26)
             y0, y1 = self.diff_span(row, dev.w)
             draw.rect(kit.DIFF, lo, *self.span(y0, y1)[:1], hi, self.span(y0, y1)[1])
             if row == "p":
@@ -278,8 +291,15 @@ class Strip:
         lo, hi = sorted((edge, y_track + (STUB if row == "n" else -STUB)))
         a, b = self.span(lo, hi)
         draw.rect(kit.LI, x - kit.LI_WIDTH / 2, a, x + kit.LI_WIDTH / 2, b)
+        # two contacts of a net side by side share one via stack
+        found = landings.setdefault((self.name, net), [])
+        near = [other for other in found if abs(other - x) < 0.5]
+        if near:
+            draw.rect(kit.LI, min(x, near[0]) - kit.LI_WIDTH / 2, self.y(y_track) - STUB,
+                      max(x, near[0]) + kit.LI_WIDTH / 2, self.y(y_track) + STUB)
+            return
         mcon_via1(draw, x, self.y(y_track))
-        landings.setdefault((self.name, net), []).append(x)
+        found.append(x)
 
     def draw_rails(self, draw):
         x0, x1 = self.x0 - 0.3, self.x1 + 0.3
@@ -288,12 +308,13 @@ class Strip:
             draw.centred(kit.TAP, (x0 + x1) / 2, y, x1 - x0, TAP_H)
             draw.centred(kit.LI, (x0 + x1) / 2, y, x1 - x0, TAP_H)
             draw.centred(kit.MET1, (x0 + x1) / 2, y, x1 - x0, RAIL_H)
-            count = int((x1 - x0 - 0.3) / 0.34)
-            start = (x0 + x1) / 2 - 0.34 * (count - 1) / 2
-            for step in range(count):
-                draw.centred(kit.LICON, start + 0.34 * step, y, kit.CONTACT, kit.CONTACT)
-                if step % 2 == 0:
-                    draw.centred(kit.MCON, start + 0.34 * step, y, kit.CONTACT, kit.CONTACT)
+            # contacts on a grid of the whole block, so shared rails agree
+            first = math.ceil((x0 + 0.2) / 0.68)
+            last = math.floor((x1 - 0.54) / 0.68)
+            for step in range(first, last + 1):
+                draw.centred(kit.LICON, step * 0.68, y, kit.CONTACT, kit.CONTACT)
+                draw.centred(kit.LICON, step * 0.68 + 0.34, y, kit.CONTACT, kit.CONTACT)
+                draw.centred(kit.MCON, step * 0.68, y, kit.CONTACT, kit.CONTACT)
 
         # poly contact rows
         for pad in (self.y_n + PAD_OFF, self.y_p - PAD_OFF):
@@ -309,7 +330,7 @@ class Strip:
             a, b = self.span(lo, hi)
             draw.rect(layer, x0 - 0.125, a, x1 + 0.125, b)
         a, b = self.span(self.y_p - 0.25, self.y_vdd + TAP_H / 2 + 0.18)
-        draw.rect(kit.NWELL, x0 - 0.18, a, x1 + 0.18, b)
+        draw.rect(kit.NWELL, x0 - 0.125 - 0.18, a, x1 + 0.125 + 0.18, b)
 
     def track_y(self, net):
         return self.y(self.y_track[self.tracks[net]])
@@ -420,19 +441,82 @@ def cluster_tracks(nets, extra):
 
 
 # ------------------------------------------------------------------
+# Pump core beside the clusters
+# ------------------------------------------------------------------
+def unit(gate="pbias"):
+    return P(gate, 1.0, 2.0, True)
+
+
+def unit_group(first, drain, source, count):
+    """count units with alternate contacts, beginning with first."""
+    other = {drain: source, source: drain}
+    gaps, net = [], first
+    for _ in range(count):
+        net = other[net]
+        gaps.append(net)
+    return gaps
+
+
+def leg(prefix, drain):
+    """Group switches and units of one pump leg, left to right."""
+    src = {k: f"{prefix}_{k}" for k in "0abc"}
+    columns = [(P("vss", 2.0), None)] + [(unit(), None)] * 7
+    gaps = [src["0"]] + unit_group(src["0"], drain, src["0"], 7)
+    columns += [(unit(), None), (P("off_a", 2.0), None), (P("off_b", 2.0), None), (unit(), None), (unit(), None)]
+    gaps += [src["a"], "vdd", src["b"], drain, (src["b"], "vdd")]
+    columns += [(P("off_c", 2.0), None)] + [(unit(), None)] * 5
+    gaps += [src["c"]] + unit_group(src["c"], drain, src["c"], 5)
+    return columns, gaps
+
+
+def up_strip():
+    columns, pgaps, ngaps = cluster("up", UP)
+    ngaps[-1] = ("vdum", "ns")
+    columns += [(P("oa", 2.0, 2.0, True), N("nbias", 2.0, 2.0)),
+                (P("oa", 2.0, 2.0, True), N("nbias", 2.0, 2.0)),
+                (unit(), N("nbias", 2.0, 2.0)),
+                (unit(), N("vctrl", 2.0, 1.0, True)),
+                (unit(), N("vctrl", 2.0, 1.0, True)),
+                (unit(), N("vdum", 2.0, 1.0, True)),
+                (unit(), N("vdum", 2.0, 1.0, True)),
+                (unit(), N("vbn", 1.6, 0.5))] + [(unit(), None)] * 7
+    pgaps += ["vdd", ("oa", "vdd")] + unit_group("vdd", "pbias", "vdd", 13)
+    ngaps += ["vss", ("nbias", "vss"), "ot", "oa", "ot", "vdum", ("ot", "vss"), "pbias"] + [None] * 7
+    tracks = cluster_tracks(UP, {"vctrl": 0, "nbias": 1, "oa": 2, "ns": 3, "vbn": 3,
+                                 "ot": 4, "vdum": 5, "pbias": 6})
+    return Strip("up", 0.0, AXIS, columns, pgaps, ngaps, tracks, pmax=3.0, nmax=2.0)
+
+
+def dn_strip():
+    columns, pgaps, ngaps = cluster("dn", DN)
+    pgaps[-1] = ("vctrl", "vdd")
+    core, gaps = leg("src", "ps")
+    columns += core
+    pgaps += gaps
+    n_row = [N("cbn", 1.0, 2.0), N("cbn", 1.0, 2.0), N("cbn", 1.0, 2.0),
+             N("vctrl", 1.0, 1.0), N("divs", 1.0, 1.0), N("fa", 1.0, 1.0), N("fa", 1.0, 1.0)]
+    for index, dev in enumerate(n_row):
+        columns[15 + index] = (columns[15 + index][0], dev)
+    ngaps += ["st", "vss", ("cbp", "cbn"), ("vss", "sa"), "st", ("sb", "fa"), "vss", "fb"]
+    ngaps += [None] * (len(pgaps) - len(ngaps))
+    tracks = cluster_tracks(DN, {"vdum": 0, "st": 0, "divs": 0, "fb": 0,
+                                 "src_0": 1, "src_c": 1,
+                                 "cbn": 2, "sb": 2, "src_a": 2,
+                                 "ps": 3,
+                                 "cbp": 4, "sa": 4, "off_a": 4, "off_b": 0, "src_b": 4,
+                                 "vctrl": 5, "fa": 5, "off_c": 5,
+                                 "pbias": 6})
+    return Strip("dn", 0.0, AXIS, columns, pgaps, ngaps, tracks, flip=True, pmax=3.0, nmax=2.0)
+
+
+# ------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------
 AXIS = 0.0
 
 
 def build():
-    strips = {}
-    columns, pgaps, ngaps = cluster("up", UP)
-    strips["up"] = Strip("up", 0.0, AXIS, columns, pgaps, ngaps,
-                         cluster_tracks(UP, {"vctrl": 0, "ns": 3, "vdum": 5}))
-    columns, pgaps, ngaps = cluster("dn", DN)
-    strips["dn"] = Strip("dn", 0.0, AXIS, columns, pgaps, ngaps,
-                         cluster_tracks(DN, {"vdum": 0, "ps": 3, "vctrl": 5}), flip=True)
+    strips = {"up": up_strip(), "dn": dn_strip()}
     risers = []
     pins = [("up", "up", 0), ("dn", "dn", 0)]
     return strips, risers, pins
