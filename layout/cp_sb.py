@@ -122,7 +122,7 @@ def gap_need(left, right, gap):
 
 class Strip:
     def __init__(self, name, x0, y0, columns, pgaps, ngaps, tracks,
-                 flip=False, pmax=None, nmax=None, local=()):
+                 flip=False, pmax=None, nmax=None, local=(), anchors=None, count=None):
         self.name = name
         self.x0, self.y0, self.sign = x0, y0, -1 if flip else 1
         self.columns = columns          # (p device or None, n device or None)
@@ -131,7 +131,8 @@ class Strip:
         self.local = set(local)
         self.pmax = pmax or max([c[0].w for c in columns if c[0]] + [0.42])
         self.nmax = nmax or max([c[1].w for c in columns if c[1]] + [0.42])
-        count = max(tracks.values()) + 1 if tracks else 1
+        self.anchors = anchors or {}
+        count = count or (max(tracks.values()) + 1 if tracks else 1)
         self.y_n = TAP_H / 2 + TAP_DIFF + self.nmax
         self.y_track = [self.y_n + PAD_OFF + TRACK_OFF + TRACK * k for k in range(count)]
         self.y_p = self.y_track[-1] + TRACK_OFF + PAD_OFF
@@ -162,6 +163,12 @@ class Strip:
                 need = max(need, (pad_prev + pad_here) / 2 + 0.21 - (width_prev + width_here) / 2)
             width = max(d.l for d in (pdev, ndev) if d)
             x += need
+            if index in self.anchors:
+                # matched groups of two strips share their column centres
+                anchor = self.anchors[index] - width / 2
+                if anchor < x - 1e-6:
+                    raise SystemExit(f"cp_sb.py: {self.name}: column {index} is past its anchor")
+                x = anchor
             centres.append(round((x + width / 2) / kit.GRID) * kit.GRID)
             x = centres[-1] - width / 2
             x += width
@@ -286,6 +293,9 @@ class Strip:
             a, b = self.span(middle, y_rail)
             draw.rect(kit.LI, x - kit.LI_WIDTH / 2, a, x + kit.LI_WIDTH / 2, b)
         if net not in self.tracks:
+            if os.environ.get("CP_SB_SPANS"):
+                print(f"untracked {self.name:6s} {row} {net:10s} {x:7.2f}")
+                return
             raise SystemExit(f"cp_sb.py: {self.name}: no track for {net}")
         y_track = self.y_track[self.tracks[net]]
         lo, hi = sorted((edge, y_track + (STUB if row == "n" else -STUB)))
@@ -357,10 +367,10 @@ def draw_tracks(draw, strips, landings, risers):
         draw.rect(kit.MET2, min(xs), y - 0.07, max(xs), y + 0.07)
 
 
-def draw_risers(draw, strips, risers):
+def draw_risers(draw, strips, risers, ends):
     """met3 columns joining a net's tracks and rails across strips."""
     for net, x, names in risers:
-        ys = []
+        ys = [ends[net]] if net in ends else []
         for name in names:
             strip = strips[name]
             if net in strip.tracks:
@@ -440,104 +450,393 @@ def cluster_tracks(nets, extra):
     return tracks
 
 
+AXIS = 0.0
+CLUSTER_X = 0.6
+
+
 # ------------------------------------------------------------------
-# Pump core beside the clusters
+# Pump legs
 # ------------------------------------------------------------------
 def unit(gate="pbias"):
     return P(gate, 1.0, 2.0, True)
 
 
-def unit_group(first, drain, source, count):
-    """count units with alternate contacts, beginning with first."""
-    other = {drain: source, source: drain}
-    gaps, net = [], first
-    for _ in range(count):
-        net = other[net]
-        gaps.append(net)
+def alternate(first, other, count):
+    gaps, pair = [], (first, other)
+    for index in range(count):
+        gaps.append(pair[(index + 1) % 2])
     return gaps
 
 
-def leg(prefix, drain):
-    """Group switches and units of one pump leg, left to right."""
+def leg(prefix, drain, enable, supply):
+    """Enable fingers, group switches and units of one leg, left to right.
+
+    The gaps returned follow each column; the caller gives the first.
+    """
     src = {k: f"{prefix}_{k}" for k in "0abc"}
-    columns = [(P("vss", 2.0), None)] + [(unit(), None)] * 7
-    gaps = [src["0"]] + unit_group(src["0"], drain, src["0"], 7)
-    columns += [(unit(), None), (P("off_a", 2.0), None), (P("off_b", 2.0), None), (unit(), None), (unit(), None)]
-    gaps += [src["a"], "vdd", src["b"], drain, (src["b"], "vdd")]
-    columns += [(P("off_c", 2.0), None)] + [(unit(), None)] * 5
-    gaps += [src["c"]] + unit_group(src["c"], drain, src["c"], 5)
+    columns = [(P(enable, 2.0), None), (P(enable, 2.0), None), (P("vss", 2.0), None)]
+    gaps = ["vdd", supply, src["0"]]
+    columns += [(unit(), None)] * 7
+    gaps += alternate(src["0"], drain, 7)
+    columns += [(unit(), None), (P("off_a", 2.0), None), (P("off_b", 2.0), None),
+                (unit(), None), (unit(), None), (P("off_c", 2.0), None)]
+    gaps += [src["a"], supply, src["b"], drain, (src["b"], supply), src["c"]]
+    columns += [(unit(), None)] * 5
+    gaps += alternate(src["c"], drain, 5)
     return columns, gaps
 
 
+# Column centres shared by both legs, so each copy unit stands under
+# its source unit
+LEG_X = 14.2
+LEG_STEPS = [0.7, 0.7, 1.5, 2.3, 3.0, 3.0, 2.3, 3.0, 2.3, 2.45, 1.5, 0.7, 1.5, 2.3, 2.2, 1.5,
+             2.3, 2.3, 2.3, 2.3]
+
+
+def leg_anchors(first):
+    anchors, x = {first: LEG_X}, LEG_X
+    for k, step in enumerate(LEG_STEPS):
+        x += step
+        anchors[first + 1 + k] = x
+    return anchors
+
+
+# ------------------------------------------------------------------
+# Strips
+# ------------------------------------------------------------------
 def up_strip():
+    """up cluster, sink mirror, follower, reference and amplifier."""
     columns, pgaps, ngaps = cluster("up", UP)
     ngaps[-1] = ("vdum", "ns")
-    columns += [(P("oa", 2.0, 2.0, True), N("nbias", 2.0, 2.0)),
-                (P("oa", 2.0, 2.0, True), N("nbias", 2.0, 2.0)),
-                (unit(), N("nbias", 2.0, 2.0)),
-                (unit(), N("vctrl", 2.0, 1.0, True)),
-                (unit(), N("vctrl", 2.0, 1.0, True)),
-                (unit(), N("vdum", 2.0, 1.0, True)),
-                (unit(), N("vdum", 2.0, 1.0, True)),
-                (unit(), N("vbn", 1.6, 0.5))] + [(unit(), None)] * 7
-    pgaps += ["vdd", ("oa", "vdd")] + unit_group("vdd", "pbias", "vdd", 13)
-    ngaps += ["vss", ("nbias", "vss"), "ot", "oa", "ot", "vdum", ("ot", "vss"), "pbias"] + [None] * 7
-    tracks = cluster_tracks(UP, {"vctrl": 0, "nbias": 1, "oa": 2, "ns": 3, "vbn": 3,
-                                 "ot": 4, "vdum": 5, "pbias": 6})
-    return Strip("up", 0.0, AXIS, columns, pgaps, ngaps, tracks, pmax=3.0, nmax=2.0)
+    columns += [(None, N("nbias", 2.0, 2.0)), (None, N("up_on", 2.0)), (None, N("vdd", 2.0)),
+                (None, N("nbias", 2.0, 2.0)), (None, N("vdd", 1.0, 0.15, True)),
+                (P("oa", 2.0, 2.0, True), None), (P("oa", 2.0, 2.0, True), None),
+                (P("vss", 1.75), None), (P("vss", 1.75), None)]
+    pgaps += [None, None, None, None, "vdum", "vdd", ("oa", "pref"), "vdd", "pref"]
+    ngaps += ["se", "vss", "sr", "copy_n", "copy_out", None, None, None]
+    n_row = [N("nbias", 2.0, 2.0), N("vctrl", 2.0, 1.0, True), N("vctrl", 2.0, 1.0, True),
+             N("vdum", 2.0, 1.0, True), N("vdum", 2.0, 1.0, True), N("vbn", 1.6, 0.5),
+             N("copy_out", 2.0, 1.0, True), N("vctrl", 2.0, 1.0, True),
+             N("vctrl", 2.0, 1.0, True), N("copy_out", 2.0, 1.0, True), N("cbn", 1.0, 2.0)]
+    units = [(unit(), n_row[k] if k < len(n_row) else None) for k in range(13)]
+    columns += units + [(P("amp_d", 2.0, 2.0, True), None), (P("amp_d", 2.0, 2.0, True), None)]
+    pgaps += alternate("pref", "pbias", 13)[:-1] + [("pbias", "amp_d"), "vdd", "nbias"]
+    ngaps += ["vss", "ot", "oa", "ot", "vdum", ("ot", "vss"), ("pbias", "amp_d"), "amp_t",
+              "nbias", "amp_t", ("amp_d", "amp_t"), "vss", None, None, None, None]
+    tracks = cluster_tracks(UP, UP_TRACKS)
+    return Strip("up", CLUSTER_X, AXIS, columns, pgaps, ngaps, tracks, pmax=3.0, nmax=2.0,
+                 local=("se", "sr", "copy_n"), count=8)
 
 
 def dn_strip():
+    """dn cluster, source leg and the clamp and bias nfets."""
     columns, pgaps, ngaps = cluster("dn", DN)
-    pgaps[-1] = ("vctrl", "vdd")
-    core, gaps = leg("src", "ps")
+    pgaps[-1] = ("vctrl", "sup")
+    core, gaps = leg("src", "ps", "dn_off", "sup")
     columns += core
     pgaps += gaps
     n_row = [N("cbn", 1.0, 2.0), N("cbn", 1.0, 2.0), N("cbn", 1.0, 2.0),
              N("vctrl", 1.0, 1.0), N("divs", 1.0, 1.0), N("fa", 1.0, 1.0), N("fa", 1.0, 1.0)]
     for index, dev in enumerate(n_row):
-        columns[15 + index] = (columns[15 + index][0], dev)
-    ngaps += ["st", "vss", ("cbp", "cbn"), ("vss", "sa"), "st", ("sb", "fa"), "vss", "fb"]
+        columns[17 + index] = (columns[17 + index][0], dev)
+    ngaps += [None, None, "st", "vss", ("cbp", "cbn"), ("vss", "sa"), "st", ("sb", "fa"), "vss", "fb"]
     ngaps += [None] * (len(pgaps) - len(ngaps))
-    tracks = cluster_tracks(DN, {"vdum": 0, "st": 0, "divs": 0, "fb": 0,
-                                 "src_0": 1, "src_c": 1,
-                                 "cbn": 2, "sb": 2, "src_a": 2,
-                                 "ps": 3,
-                                 "cbp": 4, "sa": 4, "off_a": 4, "off_b": 0, "src_b": 4,
-                                 "vctrl": 5, "fa": 5, "off_c": 5,
-                                 "pbias": 6})
-    return Strip("dn", 0.0, AXIS, columns, pgaps, ngaps, tracks, flip=True, pmax=3.0, nmax=2.0)
+    tracks = cluster_tracks(DN, DN_TRACKS)
+    return Strip("dn", CLUSTER_X, AXIS, columns, pgaps, ngaps, tracks, flip=True, pmax=3.0, nmax=2.0,
+                 local=("src_a",), anchors=leg_anchors(14), count=8)
+
+
+def copy_strip():
+    """Clamp pfets and the copy leg under the source leg."""
+    columns = [(P("sa", 1.0, 1.0), None), (P("sa", 1.0, 1.0), None),
+               (P("divf", 1.0, 1.0, True), None), (P("vctrl", 1.0, 1.0, True), None),
+               (P("cbp", 2.0, 2.0, True), None), (P("cbp", 2.0, 2.0, True), None)]
+    pgaps = ["sb", "vdd", ("sa", "fb"), "ft", ("fa", "ft"), "vdd", ("cbp", "cup")]
+    core, gaps = leg("cpy", "copy_p", "vss", "cup")
+    columns += core + [(P("vss", 2.0, 0.35, True), None)]
+    pgaps += gaps + ["copy_out"]
+    ngaps = [None] * len(pgaps)
+    return columns, pgaps, ngaps, leg_anchors(6)
+
+
+def logic_strip():
+    """Leg enables, clamp outputs, rail flag, presets and band decode."""
+    pairs = [("preset_fast", 1, 0.5), ("preset_slow", 1, 0.5), ("fast_ok", 1, 0.5), ("free", 1, 0.5),
+             ("up_off", 1, 0.5), ("slow_ok", 1, 0.5), ("free", 1, 0.5)]
+    columns = [(P(gate, wp), N(gate, wn)) for gate, wp, wn in pairs]
+    columns += [(P("fb", 0.42, 0.3), N("fb", 1.0)), (P("fast_hit", 1.0), N("fast_hit", 0.5)),
+                (P("fast_ok", 1.0), N("fast_ok", 1.0)), (P("slow_ok", 1.0), N("slow_ok", 1.0)),
+                (P("sb", 1.0), N("sb", 0.42, 0.3)),
+                (P("preset_fast", 1.0), N("preset_fast", 0.5)),
+                (P("preset_slow", 1.0), N("preset_slow", 0.5)),
+                (P("pf_n", 2.0, 0.35, True), N("preset_fast", 2.0, 0.3)),
+                (P("pf_n", 2.0, 0.35, True), N("preset_slow", 2.0, 0.3)),
+                (P("ps_n", 2.0, 0.35, True), None), (P("ps_n", 2.0, 0.35, True), None)]
+    decode = [("band0", 1, 0.5), ("band1", 1, 0.5), ("band1", 1, 0.5), ("band0", 1, 0.5),
+              ("band1", 1, 0.5), ("en_a", 1, 0.5), ("en_b", 1, 0.5), ("en_c", 1, 0.5)]
+    columns += [(P(gate, wp), N(gate, wn)) for gate, wp, wn in decode]
+    pgaps = ["vdd", "free_m", ("free", "up_off"), "vdd", ("up_off", "vdd"), ("up_on", "dn_off"),
+             "vdd", ("dn_off", "fast_hit"), "vdd", ("fast_ok", "rail"), "vdd", ("rail", "vdd"),
+             ("slow_ok", "pf_n"), "vdd", ("ps_n", "vfp"), "vctrl", ("vfp", "vsp"), "vctrl",
+             ("vsp", "en_a"), "vdd", ("en_a", "en_b"), "vdd", "dc", ("en_c", "off_a"), "vdd",
+             ("off_b", "vdd"), "off_c"]
+    ngaps = ["free", "vss", ("free", "up_off"), "ue", "vss", ("up_on", "dn_off"), "de",
+             ("vss", "fast_hit"), "vss", ("fast_ok", "rail"), "rl", "vss", ("slow_ok", "pf_n"),
+             "vss", ("ps_n", "vfp"), "vctrl", "vsp", None, "en_a", "da", ("vss", "en_b"), "vss",
+             "en_c", ("vss", "off_a"), "vss", ("off_b", "vss"), "off_c"]
+    return columns, pgaps, ngaps
+
+
+# ------------------------------------------------------------------
+# Tracks, written by hand for each strip
+# ------------------------------------------------------------------
+# Nets that land from the n row keep to lower tracks than nets that
+# land from the p row at the same place.
+UP_TRACKS = {"vctrl": 0, "cbn": 0, "nbias": 1, "oa": 2, "up_on": 2, "vbn": 2, "ns": 3,
+             "copy_out": 3, "ot": 4, "amp_t": 4, "vdum": 5, "amp_d": 5, "pbias": 6, "pref": 7}
+DN_TRACKS = {"vdum": 0, "st": 0, "divs": 0, "fb": 0, "off_b": 0,
+             "src_0": 1, "src_c": 1,
+             "dn_off": 2, "cbn": 2, "sb": 2,
+             "ps": 3,
+             "cbp": 4, "sa": 4, "off_a": 4, "src_b": 4,
+             "vctrl": 5, "fa": 5, "off_c": 5,
+             "pbias": 6, "sup": 7}
+COPY_TRACKS = {"cbp": 0, "cpy_0": 0, "off_a": 0, "cpy_c": 0,
+               "divf": 1, "cup": 1,
+               "ft": 2, "pbias": 2,
+               "vctrl": 3, "copy_p": 3,
+               "sa": 4, "off_b": 4, "off_c": 4,
+               "sb": 5, "cpy_b": 5, "copy_out": 5,
+               "fb": 6, "fa": 7, "cbn": 8}
+LOGIC_TRACKS = {"free": 0, "fast_hit": 0, "rail": 0, "vsp": 0, "en_a": 0,
+                "preset_fast": 1, "band0": 1, "off_a": 1,
+                "preset_slow": 2, "band1": 2, "off_b": 2,
+                "up_off": 3, "dn_off": 3, "vfp": 3, "en_b": 3,
+                "fast_ok": 4, "pf_n": 4, "en_c": 4,
+                "up_on": 5,
+                "slow_ok": 6, "ps_n": 6, "off_c": 6,
+                "vctrl": 7, "fb": 8, "sb": 9}
+BUS_TRACKS = {"divf": 0, "vfp": 0, "vsp": 0, "divs": 0, "cbn": 1, "vss": 2}
+
+# met3 risers: net, x, strips joined
+RISERS = [
+    ("vdd",      0.6,  ["up", "dn", "logic"]),
+    ("vss",      1.6,  ["up", "copy", "bus"]),
+    ("divf",     4.8,  ["copy", "bus"]),
+    ("vctrl",    11.2, ["up", "dn", "copy", "logic"]),
+    ("vdum",     12.4, ["up", "dn"]),
+    ("cbp",      14.0, ["dn", "copy"]),
+    ("dn_off",   15.0, ["dn", "logic"]),
+    ("up_on",    16.0, ["up", "logic"]),
+    ("vfp",      17.2, ["logic", "bus"]),
+    ("vsp",      18.9, ["logic", "bus"]),
+    ("cbn",      20.0, ["dn", "copy", "bus"]),
+    ("sa",       24.0, ["dn", "copy"]),
+    ("sb",       27.0, ["dn", "copy", "logic"]),
+    ("divs",     28.3, ["dn", "bus"]),
+    ("fb",       29.5, ["dn", "copy", "logic"]),
+    ("fa",       31.0, ["dn", "copy"]),
+    ("pbias",    34.3, ["up", "dn", "copy"]),
+    ("off_a",    36.2, ["dn", "copy", "logic"]),
+    ("off_b",    38.5, ["dn", "copy", "logic"]),
+    ("off_c",    40.0, ["dn", "copy", "logic"]),
+    ("copy_out", 49.0, ["up", "copy"]),
+    ("cbn",      49.7, ["up", "copy"]),
+]
+
+
+# ------------------------------------------------------------------
+# Level divider and bias resistor
+# ------------------------------------------------------------------
+HEAD      = 2.08
+RES_PITCH = 1.1
+DIV_X     = 0.6
+RCB_X     = 46.0
+RCB_SEGMENTS = 10
+
+# divider node: (net, unit whose head carries the tap)
+DIVIDER_TAPS = {0: ("vss", 1), 14: ("divf", 14), 15: ("vfp", 16), 23: ("vsp", 23),
+                24: ("divs", 25), 40: ("vdd", 40)}
+
+
+class Bus:
+    """met2 tracks between the logic strip and the resistors."""
+
+    def __init__(self, top):
+        self.name = "bus"
+        self.tracks = BUS_TRACKS
+        self.top = top
+
+    def track_y(self, net):
+        return self.top - 0.6 - TRACK * self.tracks[net]
+
+    def bottom(self):
+        return self.track_y("vss") - 0.6
+
+
+def resistor(draw, x0, bottom, width, length):
+    """Vertical poly resistor; returns the centres of its two heads."""
+    top = bottom + length
+    draw.rect(kit.POLY, x0, bottom - HEAD, x0 + width, top + HEAD)
+    draw.rect(kit.POLY_RES, x0, bottom, x0 + width, top)
+    xc = x0 + width / 2
+    for y0, y1 in ((bottom - 2.0, bottom), (top, top + 2.0)):
+        draw.rect(kit.LICON, xc - 0.095, y0, xc + 0.095, y1)
+    draw.rect(kit.LI, x0, bottom - HEAD, x0 + width, bottom - 0.0)
+    draw.rect(kit.LI, x0, top, x0 + width, top + HEAD)
+    return (xc, bottom - HEAD + 0.25), (xc, top + HEAD - 0.25)
+
+
+def chain(draw, x0, top, width, length, count, marker):
+    """Serpentine of count units hanging from top. Node k of the chain is
+    at the bottom for even k."""
+    bottom = top - HEAD - length
+    heads = [resistor(draw, x0 + RES_PITCH * k, bottom, width, length) for k in range(count)]
+    for k in range(1, count):
+        left = x0 + RES_PITCH * (k - 1)
+        if k % 2 == 0:
+            draw.rect(kit.LI, left, bottom - HEAD, left + RES_PITCH + width, bottom - HEAD + 0.5)
+        else:
+            draw.rect(kit.LI, left, top + 0.0 - 0.5, left + RES_PITCH + width, top)
+    right = x0 + RES_PITCH * (count - 1) + width
+    draw.rect(marker, x0 - 0.3, bottom - HEAD - 0.2, right + 0.3, top + 0.2)
+    draw.rect(kit.PSDM, x0 - 0.11, bottom - HEAD - 0.11, right + 0.11, top + 0.11)
+    draw.rect(kit.NPC, x0 - 0.095, bottom - HEAD - 0.095, right + 0.095, top + 0.095)
+    return heads
+
+
+def tap(draw, x, y, y_to, via=True):
+    """mcon on a resistor head, met1 up or down to a bus track or rail."""
+    draw.centred(kit.MCON, x, y, kit.CONTACT, kit.CONTACT)
+    draw.rect(kit.MET1, x - 0.13, min(y, y_to) - 0.16, x + 0.13, max(y, y_to) + 0.16)
+    if via:
+        via1(draw, x, y_to)
+
+
+def draw_resistors(draw, bus, vdd_y):
+    top = bus.bottom()
+    heads = chain(draw, DIV_X, top, 0.69, 1.0, 40, kit.RPM)
+    for node, (net, unit_number) in DIVIDER_TAPS.items():
+        low, high = heads[unit_number - 1]
+        x, y = low if node % 2 == 0 else high
+        if net == "vdd":
+            tap(draw, x, y, vdd_y, via=False)
+        else:
+            tap(draw, x, y, bus.track_y(net))
+    segment = 5.0
+    heads = chain(draw, RCB_X, top, 0.35, segment, RCB_SEGMENTS, kit.URPM)
+    tap(draw, *heads[0][0], vdd_y, via=False)
+    tap(draw, *heads[-1][0], bus.track_y("cbn"))
+    return top - 2 * HEAD - segment
+
+
+# ------------------------------------------------------------------
+# MIM capacitors
+# ------------------------------------------------------------------
+def mim(draw, x0, y0, size):
+    """Plate of size um from (x0, y0); met3 bottom plate, met4 top plate."""
+    edge = kit.MET3_CAPM_ENC
+    draw.rect(kit.CAPM, x0, y0, x0 + size, y0 + size)
+    draw.rect(kit.MET3, x0 - edge, y0 - edge, x0 + size + edge, y0 + size + edge)
+    draw.rect(kit.MET4, x0 + 0.2, y0 + 0.2, x0 + size - 0.2, y0 + size - 0.2)
+    y = y0 + 0.5
+    while y < y0 + size - 0.4:
+        x = x0 + 0.5
+        while x < x0 + size - 0.4:
+            draw.centred(kit.VIA3, x, y, kit.VIA3_SIZE, kit.VIA3_SIZE)
+            x += 0.8
+        y += 0.8
+
+
+def via3_landing(draw, x, y):
+    draw.centred(kit.VIA3, x, y, kit.VIA3_SIZE, kit.VIA3_SIZE)
+    draw.centred(kit.MET3, x, y, 0.4, 0.4)
+    draw.centred(kit.MET4, x, y, 0.4, 0.4)
 
 
 # ------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------
-AXIS = 0.0
-
-
 def build():
     strips = {"up": up_strip(), "dn": dn_strip()}
-    risers = []
-    pins = [("up", "up", 0), ("dn", "dn", 0)]
-    return strips, risers, pins
+    dn = strips["dn"]
+    columns, pgaps, ngaps, anchors = copy_strip()
+    copy = Strip("copy", 0.0, 0.0, columns, pgaps, ngaps, COPY_TRACKS, pmax=2.0,
+                 anchors=anchors, local=("cpy_a", "ft", "cup", "copy_p", "cpy_0", "cpy_b", "cpy_c"))
+    copy.y0 = dn.y(dn.y_vdd) - copy.y_vdd
+    strips["copy"] = copy
+    columns, pgaps, ngaps = logic_strip()
+    logic = Strip("logic", 0.0, 0.0, columns, pgaps, ngaps, LOGIC_TRACKS, flip=True, pmax=2.0,
+                  nmax=2.0, local=("free_m", "ue", "de", "rl", "da", "dc"))
+    logic.y0 = copy.y0
+    strips["logic"] = logic
+    strips["bus"] = Bus(logic.y(logic.y_vdd) - 0.3)
+    return strips
 
 
 def main(path):
     draw = Drawing()
-    strips, risers, pins = build()
+    strips = build()
     landings = {}
-    for strip in strips.values():
-        strip.draw(draw, landings)
-    for net, name, x in pins:
-        strip = strips[name]
-        landings.setdefault((name, net), []).append(strip.x0 - 0.2)
-        draw.label(net, kit.MET2, kit.MET2_PIN, kit.MET2_LABEL, strip.x0 - 0.2 + 0.07, strip.track_y(net))
+    for name, strip in strips.items():
+        if name != "bus":
+            strip.draw(draw, landings)
+    logic, bus, up = strips["logic"], strips["bus"], strips["up"]
+    bottom = draw_resistors(draw, bus, logic.y(logic.y_vdd))
+    for net, x in (("divf", 14), ("vfp", 16), ("vsp", 23), ("divs", 25), ("vss", 1)):
+        landings.setdefault(("bus", net), []).append(DIV_X + RES_PITCH * (x - 1) + 0.345)
+    landings.setdefault(("bus", "cbn"), []).append(RCB_X + RES_PITCH * (RCB_SEGMENTS - 1) + 0.175)
+
+    # hold capacitor of vdum over the reference units, bottom plate on vss
+    x0, y0 = 51.3, 0.6
+    mim(draw, x0, y0, 10.0)
+    draw.rect(kit.MET3, x0 + 2.0, -0.2, x0 + 3.0, y0)
+    via1(draw, x0 + 2.5, 0.0)
+    via2(draw, x0 + 2.5, 0.0)
+    y_vdum = up.track_y("vdum")
+    via3_landing(draw, 12.4, y_vdum)
+    draw.rect(kit.MET4, 12.2, y_vdum - 0.2, x0 + 1.0, y_vdum + 0.2)
+
+    # Miller capacitor beside the bias resistor, bottom plate on copy_out
+    x0, y1 = 44.6, bus.top - 0.2
+    mim(draw, x0, y1 - 16.0, 16.0)
+    draw.rect(kit.MET3, 49.0 - M3 / 2, y1, 49.0 + M3 / 2, y1 + 0.3)
+    via3_landing(draw, 63.3, y1 - 8.0)
+    draw.rect(kit.MET4, x0 + 15.0, y1 - 8.2, 63.5, y1 - 7.8)
+    risers = list(RISERS) + [("nbias", 63.3, ["up"])]
+    bottom = min(bottom, y1 - 16.5)
+
+    for net, name, x in (("up", "up", 0.4), ("dn", "dn", 0.4)):
+        landings.setdefault((name, net), []).append(x)
     draw_tracks(draw, strips, landings, risers)
-    draw_risers(draw, strips, risers)
+    draw_risers(draw, strips, risers, {"copy_out": y1, "nbias": y1 - 8.0})
+    draw_ports(draw, strips)
+    draw.rect(kit.BOUNDARY, -0.6, bottom - 0.3, 64.5, up.y(up.y_vdd) + 0.5)
     if os.environ.get("CP_SB_SPANS"):
         for (name, net), xs in sorted(landings.items()):
             print(f"{name:6s} {net:10s} track {strips[name].tracks.get(net)}  {min(xs):7.2f} {max(xs):7.2f}")
     draw.write(path)
+
+
+PORT_LABELS = [("vbn", "up"), ("band0", "logic"), ("band1", "logic"), ("preset_fast", "logic"),
+               ("preset_slow", "logic"), ("rail", "logic")]
+
+
+def draw_ports(draw, strips):
+    """Labels on metal: pins on their tracks, vctrl on its riser, rails."""
+    for net, name, x in (("up", "up", 0.45), ("dn", "dn", 0.45)):
+        draw.label(net, kit.MET2, kit.MET2_PIN, kit.MET2_LABEL, x, strips[name].track_y(net))
+    draw.label("vctrl", kit.MET3, kit.MET3_PIN, kit.MET3_LABEL, 11.2, strips["copy"].track_y("vctrl") + 1.0)
+    for net, name in PORT_LABELS:
+        strip = strips[name]
+        draw.label(net, kit.MET2, kit.MET2_PIN, kit.MET2_LABEL, PORT_X[net], strip.track_y(net))
+    up = strips["up"]
+    draw.label("vdd", kit.MET1, kit.MET1_PIN, kit.MET1_LABEL, 2.0, up.y(up.y_vdd))
+    draw.label("vss", kit.MET1, kit.MET1_PIN, kit.MET1_LABEL, 2.0, 0.0)
+
+
+PORT_X = {"vbn": 39.87, "band0": 20.6, "band1": 21.3, "preset_fast": 0.62, "preset_slow": 1.32,
+          "rail": 10.22}
 
 
 if __name__ == "__main__":
