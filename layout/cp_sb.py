@@ -616,11 +616,11 @@ LOGIC_TRACKS = {"free": 0, "fast_hit": 0, "rail": 0, "vsp": 0, "en_a": 0,
                 "up_on": 5,
                 "slow_ok": 6, "ps_n": 6, "off_c": 6,
                 "vctrl": 7, "fb": 8, "sb": 9}
-BUS_TRACKS = {"divf": 0, "vfp": 0, "vsp": 0, "divs": 0, "cbn": 1, "vss": 2}
+BUS_TRACKS = {"divf": 0, "vfp": 0, "vsp": 0, "divs": 0, "cbn": 1, "vss": 2, "vdd": 3}
 
 # met3 risers: net, x, strips joined
 RISERS = [
-    ("vdd",      0.6,  ["up", "dn", "logic"]),
+    ("vdd",      0.6,  ["up", "dn", "logic", "bus"]),
     ("vss",      1.6,  ["up", "copy", "bus"]),
     ("divf",     4.8,  ["copy", "bus"]),
     ("vctrl",    11.2, ["up", "dn", "copy", "logic"]),
@@ -719,13 +719,10 @@ def draw_resistors(draw, bus, vdd_y):
     for node, (net, unit_number) in DIVIDER_TAPS.items():
         low, high = heads[unit_number - 1]
         x, y = low if node % 2 == 0 else high
-        if net == "vdd":
-            tap(draw, x, y, vdd_y, via=False)
-        else:
-            tap(draw, x, y, bus.track_y(net))
+        tap(draw, x, y, bus.track_y(net))
     segment = 5.0
     heads = chain(draw, RCB_X, top, 0.35, segment, RCB_SEGMENTS, kit.URPM)
-    tap(draw, *heads[0][0], vdd_y, via=False)
+    tap(draw, *heads[0][0], bus.track_y("vdd"))
     tap(draw, *heads[-1][0], bus.track_y("cbn"))
     return top - 2 * HEAD - segment
 
@@ -762,7 +759,7 @@ def build():
     dn = strips["dn"]
     columns, pgaps, ngaps, anchors = copy_strip()
     copy = Strip("copy", 0.0, 0.0, columns, pgaps, ngaps, COPY_TRACKS, pmax=2.0,
-                 anchors=anchors, local=("cpy_a", "ft", "cup", "copy_p", "cpy_0", "cpy_b", "cpy_c"))
+                 anchors=anchors, local=("cpy_a",))
     copy.y0 = dn.y(dn.y_vdd) - copy.y_vdd
     strips["copy"] = copy
     columns, pgaps, ngaps = logic_strip()
@@ -783,9 +780,10 @@ def main(path):
             strip.draw(draw, landings)
     logic, bus, up = strips["logic"], strips["bus"], strips["up"]
     bottom = draw_resistors(draw, bus, logic.y(logic.y_vdd))
-    for net, x in (("divf", 14), ("vfp", 16), ("vsp", 23), ("divs", 25), ("vss", 1)):
+    for net, x in (("divf", 14), ("vfp", 16), ("vsp", 23), ("divs", 25), ("vss", 1), ("vdd", 40)):
         landings.setdefault(("bus", net), []).append(DIV_X + RES_PITCH * (x - 1) + 0.345)
     landings.setdefault(("bus", "cbn"), []).append(RCB_X + RES_PITCH * (RCB_SEGMENTS - 1) + 0.175)
+    landings.setdefault(("bus", "vdd"), []).append(RCB_X + 0.175)
 
     # hold capacitor of vdum over the reference units, bottom plate on vss
     x0, y0 = 51.3, 0.6
@@ -810,7 +808,7 @@ def main(path):
         landings.setdefault((name, net), []).append(x)
     draw_tracks(draw, strips, landings, risers)
     draw_risers(draw, strips, risers, {"copy_out": y1, "nbias": y1 - 8.0})
-    draw_ports(draw, strips)
+    draw_ports(draw, strips, landings)
     draw.rect(kit.BOUNDARY, -0.6, bottom - 0.3, 64.5, up.y(up.y_vdd) + 0.5)
     if os.environ.get("CP_SB_SPANS"):
         for (name, net), xs in sorted(landings.items()):
@@ -822,21 +820,18 @@ PORT_LABELS = [("vbn", "up"), ("band0", "logic"), ("band1", "logic"), ("preset_f
                ("preset_slow", "logic"), ("rail", "logic")]
 
 
-def draw_ports(draw, strips):
+def draw_ports(draw, strips, landings):
     """Labels on metal: pins on their tracks, vctrl on its riser, rails."""
     for net, name, x in (("up", "up", 0.45), ("dn", "dn", 0.45)):
         draw.label(net, kit.MET2, kit.MET2_PIN, kit.MET2_LABEL, x, strips[name].track_y(net))
     draw.label("vctrl", kit.MET3, kit.MET3_PIN, kit.MET3_LABEL, 11.2, strips["copy"].track_y("vctrl") + 1.0)
     for net, name in PORT_LABELS:
         strip = strips[name]
-        draw.label(net, kit.MET2, kit.MET2_PIN, kit.MET2_LABEL, PORT_X[net], strip.track_y(net))
+        x = min(landings[(name, net)])
+        draw.label(net, kit.MET2, kit.MET2_PIN, kit.MET2_LABEL, x, strip.track_y(net))
     up = strips["up"]
     draw.label("vdd", kit.MET1, kit.MET1_PIN, kit.MET1_LABEL, 2.0, up.y(up.y_vdd))
     draw.label("vss", kit.MET1, kit.MET1_PIN, kit.MET1_LABEL, 2.0, 0.0)
-
-
-PORT_X = {"vbn": 39.87, "band0": 20.6, "band1": 21.3, "preset_fast": 0.62, "preset_slow": 1.32,
-          "rail": 10.22}
 
 
 if __name__ == "__main__":
