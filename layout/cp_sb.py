@@ -651,7 +651,7 @@ RISERS = [
 HEAD      = 2.08
 RES_PITCH = 1.1
 DIV_X     = 0.6
-RCB_X     = 46.0
+RCB_X     = 30.5
 RCB_SEGMENTS = 10
 
 # divider node: (net, unit whose head carries the tap)
@@ -713,7 +713,8 @@ def tap(draw, x, y, y_to, via=True):
         via1(draw, x, y_to)
 
 
-def draw_resistors(draw, bus, vdd_y):
+def draw_resistors(draw, bus, rcb_top):
+    """Divider under the bus, bias resistor beside the logic strip."""
     top = bus.bottom()
     heads = chain(draw, DIV_X, top, 0.69, 1.0, 40, kit.RPM)
     for node, (net, unit_number) in DIVIDER_TAPS.items():
@@ -721,10 +722,10 @@ def draw_resistors(draw, bus, vdd_y):
         x, y = low if node % 2 == 0 else high
         tap(draw, x, y, bus.track_y(net))
     segment = 5.0
-    heads = chain(draw, RCB_X, top, 0.35, segment, RCB_SEGMENTS, kit.URPM)
+    heads = chain(draw, RCB_X, rcb_top, 0.35, segment, RCB_SEGMENTS, kit.URPM)
     tap(draw, *heads[0][0], bus.track_y("vdd"))
     tap(draw, *heads[-1][0], bus.track_y("cbn"))
-    return top - 2 * HEAD - segment
+    return top - 2 * HEAD - 1.0
 
 
 # ------------------------------------------------------------------
@@ -779,7 +780,7 @@ def main(path):
         if name != "bus":
             strip.draw(draw, landings)
     logic, bus, up = strips["logic"], strips["bus"], strips["up"]
-    bottom = draw_resistors(draw, bus, logic.y(logic.y_vdd))
+    bottom = draw_resistors(draw, bus, logic.y0 - 1.0)
     for net, x in (("divf", 14), ("vfp", 16), ("vsp", 23), ("divs", 25), ("vss", 1), ("vdd", 40)):
         landings.setdefault(("bus", net), []).append(DIV_X + RES_PITCH * (x - 1) + 0.345)
     landings.setdefault(("bus", "cbn"), []).append(RCB_X + RES_PITCH * (RCB_SEGMENTS - 1) + 0.175)
@@ -796,7 +797,7 @@ def main(path):
     draw.rect(kit.MET4, 12.2, y_vdum - 0.2, x0 + 1.0, y_vdum + 0.2)
 
     # Miller capacitor beside the bias resistor, bottom plate on copy_out
-    x0, y1 = 44.6, bus.top - 0.2
+    x0, y1 = 44.6, logic.y0 - 0.6
     mim(draw, x0, y1 - 16.0, 16.0)
     draw.rect(kit.MET3, 49.0 - M3 / 2, y1, 49.0 + M3 / 2, y1 + 0.3)
     via3_landing(draw, 63.3, y1 - 8.0)
