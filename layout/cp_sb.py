@@ -531,7 +531,7 @@ def up_strip():
 def dn_strip():
     """dn cluster, source leg and the clamp and bias nfets."""
     columns, pgaps, ngaps = cluster("dn", DN)
-    pgaps[-1] = ("vctrl", "sup")
+    pgaps[-1] = (DN["p_pair"][2], "sup")
     core, gaps = leg("src", "ps", "dn_off", "sup")
     columns += core
     pgaps += gaps
