@@ -22,11 +22,11 @@ RAIL_H     = 0.48
 TAP_DIFF   = 0.27      # tap to diffusion
 PAD_OFF    = 0.35      # diffusion edge to gate pad centre
 PAD_H      = 0.33
-TRACK      = 0.5       # met2 track pitch
-TRACK_OFF  = 0.85      # pad row to the nearest track, li clear of the pads
+TRACK      = 0.46      # met2 track pitch
+TRACK_OFF  = 0.45      # pad row to the nearest track
 END        = 0.145     # contact centre to diffusion end
 BREAK      = 0.27
-STUB       = 0.165     # li beyond a landing's centre
+STUB       = 0.145     # li beyond a landing's centre
 M3         = 0.33
 
 
