@@ -525,7 +525,7 @@ def up_strip():
               "nbias", "amp_t", ("amp_d", "amp_t"), "vss", None, None, None, None]
     tracks = cluster_tracks(UP, UP_TRACKS)
     return Strip("up", CLUSTER_X, AXIS, columns, pgaps, ngaps, tracks, pmax=3.0, nmax=2.0,
-                 local=("se", "sr", "copy_n"), count=8)
+                 local=("se", "sr", "copy_n"), count=9)
 
 
 def dn_strip():
@@ -543,7 +543,7 @@ def dn_strip():
     ngaps += [None] * (len(pgaps) - len(ngaps))
     tracks = cluster_tracks(DN, DN_TRACKS)
     return Strip("dn", CLUSTER_X, AXIS, columns, pgaps, ngaps, tracks, flip=True, pmax=3.0, nmax=2.0,
-                 local=("src_a",), anchors=leg_anchors(14), count=8)
+                 local=("src_a",), anchors=leg_anchors(14), count=9)
 
 
 def copy_strip():
@@ -597,10 +597,10 @@ UP_TRACKS = {"vctrl": 0, "cbn": 0, "nbias": 1, "oa": 2, "up_on": 2, "vbn": 2, "n
 DN_TRACKS = {"vdum": 0, "st": 0, "divs": 0, "fb": 0, "off_b": 0,
              "src_0": 1, "src_c": 1,
              "dn_off": 2, "cbn": 2, "sb": 2,
-             "ps": 3,
+             "ps": 8, "sup": 3,
              "cbp": 4, "sa": 4, "off_a": 4, "src_b": 4,
              "vctrl": 5, "fa": 5, "off_c": 5,
-             "pbias": 6, "sup": 7}
+             "pbias": 6}
 COPY_TRACKS = {"cbp": 0, "cpy_0": 0, "off_a": 0, "cpy_c": 0,
                "divf": 1, "cup": 1,
                "ft": 2, "pbias": 2,
