@@ -419,19 +419,19 @@ def cluster(side, nets):
     wn, ln = SWITCH_N
     columns = (stage("input", inp)
                + [(P("vss", DRIVER["pass"][0]), None), (None, N("vdd", DRIVER["pass"][1]))]
+               + stage("comp", mid)
                + stage("true", pout)
                + [(P(c, DRIVER["latch"][0]), N(c, DRIVER["latch"][1])),
                   (P(t, DRIVER["latch"][0]), N(t, DRIVER["latch"][1]))]
                + stage("comp_out", comp)
-               + stage("comp", mid)
                + [(P(t, wp, lp, True), N(t, wn, ln, True)),
                   (P(c, wp, lp, True), N(c, wn, ln, True))])
     pa, pm, pb = nets["p_pair"]
     na, nm, nb = nets["n_pair"]
-    pgaps = [mid, "vdd", mid, pout, t, "vdd", t, "vdd", c, "vdd",
-             (c, "vdd"), comp, ("vdd", pa), pm, pb]
-    ngaps = [mid, "vss", mid, mid, (pout, t), "vss", t, "vss", c, "vss",
-             (c, "vss"), comp, ("vss", na), nm, nb]
+    pgaps = [mid, "vdd", mid, pout, "vdd", comp, ("vdd", t), "vdd", t, "vdd", c, "vdd",
+             (c, pa), pm, pb]
+    ngaps = [mid, "vss", mid, mid, (pout, "vss"), comp, ("vss", t), "vss", t, "vss", c, "vss",
+             (c, na), nm, nb]
     return columns, pgaps, ngaps
 
 
