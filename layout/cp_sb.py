@@ -25,7 +25,6 @@ PAD_H      = 0.33
 TRACK      = 0.46      # met2 track pitch
 TRACK_OFF  = 0.45      # pad row to the nearest track
 END        = 0.145     # contact centre to diffusion end
-BREAK      = 0.27
 STUB       = 0.145     # li beyond a landing's centre
 M3         = 0.33
 
@@ -137,7 +136,6 @@ class Strip:
         self.y_track = [self.y_n + PAD_OFF + TRACK_OFF + TRACK * k for k in range(count)]
         self.y_p = self.y_track[-1] + TRACK_OFF + PAD_OFF
         self.y_vdd = self.y_p + self.pmax + TAP_DIFF + TAP_H / 2
-        self.height = self.y_vdd
         self.place()
 
     def y(self, local):
