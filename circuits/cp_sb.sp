@@ -110,8 +110,8 @@ xpc15  copy_p   pbias       cpy_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2  
 * current.
 xpcr   copy_out vss         copy_p vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.29  pd=4.58 ps=2.29 $ always on, matches xpsm
 xncr   copy_out vdd         copy_n vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.145 pd=2.58 ps=1.29 $ always on, matches xnsm
-xnsk0  copy_n   nbias       sr     vss  sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58 $ long for output resistance and matching
-xnsk1  ns       nbias       se     vss  sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58 $ matches xnsk0
+xnsk0  copy_n   nbias       sr     vss  sky130_fd_pr__nfet_01v8     w=6    l=2    ad=1.74  as=1.74  pd=12.6 ps=12.6 $ long for matching, wide to stay saturated at the fast clamp at ss
+xnsk1  ns       nbias       se     vss  sky130_fd_pr__nfet_01v8     w=6    l=2    ad=1.74  as=1.74  pd=12.6 ps=12.6 $ matches xnsk0
 xnsr   sr       vdd         vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ always on, matches xnse
 xnse   se       up_on       vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ sink enable, drops a few mV
 
@@ -205,7 +205,7 @@ xnoa   oa       vctrl       ot     vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=1  
 xnob   vdum     vdum        ot     vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16  as=0.58  pd=8.58 ps=4.29 $ matches xnoa
 xpoa   oa       oa          vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58 $ long load for gain
 xpob   vdum     oa          vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58 $ matches xpoa
-xnot   ot       nbias       vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58 $ equal to the pump current, scales with band
+xnot   ot       nbias       vss    vss  sky130_fd_pr__nfet_01v8     w=6    l=2    ad=1.74  as=1.74  pd=12.6 ps=12.6 $ equal to the pump current, scales with band
 xcdum  vdum   vss    sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF holds vdum through an unbalanced pulse
 
 * ------------------------------------------------------------------
@@ -218,8 +218,8 @@ xnma   amp_d    copy_out    amp_t  vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=1  
 xnmb   nbias    vctrl       amp_t  vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16  as=0.58  pd=8.58 ps=4.29 $ matches xnma
 xpma   amp_d    amp_d       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58 $ long load for gain
 xpmb   nbias    amp_d       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58 $ matches xpma
-xnmt   amp_t    cbn         vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ copy of xncb, about 4 uA
-xcmc   nbias  copy_out  sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ Miller capacitor, about 0.5 pF
+xnmt   amp_t    cbn         vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58 $ twice xncb, about 8 uA, sets the slew on xcmc
+xcmc   nbias  copy_out  sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ about 0.25 pF, compensation
 
 * ------------------------------------------------------------------
 * Comparator bias
