@@ -54,6 +54,11 @@ class Drawing:
         self.top.shapes(index).insert(db.Text(net, db.Trans(snap(x), snap(y))))
 
     def write(self, path):
+        # boundary around everything drawn
+        extent = db.Box()
+        for region in self.shapes.values():
+            extent += region.bbox()
+        self.shapes[kit.BOUNDARY] = db.Region(extent)
         for layer, region in self.shapes.items():
             if layer in (kit.LVTN, kit.NWELL):
                 region = region.sized(snap(0.2)).sized(-snap(0.2))
@@ -502,28 +507,39 @@ def leg_anchors(first):
 # ------------------------------------------------------------------
 # Strips
 # ------------------------------------------------------------------
+def sink(gate, width=3.0):
+    return N(gate, width, 2.0)
+
+
 def up_strip():
-    """up cluster, sink mirror, follower, reference and amplifier."""
+    """up cluster, sink mirror, follower and reference, amplifier nfets."""
     columns, pgaps, ngaps = cluster("up", UP)
-    ngaps[-1] = ("vdum", "ns")
-    columns += [(None, N("nbias", 2.0, 2.0)), (None, N("up_on", 2.0)), (None, N("vdd", 2.0)),
-                (None, N("nbias", 2.0, 2.0)), (None, N("vdd", 1.0, 0.15, True)),
-                (P("oa", 2.0, 2.0, True), None), (P("oa", 2.0, 2.0, True), None),
+
+    # sink fingers of W 3, enable and replica switches
+    columns += [(None, sink("nbias"))] * 2 + [(None, N("up_on", 2.0)), (None, N("vdd", 2.0))]
+    columns += [(None, sink("nbias"))] * 2 + [(None, N("vdd", 1.0, 0.15, True))]
+    pgaps += [None] * 6
+    ngaps[-1] = ("vdum", "se")
+    ngaps += ["ns", "se", "vss", "sr", "copy_n", ("sr", "copy_n"), "copy_out"]
+
+    # follower loads and the reference's always-on switch
+    columns += [(P("oa", 2.0, 2.0, True), None), (P("oa", 2.0, 2.0, True), None),
                 (P("vss", 1.75), None), (P("vss", 1.75), None)]
-    pgaps += [None, None, None, None, "vdum", "vdd", ("oa", "pref"), "vdd", "pref"]
-    ngaps += ["se", "vss", "sr", "copy_n", "copy_out", None, None, None]
-    n_row = [N("nbias", 2.0, 2.0), N("vctrl", 2.0, 1.0, True), N("vctrl", 2.0, 1.0, True),
-             N("vdum", 2.0, 1.0, True), N("vdum", 2.0, 1.0, True), N("vbn", 1.6, 0.5),
-             N("copy_out", 2.0, 1.0, True), N("vctrl", 2.0, 1.0, True),
-             N("vctrl", 2.0, 1.0, True), N("copy_out", 2.0, 1.0, True), N("cbn", 1.0, 2.0)]
-    units = [(unit(), n_row[k] if k < len(n_row) else None) for k in range(13)]
-    columns += units + [(P("amp_d", 2.0, 2.0, True), None), (P("amp_d", 2.0, 2.0, True), None)]
-    pgaps += alternate("pref", "pbias", 13)[:-1] + [("pbias", "amp_d"), "vdd", "nbias"]
-    ngaps += ["vss", "ot", "oa", "ot", "vdum", ("ot", "vss"), ("pbias", "amp_d"), "amp_t",
-              "nbias", "amp_t", ("amp_d", "amp_t"), "vss", None, None, None, None]
+    pgaps += ["vdum", "vdd", ("oa", "pref"), "vdd", "pref"]
+    ngaps += [None, None, None, "vss"]
+
+    # reference units over the follower, its tail and the amplifier
+    n_row = [sink("nbias", 2.0)] * 3 + [
+        N("vctrl", 2.0, 1.0, True), N("vctrl", 2.0, 1.0, True),
+        N("vdum", 2.0, 1.0, True), N("vdum", 2.0, 1.0, True), N("vbn", 1.6, 0.5),
+        N("copy_out", 2.0, 1.0, True), N("vctrl", 2.0, 1.0, True),
+        N("vctrl", 2.0, 1.0, True), N("copy_out", 2.0, 1.0, True), N("cbn", 2.0, 2.0)]
+    columns += [(unit(), dev) for dev in n_row]
+    pgaps += alternate("pref", "pbias", 13)
+    ngaps += ["ot", "vss", "ot", "oa", "ot", "vdum", ("ot", "vss"), ("pbias", "amp_d"), "amp_t",
+              "nbias", "amp_t", ("amp_d", "amp_t"), "vss"]
     tracks = cluster_tracks(UP, UP_TRACKS)
-    return Strip("up", CLUSTER_X, AXIS, columns, pgaps, ngaps, tracks, pmax=3.0, nmax=2.0,
-                 local=("se", "sr", "copy_n"), count=9)
+    return Strip("up", CLUSTER_X, AXIS, columns, pgaps, ngaps, tracks, pmax=3.0, nmax=3.0, count=9)
 
 
 def dn_strip():
@@ -531,8 +547,8 @@ def dn_strip():
     columns, pgaps, ngaps = cluster("dn", DN)
     pgaps[-1] = (DN["p_pair"][2], "sup")
     core, gaps = leg("src", "ps", "dn_off", "sup")
-    columns += core
-    pgaps += gaps
+    columns += core + [(P("amp_d", 2.0, 2.0, True), None), (P("amp_d", 2.0, 2.0, True), None)]
+    pgaps += gaps[:-1] + [("ps", "amp_d"), "vdd", "nbias"]
     n_row = [N("cbn", 1.0, 2.0), N("cbn", 1.0, 2.0), N("cbn", 1.0, 2.0),
              N("vctrl", 1.0, 1.0), N("divs", 1.0, 1.0), N("fa", 1.0, 1.0), N("fa", 1.0, 1.0)]
     for index, dev in enumerate(n_row):
@@ -540,7 +556,7 @@ def dn_strip():
     ngaps += [None, None, "st", "vss", ("cbp", "cbn"), ("vss", "sa"), "st", ("sb", "fa"), "vss", "fb"]
     ngaps += [None] * (len(pgaps) - len(ngaps))
     tracks = cluster_tracks(DN, DN_TRACKS)
-    return Strip("dn", CLUSTER_X, AXIS, columns, pgaps, ngaps, tracks, flip=True, pmax=3.0, nmax=2.0,
+    return Strip("dn", CLUSTER_X, AXIS, columns, pgaps, ngaps, tracks, flip=True, pmax=3.0, nmax=3.0,
                  local=("src_a",), anchors=leg_anchors(14), count=9)
 
 
@@ -591,9 +607,10 @@ def logic_strip():
 # Nets that land from the n row keep to lower tracks than nets that
 # land from the p row at the same place.
 UP_TRACKS = {"vctrl": 0, "cbn": 0, "nbias": 1, "oa": 2, "up_on": 2, "vbn": 2, "ns": 3,
-             "copy_out": 3, "ot": 4, "amp_t": 4, "vdum": 5, "amp_d": 5, "pbias": 6, "pref": 7}
-DN_TRACKS = {"vdum": 0, "st": 0, "divs": 0, "fb": 0, "off_b": 0,
-             "src_0": 1, "src_c": 1,
+             "copy_out": 3, "se": 4, "sr": 4, "ot": 4, "amp_t": 4, "vdum": 5, "amp_d": 5,
+             "pbias": 6, "copy_n": 6, "pref": 7}
+DN_TRACKS = {"vdum": 0, "st": 0, "divs": 0, "fb": 0, "off_b": 0, "amp_d": 0,
+             "src_0": 1, "src_c": 1, "nbias": 1,
              "dn_off": 2, "cbn": 2, "sb": 2,
              "ps": 8, "sup": 3,
              "cbp": 4, "sa": 4, "off_a": 4, "src_b": 4,
@@ -639,7 +656,8 @@ RISERS = [
     ("off_b",    38.5, ["dn", "copy", "logic"]),
     ("off_c",    40.0, ["dn", "copy", "logic"]),
     ("copy_out", 49.0, ["up", "copy"]),
-    ("cbn",      49.7, ["up", "copy"]),
+    ("cbn",      65.0, ["up", "copy"]),
+    ("amp_d",    63.0, ["up", "dn"]),
 ]
 
 
@@ -723,7 +741,6 @@ def draw_resistors(draw, bus, rcb_top):
     heads = chain(draw, RCB_X, rcb_top, 0.35, segment, RCB_SEGMENTS, kit.URPM)
     tap(draw, *heads[0][0], bus.track_y("vdd"))
     tap(draw, *heads[-1][0], bus.track_y("cbn"))
-    return top - 2 * HEAD - 1.0
 
 
 # ------------------------------------------------------------------
@@ -778,7 +795,7 @@ def main(path):
         if name != "bus":
             strip.draw(draw, landings)
     logic, bus, up = strips["logic"], strips["bus"], strips["up"]
-    bottom = draw_resistors(draw, bus, logic.y0 - 1.0)
+    draw_resistors(draw, bus, logic.y0 - 1.0)
     for net, x in (("divf", 14), ("vfp", 16), ("vsp", 23), ("divs", 25), ("vss", 1), ("vdd", 40)):
         landings.setdefault(("bus", net), []).append(DIV_X + RES_PITCH * (x - 1) + 0.345)
     landings.setdefault(("bus", "cbn"), []).append(RCB_X + RES_PITCH * (RCB_SEGMENTS - 1) + 0.175)
@@ -796,19 +813,16 @@ def main(path):
 
     # Miller capacitor beside the bias resistor, bottom plate on copy_out
     x0, y1 = 44.6, logic.y0 - 0.6
-    mim(draw, x0, y1 - 16.0, 16.0)
-    draw.rect(kit.MET3, 49.0 - M3 / 2, y1, 49.0 + M3 / 2, y1 + 0.3)
-    via3_landing(draw, 63.3, y1 - 8.0)
-    draw.rect(kit.MET4, x0 + 15.0, y1 - 8.2, 63.5, y1 - 7.8)
-    risers = list(RISERS) + [("nbias", 63.3, ["up"])]
-    bottom = min(bottom, y1 - 16.5)
+    mim(draw, x0, y1 - 11.0, 11.0)
+    via3_landing(draw, 63.8, y1 - 5.5)
+    draw.rect(kit.MET4, x0 + 10.0, y1 - 5.7, 64.0, y1 - 5.3)
+    risers = list(RISERS) + [("nbias", 63.8, ["up", "dn"])]
 
     for net, name, x in (("up", "up", 0.4), ("dn", "dn", 0.4)):
         landings.setdefault((name, net), []).append(x)
     draw_tracks(draw, strips, landings, risers)
-    draw_risers(draw, strips, risers, {"copy_out": y1, "nbias": y1 - 8.0})
+    draw_risers(draw, strips, risers, {"copy_out": y1, "nbias": y1 - 5.5})
     draw_ports(draw, strips, landings)
-    draw.rect(kit.BOUNDARY, -0.6, bottom - 0.3, 64.5, up.y(up.y_vdd) + 0.5)
     if os.environ.get("CP_SB_SPANS"):
         for (name, net), xs in sorted(landings.items()):
             print(f"{name:6s} {net:10s} track {strips[name].tracks.get(net)}  {min(xs):7.2f} {max(xs):7.2f}")
