@@ -438,9 +438,10 @@ def cluster(side, nets):
     return columns, pgaps, ngaps
 
 
-# Driver nets on the same tracks in both clusters; the latch nodes t
-# and c keep pass_out between them.
-DRIVER_TRACKS = {"inp": 0, "mid": 1, "t": 2, "pass_out": 3, "c": 4, "comp": 5}
+# Driver nets on the same tracks in both clusters. No net shares a
+# neighbouring track with the input or output of its own stage, and the
+# latch nodes t and c are five tracks apart.
+DRIVER_TRACKS = {"mid": 0, "c": 1, "pass_out": 2, "inp": 4, "comp": 4, "t": 6}
 UP = {"inp": "up", "mid": "ui", "comp": "ua1", "pass_out": "ub1", "t": "up_t", "c": "up_c",
       "p_pair": ("vdum", "vdum", "vdum"), "n_pair": ("vctrl", "ns", "vdum")}
 DN = {"inp": "dn", "mid": "di", "comp": "da1", "pass_out": "db1", "t": "dn_t", "c": "dn_c",
