@@ -22,7 +22,7 @@ RAIL_H     = 0.48
 TAP_DIFF   = 0.27      # tap to diffusion
 PAD_OFF    = 0.35      # diffusion edge to gate pad centre
 PAD_H      = 0.33
-TRACK      = 0.46      # met2 track pitch
+TRACK      = 0.46      # met1 track pitch
 TRACK_OFF  = 0.45      # pad row to the nearest track
 END        = 0.145     # contact centre to diffusion end
 STUB       = 0.145     # li beyond a landing's centre
@@ -66,11 +66,9 @@ class Drawing:
         self.layout.write(path)
 
 
-def mcon_via1(draw, x, y):
+def mcon(draw, x, y):
     draw.centred(kit.MCON, x, y, kit.CONTACT, kit.CONTACT)
-    draw.centred(kit.MET1, x, y, 0.26, 0.32)
-    draw.centred(kit.VIA1, x, y, kit.VIA1_SIZE, kit.VIA1_SIZE)
-    draw.centred(kit.MET2, x, y, 0.32, 0.26)
+    draw.centred(kit.MET1, x, y, 0.29, 0.29)
 
 
 def via1(draw, x, y):
@@ -89,7 +87,7 @@ def via2(draw, x, y):
 # Device rows
 # ------------------------------------------------------------------
 # A strip is an n row and a p row facing each other across a channel
-# of met2 tracks, with the vss tap below the n row and the vdd tap
+# of met1 tracks, with the vss tap below the n row and the vdd tap
 # above the p row. A flipped strip is drawn upside down about its
 # origin, so strips share their rails in pairs.
 
@@ -311,7 +309,7 @@ class Strip:
             draw.rect(kit.LI, min(x, near[0]) - kit.LI_WIDTH / 2, self.y(y_track) - STUB,
                       max(x, near[0]) + kit.LI_WIDTH / 2, self.y(y_track) + STUB)
             return
-        mcon_via1(draw, x, self.y(y_track))
+        mcon(draw, x, self.y(y_track))
         found.append(x)
 
     def draw_rails(self, draw):
@@ -353,7 +351,7 @@ class Strip:
 
 
 def draw_tracks(draw, strips, landings, risers):
-    """met2 of every net's track, from its landings to its risers."""
+    """met1 of every net's track (met2 in the bus), from its landings to its risers."""
     reach_x = {}
     for (strip, net), xs in landings.items():
         reach_x.setdefault((strip, net), []).extend(xs)
@@ -367,10 +365,11 @@ def draw_tracks(draw, strips, landings, risers):
         if net not in strip.tracks:
             continue
         y = strip.track_y(net)
-        draw.rect(kit.MET2, min(xs), y - 0.07, max(xs), y + 0.07)
+        layer = kit.MET2 if name == "bus" else kit.MET1
+        draw.rect(layer, min(xs), y - 0.07, max(xs), y + 0.07)
 
 
-def draw_risers(draw, strips, risers, ends):
+def draw_risers(draw, strips, risers, ends, landings):
     """met3 columns joining a net's tracks and rails across strips."""
     for net, x, names in risers:
         ys = [ends[net]] if net in ends else []
@@ -380,7 +379,12 @@ def draw_risers(draw, strips, risers, ends):
                 y = strip.track_y(net)
             else:
                 y = strip.rail_y(net)
+            if name != "bus":
                 via1(draw, x, y)
+                # a landing close by shares one met1 pad with the via
+                for other in landings.get((name, net), []):
+                    if abs(other - x) < 0.6:
+                        draw.rect(kit.MET1, min(x, other) - 0.13, y - 0.16, max(x, other) + 0.13, y + 0.16)
             via2(draw, x, y)
             ys.append(y)
         draw.rect(kit.MET3, x - M3 / 2, min(ys) - M3 / 2, x + M3 / 2, max(ys) + M3 / 2)
@@ -822,7 +826,7 @@ def main(path):
     for net, name, x in (("up", "up", 0.4), ("dn", "dn", 0.4)):
         landings.setdefault((name, net), []).append(x)
     draw_tracks(draw, strips, landings, risers)
-    draw_risers(draw, strips, risers, {"copy_out": y1, "nbias": y1 - 5.5})
+    draw_risers(draw, strips, risers, {"copy_out": y1, "nbias": y1 - 5.5}, landings)
     draw_ports(draw, strips, landings)
     if os.environ.get("CP_SB_SPANS"):
         for (name, net), xs in sorted(landings.items()):
@@ -837,12 +841,12 @@ PORT_LABELS = [("vbn", "up"), ("band0", "logic"), ("band1", "logic"), ("preset_f
 def draw_ports(draw, strips, landings):
     """Labels on metal: pins on their tracks, vctrl on its riser, rails."""
     for net, name, x in (("up", "up", 0.45), ("dn", "dn", 0.45)):
-        draw.label(net, kit.MET2, kit.MET2_PIN, kit.MET2_LABEL, x, strips[name].track_y(net))
+        draw.label(net, kit.MET1, kit.MET1_PIN, kit.MET1_LABEL, x, strips[name].track_y(net))
     draw.label("vctrl", kit.MET3, kit.MET3_PIN, kit.MET3_LABEL, 11.2, strips["copy"].track_y("vctrl") + 1.0)
     for net, name in PORT_LABELS:
         strip = strips[name]
         x = min(landings[(name, net)])
-        draw.label(net, kit.MET2, kit.MET2_PIN, kit.MET2_LABEL, x, strip.track_y(net))
+        draw.label(net, kit.MET1, kit.MET1_PIN, kit.MET1_LABEL, x, strip.track_y(net))
     up = strips["up"]
     draw.label("vdd", kit.MET1, kit.MET1_PIN, kit.MET1_LABEL, 2.0, up.y(up.y_vdd))
     draw.label("vss", kit.MET1, kit.MET1_PIN, kit.MET1_LABEL, 2.0, 0.0)
