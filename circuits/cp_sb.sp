@@ -32,20 +32,19 @@ xnic   off_c    en_c        vss    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.1
 * I_tail. The width centres the loop gain in its window: settling runs
 * at W 1.25 gave 0.085 to 0.13 a cycle over the corners.
 xnref  pbias    vbn         vss    vss  sky130_fd_pr__nfet_01v8     w=1.6  l=0.5  ad=0.464 as=0.464 pd=3.78 ps=3.78 $ same L as the cell tail, W sets the loop gain
-xpre   pref     vss         vdd    vdd  sky130_fd_pr__pfet_01v8     w=3.5  l=0.15 ad=1.02  as=1.02  pd=7.58 ps=7.58 $ always on, drops what xpse adds to each leg
-xpu01  pbias    pbias       pref   vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit, long for output resistance and matching
-xpu02  pbias    pbias       pref   vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpu03  pbias    pbias       pref   vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpu04  pbias    pbias       pref   vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpu05  pbias    pbias       pref   vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpu06  pbias    pbias       pref   vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpu07  pbias    pbias       pref   vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpu08  pbias    pbias       pref   vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpu09  pbias    pbias       pref   vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpu10  pbias    pbias       pref   vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpu11  pbias    pbias       pref   vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpu12  pbias    pbias       pref   vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpu13  pbias    pbias       pref   vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpu01  pbias    pbias       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit, long for output resistance and matching
+xpu02  pbias    pbias       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpu03  pbias    pbias       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpu04  pbias    pbias       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpu05  pbias    pbias       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpu06  pbias    pbias       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpu07  pbias    pbias       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpu08  pbias    pbias       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpu09  pbias    pbias       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpu10  pbias    pbias       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpu11  pbias    pbias       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpu12  pbias    pbias       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpu13  pbias    pbias       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
 
 * ------------------------------------------------------------------
 * Band-scaled pfet units
@@ -57,47 +56,45 @@ xpu13  pbias    pbias       pref   vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2  
 * Move units between groups to retune the band weights, in both legs
 * alike. The source leg feeds the pump, the copy leg sets the sink
 * current.
-xpse   sup      dn_off      vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ source enable, drops a few mV
-xws0   src_0    vss         sup    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ group switch, drops a few mV
-xps01  ps       pbias       src_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xps02  ps       pbias       src_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xps03  ps       pbias       src_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xps04  ps       pbias       src_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xps05  ps       pbias       src_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xps06  ps       pbias       src_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xps07  ps       pbias       src_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xwsa   src_a    off_a       sup    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ group switch, drops a few mV
-xps08  ps       pbias       src_a  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xwsb   src_b    off_b       sup    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ group switch, drops a few mV
-xps09  ps       pbias       src_b  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xps10  ps       pbias       src_b  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xwsc   src_c    off_c       sup    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ group switch, drops a few mV
-xps11  ps       pbias       src_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xps12  ps       pbias       src_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xps13  ps       pbias       src_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xps14  ps       pbias       src_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xps15  ps       pbias       src_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xws0   src_0    vss         vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ group switch, drops a few mV
+xps01  src_d    pbias       src_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xps02  src_d    pbias       src_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xps03  src_d    pbias       src_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xps04  src_d    pbias       src_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xps05  src_d    pbias       src_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xps06  src_d    pbias       src_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xps07  src_d    pbias       src_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xwsa   src_a    off_a       vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ group switch, drops a few mV
+xps08  src_d    pbias       src_a  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xwsb   src_b    off_b       vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ group switch, drops a few mV
+xps09  src_d    pbias       src_b  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xps10  src_d    pbias       src_b  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xwsc   src_c    off_c       vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ group switch, drops a few mV
+xps11  src_d    pbias       src_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xps12  src_d    pbias       src_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xps13  src_d    pbias       src_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xps14  src_d    pbias       src_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xps15  src_d    pbias       src_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
 
-xpce   cup      vss         vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ always on, matches xpse
-xwc0   cpy_0    vss         cup    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ group switch, drops a few mV
-xpc01  copy_p   pbias       cpy_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpc02  copy_p   pbias       cpy_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpc03  copy_p   pbias       cpy_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpc04  copy_p   pbias       cpy_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpc05  copy_p   pbias       cpy_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpc06  copy_p   pbias       cpy_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpc07  copy_p   pbias       cpy_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xwca   cpy_a    off_a       cup    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ group switch, drops a few mV
-xpc08  copy_p   pbias       cpy_a  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xwcb   cpy_b    off_b       cup    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ group switch, drops a few mV
-xpc09  copy_p   pbias       cpy_b  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpc10  copy_p   pbias       cpy_b  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xwcc   cpy_c    off_c       cup    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ group switch, drops a few mV
-xpc11  copy_p   pbias       cpy_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpc12  copy_p   pbias       cpy_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpc13  copy_p   pbias       cpy_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpc14  copy_p   pbias       cpy_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpc15  copy_p   pbias       cpy_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xwc0   cpy_0    vss         vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ group switch, drops a few mV
+xpc01  copy_d   pbias       cpy_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpc02  copy_d   pbias       cpy_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpc03  copy_d   pbias       cpy_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpc04  copy_d   pbias       cpy_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpc05  copy_d   pbias       cpy_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpc06  copy_d   pbias       cpy_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpc07  copy_d   pbias       cpy_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xwca   cpy_a    off_a       vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ group switch, drops a few mV
+xpc08  copy_d   pbias       cpy_a  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xwcb   cpy_b    off_b       vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ group switch, drops a few mV
+xpc09  copy_d   pbias       cpy_b  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpc10  copy_d   pbias       cpy_b  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xwcc   cpy_c    off_c       vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ group switch, drops a few mV
+xpc11  copy_d   pbias       cpy_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpc12  copy_d   pbias       cpy_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpc13  copy_d   pbias       cpy_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpc14  copy_d   pbias       cpy_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpc15  copy_d   pbias       cpy_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
 
 * ------------------------------------------------------------------
 * Sink and copy leg
@@ -108,20 +105,25 @@ xpc15  copy_p   pbias       cpy_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2  
 * source and sink devices of both legs see the drain voltages of the
 * pump's own legs at any vctrl, and the sink current equals the source
 * current.
+xpse   ps       dn_off      src_d  vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ source enable, drain side so the units keep their bias while off
+xpce   copy_p   vss         copy_d vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ always on, matches xpse
 xpcr   copy_out vss         copy_p vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.29  pd=4.58 ps=2.29 $ always on, matches xpsm
 xncr   copy_out vdd         copy_n vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.145 pd=2.58 ps=1.29 $ always on, matches xnsm
-xnsk0  copy_n   nbias       sr     vss  sky130_fd_pr__nfet_01v8     w=6    l=2    ad=1.74  as=1.74  pd=12.6 ps=12.6 $ long for matching, wide to stay saturated at the fast clamp at ss
-xnsk1  ns       nbias       se     vss  sky130_fd_pr__nfet_01v8     w=6    l=2    ad=1.74  as=1.74  pd=12.6 ps=12.6 $ matches xnsk0
-xnsr   sr       vdd         vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ always on, matches xnse
-xnse   se       up_on       vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ sink enable, drops a few mV
+xncs   copy_n   vdd         sink_c vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ always on, matches xnse
+xnsk0  sink_c   nbias       vss    vss  sky130_fd_pr__nfet_01v8     w=6    l=2    ad=1.74  as=1.74  pd=12.6 ps=12.6 $ long for matching, wide to stay saturated at the fast clamp at ss
+xnse   ns       up_on       sink_d vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ sink enable, drain side so nbias sees no step
+xnsk1  sink_d   nbias       vss    vss  sky130_fd_pr__nfet_01v8     w=6    l=2    ad=1.74  as=1.74  pd=12.6 ps=12.6 $ matches xnsk0
 
 * ------------------------------------------------------------------
 * Switch enables
 * ------------------------------------------------------------------
-* The clamps and presets gate the pump currents with series switches, so
-* the pulse path holds no static gate. A held preset blocks both legs, so
-* the preset divider alone sets vctrl while a forced lead or lag is still
-* latched in the detector.
+* The clamps and presets gate the pump currents with series switches at
+* the drains of the source units and the sink (xpse, xnse), so the pulse
+* path holds no static gate. A held preset blocks both legs, so the
+* preset divider alone sets vctrl while a forced lead or lag is still
+* latched in the detector. On the supply side the switches kicked pbias
+* and nbias when they closed, and the first forced cycle after a preset
+* fell short.
 xpfr1  free_m   preset_fast vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.145 pd=2.58 ps=1.29 $ nor, static control
 xpfr2  free     preset_slow free_m vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.145 as=0.29  pd=1.29 ps=2.58 $ nor
 xnfr1  free     preset_fast vss    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor
@@ -212,14 +214,17 @@ xcdum  vdum   vss    sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF holds vdum th
 * Sink amplifier
 * ------------------------------------------------------------------
 * A single stage with xnsk0 as its second stage, Miller compensated
-* across xnsk0. Its tail comes from the comparator bias and not from
-* nbias, so the loop starts with nbias at either rail.
+* across xnsk0 with a series resistor. Without the resistor the loop
+* rang for over 40 ns after a vctrl ramp at tt. The tail comes from the
+* comparator bias and not from nbias, so the loop starts with nbias at
+* either rail.
 xnma   amp_d    copy_out    amp_t  vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16  as=0.58  pd=8.58 ps=4.29 $ lvt for input range down to the fast clamp at ss
 xnmb   nbias    vctrl       amp_t  vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16  as=0.58  pd=8.58 ps=4.29 $ matches xnma
 xpma   amp_d    amp_d       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58 $ long load for gain
 xpmb   nbias    amp_d       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58 $ matches xpma
-xnmt   amp_t    cbn         vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58 $ twice xncb, about 8 uA, sets the slew on xcmc
-xcmc   nbias  copy_out  sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ about 0.25 pF, compensation
+xnmt   amp_t    cbn         vss    vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58 ps=8.58 $ four times xncb, about 16 uA, for bandwidth
+xcmc   nbias  comp  sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ about 0.25 pF
+xrcz   comp   copy_out  vss  sky130_fd_pr__res_xhigh_po_0p35 l=3.5 $ about 20 kohm, moves the zero into the left half plane
 
 * ------------------------------------------------------------------
 * Comparator bias
