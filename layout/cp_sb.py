@@ -476,19 +476,20 @@ def alternate(first, other, count):
     return gaps
 
 
-def leg(prefix, drain, enable, supply):
-    """Enable fingers, group switches and units of one leg, left to right.
+def leg(prefix, drain, enable, out):
+    """Drain-side enable fingers, group switches and units of one leg.
 
-    The gaps returned follow each column; the caller gives the first.
+    The gaps returned follow each column; the caller gives the first,
+    which is out.
     """
     src = {k: f"{prefix}_{k}" for k in "0abc"}
     columns = [(P(enable, 2.0), None), (P(enable, 2.0), None), (P("vss", 2.0), None)]
-    gaps = ["vdd", supply, src["0"]]
+    gaps = [drain, (out, "vdd"), src["0"]]
     columns += [(unit(), None)] * 7
     gaps += alternate(src["0"], drain, 7)
     columns += [(unit(), None), (P("off_a", 2.0), None), (P("off_b", 2.0), None),
                 (unit(), None), (unit(), None), (P("off_c", 2.0), None)]
-    gaps += [src["a"], supply, src["b"], drain, (src["b"], supply), src["c"]]
+    gaps += [src["a"], "vdd", src["b"], drain, (src["b"], "vdd"), src["c"]]
     columns += [(unit(), None)] * 5
     gaps += alternate(src["c"], drain, 5)
     return columns, gaps
@@ -497,7 +498,7 @@ def leg(prefix, drain, enable, supply):
 # Column centres shared by both legs, so each copy unit stands under
 # its source unit
 LEG_X = 14.2
-LEG_STEPS = [0.7, 0.7, 1.5, 2.3, 3.0, 3.0, 2.3, 3.0, 2.3, 2.45, 1.5, 0.7, 1.5, 2.3, 2.2, 1.5,
+LEG_STEPS = [0.7, 1.4, 1.5, 2.3, 3.0, 3.0, 2.3, 3.0, 2.3, 2.45, 1.5, 0.7, 1.5, 2.3, 2.2, 1.5,
              2.3, 2.3, 2.3, 2.3]
 
 
@@ -520,40 +521,40 @@ def up_strip():
     """up cluster, sink mirror, follower and reference, amplifier nfets."""
     columns, pgaps, ngaps = cluster("up", UP)
 
-    # sink fingers of W 3, enable and replica switches
-    columns += [(None, sink("nbias"))] * 2 + [(None, N("up_on", 2.0)), (None, N("vdd", 2.0))]
-    columns += [(None, sink("nbias"))] * 2 + [(None, N("vdd", 1.0, 0.15, True))]
+    # sink enable, sink fingers of W 3 and the replica switches
+    columns += [(None, N("up_on", 2.0))] + [(None, sink("nbias"))] * 4
+    columns += [(None, N("vdd", 2.0)), (None, N("vdd", 1.0, 0.15, True))]
     pgaps += [None] * 6
-    ngaps[-1] = ("vdum", "se")
-    ngaps += ["ns", "se", "vss", "sr", "copy_n", ("sr", "copy_n"), "copy_out"]
+    ngaps[-1] = ("vdum", "ns")
+    ngaps += ["sink_d", "vss", ("sink_d", "sink_c"), "vss", "sink_c", "copy_n", "copy_out"]
 
-    # follower loads and the reference's always-on switch
-    columns += [(P("oa", 2.0, 2.0, True), None), (P("oa", 2.0, 2.0, True), None),
-                (P("vss", 1.75), None), (P("vss", 1.75), None)]
-    pgaps += ["vdum", "vdd", ("oa", "pref"), "vdd", "pref"]
-    ngaps += [None, None, None, "vss"]
+    # follower loads
+    columns += [(P("oa", 2.0, 2.0, True), None), (P("oa", 2.0, 2.0, True), None)]
+    pgaps += ["vdum", "vdd", ("oa", "vdd")]
+    ngaps += [None, "ot"]
 
     # reference units over the follower, its tail and the amplifier
-    n_row = [sink("nbias", 2.0)] * 3 + [
+    n_row = [sink("nbias")] * 2 + [
         N("vctrl", 2.0, 1.0, True), N("vctrl", 2.0, 1.0, True),
         N("vdum", 2.0, 1.0, True), N("vdum", 2.0, 1.0, True), N("vbn", 1.6, 0.5),
         N("copy_out", 2.0, 1.0, True), N("vctrl", 2.0, 1.0, True),
-        N("vctrl", 2.0, 1.0, True), N("copy_out", 2.0, 1.0, True), N("cbn", 2.0, 2.0)]
+        N("vctrl", 2.0, 1.0, True), N("copy_out", 2.0, 1.0, True)] + [sink("cbn", 2.0)] * 2
     columns += [(unit(), dev) for dev in n_row]
-    pgaps += alternate("pref", "pbias", 13)
-    ngaps += ["ot", "vss", "ot", "oa", "ot", "vdum", ("ot", "vss"), ("pbias", "amp_d"), "amp_t",
-              "nbias", "amp_t", ("amp_d", "amp_t"), "vss"]
+    pgaps += alternate("vdd", "pbias", 13)
+    ngaps += ["vss", "ot", "oa", "ot", "vdum", ("ot", "vss"), ("pbias", "amp_d"), "amp_t",
+              "nbias", "amp_t", ("amp_d", "amp_t"), "vss", "amp_t"]
     tracks = cluster_tracks(UP, UP_TRACKS)
-    return Strip("up", CLUSTER_X, AXIS, columns, pgaps, ngaps, tracks, pmax=3.0, nmax=3.0, count=9)
+    return Strip("up", CLUSTER_X, AXIS, columns, pgaps, ngaps, tracks, pmax=3.0, nmax=3.0,
+                 local=("copy_n",), count=9)
 
 
 def dn_strip():
     """dn cluster, source leg and the clamp and bias nfets."""
     columns, pgaps, ngaps = cluster("dn", DN)
-    pgaps[-1] = (DN["p_pair"][2], "sup")
-    core, gaps = leg("src", "ps", "dn_off", "sup")
+    pgaps[-1] = (DN["p_pair"][2], "ps")
+    core, gaps = leg("src", "src_d", "dn_off", "ps")
     columns += core + [(P("amp_d", 2.0, 2.0, True), None), (P("amp_d", 2.0, 2.0, True), None)]
-    pgaps += gaps[:-1] + [("ps", "amp_d"), "vdd", "nbias"]
+    pgaps += gaps[:-1] + [("src_d", "amp_d"), "vdd", "nbias"]
     n_row = [N("cbn", 1.0, 2.0), N("cbn", 1.0, 2.0), N("cbn", 1.0, 2.0),
              N("vctrl", 1.0, 1.0), N("divs", 1.0, 1.0), N("fa", 1.0, 1.0), N("fa", 1.0, 1.0)]
     for index, dev in enumerate(n_row):
@@ -570,12 +571,14 @@ def copy_strip():
     columns = [(P("sa", 1.0, 1.0), None), (P("sa", 1.0, 1.0), None),
                (P("divf", 1.0, 1.0, True), None), (P("vctrl", 1.0, 1.0, True), None),
                (P("cbp", 2.0, 2.0, True), None), (P("cbp", 2.0, 2.0, True), None)]
-    pgaps = ["sb", "vdd", ("sa", "fb"), "ft", ("fa", "ft"), "vdd", ("cbp", "cup")]
-    core, gaps = leg("cpy", "copy_p", "vss", "cup")
-    columns += core + [(P("vss", 2.0, 0.35, True), None)]
-    pgaps += gaps + ["copy_out"]
+    pgaps = ["sb", "vdd", ("sa", "fb"), "ft", ("fa", "ft"), "vdd", ("cbp", "copy_out")]
+    columns += [(P("vss", 2.0, 0.35, True), None)]
+    pgaps += ["copy_p"]
+    core, gaps = leg("cpy", "copy_d", "vss", "copy_p")
+    columns += core
+    pgaps += gaps
     ngaps = [None] * len(pgaps)
-    return columns, pgaps, ngaps, leg_anchors(6)
+    return columns, pgaps, ngaps, leg_anchors(7)
 
 
 def logic_strip():
@@ -612,21 +615,21 @@ def logic_strip():
 # Nets that land from the n row keep to lower tracks than nets that
 # land from the p row at the same place.
 UP_TRACKS = {"vctrl": 0, "cbn": 0, "nbias": 1, "oa": 2, "up_on": 2, "vbn": 2, "ns": 3,
-             "copy_out": 3, "se": 4, "sr": 4, "ot": 4, "amp_t": 4, "vdum": 5, "amp_d": 5,
-             "pbias": 6, "copy_n": 6, "pref": 7}
+             "copy_out": 3, "sink_d": 4, "sink_c": 4, "ot": 4, "amp_t": 4, "vdum": 5, "amp_d": 5,
+             "pbias": 6}
 DN_TRACKS = {"vdum": 0, "st": 0, "divs": 0, "fb": 0, "off_b": 0, "amp_d": 0,
              "src_0": 1, "src_c": 1, "nbias": 1,
              "dn_off": 2, "cbn": 2, "sb": 2,
-             "ps": 8, "sup": 3,
+             "ps": 7, "src_d": 8,
              "cbp": 4, "sa": 4, "off_a": 4, "src_b": 4,
              "vctrl": 5, "fa": 5, "off_c": 5,
              "pbias": 6}
 COPY_TRACKS = {"cbp": 0, "cpy_0": 0, "off_a": 0, "cpy_c": 0,
-               "divf": 1, "cup": 1,
+               "divf": 1, "copy_out": 1,
                "ft": 2, "pbias": 2,
-               "vctrl": 3, "copy_p": 3,
+               "vctrl": 3, "copy_d": 3, "copy_p": 2,
                "sa": 4, "off_b": 4, "off_c": 4,
-               "sb": 5, "cpy_b": 5, "copy_out": 5,
+               "sb": 5, "cpy_b": 5,
                "fb": 6, "fa": 7, "cbn": 8}
 LOGIC_TRACKS = {"free": 0, "fast_hit": 0, "rail": 0, "vsp": 0, "en_a": 0,
                 "preset_fast": 1, "band0": 1, "off_a": 1,
@@ -674,6 +677,7 @@ RES_PITCH = 1.1
 DIV_X     = 0.6
 RCB_X     = 30.5
 RCB_SEGMENTS = 10
+RCZ_X     = 41.5
 
 # divider node: (net, unit whose head carries the tap)
 DIVIDER_TAPS = {0: ("vss", 1), 14: ("divf", 14), 15: ("vfp", 16), 23: ("vsp", 23),
@@ -816,8 +820,20 @@ def main(path):
     via3_landing(draw, 12.4, y_vdum)
     draw.rect(kit.MET4, 12.2, y_vdum - 0.2, x0 + 1.0, y_vdum + 0.2)
 
-    # Miller capacitor beside the bias resistor, bottom plate on copy_out
-    x0, y1 = 44.6, logic.y0 - 0.6
+    # Miller capacitor beside the bias resistor, bottom plate on comp, and
+    # its series resistor between the copy_out riser and that plate
+    y_top = logic.y0 - 1.0
+    (x, y_comp), (_, y_out) = chain(draw, RCZ_X, y_top, 0.35, 3.5, 1, kit.URPM)[0]
+    draw.rect(kit.URPM, RCZ_X - 0.7, y_comp - 0.45, RCZ_X, y_top + 0.2)
+    mcon(draw, x, y_out)
+    via1(draw, x, y_out)
+    draw.rect(kit.MET2, x - 0.16, y_out - 0.07, 49.0, y_out + 0.07)
+    via2(draw, 49.0, y_out)
+    mcon(draw, x, y_comp)
+    via1(draw, x, y_comp)
+    via2(draw, x, y_comp)
+    x0, y1 = 44.6, logic.y0 - 3.0
+    draw.rect(kit.MET3, x - 0.2, y_comp - 0.2, x0, y_comp + 0.2)
     mim(draw, x0, y1 - 11.0, 11.0)
     via3_landing(draw, 63.8, y1 - 5.5)
     draw.rect(kit.MET4, x0 + 10.0, y1 - 5.7, 64.0, y1 - 5.3)
@@ -826,7 +842,7 @@ def main(path):
     for net, name, x in (("up", "up", 0.4), ("dn", "dn", 0.4)):
         landings.setdefault((name, net), []).append(x)
     draw_tracks(draw, strips, landings, risers)
-    draw_risers(draw, strips, risers, {"copy_out": y1, "nbias": y1 - 5.5}, landings)
+    draw_risers(draw, strips, risers, {"copy_out": y_out, "nbias": y1 - 5.5}, landings)
     draw_ports(draw, strips, landings)
     if os.environ.get("CP_SB_SPANS"):
         for (name, net), xs in sorted(landings.items()):
