@@ -302,7 +302,7 @@ class Strip:
         lo, hi = sorted((edge, y_track + (STUB if row == "n" else -STUB)))
         a, b = self.span(lo, hi)
         draw.rect(kit.LI, x - kit.LI_WIDTH / 2, a, x + kit.LI_WIDTH / 2, b)
-        # two contacts of a net side by side share one via stack
+        # two contacts of a net side by side share one landing
         found = landings.setdefault((self.name, net), [])
         near = [other for other in found if abs(other - x) < 0.5]
         if near:
