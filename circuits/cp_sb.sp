@@ -105,13 +105,13 @@ xpc15  copy_d   pbias       cpy_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2  
 * source and sink devices of both legs see the drain voltages of the
 * pump's own legs at any vctrl, and the sink current equals the source
 * current.
-xpse   ps       dn_off      src_d  vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ source enable, drain side so the units keep their bias while off
-xpce   copy_p   vss         copy_d vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ always on, matches xpse
+xpse   ps       dn_off      src_d  vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ source enable, drain side so the units keep their bias while off
+xpce   copy_p   vss         copy_d vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ always on, matches xpse
 xpcr   copy_out vss         copy_p vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.29  pd=4.58 ps=2.29 $ always on, matches xpsm
 xncr   copy_out vdd         copy_n vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.145 pd=2.58 ps=1.29 $ always on, matches xnsm
-xncs   copy_n   vdd         sink_c vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ always on, matches xnse
+xncs   copy_n   vdd         sink_c vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ always on, matches xnse
 xnsk0  sink_c   nbias       vss    vss  sky130_fd_pr__nfet_01v8     w=6    l=2    ad=1.74  as=1.74  pd=12.6 ps=12.6 $ long for matching, wide to stay saturated at the fast clamp at ss
-xnse   ns       up_on       sink_d vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ sink enable, drain side so nbias sees no step
+xnse   ns       up_on       sink_d vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ sink enable, drain side so nbias sees no step
 xnsk1  sink_d   nbias       vss    vss  sky130_fd_pr__nfet_01v8     w=6    l=2    ad=1.74  as=1.74  pd=12.6 ps=12.6 $ matches xnsk0
 
 * ------------------------------------------------------------------
