@@ -483,7 +483,7 @@ def leg(prefix, drain, enable, out):
     which is out.
     """
     src = {k: f"{prefix}_{k}" for k in "0abc"}
-    columns = [(P(enable, 2.0), None), (P(enable, 2.0), None), (P("vss", 2.0), None)]
+    columns = [(P(enable, 1.0), None), (P(enable, 1.0), None), (P("vss", 2.0), None)]
     gaps = [drain, (out, "vdd"), src["0"]]
     columns += [(unit(), None)] * 7
     gaps += alternate(src["0"], drain, 7)
@@ -521,12 +521,14 @@ def up_strip():
     """up cluster, sink mirror, follower and reference, amplifier nfets."""
     columns, pgaps, ngaps = cluster("up", UP)
 
-    # sink enable, sink fingers of W 3 and the replica switches
-    columns += [(None, N("up_on", 2.0))] + [(None, sink("nbias"))] * 4
-    columns += [(None, N("vdd", 2.0)), (None, N("vdd", 1.0, 0.15, True))]
-    pgaps += [None] * 6
-    ngaps[-1] = ("vdum", "ns")
-    ngaps += ["sink_d", "vss", ("sink_d", "sink_c"), "vss", "sink_c", "copy_n", "copy_out"]
+    # sink enable and its replica in fingers of W 2 around the sinks
+    enable, replica = N("up_on", 2.0), N("vdd", 2.0)
+    columns += [(None, enable)] * 2 + [(None, sink("nbias"))] * 2 + [(None, replica)]
+    columns += [(None, sink("nbias"))] * 2 + [(None, replica), (None, N("vdd", 1.0, 0.15, True))]
+    pgaps += [None] * 8
+    ngaps[-1] = ("vdum", "sink_d")
+    ngaps += ["ns", "sink_d", "vss", ("sink_d", "copy_n"), "sink_c", "vss", "sink_c", "copy_n",
+              "copy_out"]
 
     # follower loads
     columns += [(P("oa", 2.0, 2.0, True), None), (P("oa", 2.0, 2.0, True), None)]
@@ -544,8 +546,7 @@ def up_strip():
     ngaps += ["vss", "ot", "oa", "ot", "vdum", ("ot", "vss"), ("pbias", "amp_d"), "amp_t",
               "nbias", "amp_t", ("amp_d", "amp_t"), "vss", "amp_t"]
     tracks = cluster_tracks(UP, UP_TRACKS)
-    return Strip("up", CLUSTER_X, AXIS, columns, pgaps, ngaps, tracks, pmax=3.0, nmax=3.0,
-                 local=("copy_n",), count=9)
+    return Strip("up", CLUSTER_X, AXIS, columns, pgaps, ngaps, tracks, pmax=3.0, nmax=3.0, count=9)
 
 
 def dn_strip():
@@ -616,7 +617,7 @@ def logic_strip():
 # land from the p row at the same place.
 UP_TRACKS = {"vctrl": 0, "cbn": 0, "nbias": 1, "oa": 2, "up_on": 2, "vbn": 2, "ns": 3,
              "copy_out": 3, "sink_d": 4, "sink_c": 4, "ot": 4, "amp_t": 4, "vdum": 5, "amp_d": 5,
-             "pbias": 6}
+             "pbias": 6, "copy_n": 6}
 DN_TRACKS = {"vdum": 0, "st": 0, "divs": 0, "fb": 0, "off_b": 0, "amp_d": 0,
              "src_0": 1, "src_c": 1, "nbias": 1,
              "dn_off": 2, "cbn": 2, "sb": 2,
