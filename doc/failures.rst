@@ -2309,7 +2309,9 @@ the pump that passed every row before. The drawn cp_sb's LVS against
 that schematic then fails on the estimates, which are ideal capacitors
 (pending row cp_sb:lvs). The driver itself needs the change of section
 16.1, where driver F without estimates did not remove the slow settling
-of bench loop at tt.
+of bench loop at tt. The pump of section 16.4, driver F with the copy
+leg held at vctrl and the enables on the drain side, has no estimates
+and replaces it in the loop, which holds at every corner.
 
 16.4 Driver F with matched legs, without wire estimates (open)
 --------------------------------------------------------------
@@ -2413,3 +2415,53 @@ still 161 ps. Bench pfd_cp at tt reads pump_offset 2.12 ps with every
 clamp row met, bench railed_lag at tt stops vctrl 160.4 mV past the
 fast preset (main 163 mV), and bench loop reads hold_error 15.3 ps and
 fe_gap 13.6 ps at ss, 17.8 and 6.2 ps at ff (signoff sim, schematic).
+
+16.5 Hand-drawn cp_sb on its extraction (open)
+----------------------------------------------
+
+Symptom: layout/cp_sb.py now places every device at coordinates written
+in it, with the dn driver cluster drawn by the up cluster's function and
+mirrored. DRC is clean in both decks, Netgen matches the schematic of
+16.4, and every up-side driver node lies within 3 % of its dn twin
+(up_t 4.98 against dn_t 5.10 fF, ui 5.57 against di 5.64 fF; signoff
+extract, read by scripts/node_caps.py). Bench pump_charge on the
+extraction reads 17.8 ps at tt and 10.8 ps at ff against 5, and at ss
+up alone passes only 0.61 to 0.76 of its charge at the fast preset and
+0.09 to 0.18 at the slow one, so no offset is printed (signoff run of
+cp_sb, commit 300e0cd).
+
+Cause: driver F needs each inner node below about 3 fF at ss with the
+detector's 161 ps overlap. The drawn inner nodes ui, ua1 and ub1 carry
+3.7 to 5.7 fF. With the wire capacitors of the twelve driver nodes taken
+out of the extraction, ss at the slow preset in band 0 passes 1.01 of
+the charge and reads -0.4 ps (plain ngspice run of the bench deck, one
+preset and band).
+
+Fix: not yet. The overlap has to grow to about three times the driver's
+slowest edge (section 16.4 and 16.6), and the fixed charge of the schematic
+(-16.7 ps at tt) has to go. Until then the loop simulates cp_sb's
+schematic, which has no wire estimates, and pending rows cp_sb:spec:
+pump_offset and cp_sb_in_loop stay open.
+
+16.6 A reset delay in pfd_dyn widens the overlap and its width skew
+-------------------------------------------------------------------
+
+Symptom: two inverters between pfd_dyn's reset gate and its four reset
+devices (rst to rst_d) widened the detector's pulses at ss from 181.8
+to 273.6 ps, enough for driver F at 8 fF, but bench pfd_edges then read
+a width skew of 3.19 ps at ss against 3 on the schematic and 3.21 ps on
+the drawing (signoff sim and signoff run of pfd_dyn, branch
+work/pfd_overlap), where the same bench reads 0.70 ps without the delay.
+A first inverter three times wider gave 2.55 ps.
+
+Cause: not settled. In a plain ngspice run of the schematic at ss, br
+falls 2.0 ps after bf and up rises 3.9 ps after dn, with the inputs
+rising together. The pull-up of the reset gate stacks the br pfet over
+the bf pfet, so br and bf see different loads, and the delay moves the
+reset's start away from their fall.
+
+Fix: not kept. The delay is to be tried with the reset gate's pfet
+stack split into two mirrored stacks. With the pump of 16.4 on its
+outputs and no delay, pfd_edges reads 0.19 (tt), 1.47 (ss) and 1.13 ps
+(ff), with up pulses of 156.6, 207.9 and 119.2 ps (signoff sim,
+extraction, commit e5e776c).
