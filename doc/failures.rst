@@ -2309,9 +2309,8 @@ the pump that passed every row before. The drawn cp_sb's LVS against
 that schematic then fails on the estimates, which are ideal capacitors
 (pending row cp_sb:lvs). The driver itself needs the change of section
 16.1, where driver F without estimates did not remove the slow settling
-of bench loop at tt. The pump of section 16.4, driver F with the copy
-leg held at vctrl and the enables on the drain side, has no estimates
-and replaces it in the loop, which holds at every corner.
+of bench loop at tt. The pump of section 16.4 has no estimates and holds
+the loop at every corner, but it moved bench model's fits (section 16.7).
 
 16.4 Driver F with matched legs, without wire estimates (open)
 --------------------------------------------------------------
@@ -2438,10 +2437,9 @@ the charge and reads -0.4 ps (plain ngspice run of the bench deck, one
 preset and band).
 
 Fix: not yet. The overlap has to grow to about three times the driver's
-slowest edge (section 16.4 and 16.6), and the fixed charge of the schematic
-(-16.7 ps at tt) has to go. Until then the loop simulates cp_sb's
-schematic, which has no wire estimates, and pending rows cp_sb:spec:
-pump_offset and cp_sb_in_loop stay open.
+slowest edge (sections 16.4 and 16.6), and the fixed charge of the
+schematic (-16.7 ps at tt) has to go. The pump and its drawing are kept on
+branches work/cp_sb_circuit and work/cp_sb_layout (section 16.7).
 
 16.6 A reset delay in pfd_dyn widens the overlap and its width skew
 -------------------------------------------------------------------
@@ -2465,3 +2463,32 @@ stack split into two mirrored stacks. With the pump of 16.4 on its
 outputs and no delay, pfd_edges reads 0.19 (tt), 1.47 (ss) and 1.13 ps
 (ff), with up pulses of 156.6, 207.9 and 119.2 ps (signoff sim,
 extraction, commit e5e776c).
+
+16.7 The matched-leg pump moves bench model's fits
+--------------------------------------------------
+
+Symptom: with the pump of section 16.4 in the loop (schematic) and its
+drawing in cp_sb's configuration, bench model read lock_ok_errors 9977
+(tt), 9284 (ss) and 6299 (ff) against 0, and gain_fit_check 23.8 % (tt)
+and 28.4 % (ff) against 20. The model's locked error sat 32 to 34 ps from
+T in the grid's cases at tt. Bench loop held 18.0 ps (tt) and 15.3 ps
+(ss), and the drawn blocks' configurations passed as before, except
+cp_sb's pump_offset (17.8 ps at tt, 10.7 ps at ff, no value at ss).
+All from a clean-clone run of .ci/run on commit e5e776c, stopped before
+its end.
+
+Cause: the pump fit's idle current. Bench model reads the pump's idle
+current into vctrl from 800 ns ramps at 1 mV/ns, as the mean of a
+rising and a falling sweep. With this pump the rising sweep draws
+-350 to -450 nA once vctrl passes the fast clamp (about 0.4 pF of
+displacement, where main's pump draws about -66 nA), and the two sweeps
+do not cancel: the fitted idle current swings by about 200 nA with a
+period of about 0.11 V of vctrl, which at 30 uA is about 1 fC or 33 ps a
+cycle in the model. Which node of the new pump carries that displacement
+was not found.
+
+Fix: not yet. main keeps the earlier pump and its drawing, so no row that
+is met moves. The new pump, its drawing, the twin-capacitance reader
+(scripts/node_caps.py with its tests), its planted layout fault and the
+pump_charge figure of up less dn held current are on branches
+work/cp_sb_circuit and work/cp_sb_layout.

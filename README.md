@@ -156,27 +156,23 @@ below gives the figures of the CI run named in section 2.
 
 | Block | Area | Wiring | DRC | LVS | Bench on the extraction | Limit | tt | ss | ff | State |
 |---|---|---|---|---|---|---|---|---|---|---|
-| pfd_dyn | 124.9 µm² | 24.8 fF | clean | match | up less dn pulse width, cp_sb on its outputs (pfd_edges) | ≤ 3 ps | 0.19 ps | 1.47 ps | 1.13 ps | met |
-| cp_sb | 3,424.2 µm² | 458.8 fF | clean | match | pump offset, worst of 4 bands at 2 presets (pump_charge) | ≤ 5 ps | 17.8 ps | no value | 10.7 ps | open |
+| pfd_dyn | 124.9 µm² | 24.8 fF | clean | match | up less dn pulse width (pfd_edges) | ≤ 3 ps | 0.60 ps | 0.69 ps | 1.22 ps | met |
+| cp_sb | 4,294.7 µm² | 517.0 fF | clean | open | pump offset, worst of 4 bands at 2 presets (pump_charge) | ≤ 5 ps | no value | no value | 140.5 ps | open |
 | bias_rep | 870.5 µm² | 106.0 fF | clean | match | vbn settling after a 20 mV step with every gate on vbn (bias_step) | ≤ 5 ns | 3.36 ns | 4.29 ns | 2.58 ns | met |
 
 The drawn pfd_dyn and bias_rep replace their schematics in every bench of
-the IP's configuration. The drawn cp_sb does not yet. Its script places
-every device at coordinates written in it, draws the dn driver and its
-steering pair as the mirror image of the up ones, and keeps each up-side
-driver node within 3 % of its dn twin (`make twins`). Its up and dn
-currents agree within 0.03 % at both presets in every band, because a
-copy leg with the same switches is held at vctrl by an amplifier that
-sets the sink's bias (design failures section 16.4). On the extraction,
-however, its inner driver nodes carry 3.7 to 5.7 fF. Bench pump_charge
-drives it with pulses as wide as the detector's overlap at tt (about
-161 ps), and at ss up alone then passes only 0.09 to 0.76 of its charge,
-so no offset is printed (section 16.5). pfd_edges reads the detector's
-pulses at 208 ps at ss with this pump on its outputs. A fixed charge of about 0.1 fC a cycle also
-remains at tt and ff. The loop therefore simulates cp_sb's schematic,
-which carries no wire estimates. A wider overlap from a reset delay in
-pfd_dyn passed the pulses but broke pfd_dyn's own width row, so it is not
-in place (section 16.6).
+the IP's configuration. The drawn cp_sb does not yet. Its switch drivers
+carry 2.9 to 4.5 fF of wiring a node, and they let the detector's 161 ps
+reset-overlap pulses through only where each node carries about 2.5 fF or
+less (design failures section 16.1), so pump_charge prints no offset at tt
+and ss. The loop therefore simulates cp_sb's schematic with its wire
+estimates, and without them the schematic pump holds a dead zone (section
+16.3). LVS against that schematic fails on the estimates, which are ideal
+capacitors. A redesigned driver with an input inverter, stronger stages
+and series switches for the clamps and presets passed the pulses with 3.5
+to 7.0 fF a node and met pfd_cp on its extraction (3.46, 7.58 and 3.42 ps),
+but its slow-preset charge reached 50.3 ps in pump_charge and bench loop at
+tt held 45.6 ps off lock against 30, so it is not in place (section 16.1).
 
 bias_rep's reference resistor is drawn as one straight bar. Folded in four
 segments, it left three inner nets between the kit's voltage-dependent
