@@ -2438,8 +2438,8 @@ preset and band).
 
 Fix: not yet. The overlap has to grow to about three times the driver's
 slowest edge (sections 16.4 and 16.6), and the fixed charge of the
-schematic (-16.7 ps at tt) has to go. The pump and its drawing are kept on
-branches work/cp_sb_circuit and work/cp_sb_layout (section 16.7).
+schematic (-16.7 ps at tt) has to go. The pump and its drawing are kept in
+the history, not in the tree (commits 1b431b2 and 300e0cd, section 16.7).
 
 16.6 A reset delay in pfd_dyn widens the overlap and its width skew
 -------------------------------------------------------------------
@@ -2448,8 +2448,8 @@ Symptom: two inverters between pfd_dyn's reset gate and its four reset
 devices (rst to rst_d) widened the detector's pulses at ss from 181.8
 to 273.6 ps, enough for driver F at 8 fF, but bench pfd_edges then read
 a width skew of 3.19 ps at ss against 3 on the schematic and 3.21 ps on
-the drawing (signoff sim and signoff run of pfd_dyn, branch
-work/pfd_overlap), where the same bench reads 0.70 ps without the delay.
+the drawing (signoff sim and signoff run of pfd_dyn, commit 935c172),
+where the same bench reads 0.70 ps without the delay.
 A first inverter three times wider gave 2.55 ps.
 
 Cause: not settled. In a plain ngspice run of the schematic at ss, br
@@ -2458,11 +2458,29 @@ rising together. The pull-up of the reset gate stacks the br pfet over
 the bf pfet, so br and bf see different loads, and the delay moves the
 reset's start away from their fall.
 
-Fix: not kept. The delay is to be tried with the reset gate's pfet
-stack split into two mirrored stacks. With the pump of 16.4 on its
+Fix: not kept in the tree; the split stacks below remove this skew. With
+the pump of 16.4 on its
 outputs and no delay, pfd_edges reads 0.19 (tt), 1.47 (ss) and 1.13 ps
 (ff), with up pulses of 156.6, 207.9 and 119.2 ps (signoff sim,
 extraction, commit e5e776c).
+
+The delay was then drawn with the reset gate's pull-up split in two
+mirrored stacks (xp8a br over xp9a bf, xp9b bf over xp8b br), which gave
+0 ps of width skew at ss with a 264.5 ps pulse on the schematic. Columns
+6 to 11 hold xp8a, xp9a, two halves of xp14, xp8b and xp9b, with xn8,
+xn9 and xn14 each drawn as two parallel halves, so the reset gate is a
+mirror image about its centre. br and bf cross on met3 bridges of equal
+length, and their wire reads 4.91 and 4.94 fF; the cell grew from 124.9
+to 154.6 um2. The signoff run of pfd_dyn passes DRC, LVS and the planted
+rx fault, and pfd_edges on the extraction reads 0.33 (tt), 0.46 (ss) and
+0.25 ps (ff) with up pulses of 304.4, 398.4 and 241.8 ps (commit
+3f8fa30, kept in the history as ff1e6b2). The drawn pulse at ss is
+longer than the 220 ps that the driver needs, probably from the wire on
+rst and rst_d, which run to the delay inverters at the row's end (not
+simulated apart). With mismatch, seven seeded decks at ss read width
+skews of 1.2 to 14.5 ps, 10.2 ps rms, in plain ngspice runs that include
+the clock drivers' and cp_sb's input stages' mismatch, far above a sigma
+of 3 ps.
 
 16.7 The matched-leg pump moves bench model's fits
 --------------------------------------------------
@@ -2490,5 +2508,6 @@ was not found.
 Fix: not yet. main keeps the earlier pump and its drawing, so no row that
 is met moves. The new pump, its drawing, the twin-capacitance reader
 (scripts/node_caps.py with its tests), its planted layout fault and the
-pump_charge figure of up less dn held current are on branches
-work/cp_sb_circuit and work/cp_sb_layout.
+pump_charge figure of up less dn held current are kept in the history,
+not in the tree: the circuit and bench at commit 13f96b6, the drawing,
+reader and fault at commit 550d88d.

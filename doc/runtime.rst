@@ -273,9 +273,12 @@ shared the machine.
      - Bench CPU seconds a corner
      - Whole configuration, CPU seconds
    * - pfd_dyn
-     - pfd_edges, 21 ns at 200 MHz through phase_buf's output stage
-     - 27.0 (tt), 42.9 (ss), 28.7 (ff)
-     - 110, with the planted layout fault
+     - pfd_edges, 21 ns at 200 MHz through phase_buf's output stage, a
+       cp_sb on the detector's outputs
+     - 27.0 (tt), 42.9 (ss), 28.7 (ff) with copies of the earlier pump's
+       input gates, before cp_sb itself loaded the detector
+     - 110, with the planted layout fault and the copies; the spec check
+       alone took 134 s with cp_sb in the CI run of 88a596a
    * - cp_sb
      - pump_charge, eight held levels (four bands at two presets), with
        bias_rep on vbn and vbp
@@ -332,6 +335,10 @@ runs, with the CPU time that .ci/run prints.
      - 70 min
      - 422.4
      - SIGNOFF OPEN
+   * - 88a596a, 2026-12-21
+     - 68 min
+     - 406.5
+     - SIGNOFF OPEN
 
 The run on 28519f1 shared the machine with other simulations at the
 lowest priority. It gave bench bands a 30-minute limit in place of 10,
@@ -364,3 +371,11 @@ had the machine to itself. It is about 2.1 times the 200 CPU minutes and
 2.3 times the 30 minutes that CI may use, so ci_budget stays on the
 pending list. Which benches grew was not measured one by one.
 
+The run on 88a596a draws bias_rep's reference resistor as one bar and
+loads pfd_dyn's bench with cp_sb itself. Its spec check took 2,606 s and
+its faults 939 s, and every bench gave a value except one seed of bench
+line (its settled error outside the held settings). It is about 2 times
+the 200 CPU minutes and 2.3 times the 30 minutes that CI may use, so
+ci_budget stays on the pending list. An earlier run on e5e776c, with the
+matched-leg pump of design failures section 16.4, was stopped after its
+spec check, once bench model showed that it had moved (section 16.7).

@@ -47,7 +47,7 @@ simulated from their extracted layouts and every other block from its
 schematic, S from the schematic alone (estimated wire loads and junction
 areas), M from the real-number model fitted to such block runs at the same
 corner, and E from an estimate. Figures come from the sign-off run of
-`.ci/run` on a clean clone of commit 1ad51f4 on 2026-12-21. A row marked
+`.ci/run` on a clean clone of commit 88a596a on 2026-12-21. A row marked
 open stands on `signoff/pending` with its reason.
 
 | Row (bench) | Limit | tt | ss | ff | From | State |
@@ -57,14 +57,14 @@ open stands on `signoff/pending` with its reason.
 | Smallest band overlap (bands) | ≥ 5 % | 33.5 % | 28.2 % | 33.0 % | X | met |
 | Cycles to lock_ok, worst of the grid (model) | ≤ 1,000 | 329 | 273 | 385 | M | met |
 | False locks over the grid (model) | 0 | 0 | 0 | 0 | M | met |
-| Lowest loop bandwidth (model) | ≥ 1 % of f_ref | 1.94 % | 1.36 % | 2.48 % | M | met |
-| Highest loop bandwidth (model) | ≤ 5 % of f_ref | 2.46 % | 1.84 % | 3.22 % | M | met |
-| Model against transistors, step correction (agree) | ≤ 20 % | 55.2 % | 32.6 % | no value | M and X | open |
-| Hold error, last 20 cycles (loop) | ≤ 30 ps | 7.1 ps | 12.1 ps | 20.9 ps | X | met |
+| Lowest loop bandwidth (model) | ≥ 1 % of f_ref | 1.94 % | 1.36 % | 2.44 % | M | met |
+| Highest loop bandwidth (model) | ≤ 5 % of f_ref | 2.47 % | 1.84 % | 3.22 % | M | met |
+| Model against transistors, step correction (agree) | ≤ 20 % | 55.1 % | 32.6 % | 92.9 % | M and X | open |
+| Hold error, last 20 cycles (loop) | ≤ 30 ps | 7.5 ps | 12.1 ps | 19.3 ps | X | met |
 | Start error (loop) | ≥ 500 ps | 1926 ps | 937 ps | 1862 ps | X | met |
 | Lock held through the last 20 cycles (loop) | 1 | 1 | 1 | 1 | X | met |
-| Static phase error, 8 seeds, 100 and 200 MHz (spe) | ≤ 30 ps | 2.0 to 88.4 ps | 4.2 to 124.9 ps | 1.6 to 69.1 ps | X | open |
-| Worst tap step, 8 seeds, 200 MHz (line) | ≤ 10 % of T/16 | | 10.7 to 22.8 % (seed 6 gave no value) | | X | open |
+| Static phase error, 8 seeds, 100 and 200 MHz (spe) | ≤ 30 ps | 10.5 to 74.6 ps | 0.2 to 109.9 ps | 4.5 to 62.5 ps | X | open |
+| Worst tap step, 8 seeds, 200 MHz (line) | ≤ 10 % of T/16 | | 9.6 to 23.8 % (seed 7 gave no value) | | X | open |
 | Supply jitter, 20 mV at 20 MHz (ripple) | ≤ 15 ps pk-pk | 41.7 ps | 39.9 ps | 25.4 ps | X | open |
 | Random jitter (rj) | ≤ 6 ps rms | | | | E | not built |
 | Power at 200 MHz with buffers (power) | ≤ 6 mW | 6.76 mW | | | X and E | open |
@@ -77,28 +77,28 @@ open stands on `signoff/pending` with its reason.
 The power figure holds the transistor loop in lock with its 16 lane loads
 (schematic with the extracted pfd_dyn and bias_rep) and adds a gate-level
 estimate of dll_ctrl at 50 MHz from OpenSTA with every input toggling once
-in ten cycles (0.15 mW, estimate). Bench agree at ff gave no value,
-because the operating point of its transistor loop ended in a singular
-matrix (design failures section 15.7).
+in ten cycles (0.15 mW, estimate). Bench agree at ff gives a value since
+bias_rep's reference resistor is drawn as one bar (design failures
+section 15.7).
 
 The project's own rows add the block budgets. Their figures from the same
 run are in the table below.
 
 | Row (bench) | Limit | tt | ss | ff | State |
 |---|---|---|---|---|---|
-| Buffer skew, two buffers on one tap, 8 seeds (phase_buf) | ≤ 6 ps | 8.4 to 62.0 ps | 12.0 to 78.9 ps | 4.9 to 42.3 ps | open |
+| Buffer skew, two buffers on one tap, 8 seeds (phase_buf) | ≤ 6 ps | 9.8 to 60.9 ps | 11.2 to 76.7 ps | 6.5 to 40.9 ps | open |
 | Buffer delay change for a 20 mV supply step (phase_buf) | ≤ 3 ps | 3.27 ps | 5.50 ps | 2.20 ps | open |
-| vbn settling with every gate on vbn (bias) | ≤ 5 ns | 3.17 ns | 4.05 ns | 2.44 ns | met |
-| Project bandwidth window (model) | 1.5 to 4 % | 1.94 to 2.46 % | 1.36 to 1.84 % | 2.48 to 3.22 % | open at ss |
+| vbn settling with every gate on vbn (bias) | ≤ 5 ns | 3.18 ns | 4.07 ns | 2.44 ns | met |
+| Project bandwidth window (model) | 1.5 to 4 % | 1.94 to 2.47 % | 1.36 to 1.84 % | 2.44 to 3.22 % | open at ss |
 | Largest fitted loop gain a cycle (model) | ≤ 0.19 | 0.155 | 0.116 | 0.202 | open at ff |
 | Lock on release at the highest gain (model) | ≤ 1.2 T | 1.10 T | 1.01 T | 1.27 T | open at ff |
 | Lock held through the first cycle at 1.25 T (first_pulse) | 1 | 0 | 0 | | open |
-| Loop error less the front end's zero-charge skew (loop) | ≤ 5 ps | 13.3 ps | 7.17 ps | 16.12 ps | open |
+| Loop error less the front end's zero-charge skew (loop) | ≤ 5 ps | 13.0 ps | 7.17 ps | 7.59 ps | open |
 | Pump zero-charge skew (pfd_cp) | ≤ 8 ps | 3.46 ps | 7.28 ps | 1.20 ps | met |
 | Lag held 200 ns, stop past the fast preset (railed_lag) | ≤ 80 mV | 163 mV | 133 mV | 195 mV | open |
 
-Buffer skew gave no value in 6 of its 48 runs (section 15.7), and its
-range is over the runs that gave one.
+Every one of bench phase_buf's 48 runs gave a value, where 6 gave none in
+the run before the resistor was redrawn (section 15.7).
 
 The table below sets rows of three CI runs side by side: every block a
 schematic (S, commit b490639), pfd_dyn extracted (X1, commit 37aee38) and
@@ -156,7 +156,7 @@ below gives the figures of the CI run named in section 2.
 
 | Block | Area | Wiring | DRC | LVS | Bench on the extraction | Limit | tt | ss | ff | State |
 |---|---|---|---|---|---|---|---|---|---|---|
-| pfd_dyn | 124.9 µm² | 24.8 fF | clean | match | up less dn pulse width (pfd_edges) | ≤ 3 ps | 0.60 ps | 0.69 ps | 1.22 ps | met |
+| pfd_dyn | 124.9 µm² | 24.8 fF | clean | match | up less dn pulse width, cp_sb on its outputs (pfd_edges) | ≤ 3 ps | 0.60 ps | 0.69 ps | 1.22 ps | met |
 | cp_sb | 4,294.7 µm² | 517.0 fF | clean | open | pump offset, worst of 4 bands at 2 presets (pump_charge) | ≤ 5 ps | no value | no value | 140.5 ps | open |
 | bias_rep | 870.5 µm² | 106.0 fF | clean | match | vbn settling after a 20 mV step with every gate on vbn (bias_step) | ≤ 5 ns | 3.36 ns | 4.29 ns | 2.58 ns | met |
 
