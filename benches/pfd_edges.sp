@@ -24,24 +24,12 @@ xlane out vdd vss lane_load
 .ends ck_driver
 
 * ------------------------------------------------------------------
-* cp_sb's input gate on up or dn, with what it drives
+* The pump on up and dn
 * ------------------------------------------------------------------
 
-* The nand's other inputs are held at their enabled level, as in lock.
-.subckt pump_input in vdd vss
-xpg1  in_n  in   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-xpg2  in_n  vdd  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-xpg7  in_n  vdd  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-xng1  in_n  in   g1   vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.22  pd=3.58 ps=1.79
-xng2  g1    vdd  g2   vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.22  as=0.22  pd=1.79 ps=1.79
-xng7  g2    vdd  vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.22  as=0.435 pd=1.79 ps=3.58
-xpa1  a1    in_n vdd  vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-xna1  a1    in_n vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnb0  in_n  vdd  b1   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpb0  in_n  vss  b1   vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-xpb2  b2    b1   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-xnb2  b2    b1   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-.ends pump_input
+* cp_sb's own drivers load the detector. vbn at vss leaves the pump
+* without current, which its input stages don't see.
+.include $ROOT/circuits/cp_sb.sp
 
 * ------------------------------------------------------------------
 * Detector under test, with lock high and no override
@@ -54,8 +42,9 @@ rlock  vdd    lock   1k
 rlead  lead   vss    1k
 rlag   lag    vss    1k
 xpfd   ckref  ckfb   lead lag lock up dn vdd vss pfd_dyn
-xup    up     vdd    vss  pump_input
-xdn    dn     vdd    vss  pump_input
+rhold  vdd    vctrl  100k
+rlow   vctrl  vss    100k
+xpump  up dn vctrl vss vss vss vss vss rail vdd vss cp_sb
 .ends pfd_under_test
 
 * ------------------------------------------------------------------

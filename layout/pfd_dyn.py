@@ -6,7 +6,8 @@
 Every column is a pfet and an nfet on one poly gate. The reference
 half (columns 1 to 5) and the feedback half (columns 9 to 13) are
 mirror images about the reset gate (columns 6 to 8), and the override
-inverters (columns 14 and 15) close the row on the right.
+inverters (columns 14 and 15) and the reset delay (columns 16 and 17)
+close the row on the right.
 """
 
 import os
@@ -28,44 +29,51 @@ COLUMNS = [
     ("br",     2, 2),      # 2  xp4r xn4r
     ("ar",     2, 1),      # 3  xp3r xn3r
     ("ckref",  1, 1),      # 4  xp1r xn2r
-    ("rst",    1, 1),      # 5  xp2r xn1r
+    ("rst_d",  1, 1),      # 5  xp2r xn1r
     ("br",     4, 2),      # 6  xp8  xn8
     ("bf",     4, 2),      # 7  xp9  xn9
     ("lock",   2, 2),      # 8  xp14 xn14
-    ("rst",    1, 1),      # 9  xp2f xn1f
+    ("rst_d",  1, 1),      # 9  xp2f xn1f
     ("ckfb",   1, 1),      # 10 xp1f xn2f
     ("af",     2, 1),      # 11 xp3f xn3f
     ("bf",     2, 2),      # 12 xp4f xn4f
     ("lead_n", 2, 2),      # 13 xp5f xn5f
     ("lag",    1, 0.5),    # 14 xp6  xn6
     ("lead",   1, 0.5),    # 15 xp7  xn7
+    ("rst",    1, 0.5),    # 16 xp10 xn10
+    ("rst_m",  1, 0.5),    # 17 xp11 xn11
 ]
 
-# Diffusion between columns, gap 0 (left end) to gap 15 (right end).
+# Diffusion between columns, gap 0 (left end) to gap 17 (right end).
 # ("c", net) shared and contacted, ("u",) shared without contact,
 # ("b", left, right) broken with a contact on each side, ("e", net) end.
 PFET_GAPS = [
     ("e", "vdd"), ("c", "up"), ("c", "vdd"), ("b", "br", "vdd"),
     ("u",), ("b", "ar", "vdd"), ("u",), ("c", "rst"),
     ("b", "vdd", "af"), ("u",), ("b", "vdd", "bf"), ("c", "vdd"),
-    ("c", "dn"), ("b", "vdd", "lag_n"), ("c", "vdd"), ("e", "lead_n"),
+    ("c", "dn"), ("b", "vdd", "lag_n"), ("c", "vdd"), ("b", "lead_n", "rst_m"),
+    ("c", "vdd"), ("e", "rst_d"),
 ]
 NFET_GAPS = [
     ("e", "vss"), ("u",), ("b", "up", "vss"), ("u",),
     ("b", "br", "vss"), ("b", "ar", "rx"), ("c", "rst"), ("c", "rx"),
     ("b", "vss", "af"), ("b", "vss", "bf"), ("u",), ("b", "vss", "dn"),
-    ("u",), ("b", "vss", "lag_n"), ("c", "vss"), ("e", "lead_n"),
+    ("u",), ("b", "vss", "lag_n"), ("c", "vss"), ("b", "lead_n", "rst_m"),
+    ("c", "vss"), ("e", "rst_d"),
 ]
 
 # Horizontal met2 tracks over the pfet row; nets on one track never
-# overlap in x. rst and ar set the reset time, so they take the lowest
-# tracks, and static lag_n runs between ar and br, which move in
-# opposite directions during reset.
+# overlap in x. ar sets the reset time, so it takes a low track, and
+# static lag_n runs between ar and br, which move in opposite directions
+# during reset. rst and rst_d, whose delay sets the overlap, take the two
+# top tracks.
 TRACKS = {
-    "up": 0, "rst": 0, "dn": 0,
+    "up": 0, "dn": 0, "rst_m": 0,
     "ar": 1, "af": 1, "lead_n": 1,
     "lag_n": 2,
     "br": 3, "bf": 3,
+    "rst": 4,
+    "rst_d": 5,
 }
 INPUTS = ["ckref", "ckfb", "lock", "lag", "lead"]
 
@@ -85,7 +93,7 @@ Y_NDIFF_TOP = 2.5
 Y_GATE_PAD  = 2.8
 Y_PDIFF_BOT = 3.15     # 0.235 from the poly contacts (licon.9 with psdm.5a)
 Y_NWELL_BOT = 2.9
-Y_TRACK     = [3.45, 3.9, 4.35, 4.8]
+Y_TRACK     = [3.45, 3.9, 4.35, 4.8, 5.25, 5.7]
 Y_RX_TRACK  = 1.5
 Y_VDD       = Y_PDIFF_BOT + max(wp for net, wp, wn in COLUMNS) + kit.DIFF_SPACE + TAP_H / 2
 
