@@ -68,24 +68,24 @@ NFET_GAPS = [
 ]
 
 # Horizontal met2 tracks over the pfet row; nets on one track never
-# overlap in x. ar sets the reset time, so it takes a low track, and
-# static lag_n runs between ar and br, which move in opposite directions
-# during reset. rst and rst_d, whose delay sets the overlap, take the two
-# top tracks.
+# overlap in x. ar sets the reset time, so it takes a low track. br and
+# bf run between ar (mirrored) and static lag_n, which spans both halves,
+# so each sees the same neighbours. rst and rst_d, whose delay sets the
+# overlap, take the two top tracks, which only the mirrored bridge risers
+# cross.
 TRACKS = {
     "up": 0, "dn": 0, "rst_m": 0,
     "ar": 1, "af": 1, "lead_n": 1,
-    "lag_n": 2,
-    "br": 3, "bf": 3,
+    "br": 2, "bf": 2,
+    "lag_n": 3,
     "rst": 4,
     "rst_d": 5,
 }
 INPUTS = ["ckref", "ckfb", "lock", "lag", "lead"]
 
-# br and bf cross in the reset gate: each runs on track 3 to its outer
-# stack column and bridges on met3 to its inner column on the far side.
-# Net, near column, far column (indices from 0), met3 height. The two
-# bridges, their via stacks and their risers are mirror images, so only
+# br and bf cross in the reset gate. Each runs on its track to its outer
+# stack column (near) and bridges on met3 to its inner column on the far
+# side. The bridges, via stacks and risers are mirror images, and only
 # the bridge height differs.
 BRIDGES = [
     ("br", 5, 9, 6.15),
