@@ -2465,3 +2465,42 @@ stack split into two mirrored stacks. With the pump of 16.4 on its
 outputs and no delay, pfd_edges reads 0.19 (tt), 1.47 (ss) and 1.13 ps
 (ff), with up pulses of 156.6, 207.9 and 119.2 ps (signoff sim,
 extraction, commit e5e776c).
+
+The mirrored stacks were then drawn. Columns 6 to 11 hold xp8a, xp9a,
+two halves of xp14, xp8b and xp9b, with xn8, xn9 and xn14 each drawn
+below them as two parallel halves of W 1 um, so the reset gate is a
+mirror image about its centre. br and bf run on met2 to their outer
+stack columns and cross to the inner ones on met3 bridges of equal
+length, and their tracks lie between ar (or af) and static lag_n. The
+extraction gives br 4.91 fF and bf 4.94 fF of wire, and the cell grew
+from 141.2 to 154.6 um². The signoff run of pfd_dyn passes DRC, LVS and
+the planted rx fault (commit 3f8fa30). Its pfd_edges figures on the
+extraction are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Width skew
+     - Up pulse
+   * - tt
+     - 0.33 ps
+     - 304.4 ps
+   * - ss
+     - 0.46 ps
+     - 398.4 ps
+   * - ff
+     - 0.25 ps
+     - 241.8 ps
+
+The drawn pulse at ss is 398.4 ps against 264.5 ps on the schematic and
+about 220 ps needed by the pump driver. The likely cause is the wire on
+rst (5.3 fF) and rst_d (4.3 fF), which run along the row to the delay
+inverters at its right end, but it was not simulated apart. The delay
+still has to be set on the extraction.
+
+With mismatch, the seven seeded decks that signoff sim wrote for eight
+samples at ss (seeds 1 to 7, extraction) read width skews of 1.2 to
+14.5 ps, 10.2 ps rms, in plain ngspice runs. These figures include the
+mismatch of the bench's clock drivers and of cp_sb's input stages, and
+they are far above a sigma of 3 ps.
