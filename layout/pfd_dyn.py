@@ -87,6 +87,7 @@ INPUTS = ["ckref", "ckfb", "lock", "lag", "lead"]
 # stack column (near) and bridges on met3 to its inner column on the far
 # side. The bridges, via stacks and risers are mirror images, and only
 # the bridge height differs.
+# net, near column, far column (from 0), met3 height
 BRIDGES = [
     ("br", 5, 9, 6.15),
     ("bf", 10, 6, 6.8),
