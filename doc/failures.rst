@@ -2464,23 +2464,12 @@ outputs and no delay, pfd_edges reads 0.19 (tt), 1.47 (ss) and 1.13 ps
 (ff), with up pulses of 156.6, 207.9 and 119.2 ps (signoff sim,
 extraction, commit e5e776c).
 
-The delay was then drawn with the reset gate's pull-up split in two
-mirrored stacks (xp8a br over xp9a bf, xp9b bf over xp8b br), which gave
-0 ps of width skew at ss with a 264.5 ps pulse on the schematic. Columns
-6 to 11 hold xp8a, xp9a, two halves of xp14, xp8b and xp9b, with xn8,
-xn9 and xn14 each drawn as two parallel halves, so the reset gate is a
-mirror image about its centre. br and bf cross on met3 bridges of equal
-length, and their wire reads 4.91 and 4.94 fF; the cell grew from 124.9
-to 154.6 um2. The signoff run of pfd_dyn passes DRC, LVS and the planted
-rx fault, and pfd_edges on the extraction reads 0.33 (tt), 0.46 (ss) and
-0.25 ps (ff) with up pulses of 304.4, 398.4 and 241.8 ps (commit
-3f8fa30, kept in the history as ff1e6b2). The drawn pulse at ss is
-longer than the 220 ps that the driver needs, probably from the wire on
-rst and rst_d, which run to the delay inverters at the row's end (not
-simulated apart). With mismatch, seven seeded decks at ss read width
-skews of 1.2 to 14.5 ps, 10.2 ps rms, in plain ngspice runs that include
-the clock drivers' and cp_sb's input stages' mismatch, far above a sigma
-of 3 ps.
+The delay was then drawn with the pull-up split in two mirrored stacks
+(commit 3f8fa30, kept in the history as ff1e6b2): DRC, LVS and the rx
+fault pass, and pfd_edges on the extraction reads 0.33, 0.46 and 0.25 ps
+(tt, ss, ff), but with pulses of 304, 398 and 242 ps against about
+220 ps needed, and seven seeds at ss read 1.2 to 14.5 ps of width skew
+(plain ngspice on the seeded decks).
 
 16.7 The matched-leg pump moves bench model's fits
 --------------------------------------------------
