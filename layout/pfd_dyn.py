@@ -4,9 +4,10 @@
 """Draw pfd_dyn as one pfet row over one nfet row: pfd_dyn.py GDS.
 
 Every column is a pfet and an nfet on one poly gate. The reference
-half (columns 1 to 5) and the feedback half (columns 9 to 13) are
-mirror images about the reset gate (columns 6 to 8), and the override
-inverters (columns 14 and 15) close the row on the right.
+half (columns 1 to 5) and the feedback half (columns 12 to 16) are
+mirror images about the reset gate (columns 6 to 11), and the override
+inverters (columns 17 and 18) and the reset delay (columns 19 and 20)
+close the row on the right.
 """
 
 import os
@@ -28,46 +29,69 @@ COLUMNS = [
     ("br",     2, 2),      # 2  xp4r xn4r
     ("ar",     2, 1),      # 3  xp3r xn3r
     ("ckref",  1, 1),      # 4  xp1r xn2r
-    ("rst",    1, 1),      # 5  xp2r xn1r
-    ("br",     4, 2),      # 6  xp8  xn8
-    ("bf",     4, 2),      # 7  xp9  xn9
-    ("lock",   2, 2),      # 8  xp14 xn14
-    ("rst",    1, 1),      # 9  xp2f xn1f
-    ("ckfb",   1, 1),      # 10 xp1f xn2f
-    ("af",     2, 1),      # 11 xp3f xn3f
-    ("bf",     2, 2),      # 12 xp4f xn4f
-    ("lead_n", 2, 2),      # 13 xp5f xn5f
-    ("lag",    1, 0.5),    # 14 xp6  xn6
-    ("lead",   1, 0.5),    # 15 xp7  xn7
+    ("rst_d",  1, 1),      # 5  xp2r xn1r
+    ("br",     2, 1),      # 6  xp8a xn8 (half)
+    ("bf",     2, 1),      # 7  xp9a xn9 (half)
+    ("lock",   1, 1),      # 8  xp14 (half) xn14 (half)
+    ("lock",   1, 1),      # 9  xp14 (half) xn14 (half)
+    ("br",     2, 1),      # 10 xp8b xn8 (half)
+    ("bf",     2, 1),      # 11 xp9b xn9 (half)
+    ("rst_d",  1, 1),      # 12 xp2f xn1f
+    ("ckfb",   1, 1),      # 13 xp1f xn2f
+    ("af",     2, 1),      # 14 xp3f xn3f
+    ("bf",     2, 2),      # 15 xp4f xn4f
+    ("lead_n", 2, 2),      # 16 xp5f xn5f
+    ("lag",    1, 0.5),    # 17 xp6  xn6
+    ("lead",   1, 0.5),    # 18 xp7  xn7
+    ("rst",    1, 0.5),    # 19 xp10 xn10
+    ("rst_m",  1, 0.5),    # 20 xp11 xn11
 ]
 
-# Diffusion between columns, gap 0 (left end) to gap 15 (right end).
+# Diffusion between columns, gap 0 (left end) to gap 20 (right end).
 # ("c", net) shared and contacted, ("u",) shared without contact,
 # ("b", left, right) broken with a contact on each side, ("e", net) end.
 PFET_GAPS = [
     ("e", "vdd"), ("c", "up"), ("c", "vdd"), ("b", "br", "vdd"),
     ("u",), ("b", "ar", "vdd"), ("u",), ("c", "rst"),
-    ("b", "vdd", "af"), ("u",), ("b", "vdd", "bf"), ("c", "vdd"),
-    ("c", "dn"), ("b", "vdd", "lag_n"), ("c", "vdd"), ("e", "lead_n"),
+    ("c", "vdd"), ("c", "rst"), ("u",), ("b", "vdd", "af"),
+    ("u",), ("b", "vdd", "bf"), ("c", "vdd"), ("c", "dn"),
+    ("b", "vdd", "lag_n"), ("c", "vdd"), ("b", "lead_n", "rst_m"), ("c", "vdd"),
+    ("e", "rst_d"),
 ]
 NFET_GAPS = [
     ("e", "vss"), ("u",), ("b", "up", "vss"), ("u",),
     ("b", "br", "vss"), ("b", "ar", "rx"), ("c", "rst"), ("c", "rx"),
-    ("b", "vss", "af"), ("b", "vss", "bf"), ("u",), ("b", "vss", "dn"),
-    ("u",), ("b", "vss", "lag_n"), ("c", "vss"), ("e", "lead_n"),
+    ("c", "vss"), ("c", "rx"), ("c", "rst"), ("b", "rx", "af"),
+    ("b", "vss", "bf"), ("u",), ("b", "vss", "dn"), ("u",),
+    ("b", "vss", "lag_n"), ("c", "vss"), ("b", "lead_n", "rst_m"), ("c", "vss"),
+    ("e", "rst_d"),
 ]
 
 # Horizontal met2 tracks over the pfet row; nets on one track never
-# overlap in x. rst and ar set the reset time, so they take the lowest
-# tracks, and static lag_n runs between ar and br, which move in
-# opposite directions during reset.
+# overlap in x. ar sets the reset time, so it takes a low track. br and
+# bf run between ar (mirrored) and static lag_n, which spans both halves,
+# so each sees the same neighbours. rst and rst_d, whose delay sets the
+# overlap, take the two top tracks, which only the mirrored bridge risers
+# cross.
 TRACKS = {
-    "up": 0, "rst": 0, "dn": 0,
+    "up": 0, "dn": 0, "rst_m": 0,
     "ar": 1, "af": 1, "lead_n": 1,
-    "lag_n": 2,
-    "br": 3, "bf": 3,
+    "br": 2, "bf": 2,
+    "lag_n": 3,
+    "rst": 4,
+    "rst_d": 5,
 }
 INPUTS = ["ckref", "ckfb", "lock", "lag", "lead"]
+
+# br and bf cross in the reset gate. Each runs on its track to its outer
+# stack column (near) and bridges on met3 to its inner column on the far
+# side. The bridges, via stacks and risers are mirror images, and only
+# the bridge height differs.
+# net, near column, far column (from 0), met3 height
+BRIDGES = [
+    ("br", 5, 9, 6.15),
+    ("bf", 10, 6, 6.8),
+]
 
 # ------------------------------------------------------------------
 # Geometry (um)
@@ -85,15 +109,18 @@ Y_NDIFF_TOP = 2.5
 Y_GATE_PAD  = 2.8
 Y_PDIFF_BOT = 3.15     # 0.235 from the poly contacts (licon.9 with psdm.5a)
 Y_NWELL_BOT = 2.9
-Y_TRACK     = [3.45, 3.9, 4.35, 4.8]
-Y_RX_TRACK  = 1.5
-Y_VDD       = Y_PDIFF_BOT + max(wp for net, wp, wn in COLUMNS) + kit.DIFF_SPACE + TAP_H / 2
+Y_TRACK     = [3.45, 3.9, 4.35, 4.8, 5.25, 5.7]
+Y_RX_TRACK  = 1.75     # inside the li of the W 1 halves
+Y_RISER_TOP = 6.8      # every bridge riser ends here, so br and bf carry equal met1
+Y_VDD       = 7.35     # rail clear of the bridge via pads
 
 M1_PAD      = 0.23     # met1 over one mcon
 M1_WIRE     = 0.14
 M2_WIRE     = 0.14
 VIA_PAD_W   = 0.26
 VIA_PAD_L   = 0.32
+VIA2_PAD    = 0.37     # met2 around via1 and via2 both ways
+M3_PAD      = 0.33
 
 
 def um(value):
@@ -122,7 +149,7 @@ class Drawing:
         self.top.shapes(index).insert(db.Text(net, db.Trans(um((x0 + x1) / 2), um((y0 + y1) / 2))))
 
     def write(self, path):
-        merged = (kit.DIFF, kit.TAP, kit.POLY, kit.LI, kit.MET1, kit.MET2, kit.NWELL,
+        merged = (kit.DIFF, kit.TAP, kit.POLY, kit.LI, kit.MET1, kit.MET2, kit.MET3, kit.NWELL,
                   kit.NSDM, kit.PSDM, kit.NPC)
         for layer, region in self.shapes.items():
             if layer in merged:
@@ -267,7 +294,7 @@ def riser(draw, x, y_from, y_to):
     draw.rect(kit.MET1, x - M1_WIRE / 2, min(y_from, y_to), x + M1_WIRE / 2, max(y_from, y_to))
 
 
-def wire(draw, pads, psites, nsites):
+def wire(draw, centres, pads, psites, nsites):
     """Tie each net's gate pads and contacts to its met2 track.
 
     Metal is kept to the via stacks and the risers between them, because
@@ -290,10 +317,13 @@ def wire(draw, pads, psites, nsites):
         mcon(draw, x, low)
         riser(draw, x, low, y)
         points.setdefault(net, set()).add(x)
+    far = {net: centres[column] for net, near, column, height in BRIDGES}
     for net, xs in pads.items():
         if net not in TRACKS:
             continue
         for x in xs:
+            if far.get(net) == x:
+                continue
             riser(draw, x, Y_GATE_PAD, Y_TRACK[TRACKS[net]])
             points.setdefault(net, set()).add(x)
     for net, xs in points.items():
@@ -304,8 +334,19 @@ def wire(draw, pads, psites, nsites):
     return points
 
 
+def wire_bridges(draw, centres):
+    for net, near, far, height in BRIDGES:
+        xs = (centres[near], centres[far])
+        for x in xs:
+            riser(draw, x, Y_GATE_PAD, Y_RISER_TOP)
+            via(draw, x, height)
+            draw.centred(kit.MET2, x, height, VIA2_PAD, VIA2_PAD)
+            draw.centred(kit.VIA2, x, height, kit.VIA2_SIZE, kit.VIA2_SIZE)
+        draw.rect(kit.MET3, min(xs) - M3_PAD / 2, height - M3_PAD / 2, max(xs) + M3_PAD / 2, height + M3_PAD / 2)
+
+
 def wire_rx(draw, nsites):
-    """The nfet stack node rx sits on both sides of xn9."""
+    """The stack node rx lies between every reset nfet and a lock half."""
     xs = [x for net, x, bottom, top in nsites if net == "rx"]
     for x in xs:
         mcon(draw, x, Y_RX_TRACK)
@@ -350,6 +391,9 @@ def draw_rails(draw, width):
 def draw_ports(draw, pads, points):
     for net in INPUTS:
         x = pads[net][0]
+        if len(pads[net]) > 1:
+            # both lock halves, tied along the pad row
+            draw.rect(kit.MET1, x, Y_GATE_PAD - M1_PAD / 2, pads[net][-1], Y_GATE_PAD + M1_PAD / 2)
         draw.rect(kit.MET1, x - M1_PAD / 2, Y_GATE_PAD - 0.2, x + M1_PAD / 2, Y_GATE_PAD + 0.2)
         draw.label(net, kit.MET1, kit.MET1_PIN, kit.MET1_LABEL,
                    x - 0.07, Y_GATE_PAD - 0.07, x + 0.07, Y_GATE_PAD + 0.07)
@@ -364,7 +408,8 @@ def main(path):
     psites = draw_row(draw, centres, PFET_GAPS, [wp for net, wp, wn in COLUMNS], True)
     nsites = draw_row(draw, centres, NFET_GAPS, [wn for net, wp, wn in COLUMNS], False)
     pads = draw_gates(draw, centres)
-    points = wire(draw, pads, psites, nsites)
+    points = wire(draw, centres, pads, psites, nsites)
+    wire_bridges(draw, centres)
     wire_rx(draw, nsites)
     draw_rails(draw, width)
     draw_ports(draw, pads, points)
