@@ -4,10 +4,10 @@
 """Draw pfd_dyn as one pfet row over one nfet row: pfd_dyn.py GDS.
 
 Every column is a pfet and an nfet on one poly gate. The reference
-half (columns 1 to 5) and the feedback half (columns 12 to 16) are
-mirror images about the reset gate (columns 6 to 11), and the override
-inverters (columns 17 and 18) and the reset delay (columns 19 and 20)
-close the row on the right.
+half (columns 1 to 5) and the feedback half (columns 16 to 20) are
+mirror images about the reset gate (columns 6 to 15), which holds the
+reset delay in its centre (columns 9 to 12). The override inverters
+(columns 21 and 22) close the row on the right.
 """
 
 import os
@@ -27,55 +27,58 @@ CELL = "pfd_dyn"
 COLUMNS = [
     ("lag_n",  2, 2),      # 1  xp5r xn5r
     ("br",     2, 2),      # 2  xp4r xn4r
-    ("ar",     2, 1),      # 3  xp3r xn3r
+    ("ar",     4, 1),      # 3  xp3r xn3r
     ("ckref",  1, 1),      # 4  xp1r xn2r
-    ("rst_d",  1, 1),      # 5  xp2r xn1r
-    ("br",     2, 1),      # 6  xp8a xn8 (half)
-    ("bf",     2, 1),      # 7  xp9a xn9 (half)
-    ("lock",   1, 1),      # 8  xp14 (half) xn14 (half)
-    ("lock",   1, 1),      # 9  xp14 (half) xn14 (half)
-    ("br",     2, 1),      # 10 xp8b xn8 (half)
-    ("bf",     2, 1),      # 11 xp9b xn9 (half)
-    ("rst_d",  1, 1),      # 12 xp2f xn1f
-    ("ckfb",   1, 1),      # 13 xp1f xn2f
-    ("af",     2, 1),      # 14 xp3f xn3f
-    ("bf",     2, 2),      # 15 xp4f xn4f
-    ("lead_n", 2, 2),      # 16 xp5f xn5f
-    ("lag",    1, 0.5),    # 17 xp6  xn6
-    ("lead",   1, 0.5),    # 18 xp7  xn7
-    ("rst",    1, 0.5),    # 19 xp10 xn10
-    ("rst_m",  1, 0.5),    # 20 xp11 xn11
+    ("rst_d",  1, 1.5),    # 5  xp2r xn1r
+    ("br",     4, 0.5),    # 6  xp8a xn8 (half)
+    ("bf",     4, 0.5),    # 7  xp9a xn9 (half)
+    ("lock",   1, 0.5),    # 8  xp14 (half) xn14 (half)
+    ("rst",    1.5, 0.75), # 9  xp10a xn10a
+    ("rst_m",  2, 1),      # 10 xp11a xn11a
+    ("rst_m",  2, 1),      # 11 xp11b xn11b
+    ("rst",    1.5, 0.75), # 12 xp10b xn10b
+    ("lock",   1, 0.5),    # 13 xp14 (half) xn14 (half)
+    ("br",     4, 0.5),    # 14 xp8b xn8 (half)
+    ("bf",     4, 0.5),    # 15 xp9b xn9 (half)
+    ("rst_d",  1, 1.5),    # 16 xp2f xn1f
+    ("ckfb",   1, 1),      # 17 xp1f xn2f
+    ("af",     4, 1),      # 18 xp3f xn3f
+    ("bf",     2, 2),      # 19 xp4f xn4f
+    ("lead_n", 2, 2),      # 20 xp5f xn5f
+    ("lag",    1, 0.5),    # 21 xp6  xn6
+    ("lead",   1, 0.5),    # 22 xp7  xn7
 ]
 
-# Diffusion between columns, gap 0 (left end) to gap 20 (right end).
+# Diffusion between columns, gap 0 (left end) to gap 22 (right end).
 # ("c", net) shared and contacted, ("u",) shared without contact,
 # ("b", left, right) broken with a contact on each side, ("e", net) end.
 PFET_GAPS = [
     ("e", "vdd"), ("c", "up"), ("c", "vdd"), ("b", "br", "vdd"),
     ("u",), ("b", "ar", "vdd"), ("u",), ("c", "rst"),
-    ("c", "vdd"), ("c", "rst"), ("u",), ("b", "vdd", "af"),
+    ("b", "vdd", "rst_m"), ("c", "vdd"), ("c", "rst_d"), ("c", "vdd"), ("b", "rst_m", "vdd"),
+    ("c", "rst"), ("u",), ("b", "vdd", "af"),
     ("u",), ("b", "vdd", "bf"), ("c", "vdd"), ("c", "dn"),
-    ("b", "vdd", "lag_n"), ("c", "vdd"), ("b", "lead_n", "rst_m"), ("c", "vdd"),
-    ("e", "rst_d"),
+    ("b", "vdd", "lag_n"), ("c", "vdd"), ("e", "lead_n"),
 ]
 NFET_GAPS = [
     ("e", "vss"), ("u",), ("b", "up", "vss"), ("u",),
     ("b", "br", "vss"), ("b", "ar", "rx"), ("c", "rst"), ("c", "rx"),
-    ("c", "vss"), ("c", "rx"), ("c", "rst"), ("b", "rx", "af"),
+    ("b", "vss", "rst_m"), ("c", "vss"), ("c", "rst_d"), ("c", "vss"), ("b", "rst_m", "vss"),
+    ("c", "rx"), ("c", "rst"), ("b", "rx", "af"),
     ("b", "vss", "bf"), ("u",), ("b", "vss", "dn"), ("u",),
-    ("b", "vss", "lag_n"), ("c", "vss"), ("b", "lead_n", "rst_m"), ("c", "vss"),
-    ("e", "rst_d"),
+    ("b", "vss", "lag_n"), ("c", "vss"), ("e", "lead_n"),
 ]
 
 # Horizontal met2 tracks over the pfet row; nets on one track never
 # overlap in x. ar sets the reset time, so it takes a low track. br and
 # bf run between ar (mirrored) and static lag_n, which spans both halves,
 # so each sees the same neighbours. rst and rst_d, whose delay sets the
-# overlap, take the two top tracks, which only the mirrored bridge risers
-# cross.
+# overlap, take the two top tracks, and the delay in the centre keeps
+# them short. lock ties its halves across the delay on the free middle
+# of the ar track.
 TRACKS = {
     "up": 0, "dn": 0, "rst_m": 0,
-    "ar": 1, "af": 1, "lead_n": 1,
+    "ar": 1, "af": 1, "lead_n": 1, "lock": 1,
     "br": 2, "bf": 2,
     "lag_n": 3,
     "rst": 4,
@@ -86,11 +89,13 @@ INPUTS = ["ckref", "ckfb", "lock", "lag", "lead"]
 # br and bf cross in the reset gate. Each runs on its track to its outer
 # stack column (near) and bridges on met3 to its inner column on the far
 # side. The bridges, via stacks and risers are mirror images, and only
-# the bridge height differs.
+# the bridge height differs. Both bridges sit at least 1.1 um above the
+# top track, because a via pad next to rst_d or rst couples that
+# switching net into one half only and skews the pulse widths.
 # net, near column, far column (from 0), met3 height
 BRIDGES = [
-    ("br", 5, 9, 6.15),
-    ("bf", 10, 6, 6.8),
+    ("br", 5, 13, 6.8),
+    ("bf", 14, 6, 7.45),
 ]
 
 # ------------------------------------------------------------------
@@ -110,9 +115,9 @@ Y_GATE_PAD  = 2.8
 Y_PDIFF_BOT = 3.15     # 0.235 from the poly contacts (licon.9 with psdm.5a)
 Y_NWELL_BOT = 2.9
 Y_TRACK     = [3.45, 3.9, 4.35, 4.8, 5.25, 5.7]
-Y_RX_TRACK  = 1.75     # inside the li of the W 1 halves
-Y_RISER_TOP = 6.8      # every bridge riser ends here, so br and bf carry equal met1
-Y_VDD       = 7.35     # rail clear of the bridge via pads
+Y_RX_TRACK  = 2.25     # inside the li of the W 0.5 halves
+Y_RISER_TOP = 7.45     # every bridge riser ends here, so br and bf carry equal met1
+Y_VDD       = 8.3      # rail clear of the bridge via pads
 
 M1_PAD      = 0.23     # met1 over one mcon
 M1_WIRE     = 0.14
@@ -391,9 +396,6 @@ def draw_rails(draw, width):
 def draw_ports(draw, pads, points):
     for net in INPUTS:
         x = pads[net][0]
-        if len(pads[net]) > 1:
-            # both lock halves, tied along the pad row
-            draw.rect(kit.MET1, x, Y_GATE_PAD - M1_PAD / 2, pads[net][-1], Y_GATE_PAD + M1_PAD / 2)
         draw.rect(kit.MET1, x - M1_PAD / 2, Y_GATE_PAD - 0.2, x + M1_PAD / 2, Y_GATE_PAD + 0.2)
         draw.label(net, kit.MET1, kit.MET1_PIN, kit.MET1_LABEL,
                    x - 0.07, Y_GATE_PAD - 0.07, x + 0.07, Y_GATE_PAD + 0.07)
