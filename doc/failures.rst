@@ -2464,12 +2464,20 @@ outputs and no delay, pfd_edges reads 0.19 (tt), 1.47 (ss) and 1.13 ps
 (ff), with up pulses of 156.6, 207.9 and 119.2 ps (signoff sim,
 extraction, commit e5e776c).
 
-The delay was then drawn with the pull-up split in two mirrored stacks
-(commit 3f8fa30, kept in the history as ff1e6b2): DRC, LVS and the rx
-fault pass, and pfd_edges on the extraction reads 0.33, 0.46 and 0.25 ps
-(tt, ss, ff), but with pulses of 304, 398 and 242 ps against about
-220 ps needed, and seven seeds at ss read 1.2 to 14.5 ps of width skew
-(plain ngspice on the seeded decks).
+The first drawing of the split stacks (commit 34a41c3) read extracted
+pulses of 304, 398 and 242 ps (tt, ss, ff), slowed by about 5 fF of
+wire on each of rst and rst_d. The delay now sits in the centre of the
+reset gate as mirrored fingers, the reset stages are wider (pull-up
+stacks, xp3r and xp3f at W 4 um, xn1r and xn1f at 1.5 um), the reset
+pull-down nfets are W 1 um, and both bridges sit clear of the rst and
+rst_d tracks. The signoff run of pfd_dyn on commit 76802d8 passes DRC,
+LVS, the rx fault and pfd_skew at 188.05 um2, and its pfd_edges on the
+extraction reads 0.38, 0.56 and 0.24 ps of width skew with up pulses of
+180.5, 240.7 and 135.5 ps (tt, ss, ff). Eight seeds at ss read 0.15, 2.22, 0.90, 2.03, 9.74, 15.46,
+14.10 and 3.86 ps (signoff sim, 8 samples). In the seeded deck of
+seed 6, rerun in plain ngspice, the reference half's evaluate from ckref
+to br is 11.2 ps slower than the feedback half's, so that spread comes
+from the evaluate nfets rather than the reset.
 
 16.7 The matched-leg pump moves bench model's fits
 --------------------------------------------------
