@@ -4,10 +4,9 @@
 """Draw pfd_dyn as one pfet row over one nfet row: pfd_dyn.py GDS.
 
 Every column is a pfet and an nfet on one poly gate. The reference
-half (columns 1 to 5) and the feedback half (columns 16 to 20) are
-mirror images about the reset gate (columns 6 to 15), which holds the
-reset delay in its centre (columns 9 to 12). The override inverters
-(columns 21 and 22) close the row on the right.
+half with its override inverter (columns 1 to 6) and the feedback half
+(columns 17 to 22) are mirror images about the reset gate (columns 7
+to 16), which holds the reset delay in its centre (columns 10 to 13).
 """
 
 import os
@@ -25,27 +24,27 @@ CELL = "pfd_dyn"
 # ------------------------------------------------------------------
 
 COLUMNS = [
-    ("lag_n",  2, 2),      # 1  xp5r xn5r
-    ("br",     2, 2),      # 2  xp4r xn4r
-    ("ar",     4, 1),      # 3  xp3r xn3r
-    ("ckref",  1, 1),      # 4  xp1r xn2r
-    ("rst_d",  1, 1.5),    # 5  xp2r xn1r
-    ("br",     4, 0.5),    # 6  xp8a xn8 (half)
-    ("bf",     4, 0.5),    # 7  xp9a xn9 (half)
-    ("lock",   1, 0.5),    # 8  xp14 (half) xn14 (half)
-    ("rst",    1.5, 0.75), # 9  xp10a xn10a
-    ("rst_m",  2, 1),      # 10 xp11a xn11a
-    ("rst_m",  2, 1),      # 11 xp11b xn11b
-    ("rst",    1.5, 0.75), # 12 xp10b xn10b
-    ("lock",   1, 0.5),    # 13 xp14 (half) xn14 (half)
-    ("br",     4, 0.5),    # 14 xp8b xn8 (half)
-    ("bf",     4, 0.5),    # 15 xp9b xn9 (half)
-    ("rst_d",  1, 1.5),    # 16 xp2f xn1f
-    ("ckfb",   1, 1),      # 17 xp1f xn2f
-    ("af",     4, 1),      # 18 xp3f xn3f
-    ("bf",     2, 2),      # 19 xp4f xn4f
-    ("lead_n", 2, 2),      # 20 xp5f xn5f
-    ("lag",    1, 0.5),    # 21 xp6  xn6
+    ("lag",    1, 0.5),    # 1  xp6  xn6
+    ("lag_n",  2, 2),      # 2  xp5r xn5r
+    ("br",     2, 2),      # 3  xp4r xn4r
+    ("ar",     4, 1),      # 4  xp3r xn3r
+    ("ckref",  1, 1),      # 5  xp1r xn2r
+    ("rst_d",  1, 1.5),    # 6  xp2r xn1r
+    ("br",     4, 0.5),    # 7  xp8a xn8 (half)
+    ("bf",     4, 0.5),    # 8  xp9a xn9 (half)
+    ("lock",   1, 0.5),    # 9  xp14 (half) xn14 (half)
+    ("rst",    1.5, 0.75), # 10 xp10a xn10a
+    ("rst_m",  2, 1),      # 11 xp11a xn11a
+    ("rst_m",  2, 1),      # 12 xp11b xn11b
+    ("rst",    1.5, 0.75), # 13 xp10b xn10b
+    ("lock",   1, 0.5),    # 14 xp14 (half) xn14 (half)
+    ("br",     4, 0.5),    # 15 xp8b xn8 (half)
+    ("bf",     4, 0.5),    # 16 xp9b xn9 (half)
+    ("rst_d",  1, 1.5),    # 17 xp2f xn1f
+    ("ckfb",   1, 1),      # 18 xp1f xn2f
+    ("af",     4, 1),      # 19 xp3f xn3f
+    ("bf",     2, 2),      # 20 xp4f xn4f
+    ("lead_n", 2, 2),      # 21 xp5f xn5f
     ("lead",   1, 0.5),    # 22 xp7  xn7
 ]
 
@@ -53,34 +52,30 @@ COLUMNS = [
 # ("c", net) shared and contacted, ("u",) shared without contact,
 # ("b", left, right) broken with a contact on each side, ("e", net) end.
 PFET_GAPS = [
-    ("e", "vdd"), ("c", "up"), ("c", "vdd"), ("b", "br", "vdd"),
+    ("e", "lag_n"), ("c", "vdd"), ("c", "up"), ("c", "vdd"), ("b", "br", "vdd"),
     ("u",), ("b", "ar", "vdd"), ("u",), ("c", "rst"),
     ("b", "vdd", "rst_m"), ("c", "vdd"), ("c", "rst_d"), ("c", "vdd"), ("b", "rst_m", "vdd"),
     ("c", "rst"), ("u",), ("b", "vdd", "af"),
-    ("u",), ("b", "vdd", "bf"), ("c", "vdd"), ("c", "dn"),
-    ("b", "vdd", "lag_n"), ("c", "vdd"), ("e", "lead_n"),
+    ("u",), ("b", "vdd", "bf"), ("c", "vdd"), ("c", "dn"), ("c", "vdd"), ("e", "lead_n"),
 ]
 NFET_GAPS = [
-    ("e", "vss"), ("u",), ("b", "up", "vss"), ("u",),
+    ("e", "lag_n"), ("c", "vss"), ("u",), ("b", "up", "vss"), ("u",),
     ("b", "br", "vss"), ("b", "ar", "rx"), ("c", "rst"), ("c", "rx"),
     ("b", "vss", "rst_m"), ("c", "vss"), ("c", "rst_d"), ("c", "vss"), ("b", "rst_m", "vss"),
     ("c", "rx"), ("c", "rst"), ("b", "rx", "af"),
-    ("b", "vss", "bf"), ("u",), ("b", "vss", "dn"), ("u",),
-    ("b", "vss", "lag_n"), ("c", "vss"), ("e", "lead_n"),
+    ("b", "vss", "bf"), ("u",), ("b", "vss", "dn"), ("u",), ("c", "vss"), ("e", "lead_n"),
 ]
 
 # Horizontal met2 tracks over the pfet row; nets on one track never
-# overlap in x. ar sets the reset time, so it takes a low track. br and
-# bf run between ar (mirrored) and static lag_n, which spans both halves,
-# so each sees the same neighbours. rst and rst_d, whose delay sets the
-# overlap, take the two top tracks, and the delay in the centre keeps
-# them short. lock ties its halves across the delay on the free middle
-# of the ar track.
+# overlap in x. ar sets the reset time, so it takes a low track. Track 3
+# is left empty, which keeps the switching rst and rst_d off br and bf.
+# rst and rst_d, whose delay sets the overlap, take the two top tracks,
+# and the delay in the centre keeps them short. lock ties its halves
+# across the delay on the free middle of the ar track.
 TRACKS = {
     "up": 0, "dn": 0, "rst_m": 0,
-    "ar": 1, "af": 1, "lead_n": 1, "lock": 1,
+    "lag_n": 1, "lead_n": 1, "ar": 1, "af": 1, "lock": 1,
     "br": 2, "bf": 2,
-    "lag_n": 3,
     "rst": 4,
     "rst_d": 5,
 }
@@ -94,8 +89,8 @@ INPUTS = ["ckref", "ckfb", "lock", "lag", "lead"]
 # switching net into one half only and skews the pulse widths.
 # net, near column, far column (from 0), met3 height
 BRIDGES = [
-    ("br", 5, 13, 6.8),
-    ("bf", 14, 6, 7.45),
+    ("br", 6, 14, 6.8),
+    ("bf", 15, 7, 7.45),
 ]
 
 # ------------------------------------------------------------------
