@@ -2467,17 +2467,18 @@ extraction, commit e5e776c).
 The first drawing of the split stacks (commit 34a41c3) read extracted
 pulses of 304, 398 and 242 ps (tt, ss, ff), slowed by about 5 fF of
 wire on each of rst and rst_d. The delay now sits in the centre of the
-reset gate as mirrored fingers, the reset stages are wider (pull-up
-stacks, xp3r and xp3f at W 4 um, xn1r and xn1f at 1.5 um), the reset
-pull-down nfets are W 1 um, and both bridges sit clear of the rst and
-rst_d tracks. The signoff run of pfd_dyn on commit 76802d8 passes DRC,
-LVS, the rx fault and pfd_skew at 188.05 um2, and its pfd_edges on the
-extraction reads 0.38, 0.56 and 0.24 ps of width skew with up pulses of
-180.5, 240.7 and 135.5 ps (tt, ss, ff). Eight seeds at ss read 0.15, 2.22, 0.90, 2.03, 9.74, 15.46,
-14.10 and 3.86 ps (signoff sim, 8 samples). In the seeded deck of
-seed 6, rerun in plain ngspice, the reference half's evaluate from ckref
-to br is 11.2 ps slower than the feedback half's, so that spread comes
-from the evaluate nfets rather than the reset.
+reset gate as mirrored fingers, an override inverter closes each end,
+so the row is mirrored about its centre, and the reset stages are wider
+(pull-up stacks, xp3r and xp3f at W 4 um, xn1r and xn1f at 1.5 um). The
+signoff run of pfd_dyn on commit bf14a7b passes DRC, LVS, the rx fault
+and pfd_skew at 185.44 um2, and its pfd_edges on the extraction reads
+0.012, 0.05 and 0.003 ps of width skew with up pulses of 178.8, 238.7
+and 134.2 ps (tt, ss, ff). Eight seeds at ss read 20.34, 2.31, 15.56,
+23.02, 11.01, 15.50, 5.58 and 9.72 ps (signoff sim, 8 samples). In the
+deck of seed 4, rerun in plain ngspice, the reference half's evaluate
+from ckref to br is 17.0 ps slower than the feedback half's, and 14.4 ps
+with the pull-up stacks, xp3r and xp3f back at W 2 um, so the spread
+comes from the evaluate nfets and grows with the load on br.
 
 16.7 The matched-leg pump moves bench model's fits
 --------------------------------------------------
