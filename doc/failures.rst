@@ -2513,3 +2513,17 @@ this pump's schematic (signoff sim at each corner) reads lock_ok_error 0
 at tt, ss and ff, gain_fit_check 8.5, 4.1 and 8.3 %, and the three rows
 that were missed before as before: bandwidth_window_low 1.39 % at ss,
 loop_gain_max 0.204 and model_release_lock 1.262 T at ff.
+
+A spec run with this pump's schematic in every bench (signoff run --only
+spec on commit ec6e9f6) then stopped three benches on ngspice errors:
+bench first_pulse at ss, four of bench line's eight seeds at ss and bench
+agree at ff. Each log named the Miller path's series resistor. The kit's
+xhigh_po body has a term in the square of its own voltage, and with its
+far node held only by the Miller capacitor, dynamic gmin stepping drove
+that node to about 1e183 V and overflowed the term (first_pulse, line) or
+left it singular (agree). The resistor is now a pass gate of an lvt nfet
+(W 0.42, L 0.5) and an lvt pfet (W 1, L 0.5), 13 to 19 kohm over the
+vctrl range at ss. In the fit's pump deck at ss nbias settles after each
+ramp as with an ideal 20 kohm resistor (1.4 against 1.5 mV pk-pk in the
+100 ns after the ramp), and the first_pulse deck at ss that failed runs
+without an error (plain ngspice on the decks that signoff wrote).
