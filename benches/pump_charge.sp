@@ -81,8 +81,9 @@ xnl    rail_n  rail  0    0    sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=
 * The held currents are operating points with up or dn forced. The
 * forced pulses don't serve, because vdum leaves vctrl while one side is
 * held, and the pump had not settled 2 ns into such a pulse. These
-* operating points use source stepping, because gmin stepping at ff
-* overflowed in the model of the sink amplifier's resistor.
+* operating points use source stepping. It was chosen while the sink
+* amplifier's series resistor was a kit poly resistor, which overflowed
+* under gmin stepping at ff (design failures section 16.7).
 .control
 set num_threads=1
 set worst = 0
