@@ -241,24 +241,24 @@ xpcp   cbp      cbp         vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=2  
 * ------------------------------------------------------------------
 * Fast side: out fb falls when vctrl is below the fast clamp tap. The
 * pfet pair puts its gate charge on the vdd-referenced tail, not on vss.
-xpft   ft       cbp         vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58 $ copy of xpcp, about 4 uA
-xpfa   fa       vctrl       ft     vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=1    ad=0.29  as=0.145 pd=2.58 ps=1.29 $ lvt keeps the tail saturated, 1 um2 for about 5 mV offset
-xpfb   fb       divf        ft     vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=1    ad=0.29  as=0.145 pd=2.58 ps=1.29 $ matches xpfa
-xnfa   fa       fa          vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ mirror load
-xnfb   fb       fa          vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ matches xnfa
-xpfi   fast_hit fb          vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pullup, fb high sits below vdd
+xpft   ft       cbp         vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=2    ad=2.32  as=2.32  pd=16.6 ps=16.6 $ four times xpcp, about 16 uA, trips inside 4 ns at ss through the drawn wire
+xpfa   fa       vctrl       ft     vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5  ad=0.58  as=0.29  pd=4.58 ps=2.29 $ lvt keeps the tail saturated, 1 um2 for about 5 mV offset
+xpfb   fb       divf        ft     vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5  ad=0.58  as=0.29  pd=4.58 ps=2.29 $ matches xpfa
+xnfa   fa       fa          vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58  as=0.58  pd=4.58 ps=4.58 $ mirror load, short so fb swings wide
+xnfb   fb       fa          vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58  as=0.58  pd=4.58 ps=4.58 $ matches xnfa
+xpfi   fast_hit fb          vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ fb high sits 0.3 V above this threshold at ss
 xnfi   fast_hit fb          vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ strong pulldown
 xpfo   fast_ok  fast_hit    vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ restoring inverter
 xnfo   fast_ok  fast_hit    vss    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ restoring inverter
 
 * Slow side: out sb rises when vctrl is above the slow clamp tap
-xnst   st       cbn         vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ copy of xncb, about 4 uA
-xnsa   sa       vctrl       st     vss  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29  as=0.145 pd=2.58 ps=1.29 $ 1 um2 for about 5 mV offset
-xnsb   sb       divs        st     vss  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29  as=0.145 pd=2.58 ps=1.29 $ matches xnsa
-xpsa   sa       sa          vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ mirror load
-xpsb   sb       sa          vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ matches xpsa
-xpsi   slow_ok  sb          vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ strong pullup, sb low sits above vss
-xnsi   slow_ok  sb          vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pulldown
+xnst   st       cbn         vss    vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58 ps=8.58 $ four times xncb, about 16 uA, as xpft
+xnsa   sa       vctrl       st     vss  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58  as=0.29  pd=4.58 ps=2.29 $ 1 um2 for about 5 mV offset
+xnsb   sb       divs        st     vss  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58  as=0.29  pd=4.58 ps=2.29 $ matches xnsa
+xpsa   sa       sa          vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  ad=0.58  as=0.58  pd=4.58 ps=4.58 $ mirror load, short so sb swings wide
+xpsb   sb       sa          vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  ad=0.58  as=0.58  pd=4.58 ps=4.58 $ matches xpsa
+xpsi   slow_ok  sb          vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ restoring, sb low sits well below its threshold
+xnsi   slow_ok  sb          vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ pulldown
 
 * rail = not fast_ok or not slow_ok
 xprl1  rail     fast_ok     vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ nand, drives one latch input
