@@ -460,6 +460,7 @@ def cluster_tracks(nets, extra):
 
 AXIS = 0.0
 CLUSTER_X = 0.6
+COPY_X = -3.8
 
 
 # ------------------------------------------------------------------
@@ -556,11 +557,14 @@ def dn_strip():
     core, gaps = leg("src", "src_d", "dn_off", "ps")
     columns += core + [(P("amp_d", 2.0, 2.0, True), None), (P("amp_d", 2.0, 2.0, True), None)]
     pgaps += gaps[:-1] + [("src_d", "amp_d"), "vdd", "nbias"]
-    n_row = [N("cbn", 1.0, 2.0), N("cbn", 1.0, 2.0), N("cbn", 1.0, 2.0),
-             N("vctrl", 1.0, 1.0), N("divs", 1.0, 1.0), N("fa", 1.0, 1.0), N("fa", 1.0, 1.0)]
+    # Comparator nfets. The fast mirror comes first, so fb stays short.
+    # A break needs the 3 um column steps of the leg above.
+    n_row = [N("fa", 2.0, 0.5), N("fa", 2.0, 0.5), N("divs", 2.0, 0.5),
+             N("cbn", 1.0, 2.0), N("cbn", 1.0, 2.0), N("vctrl", 2.0, 0.5),
+             N("cbn", 2.0, 2.0), N("cbn", 2.0, 2.0)]
     for index, dev in enumerate(n_row):
         columns[17 + index] = (columns[17 + index][0], dev)
-    ngaps += [None, None, "st", "vss", ("cbp", "cbn"), ("vss", "sa"), "st", ("sb", "fa"), "vss", "fb"]
+    ngaps += [None, None, "fb", "vss", ("fa", "sb"), ("st", "cbn"), "vss", ("cbp", "sa"), "st", "vss", "st"]
     ngaps += [None] * (len(pgaps) - len(ngaps))
     tracks = cluster_tracks(DN, DN_TRACKS)
     return Strip("dn", CLUSTER_X, AXIS, columns, pgaps, ngaps, tracks, flip=True, pmax=3.0, nmax=3.0,
@@ -569,17 +573,19 @@ def dn_strip():
 
 def copy_strip():
     """Clamp pfets and the copy leg under the source leg."""
-    columns = [(P("sa", 1.0, 1.0), None), (P("sa", 1.0, 1.0), None),
-               (P("divf", 1.0, 1.0, True), None), (P("vctrl", 1.0, 1.0, True), None),
-               (P("cbp", 2.0, 2.0, True), None), (P("cbp", 2.0, 2.0, True), None)]
-    pgaps = ["sb", "vdd", ("sa", "fb"), "ft", ("fa", "ft"), "vdd", ("cbp", "copy_out")]
+    # fast pair on either side of its four tail fingers, outputs next to
+    # the leg, where the fb and sb risers stand
+    tail = [(P("cbp", 2.0, 2.0, True), None)] * 4
+    columns = ([(P("cbp", 2.0, 2.0, True), None), (P("vctrl", 2.0, 0.5, True), None)] + tail
+               + [(P("divf", 2.0, 0.5, True), None), (P("sa", 2.0, 0.5), None), (P("sa", 2.0, 0.5), None)])
+    pgaps = ["cbp", ("vdd", "fa"), "ft", "vdd", "ft", "vdd", "ft", ("fb", "sa"), "vdd", ("sb", "copy_out")]
     columns += [(P("vss", 2.0, 0.35, True), None)]
     pgaps += ["copy_p"]
     core, gaps = leg("cpy", "copy_d", "vss", "copy_p")
     columns += core
     pgaps += gaps
     ngaps = [None] * len(pgaps)
-    return columns, pgaps, ngaps, leg_anchors(7)
+    return columns, pgaps, ngaps, leg_anchors(10)
 
 
 def logic_strip():
@@ -587,9 +593,9 @@ def logic_strip():
     pairs = [("preset_fast", 1, 0.5), ("preset_slow", 1, 0.5), ("fast_ok", 1, 0.5), ("free", 1, 0.5),
              ("up_off", 1, 0.5), ("slow_ok", 1, 0.5), ("free", 1, 0.5)]
     columns = [(P(gate, wp), N(gate, wn)) for gate, wp, wn in pairs]
-    columns += [(P("fb", 0.42, 0.3), N("fb", 1.0)), (P("fast_hit", 1.0), N("fast_hit", 0.5)),
+    columns += [(P("fb", 1.0), N("fb", 1.0)), (P("fast_hit", 1.0), N("fast_hit", 0.5)),
                 (P("fast_ok", 1.0), N("fast_ok", 1.0)), (P("slow_ok", 1.0), N("slow_ok", 1.0)),
-                (P("sb", 1.0), N("sb", 0.42, 0.3)),
+                (P("sb", 1.0), N("sb", 1.0)),
                 (P("preset_fast", 1.0), N("preset_fast", 0.5)),
                 (P("preset_slow", 1.0), N("preset_slow", 0.5)),
                 (P("pf_n", 2.0, 0.35, True), N("preset_fast", 2.0, 0.3)),
@@ -618,20 +624,21 @@ def logic_strip():
 UP_TRACKS = {"vctrl": 0, "cbn": 0, "nbias": 1, "oa": 2, "up_on": 2, "vbn": 2, "ns": 3,
              "copy_out": 3, "sink_d": 4, "sink_c": 4, "ot": 4, "amp_t": 4, "vdum": 5, "amp_d": 5,
              "pbias": 6, "copy_n": 6}
-DN_TRACKS = {"vdum": 0, "st": 0, "divs": 0, "fb": 0, "off_b": 0, "amp_d": 0,
+DN_TRACKS = {"vdum": 0, "cbn": 0, "off_b": 0, "amp_d": 0,
              "src_0": 1, "src_c": 1, "nbias": 1,
-             "dn_off": 2, "cbn": 2, "sb": 2,
+             "dn_off": 2, "fa": 2, "st": 2,
+             "fb": 3, "sb": 3, "sa": 3,
              "ps": 7, "src_d": 8,
-             "cbp": 4, "sa": 4, "off_a": 4, "src_b": 4,
-             "vctrl": 5, "fa": 5, "off_c": 5,
+             "divs": 4, "cbp": 4, "off_a": 4, "src_b": 4,
+             "vctrl": 5, "off_c": 5,
              "pbias": 6}
-COPY_TRACKS = {"cbp": 0, "cpy_0": 0, "off_a": 0, "cpy_c": 0,
+COPY_TRACKS = {"cpy_0": 0, "off_a": 0, "cpy_c": 0,
                "divf": 1, "copy_out": 1,
                "ft": 2, "pbias": 2,
                "vctrl": 3, "copy_d": 3, "copy_p": 2,
-               "sa": 4, "off_b": 4, "off_c": 4,
-               "sb": 5, "cpy_b": 5,
-               "fb": 6, "fa": 7, "cbn": 8}
+               "cbp": 4, "off_b": 4, "off_c": 4,
+               "sa": 5, "cpy_b": 5,
+               "fa": 6, "fb": 7, "sb": 8, "cbn": 8}
 LOGIC_TRACKS = {"free": 0, "fast_hit": 0, "rail": 0, "vsp": 0, "en_a": 0,
                 "preset_fast": 1, "band0": 1, "off_a": 1,
                 "preset_slow": 2, "band1": 2, "off_b": 2,
@@ -649,18 +656,18 @@ RISERS = [
     ("divf",     4.8,  ["copy", "bus"]),
     ("vctrl",    11.2, ["up", "dn", "copy", "logic"]),
     ("vdum",     12.4, ["up", "dn"]),
-    ("cbp",      14.0, ["dn", "copy"]),
     ("dn_off",   15.0, ["dn", "logic"]),
     ("up_on",    16.0, ["up", "logic"]),
     ("vfp",      17.2, ["logic", "bus"]),
+    ("fb",       18.05, ["dn", "copy", "logic"]),
     ("vsp",      18.9, ["logic", "bus"]),
-    ("cbn",      20.0, ["dn", "copy", "bus"]),
-    ("sa",       24.0, ["dn", "copy"]),
-    ("sb",       27.0, ["dn", "copy", "logic"]),
-    ("divs",     28.3, ["dn", "bus"]),
-    ("fb",       29.5, ["dn", "copy", "logic"]),
-    ("fa",       31.0, ["dn", "copy"]),
+    ("fa",       19.6, ["dn", "copy"]),
+    ("sb",       21.0, ["dn", "copy", "logic"]),
+    ("divs",     26.0, ["dn", "bus"]),
+    ("cbp",      29.6, ["dn", "copy"]),
+    ("sa",       31.0, ["dn", "copy"]),
     ("pbias",    34.3, ["up", "dn", "copy"]),
+    ("cbn",      35.3, ["dn", "copy", "bus"]),
     ("off_a",    36.2, ["dn", "copy", "logic"]),
     ("off_b",    38.5, ["dn", "copy", "logic"]),
     ("off_c",    40.0, ["dn", "copy", "logic"]),
@@ -784,7 +791,7 @@ def build():
     strips = {"up": up_strip(), "dn": dn_strip()}
     dn = strips["dn"]
     columns, pgaps, ngaps, anchors = copy_strip()
-    copy = Strip("copy", 0.0, 0.0, columns, pgaps, ngaps, COPY_TRACKS, pmax=2.0,
+    copy = Strip("copy", COPY_X, 0.0, columns, pgaps, ngaps, COPY_TRACKS, pmax=2.0,
                  anchors=anchors, local=("cpy_a",))
     copy.y0 = dn.y(dn.y_vdd) - copy.y_vdd
     strips["copy"] = copy
