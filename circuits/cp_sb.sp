@@ -215,7 +215,10 @@ xcdum  vdum   vss    sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF holds vdum th
 * ------------------------------------------------------------------
 * A single stage with xnsk0 as its second stage, Miller compensated
 * across xnsk0 with a series resistor. Without the resistor the loop
-* rang for over 40 ns after a vctrl ramp at tt. The tail comes from the
+* rang for over 40 ns after a vctrl ramp at tt. The resistor is a pass
+* gate, because the kit's poly resistor on the capacitor's floating node
+* overflowed its voltage term while ngspice searched for an operating
+* point. The tail comes from the
 * comparator bias and not from nbias, so the loop starts with nbias at
 * either rail.
 xnma   amp_d    copy_out    amp_t  vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16  as=0.58  pd=8.58 ps=4.29 $ lvt for input range down to the fast clamp at ss
@@ -224,7 +227,8 @@ xpma   amp_d    amp_d       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=2  
 xpmb   nbias    amp_d       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58 $ matches xpma
 xnmt   amp_t    cbn         vss    vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58 ps=8.58 $ four times xncb, about 16 uA, for bandwidth
 xcmc   nbias  comp  sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ about 0.25 pF
-xrcz   comp   copy_out  vss  sky130_fd_pr__res_xhigh_po_0p35 l=3.5 $ about 20 kohm, moves the zero into the left half plane
+xrzn   comp     vdd         copy_out vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ with xrzp 13 to 19 kohm over the vctrl range at ss, moves the zero into the left half plane
+xrzp   comp     vss         copy_out vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29  as=0.29  pd=2.58 ps=2.58 $ carries the upper vctrl range, where xrzn runs out of gate drive
 
 * ------------------------------------------------------------------
 * Comparator bias

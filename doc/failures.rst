@@ -2484,19 +2484,23 @@ cp_sb's pump_offset (17.8 ps at tt, 10.7 ps at ff, no value at ss).
 All from a clean-clone run of .ci/run on commit e5e776c, stopped before
 its end.
 
-Cause: the pump fit's idle current. Bench model reads the pump's idle
-current into vctrl from 800 ns ramps at 1 mV/ns, as the mean of a
-rising and a falling sweep. With this pump the rising sweep draws
--350 to -450 nA once vctrl passes the fast clamp (about 0.4 pF of
-displacement, where main's pump draws about -66 nA), and the two sweeps
-do not cancel: the fitted idle current swings by about 200 nA with a
-period of about 0.11 V of vctrl, which at 30 uA is about 1 fC or 33 ps a
-cycle in the model. Which node of the new pump carries that displacement
-was not found.
+Cause: the fit's reading, not the pump. The ramps run at the fit's 4 ns
+step under the trapezoidal rule, and the dummy follower's input (xnoa's
+gate on vctrl, with vdum behind it) rings from one step to the next once
+the follower starts to follow, just above the fast clamp tap: the current
+into that gate reads about +340 and -330 nA on alternate steps, and their
+mean, about 10 nA, is the gate's own C dv/dt. The fit read the current
+point by point, so each level took whichever phase lay nearest and the
+idle curve swung by about 200 nA. Shown by the fit's pump deck at tt,
+band 0, with a 0 V source in each device's connection to vctrl (plain
+ngspice on the deck that signoff sim wrote).
 
-Fix: not yet. main keeps the earlier pump and its drawing, so no row that
-is met moves. The new pump, its drawing, the twin-capacitance reader
-(scripts/node_caps.py with its tests), its planted layout fault and the
-pump_charge figure of up less dn held current are kept in the history,
-not in the tree: the circuit and bench at commit 13f96b6, the drawing,
-reader and fault at commit 550d88d.
+Fix: the fit reads each time step's current as the mean of its two ends,
+which is the charge that the rule moves in the step, and interpolates
+those means. Band 0's idle current at tt then lies within 1 nA of zero
+between the clamp taps, and a unit test puts +400 and -400 nA on
+alternate samples and reads the 2 nA idle current back. Bench model with
+this pump's schematic (signoff sim at each corner) reads lock_ok_error 0
+at tt, ss and ff, gain_fit_check 8.5, 4.1 and 8.3 %, and the three rows
+that were missed before as before: bandwidth_window_low 1.39 % at ss,
+loop_gain_max 0.204 and model_release_lock 1.262 T at ff.
