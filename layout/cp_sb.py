@@ -616,6 +616,16 @@ def logic_strip():
     return columns, pgaps, ngaps
 
 
+def miller_strip():
+    """Pass gate in series with the Miller capacitor, under the copy strip."""
+    # each gate in a column of its own, so its li runs straight to the
+    # rail across the empty row
+    columns = [(P("vss", 1.0, 0.5, True), None), (None, N("vdd", 0.42, 0.5, True))]
+    pgaps = ["comp", "copy_out", None]
+    ngaps = [None, "comp", "copy_out"]
+    return columns, pgaps, ngaps
+
+
 # ------------------------------------------------------------------
 # Tracks, written by hand for each strip
 # ------------------------------------------------------------------
@@ -647,6 +657,7 @@ LOGIC_TRACKS = {"free": 0, "fast_hit": 0, "rail": 0, "vsp": 0, "en_a": 0,
                 "up_on": 5,
                 "slow_ok": 6, "ps_n": 6, "off_c": 6,
                 "vctrl": 7, "fb": 8, "sb": 9}
+MILLER_TRACKS = {"comp": 0, "copy_out": 1}
 BUS_TRACKS = {"divf": 0, "vfp": 0, "vsp": 0, "divs": 0, "cbn": 1, "vss": 2, "vdd": 3}
 
 # met3 risers: net, x, strips joined
@@ -671,7 +682,7 @@ RISERS = [
     ("off_a",    36.2, ["dn", "copy", "logic"]),
     ("off_b",    38.5, ["dn", "copy", "logic"]),
     ("off_c",    40.0, ["dn", "copy", "logic"]),
-    ("copy_out", 49.0, ["up", "copy"]),
+    ("copy_out", 49.0, ["up", "copy", "miller"]),
     ("cbn",      65.0, ["up", "copy"]),
     ("amp_d",    63.0, ["up", "dn"]),
 ]
@@ -685,7 +696,7 @@ RES_PITCH = 1.1
 DIV_X     = 0.6
 RCB_X     = 30.5
 RCB_SEGMENTS = 10
-RCZ_X     = 41.5
+MILLER_X  = 42.0
 
 # divider node: (net, unit whose head carries the tap)
 DIVIDER_TAPS = {0: ("vss", 1), 14: ("divf", 14), 15: ("vfp", 16), 23: ("vsp", 23),
@@ -800,6 +811,12 @@ def build():
                   nmax=2.0, local=("free_m", "ue", "de", "rl", "da", "dc"))
     logic.y0 = copy.y0
     strips["logic"] = logic
+
+    # shares the copy strip's vss rail, right of the bias resistor
+    columns, pgaps, ngaps = miller_strip()
+    miller = Strip("miller", MILLER_X, 0.0, columns, pgaps, ngaps, MILLER_TRACKS, flip=True)
+    miller.y0 = copy.y0
+    strips["miller"] = miller
     strips["bus"] = Bus(logic.y(logic.y_vdd) - 0.3)
     return strips
 
@@ -828,29 +845,29 @@ def main(path):
     via3_landing(draw, 12.4, y_vdum)
     draw.rect(kit.MET4, 12.2, y_vdum - 0.2, x0 + 1.0, y_vdum + 0.2)
 
-    # Miller capacitor beside the bias resistor, bottom plate on comp, and
-    # its series resistor between the copy_out riser and that plate
-    y_top = logic.y0 - 1.0
-    (x, y_comp), (_, y_out) = chain(draw, RCZ_X, y_top, 0.35, 3.5, 1, kit.URPM)[0]
-    draw.rect(kit.URPM, RCZ_X - 0.7, y_comp - 0.45, RCZ_X, y_top + 0.2)
-    mcon(draw, x, y_out)
-    via1(draw, x, y_out)
-    draw.rect(kit.MET2, x - 0.16, y_out - 0.07, 49.0, y_out + 0.07)
-    via2(draw, 49.0, y_out)
-    mcon(draw, x, y_comp)
-    via1(draw, x, y_comp)
-    via2(draw, x, y_comp)
+    # Miller capacitor right of the pass gate, bottom plate on comp
+    miller, copy = strips["miller"], strips["copy"]
+    x_comp, y_comp = 43.7, miller.track_y("comp")
+    landings.setdefault(("miller", "comp"), []).append(x_comp)
+    via1(draw, x_comp, y_comp)
+    via2(draw, x_comp, y_comp)
     x0, y1 = 44.6, logic.y0 - 3.0
-    draw.rect(kit.MET3, x - 0.2, y_comp - 0.2, x0, y_comp + 0.2)
+    draw.rect(kit.MET3, x_comp - M3 / 2, y1 - 1.0, x0, y_comp + M3 / 2)
     mim(draw, x0, y1 - 11.0, 11.0)
     via3_landing(draw, 63.8, y1 - 5.5)
     draw.rect(kit.MET4, x0 + 10.0, y1 - 5.7, 64.0, y1 - 5.3)
+
+    # pass gate's vdd rail to the copy strip's
+    x_vdd, y_low, y_high = 44.3, miller.rail_y("vdd"), copy.rail_y("vdd")
+    via1(draw, x_vdd, y_low)
+    via1(draw, x_vdd, y_high)
+    draw.rect(kit.MET2, x_vdd - 0.13, y_low, x_vdd + 0.13, y_high)
     risers = list(RISERS) + [("nbias", 63.8, ["up", "dn"])]
 
     for net, name, x in (("up", "up", 0.4), ("dn", "dn", 0.4)):
         landings.setdefault((name, net), []).append(x)
     draw_tracks(draw, strips, landings, risers)
-    draw_risers(draw, strips, risers, {"copy_out": y_out, "nbias": y1 - 5.5}, landings)
+    draw_risers(draw, strips, risers, {"nbias": y1 - 5.5}, landings)
     draw_ports(draw, strips, landings)
     if os.environ.get("CP_SB_SPANS"):
         for (name, net), xs in sorted(landings.items()):
