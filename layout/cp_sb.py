@@ -682,7 +682,7 @@ RISERS = [
     ("off_a",    36.2, ["dn", "copy", "logic"]),
     ("off_b",    38.5, ["dn", "copy", "logic"]),
     ("off_c",    40.0, ["dn", "copy", "logic"]),
-    ("copy_out", 49.0, ["up", "copy", "miller"]),
+    ("copy_out", 49.0, ["up", "copy"]),
     ("cbn",      65.0, ["up", "copy"]),
     ("amp_d",    63.0, ["up", "dn"]),
 ]
@@ -857,6 +857,15 @@ def main(path):
     via3_landing(draw, 63.8, y1 - 5.5)
     draw.rect(kit.MET4, x0 + 10.0, y1 - 5.7, 64.0, y1 - 5.3)
 
+    # The copy_out riser keeps 1.34 um from the plate (capm.11), so the
+    # pass gate's track climbs to it on met2.
+    x_out, y_out = 49.0, logic.y0 - 1.25
+    y_track = miller.track_y("copy_out")
+    landings.setdefault(("miller", "copy_out"), []).append(x_out)
+    via1(draw, x_out, y_track)
+    draw.rect(kit.MET2, x_out - 0.13, y_track, x_out + 0.13, y_out)
+    via2(draw, x_out, y_out)
+
     # pass gate's vdd rail to the copy strip's
     x_vdd, y_low, y_high = 44.3, miller.rail_y("vdd"), copy.rail_y("vdd")
     via1(draw, x_vdd, y_low)
@@ -867,7 +876,7 @@ def main(path):
     for net, name, x in (("up", "up", 0.4), ("dn", "dn", 0.4)):
         landings.setdefault((name, net), []).append(x)
     draw_tracks(draw, strips, landings, risers)
-    draw_risers(draw, strips, risers, {"nbias": y1 - 5.5}, landings)
+    draw_risers(draw, strips, risers, {"copy_out": y_out, "nbias": y1 - 5.5}, landings)
     draw_ports(draw, strips, landings)
     if os.environ.get("CP_SB_SPANS"):
         for (name, net), xs in sorted(landings.items()):
