@@ -2527,3 +2527,28 @@ vctrl range at ss. In the fit's pump deck at ss nbias settles after each
 ramp as with an ideal 20 kohm resistor (1.4 against 1.5 mV pk-pk in the
 100 ns after the ramp), and the first_pulse deck at ss that failed runs
 without an error (plain ngspice on the decks that signoff wrote).
+
+16.8 The drawn pump's clamp comparators are too slow for the clamp window
+--------------------------------------------------------------------------
+
+Symptom: with cp_sb's extraction in bench pfd_cp at ss, clamp_fast_outside
+and clamp_slow_outside read 29 and 21 uV against 1.5 V. With vctrl held
+37 mV past a clamp tap, rail had not risen 10.9 ns later, and the pump
+kept charging vctrl (-89 fC on the fast side). Shown by signoff sim of
+pfd_cp at ss on commit ec6e9f6 with cp_sb's layout key.
+
+Cause: the comparator outputs fb and sb carried 13.8 and 12.3 fF of
+drawn wire against about 3 fF of gates, and the 4 uA comparators, with
+W 1 L 1 pairs and mirror loads, slewed them at about 0.05 V/ns. fb also
+had to fall about 0.5 V to the threshold of its skewed inverter. The
+schematic tripped about 6 ns after the step (plain ngspice on the bench's
+deck, schematic and extraction).
+
+Fix: 16 uA tails (xpft W 8, xnst W 4), pairs and mirror loads at W 2
+L 0.5, and output inverters at W 1 L 0.15. With these sizes edited into
+the extracted netlist, rail rose 3.7 ns (fast side) and 5.0 ns (slow
+side) after the step at ss. The redrawn pump carries 8.6 fF on fb and
+7.6 fF on sb and meets every pfd_cp row on its extraction: pump_offset
+6.02, 5.04 and 3.95 ps and rail 1.80, 1.71 and 1.89 V beyond the clamps
+(tt, ss and ff, signoff sim of commit 4c405f6 with the earlier detector).
+The tails add 24 uA, about 43 uW.
