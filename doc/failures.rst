@@ -2552,3 +2552,23 @@ side) after the step at ss. The redrawn pump carries 8.6 fF on fb and
 6.02, 5.04 and 3.95 ps and rail 1.80, 1.71 and 1.89 V beyond the clamps
 (tt, ss and ff, signoff sim of commit 4c405f6 with the earlier detector).
 The tails add 24 uA, about 43 uW.
+
+16.9 The loop's starts stall on either side of lock with the drawn pump
+------------------------------------------------------------------------
+
+Symptom: with every drawn block simulated from its extraction, bench loop
+held 30.09 ps at tt against 30, in its line-long start, whose error was
+still falling from -30 to -20.7 ps over the 20 cycles of the hold
+window. The two starts settle on opposite sides of lock: +10.0 and
+-9.4 ps at tt, +18.1 and -22.1 ps at ss, +18.8 and +5.6 ps at ff (settled
+errors). Shown by signoff sim of bench loop at each corner on commit
+e475ae7.
+
+Cause: errors under about 30 ps close by a few per cent a cycle, where
+large ones close by 0.19 a cycle, as in the stall that the review case
+loop_gain_small_error records. The source was not found in this run.
+
+Fix, partial: the line-long start at tt and the line-short start at ss
+run 64 cycles, so each ends with its last 20 cycles settled, the bench's
+own rule. The stall on either side of lock stays open with the front-end
+gap (fe_gap) and the review case.
