@@ -2480,6 +2480,14 @@ from ckref to br is 17.0 ps slower than the feedback half's, and 14.4 ps
 with the pull-up stacks, xp3r and xp3f back at W 2 um, so the spread
 comes from the evaluate nfets and grows with the load on br.
 
+Not kept: with this detector and the drawn pump both extracted, bench
+pfd_cp read a zero-charge skew (pump_offset) of 9.14 ps (tt), 10.42 ps
+(ss) and 3.27 ps (ff) against 8, where the earlier detector reads 6.02,
+5.10 and 3.95 ps with the same pump (CI run of commit c302d7d, stopped in
+its faults check, and signoff sim). The wider overlap adds charge that
+the pump's legs do not cancel. The tree keeps the earlier detector, and
+this one stays in the history (commit bf14a7b).
+
 16.7 The matched-leg pump moves bench model's fits
 --------------------------------------------------
 
@@ -2570,5 +2578,8 @@ loop_gain_small_error records. The source was not found in this run.
 
 Fix, partial: the line-long start at tt and the line-short start at ss
 run 64 cycles, so each ends with its last 20 cycles settled, the bench's
-own rule. The stall on either side of lock stays open with the front-end
-gap (fe_gap) and the review case.
+own rule. In the CI run of commit c302d7d bench loop then holds 21.06 ps
+(tt), 25.22 ps (ss) and 19.74 ps (ff), with the two starts settling at
++10.0 and -21.0 ps (tt), +1.6 and -22.1 ps (ss) and +18.8 and +5.6 ps
+(ff). The stall on either side of lock stays open with the front-end gap
+(fe_gap) and the review case.

@@ -4,9 +4,9 @@
 """Draw pfd_dyn as one pfet row over one nfet row: pfd_dyn.py GDS.
 
 Every column is a pfet and an nfet on one poly gate. The reference
-half with its override inverter (columns 1 to 6) and the feedback half
-(columns 17 to 22) are mirror images about the reset gate (columns 7
-to 16), which holds the reset delay in its centre (columns 10 to 13).
+half (columns 1 to 5) and the feedback half (columns 9 to 13) are
+mirror images about the reset gate (columns 6 to 8), and the override
+inverters (columns 14 and 15) close the row on the right.
 """
 
 import os
@@ -24,74 +24,50 @@ CELL = "pfd_dyn"
 # ------------------------------------------------------------------
 
 COLUMNS = [
-    ("lag",    1, 0.5),    # 1  xp6  xn6
-    ("lag_n",  2, 2),      # 2  xp5r xn5r
-    ("br",     2, 2),      # 3  xp4r xn4r
-    ("ar",     4, 1),      # 4  xp3r xn3r
-    ("ckref",  1, 1),      # 5  xp1r xn2r
-    ("rst_d",  1, 1.5),    # 6  xp2r xn1r
-    ("br",     4, 0.5),    # 7  xp8a xn8 (half)
-    ("bf",     4, 0.5),    # 8  xp9a xn9 (half)
-    ("lock",   1, 0.5),    # 9  xp14 (half) xn14 (half)
-    ("rst",    1.5, 0.75), # 10 xp10a xn10a
-    ("rst_m",  2, 1),      # 11 xp11a xn11a
-    ("rst_m",  2, 1),      # 12 xp11b xn11b
-    ("rst",    1.5, 0.75), # 13 xp10b xn10b
-    ("lock",   1, 0.5),    # 14 xp14 (half) xn14 (half)
-    ("br",     4, 0.5),    # 15 xp8b xn8 (half)
-    ("bf",     4, 0.5),    # 16 xp9b xn9 (half)
-    ("rst_d",  1, 1.5),    # 17 xp2f xn1f
-    ("ckfb",   1, 1),      # 18 xp1f xn2f
-    ("af",     4, 1),      # 19 xp3f xn3f
-    ("bf",     2, 2),      # 20 xp4f xn4f
-    ("lead_n", 2, 2),      # 21 xp5f xn5f
-    ("lead",   1, 0.5),    # 22 xp7  xn7
+    ("lag_n",  2, 2),      # 1  xp5r xn5r
+    ("br",     2, 2),      # 2  xp4r xn4r
+    ("ar",     2, 1),      # 3  xp3r xn3r
+    ("ckref",  1, 1),      # 4  xp1r xn2r
+    ("rst",    1, 1),      # 5  xp2r xn1r
+    ("br",     4, 2),      # 6  xp8  xn8
+    ("bf",     4, 2),      # 7  xp9  xn9
+    ("lock",   2, 2),      # 8  xp14 xn14
+    ("rst",    1, 1),      # 9  xp2f xn1f
+    ("ckfb",   1, 1),      # 10 xp1f xn2f
+    ("af",     2, 1),      # 11 xp3f xn3f
+    ("bf",     2, 2),      # 12 xp4f xn4f
+    ("lead_n", 2, 2),      # 13 xp5f xn5f
+    ("lag",    1, 0.5),    # 14 xp6  xn6
+    ("lead",   1, 0.5),    # 15 xp7  xn7
 ]
 
-# Diffusion between columns, gap 0 (left end) to gap 22 (right end).
+# Diffusion between columns, gap 0 (left end) to gap 15 (right end).
 # ("c", net) shared and contacted, ("u",) shared without contact,
 # ("b", left, right) broken with a contact on each side, ("e", net) end.
 PFET_GAPS = [
-    ("e", "lag_n"), ("c", "vdd"), ("c", "up"), ("c", "vdd"), ("b", "br", "vdd"),
+    ("e", "vdd"), ("c", "up"), ("c", "vdd"), ("b", "br", "vdd"),
     ("u",), ("b", "ar", "vdd"), ("u",), ("c", "rst"),
-    ("b", "vdd", "rst_m"), ("c", "vdd"), ("c", "rst_d"), ("c", "vdd"), ("b", "rst_m", "vdd"),
-    ("c", "rst"), ("u",), ("b", "vdd", "af"),
-    ("u",), ("b", "vdd", "bf"), ("c", "vdd"), ("c", "dn"), ("c", "vdd"), ("e", "lead_n"),
+    ("b", "vdd", "af"), ("u",), ("b", "vdd", "bf"), ("c", "vdd"),
+    ("c", "dn"), ("b", "vdd", "lag_n"), ("c", "vdd"), ("e", "lead_n"),
 ]
 NFET_GAPS = [
-    ("e", "lag_n"), ("c", "vss"), ("u",), ("b", "up", "vss"), ("u",),
+    ("e", "vss"), ("u",), ("b", "up", "vss"), ("u",),
     ("b", "br", "vss"), ("b", "ar", "rx"), ("c", "rst"), ("c", "rx"),
-    ("b", "vss", "rst_m"), ("c", "vss"), ("c", "rst_d"), ("c", "vss"), ("b", "rst_m", "vss"),
-    ("c", "rx"), ("c", "rst"), ("b", "rx", "af"),
-    ("b", "vss", "bf"), ("u",), ("b", "vss", "dn"), ("u",), ("c", "vss"), ("e", "lead_n"),
+    ("b", "vss", "af"), ("b", "vss", "bf"), ("u",), ("b", "vss", "dn"),
+    ("u",), ("b", "vss", "lag_n"), ("c", "vss"), ("e", "lead_n"),
 ]
 
 # Horizontal met2 tracks over the pfet row; nets on one track never
-# overlap in x. ar sets the reset time, so it takes a low track. Track 3
-# is left empty, which keeps the switching rst and rst_d off br and bf.
-# rst and rst_d, whose delay sets the overlap, take the two top tracks,
-# and the delay in the centre keeps them short. lock ties its halves
-# across the delay on the free middle of the ar track.
+# overlap in x. rst and ar set the reset time, so they take the lowest
+# tracks, and static lag_n runs between ar and br, which move in
+# opposite directions during reset.
 TRACKS = {
-    "up": 0, "dn": 0, "rst_m": 0,
-    "lag_n": 1, "lead_n": 1, "ar": 1, "af": 1, "lock": 1,
-    "br": 2, "bf": 2,
-    "rst": 4,
-    "rst_d": 5,
+    "up": 0, "rst": 0, "dn": 0,
+    "ar": 1, "af": 1, "lead_n": 1,
+    "lag_n": 2,
+    "br": 3, "bf": 3,
 }
 INPUTS = ["ckref", "ckfb", "lock", "lag", "lead"]
-
-# br and bf cross in the reset gate. Each runs on its track to its outer
-# stack column (near) and bridges on met3 to its inner column on the far
-# side. The bridges, via stacks and risers are mirror images, and only
-# the bridge height differs. Both bridges sit at least 1.1 um above the
-# top track, because a via pad next to rst_d or rst couples that
-# switching net into one half only and skews the pulse widths.
-# net, near column, far column (from 0), met3 height
-BRIDGES = [
-    ("br", 6, 14, 6.8),
-    ("bf", 15, 7, 7.45),
-]
 
 # ------------------------------------------------------------------
 # Geometry (um)
@@ -109,18 +85,15 @@ Y_NDIFF_TOP = 2.5
 Y_GATE_PAD  = 2.8
 Y_PDIFF_BOT = 3.15     # 0.235 from the poly contacts (licon.9 with psdm.5a)
 Y_NWELL_BOT = 2.9
-Y_TRACK     = [3.45, 3.9, 4.35, 4.8, 5.25, 5.7]
-Y_RX_TRACK  = 2.25     # inside the li of the W 0.5 halves
-Y_RISER_TOP = 7.45     # every bridge riser ends here, so br and bf carry equal met1
-Y_VDD       = 8.3      # rail clear of the bridge via pads
+Y_TRACK     = [3.45, 3.9, 4.35, 4.8]
+Y_RX_TRACK  = 1.5
+Y_VDD       = Y_PDIFF_BOT + max(wp for net, wp, wn in COLUMNS) + kit.DIFF_SPACE + TAP_H / 2
 
 M1_PAD      = 0.23     # met1 over one mcon
 M1_WIRE     = 0.14
 M2_WIRE     = 0.14
 VIA_PAD_W   = 0.26
 VIA_PAD_L   = 0.32
-VIA2_PAD    = 0.37     # met2 around via1 and via2 both ways
-M3_PAD      = 0.33
 
 
 def um(value):
@@ -149,7 +122,7 @@ class Drawing:
         self.top.shapes(index).insert(db.Text(net, db.Trans(um((x0 + x1) / 2), um((y0 + y1) / 2))))
 
     def write(self, path):
-        merged = (kit.DIFF, kit.TAP, kit.POLY, kit.LI, kit.MET1, kit.MET2, kit.MET3, kit.NWELL,
+        merged = (kit.DIFF, kit.TAP, kit.POLY, kit.LI, kit.MET1, kit.MET2, kit.NWELL,
                   kit.NSDM, kit.PSDM, kit.NPC)
         for layer, region in self.shapes.items():
             if layer in merged:
@@ -294,7 +267,7 @@ def riser(draw, x, y_from, y_to):
     draw.rect(kit.MET1, x - M1_WIRE / 2, min(y_from, y_to), x + M1_WIRE / 2, max(y_from, y_to))
 
 
-def wire(draw, centres, pads, psites, nsites):
+def wire(draw, pads, psites, nsites):
     """Tie each net's gate pads and contacts to its met2 track.
 
     Metal is kept to the via stacks and the risers between them, because
@@ -317,13 +290,10 @@ def wire(draw, centres, pads, psites, nsites):
         mcon(draw, x, low)
         riser(draw, x, low, y)
         points.setdefault(net, set()).add(x)
-    far = {net: centres[column] for net, near, column, height in BRIDGES}
     for net, xs in pads.items():
         if net not in TRACKS:
             continue
         for x in xs:
-            if far.get(net) == x:
-                continue
             riser(draw, x, Y_GATE_PAD, Y_TRACK[TRACKS[net]])
             points.setdefault(net, set()).add(x)
     for net, xs in points.items():
@@ -334,19 +304,8 @@ def wire(draw, centres, pads, psites, nsites):
     return points
 
 
-def wire_bridges(draw, centres):
-    for net, near, far, height in BRIDGES:
-        xs = (centres[near], centres[far])
-        for x in xs:
-            riser(draw, x, Y_GATE_PAD, Y_RISER_TOP)
-            via(draw, x, height)
-            draw.centred(kit.MET2, x, height, VIA2_PAD, VIA2_PAD)
-            draw.centred(kit.VIA2, x, height, kit.VIA2_SIZE, kit.VIA2_SIZE)
-        draw.rect(kit.MET3, min(xs) - M3_PAD / 2, height - M3_PAD / 2, max(xs) + M3_PAD / 2, height + M3_PAD / 2)
-
-
 def wire_rx(draw, nsites):
-    """The stack node rx lies between every reset nfet and a lock half."""
+    """The nfet stack node rx sits on both sides of xn9."""
     xs = [x for net, x, bottom, top in nsites if net == "rx"]
     for x in xs:
         mcon(draw, x, Y_RX_TRACK)
@@ -405,8 +364,7 @@ def main(path):
     psites = draw_row(draw, centres, PFET_GAPS, [wp for net, wp, wn in COLUMNS], True)
     nsites = draw_row(draw, centres, NFET_GAPS, [wn for net, wp, wn in COLUMNS], False)
     pads = draw_gates(draw, centres)
-    points = wire(draw, centres, pads, psites, nsites)
-    wire_bridges(draw, centres)
+    points = wire(draw, pads, psites, nsites)
     wire_rx(draw, nsites)
     draw_rails(draw, width)
     draw_ports(draw, pads, points)

@@ -157,22 +157,31 @@ below gives the figures of the CI run named in section 2.
 | Block | Area | Wiring | DRC | LVS | Bench on the extraction | Limit | tt | ss | ff | State |
 |---|---|---|---|---|---|---|---|---|---|---|
 | pfd_dyn | 124.9 µm² | 24.8 fF | clean | match | up less dn pulse width, cp_sb on its outputs (pfd_edges) | ≤ 3 ps | 0.60 ps | 0.69 ps | 1.22 ps | met |
-| cp_sb | 4,294.7 µm² | 517.0 fF | clean | open | pump offset, worst of 4 bands at 2 presets (pump_charge) | ≤ 5 ps | no value | no value | 140.5 ps | open |
+| cp_sb | 3,621.7 µm² | 462.7 fF | clean | match | pump offset, worst of 4 bands at 2 presets (pump_charge) | ≤ 5 ps | 17.6 ps | no value | 10.7 ps | open |
 | bias_rep | 870.5 µm² | 106.0 fF | clean | match | vbn settling after a 20 mV step with every gate on vbn (bias_step) | ≤ 5 ns | 3.36 ns | 4.29 ns | 2.58 ns | met |
 
-The drawn pfd_dyn and bias_rep replace their schematics in every bench of
-the IP's configuration. The drawn cp_sb does not yet. Its switch drivers
-carry 2.9 to 4.5 fF of wiring a node, and they let the detector's 161 ps
-reset-overlap pulses through only where each node carries about 2.5 fF or
-less (design failures section 16.1), so pump_charge prints no offset at tt
-and ss. The loop therefore simulates cp_sb's schematic with its wire
-estimates, and without them the schematic pump holds a dead zone (section
-16.3). LVS against that schematic fails on the estimates, which are ideal
-capacitors. A redesigned driver with an input inverter, stronger stages
-and series switches for the clamps and presets passed the pulses with 3.5
-to 7.0 fF a node and met pfd_cp on its extraction (3.46, 7.58 and 3.42 ps),
-but its slow-preset charge reached 50.3 ps in pump_charge and bench loop at
-tt held 45.6 ps off lock against 30, so it is not in place (section 16.1).
+All three drawn blocks replace their schematics in every bench of the IP's
+configuration, the loop at every corner included.
+
+pfd_dyn's reset overlap on its extraction is 153, 205 and 115 ps (tt, ss
+and ff, bench model's fit). A detector with a two-inverter reset delay
+widened it to 239 ps at ss, but with the drawn pump it moved pfd_cp's
+zero-charge skew past 8 ps, so it is kept in the history (design failures
+section 16.6).
+
+cp_sb's switch drivers pass the detector's pulses with no static gate in the pulse
+path, and its copy leg is held at vctrl by a small amplifier, so the up
+and dn currents agree within 0.03 % at every corner, band and preset. Its
+schematic carries no wire estimates. The dn cluster is drawn as the
+mirror of the up cluster, and `make twins` holds each up-side driver node
+within 10 % of its dn twin in the extraction (within 3.0 % in this
+drawing). The clamp comparators were resized for their drawn output wire
+(section 16.8), and the Miller path's series resistor is a pass gate,
+because the kit's poly resistor there overflowed while ngspice searched
+for an operating point (section 16.7). Bench pump_charge still drives the
+pump with copies of the detector's output stage for the 161 ps overlap of
+the earlier detector, and at ss those pulses reach the slow preset's
+switches with 0.08 to 0.17 of their charge, so no offset is printed there.
 
 bias_rep's reference resistor is drawn as one straight bar. Folded in four
 segments, it left three inner nets between the kit's voltage-dependent
