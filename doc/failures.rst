@@ -2564,22 +2564,21 @@ The tails add 24 uA, about 43 uW.
 16.9 The loop's starts stall on either side of lock with the drawn pump
 ------------------------------------------------------------------------
 
-Symptom: with every drawn block simulated from its extraction, bench loop
-held 30.09 ps at tt against 30, in its line-long start, whose error was
-still falling from -30 to -20.7 ps over the 20 cycles of the hold
-window. The two starts settle on opposite sides of lock: +10.0 and
--9.4 ps at tt, +18.1 and -22.1 ps at ss, +18.8 and +5.6 ps at ff (settled
-errors). Shown by signoff sim of bench loop at each corner on commit
-e475ae7.
+Symptom: with every drawn block simulated from its extraction and the
+reset-delay detector of section 16.6, bench loop held 30.09 ps at tt
+against 30 in its line-long start, whose error was still falling from
+-30 to -20.7 ps over the 20 cycles of the hold window. The two starts
+settled on opposite sides of lock: +10.0 and -9.4 ps at tt, +18.1 and
+-22.1 ps at ss, +18.8 and +5.6 ps at ff. Shown by signoff sim of bench
+loop at each corner on commit e475ae7.
 
-Cause: errors under about 30 ps close by a few per cent a cycle, where
+Cause: errors under about 30 ps closed by a few per cent a cycle, where
 large ones close by 0.19 a cycle, as in the stall that the review case
-loop_gain_small_error records. The source was not found in this run.
+loop_gain_small_error records, and more so with the wider reset overlap.
 
-Fix, partial: the line-long start at tt and the line-short start at ss
-run 64 cycles, so each ends with its last 20 cycles settled, the bench's
-own rule. In the CI run of commit c302d7d bench loop then holds 21.06 ps
-(tt), 25.22 ps (ss) and 19.74 ps (ff), with the two starts settling at
-+10.0 and -21.0 ps (tt), +1.6 and -22.1 ps (ss) and +18.8 and +5.6 ps
-(ff). The stall on either side of lock stays open with the front-end gap
-(fe_gap) and the review case.
+Fix: the line-long start at tt and the line-short start at ss run 64
+cycles, so each ends with its last 20 cycles settled, the bench's own
+rule, and the earlier detector stays in the tree (section 16.6). In the
+CI run of commit ab44056 bench loop holds 6.14 ps (tt), 15.59 ps (ss) and
+11.32 ps (ff), and the two starts settle at -0.2 and -6.1 ps (tt), +0.9
+and -4.0 ps (ss) and +0.8 and -7.2 ps (ff).
