@@ -2582,3 +2582,17 @@ rule, and the earlier detector stays in the tree (section 16.6). In the
 CI run of commit ab44056 bench loop holds 6.14 ps (tt), 15.59 ps (ss) and
 11.32 ps (ff), and the two starts settle at -0.2 and -6.1 ps (tt), +0.9
 and -4.0 ps (ss) and +0.8 and -7.2 ps (ff).
+
+16.10 A planted circuit fault of cp_sb misses the extraction
+------------------------------------------------------------
+
+Symptom: the CI run of commit ab44056 failed its faults check. The planted
+fault circuit_pump_reference (xnref at W 0.6 um in circuits/cp_sb.sp) moved
+no item of bandwidth_low from pass to fail.
+
+Cause: with cp_sb's layout key set, every araneus bench simulates the
+pump's extraction, and a patch to its schematic no longer reaches it.
+
+Fix: not yet. The fault must become a patch to layout/cp_sb.py that draws
+xnref narrower, built by make as cp_sb's own fault is. Until then this
+tree is kept on its branch and main keeps commit bc60a61.
