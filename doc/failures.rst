@@ -2593,6 +2593,8 @@ no item of bandwidth_low from pass to fail.
 Cause: with cp_sb's layout key set, every araneus bench simulates the
 pump's extraction, and a patch to its schematic no longer reaches it.
 
-Fix: not yet. The fault must become a patch to layout/cp_sb.py that draws
-xnref narrower, built by make as cp_sb's own fault is. Until then this
-tree is kept on its branch and main keeps commit bc60a61.
+Fix, not yet run: the fault is now a patch to layout/cp_sb.py that draws
+xnref at W 0.6 um, built by make as cp_sb's own fault is. The patch
+applies and the faulted drawing builds, but the faults check has not run
+it. Until a CI run shows it caught, this tree is kept on its branch and
+main keeps commit bc60a61.
