@@ -250,7 +250,7 @@ xpfa   fa       vctrl       ft     vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5
 xpfb   fb       divf        ft     vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5  ad=0.58  as=0.29  pd=4.58 ps=2.29 $ matches xpfa
 xnfa   fa       fa          vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58  as=0.58  pd=4.58 ps=4.58 $ mirror load, short so fb swings wide
 xnfb   fb       fa          vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58  as=0.58  pd=4.58 ps=4.58 $ matches xnfa
-xpfi   fast_hit fb          vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ fb high sits 0.3 V above this threshold at ss
+xpfi   fast_hit fb          vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unskewed, so fb need not swing far before fast_hit rises
 xnfi   fast_hit fb          vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ strong pulldown
 xpfo   fast_ok  fast_hit    vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ restoring inverter
 xnfo   fast_ok  fast_hit    vss    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ restoring inverter

@@ -2491,110 +2491,61 @@ this one stays in the history (commit bf14a7b).
 16.7 The matched-leg pump moves bench model's fits
 --------------------------------------------------
 
-Symptom: with the pump of section 16.4 in the loop (schematic) and its
-drawing in cp_sb's configuration, bench model read lock_ok_errors 9977
-(tt), 9284 (ss) and 6299 (ff) against 0, and gain_fit_check 23.8 % (tt)
-and 28.4 % (ff) against 20. The model's locked error sat 32 to 34 ps from
-T in the grid's cases at tt. Bench loop held 18.0 ps (tt) and 15.3 ps
-(ss), and the drawn blocks' configurations passed as before, except
-cp_sb's pump_offset (17.8 ps at tt, 10.7 ps at ff, no value at ss).
-All from a clean-clone run of .ci/run on commit e5e776c, stopped before
-its end.
+Symptom: with the pump of section 16.4, bench model read lock_ok_errors
+9977, 9284 and 6299 and gain_fit_check up to 28.4 % (clean-clone CI run
+of e5e776c, stopped in spec). A later spec run (commit ec6e9f6) stopped
+first_pulse and four line seeds at ss and agree at ff on ngspice errors.
 
-Cause: the fit's reading, not the pump. The ramps run at the fit's 4 ns
-step under the trapezoidal rule, and the dummy follower's input (xnoa's
-gate on vctrl, with vdum behind it) rings from one step to the next once
-the follower starts to follow, just above the fast clamp tap: the current
-into that gate reads about +340 and -330 nA on alternate steps, and their
-mean, about 10 nA, is the gate's own C dv/dt. The fit read the current
-point by point, so each level took whichever phase lay nearest and the
-idle curve swung by about 200 nA. Shown by the fit's pump deck at tt,
-band 0, with a 0 V source in each device's connection to vctrl (plain
-ngspice on the deck that signoff sim wrote).
+Cause: two faults. The fit read the ramp current point by point, and at
+its 4 ns step the trapezoidal rule left the dummy follower's input
+ringing by about +/-340 nA from step to step. The Miller resistor, a kit
+xhigh_po on a node held only by the capacitor, overflowed its voltage
+term during gmin stepping (logs name its body).
 
-Fix: the fit reads each time step's current as the mean of its two ends,
-which is the charge that the rule moves in the step, and interpolates
-those means. Band 0's idle current at tt then lies within 1 nA of zero
-between the clamp taps, and a unit test puts +400 and -400 nA on
-alternate samples and reads the 2 nA idle current back. Bench model with
-this pump's schematic (signoff sim at each corner) reads lock_ok_error 0
-at tt, ss and ff, gain_fit_check 8.5, 4.1 and 8.3 %, and the three rows
-that were missed before as before: bandwidth_window_low 1.39 % at ss,
-loop_gain_max 0.204 and model_release_lock 1.262 T at ff.
-
-A spec run with this pump's schematic in every bench (signoff run --only
-spec on commit ec6e9f6) then stopped three benches on ngspice errors:
-bench first_pulse at ss, four of bench line's eight seeds at ss and bench
-agree at ff. Each log named the Miller path's series resistor. The kit's
-xhigh_po body has a term in the square of its own voltage, and with its
-far node held only by the Miller capacitor, dynamic gmin stepping drove
-that node to about 1e183 V and overflowed the term (first_pulse, line) or
-left it singular (agree). The resistor is now a pass gate of an lvt nfet
-(W 0.42, L 0.5) and an lvt pfet (W 1, L 0.5), 13 to 19 kohm over the
-vctrl range at ss. In the fit's pump deck at ss nbias settles after each
-ramp as with an ideal 20 kohm resistor (1.4 against 1.5 mV pk-pk in the
-100 ns after the ramp), and the first_pulse deck at ss that failed runs
-without an error (plain ngspice on the decks that signoff wrote).
+Fix: the fit reads each step's mean current (unit test with alternating
+ringing), and the resistor is a pass gate (lvt nfet W 0.42 and lvt pfet
+W 1, L 0.5, 13 to 19 kohm at ss). Bench model then reads lock_ok_error 0
+at every corner and the failing decks run clean (signoff sim, plain
+ngspice on the decks that signoff wrote).
 
 16.8 The drawn pump's clamp comparators are too slow for the clamp window
 --------------------------------------------------------------------------
 
-Symptom: with cp_sb's extraction in bench pfd_cp at ss, clamp_fast_outside
-and clamp_slow_outside read 29 and 21 uV against 1.5 V. With vctrl held
-37 mV past a clamp tap, rail had not risen 10.9 ns later, and the pump
-kept charging vctrl (-89 fC on the fast side). Shown by signoff sim of
-pfd_cp at ss on commit ec6e9f6 with cp_sb's layout key.
+Symptom: with cp_sb extracted, pfd_cp at ss missed clamp_fast_outside and
+clamp_slow_outside (29 and 21 uV against 1.5 V) while the pump kept
+charging vctrl (signoff sim on ec6e9f6 with cp_sb's layout key).
 
-Cause: the comparator outputs fb and sb carried 13.8 and 12.3 fF of
-drawn wire against about 3 fF of gates, and the 4 uA comparators, with
-W 1 L 1 pairs and mirror loads, slewed them at about 0.05 V/ns. fb also
-had to fall about 0.5 V to the threshold of its skewed inverter. The
-schematic tripped about 6 ns after the step (plain ngspice on the bench's
-deck, schematic and extraction).
+Cause: 4 uA comparators with W 1 L 1 pairs and mirrors slewed fb and sb,
+each with 12 to 14 fF of drawn wire, at about 0.05 V/ns.
 
-Fix: 16 uA tails (xpft W 8, xnst W 4), pairs and mirror loads at W 2
-L 0.5, and output inverters at W 1 L 0.15. With these sizes edited into
-the extracted netlist, rail rose 3.7 ns (fast side) and 5.0 ns (slow
-side) after the step at ss. The redrawn pump carries 8.6 fF on fb and
-7.6 fF on sb and meets every pfd_cp row on its extraction: pump_offset
-6.02, 5.04 and 3.95 ps and rail 1.80, 1.71 and 1.89 V beyond the clamps
-(tt, ss and ff, signoff sim of commit 4c405f6 with the earlier detector).
-The tails add 24 uA, about 43 uW.
+Fix: 16 uA tails, W 2 L 0.5 pairs and mirror loads, unskewed output
+inverters, and a redrawn output route (fb 8.6 fF, sb 7.6 fF). pfd_cp then
+meets every row on the extraction (6.02, 5.10 and 3.91 ps, CI run of
+ab44056). The tails add about 43 uW.
 
 16.9 The loop's starts stall on either side of lock with the drawn pump
 ------------------------------------------------------------------------
 
-Symptom: with every drawn block simulated from its extraction and the
-reset-delay detector of section 16.6, bench loop held 30.09 ps at tt
-against 30 in its line-long start, whose error was still falling from
--30 to -20.7 ps over the 20 cycles of the hold window. The two starts
-settled on opposite sides of lock: +10.0 and -9.4 ps at tt, +18.1 and
--22.1 ps at ss, +18.8 and +5.6 ps at ff. Shown by signoff sim of bench
-loop at each corner on commit e475ae7.
+Symptom: with every drawn block extracted and the reset-delay detector,
+bench loop held 30.09 ps at tt against 30, its long start still falling
+through the hold window (signoff sim on e475ae7).
 
-Cause: errors under about 30 ps closed by a few per cent a cycle, where
-large ones close by 0.19 a cycle, as in the stall that the review case
-loop_gain_small_error records, and more so with the wider reset overlap.
+Cause: errors under about 30 ps close by a few per cent a cycle (review
+case loop_gain_small_error), more so with the wider reset overlap.
 
-Fix: the line-long start at tt and the line-short start at ss run 64
-cycles, so each ends with its last 20 cycles settled, the bench's own
-rule, and the earlier detector stays in the tree (section 16.6). In the
-CI run of commit ab44056 bench loop holds 6.14 ps (tt), 15.59 ps (ss) and
-11.32 ps (ff), and the two starts settle at -0.2 and -6.1 ps (tt), +0.9
-and -4.0 ps (ss) and +0.8 and -7.2 ps (ff).
+Fix: the tt long and ss short starts run 64 cycles, so their last 20
+cycles are settled, and the earlier detector stays. Bench loop holds
+6.14, 15.59 and 11.32 ps (CI run of ab44056).
 
 16.10 A planted circuit fault of cp_sb misses the extraction
 ------------------------------------------------------------
 
-Symptom: the CI run of commit ab44056 failed its faults check. The planted
-fault circuit_pump_reference (xnref at W 0.6 um in circuits/cp_sb.sp) moved
-no item of bandwidth_low from pass to fail.
+Symptom: the faults check of the CI run of ab44056 failed:
+circuit_pump_reference moved no item of bandwidth_low.
 
-Cause: with cp_sb's layout key set, every araneus bench simulates the
-pump's extraction, and a patch to its schematic no longer reaches it.
+Cause: the patch edits cp_sb's schematic, and every bench now simulates
+its extraction.
 
-Fix, not yet run: the fault is now a patch to layout/cp_sb.py that draws
-xnref at W 0.6 um, built by make as cp_sb's own fault is. The patch
-applies and the faulted drawing builds, but the faults check has not run
-it. Until a CI run shows it caught, this tree is kept on its branch and
-main keeps commit bc60a61.
+Fix, not yet run: the patch now draws xnref at W 0.6 um in
+layout/cp_sb.py and is built by make. It applies and builds, but the
+faults check has not run it, so main keeps commit bc60a61's tree.
