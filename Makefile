@@ -17,7 +17,7 @@ DRAWN      := pfd_dyn cp_sb bias_rep
 LAYOUT_PY  ?= $(or $(PYTHON_EXE),python3)
 GDS        := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: driver_study spe_split tuning loop sim test unit signoff venv clean loop100 gap gap100 synth ctrl_power ramp crossings layout layout_png
+.PHONY: twins driver_study spe_split tuning loop sim test unit signoff venv clean loop100 gap gap100 synth ctrl_power ramp crossings layout layout_png
 
 # transistor loop at one corner, figures and lock transient
 # A missed row is reported, not fatal, so the plot is still drawn; a run
@@ -92,7 +92,12 @@ build/gds/%.gds: layout/%.py layout/kit.py
 layout_png: $(GDS)
 	for cell in $(DRAWN); do $(LAYOUT_PY) layout/plot.py build/gds/$$cell.gds doc/$${cell}_layout.png; done
 
-test: unit signoff
+# up and dn driver nodes of the drawn cp_sb within 10 % of each other
+twins: build/gds/cp_sb.gds
+	signoff extract signoff/cp_sb.toml cp_sb
+	$(PYTHON) scripts/node_caps.py build/extracted/cp_sb.spice
+
+test: unit twins signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -77,9 +77,17 @@ xnl    rail_n  rail  0    0    sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=
 * difference of each pair of cycles is the pump current without its
 * switch charge. Up alone for the pair's width closes the run, and its
 * charge over the pump current and width is printed as its share.
+
+* The held currents are operating points with up or dn forced. The
+* forced pulses don't serve, because vdum leaves vctrl while one side is
+* held, and the pump had not settled 2 ns into such a pulse. These
+* operating points use source stepping. It was chosen while the sink
+* amplifier's series resistor was a kit poly resistor, which overflowed
+* under gmin stepping at ff (design failures section 16.7).
 .control
 set num_threads=1
 set worst = 0
+set mismatch_worst = 0
 set swallowed = 0
 
 op
@@ -111,6 +119,21 @@ foreach preset 0 1
     end
     alter vb0 dc = $b0
     alter vb1 dc = $b1
+
+    option gminsteps=0
+    alter vlag dc = 0
+    op
+    let held = abs(i(vhold))
+    set iup_held = "$&held"
+    alter vlag dc = $vd
+    alter vlead dc = 0
+    op
+    let held = abs(i(vhold))
+    set idn_held = "$&held"
+    alter vlead dc = $vd
+    option gminsteps=10
+    destroy all
+
     tran 5p 40n 0 5p
 
     meas tran qeq  integ i(vhold) from=5.5n  to=10.5n
@@ -131,12 +154,18 @@ foreach preset 0 1
     let width = wup*1e12
     let passed = abs(qpair - qeq)/(iup*wup)
     let skew = (wup - wdn)*1e12
+    let mismatch = 200*($iup_held - $idn_held)/($iup_held + $idn_held)
     echo q_{$level}_b{$band}_fc = $&charge
     echo icp_{$level}_b{$band}_ua = $&current
     echo offset_{$level}_b{$band}_ps = $&offset
     echo up_width_{$level}_b{$band}_ps = $&width
     echo width_skew_{$level}_b{$band}_ps = $&skew
     echo up_alone_share_{$level}_b{$band} = $&passed
+    echo current_mismatch_{$level}_b{$band}_pct = $&mismatch
+    if abs(mismatch) gt $mismatch_worst
+      let magnitude = abs(mismatch)
+      set mismatch_worst = "$&magnitude"
+    end
     if passed lt 0.5
       set swallowed = 1
     end
@@ -152,6 +181,7 @@ end
 if $swallowed eq 0
   echo offset_ps = $worst
 end
+echo current_mismatch_pct = $mismatch_worst
 .endc
 
 .end

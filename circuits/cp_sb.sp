@@ -54,117 +54,133 @@ xpu13  pbias    pbias       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2  
 * inverse of the line's node capacitance. Band 1 has one unit less than
 * that, because its forced lead step reached 0.195 T a cycle at ff.
 * Move units between groups to retune the band weights, in both legs
-* alike. The source leg feeds the pump, the copy leg feeds the sink
-* mirror.
+* alike. The source leg feeds the pump, the copy leg sets the sink
+* current.
 xws0   src_0    vss         vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ group switch, drops a few mV
-xps01  ps       pbias       src_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xps02  ps       pbias       src_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xps03  ps       pbias       src_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xps04  ps       pbias       src_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xps05  ps       pbias       src_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xps06  ps       pbias       src_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xps07  ps       pbias       src_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xps01  src_d    pbias       src_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xps02  src_d    pbias       src_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xps03  src_d    pbias       src_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xps04  src_d    pbias       src_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xps05  src_d    pbias       src_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xps06  src_d    pbias       src_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xps07  src_d    pbias       src_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
 xwsa   src_a    off_a       vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ group switch, drops a few mV
-xps08  ps       pbias       src_a  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xps08  src_d    pbias       src_a  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
 xwsb   src_b    off_b       vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ group switch, drops a few mV
-xps09  ps       pbias       src_b  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xps10  ps       pbias       src_b  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xps09  src_d    pbias       src_b  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xps10  src_d    pbias       src_b  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
 xwsc   src_c    off_c       vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ group switch, drops a few mV
-xps11  ps       pbias       src_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xps12  ps       pbias       src_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xps13  ps       pbias       src_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xps14  ps       pbias       src_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xps15  ps       pbias       src_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xps11  src_d    pbias       src_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xps12  src_d    pbias       src_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xps13  src_d    pbias       src_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xps14  src_d    pbias       src_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xps15  src_d    pbias       src_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
 
 xwc0   cpy_0    vss         vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ group switch, drops a few mV
-xpc01  nbias    pbias       cpy_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpc02  nbias    pbias       cpy_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpc03  nbias    pbias       cpy_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpc04  nbias    pbias       cpy_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpc05  nbias    pbias       cpy_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpc06  nbias    pbias       cpy_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpc07  nbias    pbias       cpy_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpc01  copy_d   pbias       cpy_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpc02  copy_d   pbias       cpy_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpc03  copy_d   pbias       cpy_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpc04  copy_d   pbias       cpy_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpc05  copy_d   pbias       cpy_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpc06  copy_d   pbias       cpy_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpc07  copy_d   pbias       cpy_0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
 xwca   cpy_a    off_a       vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ group switch, drops a few mV
-xpc08  nbias    pbias       cpy_a  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpc08  copy_d   pbias       cpy_a  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
 xwcb   cpy_b    off_b       vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ group switch, drops a few mV
-xpc09  nbias    pbias       cpy_b  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpc10  nbias    pbias       cpy_b  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpc09  copy_d   pbias       cpy_b  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpc10  copy_d   pbias       cpy_b  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
 xwcc   cpy_c    off_c       vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ group switch, drops a few mV
-xpc11  nbias    pbias       cpy_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpc12  nbias    pbias       cpy_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpc13  nbias    pbias       cpy_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpc14  nbias    pbias       cpy_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
-xpc15  nbias    pbias       cpy_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpc11  copy_d   pbias       cpy_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpc12  copy_d   pbias       cpy_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpc13  copy_d   pbias       cpy_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpc14  copy_d   pbias       cpy_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
+xpc15  copy_d   pbias       cpy_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit
 
 * ------------------------------------------------------------------
-* Sink mirror
+* Sink and copy leg
 * ------------------------------------------------------------------
-xnsk0  nbias    nbias       vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58 $ long for output resistance, low vgs keeps sink headroom
-xnsk1  ns       nbias       vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58 $ matches xnsk0
+* The copy leg repeats the source leg, the steering switches and the
+* sink in series, with its middle node copy_out in place of vctrl. The
+* amplifier below sets nbias so that copy_out sits at vctrl, so the
+* source and sink devices of both legs see the drain voltages of the
+* pump's own legs at any vctrl, and the sink current equals the source
+* current.
+xpse   ps       dn_off      src_d  vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ source enable, drain side so the units keep their bias while off
+xpce   copy_p   vss         copy_d vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ always on, matches xpse
+xpcr   copy_out vss         copy_p vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.29  pd=4.58 ps=2.29 $ always on, matches xpsm
+xncr   copy_out vdd         copy_n vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.145 pd=2.58 ps=1.29 $ always on, matches xnsm
+xncs   copy_n   vdd         sink_c vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ always on, matches xnse
+xnsk0  sink_c   nbias       vss    vss  sky130_fd_pr__nfet_01v8     w=6    l=2    ad=1.74  as=1.74  pd=12.6 ps=12.6 $ long for matching, wide to stay saturated at the fast clamp at ss
+xnse   ns       up_on       sink_d vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ sink enable, drain side so nbias sees no step
+xnsk1  sink_d   nbias       vss    vss  sky130_fd_pr__nfet_01v8     w=6    l=2    ad=1.74  as=1.74  pd=12.6 ps=12.6 $ matches xnsk0
 
 * ------------------------------------------------------------------
-* Switch drive
+* Switch enables
 * ------------------------------------------------------------------
-* The up and dn drivers are the same circuit with the same loads, and
-* each ends in a complementary pair forced to cross by a weak latch.
-* Steering then happens at the crossings, whatever the switch
-* thresholds, so the up and dn pulses come out equally wide.
-
-* gate
-* A held preset blocks both switches, so the preset divider alone sets
-* vctrl while a forced lead or lag is still latched in the detector.
+* The clamps and presets gate the pump currents with series switches at
+* the drains of the source units and the sink (xpse, xnse), so the pulse
+* path holds no static gate. A held preset blocks both legs, so the
+* preset divider alone sets vctrl while a forced lead or lag is still
+* latched in the detector. On the supply side the switches kicked pbias
+* and nbias when they closed, and the first forced cycle after a preset
+* fell short.
 xpfr1  free_m   preset_fast vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.145 pd=2.58 ps=1.29 $ nor, static control
 xpfr2  free     preset_slow free_m vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.145 as=0.29  pd=1.29 ps=2.58 $ nor
 xnfr1  free     preset_fast vss    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor
 xnfr2  free     preset_slow vss    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor
-xpg1   up_n     up          vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ nand, same as dn side
-xpg2   up_n     fast_ok     vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ nand
-xpg7   up_n     free        vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ nand
-xng1   up_n     up          ug     vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.22  pd=3.58 ps=1.79 $ stack of three, 3x
-xng2   ug       fast_ok     ug2    vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.22  as=0.22  pd=1.79 ps=1.79 $ stack of three
-xng7   ug2      free        vss    vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.22  as=0.435 pd=1.79 ps=3.58 $ stack of three
-xpg4   dn_n     dn          vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ nand, same as up side
-xpg5   dn_n     slow_ok     vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ nand
-xpg8   dn_n     free        vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ nand
-xng4   dn_n     dn          dg     vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.22  pd=3.58 ps=1.79 $ stack of three, 3x
-xng5   dg       slow_ok     dg2    vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.22  as=0.22  pd=1.79 ps=1.79 $ stack of three
-xng8   dg2      free        vss    vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.22  as=0.435 pd=1.79 ps=3.58 $ stack of three
+xpue1  up_off   fast_ok     vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ nand, static control
+xpue2  up_off   free        vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ nand
+xnue1  up_off   fast_ok     ue     vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.075 pd=1.58 ps=0.79 $ series pair
+xnue2  ue       free        vss    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.075 as=0.145 pd=0.79 ps=1.58 $ series pair
+xpue3  up_on    up_off      vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ static logic
+xnue3  up_on    up_off      vss    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static logic
+xpde1  dn_off   slow_ok     vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ nand, static control
+xpde2  dn_off   free        vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ nand
+xnde1  dn_off   slow_ok     de     vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.075 pd=1.58 ps=0.79 $ series pair
+xnde2  de       free        vss    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.075 as=0.145 pd=0.79 ps=1.58 $ series pair
 
-* up split
-xpua1  ua1      up_n        vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ balanced inverter
-xnua1  ua1      up_n        vss    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ balanced inverter
-xpua2  ua2      ua1         vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ balanced inverter
-xnua2  ua2      ua1         vss    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ balanced inverter
-xnub0  up_n     vdd         ub1    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pass gate, stands in for one inverter delay
-xpub0  up_n     vss         ub1    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ pass gate
-xpub2  ub2      ub1         vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ balanced inverter
-xnub2  ub2      ub1         vss    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ balanced inverter
-xpuk1  ua2      ub2         vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak latch, aligns the pair
-xnuk1  ua2      ub2         vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak latch
-xpuk2  ub2      ua2         vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak latch
-xnuk2  ub2      ua2         vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak latch
-xput   up_t     ua2         vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ sharp edge on the switch gates
-xnut   up_t     ua2         vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ sharp edge on the switch gates
-xpuc   up_c     ub2         vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ as xput
-xnuc   up_c     ub2         vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ as xnut
+* ------------------------------------------------------------------
+* Switch drive
+* ------------------------------------------------------------------
+* The up and dn drivers are the same circuit with the same loads. An
+* input inverter isolates the detector. From its output the true side
+* runs through a pass gate and an inverter and the complement through
+* two inverters, and a small latch on the outputs pulls the two
+* crossings together. The pulse path holds no static gate, and each
+* stage drives at least as much gate as wire, so the detector's reset
+* overlap passes with several fF of wiring on every node.
 
-* dn split, same devices
-xpdn1  da1      dn_n        vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ as xpua1
-xndn1  da1      dn_n        vss    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xnua1
-xpdn2  da2      da1         vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ as xpua2
-xndn2  da2      da1         vss    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xnua2
-xndb0  dn_n     vdd         db1    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xnub0
-xpdb0  dn_n     vss         db1    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ as xpub0
-xpdb2  db2      db1         vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ as xpub2
-xndb2  db2      db1         vss    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xnub2
-xpdk1  da2      db2         vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xpuk1
-xndk1  da2      db2         vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xnuk1
-xpdk2  db2      da2         vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xpuk2
-xndk2  db2      da2         vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xnuk2
-xpdt   dn_t     da2         vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ as xput
-xndt   dn_t     da2         vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ as xnut
-xpdc   dn_c     db2         vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ as xpuc
-xndc   dn_c     db2         vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ as xnuc
+* up
+xpui   ui       up          vdd    vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15  ad=1.74  as=1.74  pd=12.6 ps=12.6 $ input inverter, drives both paths and their wire
+xnui   ui       up          vss    vss  sky130_fd_pr__nfet_01v8     w=3     l=0.15  ad=0.87  as=0.87  pd=6.58 ps=6.58 $ input inverter
+xpua1  ua1      ui          vdd    vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15  ad=1.74  as=1.74  pd=12.6 ps=12.6 $ complement side, as fast as the pass gate with its driver
+xnua1  ua1      ui          vss    vss  sky130_fd_pr__nfet_01v8     w=3     l=0.15  ad=0.87  as=0.87  pd=6.58 ps=6.58 $ complement side
+xnub0  ui       vdd         ub1    vss  sky130_fd_pr__nfet_01v8     w=1.5   l=0.15  ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pass gate, stands in for one inverter delay
+xpub0  ui       vss         ub1    vdd  sky130_fd_pr__pfet_01v8     w=3     l=0.15  ad=0.87  as=0.87  pd=6.58 ps=6.58 $ pass gate
+xput   up_t     ub1         vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15  ad=1.16  as=1.16  pd=8.58 ps=8.58 $ sharp edge on the switch gates and their wire
+xnut   up_t     ub1         vss    vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15  ad=0.58  as=0.58  pd=4.58 ps=4.58 $ sharp edge on the switch gates and their wire
+xpuc   up_c     ua1         vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15  ad=1.16  as=1.16  pd=8.58 ps=8.58 $ as xput
+xnuc   up_c     ua1         vss    vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15  ad=0.58  as=0.58  pd=4.58 ps=4.58 $ as xnut
+xpuk1  up_t     up_c        vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26 $ latch, a fifth of the output stage, aligns the crossing
+xnuk1  up_t     up_c        vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ latch
+xpuk2  up_c     up_t        vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26 $ latch
+xnuk2  up_c     up_t        vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ latch
+
+* dn, same devices
+xpdi   di       dn          vdd    vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15  ad=1.74  as=1.74  pd=12.6 ps=12.6 $ as xpui
+xndi   di       dn          vss    vss  sky130_fd_pr__nfet_01v8     w=3     l=0.15  ad=0.87  as=0.87  pd=6.58 ps=6.58 $ as xnui
+xpdn1  da1      di          vdd    vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15  ad=1.74  as=1.74  pd=12.6 ps=12.6 $ as xpua1
+xndn1  da1      di          vss    vss  sky130_fd_pr__nfet_01v8     w=3     l=0.15  ad=0.87  as=0.87  pd=6.58 ps=6.58 $ as xnua1
+xndb0  di       vdd         db1    vss  sky130_fd_pr__nfet_01v8     w=1.5   l=0.15  ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xnub0
+xpdb0  di       vss         db1    vdd  sky130_fd_pr__pfet_01v8     w=3     l=0.15  ad=0.87  as=0.87  pd=6.58 ps=6.58 $ as xpub0
+xpdt   dn_t     db1         vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15  ad=1.16  as=1.16  pd=8.58 ps=8.58 $ as xput
+xndt   dn_t     db1         vss    vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15  ad=0.58  as=0.58  pd=4.58 ps=4.58 $ as xnut
+xpdc   dn_c     da1         vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15  ad=1.16  as=1.16  pd=8.58 ps=8.58 $ as xpuc
+xndc   dn_c     da1         vss    vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15  ad=0.58  as=0.58  pd=4.58 ps=4.58 $ as xnuc
+xpdk1  dn_t     dn_c        vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xpuk1
+xndk1  dn_t     dn_c        vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xnuk1
+xpdk2  dn_c     dn_t        vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xpuk2
+xndk2  dn_c     dn_t        vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xnuk2
 
 * ------------------------------------------------------------------
 * Steering switches
@@ -191,8 +207,28 @@ xnoa   oa       vctrl       ot     vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=1  
 xnob   vdum     vdum        ot     vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16  as=0.58  pd=8.58 ps=4.29 $ matches xnoa
 xpoa   oa       oa          vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58 $ long load for gain
 xpob   vdum     oa          vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58 $ matches xpoa
-xnot   ot       nbias       vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58 $ equal to the pump current, scales with band
+xnot   ot       nbias       vss    vss  sky130_fd_pr__nfet_01v8     w=6    l=2    ad=1.74  as=1.74  pd=12.6 ps=12.6 $ equal to the pump current, scales with band
 xcdum  vdum   vss    sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF holds vdum through an unbalanced pulse
+
+* ------------------------------------------------------------------
+* Sink amplifier
+* ------------------------------------------------------------------
+* A single stage with xnsk0 as its second stage, Miller compensated
+* across xnsk0 with a series resistor. Without the resistor the loop
+* rang for over 40 ns after a vctrl ramp at tt. The resistor is a pass
+* gate, because the kit's poly resistor on the capacitor's floating node
+* overflowed its voltage term while ngspice searched for an operating
+* point. The tail comes from the
+* comparator bias and not from nbias, so the loop starts with nbias at
+* either rail.
+xnma   amp_d    copy_out    amp_t  vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16  as=0.58  pd=8.58 ps=4.29 $ lvt for input range down to the fast clamp at ss
+xnmb   nbias    vctrl       amp_t  vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16  as=0.58  pd=8.58 ps=4.29 $ matches xnma
+xpma   amp_d    amp_d       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58 $ long load for gain
+xpmb   nbias    amp_d       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58 $ matches xpma
+xnmt   amp_t    cbn         vss    vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58 ps=8.58 $ four times xncb, about 16 uA, for bandwidth
+xcmc   nbias  comp  sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ about 0.25 pF
+xrzn   comp     vdd         copy_out vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ with xrzp 13 to 19 kohm over the vctrl range at ss, moves the zero into the left half plane
+xrzp   comp     vss         copy_out vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29  as=0.29  pd=2.58 ps=2.58 $ carries the upper vctrl range, where xrzn runs out of gate drive
 
 * ------------------------------------------------------------------
 * Comparator bias
@@ -209,24 +245,24 @@ xpcp   cbp      cbp         vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=2  
 * ------------------------------------------------------------------
 * Fast side: out fb falls when vctrl is below the fast clamp tap. The
 * pfet pair puts its gate charge on the vdd-referenced tail, not on vss.
-xpft   ft       cbp         vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58 $ copy of xpcp, about 4 uA
-xpfa   fa       vctrl       ft     vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=1    ad=0.29  as=0.145 pd=2.58 ps=1.29 $ lvt keeps the tail saturated, 1 um2 for about 5 mV offset
-xpfb   fb       divf        ft     vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=1    ad=0.29  as=0.145 pd=2.58 ps=1.29 $ matches xpfa
-xnfa   fa       fa          vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ mirror load
-xnfb   fb       fa          vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ matches xnfa
-xpfi   fast_hit fb          vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pullup, fb high sits below vdd
+xpft   ft       cbp         vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=2    ad=2.32  as=2.32  pd=16.6 ps=16.6 $ four times xpcp, about 16 uA, trips inside 4 ns at ss through the drawn wire
+xpfa   fa       vctrl       ft     vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5  ad=0.58  as=0.29  pd=4.58 ps=2.29 $ lvt keeps the tail saturated, 1 um2 for about 5 mV offset
+xpfb   fb       divf        ft     vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5  ad=0.58  as=0.29  pd=4.58 ps=2.29 $ matches xpfa
+xnfa   fa       fa          vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58  as=0.58  pd=4.58 ps=4.58 $ mirror load, short so fb swings wide
+xnfb   fb       fa          vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58  as=0.58  pd=4.58 ps=4.58 $ matches xnfa
+xpfi   fast_hit fb          vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unskewed, so fb need not swing far before fast_hit rises
 xnfi   fast_hit fb          vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ strong pulldown
 xpfo   fast_ok  fast_hit    vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ restoring inverter
 xnfo   fast_ok  fast_hit    vss    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ restoring inverter
 
 * Slow side: out sb rises when vctrl is above the slow clamp tap
-xnst   st       cbn         vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ copy of xncb, about 4 uA
-xnsa   sa       vctrl       st     vss  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29  as=0.145 pd=2.58 ps=1.29 $ 1 um2 for about 5 mV offset
-xnsb   sb       divs        st     vss  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29  as=0.145 pd=2.58 ps=1.29 $ matches xnsa
-xpsa   sa       sa          vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ mirror load
-xpsb   sb       sa          vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ matches xpsa
-xpsi   slow_ok  sb          vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ strong pullup, sb low sits above vss
-xnsi   slow_ok  sb          vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pulldown
+xnst   st       cbn         vss    vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58 ps=8.58 $ four times xncb, about 16 uA, as xpft
+xnsa   sa       vctrl       st     vss  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58  as=0.29  pd=4.58 ps=2.29 $ 1 um2 for about 5 mV offset
+xnsb   sb       divs        st     vss  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58  as=0.29  pd=4.58 ps=2.29 $ matches xnsa
+xpsa   sa       sa          vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  ad=0.58  as=0.58  pd=4.58 ps=4.58 $ mirror load, short so sb swings wide
+xpsb   sb       sa          vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  ad=0.58  as=0.58  pd=4.58 ps=4.58 $ matches xpsa
+xpsi   slow_ok  sb          vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ restoring, sb low sits well below its threshold
+xnsi   slow_ok  sb          vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ pulldown
 
 * rail = not fast_ok or not slow_ok
 xprl1  rail     fast_ok     vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ nand, drives one latch input
@@ -292,105 +328,5 @@ xr37   div37  div36  vss  sky130_fd_pr__res_high_po_0p69 l=1
 xr38   div38  div37  vss  sky130_fd_pr__res_high_po_0p69 l=1
 xr39   div39  div38  vss  sky130_fd_pr__res_high_po_0p69 l=1
 xr40   vdd    div39  vss  sky130_fd_pr__res_high_po_0p69 l=1
-
-* ------------------------------------------------------------------
-* Wire estimates
-* ------------------------------------------------------------------
-cw_en_a      en_a      vss  0.5f
-cw_da        da        vss  0.5f
-cw_en_b      en_b      vss  0.5f
-cw_dc        dc        vss  0.5f
-cw_en_c      en_c      vss  0.5f
-cw_off_a     off_a     vss  0.5f
-cw_off_b     off_b     vss  0.5f
-cw_off_c     off_c     vss  0.5f
-cw_pbias     pbias     vss  2f
-cw_src_0     src_0     vss  0.5f
-cw_ps        ps        vss  0.5f
-cw_src_a     src_a     vss  0.5f
-cw_src_b     src_b     vss  0.5f
-cw_src_c     src_c     vss  0.5f
-cw_cpy_0     cpy_0     vss  0.5f
-cw_nbias     nbias     vss  1f
-cw_cpy_a     cpy_a     vss  0.5f
-cw_cpy_b     cpy_b     vss  0.5f
-cw_cpy_c     cpy_c     vss  0.5f
-cw_ns        ns        vss  0.5f
-cw_up_n      up_n      vss  0.5f
-cw_fast_ok   fast_ok   vss  1f
-cw_free      free      vss  1f
-cw_free_m    free_m    vss  0.3f
-cw_ug2       ug2       vss  0.3f
-cw_dg2       dg2       vss  0.3f
-cw_ug        ug        vss  0.5f
-cw_dn_n      dn_n      vss  0.5f
-cw_slow_ok   slow_ok   vss  1f
-cw_dg        dg        vss  0.5f
-cw_ua1       ua1       vss  0.5f
-cw_ua2       ua2       vss  0.5f
-cw_ub1       ub1       vss  0.5f
-cw_ub2       ub2       vss  0.5f
-cw_up_t      up_t      vss  1f
-cw_up_c      up_c      vss  1f
-cw_da1       da1       vss  0.5f
-cw_da2       da2       vss  0.5f
-cw_db1       db1       vss  0.5f
-cw_db2       db2       vss  0.5f
-cw_dn_t      dn_t      vss  1f
-cw_dn_c      dn_c      vss  1f
-cw_vdum      vdum      vss  2f
-cw_oa        oa        vss  0.5f
-cw_ot        ot        vss  0.5f
-cw_cbn       cbn       vss  1f
-cw_cbp       cbp       vss  1f
-cw_ft        ft        vss  0.5f
-cw_fa        fa        vss  0.5f
-cw_fb        fb        vss  0.5f
-cw_divf      divf      vss  0.3f
-cw_fast_hit  fast_hit  vss  0.5f
-cw_st        st        vss  0.5f
-cw_sa        sa        vss  0.5f
-cw_sb        sb        vss  0.5f
-cw_divs      divs      vss  0.3f
-cw_rl        rl        vss  0.5f
-cw_pf_n      pf_n      vss  0.5f
-cw_vfp       vfp       vss  0.3f
-cw_ps_n      ps_n      vss  0.5f
-cw_vsp       vsp       vss  0.3f
-cw_div01     div01     vss  0.3f
-cw_div02     div02     vss  0.3f
-cw_div03     div03     vss  0.3f
-cw_div04     div04     vss  0.3f
-cw_div05     div05     vss  0.3f
-cw_div06     div06     vss  0.3f
-cw_div07     div07     vss  0.3f
-cw_div08     div08     vss  0.3f
-cw_div09     div09     vss  0.3f
-cw_div10     div10     vss  0.3f
-cw_div11     div11     vss  0.3f
-cw_div12     div12     vss  0.3f
-cw_div13     div13     vss  0.3f
-cw_div16     div16     vss  0.3f
-cw_div17     div17     vss  0.3f
-cw_div18     div18     vss  0.3f
-cw_div19     div19     vss  0.3f
-cw_div20     div20     vss  0.3f
-cw_div21     div21     vss  0.3f
-cw_div22     div22     vss  0.3f
-cw_div25     div25     vss  0.3f
-cw_div26     div26     vss  0.3f
-cw_div27     div27     vss  0.3f
-cw_div28     div28     vss  0.3f
-cw_div29     div29     vss  0.3f
-cw_div30     div30     vss  0.3f
-cw_div31     div31     vss  0.3f
-cw_div32     div32     vss  0.3f
-cw_div33     div33     vss  0.3f
-cw_div34     div34     vss  0.3f
-cw_div35     div35     vss  0.3f
-cw_div36     div36     vss  0.3f
-cw_div37     div37     vss  0.3f
-cw_div38     div38     vss  0.3f
-cw_div39     div39     vss  0.3f
 
 .ends cp_sb

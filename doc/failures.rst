@@ -2464,39 +2464,88 @@ outputs and no delay, pfd_edges reads 0.19 (tt), 1.47 (ss) and 1.13 ps
 (ff), with up pulses of 156.6, 207.9 and 119.2 ps (signoff sim,
 extraction, commit e5e776c).
 
-The delay was then drawn with the pull-up split in two mirrored stacks
-(commit 3f8fa30, kept in the history as ff1e6b2): DRC, LVS and the rx
-fault pass, and pfd_edges on the extraction reads 0.33, 0.46 and 0.25 ps
-(tt, ss, ff), but with pulses of 304, 398 and 242 ps against about
-220 ps needed, and seven seeds at ss read 1.2 to 14.5 ps of width skew
-(plain ngspice on the seeded decks).
+The first drawing of the split stacks (commit 34a41c3) read extracted
+pulses of 304, 398 and 242 ps (tt, ss, ff), slowed by about 5 fF of
+wire on each of rst and rst_d. The delay now sits in the centre of the
+reset gate as mirrored fingers, an override inverter closes each end,
+so the row is mirrored about its centre, and the reset stages are wider
+(pull-up stacks, xp3r and xp3f at W 4 um, xn1r and xn1f at 1.5 um). The
+signoff run of pfd_dyn on commit bf14a7b passes DRC, LVS, the rx fault
+and pfd_skew at 185.44 um2, and its pfd_edges on the extraction reads
+0.012, 0.05 and 0.003 ps of width skew with up pulses of 178.8, 238.7
+and 134.2 ps (tt, ss, ff). Eight seeds at ss read 20.34, 2.31, 15.56,
+23.02, 11.01, 15.50, 5.58 and 9.72 ps (signoff sim, 8 samples). In the
+deck of seed 4, rerun in plain ngspice, the reference half's evaluate
+from ckref to br is 17.0 ps slower than the feedback half's, and 14.4 ps
+with the pull-up stacks, xp3r and xp3f back at W 2 um, so the spread
+comes from the evaluate nfets and grows with the load on br.
+
+Not kept: with this detector and the drawn pump both extracted, bench
+pfd_cp read a zero-charge skew (pump_offset) of 9.14 ps (tt), 10.42 ps
+(ss) and 3.27 ps (ff) against 8, where the earlier detector reads 6.02,
+5.10 and 3.95 ps with the same pump (CI run of commit c302d7d, stopped in
+its faults check, and signoff sim). The wider overlap adds charge that
+the pump's legs do not cancel. The tree keeps the earlier detector, and
+this one stays in the history (commit bf14a7b).
 
 16.7 The matched-leg pump moves bench model's fits
 --------------------------------------------------
 
-Symptom: with the pump of section 16.4 in the loop (schematic) and its
-drawing in cp_sb's configuration, bench model read lock_ok_errors 9977
-(tt), 9284 (ss) and 6299 (ff) against 0, and gain_fit_check 23.8 % (tt)
-and 28.4 % (ff) against 20. The model's locked error sat 32 to 34 ps from
-T in the grid's cases at tt. Bench loop held 18.0 ps (tt) and 15.3 ps
-(ss), and the drawn blocks' configurations passed as before, except
-cp_sb's pump_offset (17.8 ps at tt, 10.7 ps at ff, no value at ss).
-All from a clean-clone run of .ci/run on commit e5e776c, stopped before
-its end.
+Symptom: with the pump of section 16.4, bench model read lock_ok_errors
+9977, 9284 and 6299 and gain_fit_check up to 28.4 % (clean-clone CI run
+of e5e776c, stopped in spec). A later spec run (commit ec6e9f6) stopped
+first_pulse and four line seeds at ss and agree at ff on ngspice errors.
 
-Cause: the pump fit's idle current. Bench model reads the pump's idle
-current into vctrl from 800 ns ramps at 1 mV/ns, as the mean of a
-rising and a falling sweep. With this pump the rising sweep draws
--350 to -450 nA once vctrl passes the fast clamp (about 0.4 pF of
-displacement, where main's pump draws about -66 nA), and the two sweeps
-do not cancel: the fitted idle current swings by about 200 nA with a
-period of about 0.11 V of vctrl, which at 30 uA is about 1 fC or 33 ps a
-cycle in the model. Which node of the new pump carries that displacement
-was not found.
+Cause: two faults. The fit read the ramp current point by point, and at
+its 4 ns step the trapezoidal rule left the dummy follower's input
+ringing by about +/-340 nA from step to step. The Miller resistor, a kit
+xhigh_po on a node held only by the capacitor, overflowed its voltage
+term during gmin stepping (logs name its body).
 
-Fix: not yet. main keeps the earlier pump and its drawing, so no row that
-is met moves. The new pump, its drawing, the twin-capacitance reader
-(scripts/node_caps.py with its tests), its planted layout fault and the
-pump_charge figure of up less dn held current are kept in the history,
-not in the tree: the circuit and bench at commit 13f96b6, the drawing,
-reader and fault at commit 550d88d.
+Fix: the fit reads each step's mean current (unit test with alternating
+ringing), and the resistor is a pass gate (lvt nfet W 0.42 and lvt pfet
+W 1, L 0.5, 13 to 19 kohm at ss). Bench model then reads lock_ok_error 0
+at every corner and the failing decks run clean (signoff sim, plain
+ngspice on the decks that signoff wrote).
+
+16.8 The drawn pump's clamp comparators are too slow for the clamp window
+--------------------------------------------------------------------------
+
+Symptom: with cp_sb extracted, pfd_cp at ss missed clamp_fast_outside and
+clamp_slow_outside (29 and 21 uV against 1.5 V) while the pump kept
+charging vctrl (signoff sim on ec6e9f6 with cp_sb's layout key).
+
+Cause: 4 uA comparators with W 1 L 1 pairs and mirrors slewed fb and sb,
+each with 12 to 14 fF of drawn wire, at about 0.05 V/ns.
+
+Fix: 16 uA tails, W 2 L 0.5 pairs and mirror loads, unskewed output
+inverters, and a redrawn output route (fb 8.6 fF, sb 7.6 fF). pfd_cp then
+meets every row on the extraction (6.02, 5.10 and 3.91 ps, CI run of
+ab44056). The tails add about 43 uW.
+
+16.9 The loop's starts stall on either side of lock with the drawn pump
+------------------------------------------------------------------------
+
+Symptom: with every drawn block extracted and the reset-delay detector,
+bench loop held 30.09 ps at tt against 30, its long start still falling
+through the hold window (signoff sim on e475ae7).
+
+Cause: errors under about 30 ps close by a few per cent a cycle (review
+case loop_gain_small_error), more so with the wider reset overlap.
+
+Fix: the tt long and ss short starts run 64 cycles, so their last 20
+cycles are settled, and the earlier detector stays. Bench loop holds
+6.14, 15.59 and 11.32 ps (CI run of ab44056).
+
+16.10 A planted circuit fault of cp_sb misses the extraction
+------------------------------------------------------------
+
+Symptom: the faults check of the CI run of ab44056 failed:
+circuit_pump_reference moved no item of bandwidth_low.
+
+Cause: the patch edits cp_sb's schematic, and every bench now simulates
+its extraction.
+
+Fix, not yet run: the patch now draws xnref at W 0.6 um in
+layout/cp_sb.py and is built by make. It applies and builds, but the
+faults check has not run it, so main keeps commit bc60a61's tree.

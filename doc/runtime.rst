@@ -300,7 +300,7 @@ measurable amount.
 =====
 
 The whole of `.ci/run` was run on a clean clone with an empty HOME and
-shared/ beside it, on this 8-core machine. The table below gives the six
+shared/ beside it, on this 8-core machine. The table below gives the
 runs, with the CPU time that .ci/run prints.
 
 .. list-table::
@@ -339,6 +339,11 @@ runs, with the CPU time that .ci/run prints.
      - 68 min
      - 406.5
      - SIGNOFF OPEN
+   * - ab44056, 2026-12-22
+     - 67 min
+     - 415.4
+     - SIGNOFF FAIL (a planted circuit fault of cp_sb no longer reaches
+       the extraction, design failures section 16.10)
 
 The run on 28519f1 shared the machine with other simulations at the
 lowest priority. It gave bench bands a 30-minute limit in place of 10,
@@ -379,3 +384,7 @@ the 200 CPU minutes and 2.3 times the 30 minutes that CI may use, so
 ci_budget stays on the pending list. An earlier run on e5e776c, with the
 matched-leg pump of design failures section 16.4, was stopped after its
 spec check, once bench model showed that it had moved (section 16.7).
+
+The run on ab44056 simulates cp_sb from its extraction as well, and runs
+the loop's long start at tt and short start at ss for 64 cycles. Its spec
+check took 2,737 s and its faults 783 s, for 415.4 CPU minutes in all.

@@ -135,15 +135,26 @@ def read_ramps(path, sweeps, low, high, ramp_time, levels):
     current = signal(columns, "ictl")
     rail = signal(columns, "rail")
     found = {}
+
+    def level_at(moment, start, direction):
+        share = (moment - start) / ramp_time
+        return low + (high - low) * (share if direction > 0 else 1 - share)
+
     for band, mode, direction, start in sweeps:
         inside = [k for k, t in enumerate(time) if start <= t <= start + ramp_time]
         if len(inside) < 4:
             raise MeasureError(f"{path}: too few samples in the {mode} sweep of band {band}")
-        times = [time[k] for k in inside]
-        vctrl = [low + (high - low) * ((t - start) / ramp_time if direction > 0 else 1 - (t - start) / ramp_time)
-                 for t in times]
+        vctrl = [level_at(time[k], start, direction) for k in inside]
+        # The current of each time step is the mean of its two ends, the
+        # charge that the trapezoidal rule moved in it over its length.
+        # Sampled point by point, a stiff node that the rule leaves
+        # ringing from one step to the next (the dummy follower's input
+        # reads +365 and -450 nA on alternate 4 ns steps) would stand in
+        # for the pump's own current.
+        steps = [(level_at((time[a] + time[b]) / 2, start, direction), (current[a] + current[b]) / 2)
+                 for a, b in zip(inside, inside[1:])]
+        by_level = sorted(steps)
         order = sorted(range(len(inside)), key=lambda k: vctrl[k])
-        by_level = [(vctrl[k], current[inside[k]]) for k in order]
         rail_by_level = [(vctrl[k], rail[inside[k]]) for k in order]
         found.setdefault(band, {})[(mode, direction)] = (
             [interpolate(by_level, level) for level in levels],

@@ -20,9 +20,11 @@ import spe_figures
 # 1.33 T, so lag overrides. Each run ends once its last 20 cycles are
 # settled. Cut cycle by cycle, the earlier runs of 48 to 64 cycles give
 # the same hold_error_ps and fe_gap_ps within 0.3 ps down to these counts.
+# The matched-leg pump closes errors under about 30 ps by a few per cent a
+# cycle, so the long start at tt and the short one at ss run 64 cycles.
 STARTS = {
-    ("tt_1v80_27c", 200):  {"short": (0, "fast", 38), "long": (1, "slow", 48)},
-    ("ss_1v71_125c", 200): {"short": (0, "fast", 54), "long": (0, "slow", 42)},
+    ("tt_1v80_27c", 200):  {"short": (0, "fast", 38), "long": (1, "slow", 64)},
+    ("ss_1v71_125c", 200): {"short": (0, "fast", 64), "long": (0, "slow", 42)},
     ("ff_1v89_m40c", 200): {"short": (1, "fast", 43), "long": (2, "slow", 52)},
     ("tt_1v80_27c", 100):  {"short": (3, "fast", 48)},
 }

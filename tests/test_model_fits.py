@@ -201,9 +201,11 @@ def test_delayed_gain_is_the_slow_root():
 # Pump ramps
 # ------------------------------------------------------------------
 
-def ramp_table(path, low, high, ramp_time, hold, capacitance=50e-15):
+def ramp_table(path, low, high, ramp_time, hold, capacitance=50e-15, ringing=0.0):
     """A pump of 20 uA up and 10 uA dn, rail outside 0.64 to 1.08 V, and
-    the ramp's own C dv/dt on top."""
+    the ramp's own C dv/dt on top, with a current of +ringing and
+    -ringing on alternate samples, as the trapezoidal rule leaves on a
+    stiff node."""
     waves, sweeps, stop = model_fits.ramps(low, high, VDD, ramp_time, hold)
 
     def at(text, moment):
@@ -218,7 +220,7 @@ def ramp_table(path, low, high, ramp_time, hold, capacitance=50e-15):
             vctrl = at(waves["vctrl"], moment)
             slope = (at(waves["vctrl"], moment + 1e-12) - vctrl) / 1e-12
             current = (-20e-6 * (at(waves["up"], moment) > 0.9) + 10e-6 * (at(waves["dn"], moment) > 0.9)
-                       + 2e-9 + capacitance * slope)
+                       + 2e-9 + capacitance * slope + ringing * (-1) ** k)
             rail = VDD if vctrl < 0.64 or vctrl > 1.08 else 0.0
             handle.write(f"{moment:.6e} {current:.6e} {rail:.6e}\n")
     return sweeps
@@ -236,6 +238,17 @@ def test_ramps_give_pump_currents_without_the_ramp_current(tmp_path):
     fast, slow = model_fits.ramp_rails(found[0], VDD, 0.675, 1.035)
     assert fast == pytest.approx(0.64, abs=0.01)
     assert slow == pytest.approx(1.08, abs=0.01)
+
+
+def test_ringing_from_one_step_to_the_next_is_not_read_as_current(tmp_path):
+    path = tmp_path / "pump.txt"
+    levels = [0.5 + 0.0123 * k for k in range(50)]
+    sweeps = ramp_table(path, 0.45, 1.15, 100e-9, 10e-9, ringing=400e-9)
+    found = model_fits.read_ramps(str(path), sweeps, 0.45, 1.15, 100e-9, levels)
+    i_up, i_dn, idle = model_fits.ramp_curves(found[2])
+    assert i_up == [pytest.approx(20e-6, rel=1e-3)] * len(levels)
+    assert i_dn == [pytest.approx(10e-6, rel=1e-3)] * len(levels)
+    assert idle == [pytest.approx(2e-9, abs=1e-10)] * len(levels)
 
 
 def test_swapped_pump_ramps_fail(tmp_path):

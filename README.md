@@ -42,44 +42,44 @@ phase detector compares two equally loaded buffers.
 ## 2. Results
 
 The table below gives every row of the specification at each corner. A
-figure marked X comes from a run in which pfd_dyn and bias_rep are
+figure marked X comes from a run in which pfd_dyn, cp_sb and bias_rep are
 simulated from their extracted layouts and every other block from its
 schematic, S from the schematic alone (estimated wire loads and junction
 areas), M from the real-number model fitted to such block runs at the same
 corner, and E from an estimate. Figures come from the sign-off run of
-`.ci/run` on a clean clone of commit 88a596a on 2026-12-21. A row marked
+`.ci/run` on a clean clone of commit ab44056 on 2026-12-22. A row marked
 open stands on `signoff/pending` with its reason.
 
 | Row (bench) | Limit | tt | ss | ff | From | State |
 |---|---|---|---|---|---|---|
 | Fastest band at its fast preset (bands) | ≤ 5 ns | 3.13 ns | 4.07 ns | 2.23 ns | X | met |
 | Slowest band at its slow preset (bands) | ≥ 10 ns | 15.44 ns | 17.46 ns | 11.65 ns | X | met |
-| Smallest band overlap (bands) | ≥ 5 % | 33.5 % | 28.2 % | 33.0 % | X | met |
+| Smallest band overlap (bands) | ≥ 5 % | 33.6 % | 28.2 % | 33.0 % | X | met |
 | Cycles to lock_ok, worst of the grid (model) | ≤ 1,000 | 329 | 273 | 385 | M | met |
 | False locks over the grid (model) | 0 | 0 | 0 | 0 | M | met |
-| Lowest loop bandwidth (model) | ≥ 1 % of f_ref | 1.94 % | 1.36 % | 2.44 % | M | met |
-| Highest loop bandwidth (model) | ≤ 5 % of f_ref | 2.47 % | 1.84 % | 3.22 % | M | met |
-| Model against transistors, step correction (agree) | ≤ 20 % | 55.1 % | 32.6 % | 92.9 % | M and X | open |
-| Hold error, last 20 cycles (loop) | ≤ 30 ps | 7.5 ps | 12.1 ps | 19.3 ps | X | met |
-| Start error (loop) | ≥ 500 ps | 1926 ps | 937 ps | 1862 ps | X | met |
+| Lowest loop bandwidth (model) | ≥ 1 % of f_ref | 1.94 % | 1.40 % | 2.51 % | M | met |
+| Highest loop bandwidth (model) | ≤ 5 % of f_ref | 2.50 % | 1.89 % | 3.25 % | M | met |
+| Model against transistors, step correction (agree) | ≤ 20 % | 39.5 % | 27.0 % | no value | M and X | open |
+| Hold error, last 20 cycles (loop) | ≤ 30 ps | 6.1 ps | 15.6 ps | 11.3 ps | X | met |
+| Start error (loop) | ≥ 500 ps | 1,936 ps | 937 ps | 1,873 ps | X | met |
 | Lock held through the last 20 cycles (loop) | 1 | 1 | 1 | 1 | X | met |
-| Static phase error, 8 seeds, 100 and 200 MHz (spe) | ≤ 30 ps | 10.5 to 74.6 ps | 0.2 to 109.9 ps | 4.5 to 62.5 ps | X | open |
-| Worst tap step, 8 seeds, 200 MHz (line) | ≤ 10 % of T/16 | | 9.6 to 23.8 % (seed 7 gave no value) | | X | open |
-| Supply jitter, 20 mV at 20 MHz (ripple) | ≤ 15 ps pk-pk | 41.7 ps | 39.9 ps | 25.4 ps | X | open |
+| Static phase error, 8 seeds, 100 and 200 MHz (spe) | ≤ 30 ps | 1.4 to 61.3 ps | 3.0 to 109.6 ps | 2.8 to 83.8 ps | X | open |
+| Worst tap step, 8 seeds, 200 MHz (line) | ≤ 10 % of T/16 | | 8.4 to 23.9 % | | X | open |
+| Supply jitter, 20 mV at 20 MHz (ripple) | ≤ 15 ps pk-pk | 45.7 ps | 43.4 ps | 29.0 ps | X | open |
 | Random jitter (rj) | ≤ 6 ps rms | | | | E | not built |
-| Power at 200 MHz with buffers (power) | ≤ 6 mW | 6.76 mW | | | X and E | open |
-| Power, stretch (power) | ≤ 4 mW | 6.76 mW | | | X and E | stretch, missed |
-| Duty of the 16 phases, stretch (loop) | 47 to 53 % | 51.6 to 52.2 % | 51.7 to 52.4 % | 51.5 to 51.9 % | X | stretch, met |
+| Power at 200 MHz with buffers (power) | ≤ 6 mW | 6.93 mW | | | X and E | open |
+| Power, stretch (power) | ≤ 4 mW | 6.93 mW | | | X and E | stretch, missed |
+| Duty of the 16 phases, stretch (loop) | 47 to 53 % | 51.6 to 52.2 % | 51.7 to 52.4 % | 51.4 to 51.8 % | X | stretch, met |
 | Logic bench failures, 40 cases (logic) | 0 | 0 | | | model | met |
 | Unknown outputs after reset (reset) | 0 | 0 | | | Icarus | met |
 | Stock flow of dll_ctrl (flow) | slack ≥ 0, no violation | | | | | not built |
 
 The power figure holds the transistor loop in lock with its 16 lane loads
-(schematic with the extracted pfd_dyn and bias_rep) and adds a gate-level
+(schematic with the extracted pfd_dyn, cp_sb and bias_rep) and adds a gate-level
 estimate of dll_ctrl at 50 MHz from OpenSTA with every input toggling once
-in ten cycles (0.15 mW, estimate). Bench agree at ff gives a value since
-bias_rep's reference resistor is drawn as one bar (design failures
-section 15.7).
+in ten cycles (0.15 mW, estimate). Bench agree at ff gave no value in
+this run: its command exited after the line fits, and the cause was not
+read before this record was written.
 
 The project's own rows add the block budgets. Their figures from the same
 run are in the table below.
@@ -87,45 +87,46 @@ run are in the table below.
 | Row (bench) | Limit | tt | ss | ff | State |
 |---|---|---|---|---|---|
 | Buffer skew, two buffers on one tap, 8 seeds (phase_buf) | ≤ 6 ps | 9.8 to 60.9 ps | 11.2 to 76.7 ps | 6.5 to 40.9 ps | open |
-| Buffer delay change for a 20 mV supply step (phase_buf) | ≤ 3 ps | 3.27 ps | 5.50 ps | 2.20 ps | open |
+| Buffer delay change for a 20 mV supply step (phase_buf) | ≤ 3 ps | 3.07 to 3.27 ps | 4.35 to 5.50 ps | 1.62 to 2.20 ps | open |
 | vbn settling with every gate on vbn (bias) | ≤ 5 ns | 3.18 ns | 4.07 ns | 2.44 ns | met |
-| Project bandwidth window (model) | 1.5 to 4 % | 1.94 to 2.47 % | 1.36 to 1.84 % | 2.44 to 3.22 % | open at ss |
-| Largest fitted loop gain a cycle (model) | ≤ 0.19 | 0.155 | 0.116 | 0.202 | open at ff |
-| Lock on release at the highest gain (model) | ≤ 1.2 T | 1.10 T | 1.01 T | 1.27 T | open at ff |
+| Project bandwidth window (model) | 1.5 to 4 % | 1.94 to 2.50 % | 1.40 to 1.89 % | 2.51 to 3.25 % | open at ss |
+| Largest fitted loop gain a cycle (model) | ≤ 0.19 | 0.157 | 0.119 | 0.204 | open at ff |
+| Lock on release at the highest gain (model) | ≤ 1.2 T | 1.10 T | 1.01 T | 1.26 T | open at ff |
 | Lock held through the first cycle at 1.25 T (first_pulse) | 1 | 0 | 0 | | open |
-| Loop error less the front end's zero-charge skew (loop) | ≤ 5 ps | 13.0 ps | 7.17 ps | 7.59 ps | open |
-| Pump zero-charge skew (pfd_cp) | ≤ 8 ps | 3.46 ps | 7.28 ps | 1.20 ps | met |
-| Lag held 200 ns, stop past the fast preset (railed_lag) | ≤ 80 mV | 163 mV | 133 mV | 195 mV | open |
+| Loop error less the front end's zero-charge skew (loop) | ≤ 5 ps | 7.61 ps | 3.54 ps | 7.88 ps | open |
+| Pump zero-charge skew (pfd_cp) | ≤ 8 ps | 6.02 ps | 5.10 ps | 3.91 ps | met |
+| Lag held 200 ns, stop past the fast preset (railed_lag) | ≤ 80 mV | 129 mV | 101 mV | 153 mV | open |
 
 Every one of bench phase_buf's 48 runs gave a value, where 6 gave none in
 the run before the resistor was redrawn (section 15.7).
 
-The table below sets rows of three CI runs side by side: every block a
-schematic (S, commit b490639), pfd_dyn extracted (X1, commit 37aee38) and
-pfd_dyn and bias_rep extracted (X2, commit 1ad51f4). Between the first two
+The table below sets rows of four CI runs side by side: every block a
+schematic (S, commit b490639), pfd_dyn extracted (X1, commit 37aee38),
+pfd_dyn and bias_rep extracted (X2, commit 1ad51f4), and all three drawn
+blocks extracted with the matched-leg pump (X3, commit ab44056). Between the first two
 pfd_dyn's reset pull-ups were widened for the drawn rst wire and bench
 agree moved to its converged 12.5 ps step. Between the last two the
 resized bias amplifier came in with its drawing, and bench model's fits
 began to load vbn as dll_core does. A seed gives each device the offset
-of its place in the netlist, so the mismatch rows of the three runs are
-different draws (design failures section 14.2).
+of its place in the netlist, so the mismatch rows of the four runs are
+different draws (design failures section 14.2). Each figure of the mismatch rows is the run's worst.
 
-| Row (bench) | Limit | tt S / X1 / X2 | ss S / X1 / X2 | ff S / X1 / X2 |
+| Row (bench) | Limit | tt S / X1 / X2 / X3 | ss S / X1 / X2 / X3 | ff S / X1 / X2 / X3 |
 |---|---|---|---|---|
-| Hold error (loop) | ≤ 30 ps | 11.2 / 12.0 / 7.1 ps | 12.2 / 11.5 / 12.1 ps | 20.7 / 19.8 / 20.9 ps |
-| Loop error less the zero-charge skew (loop) | ≤ 5 ps | 4.97 / 14.85 / 13.3 ps | 9.8 / 7.07 / 7.17 ps | 10.8 / 6.34 / 16.12 ps |
-| Static phase error, worst seed (spe) | ≤ 30 ps | 41.2 / 56.2 / 88.4 ps | 47.4 / 77.2 / 124.9 ps | 36.5 / 48.2 / 69.1 ps |
-| Worst tap step (line) | ≤ 10 % of T/16 | | 22.4 / 23.5 / 22.8 % | |
-| Pump zero-charge skew (pfd_cp) | ≤ 8 ps | 4.20 / 3.45 / 3.46 ps | 5.89 / 7.27 / 7.28 ps | 0.49 / 1.20 / 1.20 ps |
-| Supply jitter (ripple) | ≤ 15 ps pk-pk | 43.7 / 42.2 / 41.7 ps | 45.0 / 44.2 / 39.9 ps | 27.4 / 26.4 / 25.4 ps |
-| Power (power) | ≤ 6 mW | 6.54 / 6.54 / 6.76 mW | | |
-| Lag held, stop past the fast preset (railed_lag) | ≤ 80 mV | 160 / 162 / 163 mV | 131 / 132 / 133 mV | 191 / 191 / 195 mV |
-| Model against transistors (agree) | ≤ 20 % | 102.8 / 86.3 / 55.2 % | 83.3 / 64.4 / 32.6 % | 59.3 / 35.6 / no value |
-| vbn settling (bias) | ≤ 5 ns | 2.48 / 10.8 / 3.17 ns | 3.80 / 15.8 / 4.05 ns | 1.88 / 7.8 / 2.44 ns |
+| Hold error (loop) | ≤ 30 ps | 11.2 / 12.0 / 7.1 / 6.1 ps | 12.2 / 11.5 / 12.1 / 15.6 ps | 20.7 / 19.8 / 20.9 / 11.3 ps |
+| Loop error less the zero-charge skew (loop) | ≤ 5 ps | 4.97 / 14.85 / 13.3 / 7.61 ps | 9.8 / 7.07 / 7.17 / 3.54 ps | 10.8 / 6.34 / 16.12 / 7.88 ps |
+| Static phase error, worst seed (spe) | ≤ 30 ps | 41.2 / 56.2 / 88.4 / 61.3 ps | 47.4 / 77.2 / 124.9 / 109.6 ps | 36.5 / 48.2 / 69.1 / 83.8 ps |
+| Worst tap step (line) | ≤ 10 % of T/16 | | 22.4 / 23.5 / 22.8 / 23.9 % | |
+| Pump zero-charge skew (pfd_cp) | ≤ 8 ps | 4.20 / 3.45 / 3.46 / 6.02 ps | 5.89 / 7.27 / 7.28 / 5.10 ps | 0.49 / 1.20 / 1.20 / 3.91 ps |
+| Supply jitter (ripple) | ≤ 15 ps pk-pk | 43.7 / 42.2 / 41.7 / 45.7 ps | 45.0 / 44.2 / 39.9 / 43.4 ps | 27.4 / 26.4 / 25.4 / 29.0 ps |
+| Power (power) | ≤ 6 mW | 6.54 / 6.54 / 6.76 / 6.93 mW | | |
+| Lag held, stop past the fast preset (railed_lag) | ≤ 80 mV | 160 / 162 / 163 / 129 mV | 131 / 132 / 133 / 101 mV | 191 / 191 / 195 / 153 mV |
+| Model against transistors (agree) | ≤ 20 % | 102.8 / 86.3 / 55.2 / 39.5 % | 83.3 / 64.4 / 32.6 / 27.0 % | 59.3 / 35.6 / no value / no value |
+| vbn settling (bias) | ≤ 5 ns | 2.48 / 10.8 / 3.17 / 3.18 ns | 3.80 / 15.8 / 4.05 / 4.07 ns | 1.88 / 7.8 / 2.44 / 2.44 ns |
 
 Bench bias loaded vbn with the line alone in the run of b490639 and with
 every gate on vbn in the later two. cp_sb is simulated from its schematic
-in all three runs (section 3). The growth of the static phase error from
+in the first three runs (section 3). The growth of the static phase error from
 S to X1 is a new assignment of pfd_dyn's offsets, and with the
 schematic's assignment the extraction reads within 2.3 ps of it (design
 failures section 14.2); the run of X2 was not split.
@@ -157,22 +158,31 @@ below gives the figures of the CI run named in section 2.
 | Block | Area | Wiring | DRC | LVS | Bench on the extraction | Limit | tt | ss | ff | State |
 |---|---|---|---|---|---|---|---|---|---|---|
 | pfd_dyn | 124.9 µm² | 24.8 fF | clean | match | up less dn pulse width, cp_sb on its outputs (pfd_edges) | ≤ 3 ps | 0.60 ps | 0.69 ps | 1.22 ps | met |
-| cp_sb | 4,294.7 µm² | 517.0 fF | clean | open | pump offset, worst of 4 bands at 2 presets (pump_charge) | ≤ 5 ps | no value | no value | 140.5 ps | open |
+| cp_sb | 3,621.7 µm² | 462.7 fF | clean | match | pump offset, worst of 4 bands at 2 presets (pump_charge) | ≤ 5 ps | 17.6 ps | no value | 10.7 ps | open |
 | bias_rep | 870.5 µm² | 106.0 fF | clean | match | vbn settling after a 20 mV step with every gate on vbn (bias_step) | ≤ 5 ns | 3.36 ns | 4.29 ns | 2.58 ns | met |
 
-The drawn pfd_dyn and bias_rep replace their schematics in every bench of
-the IP's configuration. The drawn cp_sb does not yet. Its switch drivers
-carry 2.9 to 4.5 fF of wiring a node, and they let the detector's 161 ps
-reset-overlap pulses through only where each node carries about 2.5 fF or
-less (design failures section 16.1), so pump_charge prints no offset at tt
-and ss. The loop therefore simulates cp_sb's schematic with its wire
-estimates, and without them the schematic pump holds a dead zone (section
-16.3). LVS against that schematic fails on the estimates, which are ideal
-capacitors. A redesigned driver with an input inverter, stronger stages
-and series switches for the clamps and presets passed the pulses with 3.5
-to 7.0 fF a node and met pfd_cp on its extraction (3.46, 7.58 and 3.42 ps),
-but its slow-preset charge reached 50.3 ps in pump_charge and bench loop at
-tt held 45.6 ps off lock against 30, so it is not in place (section 16.1).
+All three drawn blocks replace their schematics in every bench of the IP's
+configuration, the loop at every corner included.
+
+pfd_dyn's reset overlap on its extraction is 153, 205 and 115 ps (tt, ss
+and ff, bench model's fit). A detector with a two-inverter reset delay
+widened it to 239 ps at ss, but with the drawn pump it moved pfd_cp's
+zero-charge skew past 8 ps, so it is kept in the history (design failures
+section 16.6).
+
+cp_sb's switch drivers pass the detector's pulses with no static gate in the pulse
+path, and its copy leg is held at vctrl by a small amplifier, so the up
+and dn currents agree within 0.03 % at every corner, band and preset. Its
+schematic carries no wire estimates. The dn cluster is drawn as the
+mirror of the up cluster, and `make twins` holds each up-side driver node
+within 10 % of its dn twin in the extraction (within 3.0 % in this
+drawing). The clamp comparators were resized for their drawn output wire
+(section 16.8), and the Miller path's series resistor is a pass gate,
+because the kit's poly resistor there overflowed while ngspice searched
+for an operating point (section 16.7). Bench pump_charge still drives the
+pump with copies of the detector's output stage for the 161 ps overlap of
+the earlier detector, and at ss those pulses reach the slow preset's
+switches with 0.08 to 0.17 of their charge, so no offset is printed there.
 
 bias_rep's reference resistor is drawn as one straight bar. Folded in four
 segments, it left three inner nets between the kit's voltage-dependent
