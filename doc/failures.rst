@@ -2546,6 +2546,24 @@ circuit_pump_reference moved no item of bandwidth_low.
 Cause: the patch edits cp_sb's schematic, and every bench now simulates
 its extraction.
 
-Fix, not yet run: the patch now draws xnref at W 0.6 um in
-layout/cp_sb.py and is built by make. It applies and builds, but the
-faults check has not run it, so main keeps commit bc60a61's tree.
+Fix: the patch now draws xnref at W 0.6 um in layout/cp_sb.py and is
+built by make. The faults check of the CI run of 42474b9 caught it.
+
+16.11 The pump's fixed charge follows its switch size and edge time (open)
+--------------------------------------------------------------------------
+
+Symptom: on the schematic, pump_charge at tt holds -0.05 to -0.09 fC in
+every band. That is -16.75 ps at the slow preset in band 3 (5.5 uA)
+against 5 (signoff sim of cp_sb --schematic, commit 42474b9).
+
+Cause, from plain ngspice runs of that deck, slow preset and band 3 only,
+each with one change to the steering switches or the drive:
+vdum from an ideal follower -16.1 ps; pfet switches W 1 -12.1 ps;
+nfet switches W 2.33 -27.2 ps; both switches W 0.5 -3.17 ps (up
+alone passes 1.00 of its charge, against 1.27); output stage doubled
++3.9 ps, and +10.3 ps with W 0.5 switches. So the charge comes from
+the switches' gate charge and the edges that move it, not from the
+follower.
+
+Fix: not yet. The next step is W 0.5 switches, checked for conduction at
+both clamps at ss, run at every corner, band and preset, then drawn.

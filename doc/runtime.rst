@@ -344,6 +344,10 @@ runs, with the CPU time that .ci/run prints.
      - 415.4
      - SIGNOFF FAIL (a planted circuit fault of cp_sb no longer reaches
        the extraction, design failures section 16.10)
+   * - 42474b9, 2026-12-22
+     - 72 min
+     - 435.1
+     - SIGNOFF OPEN
 
 The run on 28519f1 shared the machine with other simulations at the
 lowest priority. It gave bench bands a 30-minute limit in place of 10,
@@ -388,3 +392,10 @@ spec check, once bench model showed that it had moved (section 16.7).
 The run on ab44056 simulates cp_sb from its extraction as well, and runs
 the loop's long start at tt and short start at ss for 64 cycles. Its spec
 check took 2,737 s and its faults 783 s, for 415.4 CPU minutes in all.
+
+The run on 42474b9 has the planted pump-reference fault drawn in
+layout/cp_sb.py, and the faults check caught all three planted faults
+(960 s). Its spec check took 2,834 s. Four short ngspice runs of the pump
+bench shared the machine during about one minute of it. At 435.1 CPU
+minutes it is about 2.2 times the 200 that CI may use, so ci_budget stays
+on the pending list.

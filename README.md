@@ -47,7 +47,7 @@ simulated from their extracted layouts and every other block from its
 schematic, S from the schematic alone (estimated wire loads and junction
 areas), M from the real-number model fitted to such block runs at the same
 corner, and E from an estimate. Figures come from the sign-off run of
-`.ci/run` on a clean clone of commit ab44056 on 2026-12-22. A row marked
+`.ci/run` on a clean clone of commit ab44056 on 2026-12-22 (the run of 42474b9, with the same circuits and drawings, gave the same verdicts). A row marked
 open stands on `signoff/pending` with its reason.
 
 | Row (bench) | Limit | tt | ss | ff | From | State |
