@@ -262,8 +262,20 @@ each bench carries.
        fast end is above its 4.6 ns budget and above T at 200 MHz. The other
        crossings run in full.
    * - phase_buf
-     - Does not run: the bench instantiates phase_buf without the vbn port
-       that the circuit now has, at the sign-off corners too.
+     - Run later on its own, on commit a9a816d (below). At ss_1v71_m40c the
+       buffer fails. At 100 MHz its output passes no edge in the measured
+       window, and at 200 MHz it draws 22 uA, delays the tap by 6.2 ns and
+       gives a duty of 42.0 %. Six of the eight mismatch seeds at 200 MHz
+       and all eight at 100 MHz gave no value. At the other three crossings
+       it runs like the sign-off corners: skew 5.2 to 35.3 ps (ff_1v71_125c),
+       11.1 to 76.6 ps (ss_rclow_1v71_125c) and 6.6 to 40.9 ps
+       (ff_rchigh_1v89_m40c) over 8 seeds at 100 and 200 MHz against 6, a
+       supply step of 1.3 to 5.9 ps against 3, and a duty of 49.4 to 54.3 %.
+
+The phase_buf run was made later with `signoff sim benches/sweeps.toml
+phase_buf` at the four crossings on commit a9a816d (schematic of the buffer
+and the line, extracted bias_rep, two processes at a time). It took 4.9 CPU
+minutes.
 
 These cases stand on the pending list as crossing items until they are
 mended and kept as rows.
