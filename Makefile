@@ -17,7 +17,7 @@ DRAWN      := pfd_dyn cp_sb bias_rep
 LAYOUT_PY  ?= $(or $(PYTHON_EXE),python3)
 GDS        := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: twins driver_study spe_split tuning loop sim test unit signoff venv clean loop100 gap gap100 synth ctrl_power ramp crossings layout layout_png
+.PHONY: twins driver_study spe_split tuning loop sim test unit signoff venv clean loop100 gap gap100 synth flow ramp crossings layout layout_png
 
 # transistor loop at one corner, figures and lock transient
 # A missed row is reported, not fatal, so the plot is still drawn; a run
@@ -65,9 +65,9 @@ synth:
 	mkdir -p build/synth
 	env -u TERM TMPDIR=/tmp SYNTH_DIR=build/synth yosys -q -c flow/synth.tcl
 
-# gate-level power estimate of dll_ctrl at 50 MHz
-ctrl_power:
-	python3 scripts/ctrl_power.py
+# dll_ctrl through the stock flow: routed slack, violations, area and power
+flow:
+	python3 scripts/run_flow.py
 
 # band 3 slow end held against two vctrl ramps, slow corner, outside CI
 ramp: layout

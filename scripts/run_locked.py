@@ -201,13 +201,13 @@ def power_bench(root, folder, vdd, band, vstart):
     core = figures.average_power(columns["time"], figures.signal(columns, "supply"),
                                  figures.signal(columns, "supply_current"), start, end)
 
-    # dll_ctrl is not in the transistor run, so its share is the
-    # gate-level estimate at 50 MHz
-    result = subprocess.run([sys.executable, os.path.join(root, "scripts", "ctrl_power.py")],
+    # dll_ctrl is not in the transistor run, so its share is the estimate
+    # of its routed netlist at 50 MHz from the stock flow, run here afresh
+    result = subprocess.run([sys.executable, os.path.join(root, "scripts", "run_flow.py")],
                             cwd=root, capture_output=True, text=True)
     if result.returncode:
         sys.stderr.write(result.stdout + result.stderr)
-        raise BenchError(f"ctrl_power.py exit {result.returncode}")
+        raise BenchError(f"run_flow.py exit {result.returncode}")
     ctrl = figures.printed_figure(result.stdout, "ctrl_mw") * 1e-3
 
     print(f"core_mw = {core * 1e3:.4f}")
