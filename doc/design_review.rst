@@ -126,7 +126,9 @@ The table below lists the findings of the first review.
      - minor
      - The power bench adds a labelled gate-level estimate of dll_ctrl.
      - Bench power at tt: the transistor loop in lock and the dll_ctrl
-       estimate, printed as core_mw, ctrl_mw and total_mw.
+       estimate, printed as core_mw, ctrl_mw and total_mw. The estimate
+       now comes from the routed netlist of the stock flow with its
+       parasitics.
 
 3. Second review
 ================

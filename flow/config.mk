@@ -16,8 +16,10 @@ export SYNTH_HDL_FRONTEND = slang
 export SYNTH_ARGS         = -noabc
 
 # floorplan and placement
-# The core sits 10 um inside the die, so that the met4 straps, whose vias
-# land on met3, keep clear of the met3 pins at the east and west edges.
+# The die is set by hand to keep the met4 straps, whose vias land on met3,
+# clear of the met3 pins on the east and west edges. Sized from utilisation,
+# the die put a strap 2 um from its edge, and a spacing violation there held
+# the detailed router for 15 iterations.
 export DIE_AREA      = 0 0 100 100
 export CORE_AREA     = 10 10 90 90
 export PLACE_DENSITY = 0.60

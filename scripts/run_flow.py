@@ -185,7 +185,7 @@ def read_report(path):
 def main():
     env = tool_env()
     work = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build")) / "flow"
-    cores = env.get("NUM_CORES") or str(os.cpu_count() or 1)
+    cores = env.get("NUM_CORES") or str(len(os.sched_getaffinity(0)))
     liberty_dir = pathlib.Path(env["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
 
     # fresh work folder, so no earlier result is read
