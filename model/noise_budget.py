@@ -208,7 +208,7 @@ def band_step(f, low):
 
 def isf_transform(times, sensitivity, f):
     """|H(f)|^2 of a piecewise-linear impulse sensitivity h(t) in s/C, zero outside its samples."""
-    pairs = sorted(zip(times, sensitivity))
+    pairs = sorted(zip(times, sensitivity), key=lambda pair: pair[0])
     real = imaginary = 0.0
     for (t1, h1), (t2, h2) in zip(pairs, pairs[1:]):
         width = t2 - t1
@@ -231,7 +231,7 @@ def isf_transform(times, sensitivity, f):
 
 def white_isf_variance(white_psd, times, sensitivity):
     """sigma_t^2 = integral of S_i/2 h(t)^2 dt for a one-sided white current PSD."""
-    pairs = sorted(zip(times, sensitivity))
+    pairs = sorted(zip(times, sensitivity), key=lambda pair: pair[0])
     area = 0.0
     for (t1, h1), (t2, h2) in zip(pairs, pairs[1:]):
         area += (t2 - t1) * (h1 * h1 + h1 * h2 + h2 * h2) / 3.0

@@ -263,7 +263,7 @@ def kick_run(root, folder, vdd, band, vlock, offset, leads):
     crossing = rj_figures.latest_before(
         rj_figures.all_crossings(columns["time"], rj_figures.difference(columns, "refp", "refn"), 0.0), quiet_edge)
     level = figures.interpolate(columns["time"], figures.signal(columns, "refp"), crossing)
-    last = rj_figures.cycle_timing(columns, vdd, references[-1], stop)
+    last = rj_figures.cycle_timing(columns, vdd, references[-1] - PERIOD / 4, stop)
     return results, spread, level, last["stage"]
 
 
