@@ -294,6 +294,7 @@ def plot(folder, output):
     for name, source in budget["sources"].items():
         density = [math.sqrt(value) * 1e15 for value in source["psd"]]
         psd_axis.loglog(source["frequency"], density, label=name)
+    psd_axis.set_ylim(1e-4, None)
     psd_axis.set_xlabel("frequency (Hz)")
     psd_axis.set_ylabel("timing noise (fs/rtHz)")
     psd_axis.grid(True, which="major", color="0.85")

@@ -78,7 +78,10 @@ KICKED = {
 
 # The loop removes the line's noise below its bandwidth, about 2 % of
 # f_ref in the model's fits. The lanes' phase picker is assumed to track
-# the taps below 1 MHz, which bounds the buffers' and receiver's flicker.
+# the taps below 1 MHz, which bounds the buffers' and receiver's flicker,
+# and stage 0's, which lies outside the loop. Noise above f_ref/2 aliases
+# into the taps' jitter spectrum, and counting it whole is pessimistic by
+# the few per cent that land inside those bands.
 LOOP_SHARE = 0.02
 TRACK = 1e6
 F_LOW = 1e3
@@ -384,6 +387,10 @@ def main():
             grid, timing = budget.charge_timing_psd(frequency, current, times, sensitivity, F_LOW, frequency[-1])
             sources[name] = (grid, timing)
 
+        # vbp noise referred to vctrl through the low-frequency tracking gain
+        # and taken through the line's held delay slope. The vbp replica's
+        # own devices move vbp without vbn, which this treats as a move of
+        # vctrl.
         frequency, voltage, _ = budget.node_voltage_psd(noises["bias"], CHOSEN["bias"])
         columns = noises["bias"]
         tracking = columns["onoise_spectrum"][0] / columns["inoise_spectrum"][0]
@@ -403,6 +410,7 @@ def main():
             grid, psd = sources[name]
             return budget.rms(grid, budget.filtered(grid, psd, weight))
 
+        # one stage as measured on stage 2 and its crossing
         stage = sigma("stage", above_loop)
         stage_zero = sigma("stage", above_track)
         line = budget.root_sum_square([budget.accumulate(stage, STAGES, coherent=False), stage_zero])
