@@ -98,8 +98,8 @@ failures section 13.4).
 In every corner the up pulse that the PFD starts on the dropped rise runs on
 into the forced up of lag with no gap, and the dropped cycle carries no dn.
 
-2. Lag held at the clamp
-========================
+2. Lag and detector pulses at the clamps
+========================================
 
 Bench railed_lag holds lag high through 1 kohm for 200 ns into pfd_dyn,
 with cp_sb in band 0, bias_rep, the loop capacitor and the line's gate loads
@@ -155,6 +155,52 @@ schematic.
 rail holds high and vctrl does not creep once the clamp acts, but it stops
 120 to 174 mV beyond the fast preset against the 80 mV of the clamp rows
 (section 9.2 of the design failures).
+
+Bench railed_pfd drives the loop into each clamp with the detector's own
+pulses instead of a forced lag. Two fronts of pfd_dyn, cp_sb in band 0,
+bias_rep, the loop capacitor and the line's gate loads run side by side
+with lock held high, one with ck16 late by T/8 (up pulses, fast clamp) and
+one with ck16 early by T/8 (dn pulses, slow clamp). vctrl starts at each
+preset, and the run lasts 225 ns at 200 MHz. Because cp_sb takes rail and
+the switch block from one comparator, a loop pushed into a clamp can park
+on the comparator's threshold. dll_ctrl clears its rail count only after
+eight quiet clk_div samples in a row, so a rail-low stretch must stay under
+seven divided periods (140 ns at 200 MHz) for a railed loop to count as a
+loss of lock. The table below gives the figures of `signoff sim` at each
+corner (extracted pfd_dyn, cp_sb and bias_rep), over the last 100 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v80_27c
+     - ss_1v71_125c
+     - ff_1v89_m40c
+   * - rail high, share of time, fast clamp
+     - 0.75
+     - 0.68
+     - 0.80
+   * - rail high, share of time, slow clamp
+     - 0.62
+     - 0.69
+     - 0.81
+   * - longest rail-low stretch, ns
+     - 16.1
+     - 18.9
+     - 7.5
+   * - beyond the fast preset after 225 ns, mV
+     - 60.2
+     - 23.9
+     - 39.0
+   * - beyond the slow preset after 225 ns, mV
+     - 41.5
+     - 40.5
+     - 48.8
+
+The loop does park on the threshold, and rail flickers rather than holding
+high, but its low stretches are about a tenth of what would clear the
+count. The project row railed_pfd_counted holds the longest stretch at
+140 ns at every corner.
 
 3. Slow band end held and on ramps
 ==================================

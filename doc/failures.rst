@@ -2567,3 +2567,72 @@ follower.
 
 Fix: not yet. The next step is W 0.5 switches, checked for conduction at
 both clamps at ss, run at every corner, band and preset, then drawn.
+
+
+17. Stock flow, random jitter and the railed loop
+=================================================
+
+17.1 A power strap held the detailed router
+-------------------------------------------
+
+Symptom: the first run of dll_ctrl through the stock flow left two met3
+spacing violations between VDD and cal_fail for about 15 detailed-route
+iterations and took 6.5 CPU minutes (make on flow/config.mk, two cores).
+
+Cause: a die sized from a utilisation of 40 % put a met4 strap 2 um from
+the east edge, and its met3 via pads sat beside a met3 pin.
+
+Fix: the die is set to 100 by 100 um with the core at 10 to 90 um. The
+route clears in 5 iterations and the flow takes about 3 CPU minutes
+(bench flow, signoff sim).
+
+17.2 The held line drifts under the charge kicks
+------------------------------------------------
+
+Symptom: the first impulse sensitivity of bench rj at tt had tails of 60 %
+of its peak, and halving the kick moved it by 10 %.
+
+Cause: ck3 of the held short line drifts by 31 to 73 ps over the 530 ns
+kick run with vbn and vbp steady (the drift of ripple_start_gap), and the
+baseline was taken from the neighbouring cycles alone.
+
+Fix: a quiet cycle lies between kicks, and each kicked cycle is compared
+with a cubic through the two quiet cycles on either side (signoff sim of
+rj at tt).
+
+17.3 Kick breakpoints move the receiver's edges
+-----------------------------------------------
+
+Symptom: ref_rx's output edges moved by up to 5.8 ps under kicks of either
+sign and size (bench rj at tt).
+
+Cause: the breakpoints that each kick source adds change the time steps
+around the fast receiver edges.
+
+Fix: every kick runs in a pair of opposite signs, and half the difference
+of the pair is taken as the linear response.
+
+17.4 ref_rx has no stable crossing at DC
+----------------------------------------
+
+Symptom: the DC sweep of ref_rx jumps at about 0.56 V, so .noise found no
+bias point at the crossing (bench rj).
+
+Cause: the alignment latch is regenerative at DC.
+
+Fix: the receiver's noise deck alone ties xp to xn through a 0 V source
+and sweeps the input to where that source carries no current. The source
+places the operating point and is in no transient. The receiver adds 0.01
+to 0.06 ps to the estimate, so the approximation does not move it.
+
+17.5 A crossing taken a whole period early
+------------------------------------------
+
+Symptom: at the slow preset bench rj read the stage's crossing on the
+wrong edge (signoff sim of rj).
+
+Cause: each node's crossing was taken as the latest before ck3's, and at
+the slow preset ck3 comes more than T/2 after the reference.
+
+Fix: each crossing is taken along the path, as the latest before the next
+node's.

@@ -132,6 +132,26 @@ and, where the row names two frequencies, for each of them.
    * - reset
      - Icarus reset test (no corner)
      - 2
+   * - rj
+     - held run of a four-stage line with ref_rx, buffers and lane loads
+       (three points, band 1 added where band 0 misses the period), 530 ns
+       with 48 charge kicks at a 25 ps step, then .noise at the crossings
+       on a line deck and a receiver deck
+     - 55 (tt), 62 (ss), 67 (ff), rj_rms_ps 5.41, 4.79 and 4.22 (estimate)
+   * - flow
+     - dll_ctrl through the stock flow on sky130hd to the routed design,
+       then OpenSTA at the slow and fast Liberty corners and power at
+       typical (no corner)
+     - 189 at two cores, 146 s of wall time, of which routing takes about
+       140
+   * - power
+     - held line sweep of 61 ns, 86 ns of the loop in lock, and the flow of
+       dll_ctrl for its routed power estimate
+     - 237 (tt), 203 s of wall time
+   * - railed_pfd
+     - two fronts (PFD, pump, bias, C_loop) for 225 ns, the detector's
+       pulses driving vctrl into the fast and the slow clamp
+     - 45 (tt), 41 (ss), 68 (ff)
 
 Without a save list ngspice keeps every node of the deck at every time
 point, about 7,000 vectors for dll_core with its loads. The line fits, the
