@@ -471,10 +471,10 @@ phase error and tap step) run 8 fixed seeds.
 ==============
 
 The figures below come from the CI sign-off run (`.ci/run` on a clean
-clone) of commit ab44056 on 2026-12-22. That run ended SIGNOFF FAIL on its
-planted-fault check alone (design failures section 16.10). The run of
-commit 42474b9, with the same circuits and drawings, gave the same verdict
-on every row and caught every planted fault.
+clone) of commit 395b668 on 2026-12-22. Its circuits and drawings are those
+of the earlier run of commit ab44056, and every figure that both runs made
+is equal. The run ended SIGNOFF OPEN, with every failing item on the
+pending list and every planted fault caught.
 
 The source of each figure is named in its row. "Extracted layout" means
 that pfd_dyn, cp_sb and bias_rep were simulated from their capacitance-only
@@ -483,8 +483,7 @@ loads and junction areas. "Model" means the real-number SystemVerilog
 model, fitted to block runs made at the same corner in the same run.
 "Estimate" means a figure computed from device noise or a gate-level
 report rather than a transistor run. A row is met, missed, or a stretch
-row, which gates nothing. A row whose bench is not built yet shows
-`pending`.
+row, which gates nothing.
 
 5.1 Lock range and bands
 ------------------------
@@ -696,11 +695,11 @@ rms jitter that the line and buffers add at 200 MHz (bench rj).
      - missed
    * - Random jitter at 200 MHz (rj.rj_rms_ps)
      - ≤ 6 ps rms
-     - pending
-     - pending
-     - pending
+     - 5.41 ps
+     - 4.79 ps
+     - 4.22 ps
      - estimate
-     - open, bench not built
+     - met
 
 5.6 Power
 ---------
@@ -800,24 +799,24 @@ flow timed at its slow and fast Liberty corners with a 5 % derate.
      - met
    * - Worst setup slack (flow.setup_slack_ns)
      - ≥ 0 ns
-     - pending
+     - 4.39 ns
      - routed netlist
-     - open, flow not built
+     - met
    * - Worst hold slack (flow.hold_slack_ns)
      - ≥ 0 ns
-     - pending
+     - 0.089 ns
      - routed netlist
-     - open, flow not built
+     - met
    * - Detailed-route DRC violations (flow.drc_violations)
      - 0
-     - pending
+     - 0
      - routed layout
-     - open, flow not built
+     - met
    * - Antenna violations (flow.antenna_violations)
      - 0
-     - pending
+     - 0
      - routed layout
-     - open, flow not built
+     - met
 
 6. Lock sequence
 ================
@@ -891,7 +890,10 @@ lock_ok has not risen. A relock write restarts it from any state but IDLE.
 
 In LOCKED, a dropped flag, lock low, or rail held is a loss of lock. Rail
 counts as held after 4 rail samples with no run of 8 quiet samples between
-them, because a loop pushed into a clamp can hover on the rail threshold.
+them, because a loop pushed into a clamp parks on the rail threshold. Bench
+railed_pfd drives each clamp with the detector's own pulses and shows rail
+high 62 to 81 % of the time, with no low stretch longer than 18.9 ns
+against the 140 ns that would clear the count (CI run of 395b668).
 A loss drops lock_ok, sets loss_of_lock, and restarts calibration from the
 first band when auto_relock is set. lock_ok is asserted only with rail low,
 and stays low until a new calibration succeeds. After cal_fail the search
@@ -916,7 +918,7 @@ show where it comes from. The skew of two phase buffers on one tap reads
 the project's 6 ps. The pump's zero-charge skew reads 6.02, 5.10 and
 3.91 ps against 8 ps, and the loop's gap to the front end's zero-charge
 skew 7.61, 3.54 and 7.88 ps against 5 ps (extracted layout, CI run of
-ab44056). The mismatch of the ck0 and ck16 buffers is therefore the
+395b668). The mismatch of the ck0 and ck16 buffers is therefore the
 largest term (design failures section 14.2). The error falls almost
 wholly on the wrap step from ph[0] to ph[1].
 
@@ -942,12 +944,21 @@ allows in the earlier CI run of commit 1ad51f4 (design failures section
 ---------------------------
 
 ngspice has no periodic noise analysis, and its devices are silent in a
-transient. Random jitter is therefore an estimate. .noise at the bias
-points of the cycle gives each source, and 20 to 50 small charge kicks in
-one transient give each node's impulse sensitivity. The loop removes the
-line's noise inside its bandwidth but not that of the buffers and ref_rx.
-The table below is filled by bench rj at 200 MHz and gives rms jitter at
-the last tap beside the share that the design budget allows.
+transient. Random jitter is therefore an estimate. Bench rj holds a short
+line (ref_rx, stages 0 to 3, a buffer and lane load on every tap, bias_rep
+on a held vctrl) at its 200 MHz lock point. 48 charge kicks of both signs
+in one transient give the impulse sensitivity of the edge at ck3 to each
+node, and .noise at the crossing gives each device's noise. The Python
+noise budget (model/noise_budget.py) combines them. The loop removes the
+line's and the bias's noise inside its bandwidth, taken as a first-order
+high-pass at 2 % of f_ref. The buffers and ref_rx are counted from 1 MHz
+up, an assumed tracking bandwidth of the lanes' phase picker, and every
+source up to the top of the .noise sweep (about 20 GHz). The bias noise is
+referred to vctrl and taken through the line's delay slope, and it adds
+coherently over the 16 stages. The table below gives the rms jitter at the
+last tap from the CI run of 395b668 (schematic with the extracted
+bias_rep), beside the share that the design budget allows. The bias leads
+at every corner, mostly from flicker noise in the tail of the vbp replica.
 
 .. list-table::
    :header-rows: 1
@@ -961,39 +972,39 @@ the last tap beside the share that the design budget allows.
      - From
    * - Stage devices, one stage
      -
-     - pending
-     - pending
-     - pending
+     - 0.69 ps
+     - 0.69 ps
+     - 0.47 ps
      - estimate
    * - Line of 16 stages
      - 4 ps rms
-     - pending
-     - pending
-     - pending
+     - 2.84 ps
+     - 2.83 ps
+     - 1.93 ps
      - estimate
    * - Phase buffer
      - 3 ps rms
-     - pending
-     - pending
-     - pending
+     - 1.54 ps
+     - 1.53 ps
+     - 0.93 ps
      - estimate
    * - Bias (bias_rep, vbp and vbn)
      -
-     - pending
-     - pending
-     - pending
+     - 4.34 ps
+     - 3.56 ps
+     - 3.64 ps
      - estimate
    * - ref_rx
      - 2 ps rms
-     - pending
-     - pending
-     - pending
+     - 0.03 ps
+     - 0.06 ps
+     - 0.01 ps
      - estimate
    * - Total, root sum square
      - 6 ps rms (limit)
-     - pending
-     - pending
-     - pending
+     - 5.41 ps
+     - 4.79 ps
+     - 4.22 ps
      - estimate
 
 8. Jitter budget of the lanes
@@ -1078,12 +1089,12 @@ The clock's errors are counted against that allowance as follows.
   = 14.07 σ, with σ the rms figure. Half of it, 7.035 σ, falls on each
   side.
 
-The table below sets the figures of the CI run of ab44056 (extracted
-layout) against the allowance at each corner. The static phase error is
-the worst seed over 100 and 200 MHz, because the run does not split them.
-The tap step is held at ss only, so its ss figure stands in at tt and ff.
-The random jitter's figures are pending. The last row gives the largest
-rms random jitter that would still close each side.
+The table below sets the figures of the CI run of 395b668 (extracted
+layout, and bench rj's estimate) against the allowance at each corner. The
+static phase error is the worst seed over 100 and 200 MHz, because the run
+does not split them. The tap step is held at ss only, so its ss figure
+stands in at tt and ff. The last two rows give the margin left on each
+side and the largest rms random jitter that would still close it.
 
 .. list-table::
    :header-rows: 1
@@ -1127,10 +1138,16 @@ rms random jitter that would still close each side.
      -
    * - Random jitter, 7.035 σ
      - 42.2 (σ = 6)
-     - pending
-     - pending
-     - pending
+     - 38.1 (σ = 5.41)
+     - 33.7 (σ = 4.79)
+     - 29.7 (σ = 4.22)
      - estimate
+   * - Margin left on each side
+     - 145.3
+     - 59.3
+     - 16.5
+     - 53.5
+     -
    * - Largest σ that closes the side, left / 7.035
      - 26.7
      - 13.8
@@ -1141,9 +1158,11 @@ rms random jitter that would still close each side.
 At its specification limits the IP would take 68.75 + 42.2 = 111.0 ps of
 the 256.25 ps, leaving 145.3 ps (0.116 UI) on each side. Today's figures
 spend most of that margin. At ss the static phase error and the tap step
-alone take 184.3 ps, and random jitter must stay under 7.1 ps rms for the
-lane to close. At the 6 ps limit the ss side would keep 8.0 ps. At tt and
-ff the lane would close with random jitter up to 13.8 and 11.8 ps rms. The
+alone take 184.3 ps, and with the estimated 4.79 ps rms of random jitter
+the side keeps 16.5 ps (0.013 UI). At tt and ff it keeps 59.3 and 53.5 ps.
+The lane therefore closes at every corner with these figures, but at ss
+only because the random jitter estimate sits below its limit, and the
+margin rests on the assumed data jitter and sampler window. The
 margin is recovered first where the figures stand furthest from their
 limits, which are the static phase error (3.7 times its limit at ss) and
 the tap step (2.4 times).
@@ -1217,10 +1236,10 @@ smaller window, or a cleaner data eye would be needed.
 
 Bench power measures the supply of dll_core as a whole, with the line, the
 17 phase buffers with the 16 lane loads and ck0's replica, the bias, the pump, the
-detector, the divider and the monitor, and adds the gate-level estimate of
-dll_ctrl. It does not split the core's share by block. The table below
-gives the design budget of each block beside the figures that exist, at
-200 MHz and tt, from the CI run of ab44056.
+detector, the divider and the monitor, and adds an estimate of dll_ctrl
+from its routed netlist. It does not split the core's share by block. The
+table below gives the design budget of each block beside the figures that
+exist, at 200 MHz and tt, from the CI run of 395b668.
 
 .. list-table::
    :header-rows: 1
@@ -1250,22 +1269,20 @@ gives the design budget of each block beside the figures that exist, at
      - 4.8 mW
      - 6.78 mW
      - extracted layout (total less the dll_ctrl estimate)
-   * - dll_ctrl, gate-level estimate at 50 MHz
-     - 0.15 mW
-     - 0.15 mW
-     - estimate
    * - dll_ctrl, routed netlist at 50 MHz
      - 0.15 mW
-     - pending
+     - 0.246 mW
      - estimate
    * - Total
      - ≤ 6 mW (limit)
-     - 6.93 mW
+     - 7.02 mW
      - extracted layout and estimate
 
-The dll_ctrl estimate comes from OpenSTA on the synthesised netlist at the
-typical Liberty corner, with every input toggling once in ten cycles and no
-wire or clock-tree load. The excess over 6 mW lies in the folded phase
+The dll_ctrl estimate comes from OpenROAD on the routed netlist with its
+parasitics at the typical Liberty corner, with every input toggling once
+in ten cycles. The clock tree takes 0.086 mW of it. The earlier gate-level
+estimate of the synthesised netlist, with no wire or clock-tree load, read
+0.15 mW, against which the budget share was set. The excess over 6 mW lies in the folded phase
 buffers, which drew about 98 µA each with the lane load in an earlier
 bench power run (design failures section 13.2), against a budget of 55 µA,
 and in the faster bias amplifier (design failures section 15.4).
@@ -1298,15 +1315,15 @@ The areas of the blocks are given below.
    * - pfd_dyn
      - drawn
      - 124.9 µm²
-     - layout, CI run of ab44056
+     - layout, CI run of 395b668
    * - cp_sb
      - drawn
      - 3,621.7 µm²
-     - layout, CI run of ab44056
+     - layout, CI run of 395b668
    * - bias_rep
      - drawn
      - 870.5 µm²
-     - layout, CI run of ab44056
+     - layout, CI run of 395b668
    * - Line, 18 vcdl_cell and the dummy load of stage 17
      - (18 × 42.34 + 7.8) µm² × 2.5
      - 1,924.8 µm²
@@ -1340,21 +1357,22 @@ The areas of the blocks are given below.
      - 730 µm²
      - estimate
    * - dll_ctrl, routed
-     - stock flow
-     - pending
-     - routed layout
-   * - Sum of the blocks, dll_ctrl excluded
-     - 4,617.1 drawn + 6,609.7 estimated
-     - 11,226.8 µm²
+     - stock flow, 100 × 100 µm die holding 319 cells of 3,244 µm²
+     - 10,000 µm²
+     - routed layout, CI run of 395b668
+   * - Sum of the blocks
+     - 4,617.1 drawn + 10,000 routed + 6,609.7 estimated
+     - 21,226.8 µm²
      - estimate
-   * - Whole macro, dll_ctrl excluded
-     - 11,226.8 µm² × 1.3 for the top-level routes of the 16 phases,
+   * - Whole macro
+     - 21,226.8 µm² × 1.3 for the top-level routes of the 16 phases,
        the bias rails and the supply straps
-     - about 14,600 µm² (0.015 mm²)
+     - about 27,600 µm² (0.028 mm²)
      - estimate
 
 The whole-macro figure is an estimate, and the top-level factor of 1.3 is
-an assumption. If the line and the buffers packed as loosely as cp_sb
+an assumption. dll_ctrl's die is set by hand and fills to about half, so a
+die fitted to its cells would save up to about 4,000 µm². If the line and the buffers packed as loosely as cp_sb
 (5.7 times in place of 2.5), their 1,639.5 µm² of devices would add about
 5,200 µm² before the top-level factor. Placing the MIM capacitors over
 other circuits would save up to their 995 µm², which is not assumed here.
@@ -1380,9 +1398,10 @@ The lock transient comes from a `signoff sim` run of bench loop at tt
 
    Phase error and lock during a transistor loop start at tt
 
-The random jitter by source is drawn from bench rj, which is not built
-yet, so the plot is pending like the figures of section 7.4. It will show
-estimates.
+The random jitter by source is drawn by `make jitter_plot` from a
+`signoff sim` run of bench rj at tt (schematic with the extracted
+bias_rep), the run whose figures the CI run of 395b668 repeated. Its
+figures are estimates.
 
 .. figure:: jitter_by_source.png
    :width: 90 %
@@ -1424,12 +1443,6 @@ Rows of the specification missed:
 * The model and the transistor loop differ by more than 20 % after a step,
   and bench agree gave no value at ff.
 
-Rows of the specification not built:
-
-* Random jitter (bench rj, an estimate from .noise and charge kicks).
-* Setup and hold slack, route DRC and antenna of the routed dll_ctrl (the
-  stock flow script).
-
 Project rows missed:
 
 * Skew of two phase buffers on one tap under mismatch, above 6 ps.
@@ -1447,20 +1460,15 @@ Project rows missed:
   the 1.25 T start loses lock first.
 * A lag held for 200 ns stops vctrl more than 80 mV past the fast preset.
 
-Parts not built:
-
-* The Python noise budget that goes with the model.
-
 Review cases open:
 
 * The static error's bound on the loop's gap does not cover the gap seen
   at 100 MHz at tt.
-* A loop pushed into a clamp by the PFD can hover on the rail threshold,
-  and the transistor run that drives each clamp is not built.
 * Errors under about 30 ps close slowly, because the pump's charge is not
   proportional to skew for pulses under about 100 ps.
 * The loop of bench ripple is still settling from its operating point.
-* CI takes more than twice its aim of 30 minutes and 200 CPU minutes.
+* CI took 32.6 minutes and 202.9 CPU minutes on a clean clone of
+  395b668, against its aim of about 30 minutes and at most 200.
 
 Corner crossings not mended:
 
@@ -1468,7 +1476,8 @@ Corner crossings not mended:
   at its two slowest settings.
 * At ff, 125 °C and 1.71 V, the cell tail leaves saturation at the fast
   preset.
-* Bench phase_buf has not been run at the crossings.
+* At ss, −40 °C and 1.71 V, the phase buffer passes no edge at 100 MHz
+  and is 6.2 ns slow at 200 MHz.
 
 Drawn blocks:
 

@@ -19,6 +19,13 @@ control voltage inside the band that calibration judged. Synthesised control
 logic (dll_ctrl), clocked at a quarter of the reference, finds the band
 itself, releases the loop, qualifies lock and watches for its loss.
 
+The datasheet (doc/datasheet.rst) gives the pins, the register map, every
+row at every corner, the jitter budget of the lanes, power and area. The
+project is signed off by `signoff`, a tool that it needs on the PATH. Only
+a run whose last line reads SIGNOFF PASS is signed off. The IP's own
+configuration ends SIGNOFF OPEN today, because the rows on
+`signoff/pending` are still missed.
+
 ## 1. Block diagram
 
 ```
@@ -47,8 +54,10 @@ simulated from their extracted layouts and every other block from its
 schematic, S from the schematic alone (estimated wire loads and junction
 areas), M from the real-number model fitted to such block runs at the same
 corner, and E from an estimate. Figures come from the sign-off run of
-`.ci/run` on a clean clone of commit ab44056 on 2026-12-22 (the run of 42474b9, with the same circuits and drawings, gave the same verdicts). A row marked
-open stands on `signoff/pending` with its reason.
+`.ci/run` on a clean clone of commit 395b668 on 2026-12-22, whose circuits
+and drawings are those of the run of ab44056 that the earlier records name.
+Every figure that both runs made is equal. A row marked open stands on
+`signoff/pending` with its reason.
 
 | Row (bench) | Limit | tt | ss | ff | From | State |
 |---|---|---|---|---|---|---|
@@ -66,20 +75,46 @@ open stands on `signoff/pending` with its reason.
 | Static phase error, 8 seeds, 100 and 200 MHz (spe) | ≤ 30 ps | 1.4 to 61.3 ps | 3.0 to 109.6 ps | 2.8 to 83.8 ps | X | open |
 | Worst tap step, 8 seeds, 200 MHz (line) | ≤ 10 % of T/16 | | 8.4 to 23.9 % | | X | open |
 | Supply jitter, 20 mV at 20 MHz (ripple) | ≤ 15 ps pk-pk | 45.7 ps | 43.4 ps | 29.0 ps | X | open |
-| Random jitter (rj) | ≤ 6 ps rms | | | | E | not built |
-| Power at 200 MHz with buffers (power) | ≤ 6 mW | 6.93 mW | | | X and E | open |
-| Power, stretch (power) | ≤ 4 mW | 6.93 mW | | | X and E | stretch, missed |
+| Random jitter added by line and buffers (rj) | ≤ 6 ps rms | 5.41 ps | 4.79 ps | 4.22 ps | E | met |
+| Power at 200 MHz with buffers (power) | ≤ 6 mW | 7.02 mW | | | X and E | open |
+| Power, stretch (power) | ≤ 4 mW | 7.02 mW | | | X and E | stretch, missed |
 | Duty of the 16 phases, stretch (loop) | 47 to 53 % | 51.6 to 52.2 % | 51.7 to 52.4 % | 51.4 to 51.8 % | X | stretch, met |
 | Logic bench failures, 40 cases (logic) | 0 | 0 | | | model | met |
 | Unknown outputs after reset (reset) | 0 | 0 | | | Icarus | met |
-| Stock flow of dll_ctrl (flow) | slack ≥ 0, no violation | | | | | not built |
+| Stock flow of dll_ctrl, worst setup and hold slack at the slow and fast Liberty corners with a 5 % derate (flow) | ≥ 0 ns | 4.39 ns, 0.089 ns | | | routed | met |
+| Stock flow of dll_ctrl, detailed-route DRC and antenna violations (flow) | 0 | 0, 0 | | | routed | met |
 
 The power figure holds the transistor loop in lock with its 16 lane loads
-(schematic with the extracted pfd_dyn, cp_sb and bias_rep) and adds a gate-level
-estimate of dll_ctrl at 50 MHz from OpenSTA with every input toggling once
-in ten cycles (0.15 mW, estimate). Bench agree at ff gave no value in
-this run: its command exited after the line fits, and the cause was not
-read before this record was written.
+(schematic with the extracted pfd_dyn, cp_sb and bias_rep, 6.78 mW) and
+adds an estimate of dll_ctrl at 50 MHz from OpenROAD on its routed netlist
+with parasitics at the typical Liberty corner, every input toggling once in
+ten cycles (0.246 mW, of which the clock tree takes 0.086 mW). The bench
+routes dll_ctrl itself. Bench agree at ff gave no value because its
+transistor loop run ended in a singular matrix after the line fits.
+
+Random jitter is an estimate. ngspice has no periodic noise analysis and
+its devices are silent in transient, so bench rj puts a short line
+(ref_rx, stages 0 to 3, a buffer and lane load on every tap, bias_rep on a
+held vctrl) at its 200 MHz lock point, measures the impulse sensitivity of
+the edge at ck3 with 48 charge kicks in one transient, and takes each
+device's noise from .noise at the crossing. The Python noise budget
+(model/noise_budget.py) sums the sources at the last tap. The line's 16
+stages and the bias are high-passed by the loop at 2 % of f_ref, and the
+buffers and ref_rx are counted from 1 MHz up, an assumed tracking
+bandwidth of the lanes' phase picker. The bias leads at every corner,
+mostly from flicker noise in the tail of the vbp replica. The figure below
+is drawn by `make jitter_plot` from the tt run.
+
+![Random jitter by source at tt, estimate](doc/jitter_by_source.png)
+
+dll_ctrl goes through the stock OpenROAD flow on sky130hd (`make flow`,
+scripts/run_flow.py) at 50 MHz, with the detector flags and resets
+constrained as inputs to two-flop synchronisers. It routes to 319 cells
+and 3,244 µm² of standard-cell area on a 100 × 100 µm die, with no DRC or
+antenna violation. The routed design is timed at the slow (ss, 100 °C,
+1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty corners with a 5 % derate,
+giving setup slack of 4.39 and 4.81 ns and hold slack of 0.119 and
+0.089 ns. The parasitics come from the flow's nominal extraction rules.
 
 The project's own rows add the block budgets. Their figures from the same
 run are in the table below.
@@ -96,6 +131,7 @@ run are in the table below.
 | Loop error less the front end's zero-charge skew (loop) | ≤ 5 ps | 7.61 ps | 3.54 ps | 7.88 ps | open |
 | Pump zero-charge skew (pfd_cp) | ≤ 8 ps | 6.02 ps | 5.10 ps | 3.91 ps | met |
 | Lag held 200 ns, stop past the fast preset (railed_lag) | ≤ 80 mV | 129 mV | 101 mV | 153 mV | open |
+| Longest rail-low stretch, detector pulses into either clamp (railed_pfd) | ≤ 140 ns | 16.1 ns | 18.9 ns | 7.5 ns | met |
 
 Every one of bench phase_buf's 48 runs gave a value, where 6 gave none in
 the run before the resistor was redrawn (section 15.7).
@@ -277,8 +313,8 @@ The table below lists the folders of the project.
 | benches/ | ngspice decks of the benches and the lane load fixture |
 | scripts/ | bench runners, measurements and plots (Python) |
 | rtl/ | dll_ctrl, synthesisable SystemVerilog |
-| model/ | real-number SystemVerilog block models and their testbenches |
-| flow/ | Yosys synthesis and OpenSTA power scripts of dll_ctrl |
+| model/ | real-number SystemVerilog block models and their testbenches, and the Python noise budget |
+| flow/ | stock-flow configuration, constraints, synthesis, timing and power scripts of dll_ctrl |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, test cases and planted faults |
 | doc/ | design review, design failures, run times and plots |
