@@ -368,6 +368,14 @@ runs, with the CPU time that .ci/run prints.
      - 72 min
      - 435.1
      - SIGNOFF OPEN
+   * - a9a816d, 2026-12-22
+     - 28.6 min
+     - 170.5
+     - SIGNOFF OPEN (the machine to itself)
+   * - 395b668, 2026-12-22
+     - 32.6 min
+     - 202.9
+     - SIGNOFF OPEN (the machine to itself)
 
 The run on 28519f1 shared the machine with other simulations at the
 lowest priority. It gave bench bands a 30-minute limit in place of 10,
@@ -419,3 +427,13 @@ layout/cp_sb.py, and the faults check caught all three planted faults
 bench shared the machine during about one minute of it. At 435.1 CPU
 minutes it is about 2.2 times the 200 that CI may use, so ci_budget stays
 on the pending list.
+
+The runs on a9a816d and 395b668 had the machine to themselves, so their
+figures stand for CI's own cost. 395b668 adds bench rj at every corner
+(about 1 CPU minute a corner), bench flow and the flow run inside bench
+power (about 3 CPU minutes each), and bench railed_pfd (about 2.6 CPU
+minutes over the three corners), about 12 CPU minutes in all. Its spec
+check took 1,349 s and its faults 348 s. The rest of the difference from
+a9a816d is the spread between runs, which section 2 puts at up to 40 %
+for a single bench. At 202.9 CPU minutes the run is just over the 200 that
+CI may use, so ci_budget stays on the pending list.
