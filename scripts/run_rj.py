@@ -10,6 +10,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+import first_pulse  # noqa: E402
 import locked_figures as figures  # noqa: E402
 import noise_budget as budget  # noqa: E402
 import rj_figures  # noqa: E402
@@ -138,16 +139,8 @@ def run_ngspice(folder, deck):
 
 
 def write_deck(root, folder, source, name, parameters, replace):
-    body = open(os.path.join(root, "benches", source)).read().replace("$ROOT", root)
-    for key, value in replace.items():
-        body = body.replace(key, value)
-    title, _, rest = body.partition("\n")
-    lines = [title,
-             f".include {os.environ['SIGNOFF_HEADER']}",
-             f".include {os.environ['SIGNOFF_NETLIST']}"]
-    lines += [f".param {key} = {value}" for key, value in parameters.items()]
     with open(os.path.join(folder, name), "w") as handle:
-        handle.write("\n".join(lines + [rest]))
+        handle.write(first_pulse.deck(root, source, parameters, replace))
 
 
 def pwl(name, plus, minus, points):
