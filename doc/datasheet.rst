@@ -1441,7 +1441,8 @@ Rows of the specification missed:
 * The power exceeds 6 mW at tt, because of the folded phase buffers and the
   faster bias amplifier.
 * The model and the transistor loop differ by more than 20 % after a step,
-  and bench agree gave no value at ff.
+  and bench agree gave no value at ff, because it rejects a loop run whose
+  operating point needed ngspice's transient fallback.
 
 Project rows missed:
 
@@ -1467,8 +1468,9 @@ Review cases open:
 * Errors under about 30 ps close slowly, because the pump's charge is not
   proportional to skew for pulses under about 100 ps.
 * The loop of bench ripple is still settling from its operating point.
-* CI took 32.6 minutes and 202.9 CPU minutes on a clean clone of
-  395b668, against its aim of about 30 minutes and at most 200.
+* CI took 32.6 and 33.9 minutes and 202.9 and 211.9 CPU minutes on
+  clean clones of 395b668 and c7c4424, against its aim of about 30
+  minutes and at most 200.
 
 Corner crossings not mended:
 

@@ -376,6 +376,10 @@ runs, with the CPU time that .ci/run prints.
      - 32.6 min
      - 202.9
      - SIGNOFF OPEN (the machine to itself)
+   * - c7c4424, 2026-12-22
+     - 33.9 min
+     - 211.9
+     - SIGNOFF OPEN (the machine to itself)
 
 The run on 28519f1 shared the machine with other simulations at the
 lowest priority. It gave bench bands a 30-minute limit in place of 10,
@@ -435,5 +439,11 @@ power (about 3 CPU minutes each), and bench railed_pfd (about 2.6 CPU
 minutes over the three corners), about 12 CPU minutes in all. Its spec
 check took 1,349 s and its faults 348 s. The rest of the difference from
 a9a816d is the spread between runs, which section 2 puts at up to 40 %
-for a single bench. At 202.9 CPU minutes the run is just over the 200 that
-CI may use, so ci_budget stays on the pending list.
+for a single bench. The run on c7c4424, whose benches differ only in how
+run_rj writes its decks, printed every figure equal and took 211.9 CPU
+minutes, its spec check 1,424 s and its faults 370 s. Both runs are over
+the 200 CPU minutes that CI may use, so ci_budget stays on the pending
+list. In both, bench agree at ff spent about 10 minutes on a transistor
+loop run that completed and was then rejected, because ngspice's source
+stepping printed a singular-matrix warning before its transient operating
+point succeeded.

@@ -56,7 +56,8 @@ areas), M from the real-number model fitted to such block runs at the same
 corner, and E from an estimate. Figures come from the sign-off run of
 `.ci/run` on a clean clone of commit 395b668 on 2026-12-22, whose circuits
 and drawings are those of the run of ab44056 that the earlier records name.
-Every figure that both runs made is equal. A row marked open stands on
+Every figure that both runs made is equal, and the run of c7c4424 repeated
+every figure. A row marked open stands on
 `signoff/pending` with its reason.
 
 | Row (bench) | Limit | tt | ss | ff | From | State |
@@ -89,8 +90,10 @@ The power figure holds the transistor loop in lock with its 16 lane loads
 adds an estimate of dll_ctrl at 50 MHz from OpenROAD on its routed netlist
 with parasitics at the typical Liberty corner, every input toggling once in
 ten cycles (0.246 mW, of which the clock tree takes 0.086 mW). The bench
-routes dll_ctrl itself. Bench agree at ff gave no value because its
-transistor loop run ended in a singular matrix after the line fits.
+routes dll_ctrl itself. Bench agree at ff gave no value. Its transistor
+loop run completed, but the bench rejected it because ngspice's source
+stepping printed a singular-matrix warning before the transient operating
+point succeeded.
 
 Random jitter is an estimate. ngspice has no periodic noise analysis and
 its devices are silent in transient, so bench rj puts a short line
