@@ -285,7 +285,8 @@ with relock.
 ## 5. Use
 
 The commands below need `signoff`, the project's sign-off tool, on the PATH,
-the sky130A kit under `$PDK_ROOT`, ngspice and Python 3. Only a run whose last
+the sky130A kit under `$PDK_ROOT`, ngspice, Python 3, and
+OpenROAD-flow-scripts under `$FLOW_HOME` for the logic. Only a run whose last
 line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
 item is on the pending list (`signoff/pending`).
 
@@ -304,6 +305,10 @@ are recorded in doc/edge_benches.rst: band 3's slow end held against two
 control ramps, and the block benches at the crossings of the corner ranges.
 
     make ramp crossings
+
+dll_ctrl goes through the stock flow alone with `make flow`. After a
+sign-off run, `make jitter_plot` redraws doc/jitter_by_source.png from
+bench rj's folder at the corner named by CORNER.
 
 ## 6. Contents
 
