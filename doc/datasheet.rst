@@ -1468,8 +1468,8 @@ Review cases open:
 * Errors under about 30 ps close slowly, because the pump's charge is not
   proportional to skew for pulses under about 100 ps.
 * The loop of bench ripple is still settling from its operating point.
-* CI took 32.6 and 33.9 minutes and 202.9 and 211.9 CPU minutes on
-  clean clones of 395b668 and c7c4424, against its aim of about 30
+* CI took 32.6 to 36.1 minutes and 202.9 to 226.2 CPU minutes on clean
+  clones of 395b668, c7c4424 and db1e027, against its aim of about 30
   minutes and at most 200.
 
 Corner crossings not mended:

@@ -380,6 +380,10 @@ runs, with the CPU time that .ci/run prints.
      - 33.9 min
      - 211.9
      - SIGNOFF OPEN (the machine to itself)
+   * - db1e027, 2026-12-23
+     - 36.1 min
+     - 226.2
+     - SIGNOFF OPEN (the machine to itself)
 
 The run on 28519f1 shared the machine with other simulations at the
 lowest priority. It gave bench bands a 30-minute limit in place of 10,
@@ -441,9 +445,13 @@ check took 1,349 s and its faults 348 s. The rest of the difference from
 a9a816d is the spread between runs, which section 2 puts at up to 40 %
 for a single bench. The run on c7c4424, whose benches differ only in how
 run_rj writes its decks, printed every figure equal and took 211.9 CPU
-minutes, its spec check 1,424 s and its faults 370 s. Both runs are over
-the 200 CPU minutes that CI may use, so ci_budget stays on the pending
-list. In both, bench agree at ff spent about 10 minutes on a transistor
+minutes, its spec check 1,424 s and its faults 370 s. The run on
+db1e027, which changed only documents and pending texts, again printed
+every figure equal and took 226.2 CPU minutes (spec check 1,508 s, faults
+397 s). Bench rj at tt alone took 57.4 CPU seconds before these runs and
+60.7 after them, so part of the rise comes from the machine. All three
+runs are over the 200 CPU minutes that CI may use, so ci_budget stays on
+the pending list. In both, bench agree at ff spent about 10 minutes on a transistor
 loop run that completed and was then rejected, because ngspice's source
 stepping printed a singular-matrix warning before its transient operating
 point succeeded.
