@@ -1468,9 +1468,9 @@ Review cases open:
 * Errors under about 30 ps close slowly, because the pump's charge is not
   proportional to skew for pulses under about 100 ps.
 * The loop of bench ripple is still settling from its operating point.
-* CI took 32.6 to 36.1 minutes and 202.9 to 226.2 CPU minutes on clean
-  clones of 395b668, c7c4424 and db1e027, against its aim of about 30
-  minutes and at most 200.
+* CI took 31.6 to 36.1 minutes and 197.9 to 226.2 CPU minutes on clean
+  clones of 395b668, c7c4424, db1e027 and bf9edae, against its aim of
+  about 30 minutes and at most 200.
 
 Corner crossings not mended:
 

@@ -384,6 +384,10 @@ runs, with the CPU time that .ci/run prints.
      - 36.1 min
      - 226.2
      - SIGNOFF OPEN (the machine to itself)
+   * - bf9edae, 2026-12-23
+     - 31.6 min
+     - 197.9
+     - SIGNOFF OPEN (the machine to itself)
 
 The run on 28519f1 shared the machine with other simulations at the
 lowest priority. It gave bench bands a 30-minute limit in place of 10,
@@ -449,9 +453,11 @@ minutes, its spec check 1,424 s and its faults 370 s. The run on
 db1e027, which changed only documents and pending texts, again printed
 every figure equal and took 226.2 CPU minutes (spec check 1,508 s, faults
 397 s). Bench rj at tt alone took 57.4 CPU seconds before these runs and
-60.7 after them, so part of the rise comes from the machine. All three
-runs are over the 200 CPU minutes that CI may use, so ci_budget stays on
-the pending list. In both, bench agree at ff spent about 10 minutes on a transistor
+60.7 after them, so part of the rise comes from the machine. The run on
+bf9edae, again with documents and pending texts alone changed, printed
+every figure equal in 197.9 CPU minutes (spec check 1,327 s, faults
+339 s). One run of the four lies under the 200 CPU minutes that CI may
+use and three lie over, so ci_budget stays on the pending list. In both, bench agree at ff spent about 10 minutes on a transistor
 loop run that completed and was then rejected, because ngspice's source
 stepping printed a singular-matrix warning before its transient operating
 point succeeded.
