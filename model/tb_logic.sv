@@ -143,12 +143,28 @@ module tb_logic;
         return (x < 0.0) ? -x : x;
     endfunction
 
+    function automatic bit band_holds(input int b, input real period_s);
+        return line_delay(b, preset_fast) <= period_s && period_s <= line_delay(b, preset_slow);
+    endfunction
+
+    function automatic bit fast_end_leads(input int b, input real period_s);
+        return line_delay(b, preset_fast) < 0.8 * period_s;
+    endfunction
+
     // lowest band whose preset ends hold the period, 4 if none
-    function automatic int expected_band(input real period_s);
+    function automatic int lowest_band(input real period_s);
         for (int b = 0; b < BANDS; b++)
-            if (line_delay(b, preset_fast) <= period_s && period_s <= line_delay(b, preset_slow))
-                return b;
+            if (band_holds(b, period_s)) return b;
         return 4;
+    endfunction
+
+    // the lowest band, or each band above it that holds the period and
+    // whose fast end reads lead
+    function automatic int expected_band(input real period_s);
+        int b;
+        b = lowest_band(period_s);
+        while (b + 1 < BANDS && band_holds(b + 1, period_s) && fast_end_leads(b + 1, period_s)) b++;
+        return b;
     endfunction
 
     task automatic start(input real mhz);
@@ -279,6 +295,22 @@ module tb_logic;
         relock_and_expect(RUN_RELOCK, "after relock");
     endtask
 
+    // Band 0 holds the period and band 1's fast end lies at ratio T, so
+    // band 1 must be taken below 0.8 T and band 0 kept inside the window.
+    task automatic band_above(input real ratio);
+        real period_s;
+        int  want;
+        period_s = line_delay(1, preset_fast) / ratio;
+        want     = (ratio < 0.8) ? 1 : 0;
+        expect_true(lowest_band(period_s) == 0 && band_holds(1, period_s),
+                    "bands 0 and 1 do not both hold the period");
+        expect_true(expected_band(period_s) == want,
+                    $sformatf("band %0d expected by the bench, %0d by the case", expected_band(period_s), want));
+        start(1.0e-6 / period_s);
+        expect_lock($sformatf("band 1's fast end at %0.2f T", ratio));
+        expect_true(dut.band == want, $sformatf("locked in band %0d, %0d expected", dut.band, want));
+    endtask
+
     // calibration at 50 MHz fails through its restarts, then 150 MHz locks
     task automatic cal_fail_restart();
         int restarts = 0, highs = 0, cal_lows = 0;
@@ -388,16 +420,32 @@ module tb_logic;
         relock_and_expect(MANUAL | 8'h20, "relock written");
     endtask
 
+    // A search at 99 % of band 0's slow end takes band 1, whose fast end
+    // reads lead there, so the loop is locked in band 0 with band 1's fast
+    // end inside the window and then drifts to 99 % of band 0's slow end.
+    task automatic drift_to_slow_end(input bit manual);
+        int taken;
+        real start_ns;
+        start_ns = line_delay(1, preset_fast) * 1.0e9 / 0.85;
+        expect_true(expected_band(start_ns * 1.0e-9) == 0 && lowest_band(0.99 * line_delay(0, preset_slow)) == 0,
+                    "band 0 not taken at the start of the drift");
+        if (manual) start_and_write(1000.0 / start_ns, MANUAL);
+        else        start(1000.0 / start_ns);
+        expect_lock("band 1's fast end at 0.85 T");
+        period_ns = 0.99 * line_delay(0, preset_slow) * 1.0e9;
+        wait_unlock(300, taken);
+        expect_true(taken < 0, "lock_ok fell in the drift to 99 % of band 0's slow end");
+        expect_true(dut.band == 2'd0, $sformatf("band %0d after the drift, 0 expected", dut.band));
+        expect_true(magnitude(error_ps()) <= ERROR_MAX * 1.0e12,
+                    $sformatf("D - T = %0.1f ps after the drift", error_ps()));
+    endtask
+
     // locked 1 % inside band 0's slow end, then 3 % slower (held), then 20 %
     // slower, past the slow clamp, where rail must end the lock
     task automatic rail_held(input bit auto_relock);
         int taken, rail_run;
-        real slow_end;
         logic [7:0] sticky;
-        slow_end = line_delay(0, preset_slow) * 1.0e9;
-        if (auto_relock) start(1000.0 / (0.99 * slow_end));
-        else             start_and_write(1000.0 / (0.99 * slow_end), MANUAL);
-        expect_lock("99 % of band 0's slow end");
+        drift_to_slow_end(!auto_relock);
         period_ns = period_ns * 1.03;
         wait_unlock(300, taken);
         expect_true(taken < 0, "lock_ok fell 3 % slower, inside the clamp");
@@ -448,9 +496,8 @@ module tb_logic;
         int taken, run, longest = 0, losses = 0;
         real locked_ns;
         logic [7:0] sticky;
-        locked_ns = 0.99 * line_delay(0, preset_slow) * 1.0e9;
-        start(1000.0 / locked_ns);
-        expect_lock("99 % of band 0's slow end");
+        drift_to_slow_end(1'b0);
+        locked_ns = period_ns;
         repeat (3) begin
             period_ns = 1.15 * locked_ns;
             taken = 0;
@@ -596,8 +643,9 @@ module tb_logic;
     endtask
 
     // Lock never holds, so every release ends in the time-out and a new
-    // calibration: slow check, return, 64 cycles of time-out and fast check,
-    // 82 divided cycles from one slow preset to the next.
+    // calibration: slow check, return, 64 cycles of time-out and the fast
+    // checks of bands 0 and 1, 89 divided cycles from one slow preset to the
+    // next.
     task automatic timeout_restart();
         int rises = 0, last_rise = -1, interval = -1, highs = 0;
         logic slow_before;
@@ -617,8 +665,8 @@ module tb_logic;
         expect_true(highs == 0, "lock_ok high on a loop that never holds lock");
         expect_true(cal_fail === 1'b0, "cal_fail on a band that holds the period");
         expect_true(rises >= 5, $sformatf("%0d calibrations, 5 expected", rises));
-        expect_true(interval >= 4 * 82 - 4 && interval <= 4 * 82 + 4,
-                    $sformatf("calibrations %0d cycles apart, 328 expected", interval));
+        expect_true(interval >= 4 * 89 - 4 && interval <= 4 * 89 + 4,
+                    $sformatf("calibrations %0d cycles apart, 356 expected", interval));
     endtask
 
     // enable cleared while locked parks the loop at the fast preset
@@ -658,6 +706,8 @@ module tb_logic;
         else if (case_name == "lock_200_band1")     lock_from_band(200.0, 1);
         else if (case_name == "lock_200_band2")     lock_from_band(200.0, 2);
         else if (case_name == "lock_200_band3")     lock_from_band(200.0, 3);
+        else if (case_name == "band_above_lead")    band_above(0.78);
+        else if (case_name == "band_above_window")  band_above(0.82);
         else if (case_name == "cal_fail_too_slow")  begin start(50.0);  expect_cal_fail(2'd2, "50 MHz");  end
         else if (case_name == "cal_fail_too_fast")  begin start(200.0); expect_cal_fail(2'd1, "200 MHz"); end
         else if (case_name == "cal_fail_gap")       begin start(150.0); expect_cal_fail(2'd3, "150 MHz"); end

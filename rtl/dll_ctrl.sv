@@ -57,6 +57,7 @@ module dll_ctrl #(
     typedef enum logic [3:0] {
         IDLE,
         FAST_CHECK,
+        NEXT_CHECK,
         SLOW_CHECK,
         RETURN,
         SETTLE,
@@ -191,6 +192,8 @@ module dll_ctrl #(
     logic [1:0]            band_next;
     logic                  cal_fail_next;
     logic [1:0]            fail_cause_next;
+    logic                  next_read, next_read_next;
+    logic                  next_short, next_short_next;
     logic [1:0]            first_band;
     logic                  fast_short;
     logic                  slow_long;
@@ -211,6 +214,8 @@ module dll_ctrl #(
         band_next       = band;
         cal_fail_next   = cal_fail;
         fail_cause_next = fail_cause;
+        next_read_next  = next_read;
+        next_short_next = next_short;
         loss_event      = 1'b0;
 
         case (state)
@@ -224,15 +229,39 @@ module dll_ctrl #(
 
             // fast end of the band, read under preset_fast
             FAST_CHECK: begin
+                next_read_next = 1'b0;
                 if (count == COUNT_BITS'(CHECK_CYCLES - 1)) begin
                     count_next = '0;
-                    if (fast_short) begin
-                        state_next = SLOW_CHECK;
-                    end else begin
-                        state_next      = FAST_CHECK;
+                    if (!fast_short) begin
                         band_next       = first_band;
                         cal_fail_next   = 1'b1;
                         fail_cause_next = (band == 2'd0) ? CAUSE_TOO_FAST : CAUSE_GAP;
+                    end else if (!override_en && band != 2'd3) begin
+                        state_next = NEXT_CHECK;
+                        band_next  = band + 2'd1;
+                    end else begin
+                        state_next = SLOW_CHECK;
+                    end
+                end
+            end
+
+            // Fast end of the band above, still under preset_fast. A lead
+            // there moves the search up without reading the slow end below,
+            // because the higher band holds the period nearer its fast preset,
+            // where the pump is stronger. Any other reading is kept for the
+            // slow-end check of the band below.
+            NEXT_CHECK: begin
+                if (count == COUNT_BITS'(CHECK_CYCLES - 1)) begin
+                    count_next = '0;
+                    if (lead_s && band != 2'd3) begin
+                        band_next = band + 2'd1;
+                    end else if (lead_s) begin
+                        state_next = SLOW_CHECK;
+                    end else begin
+                        state_next      = SLOW_CHECK;
+                        band_next       = band - 2'd1;
+                        next_read_next  = 1'b1;
+                        next_short_next = fast_short;
                     end
                 end
             end
@@ -240,19 +269,22 @@ module dll_ctrl #(
             // slow end of the band, read under preset_slow
             SLOW_CHECK: begin
                 if (count == COUNT_BITS'(CHECK_CYCLES - 1)) begin
-                    count_next = '0;
+                    count_next     = '0;
+                    next_read_next = 1'b0;
                     if (slow_long) begin
                         state_next      = RETURN;
                         cal_fail_next   = 1'b0;
                         fail_cause_next = CAUSE_NONE;
-                    end else if (!override_en && band != 2'd3) begin
-                        state_next = FAST_CHECK;
-                        band_next  = band + 2'd1;
-                    end else begin
+                    end else if (override_en || band == 2'd3 || (next_read && !next_short)) begin
                         state_next      = FAST_CHECK;
                         band_next       = first_band;
                         cal_fail_next   = 1'b1;
-                        fail_cause_next = CAUSE_TOO_SLOW;
+                        fail_cause_next = (override_en || band == 2'd3) ? CAUSE_TOO_SLOW : CAUSE_GAP;
+                    end else if (next_read) begin
+                        band_next = band + 2'd1;
+                    end else begin
+                        state_next = FAST_CHECK;
+                        band_next  = band + 2'd1;
                     end
                 end
             end
@@ -357,6 +389,8 @@ module dll_ctrl #(
             band        <= 2'd0;
             cal_fail    <= 1'b0;
             fail_cause  <= CAUSE_NONE;
+            next_read   <= 1'b0;
+            next_short  <= 1'b0;
             preset_fast <= 1'b1;
             preset_slow <= 1'b0;
             clear       <= 1'b1;
@@ -368,7 +402,10 @@ module dll_ctrl #(
             band        <= band_next;
             cal_fail    <= cal_fail_next;
             fail_cause  <= fail_cause_next;
-            preset_fast <= state_next == IDLE || state_next == FAST_CHECK || state_next == RETURN;
+            next_read   <= next_read_next;
+            next_short  <= next_short_next;
+            preset_fast <= state_next == IDLE || state_next == FAST_CHECK || state_next == NEXT_CHECK
+                           || state_next == RETURN;
             preset_slow <= state_next == SLOW_CHECK;
             clear       <= !(state_next == QUALIFY || state_next == LOCKED || state_next == LOST);
             lock_ok     <= state_next == LOCKED;

@@ -53,6 +53,8 @@ CASES = [
     ("lock_200_band1",    NOMINAL),
     ("lock_200_band2",    NOMINAL),
     ("lock_200_band3",    NOMINAL),
+    ("band_above_lead",   NOMINAL),
+    ("band_above_window", NOMINAL),
     ("cal_fail_too_slow", NOMINAL),
     ("cal_fail_too_fast", TOO_FAST),
     ("cal_fail_gap",      GAP),
