@@ -116,16 +116,57 @@ def held_points(root, folder, vdd, sweep):
     return [(band, share * vdd, delay) for (band, share, _), delay in zip(sweep, delays)]
 
 
-def held_sweep(root, folder, vdd):
+def held_sweep(root, folder, vdd, above=False):
     # Band 0's slots lead the sweep, so a run cut after them reads them
     # exactly as the whole sweep does. The whole sweep follows only where
     # band 0 does not reach the period.
-    points = held_points(root, folder, vdd, [slot for slot in SWEEP if slot[0] == 0])
-    if not figures.brackets(points, 0, PERIOD):
+    first = [slot for slot in SWEEP if slot[0] == 0]
+    if above:
+        first.append((1, FAST_PRESET, 20e-9))
+    points = held_points(root, folder, vdd, first)
+    if not figures.brackets(points, 0, PERIOD) or (above and fast_end(points, 1) < LEAD_BELOW * PERIOD):
         points = held_points(root, folder, vdd, SWEEP)
     for band, vctrl, delay in points:
         print(f"held_b{band}_{vctrl / vdd * 1000:.0f}m_ns = {delay * 1e9:.4f}")
-    return figures.start_point(points, PERIOD)
+    if not above:
+        return figures.start_point(points, PERIOD)
+    band = logic_band(points, PERIOD)
+    print(f"logic_band = {band}")
+    return figures.start_point([point for point in points if point[0] == band], PERIOD)
+
+
+# ------------------------------------------------------------------
+# Band that calibration takes
+# ------------------------------------------------------------------
+
+LEAD_BELOW = 0.8
+
+
+def fast_end(points, band):
+    """Held delay at the band's fast preset, its lowest held vctrl."""
+    held = sorted((vctrl, delay) for number, vctrl, delay in points if number == band)
+    if not held:
+        raise figures.MeasureError(f"band {band} has no held point")
+    return held[0][1]
+
+
+def logic_band(points, period):
+    """The lowest band whose presets bracket the period, or the band above
+    it where that band brackets the period too and its fast preset reads
+    lead, as the calibration of dll_ctrl takes it."""
+    bands = sorted({band for band, _, _ in points})
+    lowest = next((band for band in bands if figures.brackets(points, band, period)), None)
+    if lowest is None:
+        raise figures.MeasureError(f"no band brackets the period of {period:.4g} s")
+    if lowest == 3:
+        return lowest
+    if fast_end(points, lowest + 1) >= LEAD_BELOW * period:
+        return lowest
+    if len([band for band, _, _ in points if band == lowest + 1]) < 3:
+        raise figures.MeasureError(f"band {lowest + 1} reads lead at its fast preset, but its slow end was not read")
+    if not figures.brackets(points, lowest + 1, period):
+        raise figures.MeasureError(f"band {lowest + 1} reads lead at its fast preset and short at its slow one")
+    return lowest + 1
 
 
 # ------------------------------------------------------------------
@@ -223,7 +264,7 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
-        band, vstart = held_sweep(root, folder, vdd)
+        band, vstart = held_sweep(root, folder, vdd, above=sys.argv[1] == "power")
         print(f"start_band = {band}")
         print(f"start_vctrl_v = {vstart:.4f}")
         if sys.argv[1] == "ripple":

@@ -65,3 +65,44 @@ def test_no_band_brackets_fails(monkeypatch):
     fake_runs(monkeypatch, delay_table((2.1e-9, 2.9e-9, 4.1e-9), (2.2e-9, 3.0e-9, 4.2e-9)))
     with pytest.raises(run_locked.figures.MeasureError):
         run_locked.held_sweep("root", "folder", VDD)
+
+
+# ------------------------------------------------------------------
+# Band that calibration takes, power bench
+# ------------------------------------------------------------------
+
+def test_power_keeps_band_zero_when_band_one_reads_inside_the_window(monkeypatch, capsys):
+    runs = fake_runs(monkeypatch, delay_table((3.1e-9, 4.2e-9, 6.2e-9), (4.5e-9, 5.9e-9, 8.6e-9)))
+    band, _ = run_locked.held_sweep("root", "folder", VDD, above=True)
+    assert band == 0
+    assert len(runs) == 1 and runs[0][-1] == (1, run_locked.FAST_PRESET)
+    assert "logic_band = 0" in capsys.readouterr().out
+
+
+def test_power_takes_band_one_when_its_fast_end_reads_lead(monkeypatch, capsys):
+    runs = fake_runs(monkeypatch, delay_table((3.1e-9, 4.2e-9, 6.2e-9), (3.8e-9, 5.2e-9, 8.6e-9)))
+    band, vstart = run_locked.held_sweep("root", "folder", VDD, above=True)
+    assert band == 1
+    assert len(runs) == 2 and [slot[:2] for slot in run_locked.SWEEP] == runs[1]
+    assert run_locked.FAST_PRESET * VDD < vstart < (run_locked.FAST_PRESET + run_locked.SLOW_PRESET) / 2 * VDD
+    assert "logic_band = 1" in capsys.readouterr().out
+
+
+def test_band_rule_threshold_is_eight_tenths_of_the_period():
+    below = [(0, 0.7, 3.0e-9), (0, 0.8, 4.0e-9), (0, 0.9, 6.0e-9),
+             (1, 0.7, 3.9e-9), (1, 0.8, 5.5e-9), (1, 0.9, 8.0e-9)]
+    above = [(band, vctrl, 4.1e-9 if (band, vctrl) == (1, 0.7) else delay) for band, vctrl, delay in below]
+    assert run_locked.logic_band(below, 5e-9) == 1
+    assert run_locked.logic_band(above, 5e-9) == 0
+
+
+def test_band_rule_without_the_reads_it_needs_fails():
+    band_zero = [(0, 0.7, 3.0e-9), (0, 0.8, 4.0e-9), (0, 0.9, 6.0e-9)]
+    with pytest.raises(run_locked.figures.MeasureError):
+        run_locked.logic_band(band_zero, 5e-9)
+    with pytest.raises(run_locked.figures.MeasureError):
+        run_locked.logic_band(band_zero + [(1, 0.7, 3.5e-9)], 5e-9)
+    with pytest.raises(run_locked.figures.MeasureError):
+        run_locked.logic_band(band_zero + [(1, 0.7, 3.5e-9), (1, 0.8, 4.0e-9), (1, 0.9, 4.5e-9)], 5e-9)
+    with pytest.raises(run_locked.figures.MeasureError):
+        run_locked.logic_band([(0, 0.7, 6.0e-9), (0, 0.8, 7.0e-9), (0, 0.9, 8.0e-9)], 5e-9)
