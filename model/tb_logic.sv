@@ -320,7 +320,7 @@ module tb_logic;
         band_last = dut.band;
         repeat (2000) begin
             @(posedge ref_clk);
-            if (dut.band == 2'd0 && band_last == 2'd3) restarts++;
+            if (dut.band != 2'd3 && band_last == 2'd3) restarts++;
             band_last = dut.band;
             if (lock_ok !== 1'b0) highs++;
             if (cal_fail !== 1'b1) cal_lows++;
@@ -644,7 +644,7 @@ module tb_logic;
 
     // Lock never holds, so every release ends in the time-out and a new
     // calibration: slow check, return, 64 cycles of time-out and the fast
-    // checks of bands 0 and 1, 89 divided cycles from one slow preset to the
+    // checks of bands 1 and 0, 89 divided cycles from one slow preset to the
     // next.
     task automatic timeout_restart();
         int rises = 0, last_rise = -1, interval = -1, highs = 0;

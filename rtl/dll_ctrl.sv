@@ -194,13 +194,19 @@ module dll_ctrl #(
     logic [1:0]            fail_cause_next;
     logic                  next_read, next_read_next;
     logic                  next_short, next_short_next;
+    logic                  restart;
     logic [1:0]            first_band;
+    state_t                first_state;
     logic                  fast_short;
     logic                  slow_long;
     logic                  held;
 
-    assign searching  = !(state == IDLE || state == LOCKED || state == LOST);
-    assign first_band = override_en ? override_band : 2'd0;
+    assign searching = !(state == IDLE || state == LOCKED || state == LOST);
+
+    // A search starts on band 1's fast end. Band 0's fast end is shorter
+    // still, so a lead there already shows that band 0 is not too slow.
+    assign first_band  = override_en ? override_band : 2'd1;
+    assign first_state = state_t'(override_en ? FAST_CHECK : NEXT_CHECK);
 
     // end-check readings and the state of a good lock
     assign fast_short = lead_s | (lock_s & early_s);
@@ -217,30 +223,27 @@ module dll_ctrl #(
         next_read_next  = next_read;
         next_short_next = next_short;
         loss_event      = 1'b0;
+        restart         = 1'b0;
 
         case (state)
             IDLE: begin
                 count_next = '0;
-                if (enable) begin
-                    state_next = FAST_CHECK;
-                    band_next  = first_band;
-                end
+                restart    = enable;
             end
 
             // fast end of the band, read under preset_fast
             FAST_CHECK: begin
-                next_read_next = 1'b0;
                 if (count == COUNT_BITS'(CHECK_CYCLES - 1)) begin
                     count_next = '0;
                     if (!fast_short) begin
-                        band_next       = first_band;
+                        restart         = 1'b1;
                         cal_fail_next   = 1'b1;
                         fail_cause_next = (band == 2'd0) ? CAUSE_TOO_FAST : CAUSE_GAP;
-                    end else if (!override_en && band != 2'd3) begin
+                    end else if (override_en || next_read || band == 2'd3) begin
+                        state_next = SLOW_CHECK;
+                    end else begin
                         state_next = NEXT_CHECK;
                         band_next  = band + 2'd1;
-                    end else begin
-                        state_next = SLOW_CHECK;
                     end
                 end
             end
@@ -249,7 +252,8 @@ module dll_ctrl #(
             // there moves the search up without reading the slow end below,
             // because the higher band holds the period nearer its fast preset,
             // where the pump is stronger. Any other reading is kept for the
-            // slow-end check of the band below.
+            // slow-end check below, and at band 1 band 0's fast end is read
+            // first.
             NEXT_CHECK: begin
                 if (count == COUNT_BITS'(CHECK_CYCLES - 1)) begin
                     count_next = '0;
@@ -258,7 +262,7 @@ module dll_ctrl #(
                     end else if (lead_s) begin
                         state_next = SLOW_CHECK;
                     end else begin
-                        state_next      = SLOW_CHECK;
+                        state_next      = state_t'((band == 2'd1) ? FAST_CHECK : SLOW_CHECK);
                         band_next       = band - 2'd1;
                         next_read_next  = 1'b1;
                         next_short_next = fast_short;
@@ -276,8 +280,7 @@ module dll_ctrl #(
                         cal_fail_next   = 1'b0;
                         fail_cause_next = CAUSE_NONE;
                     end else if (override_en || band == 2'd3 || (next_read && !next_short)) begin
-                        state_next      = FAST_CHECK;
-                        band_next       = first_band;
+                        restart         = 1'b1;
                         cal_fail_next   = 1'b1;
                         fail_cause_next = (override_en || band == 2'd3) ? CAUSE_TOO_SLOW : CAUSE_GAP;
                     end else if (next_read) begin
@@ -343,12 +346,8 @@ module dll_ctrl #(
                 if (dropped_s || !lock_s || (rail_s && count == COUNT_BITS'(RAIL_CYCLES - 1))) begin
                     loss_event = 1'b1;
                     count_next = '0;
-                    if (auto_relock) begin
-                        state_next = FAST_CHECK;
-                        band_next  = first_band;
-                    end else begin
-                        state_next = LOST;
-                    end
+                    restart    = auto_relock;
+                    if (!auto_relock) state_next = LOST;
                 end
             end
 
@@ -364,15 +363,15 @@ module dll_ctrl #(
 
         // time-out, relock and enable override every state
         if ((state == SETTLE || state == QUALIFY || state == RECLEAR)
-            && timer == TIMER_BITS'(TIMEOUT_CYCLES - 1)) begin
-            state_next = FAST_CHECK;
-            band_next  = first_band;
-            count_next = '0;
-        end
-        if (relock && state != IDLE) begin
-            state_next = FAST_CHECK;
-            band_next  = first_band;
-            count_next = '0;
+            && timer == TIMER_BITS'(TIMEOUT_CYCLES - 1))
+            restart = 1'b1;
+        if (relock && state != IDLE)
+            restart = 1'b1;
+        if (restart) begin
+            state_next     = first_state;
+            band_next      = first_band;
+            count_next     = '0;
+            next_read_next = 1'b0;
         end
         if (!enable) begin
             state_next = IDLE;
