@@ -525,10 +525,10 @@ module tb_logic;
     endtask
 
     // A step from 50 to 150 MHz during band 3's slow-end check passes band 3
-    // on mixed readings. Released at its fast end (1.32 T), the loop holds
-    // lock on the fast clamp with rail high, where lock_ok must never rise.
+    // on mixed readings. Its fast end, read again before release, is long
+    // (1.32 T), so band 3 must never be released.
     task automatic rail_at_release();
-        int taken, step_cycle, highs = 0;
+        int taken, step_cycle, highs = 0, released = 0;
         start(50.0);
         taken = 0;
         while (!(dut.band == 2'd3 && dut.preset_slow_on === 1'b1) && taken < 2000) begin
@@ -541,12 +541,40 @@ module tb_logic;
         while (cycles - step_cycle < LOCK_LIMIT && !(lock_ok === 1'b1 && dut.band != 2'd3)) begin
             @(posedge ref_clk);
             if (lock_ok === 1'b1 && dut.band == 2'd3) highs++;
+            if (dut.band == 2'd3 && dut.preset_fast_on === 1'b0 && dut.preset_slow_on === 1'b0) released++;
         end
-        $display("  band 3 released on mixed readings; lock_ok after %0d cycles in band %0d",
+        $display("  band 3 passed on mixed readings; lock_ok after %0d cycles in band %0d",
                  cycles - step_cycle, dut.band);
+        expect_true(released == 0, $sformatf("band 3 released for %0d cycles", released));
         expect_true(highs == 0, $sformatf("lock_ok high for %0d cycles on the clamp", highs));
         expect_true(lock_ok === 1'b1, "no lock_ok within 1000 cycles of the step");
-        expect_lock("after the time-out");
+        expect_lock("after the restart");
+    endtask
+
+    // A loop released onto a clamp holds lock with rail high. Rail is forced
+    // high from the release on, where lock_ok must never rise and the
+    // time-out must start a new calibration.
+    task automatic rail_at_qualify();
+        int taken = 0, highs = 0;
+        start(150.0);
+        while (!(dut.ctrl.state == dut.ctrl.SETTLE) && taken < LOCK_LIMIT) begin
+            @(posedge ref_clk);
+            taken++;
+        end
+        expect_true(taken < LOCK_LIMIT, "no release at 150 MHz");
+        force dut.ctrl.rail = 1'b1;
+        taken = 0;
+        while (dut.preset_fast_on !== 1'b1 && taken < 400) begin
+            @(posedge ref_clk);
+            taken++;
+            if (lock_ok !== 1'b0) highs++;
+        end
+        release dut.ctrl.rail;
+        $display("  rail held from the release: new calibration after %0d cycles", taken);
+        expect_true(highs == 0, $sformatf("lock_ok high for %0d cycles with rail high", highs));
+        expect_true(taken >= 4 * 60 && taken < 400,
+                    $sformatf("new calibration %0d cycles after the release, the time-out expected", taken));
+        expect_lock("rail released");
     endtask
 
     // release, settling and qualification: 5 + 20 + 8 divided cycles from the
@@ -643,9 +671,9 @@ module tb_logic;
     endtask
 
     // Lock never holds, so every release ends in the time-out and a new
-    // calibration: slow check, return, 64 cycles of time-out and the fast
-    // checks of bands 1 and 0, 89 divided cycles from one slow preset to the
-    // next.
+    // calibration: slow check, return and its fast-end read, 64 cycles of
+    // time-out, the fast check of band 0 and the read of band 1's fast end,
+    // 88 divided cycles from one slow preset to the next.
     task automatic timeout_restart();
         int rises = 0, last_rise = -1, interval = -1, highs = 0;
         logic slow_before;
@@ -665,8 +693,8 @@ module tb_logic;
         expect_true(highs == 0, "lock_ok high on a loop that never holds lock");
         expect_true(cal_fail === 1'b0, "cal_fail on a band that holds the period");
         expect_true(rises >= 5, $sformatf("%0d calibrations, 5 expected", rises));
-        expect_true(interval >= 4 * 89 - 4 && interval <= 4 * 89 + 4,
-                    $sformatf("calibrations %0d cycles apart, 356 expected", interval));
+        expect_true(interval >= 4 * 88 - 4 && interval <= 4 * 88 + 4,
+                    $sformatf("calibrations %0d cycles apart, 352 expected", interval));
     endtask
 
     // enable cleared while locked parks the loop at the fast preset
@@ -727,6 +755,7 @@ module tb_logic;
         else if (case_name == "rail_glitches")      rail_glitches();
         else if (case_name == "rail_flicker")       rail_flicker();
         else if (case_name == "rail_at_release")    rail_at_release();
+        else if (case_name == "rail_at_qualify")    rail_at_qualify();
         else if (case_name == "settle_count")       settle_count();
         else if (case_name == "override_right")     override(1, 1'b1);
         else if (case_name == "override_wrong")     override(3, 1'b0);

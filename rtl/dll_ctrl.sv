@@ -196,17 +196,13 @@ module dll_ctrl #(
     logic                  next_short, next_short_next;
     logic                  restart;
     logic [1:0]            first_band;
-    state_t                first_state;
     logic                  fast_short;
     logic                  slow_long;
     logic                  held;
 
     assign searching = !(state == IDLE || state == LOCKED || state == LOST);
 
-    // A search starts on band 1's fast end. Band 0's fast end is shorter
-    // still, so a lead there already shows that band 0 is not too slow.
-    assign first_band  = override_en ? override_band : 2'd1;
-    assign first_state = state_t'(override_en ? FAST_CHECK : NEXT_CHECK);
+    assign first_band = override_en ? override_band : 2'd0;
 
     // end-check readings and the state of a good lock
     assign fast_short = lead_s | (lock_s & early_s);
@@ -239,7 +235,7 @@ module dll_ctrl #(
                         restart         = 1'b1;
                         cal_fail_next   = 1'b1;
                         fail_cause_next = (band == 2'd0) ? CAUSE_TOO_FAST : CAUSE_GAP;
-                    end else if (override_en || next_read || band == 2'd3) begin
+                    end else if (override_en || band == 2'd3) begin
                         state_next = SLOW_CHECK;
                     end else begin
                         state_next = NEXT_CHECK;
@@ -252,17 +248,17 @@ module dll_ctrl #(
             // there moves the search up without reading the slow end below,
             // because the higher band holds the period nearer its fast preset,
             // where the pump is stronger. Any other reading is kept for the
-            // slow-end check below, and at band 1 band 0's fast end is read
-            // first.
+            // slow-end check below. vctrl is already at the fast preset and
+            // only the band changes, so the read takes no preset settling.
             NEXT_CHECK: begin
-                if (count == COUNT_BITS'(CHECK_CYCLES - 1)) begin
+                if (count == COUNT_BITS'(READ_CYCLES - 1)) begin
                     count_next = '0;
                     if (lead_s && band != 2'd3) begin
                         band_next = band + 2'd1;
                     end else if (lead_s) begin
                         state_next = SLOW_CHECK;
                     end else begin
-                        state_next      = state_t'((band == 2'd1) ? FAST_CHECK : SLOW_CHECK);
+                        state_next      = SLOW_CHECK;
                         band_next       = band - 2'd1;
                         next_read_next  = 1'b1;
                         next_short_next = fast_short;
@@ -292,12 +288,16 @@ module dll_ctrl #(
                 end
             end
 
-            // back to the fast preset before release
+            // Back to the fast preset, which is read once more before
+            // release. A reference that moved since the band's fast end was
+            // read would otherwise leave the loop on the fast clamp until the
+            // time-out.
             RETURN: begin
-                if (count == COUNT_BITS'(PRESET_CYCLES - 1)) begin
-                    state_next = SETTLE;
+                if (count == COUNT_BITS'(CHECK_CYCLES - 1)) begin
                     count_next = '0;
                     timer_next = '0;
+                    if (fast_short) state_next = SETTLE;
+                    else            restart    = 1'b1;
                 end
             end
 
@@ -368,7 +368,7 @@ module dll_ctrl #(
         if (relock && state != IDLE)
             restart = 1'b1;
         if (restart) begin
-            state_next     = first_state;
+            state_next     = FAST_CHECK;
             band_next      = first_band;
             count_next     = '0;
             next_read_next = 1'b0;

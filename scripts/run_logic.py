@@ -74,6 +74,7 @@ CASES = [
     ("rail_glitches",     NOMINAL),
     ("rail_flicker",      NOMINAL),
     ("rail_at_release",   NOMINAL),
+    ("rail_at_qualify",   NOMINAL),
     ("settle_count",      NOMINAL),
     ("override_right",    NOMINAL),
     ("override_wrong",    NOMINAL),
