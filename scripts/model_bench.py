@@ -420,8 +420,11 @@ def run_grid(root, folder, fits, params):
             key = f"{group}_{1e-6 / period:.1f}"
             lock_cycles[key] = max(lock_cycles.get(key, 0), locked)
 
+    chosen = {5e-9: [], 10e-9: []}
     for name, period, _ in single:
         result = model_grid.summary(outputs[name])
+        if name.startswith("start_"):
+            chosen[period].append(result)
         false_locks += result["false_locks"]
         lock_ok_errors += result["lock_ok_errors"]
         rows = model_grid.read_trace(os.path.join(work, f"{name}.trace"))
@@ -447,6 +450,9 @@ def run_grid(root, folder, fits, params):
             figures[f"{name}_g"] = settled
             figures[f"{name}_g_fit"] = gain
             figures["g_check_pct"] = max(figures.get("g_check_pct", 0.0), 100 * abs(settled - expected) / expected)
+
+    figures["band_100mhz"] = model_grid.chosen_band(chosen[10e-9])
+    figures["band_200mhz"] = model_grid.chosen_band(chosen[5e-9])
 
     worst = max(lock_cycles, key=lock_cycles.get)
     figures["lock_cycles_max"] = lock_cycles[worst]

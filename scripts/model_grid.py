@@ -99,6 +99,20 @@ def summary(text, keys=("lock_cycle", "lock_ok", "cal_fail", "band", "false_lock
     return found
 
 
+def chosen_band(summaries):
+    """The band that every run of one reference period locked in.
+
+    Runs that ended without lock_ok are passed over. A period with no
+    locked run, or with runs locked in different bands, has no answer.
+    """
+    bands = sorted({int(result["band"]) for result in summaries if result["lock_ok"] > 0.5})
+    if not bands:
+        raise MeasureError("no run locked, so no band was chosen")
+    if len(bands) > 1:
+        raise MeasureError("runs locked in bands " + ", ".join(str(band) for band in bands))
+    return bands[0]
+
+
 def sweep_cases(text, count):
     """Per-case lines of tb_sweep and its closing counts."""
     cases = []

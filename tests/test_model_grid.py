@@ -126,3 +126,31 @@ def test_release_periods_start_where_the_fast_preset_reads_lead():
     assert periods[0] == pytest.approx(4.4e-9 / 0.8 * 1.01)
     assert periods[-1] == pytest.approx(9e-9 * 0.99)
     assert model_grid.release_periods(9e-9, 9.5e-9) == []
+
+
+# ------------------------------------------------------------------
+# Chosen band
+# ------------------------------------------------------------------
+
+def locked_in(band, lock_ok=1):
+    return {"band": band, "lock_ok": lock_ok, "lock_cycle": 300, "cal_fail": 0, "false_locks": 0,
+            "lock_ok_errors": 0}
+
+
+def test_the_chosen_band_is_the_one_every_locked_run_ends_in():
+    assert model_grid.chosen_band([locked_in(2), locked_in(2), locked_in(0, lock_ok=0)]) == 2
+    assert model_grid.chosen_band([locked_in(1, lock_ok=0), locked_in(3)]) == 3
+
+
+def test_runs_in_different_bands_fail_in_either_order():
+    with pytest.raises(MeasureError):
+        model_grid.chosen_band([locked_in(1), locked_in(2)])
+    with pytest.raises(MeasureError):
+        model_grid.chosen_band([locked_in(2), locked_in(1)])
+
+
+def test_no_locked_run_fails():
+    with pytest.raises(MeasureError):
+        model_grid.chosen_band([locked_in(1, lock_ok=0)])
+    with pytest.raises(MeasureError):
+        model_grid.chosen_band([])
