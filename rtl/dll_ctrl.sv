@@ -272,9 +272,7 @@ module dll_ctrl #(
                     count_next     = '0;
                     next_read_next = 1'b0;
                     if (slow_long) begin
-                        state_next      = RETURN;
-                        cal_fail_next   = 1'b0;
-                        fail_cause_next = CAUSE_NONE;
+                        state_next = RETURN;
                     end else if (override_en || band == 2'd3 || (next_read && !next_short)) begin
                         restart         = 1'b1;
                         cal_fail_next   = 1'b1;
@@ -296,8 +294,13 @@ module dll_ctrl #(
                 if (count == COUNT_BITS'(CHECK_CYCLES - 1)) begin
                     count_next = '0;
                     timer_next = '0;
-                    if (fast_short) state_next = SETTLE;
-                    else            restart    = 1'b1;
+                    if (fast_short) begin
+                        state_next      = SETTLE;
+                        cal_fail_next   = 1'b0;
+                        fail_cause_next = CAUSE_NONE;
+                    end else begin
+                        restart = 1'b1;
+                    end
                 end
             end
 
