@@ -57,6 +57,7 @@ module dll_ctrl #(
     typedef enum logic [3:0] {
         IDLE,
         FAST_CHECK,
+        NEXT_CHECK,
         SLOW_CHECK,
         RETURN,
         SETTLE,
@@ -191,12 +192,16 @@ module dll_ctrl #(
     logic [1:0]            band_next;
     logic                  cal_fail_next;
     logic [1:0]            fail_cause_next;
+    logic                  next_read, next_read_next;
+    logic                  next_short, next_short_next;
+    logic                  restart;
     logic [1:0]            first_band;
     logic                  fast_short;
     logic                  slow_long;
     logic                  held;
 
-    assign searching  = !(state == IDLE || state == LOCKED || state == LOST);
+    assign searching = !(state == IDLE || state == LOCKED || state == LOST);
+
     assign first_band = override_en ? override_band : 2'd0;
 
     // end-check readings and the state of a good lock
@@ -211,28 +216,52 @@ module dll_ctrl #(
         band_next       = band;
         cal_fail_next   = cal_fail;
         fail_cause_next = fail_cause;
+        next_read_next  = next_read;
+        next_short_next = next_short;
         loss_event      = 1'b0;
+        restart         = 1'b0;
 
         case (state)
             IDLE: begin
                 count_next = '0;
-                if (enable) begin
-                    state_next = FAST_CHECK;
-                    band_next  = first_band;
-                end
+                restart    = enable;
             end
 
             // fast end of the band, read under preset_fast
             FAST_CHECK: begin
                 if (count == COUNT_BITS'(CHECK_CYCLES - 1)) begin
                     count_next = '0;
-                    if (fast_short) begin
-                        state_next = SLOW_CHECK;
-                    end else begin
-                        state_next      = FAST_CHECK;
-                        band_next       = first_band;
+                    if (!fast_short) begin
+                        restart         = 1'b1;
                         cal_fail_next   = 1'b1;
                         fail_cause_next = (band == 2'd0) ? CAUSE_TOO_FAST : CAUSE_GAP;
+                    end else if (override_en || band == 2'd3) begin
+                        state_next = SLOW_CHECK;
+                    end else begin
+                        state_next = NEXT_CHECK;
+                        band_next  = band + 2'd1;
+                    end
+                end
+            end
+
+            // Fast end of the band above, still under preset_fast. A lead
+            // there moves the search up without reading the slow end below,
+            // because the higher band holds the period nearer its fast preset,
+            // where the pump is stronger. Any other reading is kept for the
+            // slow-end check below. vctrl is already at the fast preset and
+            // only the band changes, so the read takes no preset settling.
+            NEXT_CHECK: begin
+                if (count == COUNT_BITS'(READ_CYCLES - 1)) begin
+                    count_next = '0;
+                    if (lead_s && band != 2'd3) begin
+                        band_next = band + 2'd1;
+                    end else if (lead_s) begin
+                        state_next = SLOW_CHECK;
+                    end else begin
+                        state_next      = SLOW_CHECK;
+                        band_next       = band - 2'd1;
+                        next_read_next  = 1'b1;
+                        next_short_next = fast_short;
                     end
                 end
             end
@@ -240,29 +269,38 @@ module dll_ctrl #(
             // slow end of the band, read under preset_slow
             SLOW_CHECK: begin
                 if (count == COUNT_BITS'(CHECK_CYCLES - 1)) begin
-                    count_next = '0;
+                    count_next     = '0;
+                    next_read_next = 1'b0;
                     if (slow_long) begin
-                        state_next      = RETURN;
-                        cal_fail_next   = 1'b0;
-                        fail_cause_next = CAUSE_NONE;
-                    end else if (!override_en && band != 2'd3) begin
+                        state_next = RETURN;
+                    end else if (override_en || band == 2'd3 || (next_read && !next_short)) begin
+                        restart         = 1'b1;
+                        cal_fail_next   = 1'b1;
+                        fail_cause_next = (override_en || band == 2'd3) ? CAUSE_TOO_SLOW : CAUSE_GAP;
+                    end else if (next_read) begin
+                        band_next = band + 2'd1;
+                    end else begin
                         state_next = FAST_CHECK;
                         band_next  = band + 2'd1;
-                    end else begin
-                        state_next      = FAST_CHECK;
-                        band_next       = first_band;
-                        cal_fail_next   = 1'b1;
-                        fail_cause_next = CAUSE_TOO_SLOW;
                     end
                 end
             end
 
-            // back to the fast preset before release
+            // Back to the fast preset, which is read once more before
+            // release. A reference that moved since the band's fast end was
+            // read would otherwise leave the loop on the fast clamp until the
+            // time-out.
             RETURN: begin
-                if (count == COUNT_BITS'(PRESET_CYCLES - 1)) begin
-                    state_next = SETTLE;
+                if (count == COUNT_BITS'(CHECK_CYCLES - 1)) begin
                     count_next = '0;
                     timer_next = '0;
+                    if (fast_short) begin
+                        state_next      = SETTLE;
+                        cal_fail_next   = 1'b0;
+                        fail_cause_next = CAUSE_NONE;
+                    end else begin
+                        restart = 1'b1;
+                    end
                 end
             end
 
@@ -311,12 +349,8 @@ module dll_ctrl #(
                 if (dropped_s || !lock_s || (rail_s && count == COUNT_BITS'(RAIL_CYCLES - 1))) begin
                     loss_event = 1'b1;
                     count_next = '0;
-                    if (auto_relock) begin
-                        state_next = FAST_CHECK;
-                        band_next  = first_band;
-                    end else begin
-                        state_next = LOST;
-                    end
+                    restart    = auto_relock;
+                    if (!auto_relock) state_next = LOST;
                 end
             end
 
@@ -332,15 +366,15 @@ module dll_ctrl #(
 
         // time-out, relock and enable override every state
         if ((state == SETTLE || state == QUALIFY || state == RECLEAR)
-            && timer == TIMER_BITS'(TIMEOUT_CYCLES - 1)) begin
-            state_next = FAST_CHECK;
-            band_next  = first_band;
-            count_next = '0;
-        end
-        if (relock && state != IDLE) begin
-            state_next = FAST_CHECK;
-            band_next  = first_band;
-            count_next = '0;
+            && timer == TIMER_BITS'(TIMEOUT_CYCLES - 1))
+            restart = 1'b1;
+        if (relock && state != IDLE)
+            restart = 1'b1;
+        if (restart) begin
+            state_next     = FAST_CHECK;
+            band_next      = first_band;
+            count_next     = '0;
+            next_read_next = 1'b0;
         end
         if (!enable) begin
             state_next = IDLE;
@@ -357,6 +391,8 @@ module dll_ctrl #(
             band        <= 2'd0;
             cal_fail    <= 1'b0;
             fail_cause  <= CAUSE_NONE;
+            next_read   <= 1'b0;
+            next_short  <= 1'b0;
             preset_fast <= 1'b1;
             preset_slow <= 1'b0;
             clear       <= 1'b1;
@@ -368,7 +404,10 @@ module dll_ctrl #(
             band        <= band_next;
             cal_fail    <= cal_fail_next;
             fail_cause  <= fail_cause_next;
-            preset_fast <= state_next == IDLE || state_next == FAST_CHECK || state_next == RETURN;
+            next_read   <= next_read_next;
+            next_short  <= next_short_next;
+            preset_fast <= state_next == IDLE || state_next == FAST_CHECK || state_next == NEXT_CHECK
+                           || state_next == RETURN;
             preset_slow <= state_next == SLOW_CHECK;
             clear       <= !(state_next == QUALIFY || state_next == LOCKED || state_next == LOST);
             lock_ok     <= state_next == LOCKED;
