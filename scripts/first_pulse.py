@@ -9,6 +9,7 @@ import subprocess
 import sys
 
 import edge_figures
+import ngspice_log
 from edge_figures import MeasureError
 
 PERIOD = 5e-9
@@ -58,14 +59,17 @@ def run(folder, name, text):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     used = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     print(f"cpu_{name}_s = {used:.1f}")
-    with open(os.path.join(work, "run.log")) as log:
-        text = log.read()
-    for mark in ("Error", "error:", "Transient solution failed", "timestep too small"):
-        if mark in text:
-            raise MeasureError(f"{name}: ngspice reports '{mark}'")
+    ngspice_log.check_log(os.path.join(work, "run.log"))
     if code:
         raise MeasureError(f"{name}: ngspice exit {code}")
     return work
+
+
+def read_run(work, table, stop):
+    """A run's table, which must reach the run's stop time."""
+    path = os.path.join(work, table)
+    ngspice_log.check_table(path, stop)
+    return edge_figures.read_table(path)
 
 
 # ------------------------------------------------------------------
@@ -83,10 +87,11 @@ def sweep(root, folder, name, vdd, band, low, high):
         corners += [f"{start * 1e9:.3f}n", corners[-1], f"{start * 1e9 + 0.1:.3f}n", f"{level * vdd:.5f}"]
     source = "vhold vhold_src 0 pwl(" + " ".join(corners) + ")"
     params = {"period": PERIOD, "quiet": QUIET, "band0_on": band & 1, "band1_on": band >> 1}
-    stop = f"{holds[-1][1] * 1e9:.3f}n"
-    text = deck(root, "line_hold.sp", params, {"$STOP": stop}).replace("\n.control", f"\n{source}\n\n.control", 1)
+    stop = float(f"{holds[-1][1] * 1e9:.3f}") * 1e-9
+    text = deck(root, "line_hold.sp", params, {"$STOP": f"{stop * 1e9:.3f}n"})
+    text = text.replace("\n.control", f"\n{source}\n\n.control", 1)
     work = run(folder, name, text)
-    columns, time_name = edge_figures.read_table(os.path.join(work, "hold.txt"))
+    columns, time_name = read_run(work, "hold.txt", stop)
     time = columns[time_name]
     ck0 = edge_figures.signal(columns, "ck0")
     excess = edge_figures.first_low_excess(time, ck0, vdd / 2)
@@ -122,11 +127,12 @@ def pulse_run(root, folder, vdd, band, name, vctrl, excess, drop):
               "band0_on": band & 1, "band1_on": band >> 1,
               "band0_drop": after & 1, "band1_drop": after >> 1,
               "drop_at": drop_at(drop)}
-    stop = f"{(QUIET + (CYCLES[name] + 0.5) * PERIOD) * 1e9:.3f}n"
-    text = deck(root, "first_pulse.sp", params, {"$STOP": stop, "$VCTRL": f"{vctrl:.5f}", "$VDD": f"{vdd:.4f}"})
+    stop = float(f"{(QUIET + (CYCLES[name] + 0.5) * PERIOD) * 1e9:.3f}") * 1e-9
+    text = deck(root, "first_pulse.sp", params,
+                {"$STOP": f"{stop * 1e9:.3f}n", "$VCTRL": f"{vctrl:.5f}", "$VDD": f"{vdd:.4f}"})
     text = text.replace("\nrref refsrc ref", f"\n{reference(vdd, excess, CYCLES[name] + 1)}\nrref refsrc ref", 1)
     work = run(folder, name, text)
-    columns, time_name = edge_figures.read_table(os.path.join(work, "pulse.txt"))
+    columns, time_name = read_run(work, "pulse.txt", stop)
     return columns[time_name], columns
 
 

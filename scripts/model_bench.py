@@ -16,6 +16,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import model_agree
 import model_fits
 import model_grid
+import ngspice_log
 from loop_figures import MeasureError, read_table, signal
 
 # ------------------------------------------------------------------
@@ -63,15 +64,6 @@ def deck(root, template, params, substitutions):
     return "\n".join(lines + [rest])
 
 
-def failed(log_path):
-    with open(log_path) as handle:
-        text = handle.read()
-    for mark in ("Error", "error:", "Transient solution failed", "timestep too small", "singular matrix"):
-        if mark in text:
-            return mark
-    return None
-
-
 def run_all(jobs, processes=PROCESSES):
     """Run (folder, deck file) jobs, at most processes at once."""
     waiting = list(jobs)
@@ -86,9 +78,12 @@ def run_all(jobs, processes=PROCESSES):
         process, log, folder = running.pop(0)
         code = process.wait()
         log.close()
-        mark = failed(os.path.join(folder, "run.log"))
-        if code or mark:
-            problems.append(f"{os.path.basename(folder)}: ngspice exit {code}, {mark or 'no error text'}")
+        try:
+            ngspice_log.check_log(os.path.join(folder, "run.log"))
+            if code:
+                raise MeasureError(f"ngspice exit {code}")
+        except MeasureError as error:
+            problems.append(f"{os.path.basename(folder)}: {error}")
     if problems:
         raise MeasureError("; ".join(problems))
 
@@ -164,6 +159,7 @@ def line_levels(preset_fast, preset_slow, vdd):
 PUMP_RAMP = 800e-9          # 1 mV/ns, slow against the follower and clamps
 PUMP_HOLD = 200e-9          # settling after a band or pump mode change
 PUMP_STEP = 4e-9
+PFD_STOP = 16e-9            # stop time of benches/model_pfd.sp
 
 
 def pump_levels(vdd):
@@ -193,6 +189,8 @@ def block_fits(root, folder, vdd):
     pfd_job = write(os.path.join(folder, "fit_pfd"), "pfd.sp",
                     deck(root, "model_pfd.sp", {}, {"$CLOOP": cloop_line(root)}))
     run_all([pump_job, pfd_job])
+    ngspice_log.check_table(os.path.join(pump_job[0], "pump.txt"), pump_stop)
+    ngspice_log.check_table(os.path.join(pfd_job[0], "pfd.txt"), PFD_STOP)
 
     # presets and pump
     with open(os.path.join(pump_job[0], "run.log")) as handle:
@@ -259,6 +257,7 @@ def add_lines(root, folder, fits, bands):
         run_all([job for job, _ in jobs.values()])
         short = []
         for band, ((job_folder, _), timed) in jobs.items():
+            ngspice_log.check_table(os.path.join(job_folder, "line.txt"), timed[-1][1])
             try:
                 delays = model_fits.plateau_delays(os.path.join(job_folder, "line.txt"), vdd, timed)
                 lines[band] = list(zip(levels, delays))
@@ -579,6 +578,7 @@ def run_agree(root, folder, fits, params):
                      {"$REFERENCE": reference_pwl(edges, vdd), "$STOP": f"{edges[-1] + period:.6e}",
                       "$STEP": f"{AGREE_STEP:.4g}"}))
     run_all([job])
+    ngspice_log.check_table(os.path.join(job[0], "agree.txt"), edges[-1] + period)
     columns, time_name = read_table(os.path.join(job[0], "agree.txt"))
     time = columns[time_name]
     lock = signal(columns, "lock")

@@ -8,6 +8,7 @@ import subprocess
 import sys
 
 import locked_figures as figures
+import ngspice_log
 
 PERIOD = 5e-9
 QUIET = 1e-9
@@ -61,11 +62,7 @@ def run_ngspice(folder, deck_name):
     log_path = os.path.join(folder, deck_name.replace(".sp", ".log"))
     with open(log_path, "w") as log:
         code = subprocess.call(["ngspice", "-b", deck_name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    with open(log_path) as handle:
-        text = handle.read()
-    for mark in ("Error", "error:", "Transient solution failed", "timestep too small", "aborted"):
-        if mark in text:
-            raise BenchError(f"{deck_name}: '{mark}' in {log_path}")
+    ngspice_log.check_log(log_path)
     if code:
         raise BenchError(f"{deck_name}: ngspice exit {code}")
 
@@ -107,6 +104,7 @@ def held_points(root, folder, vdd, sweep):
         handle.write(pwl("vhold", "hold", hold) + pwl("vb0", "band0_src", bit0) + pwl("vb1", "band1_src", bit1))
     write_deck(root, folder, "held_line.sp", "held.sp", {}, start)
     run_ngspice(folder, "held.sp")
+    ngspice_log.check_table(os.path.join(folder, "held.txt"), start)
 
     columns = figures.read_table(os.path.join(folder, "held.txt"))
     time = columns["time"]
@@ -142,6 +140,7 @@ def locked_run(root, folder, vdd, band, vstart, ripple, tone_start, stop, step):
     }
     write_deck(root, folder, "locked_loop.sp", "locked.sp", parameters, stop, step)
     run_ngspice(folder, "locked.sp")
+    ngspice_log.check_table(os.path.join(folder, "locked.txt"), stop)
     return figures.read_table(os.path.join(folder, "locked.txt"))
 
 

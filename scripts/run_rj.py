@@ -12,6 +12,7 @@ sys.path.insert(0, os.path.dirname(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 import first_pulse  # noqa: E402
 import locked_figures as figures  # noqa: E402
+import ngspice_log  # noqa: E402
 import noise_budget as budget  # noqa: E402
 import rj_figures  # noqa: E402
 
@@ -119,23 +120,16 @@ class BenchError(Exception):
 # ngspice
 # ------------------------------------------------------------------
 
-LOG_MARKS = ("simulation(s) aborted", "timestep too small", "error")
-
-
 def run_ngspice(folder, deck):
     """Run one deck and raise on a failed simulation or an error in its log."""
     log_path = os.path.join(folder, deck.replace(".sp", ".log"))
     with open(log_path, "w") as log:
         code = subprocess.call(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    with open(log_path) as handle:
-        text = handle.read()
-    for line in text.lower().split("\n"):
-        for mark in LOG_MARKS:
-            if mark in line:
-                raise BenchError(f"{deck}: '{line.strip()[:120]}' in {log_path}")
+    ngspice_log.check_log(log_path)
     if code:
         raise BenchError(f"{deck}: ngspice exit {code}")
-    return text
+    with open(log_path) as handle:
+        return handle.read()
 
 
 def write_deck(root, folder, source, name, parameters, replace):
@@ -149,10 +143,8 @@ def pwl(name, plus, minus, points):
 
 
 def read_run(folder, table, stop):
-    columns = figures.read_table(os.path.join(folder, table))
-    if columns["time"][-1] < stop * (1 - 1e-6):
-        raise BenchError(f"{table} ends at {columns['time'][-1]:.4g} s, before {stop:.4g} s")
-    return columns
+    ngspice_log.check_table(os.path.join(folder, table), stop)
+    return figures.read_table(os.path.join(folder, table))
 
 
 def transient(root, folder, name, sources, stop, step):

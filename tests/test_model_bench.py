@@ -84,6 +84,7 @@ def fake_runs(monkeypatch):
 
     printed = {"v(vpre)": [0.675, 1.035], "c_loop": [1.47e-12]}
     monkeypatch.setattr(model_bench, "run_all", run_all)
+    monkeypatch.setattr(model_bench.ngspice_log, "check_table", lambda path, stop: stop)
     monkeypatch.setattr(model_fits, "printed_values", lambda text, name: printed[name])
     monkeypatch.setattr(model_fits, "read_ramps", lambda *args: {band: None for band in range(4)})
     monkeypatch.setattr(model_fits, "ramp_curves", lambda sweep: ([20e-6] * 46, [21e-6] * 46, [0.0] * 46))
@@ -158,3 +159,46 @@ def test_one_preset_printed_fails(fake_runs, tmp_path):
     printed["v(vpre)"] = [0.675]
     with pytest.raises(MeasureError):
         model_bench.run_fits(ROOT, str(tmp_path), 1.8, bands=(0, 1))
+
+
+# ------------------------------------------------------------------
+# Logs and tables
+# ------------------------------------------------------------------
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+class Finished:
+    """A Popen that has already written its log."""
+
+    def __init__(self, argv, cwd, stdout, stderr, text=None):
+        with open(os.path.join(CASES, "ngspice_abort.log")) as handle:
+            stdout.write(handle.read() if os.path.basename(cwd) == "abort" else "No. of Data Rows : 10\n")
+
+    def wait(self):
+        return 0
+
+
+def test_aborted_run_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(model_bench.subprocess, "Popen", Finished)
+    for name in ("clean", "abort"):
+        (tmp_path / name).mkdir()
+    model_bench.run_all([(str(tmp_path / "clean"), "run.sp")])
+    with pytest.raises(MeasureError, match="abort"):
+        model_bench.run_all([(str(tmp_path / "clean"), "run.sp"), (str(tmp_path / "abort"), "run.sp")])
+
+
+def test_truncated_pump_table_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+
+    def run_all(jobs, processes=2):
+        for folder, name in jobs:
+            table = "pump.txt" if name == "pump.sp" else "pfd.txt"
+            stop = 1e-6 if name == "pump.sp" else model_bench.PFD_STOP
+            with open(os.path.join(folder, table), "w") as handle:
+                handle.write("time a b\n" + "".join(f"{stop * k / 10:.6e} 0 0\n" for k in range(11)))
+
+    monkeypatch.setattr(model_bench, "run_all", run_all)
+    with pytest.raises(MeasureError, match="before its stop time"):
+        model_bench.block_fits(ROOT, str(tmp_path), 1.8)
