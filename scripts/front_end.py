@@ -5,6 +5,7 @@
 import os
 import subprocess
 
+import ngspice_log
 import spe_figures
 from loop_figures import MeasureError
 
@@ -15,15 +16,27 @@ FAST_SHARE = 15 / 40
 SLOW_SHARE = 23 / 40
 BANDS = 4
 SEARCH_STEP = 50e-12
-SWEEP_STEP = 10e-12
 REFINE_V = 20e-3
 
-# Skew of each cycle of the sweep from the expected lock, in picoseconds.
-# vhold then steps by PROBE_V in the fourth cycle, which is not read, and
-# the fifth cycle gives the charge's dependence on vctrl.
-SKEWS_PS = (-40, 0, 40, 0, 0)
+# Zero-charge search. The coarse cycles only aim the first fine run, so
+# they take a 40 ps step cap, which reads their charge within about 5 ps
+# of skew. Every fine cycle takes the 10 ps cap, which a 5 ps cap moved by
+# under 0.5 ps of skew at ss and 100 MHz, and only a fine cycle can end
+# the search.
+COARSE_SKEWS_PS = (-60, 0, 60, 120)
+COARSE_STEP = 40e-12
+SWEEP_STEP = 10e-12
+TOLERANCE = 0.25e-12
+FINE_RUNS = 4
+
+# A cycle's window closes three quarters of a period after ck0 rises,
+# which is at most EXIT after 7T/8 from its launch (1.6 ns at ss and
+# 100 MHz), and a run stops there. The first fine run then steps vhold by
+# PROBE_V, which gives the charge's dependence on vctrl, and the probe
+# cycle's window opens PROBE_SETTLE later, so the bias has settled.
+EXIT = 2.5e-9
 PROBE_V = 20e-3
-PROBE_CYCLE = 3
+PROBE_SETTLE = 3.5e-9
 
 NODES = {"vrefa": "refa_src", "vrefb": "refb_src", "vband0": "band0", "vband1": "band1"}
 
@@ -56,7 +69,7 @@ def pwl_text(points):
 
 
 # ------------------------------------------------------------------
-# Search and sweep plans
+# Search and cycle plans
 # ------------------------------------------------------------------
 
 def preset_settings(vdd):
@@ -83,25 +96,30 @@ def search_sources(period, vdd, settings):
     return sources, plan, plan[-1][0] + period / 2
 
 
-def sweep_sources(period, vdd, band, vctrl, probe=True):
+def sweep_sources(period, vdd, band, vctrl, skews, probe=False):
     """Skewed stage 14 launches, stage 0 two stages of the locked line later.
 
-    Without the probe the sweep ends after the cycles at the held vctrl.
+    skews are in seconds from the expected lock, one a cycle. With the
+    probe, vhold steps after the last cycle and a cycle at the last skew
+    follows. Returns the sources, the stop time and the step time.
     """
-    skews = SKEWS_PS if probe else SKEWS_PS[:PROBE_CYCLE]
     launches = [QUIET + cycle * period for cycle in range(len(skews))]
-    skewed = [moment + skew * 1e-12 for moment, skew in zip(launches, skews)]
+    skews = list(skews)
     levels = [(0.0, vctrl)]
+    step = None
     if probe:
-        levels.append((launches[PROBE_CYCLE] + period / 4, vctrl + PROBE_V))
+        step = launches[-1] + 7 * period / 8 + EXIT
+        levels.append((step, vctrl + PROBE_V))
+        launches.append(launches[-1] + period + EXIT + PROBE_SETTLE)
+        skews.append(skews[-1])
     sources = {
-        "vrefb": clock_points(skewed, period, vdd),
+        "vrefb": clock_points([moment + skew for moment, skew in zip(launches, skews)], period, vdd),
         "vrefa": clock_points([moment + 2 * period / STAGES for moment in launches], period, vdd),
         "vhold": held_points(levels),
         "vband0": [(0.0, vdd * (band & 1))],
         "vband1": [(0.0, vdd * (band >> 1))],
     }
-    return sources, launches[-1] + 1.25 * period
+    return sources, launches[-1] + min(1.25 * period, 7 * period / 8 + EXIT), step
 
 
 # ------------------------------------------------------------------
@@ -130,15 +148,23 @@ def deck(root, bench, header, netlist, vdd, sources, hold_node, control):
     ])
 
 
-def failed(text):
-    """An ngspice run that stopped early or reported an error."""
-    for mark in ("Error", "error:", "Transient solution failed", "timestep too small", "aborted"):
-        if mark in text:
-            return mark
-    return None
+def tables(text):
+    """Each table that a deck writes, with the stop time of its last transient."""
+    stop = None
+    written = []
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) >= 3 and fields[0].lower() == "tran":
+            stop = float(fields[2])
+        elif len(fields) >= 2 and fields[0].lower() == "wrdata":
+            if stop is None:
+                raise MeasureError(f"{fields[1]} is written before any transient")
+            written.append((fields[1], stop))
+    return written
 
 
 def run_deck(folder, name, text, root):
+    """Run one deck, then check its log and that each table reaches its stop time."""
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
         handle.write(text)
@@ -146,10 +172,11 @@ def run_deck(folder, name, text, root):
     with open(log_path, "w") as log:
         code = subprocess.call(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                                env=dict(os.environ, ROOT=root))
-    with open(log_path) as handle:
-        mark = failed(handle.read())
-    if code or mark:
-        raise MeasureError(f"{name}: ngspice exit {code}, {mark or 'no error text'} (see {log_path})")
+    ngspice_log.check_log(log_path)
+    if code:
+        raise MeasureError(f"{name}: ngspice exit {code} (see {log_path})")
+    for table, stop in tables(text):
+        ngspice_log.check_table(os.path.join(folder, table), stop)
     return os.path.join(folder, f"{name}.txt")
 
 
@@ -172,21 +199,56 @@ def lock_point(root, folder, header, netlist, vdd, period):
     return band, vctrl, points
 
 
-def zero_charge(root, folder, header, netlist, vdd, period, probe=True):
-    """Lock point and zero-charge skew of the front end at one frequency.
-
-    A caller that needs no gap bound leaves out the probe, which saves the
-    two cycles that follow the fit.
-    """
-    band, vctrl, points = lock_point(root, folder, header, netlist, vdd, period)
-    sources, stop = sweep_sources(period, vdd, band, vctrl, probe)
-    control = [f"tran 5p {stop:.6e} 0 {SWEEP_STEP:.3e}",
+def cycles_run(root, folder, name, header, netlist, vdd, period, band, vctrl, skews, cap, probe=False):
+    """One front-end run of held cycles at the given skews."""
+    sources, stop, step = sweep_sources(period, vdd, band, vctrl, skews, probe)
+    control = [f"tran 5p {stop:.6e} 0 {cap:.3e}",
                "let qhold = integ(i(vhold))",
                "let ck0 = v(ck0)",
                "let ck16 = v(ph0)",
                "let ripple = v(vctrl) - v(vhold)",
-               "wrdata sweep.txt v(t0p) v(t0n) v(t15p) v(t15n) v(t16p) v(t16n) ck0 ck16 qhold ripple"]
-    table = run_deck(folder, "sweep", deck(root, "spe.sp", header, netlist, vdd, sources, "vhold", control), root)
-    result = spe_figures.sweep_skew(table, period, vdd, PROBE_CYCLE, PROBE_V if probe else None)
-    result.update(band=band, vctrl=vctrl, points=points)
+               f"wrdata {name}.txt v(t0p) v(t0n) v(t15p) v(t15n) v(t16p) v(t16n) ck0 ck16 qhold ripple"]
+    table = run_deck(folder, name, deck(root, "spe.sp", header, netlist, vdd, sources, "vhold", control), root)
+    return spe_figures.read_cycles(table, period, vdd, len(skews), step)
+
+
+def zero_charge(root, folder, header, netlist, vdd, period, probe=True):
+    """Lock point and zero-charge skew of the front end at one frequency.
+
+    A coarse run aims the search, and fine runs of one cycle each follow
+    a secant on net charge until a fine cycle's charge is worth less than
+    TOLERANCE of skew. The first fine run carries the vctrl probe unless
+    the caller needs no gap bound.
+    """
+    band, vctrl, points = lock_point(root, folder, header, netlist, vdd, period)
+    commanded = [skew * 1e-12 for skew in COARSE_SKEWS_PS]
+    coarse = cycles_run(root, folder, "coarse", header, netlist, vdd, period, band, vctrl, commanded, COARSE_STEP)
+    cycles = [cycle + (False,) for cycle in coarse["cycles"]]
+
+    # A run's first edge leaves the line some picoseconds apart from the
+    # later ones, so every fine run, which holds one cycle, is aimed by the
+    # offset of a first cycle.
+    offset = coarse["cycles"][0][0] - commanded[0]
+
+    fine = None
+    for run in range(FINE_RUNS + 1):
+        found = spe_figures.search_step(cycles, TOLERANCE)
+        if "zero" in found:
+            break
+        if run == FINE_RUNS:
+            raise MeasureError(f"no fine cycle within {TOLERANCE * 1e12:.2f} ps after {FINE_RUNS} fine runs")
+        target = found["next"] - offset
+        read = cycles_run(root, folder, f"fine{run + 1}", header, netlist, vdd, period, band, vctrl, [target],
+                          SWEEP_STEP, probe and fine is None)
+        cycles += [cycle + (True,) for cycle in read["cycles"]]
+        offset = read["cycles"][0][0] - target
+        fine = fine or read
+
+    result = {"zero_skew": found["zero"], "zero_skew_buffered": found["zero_buffered"],
+              "charge_slope": found["slope"], "line_ratio": fine["line_ratio"], "cycles": cycles,
+              "fine_runs": run, "band": band, "vctrl": vctrl, "points": points}
+    if probe:
+        bound, per_volt = spe_figures.gap_bound(found["zero"], found["slope"], fine["probe"], PROBE_V,
+                                                fine["ripple"])
+        result.update(gap_bound=bound, charge_per_volt=per_volt, ripple=fine["ripple"])
     return result

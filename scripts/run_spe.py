@@ -7,6 +7,7 @@ import os
 import sys
 
 import front_end
+import spe_figures
 from loop_figures import MeasureError
 
 
@@ -18,14 +19,15 @@ def main():
     try:
         result = front_end.zero_charge(root, folder, os.environ["SIGNOFF_HEADER"],
                                        os.environ["SIGNOFF_NETLIST"], vdd, period)
+        # The zero-charge skew is read over whole cycles, so leakage is in it
+        gap = result["gap_bound"]
+        total = spe_figures.static_error(result["zero_skew"], gap)
     except MeasureError as error:
         print(f"run_spe: {error}", file=sys.stderr)
         return 1
 
-    # The zero-charge skew is read over whole cycles, so leakage is in it
-    zero = abs(result["zero_skew"])
-    gap = result["gap_bound"]
     print(f"band = {result['band']}")
+    print(f"fine_runs = {result['fine_runs']}")
     print(f"lock_vctrl_v = {result['vctrl']:.4g}")
     print(f"line_ratio = {result['line_ratio']:.4g}")
     print(f"icp_ua = {abs(result['charge_slope']) * 1e6:.4g}")
@@ -34,7 +36,7 @@ def main():
     print(f"ripple_mv = {result['ripple'] * 1e3:.4g}")
     print(f"charge_per_volt_fc = {result['charge_per_volt'] * 1e15:.4g}")
     print(f"fe_gap_bound_ps = {gap * 1e12:.4g}")
-    print(f"static_error_ps = {(zero + gap) * 1e12:.4g}")
+    print(f"static_error_ps = {total * 1e12:.4g}")
     return 0
 
 

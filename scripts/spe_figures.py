@@ -7,6 +7,7 @@ import math
 from loop_figures import MeasureError, crossings, read_table, signal
 
 BANDS = 4
+LEAD_SHARE = 0.8
 
 
 # ------------------------------------------------------------------
@@ -66,20 +67,26 @@ def lock_point(period, points):
 
     points maps (band, preset) to (vctrl, line delay), with preset
     "fast" or "slow". The band is the lowest whose slow end reaches the
-    period, as calibration takes it. Between the presets the logarithm
-    of the delay is taken as linear in vctrl.
+    period, or the next one up where that band's fast end reads lead
+    (below LEAD_SHARE of the period), as calibration takes it. Between
+    the presets the logarithm of the delay is taken as linear in vctrl.
     """
     for band in range(BANDS):
         if (band, "fast") not in points or (band, "slow") not in points:
             raise MeasureError(f"band {band} lacks a preset point")
+        if min(points[(band, "fast")][1], points[(band, "slow")][1]) <= 0:
+            raise MeasureError(f"band {band}: delay not positive")
+    for band in range(BANDS):
         fast_v, fast_d = points[(band, "fast")]
         slow_v, slow_d = points[(band, "slow")]
-        if min(fast_d, slow_d) <= 0:
-            raise MeasureError(f"band {band}: delay not positive")
         if slow_d < period:
             continue
         if fast_d > period:
             raise MeasureError(f"band {band}: fast end {fast_d * 1e9:.3f} ns is already longer than the period")
+        if band + 1 < BANDS and points[(band + 1, "fast")][1] < LEAD_SHARE * period:
+            band += 1
+            fast_v, fast_d = points[(band, "fast")]
+            slow_v, slow_d = points[(band, "slow")]
         if slow_d == fast_d:
             raise MeasureError(f"band {band}: the presets give one delay")
         share = math.log(period / fast_d) / math.log(slow_d / fast_d)
@@ -130,41 +137,86 @@ def skew_charges(time, launch, arrive, marks, charge, period):
     return pairs
 
 
-def line_fit(pairs):
-    """Least-squares charge = slope * (skew - zero); returns (zero, slope)."""
-    count = len(pairs)
-    mean_skew = sum(skew for skew, _ in pairs) / count
-    mean_charge = sum(charge for _, charge in pairs) / count
-    spread = sum((skew - mean_skew) ** 2 for skew, _ in pairs)
-    if spread == 0:
-        raise MeasureError("the swept cycles share one skew")
-    slope = sum((skew - mean_skew) * (charge - mean_charge) for skew, charge in pairs) / spread
-    if slope == 0:
-        raise MeasureError("the charge does not follow the skew")
-    return mean_skew - mean_charge / slope, slope
+def secant(first, second):
+    """Zero and slope of the line through two (skew, charge) cycles."""
+    (first_s, first_q), (second_s, second_q) = first, second
+    if first_s == second_s or first_q == second_q:
+        raise MeasureError("two cycles share a skew or a charge")
+    slope = (second_q - first_q) / (second_s - first_s)
+    return first_s - first_q / slope, slope
 
 
-def zero_charge_skew(pairs, span):
-    """Skew of zero net charge and the charge slope there.
+def local_slope(cycles, skew):
+    """Charge slope near skew: the secant of the two fine cycles of least
+    charge, or with fewer fine cycles that of the two coarse cycles about
+    skew, whose common error of charge then cancels."""
+    fine = sorted((cycle for cycle in cycles if cycle[3]), key=lambda cycle: abs(cycle[2]))
+    if len(fine) >= 2:
+        return secant((fine[0][0], fine[0][2]), (fine[1][0], fine[1][2]))[1]
+    coarse = sorted((cycle for cycle in cycles if not cycle[3]), key=lambda cycle: cycle[0])
+    if len(coarse) < 2:
+        raise MeasureError(f"{len(coarse)} coarse cycles, at least 2 needed")
+    below = [cycle for cycle in coarse if cycle[0] <= skew]
+    above = [cycle for cycle in coarse if cycle[0] > skew]
+    if below and above:
+        pair = (below[-1], above[0])
+    else:
+        pair = sorted(coarse, key=lambda cycle: abs(cycle[0] - skew))[:2]
+    return secant((pair[0][0], pair[0][2]), (pair[1][0], pair[1][2]))[1]
 
-    A line through every swept cycle gives a first zero, and a line
-    through the cycles within span of it gives the figure, so that the
-    far cycles only bracket. Every charge must lie on the sense of the
-    line that its skew gives, as a working PFD and pump ensure.
+
+def search_step(cycles, tolerance, reach=150e-12, apart=5e-12, coarse_apart=20e-12):
+    """The zero-charge skew, or the next skew to try.
+
+    cycles are (skew, buffered skew, charge, fine). The fine cycle of
+    least charge and the local slope there give a Newton step. Where that
+    step is within tolerance, the search ends and the zero is read at the
+    taps and at the buffers. Otherwise the step gives the next skew, or
+    before any fine cycle the secant of the two coarse cycles of least
+    charge does. A skew that leaves the tightest bracket of a sign change
+    between fine cycles (or coarse ones, before any fine cycle) is
+    bisected back into it, and every skew is held within reach of the
+    cycles run. Charge must move one way with skew between any two cycles
+    more than apart in skew, as a working PFD and pump ensure, or more
+    than coarse_apart where a coarse cycle is one of the two.
     """
-    if len(pairs) < 3:
-        raise MeasureError(f"{len(pairs)} swept cycles, at least 3 needed")
-    for skew, charge in pairs:
-        if not (math.isfinite(skew) and math.isfinite(charge)):
-            raise MeasureError("a swept cycle is not a number")
-    zero, slope = line_fit(pairs)
-    for skew, charge in pairs:
-        if abs(skew - zero) > span and (charge > 0) != ((skew - zero) * slope > 0):
-            raise MeasureError(f"the cycle at {skew * 1e12:.1f} ps has the wrong sense of charge")
-    near = [pair for pair in pairs if abs(pair[0] - zero) <= span]
-    if len(near) >= 2 and len({skew for skew, _ in near}) >= 2:
-        zero, slope = line_fit(near)
-    return zero, slope
+    if len(cycles) < 2:
+        raise MeasureError(f"{len(cycles)} cycles, at least 2 needed")
+    for skew, buffered, charge, _ in cycles:
+        if not all(math.isfinite(value) for value in (skew, buffered, charge)):
+            raise MeasureError("a cycle is not a number")
+    ordered = sorted(cycles, key=lambda cycle: cycle[0])
+    sense = ordered[-1][2] - ordered[0][2]
+    if sense == 0 or ordered[-1][0] - ordered[0][0] <= apart:
+        raise MeasureError("the cycles do not spread in skew and charge")
+    for index, low in enumerate(ordered):
+        for high in ordered[index + 1:]:
+            spacing = apart if low[3] and high[3] else coarse_apart
+            if high[0] - low[0] > spacing and (high[2] - low[2]) * sense <= 0:
+                raise MeasureError(f"charge does not follow skew between {low[0] * 1e12:.1f} "
+                                   f"and {high[0] * 1e12:.1f} ps")
+
+    fine = sorted((cycle for cycle in cycles if cycle[3]), key=lambda cycle: abs(cycle[2]))
+    if fine:
+        best = fine[0]
+        slope = local_slope(cycles, best[0])
+        if slope * sense <= 0:
+            raise MeasureError("the local charge slope has the wrong sense")
+        target = best[0] - best[2] / slope
+        if abs(target - best[0]) <= tolerance:
+            return {"zero": target, "zero_buffered": best[1] + target - best[0], "slope": slope}
+    else:
+        least = sorted(cycles, key=lambda cycle: abs(cycle[2]))
+        target, _ = secant((least[0][0], least[0][2]), (least[1][0], least[1][2]))
+
+    judged = [cycle for cycle in ordered if cycle[3]] or ordered
+    brackets = [(low[0], high[0]) for low, high in zip(judged, judged[1:]) if low[2] * high[2] <= 0]
+    if brackets:
+        low, high = min(brackets, key=lambda pair: pair[1] - pair[0])
+        if not low <= target <= high:
+            target = (low + high) / 2
+    target = min(max(target, ordered[0][0] - reach), ordered[-1][0] + reach)
+    return {"next": target}
 
 
 # ------------------------------------------------------------------
@@ -213,10 +265,10 @@ def gap_bound(zero, slope, probe, probe_v, ripple):
     """Skew error that vctrl ripple can cause, as a magnitude.
 
     probe is a cycle (skew, charge) taken with vctrl probe_v above the
-    sweep's level. The charge that it gains beyond the sweep's line,
-    per volt, times the largest ripple of vctrl about its held level
-    during the sweep, over the charge per second of skew, bounds how far
-    the loop's moving vctrl can shift its zero from the held one.
+    held level. The charge that it gains beyond the line through the
+    zero, per volt, times the largest ripple of vctrl about its held
+    level, over the charge per second of skew, bounds how far the loop's
+    moving vctrl can shift its zero from the held one.
     """
     if probe_v == 0 or slope == 0:
         raise MeasureError("the probe or the slope is zero")
@@ -225,44 +277,50 @@ def gap_bound(zero, slope, probe, probe_v, ripple):
     return abs(per_volt * ripple / slope), per_volt
 
 
-def sweep_skew(path, period, vdd, probe_cycle, probe_v=None):
-    """Zero-charge skew, gap bound and line estimate of the sweep run.
+def static_error(zero, bound):
+    """The seed's figure: zero-charge skew at the taps as a magnitude, plus
+    the ripple bound. The loop's own gap, a magnitude of either sign, is
+    added to it by the configuration's goal."""
+    if not bound >= 0:
+        raise MeasureError(f"ripple bound {bound} is not a magnitude")
+    return abs(zero) + bound
 
-    The skew is taken at the taps, where the seed's buffer offsets count,
-    and again at ck16 and ck0, where the loop bench reads its error.
-    Cycles before probe_cycle hold one vctrl, the cycle after it another.
-    Without probe_v the sweep ends after the held cycles, and the ripple
-    and gap bound are left out.
+
+def read_cycles(path, period, vdd, count, step=None):
+    """Skew at the taps and at ck16 and ck0, and net charge, of each cycle.
+
+    The skew at the taps is where the seed's buffer offsets count, and the
+    one at ck16 and ck0 is where the loop bench reads its error. Where
+    vhold stepped at step, the cycle after count is the probe, and the
+    ripple is the largest excursion of vctrl from vhold before the step.
     """
     columns, time_name = read_table(path)
     time = columns[time_name]
-    needed = probe_cycle if probe_v is None else probe_cycle + 2
+    needed = count if step is None else count + 1
     marks = crossings(time, signal(columns, "ck0"), vdd / 2, True)
     arrivals = crossings(time, signal(columns, "ck16"), vdd / 2, True)
     for name, edges in (("ck0", marks), ("ck16", arrivals)):
         if len(edges) < needed:
             raise MeasureError(f"{name} has {len(edges)} rising edges, {needed} needed; its buffer does not switch")
     charge = signal(columns, "qhold")
-    everything = skew_charges(time, rises(columns, time, "t0"), rises(columns, time, "t16"),
-                              marks, charge, period)
-    if len(everything) < needed:
-        raise MeasureError(f"{len(everything)} swept cycles, {needed} needed")
-    pairs = everything[:probe_cycle]
-    zero, slope = zero_charge_skew(pairs, 50e-12)
-    buffered = skew_charges(time, marks, arrivals, marks, charge, period)[:probe_cycle]
-    zero_buffered, _ = zero_charge_skew(buffered, 50e-12)
+    taps = skew_charges(time, rises(columns, time, "t0"), rises(columns, time, "t16"), marks, charge, period)
+    buffered = skew_charges(time, marks, arrivals, marks, charge, period)
+    if min(len(taps), len(buffered)) < needed:
+        raise MeasureError(f"{min(len(taps), len(buffered))} whole cycles, {needed} needed")
+    cycles = [(tap, buffer, charge) for (tap, charge), (buffer, _) in zip(taps[:count], buffered[:count])]
 
     starts, ends = rises(columns, time, "t15"), rises(columns, time, "t16")
-    if len(starts) < 2:
-        raise MeasureError("the sweep has too few stage 15 edges")
-    stage = stage_delays(starts, ends, [starts[1]], period)[0]
-    result = {"zero_skew": zero, "zero_skew_buffered": zero_buffered, "charge_slope": slope,
-              "pairs": pairs, "line_ratio": 16 * stage / period}
-    if probe_v is None:
+    if not starts:
+        raise MeasureError("the run has no stage 15 edge")
+    stage = stage_delays(starts, ends, [starts[0]], period)[0]
+    result = {"cycles": cycles, "line_ratio": 16 * stage / period}
+    if step is None:
         return result
 
-    swept_until = marks[probe_cycle] - period / 4
-    ripple = max(abs(value) for moment, value in zip(time, signal(columns, "ripple")) if moment < swept_until)
-    bound, per_volt = gap_bound(zero, slope, everything[probe_cycle + 1], probe_v, ripple)
-    result.update(gap_bound=bound, charge_per_volt=per_volt, ripple=ripple)
+    if marks[count - 1] + 3 * period / 4 > step:
+        raise MeasureError("vhold steps inside the last held cycle")
+    if marks[count] - period / 4 < step:
+        raise MeasureError("vhold steps inside the probe cycle")
+    ripple = max(abs(value) for moment, value in zip(time, signal(columns, "ripple")) if moment < step)
+    result.update(probe=taps[count], ripple=ripple)
     return result

@@ -11,8 +11,8 @@ import sys
 import front_end
 from loop_figures import MeasureError
 
-# Top-level instances of the front end and their cells. The sweep deck
-# holds both sets, the lock-point decks only the stage 16 path.
+# Top-level instances of the front end and their cells. The cycle decks
+# hold both sets, the lock-point decks only the stage 16 path.
 LINE_PATH = {"xrxb": "ref_rx", "xs14": "vcdl_cell", "xs15": "vcdl_cell", "xs16": "vcdl_cell",
              "xs17": "vcdl_cell", "xbuf15": "phase_buf", "xbuf16": "phase_buf", "xbias": "bias_rep"}
 SWEEP_ONLY = {"xrxa": "ref_rx", "xs0": "vcdl_cell", "xs1": "vcdl_cell", "xbuf0": "phase_buf",
@@ -135,7 +135,7 @@ def read_offsets(log, names):
 
 
 def offsets(root, folder, label, header, netlist, vdd, period, names):
-    sources, _ = front_end.sweep_sources(period, vdd, 0, vdd / 2)
+    sources, _, _ = front_end.sweep_sources(period, vdd, 0, vdd / 2, [0.0])
     # The operating point is not read, but batch mode voids a deck without
     # an analysis. It runs first, so its notes on stderr cannot split a
     # printed line in the log.
@@ -148,7 +148,7 @@ def offsets(root, folder, label, header, netlist, vdd, period, names):
 
 def alter_lines(deck_name, values):
     """alter cards for the devices that a deck holds."""
-    held = set(LINE_PATH) | (set(SWEEP_ONLY) if deck_name == "sweep" else set())
+    held = set(LINE_PATH) | (set(SWEEP_ONLY) if deck_name not in ("search", "refine") else set())
     return [f"alter @{name}[delvto] = {value:.9e}" for name, value in values.items()
             if name.split(".")[1] in held]
 

@@ -16,9 +16,9 @@ from loop_figures import MeasureError  # noqa: E402
 PERIOD = 5e-9
 VDD = 1.8
 STEP = 5e-12
-PROBE = 3
 PROBE_V = 20e-3
-SWEEP = [-30e-12, 10e-12, 50e-12, 0.0, 5e-12]
+GAP = 4e-9
+SKEWS = [-30e-12, 10e-12, 50e-12]
 
 
 # ------------------------------------------------------------------
@@ -38,27 +38,39 @@ def ramp(time, rises, swing, edge=60e-12, period=PERIOD):
     return values
 
 
-def write_sweep(path, skews, zero, slope, stage=312.5e-12, leak=0.0, garble=None,
-                per_volt=0.0, ripple=1e-3):
-    """A sweep table whose cycle charges follow slope * (skew - zero).
+def write_cycles(path, skews, zero, slope, stage=312.5e-12, leak=0.0, garble=None,
+                 per_volt=0.0, ripple=1e-3, buffer_skew=0.0, probe=False, curve=0.0):
+    """A run's table whose cycle charges follow slope * (skew - zero) at the taps.
 
-    Cycle PROBE is held PROBE_V higher and gains per_volt * PROBE_V.
+    ck16's buffer is buffer_skew slower than ck0's, so the PFD sees the tap
+    skew plus buffer_skew. With the probe, vhold steps after the last cycle
+    and a probe cycle at the last skew gains per_volt * PROBE_V. curve bends
+    the charge by curve * (skew - zero) * |skew - zero|.
     """
     launches = [1e-9 + cycle * PERIOD for cycle in range(len(skews))]
+    skews = list(skews)
+    step = None
+    if probe:
+        step = launches[-1] + 7 * PERIOD / 8 + GAP / 2
+        launches.append(launches[-1] + PERIOD + GAP)
+        skews.append(skews[-1])
     stop = launches[-1] + 1.25 * PERIOD
     time = [index * STEP for index in range(int(stop / STEP) + 1)]
     t0 = [moment + 400e-12 for moment in launches]
     t16 = [moment + skew for moment, skew in zip(t0, skews)]
     t15 = [moment - stage for moment in t16]
     ck0 = [moment + 500e-12 for moment in t0]
-    ck16 = [moment + 500e-12 for moment in t16]
+    ck16 = [moment + 500e-12 + buffer_skew for moment in t16]
     charge, total = [], 0.0
     for index, moment in enumerate(time):
         if index:
             total += leak * STEP
             for cycle, (mark, skew) in enumerate(zip(ck0, skews)):
                 if time[index - 1] < mark <= moment:
-                    total += slope * (skew - zero) + (per_volt * PROBE_V if cycle == PROBE + 1 else 0.0)
+                    offset = skew - zero
+                    total += slope * offset + curve * offset * abs(offset)
+                    if probe and cycle == len(skews) - 1:
+                        total += per_volt * PROBE_V
         charge.append(total)
     columns = {
         "v(t0p)": ramp(time, t0, 0.2), "v(t0n)": [0.0] * len(time),
@@ -67,7 +79,8 @@ def write_sweep(path, skews, zero, slope, stage=312.5e-12, leak=0.0, garble=None
         "ck0": [VDD / 2 + value * VDD / 0.4 for value in ramp(time, ck0, 0.2)],
         "ck16": [VDD / 2 + value * VDD / 0.4 for value in ramp(time, ck16, 0.2)],
         "qhold": charge,
-        "ripple": [ripple if abs(moment - ck0[1]) < 50e-12 else 0.0 for moment in time],
+        "ripple": [ripple if abs(moment - ck0[0] - 300e-12) < 50e-12 else
+                   (5 * ripple if step is not None and moment > step else 0.0) for moment in time],
     }
     names = ["time"] + list(columns)
     with open(path, "w") as handle:
@@ -77,55 +90,116 @@ def write_sweep(path, skews, zero, slope, stage=312.5e-12, leak=0.0, garble=None
             if garble is not None and index == garble:
                 row[3] = "nan"
             handle.write(" ".join(row) + "\n")
+    return step
 
 
 # ------------------------------------------------------------------
 # Zero-charge skew
 # ------------------------------------------------------------------
 
-@pytest.mark.parametrize("zero", [4e-12, -9e-12, 23e-12])
-def test_zero_of_a_line(zero):
-    pairs = [(skew * 1e-12, -12e-6 * (skew * 1e-12 - zero)) for skew in (-40, 0, 40)]
-    found, slope = spe_figures.zero_charge_skew(pairs, 50e-12)
-    assert found == pytest.approx(zero, abs=1e-15)
-    assert slope == pytest.approx(-12e-6)
+def charge_of(zero, slope, curve=0.0):
+    def charge(skew):
+        offset = skew - zero
+        return slope * offset + curve * offset * abs(offset)
+    return charge
 
 
-def test_zero_in_any_order():
-    pairs = [(skew * 1e-12, 8e-6 * (skew * 1e-12 - 7e-12)) for skew in (-75, -25, 0, 25, 75)]
-    shuffled = pairs[:]
+def search(charge, coarse=(-90e-12, -30e-12, 30e-12, 90e-12), buffer_skew=0.0, runs=4, bias=0.0):
+    """The search of front_end on a known charge curve, and its fine runs.
+
+    The coarse cycles read bias more charge, as their longer time step does.
+    """
+    cycles = [(skew, skew + buffer_skew, charge(skew) + bias, False) for skew in coarse]
+    for run in range(runs + 1):
+        found = spe_figures.search_step(cycles, 0.25e-12)
+        if "zero" in found:
+            return found, run
+        skew = found["next"]
+        cycles.append((skew, skew + buffer_skew, charge(skew), True))
+    raise AssertionError("the search did not end")
+
+
+@pytest.mark.parametrize("zero", [4e-12, -9e-12, 23e-12, 107e-12, -125e-12])
+@pytest.mark.parametrize("slope", [-9.3e-6, 12e-6])
+def test_search_finds_the_zero_of_a_line(zero, slope):
+    found, runs = search(charge_of(zero, slope))
+    assert found["zero"] == pytest.approx(zero, abs=0.05e-12)
+    assert found["slope"] == pytest.approx(slope, rel=1e-6)
+    assert 1 <= runs <= 2
+
+
+@pytest.mark.parametrize("zero", [-60e-12, 0.0, 17e-12, 107e-12])
+@pytest.mark.parametrize("curve", [-60.0, 60.0])
+def test_search_follows_a_bent_charge(zero, curve):
+    # slope 30 % steeper 60 ps from the zero, as the pump reads below 100 ps
+    found, runs = search(charge_of(zero, -9.3e-6, curve))
+    assert found["zero"] == pytest.approx(zero, abs=0.25e-12)
+    assert runs <= 4
+
+
+@pytest.mark.parametrize("bias", [-0.05e-15, 0.05e-15])
+def test_search_is_not_led_by_a_coarse_error(bias):
+    # 0.05 fC is 5 ps at 10 uA a second of skew, as a 40 ps cap reads
+    found, runs = search(charge_of(34e-12, -10e-6, 20.0), bias=bias)
+    assert found["zero"] == pytest.approx(34e-12, abs=0.25e-12)
+    assert runs <= 2
+
+
+def test_search_reads_the_zero_at_the_taps_and_at_the_buffers():
+    # ck16's buffer is 12 ps slower, so the PFD's zero lies 12 ps later
+    found, _ = search(charge_of(18e-12, -10e-6), buffer_skew=12e-12)
+    assert found["zero"] == pytest.approx(18e-12, abs=0.05e-12)
+    assert found["zero_buffered"] == pytest.approx(30e-12, abs=0.05e-12)
+
+
+def test_search_ends_only_on_a_fine_cycle():
+    cycles = [(skew, skew, -10e-6 * skew, False) for skew in (-30e-12, 0.0, 30e-12)]
+    found = spe_figures.search_step(cycles, 0.25e-12)
+    assert "zero" not in found and found["next"] == pytest.approx(0.0, abs=1e-18)
+
+
+def test_search_in_any_order():
+    charge = charge_of(7e-12, 8e-6)
+    cycles = [(skew, skew, charge(skew), fine) for skew, fine in
+              ((-90e-12, False), (-30e-12, False), (30e-12, False), (6.9e-12, True))]
+    shuffled = cycles[:]
     random.Random(3).shuffle(shuffled)
-    assert spe_figures.zero_charge_skew(pairs, 50e-12)[0] == pytest.approx(7e-12, abs=1e-15)
-    assert spe_figures.zero_charge_skew(shuffled, 50e-12)[0] == pytest.approx(7e-12, abs=1e-15)
-    assert spe_figures.zero_charge_skew(list(reversed(pairs)), 50e-12)[0] == pytest.approx(7e-12, abs=1e-15)
+    for order in (cycles, shuffled, list(reversed(cycles))):
+        assert spe_figures.search_step(order, 0.25e-12)["zero"] == pytest.approx(7e-12, abs=1e-15)
 
 
-def test_zero_uses_the_near_cycles():
-    # a bent far cycle must not move the zero found between the near ones
-    pairs = [(-25e-12, 0.3e-15), (0.0, 0.0), (25e-12, -0.3e-15), (200e-12, -1.8e-15)]
-    assert spe_figures.zero_charge_skew(pairs, 50e-12)[0] == pytest.approx(0.0, abs=0.2e-12)
+def test_search_stays_in_its_bracket():
+    # two close fine cycles give a shallow slope that would step far past
+    # the fine bracket from -10 to 20 ps, so the step is bisected
+    cycles = [(-90e-12, -90e-12, 2e-15, False), (-12e-12, -12e-12, 0.0505e-15, True),
+              (-10e-12, -10e-12, 0.05e-15, True), (20e-12, 20e-12, -0.3e-15, True)]
+    assert spe_figures.search_step(cycles, 0.25e-12)["next"] == pytest.approx(5e-12)
 
 
-def test_zero_outside_the_sweep_is_extrapolated():
-    pairs = [(skew * 1e-12, -10e-6 * (skew * 1e-12 - 120e-12)) for skew in (-40, 0, 40)]
-    assert spe_figures.zero_charge_skew(pairs, 50e-12)[0] == pytest.approx(120e-12, rel=1e-9)
+def test_search_ignores_a_bracket_that_a_coarse_cycle_makes():
+    # the coarse cycle at 30 ps reads 0.05 fC low and changes sign
+    cycles = [(-30e-12, -30e-12, 0.6e-15, False), (30e-12, 30e-12, -0.01e-15, False),
+              (29e-12, 29e-12, 0.05e-15, True)]
+    found = spe_figures.search_step(cycles, 0.25e-12)
+    assert found["next"] == pytest.approx(29e-12 + 0.05 / (0.61 / 60) * 1e-12, rel=1e-6)
 
 
-def test_zero_rejects_a_wrong_sense():
-    pairs = [(-80e-12, 1e-15), (0.0, 0.0), (80e-12, 1e-15), (-40e-12, 0.5e-15), (40e-12, -0.5e-15)]
+def test_search_rejects_a_wrong_sense():
+    cycles = [(-80e-12, -80e-12, 1e-15, False), (0.0, 0.0, 0.0, False), (80e-12, 80e-12, 1e-15, False),
+              (-40e-12, -40e-12, 0.5e-15, False), (40e-12, 40e-12, -0.5e-15, False)]
     with pytest.raises(MeasureError):
-        spe_figures.zero_charge_skew(pairs, 50e-12)
+        spe_figures.search_step(cycles, 0.25e-12)
 
 
-@pytest.mark.parametrize("pairs", [
-    [(0.0, 1e-15), (10e-12, 0.0)],
-    [(0.0, 1e-15), (0.0, 0.0), (0.0, -1e-15)],
-    [(0.0, float("nan")), (10e-12, 0.0), (20e-12, -1e-15)],
-    [(0.0, 1e-15), (10e-12, 1e-15), (20e-12, 1e-15)],
+@pytest.mark.parametrize("cycles", [
+    [(0.0, 0.0, 1e-15, False)],
+    [(0.0, 0.0, 1e-15, False), (0.0, 0.0, 0.0, False), (0.0, 0.0, -1e-15, False)],
+    [(0.0, 0.0, float("nan"), False), (10e-12, 10e-12, 0.0, False), (20e-12, 20e-12, -1e-15, False)],
+    [(0.0, 0.0, 1e-15, False), (10e-12, 10e-12, 1e-15, False), (20e-12, 20e-12, 1e-15, False)],
 ])
-def test_zero_needs_a_sweep(pairs):
+def test_search_needs_cycles_that_spread(cycles):
     with pytest.raises(MeasureError):
-        spe_figures.zero_charge_skew(pairs, 50e-12)
+        spe_figures.search_step(cycles, 0.25e-12)
 
 
 # ------------------------------------------------------------------
@@ -148,6 +222,27 @@ def test_lock_point_takes_the_lowest_band():
 def test_lock_point_moves_up_when_the_slow_end_is_short():
     points = preset_points([2e-9, 3e-9, 5.5e-9, 7e-9], [4.9e-9, 8e-9, 11e-9, 13e-9])
     assert spe_figures.lock_point(PERIOD, points)[0] == 1
+
+
+def test_lock_point_takes_the_next_band_when_its_fast_end_reads_lead():
+    # ss at 100 MHz: band 2's fast end at 0.76 T reads lead, so band 2
+    points = preset_points([3.5e-9, 6e-9, 7.58e-9, 9.5e-9], [8e-9, 11e-9, 15e-9, 19e-9])
+    band, vctrl = spe_figures.lock_point(10e-9, points)
+    assert band == 2
+    share = math.log(10 / 7.58) / math.log(15 / 7.58)
+    assert vctrl == pytest.approx(0.675 + share * 0.36)
+
+
+@pytest.mark.parametrize("fast_next", [4.52e-9, 4.01e-9])
+def test_lock_point_keeps_the_band_when_the_next_fast_end_is_in_the_window(fast_next):
+    # tt at 200 MHz: band 1's fast end at 0.90 T is inside the window
+    points = preset_points([3.15e-9, fast_next, 6.5e-9, 8.5e-9], [6.5e-9, 9e-9, 12e-9, 15e-9])
+    assert spe_figures.lock_point(PERIOD, points)[0] == 0
+
+
+def test_lock_point_takes_no_band_above_the_top():
+    points = preset_points([1.5e-9, 2e-9, 2.5e-9, 3e-9], [3e-9, 3.5e-9, 4e-9, 5.5e-9])
+    assert spe_figures.lock_point(PERIOD, points)[0] == 3
 
 
 @pytest.mark.parametrize("fast, slow", [
@@ -190,19 +285,33 @@ def test_stage_delays_pick_the_first_whole_edge():
 # Sweep table
 # ------------------------------------------------------------------
 
-def test_sweep_table_known_answer(tmp_path):
-    path = tmp_path / "sweep.txt"
-    write_sweep(path, SWEEP, zero=18e-12, slope=-12e-6, stage=330e-12, per_volt=30e-15, ripple=2e-3)
-    result = spe_figures.sweep_skew(str(path), PERIOD, VDD, PROBE, PROBE_V)
-    assert result["zero_skew"] == pytest.approx(18e-12, abs=0.3e-12)
-    assert result["zero_skew_buffered"] == pytest.approx(18e-12, abs=0.3e-12)
-    assert result["charge_slope"] == pytest.approx(-12e-6, rel=0.02)
+def test_cycles_known_answer(tmp_path):
+    path = tmp_path / "fine.txt"
+    step = write_cycles(path, SKEWS, zero=18e-12, slope=-12e-6, stage=330e-12, per_volt=30e-15, ripple=2e-3,
+                        probe=True)
+    result = spe_figures.read_cycles(str(path), PERIOD, VDD, len(SKEWS), step)
+    assert [cycle[0] for cycle in result["cycles"]] == pytest.approx(SKEWS, abs=0.3e-12)
+    assert [cycle[2] for cycle in result["cycles"]] == pytest.approx(
+        [-12e-6 * (skew - 18e-12) for skew in SKEWS], abs=1e-19)
     assert result["line_ratio"] == pytest.approx(16 * 330e-12 / PERIOD, rel=0.01)
-    assert [skew for skew, _ in result["pairs"]] == pytest.approx(SWEEP[:PROBE], abs=0.3e-12)
-    # 30 fC/V over 2 mV of ripple is 60 aC, 5 ps at 12 uA a second of skew
-    assert result["charge_per_volt"] == pytest.approx(30e-15, rel=0.05)
     assert result["ripple"] == pytest.approx(2e-3)
-    assert result["gap_bound"] == pytest.approx(5e-12, rel=0.05)
+    # 30 fC/V over 2 mV of ripple is 60 aC, 5 ps at 12 uA a second of skew
+    skew, charge = result["probe"]
+    bound, per_volt = spe_figures.gap_bound(18e-12, -12e-6, (skew, charge), PROBE_V, result["ripple"])
+    assert per_volt == pytest.approx(30e-15, rel=0.05)
+    assert bound == pytest.approx(5e-12, rel=0.05)
+
+
+def test_cycles_read_the_taps_apart_from_the_buffers(tmp_path):
+    # ck16's buffer is 12 ps slower than ck0's: the PFD sees 12 ps more
+    path = tmp_path / "fine.txt"
+    write_cycles(path, SKEWS, zero=18e-12, slope=-12e-6, buffer_skew=12e-12)
+    cycles = spe_figures.read_cycles(str(path), PERIOD, VDD, len(SKEWS))["cycles"]
+    assert [cycle[0] for cycle in cycles] == pytest.approx(SKEWS, abs=0.3e-12)
+    assert [cycle[1] for cycle in cycles] == pytest.approx([skew + 12e-12 for skew in SKEWS], abs=0.3e-12)
+    found = spe_figures.search_step([cycle + (True,) for cycle in cycles], 100e-12)
+    assert found["zero"] == pytest.approx(18e-12, abs=0.3e-12)
+    assert found["zero_buffered"] == pytest.approx(30e-12, abs=0.3e-12)
 
 
 @pytest.mark.parametrize("per_volt", [-25e-15, 25e-15])
@@ -212,58 +321,47 @@ def test_gap_bound_is_a_magnitude(per_volt):
     assert bound == pytest.approx(10e-12)
 
 
-def test_sweep_counts_leakage(tmp_path):
+def test_cycles_count_leakage(tmp_path):
     # 2 nA over a 5 ns cycle is 10 aC, 1 ps at 10 uA a second of skew
-    path = tmp_path / "sweep.txt"
-    write_sweep(path, SWEEP, zero=0.0, slope=-10e-6, leak=2e-9)
-    assert spe_figures.sweep_skew(str(path), PERIOD, VDD, PROBE, PROBE_V)["zero_skew"] == pytest.approx(1e-12, abs=0.3e-12)
+    path = tmp_path / "fine.txt"
+    write_cycles(path, SKEWS, zero=0.0, slope=-10e-6, leak=2e-9)
+    cycles = spe_figures.read_cycles(str(path), PERIOD, VDD, len(SKEWS))["cycles"]
+    found = spe_figures.search_step([cycle + (True,) for cycle in cycles], 100e-12)
+    assert found["zero"] == pytest.approx(1e-12, abs=0.3e-12)
 
 
-def test_sweep_rejects_a_garbled_table(tmp_path):
-    path = tmp_path / "sweep.txt"
-    write_sweep(path, SWEEP, zero=0.0, slope=-10e-6, garble=40)
+def test_cycles_reject_a_garbled_table(tmp_path):
+    path = tmp_path / "fine.txt"
+    write_cycles(path, SKEWS, zero=0.0, slope=-10e-6, garble=40)
     with pytest.raises(MeasureError):
-        spe_figures.sweep_skew(str(path), PERIOD, VDD, PROBE, PROBE_V)
+        spe_figures.read_cycles(str(path), PERIOD, VDD, len(SKEWS))
 
 
-def test_sweep_needs_the_probe_cycle(tmp_path):
-    path = tmp_path / "sweep.txt"
-    write_sweep(path, SWEEP[:PROBE + 1], zero=0.0, slope=-10e-6)
+def test_cycles_need_the_probe_cycle(tmp_path):
+    path = tmp_path / "fine.txt"
+    step = write_cycles(path, SKEWS, zero=0.0, slope=-10e-6)
     with pytest.raises(MeasureError):
-        spe_figures.sweep_skew(str(path), PERIOD, VDD, PROBE, PROBE_V)
+        spe_figures.read_cycles(str(path), PERIOD, VDD, len(SKEWS), 1e-9 + 2.9 * PERIOD)
+    assert step is None
 
 
-def test_sweep_without_probe_known_answer(tmp_path):
-    path = tmp_path / "sweep.txt"
-    write_sweep(path, SWEEP[:PROBE], zero=-14e-12, slope=-12e-6, stage=290e-12)
-    result = spe_figures.sweep_skew(str(path), PERIOD, VDD, PROBE)
-    assert result["zero_skew"] == pytest.approx(-14e-12, abs=0.3e-12)
-    assert result["zero_skew_buffered"] == pytest.approx(-14e-12, abs=0.3e-12)
-    assert result["charge_slope"] == pytest.approx(-12e-6, rel=0.02)
-    assert result["line_ratio"] == pytest.approx(16 * 290e-12 / PERIOD, rel=0.01)
-    assert "gap_bound" not in result and "ripple" not in result
+def test_cycles_refuse_a_step_inside_a_read_cycle(tmp_path):
+    path = tmp_path / "fine.txt"
+    step = write_cycles(path, SKEWS, zero=0.0, slope=-10e-6, probe=True)
+    with pytest.raises(MeasureError, match="inside"):
+        spe_figures.read_cycles(str(path), PERIOD, VDD, len(SKEWS), step - GAP / 2 - 0.5e-9)
 
 
-def test_sweep_without_probe_matches_the_full_sweep(tmp_path):
-    full, short = tmp_path / "full.txt", tmp_path / "short.txt"
-    write_sweep(full, SWEEP, zero=9e-12, slope=-11e-6, per_volt=40e-15)
-    write_sweep(short, SWEEP[:PROBE], zero=9e-12, slope=-11e-6)
-    long_result = spe_figures.sweep_skew(str(full), PERIOD, VDD, PROBE, PROBE_V)
-    short_result = spe_figures.sweep_skew(str(short), PERIOD, VDD, PROBE)
-    for name in ("zero_skew", "zero_skew_buffered", "charge_slope", "line_ratio"):
-        assert short_result[name] == pytest.approx(long_result[name], rel=1e-9)
-
-
-def test_sweep_without_probe_needs_every_fit_cycle(tmp_path):
-    path = tmp_path / "sweep.txt"
-    write_sweep(path, SWEEP[:PROBE - 1], zero=0.0, slope=-10e-6)
+def test_cycles_need_every_cycle(tmp_path):
+    path = tmp_path / "fine.txt"
+    write_cycles(path, SKEWS[:2], zero=0.0, slope=-10e-6)
     with pytest.raises(MeasureError):
-        spe_figures.sweep_skew(str(path), PERIOD, VDD, PROBE)
+        spe_figures.read_cycles(str(path), PERIOD, VDD, len(SKEWS))
 
 
-def test_sweep_rejects_a_missing_table(tmp_path):
+def test_cycles_reject_a_missing_table(tmp_path):
     with pytest.raises(MeasureError):
-        spe_figures.sweep_skew(str(tmp_path / "none.txt"), PERIOD, VDD, PROBE, PROBE_V)
+        spe_figures.read_cycles(str(tmp_path / "none.txt"), PERIOD, VDD, len(SKEWS))
 
 
 # ------------------------------------------------------------------
@@ -290,9 +388,9 @@ def test_settled_error_needs_cycles():
         spe_figures.settled([1e-12] * 10, 20)
 
 
-def test_sweep_fails_when_a_buffer_sticks(tmp_path):
-    path = tmp_path / "sweep.txt"
-    write_sweep(path, SWEEP, zero=0.0, slope=-10e-6)
+def test_cycles_fail_when_a_buffer_sticks(tmp_path):
+    path = tmp_path / "fine.txt"
+    write_cycles(path, SKEWS, zero=0.0, slope=-10e-6)
     lines = open(path).read().splitlines()
     names = lines[0].split()
     column = names.index("ck16")
@@ -302,4 +400,36 @@ def test_sweep_fails_when_a_buffer_sticks(tmp_path):
     with open(path, "w") as handle:
         handle.write("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
     with pytest.raises(MeasureError, match="ck16"):
-        spe_figures.sweep_skew(str(path), PERIOD, VDD, PROBE, PROBE_V)
+        spe_figures.read_cycles(str(path), PERIOD, VDD, len(SKEWS))
+
+
+# ------------------------------------------------------------------
+# Static error with the loop's gap
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("zero", [14e-12, -14e-12])
+@pytest.mark.parametrize("gap", [3e-12, -3e-12])
+def test_front_end_and_loop_offsets_add_with_either_sign(tmp_path, zero, gap):
+    # The loop settles gap from the PFD's zero, so the taps sit zero + gap
+    # from lock. The seed's figure plus the loop's magnitude bounds that,
+    # and equals it plus the ripple bound where the two signs agree.
+    path = tmp_path / "fine.txt"
+    write_cycles(path, SKEWS, zero=zero, slope=-12e-6, buffer_skew=12e-12)
+    cycles = spe_figures.read_cycles(str(path), PERIOD, VDD, len(SKEWS))["cycles"]
+    found = spe_figures.search_step([cycle + (True,) for cycle in cycles], 100e-12)
+    figure = spe_figures.static_error(found["zero"], 0.4e-12)
+    loop_error = found["zero_buffered"] + gap
+    fe_gap = abs(loop_error - found["zero_buffered"])
+    held = figure + fe_gap
+    assert held == pytest.approx(14.4e-12 + 3e-12, abs=0.3e-12)
+    assert held >= abs(zero + gap)
+    if zero * gap > 0:
+        assert held == pytest.approx(abs(zero + gap) + 0.4e-12, abs=0.3e-12)
+    else:
+        assert held - abs(zero + gap) == pytest.approx(6.4e-12, abs=0.3e-12)
+
+
+def test_static_error_needs_a_magnitude():
+    assert spe_figures.static_error(-20e-12, 1e-12) == pytest.approx(21e-12)
+    with pytest.raises(MeasureError):
+        spe_figures.static_error(20e-12, -1e-12)
