@@ -69,6 +69,33 @@ def settle_steps(first, second, target):
     return [a + share * (b - a) for a, b in zip(steps_a, steps_b)]
 
 
+def settled_error(front):
+    """Error that the loop settles to, as line reads it.
+
+    line's error is ph[0] less ck0, after the buffers, so the loop settles
+    where the PFD sees zero charge: the front end's zero at ck16 and ck0,
+    not at the taps.
+    """
+    return front["zero_skew_buffered"]
+
+
+def gap_steps(first, second, target, gap, period):
+    """Settled steps with the loop's gap added to the error with the worse sign.
+
+    Returns the steps, the worst step error in percent of T/16, its index
+    and the signed shift of the error that gave it.
+    """
+    if not gap >= 0:
+        raise MeasureError(f"gap bound {gap} is not a magnitude")
+    worst = None
+    for shift in (gap, -gap):
+        steps = settle_steps(first, second, target + shift)
+        error, index = step_error_pct(steps, period)
+        if worst is None or error > worst[1]:
+            worst = (steps, error, index, shift)
+    return worst
+
+
 def step_error_pct(steps, period):
     """Worst step against T/16, in percent of T/16, and its index."""
     if len(steps) != PHASES:

@@ -23,6 +23,10 @@ SWITCH = 4.3
 WINDOWS = ((3, 3), (7, 7))
 STOP = 8.5
 
+# The loop settles up to this far from the front end's zero at 200 MHz
+# (the project's fe_gap row), so the steps are read at the worse sign.
+LOOP_GAP = 2e-12
+
 
 def deck(root, header, netlist, vdd, period, band, vctrl):
     body = open(os.path.join(root, "benches", "line.sp")).read().replace("$ROOT", root)
@@ -56,33 +60,39 @@ def deck(root, header, netlist, vdd, period, band, vctrl):
     ])
 
 
+def measure(root, folder, header, netlist, vdd, period):
+    """Front end of the seed, then the line held about its lock point."""
+    front = front_end.zero_charge(root, os.path.join(folder, "front"), header, netlist, vdd, period, probe=False)
+    table = front_end.run_deck(folder, "line", deck(root, header, netlist, vdd, period,
+                                                    front["band"], front["vctrl"]), root)
+    held = line_figures.line_table(table, vdd, WINDOWS)
+    target = line_figures.settled_error(front)
+    steps, worst, index, shift = line_figures.gap_steps(held[0], held[1], target, LOOP_GAP, period)
+    return {"front": front, "held": held, "target": target, "steps": steps, "worst": worst,
+            "index": index, "shift": shift}
+
+
 def main():
     root = os.getcwd()
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     period = 1e-6 / float(os.environ.get("SIGNOFF_FREF_MHZ", "200"))
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     try:
-        front = front_end.zero_charge(root, os.path.join(folder, "front"), header, netlist, vdd, period,
-                                      probe=False)
-        table = front_end.run_deck(folder, "line", deck(root, header, netlist, vdd, period,
-                                                        front["band"], front["vctrl"]), root)
-        held = line_figures.line_table(table, vdd, WINDOWS)
-        target = front["zero_skew_buffered"]
-        steps = line_figures.settle_steps(held[0], held[1], target)
-        worst, index = line_figures.step_error_pct(steps, period)
+        result = measure(root, folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, period)
     except MeasureError as error:
         print(f"run_line: {error}", file=sys.stderr)
         return 1
+    front = result["front"]
     print(f"band = {front['band']}")
     print(f"lock_vctrl_v = {front['vctrl']:.4g}")
-    print(f"settled_error_ps = {target * 1e12:.4g}")
-    for setting, (_, error) in enumerate(held):
+    print(f"settled_error_ps = {result['target'] * 1e12:.4g}")
+    print(f"gap_shift_ps = {result['shift'] * 1e12:.4g}")
+    for setting, (_, error) in enumerate(result["held"]):
         print(f"held{setting}_error_ps = {error * 1e12:.4g}")
-    for step, value in enumerate(steps):
+    for step, value in enumerate(result["steps"]):
         print(f"step{step:02d}_ps = {value * 1e12:.4g}")
-    print(f"worst_step = {index}")
-    print(f"step_error_max_pct = {worst:.4g}")
+    print(f"worst_step = {result['index']}")
+    print(f"step_error_max_pct = {result['worst']:.4g}")
     return 0
 
 

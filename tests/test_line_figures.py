@@ -136,3 +136,45 @@ def test_garbled_table_fails(tmp_path):
         line_figures.line_table(str(path), VDD, [(2, 3)])
     with pytest.raises(MeasureError):
         line_figures.line_table(str(tmp_path / "none.txt"), VDD, [(2, 3)])
+
+
+# ------------------------------------------------------------------
+# Loop gap and the buffered error
+# ------------------------------------------------------------------
+
+def test_gap_is_added_with_the_worse_sign_in_both_directions():
+    # a short stage 1 makes a late error worse, a long one an early one
+    for extra, sign in ((-4e-12, 1), (4e-12, -1)):
+        first, second = scaled(0.99, extra), scaled(1.02, extra)
+        steps, worst, index, shift = line_figures.gap_steps(first, second, 0.0, 2e-12, PERIOD)
+        assert shift == pytest.approx(sign * 2e-12)
+        assert index == 0
+        # stage 1 leaves the wrap, which is T less 15 stages of (T + error - extra) / 16
+        assert steps[0] == pytest.approx(IDEAL - 15 / 16 * (sign * 2e-12 - extra), abs=1e-15)
+        assert worst == pytest.approx(15 / 16 * abs(sign * 2e-12 - extra) / IDEAL * 100, rel=1e-6)
+        assert worst > line_figures.step_error_pct(line_figures.settle_steps(first, second, 0.0), PERIOD)[0]
+
+
+def test_gap_must_be_a_magnitude():
+    first, second = scaled(0.99), scaled(1.02)
+    with pytest.raises(MeasureError):
+        line_figures.gap_steps(first, second, 0.0, -2e-12, PERIOD)
+    with pytest.raises(MeasureError):
+        line_figures.gap_steps(first, second, 0.0, float("nan"), PERIOD)
+
+
+def test_loop_settles_at_the_buffered_zero():
+    # ph0's buffer is 12 ps slower than ck0's, so the PFD's zero lies 12 ps
+    # after the taps' zero, and the wrap step is short by the buffered zero
+    buffers = [100e-12] * 17
+    buffers[16] += 12e-12
+    settings = []
+    for share in (0.99, 1.02):
+        settings.append(held([IDEAL * share] * 16, buffers))
+    front = {"zero_skew": 5e-12, "zero_skew_buffered": 17e-12}
+    steps = line_figures.settle_steps(settings[0], settings[1], line_figures.settled_error(front))
+    # 16 stages of T/16 + 5/16 ps give 17 ps with the buffer's 12 ps, and
+    # the wrap is T less 15 stages and the buffer; the taps' zero would
+    # give T/16 - 5.44 ps
+    assert steps[0] == pytest.approx(IDEAL - 16.6875e-12, abs=0.05e-12)
+    assert steps[15] == pytest.approx(IDEAL + 5e-12 / 16 + 12e-12, abs=0.05e-12)
