@@ -17,7 +17,7 @@ DRAWN      := pfd_dyn cp_sb bias_rep
 LAYOUT_PY  ?= $(or $(PYTHON_EXE),python3)
 GDS        := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: jitter_plot twins driver_study spe_split tuning loop sim test unit signoff venv clean loop100 gap gap100 synth flow ramp crossings layout layout_png
+.PHONY: jitter_plot twins driver_study spe_split line_split tuning loop sim test unit signoff venv clean loop100 gap gap100 synth flow ramp crossings layout layout_png
 
 # transistor loop at one corner, figures and lock transient
 # A missed row is reported, not fatal, so the plot is still drawn; a run
@@ -50,6 +50,17 @@ spe_split: layout
 	SPICE_USERINIT_DIR=$(abspath $(SPLIT_DIR))/drawn/spice PYTHONPATH=scripts \
 	    python3 scripts/spe_split.py $(SPLIT_DIR)/drawn/$(SPLIT_RUN) $(SPLIT_DIR)/schematic/$(SPLIT_RUN) \
 	    --out $(SPLIT_DIR)/seed$(SEED)
+
+# bench line of one seed, then again with the line's cells at nominal and
+# with the buffers at nominal: make line_split CORNER=ss_1v71_125c SEED=1
+# (outside CI)
+LINE_SPLIT_DIR = build/line_split/$(CORNER)
+LINE_SPLIT_RUN = spec/line/$(CORNER)_sample_$(SEED)
+
+line_split: layout
+	signoff sim $(CONFIG) line --corner $(CORNER) --samples $(SEED) -j 1 --out $(LINE_SPLIT_DIR)/drawn
+	SPICE_USERINIT_DIR=$(abspath $(LINE_SPLIT_DIR))/drawn/spice PYTHONPATH=scripts \
+	    python3 scripts/line_split.py $(LINE_SPLIT_DIR)/drawn/$(LINE_SPLIT_RUN) --out $(LINE_SPLIT_DIR)/seed$(SEED)
 
 # tuning curves from the fits of the last sign-off run
 tuning:
