@@ -100,9 +100,9 @@ EOF
         echo "driver_study.sh: ngspice failed in $run" >&2
         exit 1
     }
-    if grep -q -i 'error' "$run/run.log"; then
-        echo "driver_study.sh: error in $run/run.log" >&2
+    PYTHONPATH="$root/scripts" python3 -c 'import sys; import ngspice_log; ngspice_log.check_log(sys.argv[1])' "$run/run.log" || {
+        echo "driver_study.sh: failed run in $run/run.log" >&2
         exit 1
-    fi
+    }
     grep -E '^(offset|up_alone_share|icp|current_mismatch|edge)_' "$run/run.log" | sed "s/^/$corner ${wire}fF /"
 done
