@@ -22,7 +22,10 @@ REFINE_V = 20e-3
 # they take a 40 ps step cap, which reads their charge within about 5 ps
 # of skew. Every fine cycle takes the 10 ps cap, which a 5 ps cap moved by
 # under 0.5 ps of skew at ss and 100 MHz, and only a fine cycle can end
-# the search.
+# the search. A run's first edge leaves the line up to 8 ps apart from the
+# later ones, so every fine run, which holds one cycle, is aimed by the
+# offset of the coarse run's first cycle. Near the zero a first cycle's
+# charge gave the same zero as the next two cycles within 0.4 ps.
 COARSE_SKEWS_PS = (-60, 0, 60, 120)
 COARSE_STEP = 40e-12
 SWEEP_STEP = 10e-12
@@ -31,11 +34,14 @@ FINE_RUNS = 4
 
 # A cycle's window closes three quarters of a period after ck0 rises,
 # which is at most EXIT after 7T/8 from its launch (1.6 ns at ss and
-# 100 MHz), and a run stops there. The first fine run then steps vhold by
-# PROBE_V, which gives the charge's dependence on vctrl, and the probe
-# cycle's window opens PROBE_SETTLE later, so the bias has settled.
+# 100 MHz), and a run stops there. The coarse run then steps vhold by
+# PROBE_V and repeats the cycle at the skew of PROBE_OF, which gives the
+# charge's dependence on vctrl, and the probe cycle's window opens
+# PROBE_SETTLE after the step, so the bias has settled. The two cycles
+# share the coarse step cap, whose error of charge cancels between them.
 EXIT = 2.5e-9
 PROBE_V = 20e-3
+PROBE_OF = 2
 PROBE_SETTLE = 3.5e-9
 
 NODES = {"vrefa": "refa_src", "vrefb": "refb_src", "vband0": "band0", "vband1": "band1"}
@@ -96,22 +102,23 @@ def search_sources(period, vdd, settings):
     return sources, plan, plan[-1][0] + period / 2
 
 
-def sweep_sources(period, vdd, band, vctrl, skews, probe=False):
+def sweep_sources(period, vdd, band, vctrl, skews, probe_of=None):
     """Skewed stage 14 launches, stage 0 two stages of the locked line later.
 
-    skews are in seconds from the expected lock, one a cycle. With the
-    probe, vhold steps after the last cycle and a cycle at the last skew
-    follows. Returns the sources, the stop time and the step time.
+    skews are in seconds from the expected lock, one a cycle. With
+    probe_of, vhold steps after the last cycle and a cycle at the skew of
+    cycle probe_of follows. Returns the sources, the stop time and the
+    step time.
     """
     launches = [QUIET + cycle * period for cycle in range(len(skews))]
     skews = list(skews)
     levels = [(0.0, vctrl)]
     step = None
-    if probe:
+    if probe_of is not None:
         step = launches[-1] + 7 * period / 8 + EXIT
         levels.append((step, vctrl + PROBE_V))
         launches.append(launches[-1] + period + EXIT + PROBE_SETTLE)
-        skews.append(skews[-1])
+        skews.append(skews[probe_of])
     sources = {
         "vrefb": clock_points([moment + skew for moment, skew in zip(launches, skews)], period, vdd),
         "vrefa": clock_points([moment + 2 * period / STAGES for moment in launches], period, vdd),
@@ -199,9 +206,9 @@ def lock_point(root, folder, header, netlist, vdd, period):
     return band, vctrl, points
 
 
-def cycles_run(root, folder, name, header, netlist, vdd, period, band, vctrl, skews, cap, probe=False):
+def cycles_run(root, folder, name, header, netlist, vdd, period, band, vctrl, skews, cap, probe_of=None):
     """One front-end run of held cycles at the given skews."""
-    sources, stop, step = sweep_sources(period, vdd, band, vctrl, skews, probe)
+    sources, stop, step = sweep_sources(period, vdd, band, vctrl, skews, probe_of)
     control = [f"tran 5p {stop:.6e} 0 {cap:.3e}",
                "let qhold = integ(i(vhold))",
                "let ck0 = v(ck0)",
@@ -216,21 +223,19 @@ def zero_charge(root, folder, header, netlist, vdd, period, probe=True):
     """Lock point and zero-charge skew of the front end at one frequency.
 
     A coarse run aims the search, and fine runs of one cycle each follow
-    a secant on net charge until a fine cycle's charge is worth less than
-    TOLERANCE of skew. The first fine run carries the vctrl probe unless
-    the caller needs no gap bound.
+    Newton steps on net charge until a fine cycle's charge is worth less
+    than TOLERANCE of skew. The coarse run carries the vctrl probe, and
+    the fine runs near lock give the ripple, unless the caller needs no
+    gap bound.
     """
     band, vctrl, points = lock_point(root, folder, header, netlist, vdd, period)
     commanded = [skew * 1e-12 for skew in COARSE_SKEWS_PS]
-    coarse = cycles_run(root, folder, "coarse", header, netlist, vdd, period, band, vctrl, commanded, COARSE_STEP)
+    coarse = cycles_run(root, folder, "coarse", header, netlist, vdd, period, band, vctrl, commanded, COARSE_STEP,
+                        PROBE_OF if probe else None)
     cycles = [cycle + (False,) for cycle in coarse["cycles"]]
-
-    # A run's first edge leaves the line some picoseconds apart from the
-    # later ones, so every fine run, which holds one cycle, is aimed by the
-    # offset of a first cycle.
     offset = coarse["cycles"][0][0] - commanded[0]
 
-    fine = None
+    fines = []
     for run in range(FINE_RUNS + 1):
         found = spe_figures.search_step(cycles, TOLERANCE)
         if "zero" in found:
@@ -239,16 +244,18 @@ def zero_charge(root, folder, header, netlist, vdd, period, probe=True):
             raise MeasureError(f"no fine cycle within {TOLERANCE * 1e12:.2f} ps after {FINE_RUNS} fine runs")
         target = found["next"] - offset
         read = cycles_run(root, folder, f"fine{run + 1}", header, netlist, vdd, period, band, vctrl, [target],
-                          SWEEP_STEP, probe and fine is None)
+                          SWEEP_STEP)
         cycles += [cycle + (True,) for cycle in read["cycles"]]
         offset = read["cycles"][0][0] - target
-        fine = fine or read
+        fines.append(read)
 
     result = {"zero_skew": found["zero"], "zero_skew_buffered": found["zero_buffered"],
-              "charge_slope": found["slope"], "line_ratio": fine["line_ratio"], "cycles": cycles,
+              "charge_slope": found["slope"], "line_ratio": fines[0]["line_ratio"], "cycles": cycles,
               "fine_runs": run, "band": band, "vctrl": vctrl, "points": points}
     if probe:
-        bound, per_volt = spe_figures.gap_bound(found["zero"], found["slope"], fine["probe"], PROBE_V,
-                                                fine["ripple"])
-        result.update(gap_bound=bound, charge_per_volt=per_volt, ripple=fine["ripple"])
+        reference = coarse["cycles"][PROBE_OF]
+        ripple = max(read["ripple"] for read in fines)
+        bound, per_volt = spe_figures.gap_bound((reference[0], reference[2]), coarse["probe"], found["slope"],
+                                                PROBE_V, ripple)
+        result.update(gap_bound=bound, charge_per_volt=per_volt, ripple=ripple)
     return result

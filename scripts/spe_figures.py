@@ -172,13 +172,15 @@ def search_step(cycles, tolerance, reach=150e-12, apart=5e-12, coarse_apart=20e-
     least charge and the local slope there give a Newton step. Where that
     step is within tolerance, the search ends and the zero is read at the
     taps and at the buffers. Otherwise the step gives the next skew, or
-    before any fine cycle the secant of the two coarse cycles of least
-    charge does. A skew that leaves the tightest bracket of a sign change
+    before any fine cycle the secant of the two coarse cycles about the
+    sign change of charge (or of least charge, without one) does. A skew that leaves the tightest bracket of a sign change
     between fine cycles (or coarse ones, before any fine cycle) is
     bisected back into it, and every skew is held within reach of the
-    cycles run. Charge must move one way with skew between any two cycles
-    more than apart in skew, as a working PFD and pump ensure, or more
-    than coarse_apart where a coarse cycle is one of the two.
+    cycles run. Charge must move one way with skew between two fine
+    cycles more than apart in skew, and no two cycles more than
+    coarse_apart in skew may hold charges of the wrong signs, as a working
+    PFD and pump ensure. Far from the zero the charge may level off, as
+    the pump's does past about 50 ps of skew at tt and 200 MHz.
     """
     if len(cycles) < 2:
         raise MeasureError(f"{len(cycles)} cycles, at least 2 needed")
@@ -191,9 +193,11 @@ def search_step(cycles, tolerance, reach=150e-12, apart=5e-12, coarse_apart=20e-
         raise MeasureError("the cycles do not spread in skew and charge")
     for index, low in enumerate(ordered):
         for high in ordered[index + 1:]:
-            spacing = apart if low[3] and high[3] else coarse_apart
-            if high[0] - low[0] > spacing and (high[2] - low[2]) * sense <= 0:
+            if low[3] and high[3] and high[0] - low[0] > apart and (high[2] - low[2]) * sense <= 0:
                 raise MeasureError(f"charge does not follow skew between {low[0] * 1e12:.1f} "
+                                   f"and {high[0] * 1e12:.1f} ps")
+            if high[0] - low[0] > coarse_apart and low[2] * sense > 0 and high[2] * sense < 0:
+                raise MeasureError(f"charge has the wrong sense between {low[0] * 1e12:.1f} "
                                    f"and {high[0] * 1e12:.1f} ps")
 
     fine = sorted((cycle for cycle in cycles if cycle[3]), key=lambda cycle: abs(cycle[2]))
@@ -206,8 +210,9 @@ def search_step(cycles, tolerance, reach=150e-12, apart=5e-12, coarse_apart=20e-
         if abs(target - best[0]) <= tolerance:
             return {"zero": target, "zero_buffered": best[1] + target - best[0], "slope": slope}
     else:
-        least = sorted(cycles, key=lambda cycle: abs(cycle[2]))
-        target, _ = secant((least[0][0], least[0][2]), (least[1][0], least[1][2]))
+        crossing = [(low, high) for low, high in zip(ordered, ordered[1:]) if low[2] * high[2] <= 0]
+        pair = crossing[0] if crossing else sorted(cycles, key=lambda cycle: abs(cycle[2]))[:2]
+        target, _ = secant((pair[0][0], pair[0][2]), (pair[1][0], pair[1][2]))
 
     judged = [cycle for cycle in ordered if cycle[3]] or ordered
     brackets = [(low[0], high[0]) for low, high in zip(judged, judged[1:]) if low[2] * high[2] <= 0]
@@ -261,19 +266,22 @@ def search_points(path, period, stages, plan):
             for (_, band, label, vctrl), delay in zip(plan, delays)}
 
 
-def gap_bound(zero, slope, probe, probe_v, ripple):
+def gap_bound(reference, probe, slope, probe_v, ripple):
     """Skew error that vctrl ripple can cause, as a magnitude.
 
     probe is a cycle (skew, charge) taken with vctrl probe_v above the
-    held level. The charge that it gains beyond the line through the
-    zero, per volt, times the largest ripple of vctrl about its held
-    level, over the charge per second of skew, bounds how far the loop's
-    moving vctrl can shift its zero from the held one.
+    held level, and reference the cycle of the same run at the same
+    commanded skew. The charge that the probe gains beyond the line
+    through the reference, per volt, times the largest ripple of vctrl
+    about its held level, over the charge per second of skew, bounds how
+    far the loop's moving vctrl can shift its zero from the held one.
     """
     if probe_v == 0 or slope == 0:
         raise MeasureError("the probe or the slope is zero")
-    skew, charge = probe
-    per_volt = (charge - slope * (skew - zero)) / probe_v
+    if not ripple >= 0:
+        raise MeasureError(f"ripple {ripple} is not a magnitude")
+    (reference_skew, reference_charge), (skew, charge) = reference, probe
+    per_volt = (charge - reference_charge - slope * (skew - reference_skew)) / probe_v
     return abs(per_volt * ripple / slope), per_volt
 
 
@@ -290,9 +298,9 @@ def read_cycles(path, period, vdd, count, step=None):
     """Skew at the taps and at ck16 and ck0, and net charge, of each cycle.
 
     The skew at the taps is where the seed's buffer offsets count, and the
-    one at ck16 and ck0 is where the loop bench reads its error. Where
-    vhold stepped at step, the cycle after count is the probe, and the
-    ripple is the largest excursion of vctrl from vhold before the step.
+    one at ck16 and ck0 is where the loop bench reads its error. The
+    ripple is the largest excursion of vctrl from vhold before vhold
+    steps at step. Where it steps, the cycle after count is the probe.
     """
     columns, time_name = read_table(path)
     time = columns[time_name]
@@ -313,7 +321,9 @@ def read_cycles(path, period, vdd, count, step=None):
     if not starts:
         raise MeasureError("the run has no stage 15 edge")
     stage = stage_delays(starts, ends, [starts[0]], period)[0]
-    result = {"cycles": cycles, "line_ratio": 16 * stage / period}
+    until = time[-1] if step is None else step
+    ripple = max(abs(value) for moment, value in zip(time, signal(columns, "ripple")) if moment <= until)
+    result = {"cycles": cycles, "line_ratio": 16 * stage / period, "ripple": ripple}
     if step is None:
         return result
 
@@ -321,6 +331,5 @@ def read_cycles(path, period, vdd, count, step=None):
         raise MeasureError("vhold steps inside the last held cycle")
     if marks[count] - period / 4 < step:
         raise MeasureError("vhold steps inside the probe cycle")
-    ripple = max(abs(value) for moment, value in zip(time, signal(columns, "ripple")) if moment < step)
-    result.update(probe=taps[count], ripple=ripple)
+    result.update(probe=taps[count])
     return result

@@ -41,17 +41,18 @@ def test_cycles_without_probe_hold_vctrl():
 
 
 def test_probe_steps_vhold_between_the_cycles():
-    sources, stop, step = front_end.sweep_sources(PERIOD, VDD, 2, 0.9, [7e-12], probe=True)
+    sources, stop, step = front_end.sweep_sources(PERIOD, VDD, 2, 0.9, [-20e-12, 7e-12, 30e-12], probe_of=1)
     launches = rises(sources["vrefa"])
-    assert len(launches) == 2
-    assert [moment - launch + PERIOD / 8 for moment, launch in zip(rises(sources["vrefb"]), launches)] == \
-        pytest.approx([7e-12, 7e-12], abs=1e-15)
-    assert step == pytest.approx(front_end.QUIET + 7 * PERIOD / 8 + front_end.EXIT)
-    gap = launches[1] - launches[0] - PERIOD
+    assert len(launches) == 4
+    skews = [moment - launch + PERIOD / 8 for moment, launch in zip(rises(sources["vrefb"]), launches)]
+    assert skews == pytest.approx([-20e-12, 7e-12, 30e-12, 7e-12], abs=1e-15)
+    assert step == pytest.approx(front_end.QUIET + 2 * PERIOD + 7 * PERIOD / 8 + front_end.EXIT)
+    gap = launches[3] - launches[2] - PERIOD
     assert gap == pytest.approx(front_end.EXIT + front_end.PROBE_SETTLE)
-    assert stop == pytest.approx(launches[1] - PERIOD / 8 + 1.25 * PERIOD)
+    assert stop == pytest.approx(launches[3] - PERIOD / 8 + 1.25 * PERIOD)
     levels = [value for _, value in sources["vhold"]]
     assert levels[0] == pytest.approx(0.9) and levels[-1] == pytest.approx(0.92)
+    assert min(moment for moment, value in sources["vhold"] if value > 0.91) == pytest.approx(step + 100e-12)
 
 
 # ------------------------------------------------------------------

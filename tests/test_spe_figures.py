@@ -17,6 +17,7 @@ PERIOD = 5e-9
 VDD = 1.8
 STEP = 5e-12
 PROBE_V = 20e-3
+PROBE_OF = 1
 GAP = 4e-9
 SKEWS = [-30e-12, 10e-12, 50e-12]
 
@@ -53,7 +54,7 @@ def write_cycles(path, skews, zero, slope, stage=312.5e-12, leak=0.0, garble=Non
     if probe:
         step = launches[-1] + 7 * PERIOD / 8 + GAP / 2
         launches.append(launches[-1] + PERIOD + GAP)
-        skews.append(skews[-1])
+        skews.append(skews[PROBE_OF])
     stop = launches[-1] + 1.25 * PERIOD
     time = [index * STEP for index in range(int(stop / STEP) + 1)]
     t0 = [moment + 400e-12 for moment in launches]
@@ -143,6 +144,25 @@ def test_search_is_not_led_by_a_coarse_error(bias):
     found, runs = search(charge_of(34e-12, -10e-6, 20.0), bias=bias)
     assert found["zero"] == pytest.approx(34e-12, abs=0.25e-12)
     assert runs <= 2
+
+
+def test_search_accepts_charge_that_levels_off_far_from_the_zero():
+    # as at tt and 200 MHz, the charge levels off and even droops a little
+    # past about 50 ps of skew
+    def charge(skew):
+        offset = (skew - 9e-12) / 1e-12
+        level = -2.8e-15 * math.tanh(offset / 40)
+        return level - (0.0006e-15 * (-60 - offset) if offset < -60 else 0.0)
+    found, runs = search(charge, coarse=(-86e-12, -29e-12, 29e-12, 87e-12))
+    assert found["zero"] == pytest.approx(9e-12, abs=0.25e-12)
+    assert runs <= 4
+
+
+def test_search_rejects_fine_cycles_out_of_order():
+    cycles = [(-60e-12, -60e-12, 1e-15, False), (60e-12, 60e-12, -1e-15, False),
+              (0.0, 0.0, 0.05e-15, True), (10e-12, 10e-12, 0.08e-15, True)]
+    with pytest.raises(MeasureError, match="does not follow"):
+        spe_figures.search_step(cycles, 0.25e-12)
 
 
 def test_search_reads_the_zero_at_the_taps_and_at_the_buffers():
@@ -286,7 +306,7 @@ def test_stage_delays_pick_the_first_whole_edge():
 # ------------------------------------------------------------------
 
 def test_cycles_known_answer(tmp_path):
-    path = tmp_path / "fine.txt"
+    path = tmp_path / "coarse.txt"
     step = write_cycles(path, SKEWS, zero=18e-12, slope=-12e-6, stage=330e-12, per_volt=30e-15, ripple=2e-3,
                         probe=True)
     result = spe_figures.read_cycles(str(path), PERIOD, VDD, len(SKEWS), step)
@@ -294,12 +314,21 @@ def test_cycles_known_answer(tmp_path):
     assert [cycle[2] for cycle in result["cycles"]] == pytest.approx(
         [-12e-6 * (skew - 18e-12) for skew in SKEWS], abs=1e-19)
     assert result["line_ratio"] == pytest.approx(16 * 330e-12 / PERIOD, rel=0.01)
+    # the ripple after the step is left out
     assert result["ripple"] == pytest.approx(2e-3)
     # 30 fC/V over 2 mV of ripple is 60 aC, 5 ps at 12 uA a second of skew
-    skew, charge = result["probe"]
-    bound, per_volt = spe_figures.gap_bound(18e-12, -12e-6, (skew, charge), PROBE_V, result["ripple"])
+    reference = result["cycles"][PROBE_OF]
+    bound, per_volt = spe_figures.gap_bound((reference[0], reference[2]), result["probe"], -12e-6, PROBE_V,
+                                            result["ripple"])
+    assert result["probe"][0] == pytest.approx(SKEWS[PROBE_OF], abs=0.3e-12)
     assert per_volt == pytest.approx(30e-15, rel=0.05)
     assert bound == pytest.approx(5e-12, rel=0.05)
+
+
+def test_ripple_of_a_run_without_step(tmp_path):
+    path = tmp_path / "fine.txt"
+    write_cycles(path, SKEWS[:1], zero=0.0, slope=-10e-6, ripple=0.7e-3)
+    assert spe_figures.read_cycles(str(path), PERIOD, VDD, 1)["ripple"] == pytest.approx(0.7e-3)
 
 
 def test_cycles_read_the_taps_apart_from_the_buffers(tmp_path):
@@ -316,9 +345,13 @@ def test_cycles_read_the_taps_apart_from_the_buffers(tmp_path):
 
 @pytest.mark.parametrize("per_volt", [-25e-15, 25e-15])
 def test_gap_bound_is_a_magnitude(per_volt):
-    bound, found = spe_figures.gap_bound(0.0, -10e-6, (0.0, per_volt * PROBE_V), PROBE_V, 4e-3)
+    # the probe sits 3 ps after its reference, which the slope accounts for
+    probe = (3e-12, 0.1e-15 - 10e-6 * 3e-12 + per_volt * PROBE_V)
+    bound, found = spe_figures.gap_bound((0.0, 0.1e-15), probe, -10e-6, PROBE_V, 4e-3)
     assert found == pytest.approx(per_volt)
     assert bound == pytest.approx(10e-12)
+    with pytest.raises(MeasureError):
+        spe_figures.gap_bound((0.0, 0.1e-15), probe, -10e-6, PROBE_V, -4e-3)
 
 
 def test_cycles_count_leakage(tmp_path):
