@@ -146,22 +146,32 @@ def secant(first, second):
     return first_s - first_q / slope, slope
 
 
-def local_slope(cycles, skew):
-    """Charge slope near skew: the secant of the two fine cycles of least
-    charge, or with fewer fine cycles that of the two coarse cycles about
-    skew, whose common error of charge then cancels."""
+def local_slope(cycles, best):
+    """Charge slope near the fine cycle best.
+
+    With two fine cycles it is their secant, through the two of least
+    charge. With one it is the chord from best to the nearest coarse
+    cycle of the same sign of charge, which the charge's bend (steeper
+    away from the zero) brings nearer the slope at the zero than a chord
+    across it, or without such a cycle the chord of the coarse cycles
+    about best.
+    """
     fine = sorted((cycle for cycle in cycles if cycle[3]), key=lambda cycle: abs(cycle[2]))
     if len(fine) >= 2:
         return secant((fine[0][0], fine[0][2]), (fine[1][0], fine[1][2]))[1]
     coarse = sorted((cycle for cycle in cycles if not cycle[3]), key=lambda cycle: cycle[0])
     if len(coarse) < 2:
         raise MeasureError(f"{len(coarse)} coarse cycles, at least 2 needed")
-    below = [cycle for cycle in coarse if cycle[0] <= skew]
-    above = [cycle for cycle in coarse if cycle[0] > skew]
+    same = [cycle for cycle in coarse if cycle[2] * best[2] > 0]
+    if same:
+        nearest = min(same, key=lambda cycle: abs(cycle[0] - best[0]))
+        return secant((best[0], best[2]), (nearest[0], nearest[2]))[1]
+    below = [cycle for cycle in coarse if cycle[0] <= best[0]]
+    above = [cycle for cycle in coarse if cycle[0] > best[0]]
     if below and above:
         pair = (below[-1], above[0])
     else:
-        pair = sorted(coarse, key=lambda cycle: abs(cycle[0] - skew))[:2]
+        pair = sorted(coarse, key=lambda cycle: abs(cycle[0] - best[0]))[:2]
     return secant((pair[0][0], pair[0][2]), (pair[1][0], pair[1][2]))[1]
 
 
@@ -203,7 +213,7 @@ def search_step(cycles, tolerance, reach=150e-12, apart=5e-12, coarse_apart=20e-
     fine = sorted((cycle for cycle in cycles if cycle[3]), key=lambda cycle: abs(cycle[2]))
     if fine:
         best = fine[0]
-        slope = local_slope(cycles, best[0])
+        slope = local_slope(cycles, best)
         if slope * sense <= 0:
             raise MeasureError("the local charge slope has the wrong sense")
         target = best[0] - best[2] / slope

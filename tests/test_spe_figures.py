@@ -140,10 +140,21 @@ def test_search_follows_a_bent_charge(zero, curve):
 
 @pytest.mark.parametrize("bias", [-0.05e-15, 0.05e-15])
 def test_search_is_not_led_by_a_coarse_error(bias):
-    # 0.05 fC is 5 ps at 10 uA a second of skew, as a 40 ps cap reads
+    # 0.05 fC is 5 ps at 10 uA a second of skew, as a 40 ps cap reads;
+    # only fine cycles end the search, so the zero holds its tolerance
     found, runs = search(charge_of(34e-12, -10e-6, 20.0), bias=bias)
     assert found["zero"] == pytest.approx(34e-12, abs=0.25e-12)
-    assert runs <= 2
+    assert runs <= 3
+
+
+def test_one_fine_cycle_takes_the_chord_to_the_coarse_cycle_beside_it():
+    # ff, 200 MHz, seed 1: the chord to the coarse cycle at 26.6 ps, of
+    # the same sign, aims within 0.1 ps of the zero that the next fine
+    # runs found (8.31 ps), where the chord across the zero gave 9.15 ps
+    cycles = [(-84.14e-12, 0, 3.9362e-15, False), (-31.62e-12, 0, 2.0919e-15, False),
+              (26.63e-12, 0, -0.7061e-15, False), (85.45e-12, 0, -3.5213e-15, False),
+              (12.266e-12, 0, -0.14974e-15, True)]
+    assert spe_figures.search_step(cycles, 0.25e-12)["next"] == pytest.approx(8.40e-12, abs=0.01e-12)
 
 
 def test_search_accepts_charge_that_levels_off_far_from_the_zero():
