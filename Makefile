@@ -54,11 +54,13 @@ spe_split: layout
 # bench line of one seed, then again with the line's cells at nominal and
 # with the buffers at nominal: make line_split CORNER=ss_1v71_125c SEED=1
 # (outside CI)
+# signoff sim runs two samples at least, so seed 1 brings seed 2 along.
 LINE_SPLIT_DIR = build/line_split/$(CORNER)
 LINE_SPLIT_RUN = spec/line/$(CORNER)_sample_$(SEED)
 
 line_split: layout
-	signoff sim $(CONFIG) line --corner $(CORNER) --samples $(SEED) -j 1 --out $(LINE_SPLIT_DIR)/drawn
+	signoff sim $(CONFIG) line --corner $(CORNER) --samples $(if $(filter 1,$(SEED)),2,$(SEED)) -j 1 \
+	    --out $(LINE_SPLIT_DIR)/drawn
 	SPICE_USERINIT_DIR=$(abspath $(LINE_SPLIT_DIR))/drawn/spice PYTHONPATH=scripts \
 	    python3 scripts/line_split.py $(LINE_SPLIT_DIR)/drawn/$(LINE_SPLIT_RUN) --out $(LINE_SPLIT_DIR)/seed$(SEED)
 

@@ -34,12 +34,14 @@ FINE_RUNS = 4
 
 # A cycle's window closes three quarters of a period after ck0 rises,
 # which is at most EXIT after 7T/8 from its launch (1.6 ns at ss and
-# 100 MHz), and a run stops there. The coarse run then steps vhold by
+# 100 MHz), and the coarse run stops there. A fine run stops MARGIN after
+# the close that the coarse run's first cycle showed. The coarse run then steps vhold by
 # PROBE_V and repeats the cycle at the skew of PROBE_OF, which gives the
 # charge's dependence on vctrl, and the probe cycle's window opens
 # PROBE_SETTLE after the step, so the bias has settled. The two cycles
 # share the coarse step cap, whose error of charge cancels between them.
 EXIT = 2.5e-9
+MARGIN = 0.3e-9
 PROBE_V = 20e-3
 PROBE_OF = 2
 PROBE_SETTLE = 3.5e-9
@@ -102,13 +104,14 @@ def search_sources(period, vdd, settings):
     return sources, plan, plan[-1][0] + period / 2
 
 
-def sweep_sources(period, vdd, band, vctrl, skews, probe_of=None):
+def sweep_sources(period, vdd, band, vctrl, skews, probe_of=None, exit=EXIT):
     """Skewed stage 14 launches, stage 0 two stages of the locked line later.
 
     skews are in seconds from the expected lock, one a cycle. With
     probe_of, vhold steps after the last cycle and a cycle at the skew of
-    cycle probe_of follows. Returns the sources, the stop time and the
-    step time.
+    cycle probe_of follows. The run stops exit after 7T/8 from the last
+    launch, or at 1.25 T if that is sooner. Returns the sources, the stop
+    time and the step time.
     """
     launches = [QUIET + cycle * period for cycle in range(len(skews))]
     skews = list(skews)
@@ -126,7 +129,7 @@ def sweep_sources(period, vdd, band, vctrl, skews, probe_of=None):
         "vband0": [(0.0, vdd * (band & 1))],
         "vband1": [(0.0, vdd * (band >> 1))],
     }
-    return sources, launches[-1] + min(1.25 * period, 7 * period / 8 + EXIT), step
+    return sources, launches[-1] + min(1.25 * period, 7 * period / 8 + exit), step
 
 
 # ------------------------------------------------------------------
@@ -206,9 +209,10 @@ def lock_point(root, folder, header, netlist, vdd, period):
     return band, vctrl, points
 
 
-def cycles_run(root, folder, name, header, netlist, vdd, period, band, vctrl, skews, cap, probe_of=None):
+def cycles_run(root, folder, name, header, netlist, vdd, period, band, vctrl, skews, cap, probe_of=None,
+               exit=EXIT):
     """One front-end run of held cycles at the given skews."""
-    sources, stop, step = sweep_sources(period, vdd, band, vctrl, skews, probe_of)
+    sources, stop, step = sweep_sources(period, vdd, band, vctrl, skews, probe_of, exit)
     control = [f"tran 5p {stop:.6e} 0 {cap:.3e}",
                "let qhold = integ(i(vhold))",
                "let ck0 = v(ck0)",
@@ -234,6 +238,7 @@ def zero_charge(root, folder, header, netlist, vdd, period, probe=True):
                         PROBE_OF if probe else None)
     cycles = [cycle + (False,) for cycle in coarse["cycles"]]
     offset = coarse["cycles"][0][0] - commanded[0]
+    exit = coarse["first_close"] - QUIET - 7 * period / 8 + MARGIN
 
     fines = []
     for run in range(FINE_RUNS + 1):
@@ -244,7 +249,7 @@ def zero_charge(root, folder, header, netlist, vdd, period, probe=True):
             raise MeasureError(f"no fine cycle within {TOLERANCE * 1e12:.2f} ps after {FINE_RUNS} fine runs")
         target = found["next"] - offset
         read = cycles_run(root, folder, f"fine{run + 1}", header, netlist, vdd, period, band, vctrl, [target],
-                          SWEEP_STEP)
+                          SWEEP_STEP, exit=exit)
         cycles += [cycle + (True,) for cycle in read["cycles"]]
         offset = read["cycles"][0][0] - target
         fines.append(read)

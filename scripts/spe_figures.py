@@ -146,15 +146,17 @@ def secant(first, second):
     return first_s - first_q / slope, slope
 
 
-def local_slope(cycles, best):
-    """Charge slope near the fine cycle best.
+def local_slope(cycles, best, sense, reach=10e-12):
+    """Charge slope near the fine cycle best, of the sign of sense.
 
     With two fine cycles it is their secant, through the two of least
     charge. With one it is the chord from best to the nearest coarse
-    cycle of the same sign of charge, which the charge's bend (steeper
-    away from the zero) brings nearer the slope at the zero than a chord
-    across it, or without such a cycle the chord of the coarse cycles
-    about best.
+    cycle of the same sign of charge at least reach away, which the
+    charge's bend (steeper away from the zero) brings nearer the slope at
+    the zero than a chord across it. Where that chord is missing or of
+    the wrong sign (a coarse cycle's error of charge can make it so), the
+    chord of the coarse cycles about best serves, and failing that the
+    chord of the outermost cycles.
     """
     fine = sorted((cycle for cycle in cycles if cycle[3]), key=lambda cycle: abs(cycle[2]))
     if len(fine) >= 2:
@@ -162,17 +164,20 @@ def local_slope(cycles, best):
     coarse = sorted((cycle for cycle in cycles if not cycle[3]), key=lambda cycle: cycle[0])
     if len(coarse) < 2:
         raise MeasureError(f"{len(coarse)} coarse cycles, at least 2 needed")
-    same = [cycle for cycle in coarse if cycle[2] * best[2] > 0]
+    chords = []
+    same = [cycle for cycle in coarse if cycle[2] * best[2] > 0 and abs(cycle[0] - best[0]) >= reach]
     if same:
-        nearest = min(same, key=lambda cycle: abs(cycle[0] - best[0]))
-        return secant((best[0], best[2]), (nearest[0], nearest[2]))[1]
+        chords.append((best, min(same, key=lambda cycle: abs(cycle[0] - best[0]))))
     below = [cycle for cycle in coarse if cycle[0] <= best[0]]
     above = [cycle for cycle in coarse if cycle[0] > best[0]]
     if below and above:
-        pair = (below[-1], above[0])
-    else:
-        pair = sorted(coarse, key=lambda cycle: abs(cycle[0] - best[0]))[:2]
-    return secant((pair[0][0], pair[0][2]), (pair[1][0], pair[1][2]))[1]
+        chords.append((below[-1], above[0]))
+    chords.append((coarse[0], coarse[-1]))
+    for first, second in chords:
+        slope = secant((first[0], first[2]), (second[0], second[2]))[1]
+        if slope * sense > 0:
+            return slope
+    raise MeasureError("no chord of charge has the sense of the cycles")
 
 
 def search_step(cycles, tolerance, reach=150e-12, apart=5e-12, coarse_apart=20e-12):
@@ -213,9 +218,9 @@ def search_step(cycles, tolerance, reach=150e-12, apart=5e-12, coarse_apart=20e-
     fine = sorted((cycle for cycle in cycles if cycle[3]), key=lambda cycle: abs(cycle[2]))
     if fine:
         best = fine[0]
-        slope = local_slope(cycles, best)
+        slope = local_slope(cycles, best, sense)
         if slope * sense <= 0:
-            raise MeasureError("the local charge slope has the wrong sense")
+            raise MeasureError("the charge slope of the fine cycles has the wrong sense")
         target = best[0] - best[2] / slope
         if abs(target - best[0]) <= tolerance:
             return {"zero": target, "zero_buffered": best[1] + target - best[0], "slope": slope}
@@ -311,6 +316,7 @@ def read_cycles(path, period, vdd, count, step=None):
     one at ck16 and ck0 is where the loop bench reads its error. The
     ripple is the largest excursion of vctrl from vhold before vhold
     steps at step. Where it steps, the cycle after count is the probe.
+    first_close is the close of the first cycle's window.
     """
     columns, time_name = read_table(path)
     time = columns[time_name]
@@ -333,7 +339,8 @@ def read_cycles(path, period, vdd, count, step=None):
     stage = stage_delays(starts, ends, [starts[0]], period)[0]
     until = time[-1] if step is None else step
     ripple = max(abs(value) for moment, value in zip(time, signal(columns, "ripple")) if moment <= until)
-    result = {"cycles": cycles, "line_ratio": 16 * stage / period, "ripple": ripple}
+    result = {"cycles": cycles, "line_ratio": 16 * stage / period, "ripple": ripple,
+              "first_close": marks[0] + 3 * period / 4}
     if step is None:
         return result
 

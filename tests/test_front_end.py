@@ -36,6 +36,8 @@ def test_cycles_without_probe_hold_vctrl():
     assert step is None
     long_stop = front_end.sweep_sources(4 * PERIOD, VDD, 1, 0.8, [0.0])[1]
     assert long_stop == pytest.approx(front_end.QUIET + 3.5 * PERIOD + front_end.EXIT)
+    short_stop = front_end.sweep_sources(4 * PERIOD, VDD, 1, 0.8, [0.0], exit=1.5e-9)[1]
+    assert short_stop == pytest.approx(front_end.QUIET + 3.5 * PERIOD + 1.5e-9)
     assert {value for _, value in sources["vhold"]} == {0.8}
     assert sources["vband0"] == [(0.0, VDD)] and sources["vband1"] == [(0.0, 0.0)]
 

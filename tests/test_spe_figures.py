@@ -327,6 +327,8 @@ def test_cycles_known_answer(tmp_path):
     assert result["line_ratio"] == pytest.approx(16 * 330e-12 / PERIOD, rel=0.01)
     # the ripple after the step is left out
     assert result["ripple"] == pytest.approx(2e-3)
+    # ck0 rises 900 ps after the first launch
+    assert result["first_close"] == pytest.approx(1e-9 + 900e-12 + 0.75 * PERIOD, abs=2e-12)
     # 30 fC/V over 2 mV of ripple is 60 aC, 5 ps at 12 uA a second of skew
     reference = result["cycles"][PROBE_OF]
     bound, per_volt = spe_figures.gap_bound((reference[0], reference[2]), result["probe"], -12e-6, PROBE_V,
@@ -477,3 +479,13 @@ def test_static_error_needs_a_magnitude():
     assert spe_figures.static_error(-20e-12, 1e-12) == pytest.approx(21e-12)
     with pytest.raises(MeasureError):
         spe_figures.static_error(20e-12, -1e-12)
+
+
+def test_a_coarse_error_of_charge_does_not_turn_the_slope():
+    # tt, 100 MHz, seed 1: the coarse cycle at 6.4 ps reads less charge
+    # than the fine one at 9.7 ps, so the chord between them turns over
+    cycles = [(-113.89e-12, 0, 1.6868e-15, False), (-53.63e-12, 0, 1.352e-15, False),
+              (6.39e-12, 0, 0.0455e-15, False), (66.17e-12, 0, -0.9252e-15, False),
+              (9.719e-12, 0, 0.0697e-15, True)]
+    slope = (-0.9252e-15 - 0.0455e-15) / (66.17e-12 - 6.39e-12)
+    assert spe_figures.search_step(cycles, 0.25e-12)["next"] == pytest.approx(9.719e-12 - 0.0697e-15 / slope)
