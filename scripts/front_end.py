@@ -20,12 +20,13 @@ REFINE_V = 20e-3
 
 # Zero-charge search. The coarse cycles only aim the first fine run, so
 # they take a 40 ps step cap, which reads their charge within about 5 ps
-# of skew. Every fine cycle takes the 10 ps cap, which a 5 ps cap moved by
-# under 0.5 ps of skew at ss and 100 MHz, and only a fine cycle can end
-# the search. A run's first edge leaves the line up to 8 ps apart from the
-# later ones, so every fine run, which holds one cycle, is aimed by the
-# offset of the coarse run's first cycle. Near the zero a first cycle's
-# charge gave the same zero as the next two cycles within 0.4 ps.
+# of skew at ss and 10 ps at ff. Every fine cycle takes the 10 ps cap,
+# which a 5 ps cap moved by under 0.5 ps of skew at ss and 100 MHz, and
+# only a fine cycle can end the search. A run's first edge leaves the
+# line up to 8 ps apart from the later ones, so every fine run, which
+# holds one cycle, is aimed by the offset of the coarse run's first
+# cycle. Near the zero a first cycle's charge gave the same zero as the
+# next two cycles within 0.4 ps.
 COARSE_SKEWS_PS = (-60, 0, 60, 120)
 COARSE_STEP = 40e-12
 SWEEP_STEP = 10e-12
@@ -35,11 +36,12 @@ FINE_RUNS = 4
 # A cycle's window closes three quarters of a period after ck0 rises,
 # which is at most EXIT after 7T/8 from its launch (1.6 ns at ss and
 # 100 MHz), and the coarse run stops there. A fine run stops MARGIN after
-# the close that the coarse run's first cycle showed. The coarse run then steps vhold by
-# PROBE_V and repeats the cycle at the skew of PROBE_OF, which gives the
-# charge's dependence on vctrl, and the probe cycle's window opens
-# PROBE_SETTLE after the step, so the bias has settled. The two cycles
-# share the coarse step cap, whose error of charge cancels between them.
+# the close that the coarse run's first cycle showed. The coarse run
+# then steps vhold by PROBE_V and repeats the cycle at the skew of
+# PROBE_OF, which gives the charge's dependence on vctrl, and the probe
+# cycle's window opens at least PROBE_SETTLE after the step, so the bias
+# has settled. The two cycles share the coarse step cap, whose error of
+# charge cancels between them.
 EXIT = 2.5e-9
 MARGIN = 0.3e-9
 PROBE_V = 20e-3
