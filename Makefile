@@ -86,7 +86,7 @@ crossings: layout
 
 # pump charge against wiring on the switch drivers, outside CI
 driver_study:
-	for corner in tt ss ff; do scripts/driver_study.sh build/driver_study $$corner 0 2 4 6 8 || exit 1; done
+	for corner in tt ss ff; do PYTHON=$(PYTHON) scripts/driver_study.sh build/driver_study $$corner 0 8 || exit 1; done
 
 # drawn blocks, one klayout.db script each
 layout: $(GDS)

@@ -4,13 +4,11 @@
 # ------------------------------------------------------------------
 # usage: driver_study.sh OUT_DIR CORNER CAP_FF...
 # Each run adds CAP_FF to vss on every inner node of the up and dn
-# drivers of the schematic pump, whose wire estimates are dropped, and
-# runs bench pump_charge in bands 0 and 3, with the slowest 10 to 90 %
-# edge of the four switch gates in the first forced pulse of up and of
-# dn. STUDY_NODES may name other nodes, each as NODE or NODE:CAP_FF,
-# STUDY_CIRCUIT another pump, STUDY_BANDS other bands and STUDY_WIDTH_PS
-# another low time of the detector's evaluate node (126 ps gives the
-# 161 ps overlap).
+# drivers of the schematic pump and runs bench pump_charge, driven by
+# the schematic pfd_dyn, in bands 0 and 3 at all four held levels.
+# STUDY_NODES may name other nodes, each as NODE or NODE:CAP_FF,
+# STUDY_CIRCUIT another pump, STUDY_DETECTOR another pfd_dyn netlist (its
+# extraction, say) and STUDY_BANDS other bands.
 set -eu
 
 out=$1
@@ -20,6 +18,8 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 circuit=${STUDY_CIRCUIT:-$root/circuits/cp_sb.sp}
 lib=${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined
 nodes=${STUDY_NODES:-"ui ua1 ub1 up_t up_c di da1 db1 dn_t dn_c"}
+detector=${STUDY_DETECTOR:-$root/circuits/pfd_dyn.sp}
+python=${PYTHON:-python3}
 
 case $corner in
     tt) vdd=1.80 temp=27  res=nom  cap=nom  rescap=res_typical__cap_typical ;;
@@ -52,26 +52,6 @@ EOF
         echo ".ends cp_sb"
     } > "$run/cp_sb_wired.sp"
 
-    # edges of the switch gates, slowest of each run
-    cat > "$run/edges.sp" <<'EOF'
-    let low = 0.1*$vd
-    let high = 0.9*$vd
-    set low = "$&low"
-    set high = "$&high"
-    let slowest = 0
-    foreach gate up_t up_c dn_t dn_c
-      set start = 15.5n
-      if $gate eq dn_t or $gate eq dn_c
-        set start = 25.5n
-      end
-      meas tran rise_edge trig v(xdut.$gate) val=$low td=$start rise=1 targ v(xdut.$gate) val=$high td=$start rise=1
-      meas tran fall_edge trig v(xdut.$gate) val=$high td=$start fall=1 targ v(xdut.$gate) val=$low td=$start fall=1
-      let slowest = max(slowest, max(rise_edge, fall_edge))
-    end
-    let slowest = slowest*1e12
-    echo edge_{$level}_b{$band}_ps = $&slowest
-EOF
-
     # header, then the bench body in bands 0 and 3
     {
         echo "* driver wiring study, $corner, ${wire} fF a node"
@@ -89,20 +69,20 @@ EOF
         echo ".option seed=1 method=trap klu"
         echo ".temp $temp"
         echo ".param vdd=$vdd"
+        echo ".include $detector"
         echo ".include cp_sb_wired.sp"
-        sed -e '1d' -e "s/foreach band 0 1 2 3/foreach band ${STUDY_BANDS:-0 3}/" \
-            -e "s/^\.param tlow  = 126p/.param tlow  = ${STUDY_WIDTH_PS:-126}p/" \
-            -e '/^\.save/s/$/ v(xdut.up_t) v(xdut.up_c) v(xdut.dn_t) v(xdut.dn_c)/' \
-            -e "/meas tran wdn/r $run/edges.sp" "$root/benches/pump_charge.sp"
+        sed -e '1d' -e "s|\$ROOT|$root|g" \
+            -e "s/foreach band 0 1 2 3/foreach band ${STUDY_BANDS:-0 3}/" \
+            "$root/benches/pump_charge.sp"
     } > "$run/run.sp"
 
     (cd "$run" && ngspice -b run.sp > run.log 2>&1) || {
         echo "driver_study.sh: ngspice failed in $run" >&2
         exit 1
     }
-    if grep -q -i 'error' "$run/run.log"; then
-        echo "driver_study.sh: error in $run/run.log" >&2
+    "$python" -c "import sys; sys.path.insert(0, '$root/scripts'); import ngspice_log; ngspice_log.check_log('$run/run.log')" || {
+        echo "driver_study.sh: $run/run.log shows a failed run" >&2
         exit 1
-    fi
-    grep -E '^(offset|up_alone_share|icp|current_mismatch|edge)_' "$run/run.log" | sed "s/^/$corner ${wire}fF /"
+    }
+    grep -E '^(offset|up_alone_share|icp|current_mismatch|edge|up_width|share)' "$run/run.log" | sed "s/^/$corner ${wire}fF /"
 done
