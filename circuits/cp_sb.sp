@@ -107,8 +107,8 @@ xpc15  copy_d   pbias       cpy_c  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2  
 * current.
 xpse   ps       dn_off      src_d  vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ source enable, drain side so the units keep their bias while off
 xpce   copy_p   vss         copy_d vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ always on, matches xpse
-xpcr   copy_out vss         copy_p vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.29  pd=4.58 ps=2.29 $ always on, matches xpsm
-xncr   copy_out vdd         copy_n vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.145 pd=2.58 ps=1.29 $ always on, matches xnsm
+xpcr   copy_out vss         copy_p vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145 as=0.075 pd=1.58 ps=0.79 $ always on, matches xpsm
+xncr   copy_out vdd         copy_n vss  sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.145 as=0.075 pd=1.58 ps=0.79 $ always on, matches xnsm
 xncs   copy_n   vdd         sink_c vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ always on, matches xnse
 xnsk0  sink_c   nbias       vss    vss  sky130_fd_pr__nfet_01v8     w=6    l=2    ad=1.74  as=1.74  pd=12.6 ps=12.6 $ long for matching, wide to stay saturated at the fast clamp at ss
 xnse   ns       up_on       sink_d vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ sink enable, drain side so nbias sees no step
@@ -157,14 +157,14 @@ xpua1  ua1      ui          vdd    vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.
 xnua1  ua1      ui          vss    vss  sky130_fd_pr__nfet_01v8     w=3     l=0.15  ad=0.87  as=0.87  pd=6.58 ps=6.58 $ complement side
 xnub0  ui       vdd         ub1    vss  sky130_fd_pr__nfet_01v8     w=1.5   l=0.15  ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pass gate, stands in for one inverter delay
 xpub0  ui       vss         ub1    vdd  sky130_fd_pr__pfet_01v8     w=3     l=0.15  ad=0.87  as=0.87  pd=6.58 ps=6.58 $ pass gate
-xput   up_t     ub1         vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15  ad=1.16  as=1.16  pd=8.58 ps=8.58 $ sharp edge on the switch gates and their wire
-xnut   up_t     ub1         vss    vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15  ad=0.58  as=0.58  pd=4.58 ps=4.58 $ sharp edge on the switch gates and their wire
-xpuc   up_c     ua1         vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15  ad=1.16  as=1.16  pd=8.58 ps=8.58 $ as xput
-xnuc   up_c     ua1         vss    vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15  ad=0.58  as=0.58  pd=4.58 ps=4.58 $ as xnut
-xpuk1  up_t     up_c        vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26 $ latch, a fifth of the output stage, aligns the crossing
-xnuk1  up_t     up_c        vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ latch
-xpuk2  up_c     up_t        vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26 $ latch
-xnuk2  up_c     up_t        vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ latch
+xput   up_t     ub1         vdd    vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15  ad=1.74  as=1.74  pd=12.6 ps=12.6 $ sharp edge on the switch gates and their wire
+xnut   up_t     ub1         vss    vss  sky130_fd_pr__nfet_01v8     w=3     l=0.15  ad=0.87  as=0.87  pd=6.58 ps=6.58 $ sharp edge on the switch gates and their wire
+xpuc   up_c     ua1         vdd    vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15  ad=1.74  as=1.74  pd=12.6 ps=12.6 $ as xput
+xnuc   up_c     ua1         vss    vss  sky130_fd_pr__nfet_01v8     w=3     l=0.15  ad=0.87  as=0.87  pd=6.58 ps=6.58 $ as xnut
+xpuk1  up_t     up_c        vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.2   l=0.15  ad=0.348 as=0.348 pd=2.98 ps=2.98 $ latch, a fifth of the output stage, aligns the crossing
+xnuk1  up_t     up_c        vss    vss  sky130_fd_pr__nfet_01v8     w=0.6   l=0.15  ad=0.174 as=0.174 pd=1.78 ps=1.78 $ latch
+xpuk2  up_c     up_t        vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.2   l=0.15  ad=0.348 as=0.348 pd=2.98 ps=2.98 $ latch
+xnuk2  up_c     up_t        vss    vss  sky130_fd_pr__nfet_01v8     w=0.6   l=0.15  ad=0.174 as=0.174 pd=1.78 ps=1.78 $ latch
 
 * dn, same devices
 xpdi   di       dn          vdd    vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15  ad=1.74  as=1.74  pd=12.6 ps=12.6 $ as xpui
@@ -173,29 +173,33 @@ xpdn1  da1      di          vdd    vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.
 xndn1  da1      di          vss    vss  sky130_fd_pr__nfet_01v8     w=3     l=0.15  ad=0.87  as=0.87  pd=6.58 ps=6.58 $ as xnua1
 xndb0  di       vdd         db1    vss  sky130_fd_pr__nfet_01v8     w=1.5   l=0.15  ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xnub0
 xpdb0  di       vss         db1    vdd  sky130_fd_pr__pfet_01v8     w=3     l=0.15  ad=0.87  as=0.87  pd=6.58 ps=6.58 $ as xpub0
-xpdt   dn_t     db1         vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15  ad=1.16  as=1.16  pd=8.58 ps=8.58 $ as xput
-xndt   dn_t     db1         vss    vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15  ad=0.58  as=0.58  pd=4.58 ps=4.58 $ as xnut
-xpdc   dn_c     da1         vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15  ad=1.16  as=1.16  pd=8.58 ps=8.58 $ as xpuc
-xndc   dn_c     da1         vss    vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15  ad=0.58  as=0.58  pd=4.58 ps=4.58 $ as xnuc
-xpdk1  dn_t     dn_c        vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xpuk1
-xndk1  dn_t     dn_c        vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xnuk1
-xpdk2  dn_c     dn_t        vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xpuk2
-xndk2  dn_c     dn_t        vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xnuk2
+xpdt   dn_t     db1         vdd    vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15  ad=1.74  as=1.74  pd=12.6 ps=12.6 $ as xput
+xndt   dn_t     db1         vss    vss  sky130_fd_pr__nfet_01v8     w=3     l=0.15  ad=0.87  as=0.87  pd=6.58 ps=6.58 $ as xnut
+xpdc   dn_c     da1         vdd    vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15  ad=1.74  as=1.74  pd=12.6 ps=12.6 $ as xpuc
+xndc   dn_c     da1         vss    vss  sky130_fd_pr__nfet_01v8     w=3     l=0.15  ad=0.87  as=0.87  pd=6.58 ps=6.58 $ as xnuc
+xpdk1  dn_t     dn_c        vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.2   l=0.15  ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as xpuk1
+xndk1  dn_t     dn_c        vss    vss  sky130_fd_pr__nfet_01v8     w=0.6   l=0.15  ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as xnuk1
+xpdk2  dn_c     dn_t        vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.2   l=0.15  ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as xpuk2
+xndk2  dn_c     dn_t        vss    vss  sky130_fd_pr__nfet_01v8     w=0.6   l=0.15  ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as xnuk2
 
 * ------------------------------------------------------------------
 * Steering switches
 * ------------------------------------------------------------------
 * up_t and dn_t are high while up or dn is asserted. Each driver output
 * carries one nfet and one pfet switch gate, real or dummy, so the four
-* edges have the same shape.
-xnsm   vctrl    up_t        ns     vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.145 pd=2.58 ps=1.29 $ lvt conducts with vctrl at the slow clamp
-xnsd   vdum     up_c        ns     vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.145 pd=2.58 ps=1.29 $ matches xnsm
-xpsm   vctrl    dn_c        ps     vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.29  pd=4.58 ps=2.29 $ lvt conducts with vctrl at the fast clamp
-xpsd   vdum     dn_t        ps     vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.29  pd=4.58 ps=2.29 $ matches xpsm
-xpul   vdum     up_t        vdum   vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ gate load, as xpsm
-xpucl  vdum     up_c        vdum   vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ gate load, as xpsd
-xndl   vdum     dn_t        vdum   vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ gate load, as xnsd
-xndcl  vdum     dn_c        vdum   vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ gate load, as xnsm
+* edges have the same shape. At W 0.5 the switches' gate charge, moved by
+* every edge, sets less fixed charge than at W 1 and 2 (design failures
+* section 16.11). The pfet pair then drops enough at the fast clamp at ss
+* to take the source leg's current from 28.5 to 24.6 uA in band 0, and the
+* copy leg's switches follow them, so the legs still match.
+xnsm   vctrl    up_t        ns     vss  sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.145 as=0.075 pd=1.58 ps=0.79 $ lvt conducts at the slow clamp at ss, narrow for little gate charge
+xnsd   vdum     up_c        ns     vss  sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.145 as=0.075 pd=1.58 ps=0.79 $ matches xnsm
+xpsm   vctrl    dn_c        ps     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145 as=0.075 pd=1.58 ps=0.79 $ lvt conducts at the fast clamp at ss, narrow for little gate charge
+xpsd   vdum     dn_t        ps     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145 as=0.075 pd=1.58 ps=0.79 $ matches xpsm
+xpul   vdum     up_t        vdum   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gate load, as xpsm
+xpucl  vdum     up_c        vdum   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gate load, as xpsd
+xndl   vdum     dn_t        vdum   vss  sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gate load, as xnsd
+xndcl  vdum     dn_c        vdum   vss  sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gate load, as xnsm
 
 * ------------------------------------------------------------------
 * Dummy node follower

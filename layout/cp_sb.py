@@ -393,19 +393,19 @@ def draw_risers(draw, strips, risers, ends, landings):
 # ------------------------------------------------------------------
 # Switch driver and steering pair
 # ------------------------------------------------------------------
-# Widths of driver F in um, p then n. A stage of two fingers keeps its
+# Widths of the driver in um, p then n. A stage of two fingers keeps its
 # output contacts at the ends and its rail contact in the middle.
 DRIVER = {
     "input":   (6.0,  3.0),
     "comp":    (6.0,  3.0),
     "pass":    (3.0,  1.5),
-    "true":    (4.0,  2.0),
-    "comp_out": (4.0, 2.0),
-    "latch":   (0.84, 0.42),
+    "true":    (6.0,  3.0),
+    "comp_out": (6.0, 3.0),
+    "latch":   (1.2,  0.6),
 }
 FINGERS = {"input": 2, "comp": 2, "pass": 1, "true": 2, "comp_out": 2, "latch": 1}
-SWITCH_P = (2.0, 0.35)       # W, L of the pfet pair, lvt
-SWITCH_N = (1.0, 0.15)       # W, L of the nfet pair, lvt
+SWITCH_P = (0.5, 0.35)       # W, L of the pfet pair, lvt
+SWITCH_N = (0.5, 0.15)       # W, L of the nfet pair, lvt
 
 
 def stage(name, gate):
@@ -525,7 +525,7 @@ def up_strip():
     # sink enable and its replica in fingers of W 2 around the sinks
     enable, replica = N("up_on", 2.0), N("vdd", 2.0)
     columns += [(None, enable)] * 2 + [(None, sink("nbias"))] * 2 + [(None, replica)]
-    columns += [(None, sink("nbias"))] * 2 + [(None, replica), (None, N("vdd", 1.0, 0.15, True))]
+    columns += [(None, sink("nbias"))] * 2 + [(None, replica), (None, N("vdd", 0.5, 0.15, True))]
     pgaps += [None] * 8
     ngaps[-1] = ("vdum", "sink_d")
     ngaps += ["ns", "sink_d", "vss", ("sink_d", "copy_n"), "sink_c", "vss", "sink_c", "copy_n",
@@ -579,7 +579,7 @@ def copy_strip():
     columns = ([(P("cbp", 2.0, 2.0, True), None), (P("vctrl", 2.0, 0.5, True), None)] + tail
                + [(P("divf", 2.0, 0.5, True), None), (P("sa", 2.0, 0.5), None), (P("sa", 2.0, 0.5), None)])
     pgaps = ["cbp", ("vdd", "fa"), "ft", "vdd", "ft", "vdd", "ft", ("fb", "sa"), "vdd", ("sb", "copy_out")]
-    columns += [(P("vss", 2.0, 0.35, True), None)]
+    columns += [(P("vss", 0.5, 0.35, True), None)]
     pgaps += ["copy_p"]
     core, gaps = leg("cpy", "copy_d", "vss", "copy_p")
     columns += core
@@ -694,8 +694,9 @@ RISERS = [
 HEAD      = 2.08
 RES_PITCH = 1.1
 DIV_X     = 0.6
-RCB_X     = 30.5
-RCB_SEGMENTS = 10
+RCB_X     = 5.0       # left end of the bias resistor's body
+RCB_Y     = -41.5     # its lower edge, under the divider
+RCB_L     = 50.0
 MILLER_X  = 42.0
 
 # divider node: (net, unit whose head carries the tap)
@@ -749,6 +750,23 @@ def chain(draw, x0, top, width, length, count, marker):
     return heads
 
 
+def bar(draw, x0, y0, width, length, marker):
+    """Horizontal poly resistor in one piece; returns its two head centres."""
+    x1 = x0 + length
+    draw.rect(kit.POLY, x0 - HEAD, y0, x1 + HEAD, y0 + width)
+    draw.rect(kit.POLY_RES, x0, y0, x1, y0 + width)
+    yc = y0 + width / 2
+    for a, b in ((x0 - 2.0, x0), (x1, x1 + 2.0)):
+        draw.rect(kit.LICON, a, yc - 0.095, b, yc + 0.095)
+    draw.rect(kit.LI, x0 - HEAD, y0, x0, y0 + width)
+    draw.rect(kit.LI, x1, y0, x1 + HEAD, y0 + width)
+    # the marker is 1.29 um tall, past its minimum width of 1.27 um
+    draw.rect(marker, x0 - HEAD - 0.2, y0 - 0.47, x1 + HEAD + 0.2, y0 + width + 0.47)
+    draw.rect(kit.PSDM, x0 - HEAD - 0.11, y0 - 0.11, x1 + HEAD + 0.11, y0 + width + 0.11)
+    draw.rect(kit.NPC, x0 - HEAD - 0.095, y0 - 0.095, x1 + HEAD + 0.095, y0 + width + 0.095)
+    return (x0 - HEAD + 0.25, yc), (x1 + HEAD - 0.25, yc)
+
+
 def tap(draw, x, y, y_to, via=True):
     """mcon on a resistor head, met1 up or down to a bus track or rail."""
     draw.centred(kit.MCON, x, y, kit.CONTACT, kit.CONTACT)
@@ -757,18 +775,18 @@ def tap(draw, x, y, y_to, via=True):
         via1(draw, x, y_to)
 
 
-def draw_resistors(draw, bus, rcb_top):
-    """Divider under the bus, bias resistor beside the logic strip."""
+def draw_resistors(draw, bus):
+    """Divider under the bus, bias resistor under the divider."""
     top = bus.bottom()
     heads = chain(draw, DIV_X, top, 0.69, 1.0, 40, kit.RPM)
     for node, (net, unit_number) in DIVIDER_TAPS.items():
         low, high = heads[unit_number - 1]
         x, y = low if node % 2 == 0 else high
         tap(draw, x, y, bus.track_y(net))
-    segment = 5.0
-    heads = chain(draw, RCB_X, rcb_top, 0.35, segment, RCB_SEGMENTS, kit.URPM)
-    tap(draw, *heads[0][0], bus.track_y("vdd"))
-    tap(draw, *heads[-1][0], bus.track_y("cbn"))
+    # One bar, because the inner nodes of a chain stalled the operating point at ff
+    low, high = bar(draw, RCB_X, RCB_Y, 0.35, RCB_L, kit.URPM)
+    tap(draw, *low, bus.track_y("cbn"))
+    tap(draw, *high, bus.track_y("vdd"))
 
 
 # ------------------------------------------------------------------
@@ -829,11 +847,11 @@ def main(path):
         if name != "bus":
             strip.draw(draw, landings)
     logic, bus, up = strips["logic"], strips["bus"], strips["up"]
-    draw_resistors(draw, bus, logic.y0 - 1.0)
+    draw_resistors(draw, bus)
     for net, x in (("divf", 14), ("vfp", 16), ("vsp", 23), ("divs", 25), ("vss", 1), ("vdd", 40)):
         landings.setdefault(("bus", net), []).append(DIV_X + RES_PITCH * (x - 1) + 0.345)
-    landings.setdefault(("bus", "cbn"), []).append(RCB_X + RES_PITCH * (RCB_SEGMENTS - 1) + 0.175)
-    landings.setdefault(("bus", "vdd"), []).append(RCB_X + 0.175)
+    landings.setdefault(("bus", "cbn"), []).append(RCB_X - HEAD + 0.25)
+    landings.setdefault(("bus", "vdd"), []).append(RCB_X + RCB_L + HEAD - 0.25)
 
     # hold capacitor of vdum over the reference units, bottom plate on vss
     x0, y0 = 51.3, 0.6
