@@ -224,7 +224,18 @@ foreach band 0 1 2 3
     destroy all
 
     * up alone for the pair's width
+    * The lag path narrows the pulse, so a first run finds by how much and
+    * a second, widened by that, is the one measured.
     alter @vlagp[pulse] = [ 0 $vd 2.5n 20p 20p $pair_width 1u ]
+    tran 2p 4.5n 0 5p
+    meas tran walone trig v(up) val=$half td=2.2n rise=1 targ v(up) val=$half td=2.2n fall=1
+    if walone le 0
+      set missing = 1
+    end
+    let lag_width = 2*$pair_width - walone
+    set lag_width = "$&lag_width"
+    destroy all
+    alter @vlagp[pulse] = [ 0 $vd 2.5n 20p 20p $lag_width 1u ]
     tran 2p 4.5n 0 5p
     meas tran qalone integ i(vhold) from=2.2n to=4.5n
     meas tran walone trig v(up) val=$half td=2.2n rise=1 targ v(up) val=$half td=2.2n fall=1
@@ -232,6 +243,8 @@ foreach band 0 1 2 3
       set missing = 1
     end
     let share = abs(qalone)/($iup*walone)
+    let alone_ps = walone*1e12
+    echo up_alone_width_{$name}_ps = $&alone_ps
     echo up_alone_share_{$name} = $&share
     if share lt $share_min
       set share_min = "$&share"
