@@ -89,10 +89,12 @@ xnl    rail_n  rail  0    0    sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=
 * and the clamps hold vctrl inside them.
 *
 * At each point two operating points give the held up and dn currents.
-* A run of three pulse pairs gives the net charge of the third cycle
-* and the switch-gate edges of the second. A second run forces up alone
-* through lag for as long as the pair's up pulse, and the charge it
-* delivers over the held up current and its width is its share.
+* One run then holds four pulse pairs and, before the fifth, up alone
+* forced through lag. The third cycle gives the pair's net charge and
+* the second the switch-gate edges. The lone pulse is as wide as the
+* pair's up pulse, because the lag path's narrowing is found once at the
+* start, and its charge over the held up current and its width is its
+* share.
 *
 * Every operating point goes by source stepping in 200 steps, each Newton
 * run taking up to 500 iterations. With ngspice's defaults (10 and 100)
@@ -129,6 +131,21 @@ set high = "$&high"
 let half = 0.5*supply
 set half = "$&half"
 destroy all
+
+* pair width and the lag path's narrowing, once
+alter vhold dc = $vfp
+alter @vlag[pwl] = [ 0 $vd 0.5n $vd 0.52n 0 ]
+alter @vlead[pwl] = [ 0 $vd 0.5n $vd 0.52n 0 ]
+alter @vlagp[pulse] = [ 0 $vd 3n 20p 20p 200p 1u ]
+tran 2p 7n 0 5p
+meas tran wpair trig v(up) val=$half td=5.5n rise=1 targ v(up) val=$half td=5.5n fall=1
+meas tran wtrial trig v(up) val=$half td=2.5n rise=1 targ v(up) val=$half td=2.5n fall=1
+let lag_width = wpair + 200p - wtrial
+set lag_width = "$&lag_width"
+let pair_ps = wpair*1e12
+echo pair_width_ps = $&pair_ps
+destroy all
+alter @vlagp[pulse] = [ 0 $vd 18.5n 20p 20p $lag_width 1u ]
 
 foreach band 0 1 2 3
   set b0 = 0
@@ -173,12 +190,14 @@ foreach band 0 1 2 3
     alter @vlead[pwl] = [ 0 $vd 0.5n $vd 0.52n 0 ]
     destroy all
 
-    * pulse pairs
-    tran 2p 16n 0 5p
+    * pulse pairs, then up alone
+    tran 2p 21n 0 5p
     meas tran qeq integ i(vhold) from=10.5n to=15.5n
+    meas tran qalone integ i(vhold) from=18.2n to=20.9n
     meas tran wup trig v(up) val=$half td=5.5n rise=1 targ v(up) val=$half td=5.5n fall=1
     meas tran wdn trig v(dn) val=$half td=5.5n rise=1 targ v(dn) val=$half td=5.5n fall=1
-    if qeq eq 0 or wup le 0 or wdn le 0
+    meas tran walone trig v(up) val=$half td=18.2n rise=1 targ v(up) val=$half td=18.2n fall=1
+    if qeq eq 0 or wup le 0 or wdn le 0 or walone le 0
       set missing = 1
     end
     let slowest = 0
@@ -192,8 +211,6 @@ foreach band 0 1 2 3
       end
       let slowest = max(slowest, max(rising, falling))
     end
-    let pair_width = wup
-    set pair_width = "$&pair_width"
     let ipump = ($iup + $idn)/2
     let offset = qeq/ipump*1e12
     let charge = qeq*1e15
@@ -221,27 +238,6 @@ foreach band 0 1 2 3
       let magnitude = abs(mismatch)
       set mismatch_worst = "$&magnitude"
     end
-    destroy all
-
-    * up alone for the pair's width
-    * The lag path narrows the pulse, so a first run finds by how much and
-    * a second, widened by that, is the one measured.
-    alter @vlagp[pulse] = [ 0 $vd 2.5n 20p 20p $pair_width 1u ]
-    tran 2p 4.5n 0 5p
-    meas tran walone trig v(up) val=$half td=2.2n rise=1 targ v(up) val=$half td=2.2n fall=1
-    if walone le 0
-      set missing = 1
-    end
-    let lag_width = 2*$pair_width - walone
-    set lag_width = "$&lag_width"
-    destroy all
-    alter @vlagp[pulse] = [ 0 $vd 2.5n 20p 20p $lag_width 1u ]
-    tran 2p 4.5n 0 5p
-    meas tran qalone integ i(vhold) from=2.2n to=4.5n
-    meas tran walone trig v(up) val=$half td=2.2n rise=1 targ v(up) val=$half td=2.2n fall=1
-    if walone le 0
-      set missing = 1
-    end
     let share = abs(qalone)/($iup*walone)
     let alone_ps = walone*1e12
     echo up_alone_width_{$name}_ps = $&alone_ps
@@ -252,7 +248,6 @@ foreach band 0 1 2 3
     if share lt 0.5
       set swallowed = 1
     end
-    alter @vlagp[pulse] = [ 0 0 2.5n 20p 20p 100p 1u ]
     destroy all
   end
 end
