@@ -143,7 +143,17 @@ meas tran wtrial trig v(up) val=$half td=2.5n rise=1 targ v(up) val=$half td=2.5
 let lag_width = wpair + 200p - wtrial
 set lag_width = "$&lag_width"
 let pair_ps = wpair*1e12
+set pair_width = "$&wpair"
 echo pair_width_ps = $&pair_ps
+destroy all
+
+* The narrowing depends on the width, so it is found again at the first
+* guess.
+alter @vlagp[pulse] = [ 0 $vd 3n 20p 20p $lag_width 1u ]
+tran 2p 7n 0 5p
+meas tran wtrial trig v(up) val=$half td=2.5n rise=1 targ v(up) val=$half td=2.5n fall=1
+let lag_width = $lag_width + $pair_width - wtrial
+set lag_width = "$&lag_width"
 destroy all
 alter @vlagp[pulse] = [ 0 $vd 18.5n 20p 20p $lag_width 1u ]
 
