@@ -17,7 +17,7 @@ DRAWN      := pfd_dyn cp_sb bias_rep
 LAYOUT_PY  ?= $(or $(PYTHON_EXE),python3)
 GDS        := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: jitter_plot twins driver_study spe_split tuning loop sim test unit signoff venv clean loop100 gap gap100 synth flow ramp crossings layout layout_png
+.PHONY: jitter_plot twins driver_study spe_split buffer_split tuning loop sim test unit signoff venv clean loop100 gap gap100 synth flow ramp crossings layout layout_png
 
 # transistor loop at one corner, figures and lock transient
 # A missed row is reported, not fatal, so the plot is still drawn; a run
@@ -50,6 +50,19 @@ spe_split: layout
 	SPICE_USERINIT_DIR=$(abspath $(SPLIT_DIR))/drawn/spice PYTHONPATH=scripts \
 	    python3 scripts/spe_split.py $(SPLIT_DIR)/drawn/$(SPLIT_RUN) $(SPLIT_DIR)/schematic/$(SPLIT_RUN) \
 	    --out $(SPLIT_DIR)/seed$(SEED)
+
+# phase_buf skew split by stage, 8 seeds at ss and 100 MHz (outside CI).
+# The skew row is still missed, so the sim's exit is not fatal; the split
+# itself fails on any run without its edges.
+BUFFER_SPLIT_DIR = build/buffer_split
+BUFFER_RUNS      = $(BUFFER_SPLIT_DIR)/sim/spec/phase_buf/ss_1v71_125c_fref_mhz_100.0_sample_
+
+buffer_split: layout
+	rm -rf $(BUFFER_SPLIT_DIR)
+	signoff sim $(CONFIG) phase_buf --corner ss_1v71_125c --at fref_mhz=100 --samples 8 -j 1 \
+	    --out $(BUFFER_SPLIT_DIR)/sim || echo "buffer_split: a row is missed"
+	PYTHONPATH=scripts $(PYTHON) scripts/buffer_split.py circuits/phase_buf.sp \
+	    $(addprefix $(BUFFER_RUNS),1 2 3 4 5 6 7 8) --out $(BUFFER_SPLIT_DIR)
 
 # tuning curves from the fits of the last sign-off run
 tuning:
