@@ -14,9 +14,9 @@
 * Input pair
 * ------------------------------------------------------------------
 
-xmt   s     vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=6    l=1    ad=1.74  as=1.74  pd=12.58 ps=12.58   $ about 0.6 of a cell tail, long for matching and a flat supply step
-xm1   a     inp  s    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.3  ad=0.435 as=0.218 pd=3.58  ps=1.79    $ input load on the tap kept to about 8 % of band 0's delay
-xm2   b     inn  s    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.3  ad=0.435 as=0.218 pd=3.58  ps=1.79    $ same
+xmt   s     vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=9    l=1    ad=2.61  as=2.61  pd=18.58 ps=18.58   $ about 0.9 of a cell tail, so a and b slew faster, long for a flat supply step
+xm1   a     inp  s    vss  sky130_fd_pr__nfet_01v8 w=2.4  l=0.3  ad=0.696 as=0.348 pd=5.38  ps=2.69    $ 1.6 times the area for matching, band 0's fast end at ss stays under 4.6 ns
+xm2   b     inn  s    vss  sky130_fd_pr__nfet_01v8 w=2.4  l=0.3  ad=0.696 as=0.348 pd=5.38  ps=2.69    $ same
 
 * ------------------------------------------------------------------
 * Pair loads
@@ -24,8 +24,8 @@ xm2   b     inn  s    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.3  ad=0.435 as=0.2
 
 xpa   a     a    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.3  ad=0.58  as=0.58  pd=4.58  ps=4.58    $ diode, reference of the mirrors on a
 xpb   b     b    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.3  ad=0.58  as=0.58  pd=4.58  ps=4.58    $ diode, reference of the mirror on b
-xqa   a     b    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.3  ad=0.244 as=0.244 pd=2.26  ps=2.26    $ 0.42 of the diode, no hysteresis
-xqb   b     a    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.3  ad=0.244 as=0.244 pd=2.26  ps=2.26    $ 0.42 of the diode, no hysteresis
+xqa   a     b    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42  ps=1.42    $ 0.21 of the diode, the off side starts lower and comes back sooner
+xqb   b     a    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42  ps=1.42    $ same
 
 * ------------------------------------------------------------------
 * Fold to vss

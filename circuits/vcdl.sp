@@ -42,8 +42,8 @@ xs17 t16p t16n d17p d17n vbp vbn band0 band1 vdd vss vcdl_cell
 * phase buffer input device, and the tap wire estimate below.
 xm_ldp vss d17p vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xm_ldn vss d17n vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm_lbp vss d17p vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm_lbn vss d17n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm_lbp vss d17p vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.3 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xm_lbn vss d17n vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.3 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
 * ------------------------------------------------------------------
 * Wire estimates
