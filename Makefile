@@ -31,12 +31,13 @@ loop: layout
 loop100: layout
 	signoff sim $(CONFIG) loop --corner tt_1v80_27c --at fref_mhz=100
 
-# loop started near its held lock point against the front end, outside CI
+# loop started near its held lock point against the front end (bench gap
+# of CI at one corner and frequency)
 gap: layout
-	signoff sim $(SWEEPS) gap --corner $(CORNER) -j 1 --out build/signoff/gap200
+	signoff sim $(CONFIG) gap --corner $(CORNER) -j 1 --at fref_mhz=200 --out build/signoff/gap200
 
 gap100: layout
-	signoff sim $(SWEEPS) gap --corner $(CORNER) -j 1 --at fref_mhz=100 --out build/signoff/gap100
+	signoff sim $(CONFIG) gap --corner $(CORNER) -j 1 --at fref_mhz=100 --out build/signoff/gap100
 
 # bench spe of two seeds on the extraction and the schematic, then one
 # seed split by block: make spe_split CORNER=ss_1v71_125c SEED=2 (outside CI)

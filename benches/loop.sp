@@ -74,7 +74,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save xdut.ck0 xdut.vctrl lock lead lag rail preset_fast preset_slow ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
-tran 50p $STOP
+tran $STEP $STOP 0 $STEP
 let ck0 = v(xdut.ck0)
 let ck16 = v(ph0)
 let lock = v(lock)

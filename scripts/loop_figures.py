@@ -137,6 +137,16 @@ def loop_gain(errors, first):
     return 1.0 - median
 
 
+def cycle_jump(errors):
+    """Largest change of the error from one cycle to the next over the
+    hold window. A loop that has settled moves by far less than a
+    picosecond a cycle, so a larger jump is the time step's swing."""
+    if len(errors) < HOLD_CYCLES:
+        raise MeasureError(f"{len(errors)} cycles, {HOLD_CYCLES} needed for the hold window")
+    window = errors[-HOLD_CYCLES:]
+    return max(abs(later - earlier) for earlier, later in zip(window, window[1:]))
+
+
 # ------------------------------------------------------------------
 # One start
 # ------------------------------------------------------------------
@@ -178,6 +188,7 @@ def start_figures(path, vdd):
         "start_error_ps": abs(errors[first]) * 1e12,
         "start_delay_ns": (errors[first] + period) * 1e9,
         "hold_error_ps": max(abs(error) for error in errors[-HOLD_CYCLES:]) * 1e12,
+        "cycle_jump_ps": cycle_jump(errors) * 1e12,
         "final_error_ps": errors[-1] * 1e12,
         "lock_asserted": lock_held,
         "duty_min_pct": min(duties),
@@ -199,6 +210,7 @@ def worst(starts):
     return {
         "start_error_ps": min(figures["start_error_ps"] for figures in starts),
         "hold_error_ps": max(figures["hold_error_ps"] for figures in starts),
+        "cycle_jump_ps": max(figures["cycle_jump_ps"] for figures in starts),
         "lock_asserted": min(figures["lock_asserted"] for figures in starts),
         "duty_min_pct": min(figures["duty_min_pct"] for figures in starts),
         "duty_max_pct": max(figures["duty_max_pct"] for figures in starts),

@@ -3,24 +3,25 @@
 # run_loop.py   two preset starts of the transistor loop
 # ------------------------------------------------------------------
 """Runs the line-short and line-long starts of benches/loop.sp side by side,
-one ngspice process and one folder each, then prints the loop figures."""
+one folder each, then prints the loop figures."""
 
 import os
+import re
 import subprocess
 import sys
 import threading
 
-import front_end
 import loop_figures
-import spe_figures
+import ngspice_log
+from loop_figures import MeasureError
 
 # Starts at each corner and reference frequency, as (band, preset,
 # cycles). The short start takes a fast preset below 0.8 T where one
 # exists, so lead overrides; the long start takes a slow preset above
 # 1.33 T, so lag overrides. Each run ends once its last 20 cycles are
 # settled. Cut cycle by cycle, the earlier runs of 48 to 64 cycles give
-# the same hold_error_ps and fe_gap_ps within 0.3 ps down to these counts.
-# The matched-leg pump closes errors under about 30 ps by a few per cent a
+# the same hold_error_ps within 0.3 ps down to these counts. The
+# matched-leg pump closes errors under about 30 ps by a few per cent a
 # cycle, so the long start at tt and the short one at ss run 64 cycles.
 STARTS = {
     ("tt_1v80_27c", 200):  {"short": (0, "fast", 38), "long": (1, "slow", 64)},
@@ -30,14 +31,31 @@ STARTS = {
 }
 HOLD_CYCLES = 6
 
+# Largest time step at each corner. Halving each cap moved no figure of
+# the bench by 1 ps or more (run-time record, section 2), while at ff a
+# 50 ps cap swings the settled error by about 20 ps from cycle to cycle.
+STEP_CAPS = {
+    "tt_1v80_27c":  50e-12,
+    "ss_1v71_125c": 50e-12,
+    "ff_1v89_m40c": 12.5e-12,
+}
 
-def deck(root, header, netlist, band, preset, mhz=200, cycles=48):
+SEED_NODES = 100
+FALLBACK = "transient operating point"
+
+
+# ------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------
+
+def deck(root, header, netlist, band, preset, mhz=200, cycles=48, cap=50e-12):
     """The loop deck for one start: preset held for HOLD_CYCLES edges, then
     cycles more reference edges."""
     period_ns = 1e3 / mhz
     stop_ns = 2 + (HOLD_CYCLES + cycles + 1) * period_ns
     body = open(os.path.join(root, "benches", "loop.sp")).read()
-    body = body.replace("$ROOT", root).replace("$STOP", f"{stop_ns:g}n")
+    body = (body.replace("$ROOT", root).replace("$STOP", f"{stop_ns:g}n")
+            .replace("$STEP", f"{cap * 1e12:g}p"))
     title, _, rest = body.partition("\n")
     return "\n".join([
         title,
@@ -50,17 +68,113 @@ def deck(root, header, netlist, band, preset, mhz=200, cycles=48):
         f".param fast_on     = {1 if preset == 'fast' else 0}",
         f".param slow_on     = {1 if preset == 'slow' else 0}",
         rest,
-    ])
+    ]), stop_ns * 1e-9
 
 
-def failed(log_path):
-    """An ngspice run that stopped early or reported an error."""
-    with open(log_path) as handle:
+def seed_deck(text, name):
+    """The same circuit with an operating point alone, written as .ic lines."""
+    circuit = text.split("\n.control", 1)[0]
+    return "\n".join([circuit, ".control", "set num_threads=1", "op", f"wrnodev {name}_seed.txt", ".endc", ".end", ""])
+
+
+def started(text, name):
+    """The deck with every node held at the seed's values for its operating point."""
+    circuit, control = text.split("\n.control", 1)
+    return f"{circuit}\n.include {name}_start.inc\n.control{control}"
+
+
+# ------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------
+
+def seed_trouble(path):
+    """Errors and aborts of the seed run; its fallback is counted, not refused.
+
+    The seed only supplies start values. The loop run holds them with .ic
+    and its own operating point must converge, which check_log enforces.
+    """
+    if not os.path.exists(path):
+        raise MeasureError(f"no ngspice log {path}")
+    with open(path, errors="replace") as handle:
         text = handle.read()
-    for mark in ("Error", "error:", "Transient solution failed", "timestep too small"):
-        if mark in text:
-            return mark
-    return None
+    fallback = 0
+    for line in text.splitlines():
+        for name, pattern in ngspice_log.MARKS:
+            if pattern.search(line):
+                if name != FALLBACK:
+                    raise MeasureError(f"{os.path.basename(path)}: {name}: {line.strip()[:120]}")
+                fallback = 1
+    return fallback
+
+
+def start_lines(path):
+    """The .ic lines of a seed run, checked for count and numbers."""
+    if not os.path.exists(path):
+        raise MeasureError(f"no seed values {path}")
+    lines = []
+    with open(path) as handle:
+        for line in handle:
+            if not line.startswith(".ic"):
+                continue
+            match = re.fullmatch(r"\.ic v\(([^)]+)\) = (\S+)", line.strip())
+            if not match:
+                raise MeasureError(f"{os.path.basename(path)}: garbled line {line.strip()[:80]}")
+            try:
+                float(match.group(2))
+            except ValueError:
+                raise MeasureError(f"{os.path.basename(path)}: {match.group(1)} is not a number")
+            lines.append(line.strip())
+    if len(lines) < SEED_NODES:
+        raise MeasureError(f"{os.path.basename(path)}: {len(lines)} node values, at least {SEED_NODES} expected")
+    return lines
+
+
+def check_run(work, name, table, stop):
+    """Refuse a run whose log shows a failure or whose table stops short."""
+    ngspice_log.check_log(os.path.join(work, f"{name}.log"))
+    ngspice_log.check_table(os.path.join(work, table), stop)
+
+
+# ------------------------------------------------------------------
+# One start
+# ------------------------------------------------------------------
+
+def ngspice(work, name):
+    with open(os.path.join(work, f"{name}.log"), "w") as log:
+        return subprocess.call(["ngspice", "-b", f"{name}.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+
+
+def run_deck(work, name, text, table, stop, seed=True):
+    """One deck, checked by its log and its table's stop time.
+
+    With seed, a first run of the same circuit finds the operating point
+    and the deck holds every node there by .ic, so its own operating point
+    converges directly. At ff the extracted pump fails gmin and source
+    stepping, and ngspice would otherwise fall back to a transient
+    operating point, which check_log refuses. Returns the seed's fallback
+    flag (0 without seed).
+    """
+    os.makedirs(work, exist_ok=True)
+    fallback = 0
+    if seed:
+        with open(os.path.join(work, f"{name}_seed.sp"), "w") as handle:
+            handle.write(seed_deck(text, name))
+        code = ngspice(work, f"{name}_seed")
+        fallback = seed_trouble(os.path.join(work, f"{name}_seed.log"))
+        if code:
+            raise MeasureError(f"{name}_seed: ngspice exit {code}")
+        lines = start_lines(os.path.join(work, f"{name}_seed.txt"))
+        with open(os.path.join(work, f"{name}_start.inc"), "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        text = started(text, name)
+
+    with open(os.path.join(work, f"{name}.sp"), "w") as handle:
+        handle.write(text)
+    code = ngspice(work, name)
+    check_run(work, name, table, stop)
+    if code:
+        raise MeasureError(f"{name}: ngspice exit {code}")
+    return fallback
 
 
 def main():
@@ -69,52 +183,41 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     mhz = round(float(os.environ.get("SIGNOFF_FREF_MHZ", "200")))
-    if (corner, mhz) not in STARTS:
-        print(f"run_loop: no start bands for corner {corner} at {mhz} MHz", file=sys.stderr)
+    if (corner, mhz) not in STARTS or corner not in STEP_CAPS:
+        print(f"run_loop: no start bands or step cap for corner {corner} at {mhz} MHz", file=sys.stderr)
         return 2
 
-    # front end without mismatch at the same frequency, beside the starts
-    front = {}
+    results = {}
 
-    def run_front():
+    def start(name, band, preset, cycles):
+        text, stop = deck(root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                          band, preset, mhz, cycles, STEP_CAPS[corner])
         try:
-            front.update(front_end.zero_charge(root, os.path.join(folder, "front"), os.environ["SIGNOFF_HEADER"],
-                                               os.environ["SIGNOFF_NETLIST"], vdd, 1e-6 / mhz))
-        except loop_figures.MeasureError as error:
-            front["error"] = str(error)
+            results[name] = run_deck(os.path.join(folder, name), "loop", text, "loop.txt", stop)
+        except MeasureError as error:
+            results[name] = error
 
-    front_thread = threading.Thread(target=run_front)
-    front_thread.start()
-
-    runs = {}
+    threads = []
     for name, (band, preset, cycles) in STARTS[(corner, mhz)].items():
-        work = os.path.join(folder, name)
-        os.makedirs(work, exist_ok=True)
-        with open(os.path.join(work, "loop.sp"), "w") as handle:
-            handle.write(deck(root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                              band, preset, mhz, cycles))
-        log = open(os.path.join(work, "run.log"), "w")
-        runs[name] = (subprocess.Popen(["ngspice", "-b", "loop.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT),
-                      log, band, preset)
-
-    front_thread.join()
-    problems = [f"front end: {front['error']}"] if "error" in front or not front else []
-    for name, (process, log, band, preset) in runs.items():
-        code = process.wait()
-        log.close()
-        mark = failed(os.path.join(folder, name, "run.log"))
-        if code or mark:
-            problems.append(f"{name} start: ngspice exit {code}, {mark or 'no error text'}")
+        thread = threading.Thread(target=start, args=(name, band, preset, cycles))
+        thread.start()
+        threads.append(thread)
+    for thread in threads:
+        thread.join()
+    problems = [f"{name} start: {result}" for name, result in results.items() if isinstance(result, MeasureError)]
     if problems:
         print("run_loop: " + "; ".join(problems), file=sys.stderr)
         return 1
 
+    print(f"step_cap_ps = {STEP_CAPS[corner] * 1e12:g}")
     try:
         starts = []
-        for name, (_, _, band, preset) in runs.items():
+        for name, (band, _, _) in STARTS[(corner, mhz)].items():
             figures = loop_figures.start_figures(os.path.join(folder, name, "loop.txt"), vdd)
             print(f"{name}_band = {band}")
-            for key in ("start_delay_ns", "start_error_ps", "hold_error_ps", "final_error_ps", "cycles"):
+            print(f"{name}_seed_fallback = {results[name]}")
+            for key in ("start_delay_ns", "start_error_ps", "hold_error_ps", "cycle_jump_ps", "final_error_ps",
+                        "cycles"):
                 print(f"{name}_{key} = {figures[key]:.4g}")
             if "gain_per_cycle" in figures:
                 print(f"{name}_gain_per_cycle = {figures['gain_per_cycle']:.4g}")
@@ -123,19 +226,7 @@ def main():
             starts.append(figures)
         for key, value in loop_figures.worst(starts).items():
             print(f"{key} = {value:.4g}")
-
-        # loop's settled error against the front end's zero-charge skew
-        gaps = []
-        for name in runs:
-            columns, time_name = loop_figures.read_table(os.path.join(folder, name, "loop.txt"))
-            errors = loop_figures.cycle_errors(columns[time_name], loop_figures.signal(columns, "ck0"),
-                                               loop_figures.signal(columns, "ck16"), vdd / 2)
-            error, _ = spe_figures.settled(errors, loop_figures.HOLD_CYCLES)
-            print(f"{name}_settled_error_ps = {error * 1e12:.4g}")
-            gaps.append(abs(error - front["zero_skew_buffered"]))
-        print(f"fe_zero_skew_ps = {front['zero_skew_buffered'] * 1e12:.4g}")
-        print(f"fe_gap_ps = {max(gaps) * 1e12:.4g}")
-    except loop_figures.MeasureError as error:
+    except MeasureError as error:
         print(f"run_loop: {error}", file=sys.stderr)
         return 1
     return 0

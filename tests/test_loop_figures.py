@@ -124,12 +124,15 @@ def test_duty_known_answer(tmp_path):
 
 
 def test_worst_in_both_orders():
-    low = {"start_error_ps": 600, "hold_error_ps": 4, "lock_asserted": 1, "duty_min_pct": 49, "duty_max_pct": 51}
-    high = {"start_error_ps": 900, "hold_error_ps": 20, "lock_asserted": 0, "duty_min_pct": 47, "duty_max_pct": 52}
+    low = {"start_error_ps": 600, "hold_error_ps": 4, "cycle_jump_ps": 0.5, "lock_asserted": 1,
+           "duty_min_pct": 49, "duty_max_pct": 51}
+    high = {"start_error_ps": 900, "hold_error_ps": 20, "cycle_jump_ps": 3, "lock_asserted": 0,
+            "duty_min_pct": 47, "duty_max_pct": 52}
     for order in ([low, high], [high, low]):
         figures = loop_figures.worst(order)
         assert figures["start_error_ps"] == 600
         assert figures["hold_error_ps"] == 20
+        assert figures["cycle_jump_ps"] == 3
         assert figures["lock_asserted"] == 0
         assert figures["duty_min_pct"] == 47
         assert figures["duty_max_pct"] == 52
@@ -162,6 +165,32 @@ def test_short_run_fails(tmp_path):
         loop_figures.start_figures(str(path), VDD)
 
 
+def test_cycle_jump_known_answer():
+    errors = [1e-12 * value for value in [50, 30] + [3, -4, 2, 5] * 5]
+    assert loop_figures.cycle_jump(errors) == pytest.approx(7e-12)
+    doubled = [2 * error for error in errors]
+    assert loop_figures.cycle_jump(doubled) == pytest.approx(14e-12)
+
+
+def test_cycle_jump_reads_the_hold_window_only():
+    errors = [0.0, 40e-12] + [1e-12] * loop_figures.HOLD_CYCLES
+    assert loop_figures.cycle_jump(errors) == pytest.approx(0.0)
+
+
+def test_cycle_jump_short_fails():
+    with pytest.raises(loop_figures.MeasureError):
+        loop_figures.cycle_jump([1e-12] * (loop_figures.HOLD_CYCLES - 1))
+
+
+def test_cycle_jump_from_table(tmp_path):
+    def swinging(cycle):
+        return PERIOD + 1e-12 * (5 + (8 if cycle % 2 else -8) * (cycle > 10))
+    path = write_table(tmp_path / "a.txt", 40, swinging)
+    assert loop_figures.start_figures(str(path), VDD)["cycle_jump_ps"] == pytest.approx(16, abs=1)
+    flat = write_table(tmp_path / "b.txt", 40, settling(-300, 5, gain=0.5))
+    assert loop_figures.start_figures(str(flat), VDD)["cycle_jump_ps"] < 0.5
+
+
 # ------------------------------------------------------------------
 # Runner
 # ------------------------------------------------------------------
@@ -170,21 +199,97 @@ import run_loop  # noqa: E402
 
 
 def test_deck_carries_band_and_preset(tmp_path):
-    text = run_loop.deck(os.path.join(os.path.dirname(__file__), ".."), "h.spice", "c.spice", 2, "slow", 100, 40)
+    text, stop = run_loop.deck(os.path.join(os.path.dirname(__file__), ".."), "h.spice", "c.spice", 2, "slow", 100, 40,
+                               12.5e-12)
     assert ".param band0_on    = 0" in text and ".param band1_on    = 1" in text
     assert ".param fast_on     = 0" in text and ".param slow_on     = 1" in text
     assert ".param period      = 10n" in text
-    assert f"tran 50p {2 + (run_loop.HOLD_CYCLES + 41) * 10:g}n" in text
+    assert f"tran 12.5p {2 + (run_loop.HOLD_CYCLES + 41) * 10:g}n 0 12.5p" in text
+    assert stop == pytest.approx((2 + (run_loop.HOLD_CYCLES + 41) * 10) * 1e-9)
     assert text.index(".include h.spice") < text.index("dll_core.sp")
-    assert "$ROOT" not in text
+    assert "$ROOT" not in text and "$STEP" not in text
 
 
-def test_error_in_log_is_caught(tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text("Initial Transient Solution\nError: measure failed\n")
-    assert run_loop.failed(str(log))
-    log.write_text("Initial Transient Solution\nNo. of Data Rows : 100\n")
-    assert run_loop.failed(str(log)) is None
+def test_every_corner_has_a_step_cap():
+    for corner, _ in run_loop.STARTS:
+        assert 0 < run_loop.STEP_CAPS[corner] <= 50e-12
+
+
+ABORT = """Initial Transient Solution
+doAnalyses: TRAN:  Timestep too small; time = 2.1234e-07, timestep = 1.25e-19: trouble with node "xdut.vctrl"
+tran simulation(s) aborted
+No. of Data Rows : 4100
+"""
+
+
+def table(path, stop, step=1e-9):
+    rows = "time v(ck0)\n" + "".join(f"{k * step:.6e} 0.9\n" for k in range(int(round(stop / step)) + 1))
+    path.write_text(rows)
+
+
+def test_clean_run_passes(tmp_path):
+    (tmp_path / "loop.log").write_text("Initial Transient Solution\nNo. of Data Rows : 101\n")
+    table(tmp_path / "loop.txt", 100e-9)
+    run_loop.check_run(str(tmp_path), "loop", "loop.txt", 100e-9)
+
+
+def test_aborted_run_is_refused(tmp_path):
+    (tmp_path / "loop.log").write_text(ABORT)
+    table(tmp_path / "loop.txt", 100e-9)
+    with pytest.raises(loop_figures.MeasureError):
+        run_loop.check_run(str(tmp_path), "loop", "loop.txt", 100e-9)
+
+
+def test_truncated_table_is_refused(tmp_path):
+    (tmp_path / "loop.log").write_text("Initial Transient Solution\nNo. of Data Rows : 91\n")
+    table(tmp_path / "loop.txt", 90e-9)
+    with pytest.raises(loop_figures.MeasureError):
+        run_loop.check_run(str(tmp_path), "loop", "loop.txt", 100e-9)
+
+
+def test_fallback_run_is_refused(tmp_path):
+    (tmp_path / "loop.log").write_text("Warning: source stepping failed\nNote: Transient op started\n"
+                                       "Note: Transient op finished successfully\n")
+    table(tmp_path / "loop.txt", 100e-9)
+    with pytest.raises(loop_figures.MeasureError):
+        run_loop.check_run(str(tmp_path), "loop", "loop.txt", 100e-9)
+
+
+def test_seed_counts_fallback_and_refuses_abort(tmp_path):
+    log = tmp_path / "seed.log"
+    log.write_text("Warning: source stepping failed\nnote: transient OP started\n")
+    assert run_loop.seed_trouble(str(log)) == 1
+    log.write_text("Initial Transient Solution\n")
+    assert run_loop.seed_trouble(str(log)) == 0
+    log.write_text(ABORT)
+    with pytest.raises(loop_figures.MeasureError):
+        run_loop.seed_trouble(str(log))
+    with pytest.raises(loop_figures.MeasureError):
+        run_loop.seed_trouble(str(tmp_path / "none.log"))
+
+
+def test_seed_values_read_and_checked(tmp_path):
+    values = tmp_path / "seed.txt"
+    lines = [f".ic v(xdut.n{index}) = {0.01 * index:g}" for index in range(run_loop.SEED_NODES)]
+    values.write_text("* Intermediate Transient Solution\n" + "\n".join(lines) + "\n")
+    assert run_loop.start_lines(str(values)) == lines
+    values.write_text("\n".join(lines[:10]) + "\n")
+    with pytest.raises(loop_figures.MeasureError):
+        run_loop.start_lines(str(values))
+    values.write_text("\n".join(lines[:-1] + [".ic v(xdut.n99) = nan1"]) + "\n")
+    with pytest.raises(loop_figures.MeasureError):
+        run_loop.start_lines(str(values))
+    with pytest.raises(loop_figures.MeasureError):
+        run_loop.start_lines(str(tmp_path / "none.txt"))
+
+
+def test_seed_and_started_decks():
+    text = "title\nx1 a b c\n.control\ntran 1p 1n\n.endc\n.end\n"
+    seed = run_loop.seed_deck(text, "loop")
+    assert "tran" not in seed and "\nop\n" in seed and "wrnodev loop_seed.txt" in seed
+    started = run_loop.started(text, "loop")
+    assert started.index(".include loop_start.inc") < started.index(".control")
+    assert "tran 1p 1n" in started
 
 
 def test_unknown_corner_fails(tmp_path, monkeypatch):
