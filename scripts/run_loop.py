@@ -31,12 +31,14 @@ STARTS = {
 }
 HOLD_CYCLES = 6
 
-# Largest time step at each corner. Halving each cap moved no figure of
-# the bench by 1 ps or more (run-time record, section 2), while at ff a
-# 50 ps cap swings the settled error by about 20 ps from cycle to cycle.
+# Largest time step at each corner, also used by bench gap. A 50 ps cap
+# swings the settled error at ff by about 20 ps from one cycle to the
+# next. Between 25 and 12.5 ps the settled error still moves by about
+# 2 ps at tt and ff, because the pump's charge for pulses under about
+# 100 ps is not proportional to the skew and the loop stalls near lock.
 STEP_CAPS = {
-    "tt_1v80_27c":  50e-12,
-    "ss_1v71_125c": 50e-12,
+    "tt_1v80_27c":  12.5e-12,
+    "ss_1v71_125c": 12.5e-12,
     "ff_1v89_m40c": 12.5e-12,
 }
 
@@ -108,7 +110,8 @@ def seed_trouble(path):
 
 
 def start_lines(path):
-    """The .ic lines of a seed run, checked for count and numbers."""
+    """The .ic lines of a seed run for nodes inside subcircuits, checked
+    for count and numbers."""
     if not os.path.exists(path):
         raise MeasureError(f"no seed values {path}")
     lines = []
@@ -123,7 +126,11 @@ def start_lines(path):
                 float(match.group(2))
             except ValueError:
                 raise MeasureError(f"{os.path.basename(path)}: {match.group(1)} is not a number")
-            lines.append(line.strip())
+            # Bench nodes stay free: sources set them, and an .ic on a
+            # node that only a source and a switch's control see makes
+            # ngspice abort the transient with 'out of memory'.
+            if "." in match.group(1):
+                lines.append(line.strip())
     if len(lines) < SEED_NODES:
         raise MeasureError(f"{os.path.basename(path)}: {len(lines)} node values, at least {SEED_NODES} expected")
     return lines
@@ -140,8 +147,10 @@ def check_run(work, name, table, stop):
 # ------------------------------------------------------------------
 
 def ngspice(work, name):
+    """One batch run in work; ROOT serves the decks' nested includes."""
     with open(os.path.join(work, f"{name}.log"), "w") as log:
-        return subprocess.call(["ngspice", "-b", f"{name}.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+        return subprocess.call(["ngspice", "-b", f"{name}.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT,
+                               env=dict(os.environ, ROOT=os.getcwd()))
 
 
 def run_deck(work, name, text, table, stop, seed=True):

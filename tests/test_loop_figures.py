@@ -271,7 +271,7 @@ def test_seed_counts_fallback_and_refuses_abort(tmp_path):
 def test_seed_values_read_and_checked(tmp_path):
     values = tmp_path / "seed.txt"
     lines = [f".ic v(xdut.n{index}) = {0.01 * index:g}" for index in range(run_loop.SEED_NODES)]
-    values.write_text("* Intermediate Transient Solution\n" + "\n".join(lines) + "\n")
+    values.write_text("* Intermediate Transient Solution\n.ic v(release) = 1\n" + "\n".join(lines) + "\n")
     assert run_loop.start_lines(str(values)) == lines
     values.write_text("\n".join(lines[:10]) + "\n")
     with pytest.raises(loop_figures.MeasureError):
