@@ -19,8 +19,8 @@ from loop_figures import MeasureError
 # cycles). The short start takes a fast preset below 0.8 T where one
 # exists, so lead overrides; the long start takes a slow preset above
 # 1.33 T, so lag overrides. Each run ends once its last 20 cycles are
-# settled. Cut cycle by cycle, the earlier runs of 48 to 64 cycles give
-# the same hold_error_ps within 0.3 ps down to these counts. The
+# settled. Cut cycle by cycle at a 50 ps cap, the earlier runs of 48 to 64
+# cycles gave the same hold_error_ps within 0.3 ps down to these counts. The
 # matched-leg pump closes errors under about 30 ps by a few per cent a
 # cycle, so the long start at tt and the short one at ss run 64 cycles.
 STARTS = {
@@ -31,11 +31,11 @@ STARTS = {
 }
 HOLD_CYCLES = 6
 
-# Largest time step at each corner, also used by bench gap. A 50 ps cap
-# swings the settled error at ff by about 20 ps from one cycle to the
-# next. Between 25 and 12.5 ps the settled error still moves by about
-# 2 ps at tt and ff, because the pump's charge for pulses under about
-# 100 ps is not proportional to the skew and the loop stalls near lock.
+# Largest time step at each corner, also used by bench gap. At ff a 50 ps
+# cap swings the settled error by about 20 ps from one cycle to the next,
+# and halving 12.5 ps moved the settled figures of both starts by under
+# 0.4 ps there. At tt halving 25 ps still moved the settled error by about
+# 2 ps, so 12.5 ps serves at tt and ss too.
 STEP_CAPS = {
     "tt_1v80_27c":  12.5e-12,
     "ss_1v71_125c": 12.5e-12,
