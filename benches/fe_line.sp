@@ -26,26 +26,29 @@ xs17   t16p  t16n  d17p d17n vbp vbn band0 band1 vdd 0 vcdl_cell
 xbuf15 t15p  t15n  ph15 vbn vdd 0 phase_buf
 xbuf16 t16p  t16n  ph0  vbn vdd 0 phase_buf
 
-* Stage 14 stands in for the line ahead of tap 15, so stage 16 is driven
-* by an edge that a stage has shaped from another stage's edge.
-xm_b14p 0 t14p 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_b14n 0 t14n 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Tap 14 is made by a stage from another stage's edge, so stage 16 sees
+* a line edge. Every tap of the path carries the next stage and its phase
+* buffer, and d17 carries stage 18 and a buffer as tap 1 does in spe.sp.
+xbuf14 t14p  t14n  ph14 vbn vdd 0 phase_buf
+xs18   d17p  d17n  d18p d18n vbp vbn band0 band1 vdd 0 vcdl_cell
+xbuf17 d17p  d17n  ph17 vbn vdd 0 phase_buf
 
-* stage 17 outputs, as in vcdl
-xm_ldp 0 d17p 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm_ldn 0 d17n 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm_lbp 0 d17p 0 0 sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_lbn 0 d17n 0 0 sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* detector-side dummies on ph0 and ph15, as in dll_core. ph15 carries
-* them alone, because only its buffer input bears on tap 15.
-xdn0  0   ph0  0   0   sky130_fd_pr__nfet_01v8 w=9.24  l=0.15 ad=2.68 as=2.68 pd=19.1 ps=19.1
-xdp0  vdd ph0  vdd vdd sky130_fd_pr__pfet_01v8 w=6.3   l=0.15 ad=1.83 as=1.83 pd=13.2 ps=13.2
-xdn15 0   ph15 0   0   sky130_fd_pr__nfet_01v8 w=10.66 l=0.15 ad=3.09 as=3.09 pd=21.9 ps=21.9
-xdp15 vdd ph15 vdd vdd sky130_fd_pr__pfet_01v8 w=8.14  l=0.15 ad=2.36 as=2.36 pd=16.9 ps=16.9
-
-* lane load on the delivered phase
+* phase loads: the lane, and a local buffer or its first inverter
 xload0  ph0  vdd 0 lane_load
+xlocal16 ph0 ck16_local vdd 0 local_buf
+xload14 ph14 vdd 0 lane_load
+xload15 ph15 vdd 0 lane_load
+xload17 ph17 vdd 0 lane_load
+xdn14   spare14 ph14 0   0   sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdp14   spare14 ph14 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdn15   spare15 ph15 0   0   sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdp15   spare15 ph15 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdn17   spare17 ph17 0   0   sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdp17   spare17 ph17 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* gates on ck16_local that make up the detector's clock load, as in dll_core
+xbaln   0   ck16_local 0   0   sky130_fd_pr__nfet_01v8 w=9.24 l=0.15 ad=2.68 as=2.68 pd=19.1 ps=19.1
+xbalp   vdd ck16_local vdd vdd sky130_fd_pr__pfet_01v8 w=6.3  l=0.15 ad=1.83 as=1.83 pd=13.2 ps=13.2
 
 * ------------------------------------------------------------------
 * Bias
@@ -53,11 +56,13 @@ xload0  ph0  vdd 0 lane_load
 
 xbias vctrl vbp vbn vdd 0 bias_rep
 
-* The other 12 cells and 14 buffers of the line hang on vbn and vbp.
+* The other 10 cells and 11 buffers of the line hang on vbn and vbp.
 * Their gates are lumped into single wide devices, because only their
-* load on the bias matters here.
-xtails 0   vbn 0   0   sky130_fd_pr__nfet_01v8     w=67   l=0.5  ad=19.4 as=19.4 pd=135 ps=135
-xloads vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26.4 l=0.35 ad=3.83 as=7.66 pd=33  ps=66
+* load on the bias matters here. Stage 18 and buffer 17 stand for the
+* line's own load on tap 16's successor, so they are counted.
+xtails  0   vbn 0   0   sky130_fd_pr__nfet_01v8     w=50   l=0.5  ad=14.5 as=14.5 pd=101 ps=101
+xbtails 0   vbn 0   0   sky130_fd_pr__nfet_01v8     w=66   l=1    ad=19.1 as=19.1 pd=133 ps=133
+xloads  vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22   l=0.35 ad=3.19 as=6.38 pd=27.5 ps=55
 
 * ------------------------------------------------------------------
 * Wire estimates
@@ -73,6 +78,9 @@ cw_t16p  t16p  0 2f
 cw_t16n  t16n  0 2f
 cw_d17p  d17p  0 2f
 cw_d17n  d17n  0 2f
+cw_d18p  d18p  0 2f
+cw_d18n  d18n  0 2f
+cw_ck16_local ck16_local 0 4f
 cw_vbp   vbp   0 30f
 cw_vbn   vbn   0 30f
 cw_band0 band0 0 8f

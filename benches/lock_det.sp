@@ -11,7 +11,8 @@ lock_det testbench
 vdd vdd 0 {vdd}
 
 * ------------------------------------------------------------------
-* Taps placed for each line delay, 1 kohm source impedance
+* Taps placed for each line delay, 1 kohm source impedance. ck0 and
+* ck16 reach the detector through local buffers, as in dll_core.
 * ------------------------------------------------------------------
 
 * D = 0.70 T
@@ -25,7 +26,9 @@ vph10_d0p70    ph10_d0p70_s   0 pulse(0 {vdd} {t0 + 0.4375*T}        {edge} {edg
 rph10_d0p70    ph10_d0p70_s   ph10_d0p70     1k
 vck16_d0p70    ck16_d0p70_s   0 pulse(0 {vdd} {t0 + 0.7*T}           {edge} {edge} {T/2-edge} {T})
 rck16_d0p70    ck16_d0p70_s   ck16_d0p70     1k
-xd0p70 ck0_d0p70 ph2_d0p70 ph6_d0p70 ph10_d0p70 ck16_d0p70 clear lead_d0p70 lag_d0p70 lock_d0p70 early_d0p70 dropped_d0p70 vdd 0 lock_det
+xlocal0_d0p70  ck0_d0p70  ck0_local_d0p70  vdd 0 local_buf
+xlocal16_d0p70 ck16_d0p70 ck16_local_d0p70 vdd 0 local_buf
+xd0p70 ck0_local_d0p70 ph2_d0p70 ph6_d0p70 ph10_d0p70 ck16_local_d0p70 clear lead_d0p70 lag_d0p70 lock_d0p70 early_d0p70 dropped_d0p70 vdd 0 lock_det
 cl_lead_d0p70      lead_d0p70       0 5f
 cl_lag_d0p70       lag_d0p70        0 5f
 cl_lock_d0p70      lock_d0p70       0 5f
@@ -43,7 +46,9 @@ vph10_d0p95    ph10_d0p95_s   0 pulse(0 {vdd} {t0 + 3*T + 0.59375*T} {edge} {edg
 rph10_d0p95    ph10_d0p95_s   ph10_d0p95     1k
 vck16_d0p95    ck16_d0p95_s   0 pulse(0 {vdd} {t0 + 0.95*T}          {edge} {edge} {T/2-edge} {T})
 rck16_d0p95    ck16_d0p95_s   ck16_d0p95     1k
-xd0p95 ck0_d0p95 ph2_d0p95 ph6_d0p95 ph10_d0p95 ck16_d0p95 clear lead_d0p95 lag_d0p95 lock_d0p95 early_d0p95 dropped_d0p95 vdd 0 lock_det
+xlocal0_d0p95  ck0_d0p95  ck0_local_d0p95  vdd 0 local_buf
+xlocal16_d0p95 ck16_d0p95 ck16_local_d0p95 vdd 0 local_buf
+xd0p95 ck0_local_d0p95 ph2_d0p95 ph6_d0p95 ph10_d0p95 ck16_local_d0p95 clear lead_d0p95 lag_d0p95 lock_d0p95 early_d0p95 dropped_d0p95 vdd 0 lock_det
 cl_lead_d0p95      lead_d0p95       0 5f
 cl_lag_d0p95       lag_d0p95        0 5f
 cl_lock_d0p95      lock_d0p95       0 5f
@@ -61,7 +66,9 @@ vph10_d1p20    ph10_d1p20_s   0 pulse(0 {vdd} {t0 + 0.75*T}          {edge} {edg
 rph10_d1p20    ph10_d1p20_s   ph10_d1p20     1k
 vck16_d1p20    ck16_d1p20_s   0 pulse(0 {vdd} {t0 + 0.2*T}           {edge} {edge} {T/2-edge} {T})
 rck16_d1p20    ck16_d1p20_s   ck16_d1p20     1k
-xd1p20 ck0_d1p20 ph2_d1p20 ph6_d1p20 ph10_d1p20 ck16_d1p20 clear lead_d1p20 lag_d1p20 lock_d1p20 early_d1p20 dropped_d1p20 vdd 0 lock_det
+xlocal0_d1p20  ck0_d1p20  ck0_local_d1p20  vdd 0 local_buf
+xlocal16_d1p20 ck16_d1p20 ck16_local_d1p20 vdd 0 local_buf
+xd1p20 ck0_local_d1p20 ph2_d1p20 ph6_d1p20 ph10_d1p20 ck16_local_d1p20 clear lead_d1p20 lag_d1p20 lock_d1p20 early_d1p20 dropped_d1p20 vdd 0 lock_det
 cl_lead_d1p20      lead_d1p20       0 5f
 cl_lag_d1p20       lag_d1p20        0 5f
 cl_lock_d1p20      lock_d1p20       0 5f
@@ -79,7 +86,9 @@ vph10_d1p50    ph10_d1p50_s   0 pulse(0 {vdd} {t0 + 0.9375*T}        {edge} {edg
 rph10_d1p50    ph10_d1p50_s   ph10_d1p50     1k
 vck16_d1p50    ck16_d1p50_s   0 pulse(0 {vdd} {t0 + 0.5*T}           {edge} {edge} {T/2-edge} {T})
 rck16_d1p50    ck16_d1p50_s   ck16_d1p50     1k
-xd1p50 ck0_d1p50 ph2_d1p50 ph6_d1p50 ph10_d1p50 ck16_d1p50 clear lead_d1p50 lag_d1p50 lock_d1p50 early_d1p50 dropped_d1p50 vdd 0 lock_det
+xlocal0_d1p50  ck0_d1p50  ck0_local_d1p50  vdd 0 local_buf
+xlocal16_d1p50 ck16_d1p50 ck16_local_d1p50 vdd 0 local_buf
+xd1p50 ck0_local_d1p50 ph2_d1p50 ph6_d1p50 ph10_d1p50 ck16_local_d1p50 clear lead_d1p50 lag_d1p50 lock_d1p50 early_d1p50 dropped_d1p50 vdd 0 lock_det
 cl_lead_d1p50      lead_d1p50       0 5f
 cl_lag_d1p50       lag_d1p50        0 5f
 cl_lock_d1p50      lock_d1p50       0 5f
@@ -97,7 +106,9 @@ vph10_d2p00    ph10_d2p00_s   0 pulse(0 {vdd} {t0 + 0.25*T}          {edge} {edg
 rph10_d2p00    ph10_d2p00_s   ph10_d2p00     1k
 vck16_d2p00    ck16_d2p00_s   0 pulse(0 {vdd} {t0 + 0*T}             {edge} {edge} {T/2-edge} {T})
 rck16_d2p00    ck16_d2p00_s   ck16_d2p00     1k
-xd2p00 ck0_d2p00 ph2_d2p00 ph6_d2p00 ph10_d2p00 ck16_d2p00 clear lead_d2p00 lag_d2p00 lock_d2p00 early_d2p00 dropped_d2p00 vdd 0 lock_det
+xlocal0_d2p00  ck0_d2p00  ck0_local_d2p00  vdd 0 local_buf
+xlocal16_d2p00 ck16_d2p00 ck16_local_d2p00 vdd 0 local_buf
+xd2p00 ck0_local_d2p00 ph2_d2p00 ph6_d2p00 ph10_d2p00 ck16_local_d2p00 clear lead_d2p00 lag_d2p00 lock_d2p00 early_d2p00 dropped_d2p00 vdd 0 lock_det
 cl_lead_d2p00      lead_d2p00       0 5f
 cl_lag_d2p00       lag_d2p00        0 5f
 cl_lock_d2p00      lock_d2p00       0 5f
@@ -115,7 +126,9 @@ vph10_drop     ph10_drop_s    0 pulse(0 {vdd} {t0 + 0.59375*T}       {edge} {edg
 rph10_drop     ph10_drop_s    ph10_drop      1k
 vck16_drop     ck16_drop_s    0 pulse(0 {vdd} {t0 + 0.95*T}          {edge} {edge} {T/2-edge} {T})
 rck16_drop     ck16_drop_s    ck16_drop      1k
-xdrop ck0_drop ph2_drop ph6_drop ph10_drop ck16_drop clear lead_drop lag_drop lock_drop early_drop dropped_drop vdd 0 lock_det
+xlocal0_drop  ck0_drop  ck0_local_drop  vdd 0 local_buf
+xlocal16_drop ck16_drop ck16_local_drop vdd 0 local_buf
+xdrop ck0_local_drop ph2_drop ph6_drop ph10_drop ck16_local_drop clear lead_drop lag_drop lock_drop early_drop dropped_drop vdd 0 lock_det
 cl_lead_drop       lead_drop        0 5f
 cl_lag_drop        lag_drop         0 5f
 cl_lock_drop       lock_drop        0 5f

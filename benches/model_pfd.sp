@@ -23,6 +23,16 @@ rck16 src16 ck16 500
 cck0  ck0   0 5f
 cck16 ck16  0 5f
 
+* local buffers with lock_det's clock load, as in dll_core
+xlocal0  ck0  ck0_local  vdd 0 local_buf
+xlocal16 ck16 ck16_local vdd 0 local_buf
+xgn0  0   ck0_local  0   0   sky130_fd_pr__nfet_01v8 w=9.66 l=0.15 ad=2.8  as=2.8  pd=19.9 ps=19.9
+xgp0  vdd ck0_local  vdd vdd sky130_fd_pr__pfet_01v8 w=7.14 l=0.15 ad=2.07 as=2.07 pd=14.9 ps=14.9
+xgn16 0   ck16_local 0   0   sky130_fd_pr__nfet_01v8 w=9.66 l=0.15 ad=2.8  as=2.8  pd=19.9 ps=19.9
+xgp16 vdd ck16_local vdd vdd sky130_fd_pr__pfet_01v8 w=7.14 l=0.15 ad=2.07 as=2.07 pd=14.9 ps=14.9
+cw_ck0_local  ck0_local  0 4f
+cw_ck16_local ck16_local 0 4f
+
 * ------------------------------------------------------------------
 * PFD released, loaded by the pump
 * ------------------------------------------------------------------
@@ -30,7 +40,7 @@ cck16 ck16  0 5f
 vlock lock 0 {vdd}
 vlead lead 0 0
 vlag  lag  0 0
-xpfd ck0 ck16 lead lag lock up dn vdd 0 pfd_dyn
+xpfd ck0_local ck16_local lead lag lock up dn vdd 0 pfd_dyn
 cw_up up 0 2f
 cw_dn dn 0 2f
 vctl vctrl 0 {vdd/2}

@@ -27,11 +27,12 @@ xloads vdd  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=39.6 l=0.35 ad=5.76 as=
 * ------------------------------------------------------------------
 * Clock driver and test pair
 * ------------------------------------------------------------------
+* local buffer with lock_det's clock load, as on ck0 and ck16 in dll_core
 .subckt ckdrv in out vdd vss
-xp1  mid  in   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn1  mid  in   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xp2  out  mid  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2  out  mid  vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlocal in out vdd vss local_buf
+xgn    vss out vss vss sky130_fd_pr__nfet_01v8 w=9.66 l=0.15 ad=2.8  as=2.8  pd=19.9 ps=19.9
+xgp    vdd out vdd vdd sky130_fd_pr__pfet_01v8 w=7.14 l=0.15 ad=2.07 as=2.07 pd=14.9 ps=14.9
+cw_out out vss 4f
 .ends ckdrv
 
 .subckt front ckr_src ckf_src lock lead lag vctrl vbn band0 band1 pf ps rail vdd vss

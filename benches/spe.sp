@@ -27,32 +27,24 @@ xs0   refpa refna t0p t0n vbp vbn band0 band1 vdd 0 vcdl_cell
 xs1   t0p   t0n   t1p t1n vbp vbn band0 band1 vdd 0 vcdl_cell
 xbuf0 t0p   t0n   ck0 vbn vdd 0 phase_buf
 
-* tap 1 sees a stage input and a buffer input, as stage 17 does in vcdl
-xm_l1p 0 t1p 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm_l1n 0 t1n 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm_b1p 0 t1p 0 0 sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_b1n 0 t1n 0 0 sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Tap 1 sees stage 2 and its phase buffer, as in the line. Tap 2 ends
+* the path with its wire alone, since it reaches tap 0 only through
+* stage 2's input.
+xs2    t1p t1n t2p t2n vbp vbn band0 band1 vdd 0 vcdl_cell
+xbuf1  t1p t1n ph1 vbn vdd 0 phase_buf
+xload1 ph1 vdd 0 lane_load
+xdn1   spare1 ph1 0   0   sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdp1   spare1 ph1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * lane load replica on ck0, as in dll_core
-rck1   ck0  ck1r sky130_fd_pr__res_generic_m2 w=0.14 l=50
-rck2   ck1r ck2r sky130_fd_pr__res_generic_m2 w=0.14 l=50
-rck3   ck2r ck3r sky130_fd_pr__res_generic_m2 w=0.14 l=50
-cck0   ck0  0 5f
-cck1   ck1r 0 10f
-cck2   ck2r 0 10f
-cck3   ck3r 0 5f
-xckn0  0   ck3r 0   0   sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xckpa0 vdd ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xckpb0 vdd ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xckn1  0   ck3r 0   0   sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xckpa1 vdd ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xckpb1 vdd ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xckn2  0   ck3r 0   0   sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xckpa2 vdd ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xckpb2 vdd ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xckn3  0   ck3r 0   0   sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xckpa3 vdd ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xckpb3 vdd ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload0a ck0 vdd 0 lane_load
+
+* ------------------------------------------------------------------
+* Local clocks, as in dll_core
+* ------------------------------------------------------------------
+
+* ck16's local buffer sits in fe_line.sp with its phase buffer
+xlocal0  ck0 ck0_local  vdd 0 local_buf
 
 * ------------------------------------------------------------------
 * Detector, PFD and pump
@@ -62,8 +54,8 @@ xckpb3 vdd ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * in lock. The PFD's lock input is held high from the start instead of
 * waiting for the guard latches, which is safe because the first ck16
 * edge reaches the PFD together with the first ck0 edge.
-xdet  ck0 0 0 vdd ph0 0 lead lag lock early dropped vdd 0 lock_det
-xpfd  ck0 ph0 lo lo pfd_lock up dn vdd 0 pfd_dyn
+xdet  ck0_local 0 0 vdd ck16_local 0 lead lag lock early dropped vdd 0 lock_det
+xpfd  ck0_local ck16_local lo lo pfd_lock up dn vdd 0 pfd_dyn
 vpfdl pfd_lock_src 0 {vdd}
 rpfdl pfd_lock_src pfd_lock 1k
 rlo   lo 0 1k
@@ -96,4 +88,6 @@ cw_t1p   t1p   0 2f
 cw_t1n   t1n   0 2f
 cw_up    up    0 2f
 cw_dn    dn    0 2f
-cw_ck0   ck0   0 4f
+cw_t2p   t2p   0 2f
+cw_t2n   t2n   0 2f
+cw_ck0_local  ck0_local  0 4f

@@ -34,11 +34,13 @@ xbuf16 t16p t16n ck16 vbn vdd vss phase_buf
 xload0  ck0  vdd vss lane_load
 xload16 ck16 vdd vss lane_load
 
-* detector clock and PFD input on ck0 in dll_core, matched on ck16
-xdn0  vss ck0  vss vss sky130_fd_pr__nfet_01v8 w=10.66 l=0.15 ad=3.09 as=3.09 pd=21.9 ps=21.9
-xdp0  vdd ck0  vdd vdd sky130_fd_pr__pfet_01v8 w=8.14 l=0.15 ad=2.36 as=2.36 pd=16.9 ps=16.9
-xdn16 vss ck16 vss vss sky130_fd_pr__nfet_01v8 w=10.66 l=0.15 ad=3.09 as=3.09 pd=21.9 ps=21.9
-xdp16 vdd ck16 vdd vdd sky130_fd_pr__pfet_01v8 w=8.14 l=0.15 ad=2.36 as=2.36 pd=16.9 ps=16.9
+* local buffers of the detector and PFD on ck0 and ck16, as in dll_core
+xlocal0  ck0  ck0_local  vdd vss local_buf
+xlocal16 ck16 ck16_local vdd vss local_buf
+xgn0  vss ck0_local  vss vss sky130_fd_pr__nfet_01v8 w=9.66 l=0.15 ad=2.8  as=2.8  pd=19.9 ps=19.9
+xgp0  vdd ck0_local  vdd vdd sky130_fd_pr__pfet_01v8 w=7.14 l=0.15 ad=2.07 as=2.07 pd=14.9 ps=14.9
+xgn16 vss ck16_local vss vss sky130_fd_pr__nfet_01v8 w=9.66 l=0.15 ad=2.8  as=2.8  pd=19.9 ps=19.9
+xgp16 vdd ck16_local vdd vdd sky130_fd_pr__pfet_01v8 w=7.14 l=0.15 ad=2.07 as=2.07 pd=14.9 ps=14.9
 cph1  ph1  vss 5f
 cph2  ph2  vss 5f
 cph3  ph3  vss 5f

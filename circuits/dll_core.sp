@@ -47,8 +47,8 @@ xbuf16 t16p t16n ph0 vbn vdd vss phase_buf
 * Detector, PFD, pump, bias
 * ------------------------------------------------------------------
 
-xdet   ck0 ph2 ph6 ph10 ph0 clear lead lag lock early dropped vdd vss lock_det
-xpfd   ck0 ph0 lead lag lock up dn vdd vss pfd_dyn
+xdet   ck0_local ph2 ph6 ph10 ck16_local clear lead lag lock early dropped vdd vss lock_det
+xpfd   ck0_local ck16_local lead lag lock up dn vdd vss pfd_dyn
 xpump  up dn vctrl vbn band0 band1 preset_fast preset_slow rail vdd vss cp_sb
 xbias  vctrl vbp vbn vdd vss bias_rep
 
@@ -76,58 +76,67 @@ cck0   ck0  vss  5f                                          $ met2 estimate, 0.
 cck1   ck1r vss  10f                                         $ met2 estimate
 cck2   ck2r vss  10f                                         $ met2 estimate
 cck3   ck3r vss  5f                                          $ met2 estimate
-xckn0  vss  ck3r vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ sampler clock nfet
-xckpa0 vdd  ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ sampler clock pfet
-xckpb0 vdd  ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ sampler clock pfet
-xckn1  vss  ck3r vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ sampler clock nfet
-xckpa1 vdd  ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ sampler clock pfet
-xckpb1 vdd  ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ sampler clock pfet
-xckn2  vss  ck3r vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ sampler clock nfet
-xckpa2 vdd  ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ sampler clock pfet
-xckpb2 vdd  ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ sampler clock pfet
-xckn3  vss  ck3r vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ sampler clock nfet
-xckpa3 vdd  ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ sampler clock pfet
-xckpb3 vdd  ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ sampler clock pfet
+xckn0  vss  ck3r vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ sampler clock nfet
+xckpa0 vdd  ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ sampler clock pfet
+xckpb0 vdd  ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ sampler clock pfet
+xckn1  vss  ck3r vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ sampler clock nfet
+xckpa1 vdd  ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ sampler clock pfet
+xckpb1 vdd  ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ sampler clock pfet
+xckn2  vss  ck3r vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ sampler clock nfet
+xckpa2 vdd  ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ sampler clock pfet
+xckpb2 vdd  ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ sampler clock pfet
+xckn3  vss  ck3r vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ sampler clock nfet
+xckpa3 vdd  ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ sampler clock pfet
+xckpb3 vdd  ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ sampler clock pfet
 
 * ------------------------------------------------------------------
-* Detector-side dummies
+* Local clocks of the detector and PFD
 * ------------------------------------------------------------------
 
-* ck0 carries the lock_det clock (nfet 9.66 um, pfet 7.14 um) and the PFD
-* input (1 um each). Every other buffer gets dummy gates up to that load,
-* less what its own detector and PFD inputs already present.
-xdn0  vss ph0  vss vss sky130_fd_pr__nfet_01v8 w=9.24 l=0.15 ad=2.68 as=2.68 pd=19.1 ps=19.1   $ ck0 load less own inputs
-xdp0  vdd ph0  vdd vdd sky130_fd_pr__pfet_01v8 w=6.3 l=0.15 ad=1.83 as=1.83 pd=13.2 ps=13.2   $ ck0 load less own inputs
-xdn1  vss ph1  vss vss sky130_fd_pr__nfet_01v8 w=10.66 l=0.15 ad=3.09 as=3.09 pd=21.9 ps=21.9   $ ck0 load less own inputs
-xdp1  vdd ph1  vdd vdd sky130_fd_pr__pfet_01v8 w=8.14 l=0.15 ad=2.36 as=2.36 pd=16.9 ps=16.9   $ ck0 load less own inputs
-xdn2  vss ph2  vss vss sky130_fd_pr__nfet_01v8 w=10.24 l=0.15 ad=2.97 as=2.97 pd=21.1 ps=21.1   $ ck0 load less own inputs
-xdp2  vdd ph2  vdd vdd sky130_fd_pr__pfet_01v8 w=7.3 l=0.15 ad=2.12 as=2.12 pd=15.2 ps=15.2   $ ck0 load less own inputs
-xdn3  vss ph3  vss vss sky130_fd_pr__nfet_01v8 w=10.66 l=0.15 ad=3.09 as=3.09 pd=21.9 ps=21.9   $ ck0 load less own inputs
-xdp3  vdd ph3  vdd vdd sky130_fd_pr__pfet_01v8 w=8.14 l=0.15 ad=2.36 as=2.36 pd=16.9 ps=16.9   $ ck0 load less own inputs
-xdn4  vss ph4  vss vss sky130_fd_pr__nfet_01v8 w=10.66 l=0.15 ad=3.09 as=3.09 pd=21.9 ps=21.9   $ ck0 load less own inputs
-xdp4  vdd ph4  vdd vdd sky130_fd_pr__pfet_01v8 w=8.14 l=0.15 ad=2.36 as=2.36 pd=16.9 ps=16.9   $ ck0 load less own inputs
-xdn5  vss ph5  vss vss sky130_fd_pr__nfet_01v8 w=10.66 l=0.15 ad=3.09 as=3.09 pd=21.9 ps=21.9   $ ck0 load less own inputs
-xdp5  vdd ph5  vdd vdd sky130_fd_pr__pfet_01v8 w=8.14 l=0.15 ad=2.36 as=2.36 pd=16.9 ps=16.9   $ ck0 load less own inputs
-xdn6  vss ph6  vss vss sky130_fd_pr__nfet_01v8 w=10.24 l=0.15 ad=2.97 as=2.97 pd=21.1 ps=21.1   $ ck0 load less own inputs
-xdp6  vdd ph6  vdd vdd sky130_fd_pr__pfet_01v8 w=7.3 l=0.15 ad=2.12 as=2.12 pd=15.2 ps=15.2   $ ck0 load less own inputs
-xdn7  vss ph7  vss vss sky130_fd_pr__nfet_01v8 w=10.66 l=0.15 ad=3.09 as=3.09 pd=21.9 ps=21.9   $ ck0 load less own inputs
-xdp7  vdd ph7  vdd vdd sky130_fd_pr__pfet_01v8 w=8.14 l=0.15 ad=2.36 as=2.36 pd=16.9 ps=16.9   $ ck0 load less own inputs
-xdn8  vss ph8  vss vss sky130_fd_pr__nfet_01v8 w=10.66 l=0.15 ad=3.09 as=3.09 pd=21.9 ps=21.9   $ ck0 load less own inputs
-xdp8  vdd ph8  vdd vdd sky130_fd_pr__pfet_01v8 w=8.14 l=0.15 ad=2.36 as=2.36 pd=16.9 ps=16.9   $ ck0 load less own inputs
-xdn9  vss ph9  vss vss sky130_fd_pr__nfet_01v8 w=10.66 l=0.15 ad=3.09 as=3.09 pd=21.9 ps=21.9   $ ck0 load less own inputs
-xdp9  vdd ph9  vdd vdd sky130_fd_pr__pfet_01v8 w=8.14 l=0.15 ad=2.36 as=2.36 pd=16.9 ps=16.9   $ ck0 load less own inputs
-xdn10 vss ph10 vss vss sky130_fd_pr__nfet_01v8 w=10.24 l=0.15 ad=2.97 as=2.97 pd=21.1 ps=21.1   $ ck0 load less own inputs
-xdp10 vdd ph10 vdd vdd sky130_fd_pr__pfet_01v8 w=7.3 l=0.15 ad=2.12 as=2.12 pd=15.2 ps=15.2   $ ck0 load less own inputs
-xdn11 vss ph11 vss vss sky130_fd_pr__nfet_01v8 w=10.66 l=0.15 ad=3.09 as=3.09 pd=21.9 ps=21.9   $ ck0 load less own inputs
-xdp11 vdd ph11 vdd vdd sky130_fd_pr__pfet_01v8 w=8.14 l=0.15 ad=2.36 as=2.36 pd=16.9 ps=16.9   $ ck0 load less own inputs
-xdn12 vss ph12 vss vss sky130_fd_pr__nfet_01v8 w=10.66 l=0.15 ad=3.09 as=3.09 pd=21.9 ps=21.9   $ ck0 load less own inputs
-xdp12 vdd ph12 vdd vdd sky130_fd_pr__pfet_01v8 w=8.14 l=0.15 ad=2.36 as=2.36 pd=16.9 ps=16.9   $ ck0 load less own inputs
-xdn13 vss ph13 vss vss sky130_fd_pr__nfet_01v8 w=10.66 l=0.15 ad=3.09 as=3.09 pd=21.9 ps=21.9   $ ck0 load less own inputs
-xdp13 vdd ph13 vdd vdd sky130_fd_pr__pfet_01v8 w=8.14 l=0.15 ad=2.36 as=2.36 pd=16.9 ps=16.9   $ ck0 load less own inputs
-xdn14 vss ph14 vss vss sky130_fd_pr__nfet_01v8 w=10.66 l=0.15 ad=3.09 as=3.09 pd=21.9 ps=21.9   $ ck0 load less own inputs
-xdp14 vdd ph14 vdd vdd sky130_fd_pr__pfet_01v8 w=8.14 l=0.15 ad=2.36 as=2.36 pd=16.9 ps=16.9   $ ck0 load less own inputs
-xdn15 vss ph15 vss vss sky130_fd_pr__nfet_01v8 w=10.66 l=0.15 ad=3.09 as=3.09 pd=21.9 ps=21.9   $ ck0 load less own inputs
-xdp15 vdd ph15 vdd vdd sky130_fd_pr__pfet_01v8 w=8.14 l=0.15 ad=2.36 as=2.36 pd=16.9 ps=16.9   $ ck0 load less own inputs
+* ck0 and ck16 each reach lock_det and pfd_dyn through one local buffer
+* beside their phase buffers. Every other phase carries a copy of that
+* buffer's first inverter, so all 17 phase buffers see the same load.
+xlocal0  ck0 ck0_local  vdd vss local_buf
+xlocal16 ph0 ck16_local vdd vss local_buf
+
+* first inverter of local_buf on ph1 to ph15
+xdn1  spare1  ph1  vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdp1  spare1  ph1  vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdn2  spare2  ph2  vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdp2  spare2  ph2  vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdn3  spare3  ph3  vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdp3  spare3  ph3  vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdn4  spare4  ph4  vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdp4  spare4  ph4  vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdn5  spare5  ph5  vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdp5  spare5  ph5  vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdn6  spare6  ph6  vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdp6  spare6  ph6  vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdn7  spare7  ph7  vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdp7  spare7  ph7  vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdn8  spare8  ph8  vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdp8  spare8  ph8  vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdn9  spare9  ph9  vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdp9  spare9  ph9  vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdn10 spare10 ph10 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdp10 spare10 ph10 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdn11 spare11 ph11 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdp11 spare11 ph11 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdn12 spare12 ph12 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdp12 spare12 ph12 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdn13 spare13 ph13 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdp13 spare13 ph13 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdn14 spare14 ph14 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdp14 spare14 ph14 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdn15 spare15 ph15 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdp15 spare15 ph15 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* ck0_local clocks the detector's latches (nfet 9.66 um, pfet 7.14 um),
+* where ck16_local meets one latch input (nfet 0.42 um, pfet 0.84 um).
+* Gates on ck16_local make up the difference, so both local buffers
+* carry the same load into the PFD.
+xbaln vss ck16_local vss vss sky130_fd_pr__nfet_01v8 w=9.24 l=0.15 ad=2.68 as=2.68 pd=19.1 ps=19.1   $ detector clock less its ck16 input
+xbalp vdd ck16_local vdd vdd sky130_fd_pr__pfet_01v8 w=6.3  l=0.15 ad=1.83 as=1.83 pd=13.2 ps=13.2   $ detector clock less its ck16 input
 
 * ------------------------------------------------------------------
 * Wire estimates
@@ -141,6 +150,7 @@ cw_vbp   vbp   vss 20f  $ runs along all 18 cells
 cw_vbn   vbn   vss 20f  $ runs along all 18 cells
 cw_up    up    vss 2f
 cw_dn    dn    vss 2f
-cw_ck0   ck0   vss 4f
+cw_ck0_local  ck0_local  vss 4f   $ to the detector and PFD
+cw_ck16_local ck16_local vss 4f   $ same route length as ck0_local
 
 .ends dll_core
