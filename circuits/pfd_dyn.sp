@@ -19,16 +19,16 @@ xn2r  br     ckref  tr   vss  sky130_fd_pr__nfet_01v8 w=8   l=0.15 ad=2.32  as=2
 xn3r  tr     ar     vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ evaluate, series with xn2r
 
 * up = not br or lag
-xp4r  up     br     vdd  vdd  sky130_fd_pr__pfet_01v8 w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ up rise into the pump driver
-xp5r  up     lag_n  vdd  vdd  sky130_fd_pr__pfet_01v8 w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ as xp4r
-xn4r  up     br     ur   vss  sky130_fd_pr__nfet_01v8 w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ up fall, stack of two
-xn5r  ur     lag_n  vss  vss  sky130_fd_pr__nfet_01v8 w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ as xn4r
+xp4r  up     br     vdd  vdd  sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ up rise into the pump driver
+xp5r  up     lag_n  vdd  vdd  sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ as xp4r
+xn4r  up     br     ur   vss  sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ up fall, stack of two
+xn5r  ur     lag_n  vss  vss  sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ as xn4r
 xp6r  lag_n  lag    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ static override input
 xn6r  lag_n  lag    vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ static override input
 
 * reset share: pull-up br then bf, pull-down br gated by lock
-xp8r  nr     br     vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18  ps=6.18  $ sets the reset overlap with xp8f
-xp9r  rst    bf     nr   vdd  sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18  ps=6.18  $ series with xp8r
+xp8r  nr     br     vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58  ps=5.58  $ sets the reset overlap with xp8f
+xp9r  rst    bf     nr   vdd  sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58  ps=5.58  $ series with xp8r
 xp14r rst    lock   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ holds reset while lock is low
 xn8r  rst    br     xr   vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ ends reset, untimed
 xn14r xr     lock   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ series with xn8r
@@ -45,16 +45,16 @@ xn2f  bf     ckfb   tf   vss  sky130_fd_pr__nfet_01v8 w=8   l=0.15 ad=2.32  as=2
 xn3f  tf     af     vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ as xn3r
 
 * dn = not bf or lead
-xp4f  dn     bf     vdd  vdd  sky130_fd_pr__pfet_01v8 w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ as xp4r
-xp5f  dn     lead_n vdd  vdd  sky130_fd_pr__pfet_01v8 w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ as xp5r
-xn4f  dn     bf     uf   vss  sky130_fd_pr__nfet_01v8 w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ as xn4r
-xn5f  uf     lead_n vss  vss  sky130_fd_pr__nfet_01v8 w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ as xn5r
+xp4f  dn     bf     vdd  vdd  sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ as xp4r
+xp5f  dn     lead_n vdd  vdd  sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ as xp5r
+xn4f  dn     bf     uf   vss  sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ as xn4r
+xn5f  uf     lead_n vss  vss  sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ as xn5r
 xp6f  lead_n lead   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ as xp6r
 xn6f  lead_n lead   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ as xn6r
 
 * reset share: pull-up bf then br, pull-down bf gated by lock
-xp8f  nf     bf     vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18  ps=6.18  $ as xp8r
-xp9f  rst    br     nf   vdd  sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18  ps=6.18  $ as xp9r
+xp8f  nf     bf     vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58  ps=5.58  $ as xp8r
+xp9f  rst    br     nf   vdd  sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58  ps=5.58  $ as xp9r
 xp14f rst    lock   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ as xp14r
 xn8f  rst    bf     xf   vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ as xn8r
 xn14f xf     lock   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ as xn14r

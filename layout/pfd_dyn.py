@@ -27,14 +27,14 @@ CELL = "pfd_dyn"
 # Generic nets: ck clock input, a precharge node, b evaluate node, o
 # output, ov and ovn override and its inverse, other the other half's b.
 COLUMNS = [
-    ("other", 2.8, 0),      # 1 xp9
-    ("b",     2.8, 2),      # 2 xp8  xn8
+    ("other", 2.5, 0),      # 1 xp9
+    ("b",     2.5, 2),      # 2 xp8  xn8
     ("lock",  1,   2),      # 3 xp14 xn14
     ("rst",   1,   6),      # 4 xp2  xn1
     ("ck",    1,   8),      # 5 xp1  xn2
     ("a",     12,  8),      # 6 xp3  xn3
-    ("b",     6,   6),      # 7 xp4  xn4
-    ("ovn",   6,   6),      # 8 xp5  xn5
+    ("b",     3,   3),      # 7 xp4  xn4
+    ("ovn",   3,   3),      # 8 xp5  xn5
     ("ov",    1,   0.5),    # 9 xp6  xn6
 ]
 
