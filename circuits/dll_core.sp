@@ -76,18 +76,18 @@ cck0   ck0  vss  5f                                          $ met2 estimate, 0.
 cck1   ck1r vss  10f                                         $ met2 estimate
 cck2   ck2r vss  10f                                         $ met2 estimate
 cck3   ck3r vss  5f                                          $ met2 estimate
-xckn0  vss  ck3r vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ sampler clock nfet
-xckpa0 vdd  ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ sampler clock pfet
-xckpb0 vdd  ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ sampler clock pfet
-xckn1  vss  ck3r vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ sampler clock nfet
-xckpa1 vdd  ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ sampler clock pfet
-xckpb1 vdd  ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ sampler clock pfet
-xckn2  vss  ck3r vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ sampler clock nfet
-xckpa2 vdd  ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ sampler clock pfet
-xckpb2 vdd  ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ sampler clock pfet
-xckn3  vss  ck3r vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ sampler clock nfet
-xckpa3 vdd  ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ sampler clock pfet
-xckpb3 vdd  ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ sampler clock pfet
+xckn0  vss  ck3r vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ sampler clock nfet
+xckpa0 vdd  ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ sampler clock pfet
+xckpb0 vdd  ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ sampler clock pfet
+xckn1  vss  ck3r vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ sampler clock nfet
+xckpa1 vdd  ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ sampler clock pfet
+xckpb1 vdd  ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ sampler clock pfet
+xckn2  vss  ck3r vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ sampler clock nfet
+xckpa2 vdd  ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ sampler clock pfet
+xckpb2 vdd  ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ sampler clock pfet
+xckn3  vss  ck3r vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ sampler clock nfet
+xckpa3 vdd  ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ sampler clock pfet
+xckpb3 vdd  ck3r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ sampler clock pfet
 
 * ------------------------------------------------------------------
 * Local clocks of the detector and PFD
