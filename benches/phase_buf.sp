@@ -94,19 +94,20 @@ xg3p  vdd ph3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 * Buffers under test on tap 2, each with its own supply branch
 * ------------------------------------------------------------------
 
-* Each output carries a lane load and the detector-side dummy gates
-* that dll_core puts on every phase but ck0.
+* Each output carries a lane load and the dummy that dll_core puts on
+* every phase but ck0 and ph0, the first inverter of local_buf. The dummy
+* runs from vdd, so vsa and vsb carry the buffers' current alone.
 vsa   vdd vdd_a 0
 xbufa t2p t2n out_a vbn vdd_a 0 phase_buf
 xlda  out_a vdd_a 0 lane_load
-xdna  0     out_a 0     0     sky130_fd_pr__nfet_01v8 w=10.66 l=0.15 ad=3.09 as=3.09 pd=21.9 ps=21.9
-xdpa  vdd_a out_a vdd_a vdd_a sky130_fd_pr__pfet_01v8 w=8.14  l=0.15 ad=2.36 as=2.36 pd=16.9 ps=16.9
+xdna  spare_a out_a 0   0   sky130_fd_pr__nfet_01v8 w=5  l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdpa  spare_a out_a vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9  as=2.9  pd=20.58 ps=20.58
 
 vsb   vdd vdd_b 0
 xbufb t2p t2n out_b vbn vdd_b 0 phase_buf
 xldb  out_b vdd_b 0 lane_load
-xdnb  0     out_b 0     0     sky130_fd_pr__nfet_01v8 w=10.66 l=0.15 ad=3.09 as=3.09 pd=21.9 ps=21.9
-xdpb  vdd_b out_b vdd_b vdd_b sky130_fd_pr__pfet_01v8 w=8.14  l=0.15 ad=2.36 as=2.36 pd=16.9 ps=16.9
+xdnb  spare_b out_b 0   0   sky130_fd_pr__nfet_01v8 w=5  l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdpb  spare_b out_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9  as=2.9  pd=20.58 ps=20.58
 
 * probes 50 mV either side of tap 2's crossing, for its slope
 vplo  t2n t2n_lo 0.05
