@@ -403,13 +403,15 @@ DRIVER = {
     "comp_out": (6.0, 3.0),
     "latch":   (1.2,  0.6),
 }
+# Output stages by side, skewed as in the schematic
+OUTPUT = {"up": (6.0, 1.5), "dn": (3.0, 4.5)}
 FINGERS = {"input": 2, "comp": 2, "pass": 1, "true": 2, "comp_out": 2, "latch": 1}
 SWITCH_P = (0.5, 0.35)       # W, L of the pfet pair, lvt
 SWITCH_N = (0.5, 0.15)       # W, L of the nfet pair, lvt
 
 
-def stage(name, gate):
-    wp, wn = DRIVER[name]
+def stage(name, gate, side=None):
+    wp, wn = OUTPUT[side] if name in ("true", "comp_out") else DRIVER[name]
     count = FINGERS[name]
     return [(P(gate, wp / count), N(gate, wn / count)) for _ in range(count)]
 
@@ -427,10 +429,10 @@ def cluster(side, nets):
     columns = (stage("input", inp)
                + [(P("vss", DRIVER["pass"][0]), None), (None, N("vdd", DRIVER["pass"][1]))]
                + stage("comp", mid)
-               + stage("true", pout)
+               + stage("true", pout, side)
                + [(P(c, DRIVER["latch"][0]), N(c, DRIVER["latch"][1])),
                   (P(t, DRIVER["latch"][0]), N(t, DRIVER["latch"][1]))]
-               + stage("comp_out", comp)
+               + stage("comp_out", comp, side)
                + [(P(t, wp, lp, True), N(t, wn, ln, True)),
                   (P(c, wp, lp, True), N(c, wn, ln, True))])
     pa, pm, pb = nets["p_pair"]
