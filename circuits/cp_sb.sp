@@ -154,8 +154,9 @@ xnde2  de       free        vss    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.1
 * The output stages are skewed in opposite senses, up's with a weak
 * pull-down and dn's with a weak pull-up. With equal stages the
 * extracted pump lost source charge at the fast preset, 17.6 ps at tt in
-* band 3, and the skew moves the four switch edges against each other
-* until the fast and slow presets err about equally.
+* band 3. A weaker up pull-down moves the slow preset's error down more
+* than the fast one's, and a weaker dn pull-up moves both up, so the
+* two set the fast and slow presets' errors about equal.
 
 * up
 xpui   ui       up          vdd    vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15  ad=1.74  as=1.74  pd=12.6 ps=12.6 $ input inverter, drives both paths and their wire
@@ -165,9 +166,9 @@ xnua1  ua1      ui          vss    vss  sky130_fd_pr__nfet_01v8     w=3     l=0.
 xnub0  ui       vdd         ub1    vss  sky130_fd_pr__nfet_01v8     w=1.5   l=0.15  ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pass gate, stands in for one inverter delay
 xpub0  ui       vss         ub1    vdd  sky130_fd_pr__pfet_01v8     w=3     l=0.15  ad=0.87  as=0.87  pd=6.58 ps=6.58 $ pass gate
 xput   up_t     ub1         vdd    vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15  ad=1.74  as=1.74  pd=12.6 ps=12.6 $ sharp rising edge on the switch gates and their wire
-xnut   up_t     ub1         vss    vss  sky130_fd_pr__nfet_01v8     w=1.5   l=0.15  ad=0.435 as=0.435 pd=3.58 ps=3.58 $ a quarter of xput, sized on the extracted pump at tt
+xnut   up_t     ub1         vss    vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15  ad=0.29  as=0.29  pd=2.58 ps=2.58 $ a sixth of xput, sized on the extracted pump at every corner
 xpuc   up_c     ua1         vdd    vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15  ad=1.74  as=1.74  pd=12.6 ps=12.6 $ as xput
-xnuc   up_c     ua1         vss    vss  sky130_fd_pr__nfet_01v8     w=1.5   l=0.15  ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xnut
+xnuc   up_c     ua1         vss    vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15  ad=0.29  as=0.29  pd=2.58 ps=2.58 $ as xnut
 xpuk1  up_t     up_c        vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.2   l=0.15  ad=0.348 as=0.348 pd=2.98 ps=2.98 $ latch, a fifth of the output stage, aligns the crossing
 xnuk1  up_t     up_c        vss    vss  sky130_fd_pr__nfet_01v8     w=0.6   l=0.15  ad=0.174 as=0.174 pd=1.78 ps=1.78 $ latch
 xpuk2  up_c     up_t        vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.2   l=0.15  ad=0.348 as=0.348 pd=2.98 ps=2.98 $ latch
@@ -180,7 +181,7 @@ xpdn1  da1      di          vdd    vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.
 xndn1  da1      di          vss    vss  sky130_fd_pr__nfet_01v8     w=3     l=0.15  ad=0.87  as=0.87  pd=6.58 ps=6.58 $ as xnua1
 xndb0  di       vdd         db1    vss  sky130_fd_pr__nfet_01v8     w=1.5   l=0.15  ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xnub0
 xpdb0  di       vss         db1    vdd  sky130_fd_pr__pfet_01v8     w=3     l=0.15  ad=0.87  as=0.87  pd=6.58 ps=6.58 $ as xpub0
-xpdt   dn_t     db1         vdd    vdd  sky130_fd_pr__pfet_01v8     w=3     l=0.15  ad=0.87  as=0.87  pd=6.58 ps=6.58 $ two thirds of xndt, sized on the extracted pump at tt
+xpdt   dn_t     db1         vdd    vdd  sky130_fd_pr__pfet_01v8     w=3     l=0.15  ad=0.87  as=0.87  pd=6.58 ps=6.58 $ two thirds of xndt, sized on the extracted pump at every corner
 xndt   dn_t     db1         vss    vss  sky130_fd_pr__nfet_01v8     w=4.5   l=0.15  ad=1.3   as=1.3   pd=9.58 ps=9.58 $ sharp falling edge on the switch gates and their wire
 xpdc   dn_c     da1         vdd    vdd  sky130_fd_pr__pfet_01v8     w=3     l=0.15  ad=0.87  as=0.87  pd=6.58 ps=6.58 $ as xpdt
 xndc   dn_c     da1         vss    vss  sky130_fd_pr__nfet_01v8     w=4.5   l=0.15  ad=1.3   as=1.3   pd=9.58 ps=9.58 $ as xndt

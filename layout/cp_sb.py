@@ -404,7 +404,7 @@ DRIVER = {
     "latch":   (1.2,  0.6),
 }
 # Output stages by side, skewed as in the schematic
-OUTPUT = {"up": (6.0, 1.5), "dn": (3.0, 4.5)}
+OUTPUT = {"up": (6.0, 1.0), "dn": (3.0, 4.5)}
 FINGERS = {"input": 2, "comp": 2, "pass": 1, "true": 2, "comp_out": 2, "latch": 1}
 SWITCH_P = (0.5, 0.35)       # W, L of the pfet pair, lvt
 SWITCH_N = (0.5, 0.15)       # W, L of the nfet pair, lvt
