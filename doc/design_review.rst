@@ -348,3 +348,261 @@ table below lists both.
        logic bench cases cal_fail_too_fast, cal_fail_too_slow and
        cal_fail_gap, with the model's band ends moved by their own
        parameter files.
+
+5. Review of the drawn blocks and of the changed plan
+=====================================================
+
+The tree with pfd_dyn and bias_rep drawn was read again with every corner
+run (R17 to R29), the plan changed by those findings was read for faults
+(R30 to R35), and the tree with cp_sb drawn was read against a clean-clone
+CI run (R36 to R41). The table below lists the findings, the fix taken and
+the test or run that covers each. A row that says "open" is held on the
+pending list with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R17
+     - On the drawn cp_sb at tt the complement driver outputs dipped only to
+       0.78 V (up_c) and 1.61 V (dn_c) in the 161 ps reset overlap, so the
+       dn switch never conducted and pump_charge printed no offset.
+     - blocker
+     - Stronger output stages with their latch at about a fifth, skewed
+       against each other (up p 6 um n 1 um, dn p 3 um n 4.5 um) to cancel
+       most of the drawn pump's fixed charge, gating out of the pulse path
+       and W 0.5 um steering switches. The switch-gate edges are 55, 72 and
+       45 ps on the extraction (tt, ss, ff), near a third of the detector's
+       pulse (design failures sections 18.5 and 18.12).
+     - pump_charge on the extraction at every corner, band and preset,
+       driven by the extracted pfd_dyn (shares 0.83 and more), and make
+       driver_study with 0 and 8 fF on the schematic. pump_offset still
+       misses at 7.8, 6.8 and 11.0 ps (cp_sb pending row).
+   * - R18
+     - layout/cp_sb.py read the schematic, packed tracks and searched met3
+       columns, so driver nodes carried 2.4 to 4.5 fF and the up and dn
+       drivers were wired differently (about 2 fC an edge into ps).
+     - blocker
+     - Only in part. The drawing reads no netlist and the dn cluster is the
+       up cluster's function mirrored, with twins within 3 %, but its
+       strip columns are still placed from computed gaps (pending row
+       cp_sb:layout_script).
+     - DRC and LVS of cp_sb's configuration, and make twins (every up-side
+       driver node within 3 % of its dn twin).
+   * - R19
+     - The folded phase buffer's mirrors slew and set its offset, and a W
+       1.5 um pair alone gives about 9.5 ps a buffer at the measured tap
+       slope of 0.75 mV/ps, so the 6 ps buffer row can't be met.
+     - major
+     - Eleven poly-loaded first stages within 55 uA read worse than the
+       folded buffer (design failures section 18.3). The folded buffer
+       keeps its topology with a W 2.4 um pair, a W 9 um tail and
+       lighter cross-coupled loads (section 18.4), at about 133 uA
+       with its lane load.
+     - Bench phase_buf with 8 seeds at every corner at 100 and 200 MHz, make
+       buffer_split at ss, and bench bands at every corner.
+       buffer_skew stays pending.
+   * - R20
+     - spe printed the front end's zero-charge skew and a ripple bound,
+       while the loop started from its presets settled 7 to 16 ps away
+       from it and no loop ran at 100 MHz in CI.
+     - major
+     - The figure held at 30 ps is the seed's front-end offset (bench spe)
+       plus the loop's gap from a run started near lock at the same
+       frequency (bench gap), summed by the goal
+       static_error_with_gap_ps.
+     - Bench gap at 100 and 200 MHz at every corner (rows fe_gap 5 ps and
+       fe_gap_200 2 ps), and a unit test in which the two offsets add
+       with both signs.
+   * - R21
+     - Without mismatch the front end read 10.9 ps (tt) and 13.8 ps (ss):
+       ck0 carried a 4 fF wire estimate and lock_det's dynamic clocks
+       against plain gate dummies on ph0.
+     - major
+     - ck0 and ck16 reach lock_det and pfd_dyn through one non-inverting
+       local buffer each (local_buf), every other phase carries its
+       first inverter as the dummy, balancing gates on ck16_local make
+       up lock_det's clock load, and both local clocks carry equal
+       wire.
+     - Bench spe without mismatch at every corner at 100 and 200 MHz, with
+       each change's share in design failures section 18.11 (-6.4 to
+       4.1 ps, against 3.1 to 13.0 ps before).
+   * - R22
+     - The line moves 0.4 to 0.6 of the supply's relative change, most
+       likely through vbp's 30 fF of vss-referenced wire on a weak
+       replica, not through vctrl.
+     - major
+     - Not built yet. vbp shielded by vdd, a stronger replica, and the
+       diagnostics of the finding first.
+     - Bench ripple at every corner (row supply_jitter, pending).
+   * - R23
+     - Power read 6.76 mW against 6, with about 98 uA a buffer, 0.34 mW in
+       detector dummies and 0.5 mW in the replica amplifier.
+     - major
+     - The detector dummies are now the local buffer's first inverter, about
+       the same switched gate, and the phase buffers draw more
+       (section 18.4), so the power split is not met yet.
+     - Bench power at tt (row power, pending).
+   * - R24
+     - run_loop.py matched 'timestep too small' and 'Error' by case, so an
+       aborted transient with a partial table printed figures with exit 0.
+     - major
+     - One check of every ngspice log, without regard to case, that fails
+       on errors, 'simulation(s) aborted', 'Timestep too small' and the
+       transient operating-point fallback, and a check that each table
+       reaches its stop time.
+     - Unit tests with the real abort text and a truncated table, which
+       fail, for the shared check and for each bench script that reads
+       tables.
+   * - R25
+     - Every synthetic sweep gave ck0 and ck16 the same buffer delay, the
+       ripple tone was never measured and the power window admitted a
+       loop still rising.
+     - minor
+     - Tests of spe and line with ck16's buffer 12 ps slower than ck0's. The
+       ripple tone and the power window are not built yet.
+     - Unit tests of spe_figures and line_figures. Ripple and power tests
+       pending.
+   * - R26
+     - With dropped ignored or the slow-end check skipped under override,
+       all 40 logic cases still passed.
+     - major
+     - Not built yet.
+     - Logic bench cases of the finding (pending).
+   * - R27
+     - The model's preset time constant is fixed at 15 ns and measured
+       nowhere.
+     - minor
+     - Not built yet.
+     - A transistor preset step fitted at each corner (pending).
+   * - R28
+     - A clean-clone CI took 40 minutes and 240 CPU minutes on 8 cores,
+       too long for 2 cores.
+     - major
+     - Bench spe searches its zero-charge skew with one coarse run and one to
+       four fine one-cycle runs on net charge, which costs about as
+       much as the three-skew fit it replaced. The near-lock gap runs
+       add about 38 CPU minutes.
+     - .ci/run prints its CPU time, and the run-time record gives each
+       bench's cost (row ci_budget, pending).
+   * - R29
+     - At ff the loop's last cycles swung by 10 to 20 ps a cycle at a
+       50 ps step cap, a swing that a 12.5 ps cap removes.
+     - major
+     - Bench loop and bench gap run at a 12.5 ps step cap at every corner,
+       shown converged at ff. At tt a 6.25 ps run was not made, and at
+       ss a 25 ps cap aborts (design failures section 18.9). ripple,
+       power and agree have no convergence run yet.
+     - Row cycle_jump (2 ps at every corner) and the convergence pairs in the
+       run-time record.
+   * - R30
+     - A single local inverter ahead of lock_det flips the latching edge,
+       so taps read lag at D = T, and ahead of pfd_dyn it compares the
+       falling edges and pairs the wrong ones.
+     - blocker
+     - Each local clock is non-inverting: a small first inverter, which
+       every other phase carries as its dummy, then a second sized for the
+       blocks.
+     - Bench lock_det (lock_release_t 0.55 to 0.58 T) and bench first_pulse
+       at 0.9 T and 1.25 T at tt and ss with the local buffers, all
+       rows met.
+   * - R31
+     - Taking the higher band wherever two hold T moves 200 MHz at tt into
+       band 1, which draws about 1.44 times the current.
+     - major
+     - The search takes b + 1 only where its fast end reads lead, below
+       0.8 T, and bench power locks in the band the logic picks.
+     - The logic bench's cases band_above_lead and band_above_window, the
+       model grid's band_100mhz and band_200mhz at every corner, and
+       bench power's logic_band beside start_band (both 0 at tt and
+       200 MHz).
+   * - R32
+     - The rebalanced splits left out the buffers' and pfd_dyn's measured
+       sigmas and the loop's gap on the wrap step.
+     - major
+     - A wider detector with its local buffers held a width-difference sigma
+       of 2.7 ps at worst, but cut the pump's charge a picosecond of
+       skew by a third and moved pfd_cp past 8 ps, so it is not kept
+       (design failures section 18.11). Bench line adds the 2 ps gap
+       to the wrap step with the worse sign, and fe_gap is held at 2
+       ps at 200 MHz.
+     - pfd_edges with 8 seeds at every corner on the wider detector
+       (recorded), unit tests of line's gap with both signs, and row
+       fe_gap_200.
+   * - R33
+     - A wider overlap multiplies an up and dn current mismatch that comes
+       from the legs' drain voltages.
+     - major
+     - The copy leg repeats the source leg, the switches and the sink, with
+       its middle node held at vctrl, so both legs see the same drain
+       voltages. The detector's overlap is kept, since the new
+       driver's slowest edge is under a third of it.
+     - pump_charge prints the held up less dn current at both presets and two
+       inner levels of every band, within 0.05 % at every corner.
+   * - R34
+     - The benches built sum to about 210 CPU minutes before the new
+       runs.
+     - major
+     - Not met. The run-time record gives each bench's measured cost, and the
+       near-lock gap runs raise the total.
+     - Row ci_budget (pending) with the run-time record.
+   * - R35
+     - On a fresh clone `make venv loop` stopped after 22 s because the
+       drawn blocks' GDS were not built.
+     - major
+     - Every make target that simulates a drawn block builds its layout
+       first, and the main job writes its plot under build/.
+     - The README's two commands on a fresh clone with an empty HOME, at
+       the end of every change to the Makefile, the layouts or the
+       configuration.
+   * - R36
+     - At ss and 100 MHz the loop locked in band 1 beside its slow preset,
+       where the pump is weakest, though band 2's fast end read 0.76 T.
+     - major
+     - dll_ctrl, the model and spe's lock point take band b + 1 wherever
+       its fast end reads lead. With the heavier phase-buffer input, band
+       2's fast end at ss now reads above 0.8 T on transistors, so the rule
+       does not fire there in spe, and the margin is a few thousandths of
+       T either way.
+     - The logic bench's band_above_lead case, the model grid's
+       band_100mhz at every corner, and spe's printed band.
+   * - R37
+     - pump_charge drove 143 to 150 ps pulses where the detector makes 119
+       to 208 ps.
+     - major
+     - pump_charge drives cp_sb from the extracted pfd_dyn, at both presets
+       and two inner levels of every band, which stand in for the lock
+       voltages at 100 and 200 MHz.
+     - cp_sb's configuration at every corner (shares 0.70 to 0.97).
+   * - R38
+     - The comparator bias resistor, drawn in ten segments, broke the ff
+       operating point of every bench with the extracted pump.
+     - major
+     - xrcb is one bar, and every bench script checks its logs with one
+       shared check that refuses the transient operating-point fallback.
+     - cp_sb's operating points at ss and ff at both presets with no
+       fallback, and unit tests of the shared check.
+   * - R39
+     - loop.sp ran at a 50 ps cap, and run_loop.py and first_pulse.py
+       matched their logs by case.
+     - major
+     - As R24 and R29.
+     - As R24 and R29.
+   * - R40
+     - The planted pump-reference fault changed only the drawing.
+     - major
+     - The patch changes the schematic and the drawing together, so cp_sb's
+       LVS still matches with it applied.
+     - The faults check of araneus (bandwidth_low moves), and cp_sb's LVS
+       with the patch applied.
+   * - R41
+     - Bench power started from a forced vctrl drifted for hundreds of
+       nanoseconds, about 0.3 mW high.
+     - major
+     - Not built yet.
+     - Pending, with the power and ripple rows.

@@ -1877,7 +1877,7 @@ fit, they read 0.204 a cycle and 1.27 T at ff and 1.19 % at ss.
      - 944
 
 15.7 Runs that gave no value with the resized amplifier
-------------------------------------------------------
+-------------------------------------------------------
 
 Symptom: in the CI run of commit 1ad51f4, the first with the extracted
 bias_rep in every bench, bench agree at ff gave no value, because the
@@ -2509,7 +2509,7 @@ at every corner and the failing decks run clean (signoff sim, plain
 ngspice on the decks that signoff wrote).
 
 16.8 The drawn pump's clamp comparators are too slow for the clamp window
---------------------------------------------------------------------------
+-------------------------------------------------------------------------
 
 Symptom: with cp_sb extracted, pfd_cp at ss missed clamp_fast_outside and
 clamp_slow_outside (29 and 21 uV against 1.5 V) while the pump kept
@@ -2524,7 +2524,7 @@ meets every row on the extraction (6.02, 5.10 and 3.91 ps, CI run of
 ab44056). The tails add about 43 uW.
 
 16.9 The loop's starts stall on either side of lock with the drawn pump
-------------------------------------------------------------------------
+-----------------------------------------------------------------------
 
 Symptom: with every drawn block extracted and the reset-delay detector,
 bench loop held 30.09 ps at tt against 30, its long start still falling
@@ -2636,3 +2636,211 @@ the slow preset ck3 comes more than T/2 after the reference.
 
 Fix: each crossing is taken along the path, as the latest before the next
 node's.
+
+18. Static phase error and tap step
+===================================
+
+18.1 The band rule climbed on stale readings
+--------------------------------------------
+
+Symptom: with the band rule of the architecture (section 3), the model's
+grid at ss reached 567 reference cycles to lock after a reference step
+during the search, and its 50 MHz case 533 cycles.
+
+Cause: a search that started on band 1's fast end climbed on a lead read
+before the step, and released a band whose fast end was already long. With
+band 0 first, a step during band 3's read left band 2's fast end stale.
+
+Fix: the search starts on band 0, and the return to the chosen band reads
+its fast end again before release, restarting at once if it reads long.
+The grid's worst case at ss is 301 cycles (signoff sim of model at ss).
+
+18.2 The pump's charge levels off past 50 ps of skew
+----------------------------------------------------
+
+Symptom: bench spe's new search stopped at tt, 200 MHz, seed 2 with "charge
+does not follow skew", and the three-skew line fit that it replaced read
+27.7 ps there against 20.7 ps from the search (signoff sim of spe, 2 seeds).
+
+Cause: the net charge of a cycle levels off beyond about 50 ps of skew
+(2.76 against 2.80 fC), so a line through -40, 0 and +40 ps misplaces the
+zero, and a coarse cycle run at a 40 ps step cap reads its charge with a
+bias of up to 10 ps of skew at ff.
+
+Fix: the search aims fine one-cycle runs at a 10 ps cap by a secant step
+on net charge, requires only the fine cycles to be monotonic, and stops
+within 0.25 ps of the zero (at most four fine runs). Halving the fine cap
+moved the zero by under 0.5 ps at ss.
+
+18.3 A poly-loaded first stage for the phase buffer
+---------------------------------------------------
+
+Symptom: eleven buffers with a first stage of kit poly loads behind an
+nfet_01v8 pair of W 3 um L 0.3 um on vbn, within 55 uA, read skews of 13
+to 720 ps and supply steps of 3 to 90 ps at ss and 100 MHz, against 13.2
+to 76.7 ps and 3.9 to 4.5 ps for the folded buffer (bench phase_buf,
+8 seeds). The best of them read 31.2 to 162 ps at ss and 100 MHz and 27.6
+to 118 ps at tt and 200 MHz at 52 uA.
+
+Cause: the first stage's outputs sit at 1 V or more, so every route to an
+inverter's trip point is a mirror, a fold or a level shift that slews at
+current over capacitance (about 1 to 2 mV/ps on the 4 to 5 uA that the
+budget leaves at ss), and errors that grow with slewing time are not
+divided by the first stage's gain. The first stage alone gave 13 to 16 ps
+rms a buffer, not the 6.7 ps that a pair's threshold offset predicts.
+
+Fix: none kept. The split of the folded buffer by stage (make buffer_split)
+put the input pair and its loads first.
+
+18.4 The phase buffer's offset follows its pair and its loads
+-------------------------------------------------------------
+
+Symptom: the folded buffer's split at ss and 100 MHz (make buffer_split,
+8 seeds, rms of one buffer, rise and fall) read 20.7 and 24.5 ps for the
+input pair, 11.1 and 24.5 ps for its loads and 10.4 and 19.5 ps for the
+fold.
+
+Cause: the pair works partly in triode and its outputs slew over about
+1.2 V for 0.6 to 0.9 ns, so the delay mismatch follows the slewing time.
+Larger or longer mirrors add capacitance and slew longer, and a pair
+wider than about 0.8 um2 moves band 0's fast end at ss past 4.6 ns
+(W 3 um read 4.69 ns).
+
+Fix: pair W 2.4 um, tail W 9 um and cross-coupled loads at 0.21 of their
+diodes. At ss and 100 MHz the skew reads 14.4 to 48.2 ps (sigma 11.4)
+against 13.2 to 76.7 ps (sigma 19.5), and at tt and 200 MHz 13.1 to
+30.9 ps (sigma 5.6) against 11.7 to 50.9 ps, at 132.6 uA a buffer with its
+lane load against 98.0 uA (bench phase_buf, 8 seeds). Band 0's fast end at
+ss reads 4.44 ns (bench bands). The supply step meets 3 ps at tt and ff and
+reads 3.39 and 3.92 ps at ss.
+
+18.5 The pump's fixed charge follows its steering nodes
+-------------------------------------------------------
+
+Symptom: with W 0.5 steering switches, an output stage of p 6 um and n 3 um
+and its latch at a fifth, pump_charge on the extraction, driven by the
+extracted pfd_dyn, reads 17.6 ps (tt), 15.0 ps (ss) and 12.5 ps (ff)
+against 5, worst at the fast preset in band 3, with held up and dn
+currents within 0.05 % and charge shares of 0.70 to 0.97 (signoff run of
+cp_sb).
+
+Cause: a fixed charge of about -0.25 fC a cycle that follows vctrl. On the
+schematic, the same switches given W 1 um junction areas read 13.7 ps
+against 10.7 ps with their own, so the charge follows the capacitance on
+ns and ps, where the drain-side enables sit.
+
+Fix: see section 18.12.
+
+18.6 pump_charge's operating point with the detector in the deck
+----------------------------------------------------------------
+
+Symptom: "Transient op started" at tt in band 3 and at ff in pump_charge
+once pfd_dyn drove the pump.
+
+Cause: with lock high, pfd_dyn's evaluate nodes float at DC, and the
+pump's idle operating point in band 3 at tt did not converge from a cold
+start.
+
+Fix: lock is low at every operating point and rises at 0.3 ns, operating
+points use source stepping alone, and each run starts with up and dn both
+forced and releases them together.
+
+18.7 The lone up pulse came out narrower than the pair
+------------------------------------------------------
+
+Symptom: pump_charge read a share of 0.19 at ss's slow preset and 0.40 at
+ff, so no offset was printed.
+
+Cause: the lag path narrows the pulse, 162 ps for a pair-width lag at ss
+against the 201 ps pair.
+
+Fix: the lone pulse's width is calibrated in two passes once a corner. At
+ff on the schematic it reads 119.4 ps against a 119.2 ps pair.
+
+18.8 The one-bar bias resistor broke a marker rule
+--------------------------------------------------
+
+Symptom: xrcb drawn as one 50 um bar failed urpm.1a (marker 0.95 um tall
+against 1.27 um).
+
+Fix: the marker is 1.29 um tall, and DRC passes.
+
+18.9 The loop's figures at a 50 ps step cap
+-------------------------------------------
+
+Symptom: bench loop's line-short start at ff swung from -11.1 to +8.2 ps
+from one cycle to the next over its hold window (cycle_jump 18.3 ps) at a
+50 ps step cap, and settled flat at 25 and 12.5 ps (0.004 and 0.006 ps).
+
+Cause: the trapezoidal steps of 50 ps land on the detector's pulse edges
+at a different phase each cycle.
+
+Fix: a 12.5 ps cap at every corner. Halving it at ff moves the settled
+figures by 0.02 to 0.35 ps, but the start figures by 1.2 to 1.7 ps. At tt
+going from 25 to 12.5 ps moves the settled error by about 2 ps, and no
+6.25 ps run was made; at ss a 25 ps cap aborts with 'Timestep too small'
+(plain ngspice runs of the bench's decks, one a corner and cap). The
+project row cycle_jump holds the largest change at 2 ps.
+
+18.10 A seeded operating point for the loop at ff
+-------------------------------------------------
+
+Symptom: at ff, gmin and source stepping failed with a singular matrix at
+an inner node of the pump's ten-segment comparator bias resistor, and
+ngspice fell back to a transient operating point, which the log check now
+refuses. A .nodeset on vctrl, on the chain or on every node did not help.
+
+Cause: the chain's inner nodes (design review R38).
+
+Fix: the resistor is one bar (section 18.8), and each loop run first finds
+its operating point in a short seed run, whose own fallback is counted
+and printed, then holds every node inside a subcircuit with .ic from it.
+An .ic on a bench node driven only by a source made ngspice abort with
+'out of memory', so only nodes inside subcircuits are held.
+
+18.11 Local clock buffers and the wider detector
+------------------------------------------------
+
+Symptom: bench spe without mismatch read 3.1 to 13.0 ps at the taps. With
+ck0's 4 fF wire estimate moved to equal estimates on both local clocks it
+read -4.1 to 4.6 ps, with real tap loads -5.5 to 5.2 ps, with minimum local
+buffers and no balancing gates 20 to 40 ps, and with the balancing gates
+-6.4 to 4.1 ps (signoff sim of spe, no mismatch, every corner at 100 and
+200 MHz). Minimum first inverters in the local buffers spread by 5.5 ps
+(sigma) against ck0's slow edge.
+
+Cause: lock_det's latch clocks load ck0_local by about 17 um of gate more
+than ck16_local, and the first inverter's threshold spread times the slow
+tap edge sets the local skew.
+
+Fix: balancing gates on ck16_local for lock_det's clock load, and a first
+inverter of n 5 um and p 10 um, which each other phase carries as its
+dummy. A detector with wider evaluate, discharge and output devices and a
+split reset gate held the width-difference sigma with the local buffers at
+2.1, 2.7 and 1.5 ps (pfd_edges, 8 seeds, extraction), but moved pfd_cp's
+zero-charge skew to 9.4 ps at tt against 8 and cut spe's charge a
+picosecond of skew by about 36 %, so the earlier detector is kept and the
+sigma of the detector and its local buffers stays open.
+
+18.12 The drawn pump's fixed charge against its drive skew
+----------------------------------------------------------
+
+Symptom: pump_charge on the extraction read 17.6 ps at tt against 10.7 ps
+on the schematic, the source charge falling short at the fast preset with
+an error that falls much more steeply against vctrl than the schematic's
+(driver study on the extracted netlist at tt, bands 0 and 3).
+
+Cause: not settled. Smaller enables (xnse and xncs at W 1 um) moved the
+schematic's charge by about -0.07 fC at every level, which makes the
+extraction's negative error worse. The drawn ns couples 0.21 fF to up_c and
+0.14 fF to up_t, and balancing that in the netlist took tt to 12.4 ps but
+the slow preset to +12 ps. A weaker up pull-down moves every level
+negative, the slow one most, and a weaker dn pull-up moves every level
+positive, as a change of pulse width would.
+
+Fix: the up output stage at p 6 um and n 1 um and the dn output stage at
+p 3 um and n 4.5 um, drawn side by side. pump_offset reads 7.79 ps (tt),
+6.75 ps (ss) and 11.01 ps (ff) against 5, worst at band 3 (signoff run of
+cp_sb), with shares of 0.83 and more, and pfd_cp at tt reads 2.22 ps. A
+difference of 9 to 10 ps in effective pulse width between the fast and
+slow presets is left, which one skew can't cancel at every corner.
