@@ -35,6 +35,19 @@ DROP_RISE = 2
 CYCLES = {"d0p90": 3, "d1p25": 7}
 
 
+def start_target(points, target, sign):
+    """Delay of a start, the fastest held one where a short target lies below it.
+
+    At ss band 0's fast preset reads about 0.92 T with the buffers' input
+    load, and the clamp keeps vctrl from going faster, so the short start
+    runs from the fast preset itself.
+    """
+    fastest = min(delay for _, delay in points)
+    if sign > 0 and target < fastest:
+        return fastest
+    return target
+
+
 def deck(root, template, params, tokens):
     body = open(os.path.join(root, "benches", template)).read().replace("$ROOT", root)
     for token, value in tokens.items():
@@ -160,7 +173,7 @@ def main():
                     print(f"hold_b{band}_{number}_delay_t = {delay / PERIOD:.4f}")
             points, excess = sweeps[(band, low, high)]
 
-            control = edge_figures.control_for_delay(points, share * PERIOD)
+            control = edge_figures.control_for_delay(points, start_target(points, share * PERIOD, sign))
             print(f"vctrl_{name}_v = {control:.4f}")
             time, columns = pulse_run(root, folder, vdd, band, name, control, excess, name == "d1p25")
             ck0 = edge_figures.signal(columns, "ck0")

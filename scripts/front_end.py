@@ -6,6 +6,7 @@ import os
 import subprocess
 
 import ngspice_log
+import run_loop
 import spe_figures
 from loop_figures import MeasureError
 
@@ -175,15 +176,39 @@ def tables(text):
     return written
 
 
+def ngspice(folder, name, text, root):
+    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
+        handle.write(text)
+    with open(os.path.join(folder, f"{name}.log"), "w") as log:
+        return subprocess.call(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                               env=dict(os.environ, ROOT=root))
+
+
+def fell_back(log_path):
+    """True where the log shows the transient operating-point fallback."""
+    fallback = dict(ngspice_log.MARKS)["transient operating point"]
+    with open(log_path, errors="replace") as handle:
+        return any(fallback.search(line) for line in handle)
+
+
 def run_deck(folder, name, text, root):
     """Run one deck, then check its log and that each table reaches its stop time."""
     os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
-        handle.write(text)
     log_path = os.path.join(folder, f"{name}.log")
-    with open(log_path, "w") as log:
-        code = subprocess.call(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                               env=dict(os.environ, ROOT=root))
+    code = ngspice(folder, name, text, root)
+    if fell_back(log_path):
+        # Some seeds' front ends at ff fail gmin and source stepping. The
+        # run is repeated with every inner node held by .ic at a seed run's
+        # values, as bench loop starts its runs, so that its own operating
+        # point converges.
+        code = ngspice(folder, f"{name}_seed", run_loop.seed_deck(text, name), root)
+        run_loop.seed_trouble(os.path.join(folder, f"{name}_seed.log"))
+        if code:
+            raise MeasureError(f"{name}_seed: ngspice exit {code}")
+        lines = run_loop.start_lines(os.path.join(folder, f"{name}_seed.txt"))
+        with open(os.path.join(folder, f"{name}_start.inc"), "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        code = ngspice(folder, name, run_loop.started(text, name), root)
     ngspice_log.check_log(log_path)
     if code:
         raise MeasureError(f"{name}: ngspice exit {code} (see {log_path})")
