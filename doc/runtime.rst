@@ -152,6 +152,28 @@ and, where the row names two frequencies, for each of them.
      - two fronts (PFD, pump, bias, C_loop) for 225 ns, the detector's
        pulses driving vctrl into the fast and the slow clamp
      - 45 (tt), 41 (ss), 68 (ff)
+   * - loop, at 12.5 ps
+     - a seed run for each start's operating point, then two starts at a
+       12.5 ps step cap, the front end moved to bench gap
+     - 578 (tt), 609 (ss), 628 (ff) in plain ngspice runs of its decks,
+       one at a time on a shared machine
+   * - gap
+     - spe's front end without mismatch, then the loop started at its lock
+       point for 40 cycles at a 12.5 ps step cap, at 100 and 200 MHz
+     - 788 (tt), 714 (ss), 754 (ff) for both frequencies, of which the
+       100 MHz runs take 444 to 478
+   * - spe, charge search
+     - lock point, a coarse run of four cycles at a 40 ps cap with the
+       vctrl probe, then one to four fine one-cycle runs at a 10 ps cap
+     - 432 for two seeds at each of the six corner and frequency cases,
+       against 408 for the three-skew fit on the same netlists; 26 to 37 a
+       sample at 100 MHz and 18 to 45 at 200 MHz
+   * - pump_charge (cp_sb)
+     - one transient a held point (four levels of four bands) with
+       pfd_dyn's extraction driving the pump, and a calibration of the
+       lone up pulse at each corner
+     - about 180 a corner, 8.5 to 9 CPU minutes for the whole cp_sb
+       configuration
 
 Without a save list ngspice keeps every node of the deck at every time
 point, about 7,000 vectors for dll_core with its loads. The line fits, the
@@ -265,15 +287,80 @@ their results.
        2983 ps, g 0.158 a cycle, hold error 9.5 ps, lock held (schematic)
      - 428
    * - make gap, gap100
-     - the spe front end, then the loop started at its lock point for 40
-       cycles at a 10 ps step
-     - 600 (200 MHz), 1,380 (100 MHz)
+     - bench gap at one corner and frequency, which CI now runs at every
+       corner (section 2); before it joined CI, the same run at a 10 ps
+       step took 600 (200 MHz) and 1,380 (100 MHz)
+     - 310 to 478
    * - make ramp
      - band 3's slow end at ss held and on two vctrl ramps
      - 68
    * - make crossings
      - the block benches at four crossings of the corner ranges
      - 2,316
+
+Step caps of the locked loop
+----------------------------
+
+Each locked-loop run takes a step cap that a halving shows converged. The
+table below gives the pairs for bench loop at 200 MHz, run in plain ngspice
+one at a time on the decks that bench loop writes (cp_sb's earlier drawing,
+before the merge of the pump, detector-clock and buffer changes), with the
+CPU seconds of the loop run alone. Bench loop and bench gap now run at
+12.5 ps at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and start
+     - Cap (ps)
+     - hold_error_ps
+     - final error (ps)
+     - cycle_jump_ps
+     - CPU seconds
+   * - ff, short
+     - 50, 25, 12.5, 6.25
+     - 11.13, 0.078, 0.948, 1.102
+     - 4.37, 0.073, 0.944, 1.051
+     - 18.3, 0.004, 0.006, 0.028
+     - 148, 155, 250, 551
+   * - ff, long
+     - 25, 12.5, 6.25
+     - 0.709, 3.092, 2.772
+     - -0.695, -2.572, -2.220
+     - 0.003, 0.188, 0.206
+     - 194, 315, 659
+   * - tt, short
+     - 50, 25, 12.5
+     - 2.04, 4.71, 6.50
+     - -0.13, 2.74, 2.65
+     - 0.65, 1.24, 1.35
+     - 97, 154, 203
+   * - tt, long
+     - 50, 25, 12.5
+     - 6.14, 6.65, 4.75
+     - -6.14, -6.39, -4.33
+     - 0.013, 0.027, 0.047
+     - 135, 239, 346
+   * - ss, short
+     - 25, 12.5
+     - aborted, 0.64
+     - aborted, -0.28
+     - aborted, 0.067
+     - 47, 325
+   * - ss, long
+     - 25, 12.5
+     - aborted, 9.71
+     - aborted, -4.15
+     - aborted, 0.47
+     - 60, 245
+
+At ff the halving from 12.5 ps moves the settled figures by 0.02 to
+0.35 ps and the start figures by 1.2 to 1.7 ps. At tt the step from 25 to
+12.5 ps still moves the errors by about 2 ps and no 6.25 ps pair was run,
+and at ss a 25 ps cap aborts ('Timestep too small'), so 12.5 ps is the
+largest cap that runs there and no 6.25 ps pair was run. Benches ripple,
+power and agree have had no convergence run. Both gaps stay open on the
+pending list (case_step_cap).
 
 Drawn blocks
 ------------
