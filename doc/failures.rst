@@ -2844,3 +2844,29 @@ p 3 um and n 4.5 um, drawn side by side. pump_offset reads 7.79 ps (tt),
 cp_sb), with shares of 0.83 and more, and pfd_cp at tt reads 2.22 ps. A
 difference of 9 to 10 ps in effective pulse width between the fast and
 slow presets is left, which one skew can't cancel at every corner.
+
+18.13 Attempts at the static phase error, the tap step and the agreement
+------------------------------------------------------------------------
+
+The changes of sections 18.1 to 18.12 (band rule, spe's charge search,
+the wider phase-buffer pair, local clock buffers with equal wire and real
+tap loads, the pump's new drive) were run together in the CI run of
+01fcd9a.
+
+Static phase error (bench spe, 8 seeds at 100 and 200 MHz): worst seed
+44.8 ps (tt, 100 MHz), 65.9 ps (ss, 100 MHz) and 23.8 ps (ff), with seeds 1 and 2 at ff and 100 MHz giving no value (no fine cycle within 0.25 ps in four fine runs), against 30, against 61.3, 109.6 and 83.8 ps in the CI run of
+395b668. The band rule fires or not by seed at ss and tt at 100 MHz,
+because band 2's fast end at ss now sits within about 0.02 T of 0.8 T
+with the heavier buffer input, and every seed that misses at ss locks in
+band 1. The loop's near-lock gap (bench gap) adds 0.52 to 1.36 ps at every corner and frequency, so fe_gap and fe_gap_200 are met.
+
+Tap step (bench line at ss, 8 seeds, 2 ps gap added with the worse
+sign): 5.78 to 15.3 % of T/16 against 10, against 8.41 to 23.88 % in the
+CI run of 395b668. make line_split on seed 1 of the earlier tree put 9.84 %
+on the line with its buffers at nominal, so the buffers still lead.
+
+Agreement (bench agree at 12.5 ps): 40.9 % (tt) and 37.3 % (ss) against
+20, against 39.5 and 27.0 %, and ff still gives no value, because the
+loop run's operating point falls back to a transient one at ff and the
+bench refuses it. The seeded start that bench loop and spe's front end
+use (section 18.10) is not yet used by agree.
