@@ -475,6 +475,14 @@ runs, with the CPU time that .ci/run prints.
      - 31.6 min
      - 197.9
      - SIGNOFF OPEN (the machine to itself)
+   * - 344a5bd, 2026-12-23
+     - 51.9 min
+     - 301.7
+     - SIGNOFF FAIL (first_pulse at ss, cycle_jump and fe_gap at ff; one helper's simulation on the machine)
+   * - 01fcd9a, 2026-12-23
+     - 57.4 min
+     - 353.3
+     - SIGNOFF OPEN (two document helpers and a fresh-clone loop run on the machine)
 
 The run on 28519f1 shared the machine with other simulations at the
 lowest priority. It gave bench bands a 30-minute limit in place of 10,
@@ -548,3 +556,18 @@ use and three lie over, so ci_budget stays on the pending list. In both, bench a
 loop run that completed and was then rejected, because ngspice's source
 stepping printed a singular-matrix warning before its transient operating
 point succeeded.
+
+The run on 344a5bd adds the band rule, spe's charge search, the wider
+phase-buffer pair, the local clock buffers, the first new pump drive,
+bench loop at a 12.5 ps step cap and bench gap at every corner and both
+frequencies. It failed on three items: the short hand-over start at ss
+could not reach 0.9 T with the heavier buffer input, cycle_jump missed at
+tt, and some front-end runs at ff fell back to a transient operating
+point. The run on 01fcd9a starts the short hand-over at ss from the fast
+preset, repeats a front-end run that falls back from a seeded start, and
+carries the skewed pump drive. Its spec check took 2,712 s and its faults
+414 s, and it is green. Both runs shared the machine, so their CPU time
+is high by an unmeasured amount, but bench gap (about 38 CPU minutes) and
+the 12.5 ps cap of bench loop (about 5) are real additions, and ci_budget
+stays on the pending list.
+
