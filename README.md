@@ -54,46 +54,58 @@ simulated from their extracted layouts and every other block from its
 schematic, S from the schematic alone (estimated wire loads and junction
 areas), M from the real-number model fitted to such block runs at the same
 corner, and E from an estimate. Figures come from the sign-off run of
-`.ci/run` on a clean clone of commit 395b668 on 2026-12-22, whose circuits
-and drawings are those of the run of ab44056 that the earlier records name.
-Every figure that both runs made is equal, and the run of c7c4424 repeated
-every figure. A row marked open stands on
-`signoff/pending` with its reason.
+`.ci/run` on a clean clone of commit 01fcd9a on 2026-12-23. Bench loop
+runs at a 12.5 ps step cap at every corner (design failures section
+18.9). A row marked open stands on `signoff/pending` with its reason.
 
 | Row (bench) | Limit | tt | ss | ff | From | State |
 |---|---|---|---|---|---|---|
-| Fastest band at its fast preset (bands) | ≤ 5 ns | 3.13 ns | 4.07 ns | 2.23 ns | X | met |
-| Slowest band at its slow preset (bands) | ≥ 10 ns | 15.44 ns | 17.46 ns | 11.65 ns | X | met |
-| Smallest band overlap (bands) | ≥ 5 % | 33.6 % | 28.2 % | 33.0 % | X | met |
-| Cycles to lock_ok, worst of the grid (model) | ≤ 1,000 | 329 | 273 | 385 | M | met |
+| Fastest band at its fast preset (bands) | ≤ 5 ns | 3.42 ns | 4.44 ns | 2.46 ns | X | met |
+| Slowest band at its slow preset (bands) | ≥ 10 ns | 16.08 ns | 18.12 ns | 12.21 ns | X | met |
+| Smallest band overlap (bands) | ≥ 5 % | 35.7 % | 30.4 % | 35.1 % | X | met |
+| Cycles to lock_ok, worst of the grid (model) | ≤ 1,000 | 265 | 301 | 265 | M | met |
 | False locks over the grid (model) | 0 | 0 | 0 | 0 | M | met |
-| Lowest loop bandwidth (model) | ≥ 1 % of f_ref | 1.94 % | 1.40 % | 2.51 % | M | met |
-| Highest loop bandwidth (model) | ≤ 5 % of f_ref | 2.50 % | 1.89 % | 3.25 % | M | met |
-| Model against transistors, step correction (agree) | ≤ 20 % | 39.5 % | 27.0 % | no value | M and X | open |
-| Hold error, last 20 cycles (loop) | ≤ 30 ps | 6.1 ps | 15.6 ps | 11.3 ps | X | met |
-| Start error (loop) | ≥ 500 ps | 1,936 ps | 937 ps | 1,873 ps | X | met |
+| Lowest loop bandwidth (model) | ≥ 1 % of f_ref | 2.04 % | 1.48 % | 2.62 % | M | met |
+| Highest loop bandwidth (model) | ≤ 5 % of f_ref | 2.60 % | 1.92 % | 3.39 % | M | met |
+| Model against transistors, step correction (agree) | ≤ 20 % | 40.9 % | 37.3 % | no value | M and X | open |
+| Hold error, last 20 cycles (loop) | ≤ 30 ps | 15.0 ps | 10.3 ps | 4.6 ps | X | met |
+| Start error (loop) | ≥ 500 ps | 1,615 ps | 580 ps | 1,646 ps | X | met |
 | Lock held through the last 20 cycles (loop) | 1 | 1 | 1 | 1 | X | met |
-| Static phase error, 8 seeds, 100 and 200 MHz (spe) | ≤ 30 ps | 1.4 to 61.3 ps | 3.0 to 109.6 ps | 2.8 to 83.8 ps | X | open |
-| Worst tap step, 8 seeds, 200 MHz (line) | ≤ 10 % of T/16 | | 8.4 to 23.9 % | | X | open |
-| Supply jitter, 20 mV at 20 MHz (ripple) | ≤ 15 ps pk-pk | 45.7 ps | 43.4 ps | 29.0 ps | X | open |
-| Random jitter added by line and buffers (rj) | ≤ 6 ps rms | 5.41 ps | 4.79 ps | 4.22 ps | E | met |
-| Power at 200 MHz with buffers (power) | ≤ 6 mW | 7.02 mW | | | X and E | open |
-| Power, stretch (power) | ≤ 4 mW | 7.02 mW | | | X and E | stretch, missed |
-| Duty of the 16 phases, stretch (loop) | 47 to 53 % | 51.6 to 52.2 % | 51.7 to 52.4 % | 51.4 to 51.8 % | X | stretch, met |
-| Logic bench failures, 40 cases (logic) | 0 | 0 | | | model | met |
+| Static phase error, worst of 8 seeds plus the near-lock gap, 100 and 200 MHz (spe and gap) | ≤ 30 ps | 44.8 + 1.17 = 46.0 ps | 65.9 + 1.36 = 67.3 ps | 23.8 + 1.01 = 24.8 ps, 2 seeds no value | X | open |
+| Worst tap step, 8 seeds, 200 MHz (line) | ≤ 10 % of T/16 | | 5.8 to 15.3 % | | X | open |
+| Supply jitter, 20 mV at 20 MHz (ripple) | ≤ 15 ps pk-pk | 42.3 ps | 38.1 ps | 35.6 ps | X | open |
+| Random jitter added by line and buffers (rj) | ≤ 6 ps rms | 4.76 ps | 4.21 ps | 5.32 ps | E | met |
+| Power at 200 MHz with buffers (power) | ≤ 6 mW | 9.43 mW | | | X and E | open |
+| Power, stretch (power) | ≤ 4 mW | 9.43 mW | | | X and E | stretch, missed |
+| Duty of the 16 phases, stretch (loop) | 47 to 53 % | 51.5 to 52.4 % | 51.6 to 52.7 % | 51.5 to 52.1 % | X | stretch, met |
+| Logic bench failures, 43 cases (logic) | 0 | 0 | | | model | met |
 | Unknown outputs after reset (reset) | 0 | 0 | | | Icarus | met |
-| Stock flow of dll_ctrl, worst setup and hold slack at the slow and fast Liberty corners with a 5 % derate (flow) | ≥ 0 ns | 4.39 ns, 0.089 ns | | | routed | met |
+| Stock flow of dll_ctrl, worst setup and hold slack at the slow and fast Liberty corners with a 5 % derate (flow) | ≥ 0 ns | 4.382 ns, 0.0726 ns | | | routed | met |
 | Stock flow of dll_ctrl, detailed-route DRC and antenna violations (flow) | 0 | 0, 0 | | | routed | met |
 
+The static phase error is the sum that the goal static_error_with_gap_ps
+holds at 30 ps. Each cell gives the worst of bench spe's seeded front-end
+offsets at that corner (8 seeds at 100 and 200 MHz), then the worst gap of
+bench gap at that corner, and their sum. Bench gap starts the loop near
+lock without mismatch and compares its settled error with the front end's
+zero-charge skew. Both figures are magnitudes, so the sum bounds the error
+at the taps for either sign of either offset. The two seeds without a
+value are seeds 1 and 2 at ff and 100 MHz, whose search found no fine
+cycle within 0.25 ps after its four fine runs. The static phase error
+therefore has no figure in this run, and the goal reports none. Over the
+46 runs that gave a value, the worst seed (ss, 100 MHz, seed 1) and the
+worst gap (ss, 100 MHz) sum to 67.3 ps against 30.
+
 The power figure holds the transistor loop in lock with its 16 lane loads
-(schematic with the extracted pfd_dyn, cp_sb and bias_rep, 6.78 mW) and
+(schematic with the extracted pfd_dyn, cp_sb and bias_rep, 9.18 mW) and
 adds an estimate of dll_ctrl at 50 MHz from OpenROAD on its routed netlist
-with parasitics at the typical Liberty corner, every input toggling once in
-ten cycles (0.246 mW, of which the clock tree takes 0.086 mW). The bench
-routes dll_ctrl itself. Bench agree at ff gave no value. Its transistor
-loop run completed, but the bench rejected it because ngspice's source
-stepping printed a singular-matrix warning before the transient operating
-point succeeded.
+with parasitics at the typical Liberty corner, every input toggling once
+in ten cycles (0.254 mW, of which the clock tree takes 0.086 mW). The
+bench routes dll_ctrl itself. Each phase buffer draws about 131 µA with
+its lane load at tt and 200 MHz in bench phase_buf, since its pair and
+tail were widened (design failures section 18.4). Bench agree at ff gave
+no value. Its transistor loop run fell back to ngspice's transient
+operating point, which the bench refuses.
 
 Random jitter is an estimate. ngspice has no periodic noise analysis and
 its devices are silent in transient, so bench rj puts a short line
@@ -104,51 +116,61 @@ device's noise from .noise at the crossing. The Python noise budget
 (model/noise_budget.py) sums the sources at the last tap. The line's 16
 stages and the bias are high-passed by the loop at 2 % of f_ref, and the
 buffers and ref_rx are counted from 1 MHz up, an assumed tracking
-bandwidth of the lanes' phase picker. The bias leads at every corner,
-mostly from flicker noise in the tail of the vbp replica. The figure below
-is drawn by `make jitter_plot` from the tt run.
+bandwidth of the lanes' phase picker. The bias leads at every corner
+(3.98, 3.19 and 4.58 ps rms at tt, ss and ff), mostly from flicker
+noise in the tail of the vbp replica. The figure below is drawn by
+`make jitter_plot` from the tt run.
 
 ![Random jitter by source at tt, estimate](doc/jitter_by_source.png)
 
 dll_ctrl goes through the stock OpenROAD flow on sky130hd (`make flow`,
 scripts/run_flow.py) at 50 MHz, with the detector flags and resets
-constrained as inputs to two-flop synchronisers. It routes to 319 cells
-and 3,244 µm² of standard-cell area on a 100 × 100 µm die, with no DRC or
+constrained as inputs to two-flop synchronisers. It routes to 350 cells
+and 3,466 µm² of standard-cell area on a 100 × 100 µm die, with no DRC or
 antenna violation. The routed design is timed at the slow (ss, 100 °C,
 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty corners with a 5 % derate,
-giving setup slack of 4.39 and 4.81 ns and hold slack of 0.119 and
-0.089 ns. The parasitics come from the flow's nominal extraction rules.
+giving setup slack of 4.38 and 4.81 ns and hold slack of 0.087 and
+0.073 ns. The parasitics come from the flow's nominal extraction rules.
 
 The project's own rows add the block budgets. Their figures from the same
-run are in the table below.
+run are in the table below, with the source letters of the first table.
 
-| Row (bench) | Limit | tt | ss | ff | State |
-|---|---|---|---|---|---|
-| Buffer skew, two buffers on one tap, 8 seeds (phase_buf) | ≤ 6 ps | 9.8 to 60.9 ps | 11.2 to 76.7 ps | 6.5 to 40.9 ps | open |
-| Buffer delay change for a 20 mV supply step (phase_buf) | ≤ 3 ps | 3.07 to 3.27 ps | 4.35 to 5.50 ps | 1.62 to 2.20 ps | open |
-| vbn settling with every gate on vbn (bias) | ≤ 5 ns | 3.18 ns | 4.07 ns | 2.44 ns | met |
-| Project bandwidth window (model) | 1.5 to 4 % | 1.94 to 2.50 % | 1.40 to 1.89 % | 2.51 to 3.25 % | open at ss |
-| Largest fitted loop gain a cycle (model) | ≤ 0.19 | 0.157 | 0.119 | 0.204 | open at ff |
-| Lock on release at the highest gain (model) | ≤ 1.2 T | 1.10 T | 1.01 T | 1.26 T | open at ff |
-| Lock held through the first cycle at 1.25 T (first_pulse) | 1 | 0 | 0 | | open |
-| Loop error less the front end's zero-charge skew (loop) | ≤ 5 ps | 7.61 ps | 3.54 ps | 7.88 ps | open |
-| Pump zero-charge skew (pfd_cp) | ≤ 8 ps | 6.02 ps | 5.10 ps | 3.91 ps | met |
-| Lag held 200 ns, stop past the fast preset (railed_lag) | ≤ 80 mV | 129 mV | 101 mV | 153 mV | open |
-| Longest rail-low stretch, detector pulses into either clamp (railed_pfd) | ≤ 140 ns | 16.1 ns | 18.9 ns | 7.5 ns | met |
+| Row (bench) | Limit | tt | ss | ff | From | State |
+|---|---|---|---|---|---|---|
+| Buffer skew, two buffers on one tap, 8 seeds (phase_buf) | ≤ 6 ps | 12.9 to 36.4 ps | 14.1 to 48.5 ps | 9.9 to 22.6 ps | X | open |
+| Buffer delay change for a 20 mV supply step (phase_buf) | ≤ 3 ps | 2.17 to 2.92 ps | 3.37 to 3.89 ps | 0.75 to 1.98 ps | X | open at ss |
+| vbn settling with every gate on vbn (bias) | ≤ 5 ns | 3.50 ns | 4.31 ns | 2.72 ns | X | met |
+| Project bandwidth window (model) | 1.5 to 4 % | 2.04 to 2.60 % | 1.48 to 1.92 % | 2.62 to 3.39 % | M | open at ss |
+| Largest fitted loop gain a cycle (model) | ≤ 0.19 | 0.163 | 0.121 | 0.213 | M | open at ff |
+| Lock on release at the highest gain (model) | ≤ 1.2 T | 1.11 T | 1.05 T | 1.29 T | M | open at ff |
+| Lock held through the first cycle at 1.25 T (first_pulse) | 1 | 1 | 1 | | X | met |
+| Largest change of the error from one cycle to the next, last 20 cycles (loop) | ≤ 2 ps | 5.40 ps | 0.27 ps | 0.23 ps | X | open at tt |
+| Loop error less the front end's zero-charge skew, loop started near lock, 100 and 200 MHz (gap) | ≤ 5 ps | 0.52 and 1.17 ps | 1.36 and 1.14 ps | 0.90 and 1.01 ps | X | met |
+| The same gap at 200 MHz (gap) | ≤ 2 ps | 1.17 ps | 1.14 ps | 1.01 ps | X | met |
+| Pump zero-charge skew (pfd_cp) | ≤ 8 ps | 2.56 ps | 0.35 ps | 3.52 ps | X | met |
+| Lag held 200 ns, stop past the fast preset (railed_lag) | ≤ 80 mV | 125 mV | 95.7 mV | 145 mV | X | open |
+| Longest rail-low stretch, detector pulses into either clamp (railed_pfd) | ≤ 140 ns | 12.0 ns | 20.5 ns | 6.9 ns | X | met |
 
-Every one of bench phase_buf's 48 runs gave a value, where 6 gave none in
-the run before the resistor was redrawn (section 15.7).
+At tt the loop's line-short start is still settling in its hold window,
+where its error changes by up to 5.4 ps from one cycle to the next, and
+that start sets the hold error of 15.0 ps. The hand-over rows of bench
+first_pulse are all met at tt and ss in this run, including the charge
+share of the cycle in which lock falls (0.56 and 0.60). Bench gap gave a
+value in all six of its runs, and bench phase_buf in all 48.
 
 The table below sets rows of four CI runs side by side: every block a
 schematic (S, commit b490639), pfd_dyn extracted (X1, commit 37aee38),
 pfd_dyn and bias_rep extracted (X2, commit 1ad51f4), and all three drawn
-blocks extracted with the matched-leg pump (X3, commit ab44056). Between the first two
-pfd_dyn's reset pull-ups were widened for the drawn rst wire and bench
-agree moved to its converged 12.5 ps step. Between the last two the
-resized bias amplifier came in with its drawing, and bench model's fits
-began to load vbn as dll_core does. A seed gives each device the offset
-of its place in the netlist, so the mismatch rows of the four runs are
-different draws (design failures section 14.2). Each figure of the mismatch rows is the run's worst.
+blocks extracted with the matched-leg pump (X3, commit ab44056). Between
+the first two pfd_dyn's reset pull-ups were widened for the drawn rst wire
+and bench agree moved to its converged 12.5 ps step. Between the last two
+the resized bias amplifier came in with its drawing, and bench model's
+fits began to load vbn as dll_core does. A seed gives each device the
+offset of its place in the netlist, so the mismatch rows of the four runs
+are different draws (design failures section 14.2). Each figure of the
+mismatch rows is the run's worst. The table ends before the CI run of
+01fcd9a, whose loop runs at a 12.5 ps step cap and whose static phase
+error includes the near-lock gap.
 
 | Row (bench) | Limit | tt S / X1 / X2 / X3 | ss S / X1 / X2 / X3 | ff S / X1 / X2 / X3 |
 |---|---|---|---|---|
@@ -196,32 +218,40 @@ below gives the figures of the CI run named in section 2.
 
 | Block | Area | Wiring | DRC | LVS | Bench on the extraction | Limit | tt | ss | ff | State |
 |---|---|---|---|---|---|---|---|---|---|---|
-| pfd_dyn | 124.9 µm² | 24.8 fF | clean | match | up less dn pulse width, cp_sb on its outputs (pfd_edges) | ≤ 3 ps | 0.60 ps | 0.69 ps | 1.22 ps | met |
-| cp_sb | 3,621.7 µm² | 462.7 fF | clean | match | pump offset, worst of 4 bands at 2 presets (pump_charge) | ≤ 5 ps | 17.6 ps | no value | 10.7 ps | open |
+| pfd_dyn | 124.9 µm² | 24.8 fF | clean | match | up less dn pulse width, cp_sb on its outputs (pfd_edges) | ≤ 3 ps | 1.49 ps | 0.47 ps | 1.99 ps | met |
+| cp_sb | 3,804.3 µm² | 463.2 fF | clean | match | pump offset, driven by the extracted pfd_dyn, worst of 4 bands at 4 levels each (pump_charge) | ≤ 5 ps | 7.79 ps | 6.75 ps | 11.01 ps | open |
 | bias_rep | 870.5 µm² | 106.0 fF | clean | match | vbn settling after a 20 mV step with every gate on vbn (bias_step) | ≤ 5 ns | 3.36 ns | 4.29 ns | 2.58 ns | met |
 
 All three drawn blocks replace their schematics in every bench of the IP's
 configuration, the loop at every corner included.
 
-pfd_dyn's reset overlap on its extraction is 153, 205 and 115 ps (tt, ss
+pfd_dyn's reset overlap on its extraction is 146, 197 and 107 ps (tt, ss
 and ff, bench model's fit). A detector with a two-inverter reset delay
 widened it to 239 ps at ss, but with the drawn pump it moved pfd_cp's
 zero-charge skew past 8 ps, so it is kept in the history (design failures
 section 16.6).
 
-cp_sb's switch drivers pass the detector's pulses with no static gate in the pulse
-path, and its copy leg is held at vctrl by a small amplifier, so the up
-and dn currents agree within 0.03 % at every corner, band and preset. Its
-schematic carries no wire estimates. The dn cluster is drawn as the
-mirror of the up cluster, and `make twins` holds each up-side driver node
-within 10 % of its dn twin in the extraction (within 3.0 % in this
+cp_sb's switch drivers pass the detector's pulses with no static gate in
+the pulse path, and its copy leg is held at vctrl by a small amplifier, so
+the up and dn currents agree within 0.05 % at every corner, band and
+level. Its schematic carries no wire estimates. The dn cluster is drawn as
+the mirror of the up cluster, and `make twins` holds each up-side driver
+node within 10 % of its dn twin in the extraction (within 3.0 % in this
 drawing). The clamp comparators were resized for their drawn output wire
 (section 16.8), and the Miller path's series resistor is a pass gate,
 because the kit's poly resistor there overflowed while ngspice searched
-for an operating point (section 16.7). Bench pump_charge still drives the
-pump with copies of the detector's output stage for the 161 ps overlap of
-the earlier detector, and at ss those pulses reach the slow preset's
-switches with 0.08 to 0.17 of their charge, so no offset is printed there.
+for an operating point (section 16.7). Bench pump_charge drives the
+extracted pump from the extracted pfd_dyn at both presets of every band
+and at two inner levels, which stand in for the band's lock voltages at
+100 and 200 MHz. The up and dn output stages are skewed against each other
+to cancel most of the drawn pump's fixed charge, but the fast and slow
+presets still differ in effective pulse width, which one skew can't cancel
+at every corner (design failures section 18.12). The worst level is band
+3's fast preset at tt (−7.8 ps), its slow preset at ss (+6.8 ps) and its
+inner level nearer the fast preset at ff (−11.0 ps), and the up pulse
+alone passes 0.83 of its charge or more. At ss the operating point of band
+2's inner level nearer the slow preset converged only through ngspice's
+transient fallback, which the configuration notes.
 
 bias_rep's reference resistor is drawn as one straight bar. Folded in four
 segments, it left three inner nets between the kit's voltage-dependent
