@@ -56,7 +56,8 @@ areas), M from the real-number model fitted to such block runs at the same
 corner, and E from an estimate. Figures come from the sign-off run of
 `.ci/run` on a clean clone of commit 01fcd9a on 2026-12-23. Bench loop
 runs at a 12.5 ps step cap at every corner (design failures section
-18.9). A row marked open stands on `signoff/pending` with its reason.
+18.9). The IP's configuration ends SIGNOFF OPEN in this run, and a row
+marked open stands on `signoff/pending` with its reason.
 
 | Row (bench) | Limit | tt | ss | ff | From | State |
 |---|---|---|---|---|---|---|
@@ -214,7 +215,9 @@ build/gds, and each block has a sign-off configuration of its own
 checks it in KLayout's and Magic's DRC decks, matches it in Netgen,
 extracts it (capacitance only) and runs its bench on the extraction, driven
 through a real source impedance and loaded by its next stage. The table
-below gives the figures of the CI run named in section 2.
+below gives the figures of the CI run named in section 2, in which
+pfd_dyn and bias_rep end SIGNOFF PASS and cp_sb ends SIGNOFF OPEN on its
+pump offset.
 
 | Block | Area | Wiring | DRC | LVS | Bench on the extraction | Limit | tt | ss | ff | State |
 |---|---|---|---|---|---|---|---|---|---|---|
