@@ -31,8 +31,12 @@ watches for its loss.
 The signal path is shown below. Stage 0 turns the CMOS reference into the
 line's swing, so every counted stage (1 to 16) sees the same input and
 load, and a dummy stage 17 loads tap 16 like the others. ck0 carries a
-permanent replica of one lane load inside dll_core, so the phase detector
-compares two equally loaded buffers.
+permanent replica of one lane load inside dll_core, so the buffers of ck0
+and ck16 drive equal loads. Each of the two reaches lock_det and pfd_dyn
+through its own non-inverting local buffer (local_buf). Every other phase
+carries the local buffer's first inverter as a dummy, gates on ck16_local
+balance the clock load of lock_det, and both local clocks carry equal
+wire.
 
 ::
 
@@ -41,9 +45,11 @@ compares two equally loaded buffers.
                   │  phase_buf  phase_buf   ...    phase_buf        (tails on vbn)
                   │     │ ck0      └─► ph[1] .. ph[15] └─► ph[0], ck16
                   │     ▼
-                  │  pfd_dyn (ck0, ck16) ── up dn ──► cp_sb ─► vctrl ─┬─ C_loop ─ vdd
+                  │  local_buf × 2 (ck0, ck16) ─► ck0_local, ck16_local
+                  │     ▼
+                  │  pfd_dyn ────────────── up dn ──► cp_sb ─► vctrl ─┬─ C_loop ─ vdd
                   │     ▲ lead lag lock                 │ rail        ▼
-                  │  lock_det (ck0, ph2 ph6 ph10, ck16) │          bias_rep ─► vbp vbn ─► stages, buffers
+                  │  lock_det (ph2 ph6 ph10)            │          bias_rep ─► vbp vbn ─► stages, buffers
                   │     │ lead lag lock early dropped   │
                   ▼     ▼                               ▼
               div4_tspc ─► clk_div ─► dll_ctrl ─► band[1:0] preset_fast preset_slow clear
@@ -78,8 +84,8 @@ below in netlist order.
    * - ph0
      - out
      - ck0
-     - Buffered tap 16 (ck16), one period after ck0, and the feedback clock
-       of pfd_dyn and lock_det
+     - Buffered tap 16 (ck16), one period after ck0, and through its local
+       buffer the feedback clock of pfd_dyn and lock_det
    * - ph1 to ph15
      - out
      - ck0
@@ -188,7 +194,7 @@ of them glitches. Its pins are listed below.
    * - preset_fast
      - out
      - clk_div
-     - High in IDLE, FAST_CHECK and RETURN, and in reset
+     - High in IDLE, FAST_CHECK, NEXT_CHECK and RETURN, and in reset
    * - preset_slow
      - out
      - clk_div
@@ -216,7 +222,8 @@ of them glitches. Its pins are listed below.
    * - cal_fail
      - out
      - clk_div
-     - Calibration found no band, high until a search takes one
+     - Calibration found no band, high until the fast end of a chosen band
+       passes its read before release
 
 3. Register map
 ===============
@@ -336,7 +343,8 @@ The STATUS fields are listed below.
      - 0
      - 0 none, 1 too_fast (band 0's fast end already long), 2 too_slow
        (slow end of band 3 or of the override band still short), 3 gap
-       (fast end of a band above 0 already long)
+       (fast end of a band above 0 already long, or a slow end still short
+       where the fast end of the band above reads long)
    * - 7
      - none
      - reads 0
@@ -470,20 +478,19 @@ phase error and tap step) run 8 fixed seeds.
 5. Performance
 ==============
 
-The figures below come from the CI sign-off run (`.ci/run` on a clean
-clone) of commit 395b668 on 2026-12-22. Its circuits and drawings are those
-of the earlier run of commit ab44056, and every figure that both runs made
-is equal. The run ended SIGNOFF OPEN, with every failing item on the
-pending list and every planted fault caught.
+The figures below come from the CI sign-off run (`.ci/run` on a clean clone)
+of commit 01fcd9a on 2026-12-23. The spec and goals checks of the run ended
+OPEN, and every failing item stands on the pending list.
 
 The source of each figure is named in its row. "Extracted layout" means
 that pfd_dyn, cp_sb and bias_rep were simulated from their capacitance-only
-extractions and every other block from its schematic with estimated wire
-loads and junction areas. "Model" means the real-number SystemVerilog
-model, fitted to block runs made at the same corner in the same run.
-"Estimate" means a figure computed from device noise or a gate-level
-report rather than a transistor run. A row is met, missed, or a stretch
-row, which gates nothing.
+extractions and every other block, local_buf included, from its schematic
+with estimated wire loads and junction areas. "Model" means the
+real-number SystemVerilog model, fitted to block runs made at the same
+corner in the same run. "Estimate" means a figure computed from device
+noise or a routed-netlist report rather than a transistor run. A row is
+met, missed, or a stretch row, which gates nothing. A row that gave no
+value at a corner says so.
 
 5.1 Lock range and bands
 ------------------------
@@ -504,23 +511,23 @@ preset that calibration reads (bench bands).
      - State
    * - Fastest band at its fast preset (bands.fastest_ns)
      - ≤ 5.0 ns
-     - 3.13 ns
-     - 4.07 ns
-     - 2.23 ns
+     - 3.42 ns
+     - 4.44 ns
+     - 2.46 ns
      - extracted layout
      - met
    * - Slowest band at its slow preset (bands.slowest_ns)
      - ≥ 10.0 ns
-     - 15.44 ns
-     - 17.46 ns
-     - 11.65 ns
+     - 16.08 ns
+     - 18.12 ns
+     - 12.21 ns
      - extracted layout
      - met
    * - Smallest overlap of adjacent bands (bands.overlap_min_pct)
      - ≥ 5 %
-     - 33.6 %
-     - 28.2 %
-     - 33.0 %
+     - 35.7 %
+     - 30.4 %
+     - 35.1 %
      - extracted layout
      - met
 
@@ -545,9 +552,9 @@ agreement with the transistor loop is given in the last row.
      - State
    * - Reference cycles to lock_ok, worst of the grid (model.lock_cycles_max)
      - ≤ 1,000
-     - 329
-     - 273
-     - 385
+     - 265
+     - 301
+     - 265
      - model
      - met
    * - Runs locked or settled on two or more periods (model.false_locks)
@@ -559,36 +566,38 @@ agreement with the transistor loop is given in the last row.
      - met
    * - Lowest loop bandwidth (model.bw_pct_min)
      - ≥ 1 % of f_ref
-     - 1.94 %
-     - 1.40 %
-     - 2.51 %
+     - 2.04 %
+     - 1.48 %
+     - 2.62 %
      - model
      - met
    * - Highest loop bandwidth (model.bw_pct_max)
      - ≤ 5 % of f_ref
-     - 2.50 %
-     - 1.89 %
-     - 3.25 %
+     - 2.60 %
+     - 1.92 %
+     - 3.39 %
      - model
      - met
    * - Model against transistors, correction after a phase and a period
        step (agree.step_error_pct)
      - ≤ 20 %
-     - 39.5 %
-     - 27.0 %
+     - 40.9 %
+     - 37.3 %
      - no value
      - model and extracted layout
-     - missed
+     - missed (no value at ff)
 
-Bench agree at ff gave no value in this run, because its command exited
-after the line fits.
+Bench agree at ff gave no value in this run, because the operating point of
+its transistor loop run fell back to ngspice's transient start, which the
+shared log check refuses.
 
 5.3 Lock on transistors
 -----------------------
 
 The whole loop runs at 200 MHz on transistors from preset codes and a
 preset vctrl with a phase error, once line-short and once line-long, and
-the worse start is printed (bench loop).
+the worse start is printed (bench loop). Each start runs at a 12.5 ps step
+cap from an operating point found in a short seeded run.
 
 .. list-table::
    :header-rows: 1
@@ -604,7 +613,7 @@ the worse start is printed (bench loop).
    * - Phase error over the last 20 cycles, typical corner
        (loop.hold_error_ps)
      - ≤ 30 ps
-     - 6.1 ps
+     - 15.0 ps
      - not run
      - not run
      - extracted layout
@@ -612,16 +621,16 @@ the worse start is printed (bench loop).
    * - Phase error over the last 20 cycles, every corner
        (loop.hold_error_ps)
      - ≤ 30 ps
-     - 6.1 ps
-     - 15.6 ps
-     - 11.3 ps
+     - 15.0 ps
+     - 10.3 ps
+     - 4.6 ps
      - extracted layout
      - met
    * - Phase error at the start (loop.start_error_ps)
      - ≥ 500 ps
-     - 1,936 ps
-     - 937 ps
-     - 1,873 ps
+     - 1,615 ps
+     - 580 ps
+     - 1,646 ps
      - extracted layout
      - met
    * - Lock held through the last 20 cycles (loop.lock_asserted)
@@ -632,15 +641,27 @@ the worse start is printed (bench loop).
      - extracted layout
      - met
 
+The project row cycle_jump holds at 2 ps the largest change of the phase
+error from one cycle to the next over the last 20 cycles of the worse start,
+so that the figures above are converged in time step. It reads 5.40 ps at
+tt, 0.27 ps at ss and 0.23 ps at ff (extracted layout), so it is missed at
+tt.
+
 5.4 Timing accuracy
 -------------------
 
-The static phase error and the tap step are given below as the range over
-8 seeds, untrimmed. The static phase error is the front end's zero-charge
-skew under mismatch plus the loop's own gap of the same corner, at 100 and
-200 MHz (bench spe). The tap step is the worst of the 16 delivered steps at
-200 MHz, the wrap through ph[0] included, as a share of T/16 = 312.5 ps
-(bench line).
+The static phase error is held at 30 ps as the sum of two figures. Bench
+spe gives each of 8 seeds its front-end offset under mismatch, untrimmed,
+at 100 and 200 MHz. It holds vctrl at the lock point of the band that the
+search's band rule takes, finds the skew of zero net pump charge in one
+coarse and one to four fine runs, and adds a bound of the gap from vctrl
+ripple. Bench gap starts the loop near lock without mismatch at 100 and
+200 MHz and gives its settled error less the front end's zero-charge skew
+(rows fe_gap, 5 ps, and fe_gap_200, 2 ps). The tap step is the worst of
+the 16 delivered steps at 200 MHz, the wrap through ph[0] included, as a
+share of T/16 = 312.5 ps (bench line). Bench line adds a 2 ps bound of the loop's gap to the wrap step with the worse
+sign. The table below gives spe and line as the range over 8 seeds and
+the gap at 100 and 200 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -653,20 +674,34 @@ skew under mismatch plus the loop's own gap of the same corner, at 100 and
      - ff
      - From
      - State
-   * - Static phase error, 8 seeds, 100 and 200 MHz (spe.static_error_ps)
+   * - Front-end static phase error, 8 seeds, 100 and 200 MHz
+       (spe.static_error_ps)
      - ≤ 30 ps
-     - 1.4 to 61.3 ps
-     - 3.0 to 109.6 ps
-     - 2.8 to 83.8 ps
+     - 0.9 to 44.8 ps
+     - 1.4 to 65.9 ps
+     - 1.5 to 23.8 ps (2 of 16 runs no value)
      - extracted layout
-     - missed
+     - missed (2 runs no value at ff)
+   * - Loop's gap to the front end, 100 and 200 MHz (gap.fe_gap_ps)
+     - ≤ 5 ps
+     - 0.52, 1.17 ps
+     - 1.36, 1.14 ps
+     - 0.90, 1.01 ps
+     - extracted layout
+     - met
    * - Worst tap step, 8 seeds, 200 MHz (line.step_error_max_pct)
      - ≤ 10 % of T/16
      - not run
-     - 8.4 to 23.9 %
+     - 5.8 to 15.3 %
      - not run
      - extracted layout
      - missed
+
+At ff and 100 MHz seeds 1 and 2 of spe gave no value, because the search
+found no fine cycle within 0.25 ps of zero charge after four fine runs. The
+goal static_error_with_gap_ps therefore gave no figure in this run. The
+worst seed that gave a value (65.9 ps at ss) and the worst gap (1.36 ps) sum
+to 67.3 ps against 30 ps.
 
 5.5 Jitter
 ----------
@@ -688,16 +723,16 @@ rms jitter that the line and buffers add at 200 MHz (bench rj).
      - State
    * - Supply jitter, 20 mV pk-pk at 20 MHz (ripple.dj_pkpk_ps)
      - ≤ 15 ps pk-pk
-     - 45.7 ps
-     - 43.4 ps
-     - 29.0 ps
+     - 42.3 ps
+     - 38.1 ps
+     - 35.6 ps
      - extracted layout
      - missed
    * - Random jitter at 200 MHz (rj.rj_rms_ps)
      - ≤ 6 ps rms
-     - 5.41 ps
-     - 4.79 ps
-     - 4.22 ps
+     - 4.76 ps
+     - 4.21 ps
+     - 5.32 ps
      - estimate
      - met
 
@@ -705,7 +740,8 @@ rms jitter that the line and buffers add at 200 MHz (bench rj).
 ---------
 
 Power is taken at 200 MHz in lock at the typical corner with the 16 lane
-loads (bench power). It includes the gate-level estimate of dll_ctrl.
+loads, in the band that calibration takes (bench power). It includes the
+routed-netlist estimate of dll_ctrl.
 
 .. list-table::
    :header-rows: 1
@@ -720,14 +756,14 @@ loads (bench power). It includes the gate-level estimate of dll_ctrl.
      - State
    * - Power with buffers and lane loads (power.total_mw)
      - ≤ 6 mW
-     - 6.93 mW
+     - 9.43 mW
      - not run
      - not run
      - extracted layout and estimate
      - missed
    * - Power, stretch (power.total_mw)
      - ≤ 4 mW
-     - 6.93 mW
+     - 9.43 mW
      - not run
      - not run
      - extracted layout and estimate
@@ -751,16 +787,16 @@ The duty cycle of the 16 phases in lock is a stretch row (bench loop).
      - State
    * - Lowest duty of the 16 phases (loop.duty_min_pct)
      - ≥ 47 %
+     - 51.5 %
      - 51.6 %
-     - 51.7 %
-     - 51.4 %
+     - 51.5 %
      - extracted layout
      - stretch, met
    * - Highest duty of the 16 phases (loop.duty_max_pct)
      - ≤ 53 %
-     - 52.2 %
      - 52.4 %
-     - 51.8 %
+     - 52.7 %
+     - 52.1 %
      - extracted layout
      - stretch, met
 
@@ -789,7 +825,7 @@ flow timed at its slow and fast Liberty corners with a 5 % derate.
    * - Logic bench cases, one that cannot calibrate among them
        (logic.cases)
      - ≥ 5
-     - 40
+     - 43
      - RTL around the model
      - met
    * - Outputs unknown after reset (reset.unknown_outputs)
@@ -799,12 +835,12 @@ flow timed at its slow and fast Liberty corners with a 5 % derate.
      - met
    * - Worst setup slack (flow.setup_slack_ns)
      - ≥ 0 ns
-     - 4.39 ns
+     - 4.382 ns
      - routed netlist
      - met
    * - Worst hold slack (flow.hold_slack_ns)
      - ≥ 0 ns
-     - 0.089 ns
+     - 0.0726 ns
      - routed netlist
      - met
    * - Detailed-route DRC violations (flow.drc_violations)
@@ -822,15 +858,20 @@ flow timed at its slow and fast Liberty corners with a 5 % derate.
 ================
 
 dll_ctrl calibrates the band from band 0 upwards before it closes the loop.
-For each band it holds vctrl at the fast preset and reads the detector,
-then at the slow preset and reads it again. A reading is short when lead
-is high, or lock with early. It is long when lag is high, or lock without
-early. The first band whose fast end reads short and whose slow end reads
-long is taken. The loop is then released from the fast end, allowed to
-settle, and qualified. cp_sb clamps vctrl at the same two preset levels, so
-the closed loop can't leave the range that calibration judged. The states
-and their counts, in divided cycles (four reference cycles each), are given
-below.
+Each end check holds vctrl at one preset of a band and reads the detector.
+A reading is short when lead is high, or lock with early. It is long when
+lag is high, or lock without early. A band holds one period when its fast
+end reads short and its slow end reads long. Where the fast end of band
+b + 1 reads lead (below 0.8 T), band b + 1 is taken in place of band b,
+because the period then lies nearer the fast preset, where the pump is
+stronger. The search therefore reads the fast end of the band above before
+it reads the slow end of the band below. Before release the fast end of
+the chosen band is read once more, so a reference that has moved during
+the search restarts it at once. The loop is then released from the fast
+end, allowed to settle, and qualified. cp_sb clamps vctrl at the same two
+preset levels, so the closed loop can't leave the range that calibration
+judged. The states and their counts, in divided cycles (four reference
+cycles each), are given below.
 
 .. list-table::
    :header-rows: 1
@@ -847,17 +888,30 @@ below.
    * - FAST_CHECK
      - preset_fast, clear
      - 7 (4 settling, 3 read)
-     - SLOW_CHECK on a short reading. Any other reading raises cal_fail
+     - On a short reading NEXT_CHECK in the band above, or SLOW_CHECK in
+       band 3 and under override. Any other reading raises cal_fail
        (too_fast in band 0, gap above it) and checks the first band again.
+   * - NEXT_CHECK
+     - preset_fast, clear
+     - 3 (read)
+     - Reads the fast end of band b + 1. On lead NEXT_CHECK in the band
+       above, or SLOW_CHECK in band 3. Any other reading is kept, and
+       SLOW_CHECK follows in band b.
    * - SLOW_CHECK
      - preset_slow, clear
      - 7 (4 settling, 3 read)
-     - RETURN on a long reading, which clears cal_fail. Otherwise the next
-       band, or cal_fail (too_slow) in band 3 or under override.
+     - RETURN on a long reading. On a short reading the slow end of band
+       b + 1 is checked next if its fast end read short, and cal_fail
+       (gap) is raised if it read long. In band 3 and under override a
+       short reading raises cal_fail (too_slow). A short slow end of band
+       b + 1 leads to FAST_CHECK in the band above it. Each cal_fail checks
+       the first band again.
    * - RETURN
      - preset_fast, clear
-     - 4
-     - SETTLE, which releases the loop
+     - 7 (4 settling, 3 read)
+     - SETTLE on a short reading of the chosen band's fast end, which clears
+       cal_fail and releases the loop. Any other reading checks the first
+       band again.
    * - SETTLE
      - clear
      - 25 (5 release and slew, 20 settling)
@@ -879,21 +933,26 @@ below.
      - until relock is written
      - FAST_CHECK
 
-Without a qualification miss, lock_ok rises after 1 + 14 (b + 1) + 4 + 25
-+ 8 = 52 + 14 b divided cycles, that is 208 + 56 b reference cycles, when
-band b is taken. That is 208 reference cycles in band 0 and 376 in band 3
-(1.04 and 1.88 µs at 200 MHz). The model's worst case over its start grid
-is 329, 273 and 385 reference cycles at tt, ss and ff (section 5.2), against
-1,000. A time-out of 64 divided cycles (256 reference cycles), counted from
-release through SETTLE, QUALIFY and RECLEAR, restarts the search if
-lock_ok has not risen. A relock write restarts it from any state but IDLE.
+When the search climbs k bands and stops below band 3, lock_ok rises without
+a qualification miss after 1 + 7 + 3 (k + 1) + 7 + 7 + 25 + 8 = 58 + 3k
+divided cycles. A search that reaches band 3 reads no further fast end, and
+lock_ok rises after 64 divided cycles. Lock therefore takes 232 reference
+cycles in band 0, 244 in band 1 and 256 in bands 2 and 3 (1.16 to 1.28 µs at
+200 MHz). Over the model's start grid the search takes band 3 at tt, band 1
+at ss and band 3 at ff at 100 MHz, and bands 0, 0 and 1 at tt, ss and ff at
+200 MHz (model, CI run of 01fcd9a). The model's worst case over the grid,
+reference steps included, is 265, 301 and 265 reference cycles at tt, ss and
+ff (section 5.2), against 1,000. A time-out of 64 divided cycles (256
+reference cycles), counted from release through SETTLE, QUALIFY and RECLEAR,
+restarts the search if lock_ok has not risen. A relock write restarts it
+from any state but IDLE.
 
 In LOCKED, a dropped flag, lock low, or rail held is a loss of lock. Rail
 counts as held after 4 rail samples with no run of 8 quiet samples between
 them, because a loop pushed into a clamp parks on the rail threshold. Bench
 railed_pfd drives each clamp with the detector's own pulses and shows rail
-high 62 to 81 % of the time, with no low stretch longer than 18.9 ns
-against the 140 ns that would clear the count (CI run of 395b668).
+high 67 to 92 % of the time, with no low stretch longer than 20.5 ns against
+the 140 ns that would clear the count (extracted layout, CI run of 01fcd9a).
 A loss drops lock_ok, sets loss_of_lock, and restarts calibration from the
 first band when auto_relock is set. lock_ok is asserted only with rail low,
 and stays low until a new calibration succeeds. After cal_fail the search
@@ -911,34 +970,40 @@ reset two clk_div edges after the clock returns and calibrates again.
 7.1 Static phase error
 ----------------------
 
-The static phase error in section 5.4 lies between 1.4 and 109.6 ps over the
-seeds and corners, against 30 ps. In the same run the project's own rows
-show where it comes from. The skew of two phase buffers on one tap reads
-9.8 to 60.9 ps (tt), 11.2 to 76.7 ps (ss) and 6.5 to 40.9 ps (ff) against
-the project's 6 ps. The pump's zero-charge skew reads 6.02, 5.10 and
-3.91 ps against 8 ps, and the loop's gap to the front end's zero-charge
-skew 7.61, 3.54 and 7.88 ps against 5 ps (extracted layout, CI run of
-395b668). The mismatch of the ck0 and ck16 buffers is therefore the
-largest term (design failures section 14.2). The error falls almost
-wholly on the wrap step from ph[0] to ph[1].
+The front-end static phase error in section 5.4 lies between 0.9 and 65.9 ps
+over the seeds and corners, against 30 ps. At 100 MHz the band of spe's lock
+point follows the seed at tt (bands 2 and 3) and at ss (bands 1 and 2),
+because band b + 1's fast end lies within a few thousandths of 0.8 T there
+(design review R36). The project's own rows of the same run show where the
+error comes from. The skew of two phase buffers on one tap reads 12.9 to
+36.4 ps (tt), 14.1 to 48.5 ps (ss) and 9.9 to 22.6 ps (ff) against the
+project's 6 ps (bench phase_buf, 8 seeds at 100 and 200 MHz). The pump's
+zero-charge skew without mismatch, with the extracted pfd_dyn behind the
+local buffers, reads 2.56, 0.35 and 3.52 ps against 8 ps (bench pfd_cp), and
+the loop's gap to the front end 0.52 and 1.17 ps (tt), 1.36 and 1.14 ps (ss)
+and 0.90 and 1.01 ps (ff) at 100 and 200 MHz against 5 ps (bench gap,
+extracted layout, CI run of 01fcd9a). The mismatch of the ck0 and ck16 phase
+buffers is therefore the largest term (design failures sections 14.2 and
+18.4). The error falls almost wholly on the wrap step from ph[0] to ph[1].
 
 7.2 Tap step
 ------------
 
-The worst tap step in section 5.4 is 8.4 to 23.9 % of T/16 at ss, a
-deviation of 26.3 to 74.7 ps from 312.5 ps, against 31.25 ps. It includes
-the wrap step and thus the static phase error of the same seed. Phase
-buffer mismatch dominates. The row is held at the slow corner only, so tt
-and ff are not run.
+The worst tap step in section 5.4 is 5.8 to 15.3 % of T/16 at ss, a
+deviation of 18.0 to 47.8 ps from 312.5 ps, against 31.25 ps. It includes
+the wrap step and thus the static phase error of the same seed, with the 2
+ps gap bound added. Phase buffer mismatch dominates. The row is held at the
+slow corner only, so tt and ff are not run.
 
 7.3 Supply jitter
 -----------------
 
-The supply jitter in section 5.5 is 29.0 to 45.7 ps pk-pk against 15 ps.
-Most of it is carried by the line between ck0 and ph0, whose normalised
-supply sensitivity read about 0.4 to 0.6 against the 0.15 that the budget
-allows in the earlier CI run of commit 1ad51f4 (design failures section
-10.3).
+The supply jitter in section 5.5 is 35.6 to 42.3 ps pk-pk against 15 ps.
+Bench ripple splits it into the front end (8.5, 10.4 and 4.5 ps at tt, ss
+and ff) and the line between ck0 and ph0 (33.8, 29.7 and 35.3 ps). The
+line's normalised supply sensitivity read about 0.4 to 0.6 against the 0.15
+that the budget allows in the earlier CI run of commit 1ad51f4 (design
+failures section 10.3).
 
 7.4 Random jitter by source
 ---------------------------
@@ -946,19 +1011,19 @@ allows in the earlier CI run of commit 1ad51f4 (design failures section
 ngspice has no periodic noise analysis, and its devices are silent in a
 transient. Random jitter is therefore an estimate. Bench rj holds a short
 line (ref_rx, stages 0 to 3, a buffer and lane load on every tap, bias_rep
-on a held vctrl) at its 200 MHz lock point. 48 charge kicks of both signs
-in one transient give the impulse sensitivity of the edge at ck3 to each
-node, and .noise at the crossing gives each device's noise. The Python
-noise budget (model/noise_budget.py) combines them. The loop removes the
-line's and the bias's noise inside its bandwidth, taken as a first-order
-high-pass at 2 % of f_ref. The buffers and ref_rx are counted from 1 MHz
-up, an assumed tracking bandwidth of the lanes' phase picker, and every
-source up to the top of the .noise sweep (about 20 GHz). The bias noise is
-referred to vctrl and taken through the line's delay slope, and it adds
-coherently over the 16 stages. The table below gives the rms jitter at the
-last tap from the CI run of 395b668 (schematic with the extracted
-bias_rep), beside the share that the design budget allows. The bias leads
-at every corner, mostly from flicker noise in the tail of the vbp replica.
+on a held vctrl) at its 200 MHz lock point. 48 charge kicks of both signs in
+one transient give the impulse sensitivity of the edge at ck3 to each node,
+and .noise at the crossing gives each device's noise. The model's Python
+noise budget combines them. The loop removes the line's and the bias's noise
+inside its bandwidth, taken as a first-order high-pass at 2 % of f_ref. The
+buffers and ref_rx are counted from 1 MHz up, an assumed tracking bandwidth
+of the lanes' phase picker, and every source up to the top of the .noise
+sweep (about 20 GHz). The bias noise is referred to vctrl and taken through
+the line's delay slope, and it adds coherently over the 16 stages. The table
+below gives the rms jitter at the last tap from the CI run of 01fcd9a
+(schematic with the extracted bias_rep), beside the share that the design
+budget allows. The bias leads at every corner, mostly from flicker noise in
+the tail of the vbp replica.
 
 .. list-table::
    :header-rows: 1
@@ -972,39 +1037,39 @@ at every corner, mostly from flicker noise in the tail of the vbp replica.
      - From
    * - Stage devices, one stage
      -
-     - 0.69 ps
-     - 0.69 ps
-     - 0.47 ps
+     - 0.61 ps
+     - 0.63 ps
+     - 0.63 ps
      - estimate
    * - Line of 16 stages
      - 4 ps rms
-     - 2.84 ps
-     - 2.83 ps
-     - 1.93 ps
+     - 2.50 ps
+     - 2.60 ps
+     - 2.61 ps
      - estimate
    * - Phase buffer
      - 3 ps rms
-     - 1.54 ps
-     - 1.53 ps
-     - 0.93 ps
+     - 0.79 ps
+     - 0.91 ps
+     - 0.70 ps
      - estimate
    * - Bias (bias_rep, vbp and vbn)
      -
-     - 4.34 ps
-     - 3.56 ps
-     - 3.64 ps
+     - 3.98 ps
+     - 3.19 ps
+     - 4.58 ps
      - estimate
    * - ref_rx
      - 2 ps rms
      - 0.03 ps
-     - 0.06 ps
-     - 0.01 ps
+     - 0.05 ps
+     - 0.02 ps
      - estimate
    * - Total, root sum square
      - 6 ps rms (limit)
-     - 5.41 ps
-     - 4.79 ps
-     - 4.22 ps
+     - 4.76 ps
+     - 4.21 ps
+     - 5.32 ps
      - estimate
 
 8. Jitter budget of the lanes
@@ -1089,12 +1154,14 @@ The clock's errors are counted against that allowance as follows.
   = 14.07 σ, with σ the rms figure. Half of it, 7.035 σ, falls on each
   side.
 
-The table below sets the figures of the CI run of 395b668 (extracted
-layout, and bench rj's estimate) against the allowance at each corner. The
-static phase error is the worst seed over 100 and 200 MHz, because the run
-does not split them. The tap step is held at ss only, so its ss figure
-stands in at tt and ff. The last two rows give the margin left on each
-side and the largest rms random jitter that would still close it.
+The table below sets the figures of the CI run of 01fcd9a (extracted layout,
+and bench rj's estimate) against the allowance at each corner. The static
+phase error is the worst seed of bench spe over 100 and 200 MHz plus the
+worst gap of bench gap at the same corner, as the goal
+static_error_with_gap_ps sums them, at ff over the 14 runs that gave a
+value. The tap step is held at ss only, so its ss figure stands in at tt and
+ff. The last two rows give the margin left on each side and the largest rms
+random jitter that would still close it.
 
 .. list-table::
    :header-rows: 1
@@ -1106,66 +1173,65 @@ side and the largest rms random jitter that would still close it.
      - ss
      - ff
      - From
-   * - Static phase error, worst seed
+   * - Static phase error, worst seed with the loop's gap
      - 30.0
-     - 61.3
-     - 109.6
-     - 83.8
+     - 46.0
+     - 67.3
+     - 24.8
      - extracted layout
-   * - Worst tap step deviation (23.9 % of 312.5 ps at ss)
+   * - Worst tap step deviation (15.3 % of 312.5 ps at ss)
      - 31.25
-     - 74.7 (ss)
-     - 74.7
-     - 74.7 (ss)
+     - 47.8 (ss)
+     - 47.8
+     - 47.8 (ss)
      - extracted layout
    * - Supply jitter, half of pk-pk
      - 7.5
-     - 22.85
-     - 21.7
-     - 14.5
+     - 21.1
+     - 19.0
+     - 17.8
      - extracted layout
    * - Sum without random jitter
      - 68.75
-     - 158.85
-     - 206.0
-     - 173.0
+     - 114.9
+     - 134.1
+     - 90.4
      -
    * - Left for random jitter, 256.25 less the sum
      - 187.5
-     - 97.4
-     - 50.25
-     - 83.25
+     - 141.3
+     - 122.2
+     - 165.8
      -
    * - Random jitter, 7.035 σ
      - 42.2 (σ = 6)
-     - 38.1 (σ = 5.41)
-     - 33.7 (σ = 4.79)
-     - 29.7 (σ = 4.22)
+     - 33.5 (σ = 4.76)
+     - 29.6 (σ = 4.21)
+     - 37.4 (σ = 5.32)
      - estimate
    * - Margin left on each side
      - 145.3
-     - 59.3
-     - 16.5
-     - 53.5
+     - 107.8
+     - 92.5
+     - 128.4
      -
    * - Largest σ that closes the side, left / 7.035
      - 26.7
-     - 13.8
-     - 7.1
-     - 11.8
+     - 20.1
+     - 17.4
+     - 23.6
      -
 
-At its specification limits the IP would take 68.75 + 42.2 = 111.0 ps of
-the 256.25 ps, leaving 145.3 ps (0.116 UI) on each side. Today's figures
-spend most of that margin. At ss the static phase error and the tap step
-alone take 184.3 ps, and with the estimated 4.79 ps rms of random jitter
-the side keeps 16.5 ps (0.013 UI). At tt and ff it keeps 59.3 and 53.5 ps.
-The lane therefore closes at every corner with these figures, but at ss
-only because the random jitter estimate sits below its limit, and the
-margin rests on the assumed data jitter and sampler window. The
-margin is recovered first where the figures stand furthest from their
-limits, which are the static phase error (3.7 times its limit at ss) and
-the tap step (2.4 times).
+At its specification limits the IP would take 68.75 + 42.2 = 111.0 ps of the
+256.25 ps, leaving 145.3 ps (0.116 UI) on each side. With the figures of
+this run the side keeps 107.8 ps at tt, 92.5 ps at ss (0.074 UI) and 128.4
+ps at ff. At ss the static phase error and the tap step alone take 115.1 ps,
+the static phase error at 2.2 times its limit and the tap step at 1.5 times.
+The lane therefore closes at every corner with these figures, with the
+random jitter estimate below its limit, but the margin rests on the assumed
+data jitter and sampler window. The supply jitter, at 2.4 to 2.8 times its
+limit, and the static phase error stand furthest from their limits, so the
+margin is recovered first there.
 
 8.3 Faster lanes
 ----------------
@@ -1190,56 +1256,57 @@ jitter at its 6 ps limit (42.2 ps).
      - Allowance per side
      - Errors at the limits
      - Margin at the limits
-     - Margin with today's ss figures (248.2 ps)
+     - Margin with today's ss figures (176.3 ps)
    * - 800 Mb/s
      - 1,250 ps
      - 200 MHz
      - 256.3 ps
      - 111.0 ps
      - 145.3 ps
-     - 8.0 ps
+     - 79.9 ps
    * - 1 Gb/s
      - 1,000 ps
      - 250 MHz
      - 200.0 ps
      - 104.7 ps
      - 95.3 ps
-     - −48.2 ps
+     - 23.7 ps
    * - 1.25 Gb/s
      - 800 ps
      - 312.5 MHz
      - 155.0 ps
      - 99.7 ps
      - 55.3 ps
-     - −93.2 ps
+     - −21.3 ps
    * - 1.6 Gb/s
      - 625 ps
      - 400 MHz
      - 115.6 ps
      - 95.3 ps
      - 20.3 ps
-     - −132.6 ps
+     - −60.7 ps
 
 Running the lanes at 1 Gb/s and above needs three things. The static phase
-error and the tap step must come down to about their limits, because
-today's ss figures leave no margin even without random jitter at 1 Gb/s.
-The line must reach T = 4 UI, which is 4.0 ns at 1 Gb/s, while band 0's
-fast preset reads 4.07 ns at ss (section 5.1, extracted layout), so band 0
-needs more speed with margin for a drawn line. Above about 1.6 Gb/s the
-30 ps static phase error and the 6 ps random jitter take most of a shrunken
-allowance even at their limits, so finer phase steps (the phase
-interpolator that later work puts behind these taps), a sampler with a
-smaller window, or a cleaner data eye would be needed.
+error and the tap step must come down towards their limits, because today's
+ss figures leave 23.7 ps at 1 Gb/s and none at 1.25 Gb/s. The line must
+reach T = 4 UI, which is 4.0 ns at 1 Gb/s, while band 0's fast preset reads
+4.44 ns at ss (section 5.1, extracted layout), so band 0 needs more speed
+with margin for a drawn line. Above about 1.6 Gb/s the 30 ps static phase
+error and the 6 ps random jitter take most of a shrunken allowance even at
+their limits, so finer phase steps (a phase interpolator behind these taps),
+a sampler with a smaller window, or a cleaner data eye would be needed.
 
 9. Power
 ========
 
 Bench power measures the supply of dll_core as a whole, with the line, the
-17 phase buffers with the 16 lane loads and ck0's replica, the bias, the pump, the
-detector, the divider and the monitor, and adds an estimate of dll_ctrl
-from its routed netlist. It does not split the core's share by block. The
-table below gives the design budget of each block beside the figures that
-exist, at 200 MHz and tt, from the CI run of 395b668.
+17 phase buffers with the 16 lane loads and ck0's replica, the two local
+buffers and the dummy inverters on the other phases, the bias, the pump, the
+detector, the divider and the monitor, and adds an estimate of dll_ctrl from
+its routed netlist. The loop is locked in the band that calibration takes
+(band 0 at tt and 200 MHz). The bench does not split the core's share by
+block. The table below gives the design budget of each block beside the
+figures that exist, at 200 MHz and tt, from the CI run of 01fcd9a.
 
 .. list-table::
    :header-rows: 1
@@ -1261,31 +1328,34 @@ exist, at 200 MHz and tt, from the CI run of 395b668.
      - 2.3 mW
      - in the core
      - extracted layout
-   * - pfd_dyn, lock_det with its dummies, div4_tspc, ref_mon, ref_rx
+   * - pfd_dyn, lock_det, the local buffers with their dummies, div4_tspc,
+       ref_mon, ref_rx
      - 0.5 mW
      - in the core
      - extracted layout
    * - Core, all of the above
      - 4.8 mW
-     - 6.78 mW
+     - 9.18 mW
      - extracted layout (total less the dll_ctrl estimate)
    * - dll_ctrl, routed netlist at 50 MHz
      - 0.15 mW
-     - 0.246 mW
+     - 0.254 mW
      - estimate
    * - Total
      - ≤ 6 mW (limit)
-     - 7.02 mW
+     - 9.43 mW
      - extracted layout and estimate
 
 The dll_ctrl estimate comes from OpenROAD on the routed netlist with its
-parasitics at the typical Liberty corner, with every input toggling once
-in ten cycles. The clock tree takes 0.086 mW of it. The earlier gate-level
-estimate of the synthesised netlist, with no wire or clock-tree load, read
-0.15 mW, against which the budget share was set. The excess over 6 mW lies in the folded phase
-buffers, which drew about 98 µA each with the lane load in an earlier
-bench power run (design failures section 13.2), against a budget of 55 µA,
-and in the faster bias amplifier (design failures section 15.4).
+parasitics at the typical Liberty corner, with every input toggling once in
+ten cycles. The clock tree takes 0.086 mW of it. The budget share was set
+against an earlier gate-level estimate of 0.15 mW for the synthesised
+netlist, with no wire or clock-tree load. The excess over 6 mW lies mostly
+in the phase buffers. Each draws about 133 µA with its lane load at tt and
+200 MHz (design failures section 18.4), against a budget of 55 µA, so the 17
+buffers take about 4.1 mW. The rest lies in the dummy inverters that the
+local buffers put on every other phase, and in the faster bias amplifier
+(design failures section 15.4).
 
 10. Area
 ========
@@ -1294,13 +1364,15 @@ The three drawn blocks are measured from their layouts. Every other block
 is estimated from the device sizes of its schematic. Each transistor is
 counted as W · (L + 1 µm), the 1 µm covering a contacted diffusion on
 either side of the gate, and the sum is multiplied by a packing factor of
-2.5 for wells, taps, spacing and local wiring. The drawn blocks set that
-factor. pfd_dyn's devices sum to 56.4 µm² and it is drawn in 124.9 µm²
-(2.2 times), and bias_rep's sum to 405.7 µm² with its resistor for
-870.5 µm² (2.1 times). cp_sb, with mirrored clusters, two MIM capacitors and a
-40-unit resistor divider, came out at about 5.7 times. Resistors are
-counted as W · (L + 1 µm) like a transistor. MIM capacitors are counted at
-their plate area from a density of about 2 fF/µm², with no packing factor.
+2.5 for wells, taps, spacing and local wiring. Resistors are counted as
+W · (L + 1 µm) like a transistor. MIM capacitors are counted at their
+plate area from a density of about 2 fF/µm², with no packing factor. The
+drawn blocks set the packing factor. pfd_dyn's devices sum to 56.4 µm²
+and it is drawn in 124.9 µm² (2.2 times), and bias_rep's sum to 405.7 µm²
+with its resistor for 870.5 µm² (2.1 times). cp_sb, with mirrored
+clusters, a 40-unit resistor divider and 221 µm² of MIM plates, holds
+588.7 µm² of devices and resistors in 3,804.3 µm², about 6.1 times once
+the plates are taken out.
 
 The areas of the blocks are given below.
 
@@ -1315,26 +1387,31 @@ The areas of the blocks are given below.
    * - pfd_dyn
      - drawn
      - 124.9 µm²
-     - layout, CI run of 395b668
+     - layout, CI run of 01fcd9a
    * - cp_sb
      - drawn
-     - 3,621.7 µm²
-     - layout, CI run of 395b668
+     - 3,804.3 µm²
+     - layout, CI run of 01fcd9a
    * - bias_rep
      - drawn
      - 870.5 µm²
-     - layout, CI run of 395b668
+     - layout, CI run of 01fcd9a
    * - Line, 18 vcdl_cell and the dummy load of stage 17
-     - (18 × 42.34 + 7.8) µm² × 2.5
-     - 1,924.8 µm²
+     - (18 × 42.34 + 10.14) µm² × 2.5
+     - 1,930.7 µm²
      - estimate
    * - 17 phase_buf
-     - 17 × 51.153 µm² × 2.5
-     - 2,174.0 µm²
+     - 17 × 58.401 µm² × 2.5
+     - 2,482.0 µm²
      - estimate
-   * - Detector-side dummy gates and the ck0 lane replica in dll_core
-     - (337.82 + 18.40) µm² × 2.5
-     - 890.6 µm²
+   * - 2 local_buf
+     - 2 × 31.05 µm² × 2.5
+     - 155.3 µm²
+     - estimate
+   * - Dummy inverters on ph1 to ph15, balancing gates on ck16_local and
+       the ck0 lane replica in dll_core
+     - (258.75 + 17.87 + 18.40) µm² × 2.5
+     - 737.6 µm²
      - estimate
    * - lock_det
      - 131.86 µm² × 2.5
@@ -1357,25 +1434,28 @@ The areas of the blocks are given below.
      - 730 µm²
      - estimate
    * - dll_ctrl, routed
-     - stock flow, 100 × 100 µm die holding 319 cells of 3,244 µm²
+     - stock flow, 100 × 100 µm die holding 350 cells of
+       3465.82 µm²
      - 10,000 µm²
-     - routed layout, CI run of 395b668
+     - routed layout, CI run of 01fcd9a
    * - Sum of the blocks
-     - 4,617.1 drawn + 10,000 routed + 6,609.7 estimated
-     - 21,226.8 µm²
+     - 4,799.7 drawn + 10,000 routed + 6,925.9 estimated
+     - 21,725.6 µm²
      - estimate
    * - Whole macro
-     - 21,226.8 µm² × 1.3 for the top-level routes of the 16 phases,
+     - 21,725.6 µm² × 1.3 for the top-level routes of the 16 phases,
        the bias rails and the supply straps
-     - about 27,600 µm² (0.028 mm²)
+     - about 28,200 µm² (0.028 mm²)
      - estimate
 
 The whole-macro figure is an estimate, and the top-level factor of 1.3 is
-an assumption. dll_ctrl's die is set by hand and fills to about half, so a
-die fitted to its cells would save up to about 4,000 µm². If the line and the buffers packed as loosely as cp_sb
-(5.7 times in place of 2.5), their 1,639.5 µm² of devices would add about
-5,200 µm² before the top-level factor. Placing the MIM capacitors over
-other circuits would save up to their 995 µm², which is not assumed here.
+an assumption. dll_ctrl's die is set by hand and its cells cover about a
+third of it, so a die fitted to them at half density would save about
+3,000 µm². If the line and the buffers packed as loosely as cp_sb (6.1
+times in place of 2.5), their 1,765.1 µm² of devices would add about
+6,400 µm² before the top-level factor. Placing the MIM capacitors of
+C_loop and ref_mon over other circuits would save up to their 995 µm²,
+which is not assumed here.
 
 11. Plots
 =========
@@ -1400,15 +1480,19 @@ The lock transient comes from a `signoff sim` run of bench loop at tt
 
 The random jitter by source is drawn by `make jitter_plot` from a
 `signoff sim` run of bench rj at tt (schematic with the extracted
-bias_rep), the run whose figures the CI run of 395b668 repeated. Its
-figures are estimates.
+bias_rep), made before the phase buffer's wider pair and tail. Its figures
+are estimates and equal those of the CI run of 395b668 (5.41 ps in all at
+tt), not those of section 7.4.
 
 .. figure:: jitter_by_source.png
    :width: 90 %
 
    Estimated random jitter by source
 
-The layouts of the three drawn blocks are drawn from their GDS.
+The layouts of the three drawn blocks are drawn from their GDS. The view
+of cp_sb shows its drawing at commit 82fe659, before the W 0.5 µm steering
+switches and the skewed output stages, which bring the current drawing to
+3,804.3 µm².
 
 .. figure:: pfd_dyn_layout.png
    :width: 60 %
@@ -1418,7 +1502,7 @@ The layouts of the three drawn blocks are drawn from their GDS.
 .. figure:: cp_sb_layout.png
    :width: 90 %
 
-   cp_sb, 3,621.7 µm²
+   cp_sb at commit 82fe659, 3,621.7 µm²
 
 .. figure:: bias_rep_layout.png
    :width: 70 %
@@ -1433,44 +1517,47 @@ cut while one of them is open.
 
 Rows of the specification missed:
 
-* The static phase error exceeds 30 ps at every corner, led by the
-  mismatch of the ck0 and ck16 buffers.
+* The static phase error exceeds 30 ps at tt and ss, led by the mismatch
+  of the ck0 and ck16 phase buffers. Two runs of spe gave no value at ff,
+  so the goal static_error_with_gap_ps gave no figure.
 * The tap step exceeds 10 % of T/16 at ss, led by phase buffer mismatch.
 * The supply jitter exceeds 15 ps pk-pk at every corner, carried mostly by
   the line's own supply sensitivity.
-* The power exceeds 6 mW at tt, because of the folded phase buffers and the
-  faster bias amplifier.
-* The model and the transistor loop differ by more than 20 % after a step,
-  and bench agree gave no value at ff, because it rejects a loop run whose
-  operating point needed ngspice's transient fallback.
+* The power exceeds 6 mW at tt, because of the heavier phase buffers, the
+  dummy inverters of the local buffers and the faster bias amplifier.
+* The model and the transistor loop differ by more than 20 % after a step
+  at tt and ss. Bench agree gave no value at ff, because its transistor
+  loop run fell back to ngspice's transient operating point.
 
 Project rows missed:
 
-* Skew of two phase buffers on one tap under mismatch, above 6 ps.
-* Phase buffer delay change for a 20 mV supply step, above 3 ps at tt and
+* The skew of two phase buffers on one tap under mismatch exceeds 6 ps at
+  every corner.
+* The phase buffer's delay change for a 20 mV supply step exceeds 3 ps at
   ss.
-* The loop's settled error less the front end's zero-charge skew, above
-  5 ps.
-* No line-short start under lead exists at ss, because band 0's fast
-  preset lies above 0.8 T there.
-* The largest fitted loop gain, above 0.19 a cycle at ff.
-* Lock on release at the highest fitted gain, above 1.2 T at ff.
-* The lowest loop bandwidth, below the project's 1.5 % of f_ref at ss.
-* Lock falls in the first PFD cycle of a 1.25 T start at tt and ss.
-* The charge of the cycle that drops lock is not printed at ss, because
-  the 1.25 T start loses lock first.
-* A lag held for 200 ns stops vctrl more than 80 mV past the fast preset.
+* No line-short start under lead exists at ss, because band 0's fast preset
+  lies above 0.8 T there.
+* The loop's largest change of phase error from one cycle to the next
+  exceeds 2 ps at tt (5.40 ps), where the line-short start is still settling
+  in its hold window.
+* The largest fitted loop gain exceeds 0.19 a cycle at ff.
+* Lock on release at the highest fitted gain rises above 1.2 T at ff.
+* The lowest loop bandwidth lies below the project's 1.5 % of f_ref at ss.
+* A lag held for 200 ns stops vctrl more than 80 mV past the fast preset at
+  every corner.
+* The hand-over rows of the 1.25 T start (lock held through the first PFD
+  cycle, and the charge of the cycle that drops lock) still stand on the
+  pending list, though this run meets them at tt and ss.
 
 Review cases open:
 
-* The static error's bound on the loop's gap does not cover the gap seen
-  at 100 MHz at tt.
+* spe's own bound of the loop's gap from vctrl ripple does not cover the
+  gap of a loop started near lock at 100 MHz at tt. The goal
+  static_error_with_gap_ps adds the gap of bench gap instead.
 * Errors under about 30 ps close slowly, because the pump's charge is not
   proportional to skew for pulses under about 100 ps.
 * The loop of bench ripple is still settling from its operating point.
-* CI took 31.6 to 36.1 minutes and 197.9 to 226.2 CPU minutes on clean
-  clones of 395b668, c7c4424, db1e027 and bf9edae, against its aim of
-  about 30 minutes and at most 200.
+* CI took 51.9 minutes and 301.7 CPU minutes on the clean clone of 344a5bd, against its aim of about 30 minutes and at most 200.
 
 Corner crossings not mended:
 
@@ -1483,5 +1570,7 @@ Corner crossings not mended:
 
 Drawn blocks:
 
-* cp_sb's offset on its extraction exceeds 5 ps at tt and ff, and gives no
-  value at ss.
+* cp_sb's offset on its extraction, driven by the extracted pfd_dyn at
+  four levels of every band, reads −7.79 ps (tt), 6.75 ps (ss) and
+  −11.01 ps (ff) against 5 ps, with the held up and dn currents within
+  0.05 % (signoff run of cp_sb in the CI run of 01fcd9a).
