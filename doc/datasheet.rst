@@ -479,8 +479,10 @@ phase error and tap step) run 8 fixed seeds.
 ==============
 
 The figures below come from the CI sign-off run (`.ci/run` on a clean clone)
-of commit 01fcd9a on 2026-12-23. The spec and goals checks of the run ended
-OPEN, and every failing item stands on the pending list.
+of commit 01fcd9a on 2026-12-23. The run ended SIGNOFF OPEN for araneus and
+cp_sb and SIGNOFF PASS for pfd_dyn and bias_rep. Every failing item of
+araneus stands on the pending list, and every planted fault was caught (3 of
+3 in araneus, one in each drawn block).
 
 The source of each figure is named in its row. "Extracted layout" means
 that pfd_dyn, cp_sb and bias_rep were simulated from their capacitance-only
@@ -659,9 +661,10 @@ ripple. Bench gap starts the loop near lock without mismatch at 100 and
 200 MHz and gives its settled error less the front end's zero-charge skew
 (rows fe_gap, 5 ps, and fe_gap_200, 2 ps). The tap step is the worst of
 the 16 delivered steps at 200 MHz, the wrap through ph[0] included, as a
-share of T/16 = 312.5 ps (bench line). Bench line adds a 2 ps bound of the loop's gap to the wrap step with the worse
-sign. The table below gives spe and line as the range over 8 seeds and
-the gap at 100 and 200 MHz.
+share of T/16 = 312.5 ps (bench line). Bench line adds a 2 ps bound of
+the loop's gap to the wrap step with the worse sign. The table below
+gives spe and line as the range over 8 seeds and the gap at 100 and
+200 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -1557,7 +1560,8 @@ Review cases open:
 * Errors under about 30 ps close slowly, because the pump's charge is not
   proportional to skew for pulses under about 100 ps.
 * The loop of bench ripple is still settling from its operating point.
-* CI took 51.9 minutes and 301.7 CPU minutes on the clean clone of 344a5bd, against its aim of about 30 minutes and at most 200.
+* CI took 57.4 minutes and 353.3 CPU minutes on the clean clone of
+  01fcd9a, against its aim of about 30 minutes and at most 200.
 
 Corner crossings not mended:
 
