@@ -1548,9 +1548,6 @@ Project rows missed:
 * The lowest loop bandwidth lies below the project's 1.5 % of f_ref at ss.
 * A lag held for 200 ns stops vctrl more than 80 mV past the fast preset at
   every corner.
-* The hand-over rows of the 1.25 T start (lock held through the first PFD
-  cycle, and the charge of the cycle that drops lock) still stand on the
-  pending list, though this run meets them at tt and ss.
 
 Review cases open:
 

@@ -566,9 +566,9 @@ pending list with its reason.
      - major
      - dll_ctrl, the model and spe's lock point take band b + 1 wherever
        its fast end reads lead. With the heavier phase-buffer input, band
-       2's fast end at ss now reads above 0.8 T on transistors, so the rule
-       does not fire there in spe, and the margin is a few thousandths of
-       T either way.
+       2's fast end at ss now reads near 0.8 T, so in the CI run of
+       01fcd9a the rule fires there for some seeds only, and the model's
+       grid takes band 1 at ss (pending case_band_rule_margin).
      - The logic bench's band_above_lead case, the model grid's
        band_100mhz at every corner, and spe's printed band.
    * - R37
