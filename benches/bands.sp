@@ -8,7 +8,9 @@
 .param edge     = 80p
 .param fast_run = 1
 .param period   = 5n
-.param slot     = 30n
+.param slot     = 40n
+.param stop     = 20.75n
+.param resume   = 0.75n
 
 vdd vdd 0 {vdd}
 
@@ -18,8 +20,16 @@ vdd vdd 0 {vdd}
 
 * Two runs: the fast ends at 200 MHz, then the slow ends at 100 MHz
 * after alterparam. Edges are paired by count from the quiet start, so
-* a delay longer than the period still pairs the right edges.
-vref refsrc 0 pulse(0 {vdd} 2n {edge} {edge} {period/2-edge} {period})
+* a delay longer than the period still pairs the right edges. The
+* reference stops before every band change and the line empties, because
+* an edge in flight across a change can be swallowed and would shift the
+* count. Gate steps fall while the clock is low.
+vclk clk 0 pulse(0 {vdd} 2n {edge} {edge} {period/2-edge} {period})
+vrun run 0 pwl(0 {vdd} {stop} {vdd} {stop+100p} 0 {slot+resume} 0 {slot+resume+100p} {vdd}
++ {slot+stop} {vdd} {slot+stop+100p} 0 {2*slot+resume} 0 {2*slot+resume+100p} {vdd}
++ {2*slot+stop} {vdd} {2*slot+stop+100p} 0 {3*slot+resume} 0 {3*slot+resume+100p} {vdd}
++ {3*slot+stop} {vdd} {3*slot+stop+100p} 0)
+bref refsrc 0 v={v(clk)*v(run)/vdd}
 rref refsrc ref 500
 cref ref 0 5f
 
@@ -95,12 +105,12 @@ xload16 ck16 vdd 0 lane_load
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 
 save ck0 ck16 band0 band1 preset_fast preset_slow vctrl
 
 * fast ends, 200 MHz
-tran 50p 120n
+tran 50p 160n
 let ck0 = v(ck0)
 let ck16 = v(ck16)
 let band0 = v(band0)
@@ -113,9 +123,11 @@ wrdata bands_fast.txt ck0 ck16 band0 band1 preset_fast preset_slow vctrl
 * slow ends, 100 MHz
 alterparam fast_run = 0
 alterparam period = 10n
-alterparam slot = 40n
+alterparam slot = 80n
+alterparam stop = 49.5n
+alterparam resume = 0.5n
 reset
-tran 50p 160n
+tran 50p 320n
 let ck0 = v(ck0)
 let ck16 = v(ck16)
 let band0 = v(band0)

@@ -6,10 +6,11 @@
 .param tedge    = 75p
 .param tck      = 1n
 .param vhold    = 'vdd*0.5'
-.param vf_ratio = '15/40'
-.param vs_ratio = '23/40'
-.param vfast    = 'vdd*vf_ratio'
-.param vslow    = 'vdd*vs_ratio'
+
+* Preset levels, first guesses. The run reads both from cp_sb's own taps
+* before its transients, because the slow preset is no share of vdd.
+.param vfast    = 'vdd*15/40'
+.param vslow    = 'vdd*23/40'
 
 vdd vdd 0 {vdd}
 
@@ -149,6 +150,14 @@ xcls   vcs vdd sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 .control
 set num_threads=1
 let fc = 1e15
+
+* preset levels from the taps
+op
+let tap_fast = v(xpfast.xcp.vfp)
+let tap_slow = v(xpslow.xcp.vsp)
+alterparam vfast = $&tap_fast
+alterparam vslow = $&tap_slow
+reset
 
 tran 5p 35n 0 5p
 meas tran qm100 integ i(vhsw) from=9.5n  to=14.5n

@@ -4,8 +4,9 @@
 * Two buffers (a and b) sense the same line tap, so their skew is the
 * buffer mismatch alone. The tap then carries one buffer input more
 * than in the line, which slows its edge and makes the skew pessimistic.
-* vctrl is held at the slow preset, where the taps are slowest and the
-* tail current lowest. At 100 MHz band 1 is selected, at 200 MHz band 0.
+* vctrl is held at 23/40 of vdd, within about 20 mV of the slow preset
+* at the sign-off corners, where the taps are slow and the tail current
+* low. At 100 MHz band 1 is selected, at 200 MHz band 0.
 
 .include $ROOT/benches/lane_load.sp
 

@@ -6,8 +6,6 @@
 .param tedge  = 75p
 .param tstart = 5n
 .param thold  = 200n
-.param vf_ratio = '15/40'
-.param vs_ratio = '23/40'
 
 vdd vdd 0 {vdd}
 
@@ -65,8 +63,8 @@ xbtail 0   vbn 0   0   sky130_fd_pr__nfet_01v8     w=17   l=0.5  ad=4.93 as=4.93
 xpl rail_n rail vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnl rail_n rail 0   0   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* vctrl starts halfway between the presets of band 0
-.ic v(vctrl)={vdd*(vf_ratio+vs_ratio)/2}
+* vctrl starts between the presets of band 0
+.ic v(vctrl)={vdd*19/40}
 
 .save v(vctrl) v(rail) v(xcp.vfp) v(xcp.divf)
 

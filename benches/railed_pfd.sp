@@ -5,8 +5,8 @@
 .param tper   = 5n
 .param tedge  = 75p
 .param tskew  = '5n/8'
-.param vf_ratio = '15/40'
-.param vs_ratio = '23/40'
+.param vf_start = 'vdd*15/40'
+.param vs_start = 'vdd*23/40'
 
 vdd vdd 0 {vdd}
 
@@ -73,8 +73,8 @@ xfast ckr1 ckl vc_fast rail_fast vdd 0 railed_front
 xslow ckr2 cke vc_slow rail_slow vdd 0 railed_front
 
 * vctrl starts at each preset of band 0, so the clamp is reached within
-* about 60 ns at ss
-.ic v(vc_fast)={vdd*vf_ratio} v(vc_slow)={vdd*vs_ratio}
+* about 60 ns at ss. The run reads the presets from the taps first.
+.ic v(vc_fast)={vf_start} v(vc_slow)={vs_start}
 
 .save v(vc_fast) v(vc_slow) v(rail_fast) v(rail_slow) v(xfast.xcp.vfp) v(xslow.xcp.vsp)
 
@@ -86,6 +86,15 @@ xslow ckr2 cke vc_slow rail_slow vdd 0 railed_front
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* preset levels from the taps
+op
+let tap_fast = v(xfast.xcp.vfp)
+let tap_slow = v(xslow.xcp.vsp)
+alterparam vf_start = $&tap_fast
+alterparam vs_start = $&tap_slow
+reset
+
 tran 50p 225n 0 100p
 meas tran vf_end  find v(vc_fast) at=225n
 meas tran vs_end  find v(vc_slow) at=225n

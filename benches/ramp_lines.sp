@@ -21,8 +21,9 @@ vb1 band1 0 {vdd}
 * Two ramps through the held level at the same moment
 * ------------------------------------------------------------------
 
-* Each ramp crosses vheld at tcross. The first has the slope of the full
-* preset range in 200 ns, the second is eight times slower.
+* Each ramp crosses vheld at tcross. The first moves 8/40 of vdd, from
+* the fast preset to 23/40 of vdd, in 200 ns, and the second is eight
+* times slower.
 .param slope = '(23/40 - 15/40)*vdd/200n'
 vfast rfast_src 0 pwl(0 {vheld - slope*tcross} {stop} {vheld + slope*(stop - tcross)})
 vslow rslow_src 0 pwl(0 {vheld - slope/8*tcross} {stop} {vheld + slope/8*(stop - tcross)})

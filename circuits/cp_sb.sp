@@ -295,11 +295,12 @@ xnps   vctrl    preset_slow vsp    vss  sky130_fd_pr__nfet_01v8     w=2    l=0.3
 xpps   vctrl    ps_n        vsp    vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ as xppf
 
 * ------------------------------------------------------------------
-* Level divider
+* Fast level divider
 * ------------------------------------------------------------------
 * 40 units of about 1 kohm give 45 mV a unit at 1.8 V, and the largest
 * tap resistance of 10 kohm settles 1.5 pF to 2 mV inside 100 ns.
-* A level is retuned by moving its connection below.
+* A level is retuned by moving its connection below. Only the fast
+* preset and its clamp tap hang from this divider.
 xr01   div01  vss    vss  sky130_fd_pr__res_high_po_0p69 l=1 $ unit
 xr02   div02  div01  vss  sky130_fd_pr__res_high_po_0p69 l=1
 xr03   div03  div02  vss  sky130_fd_pr__res_high_po_0p69 l=1
@@ -322,9 +323,9 @@ xr19   div19  div18  vss  sky130_fd_pr__res_high_po_0p69 l=1
 xr20   div20  div19  vss  sky130_fd_pr__res_high_po_0p69 l=1
 xr21   div21  div20  vss  sky130_fd_pr__res_high_po_0p69 l=1
 xr22   div22  div21  vss  sky130_fd_pr__res_high_po_0p69 l=1
-xr23   vsp    div22  vss  sky130_fd_pr__res_high_po_0p69 l=1
-xr24   divs   vsp    vss  sky130_fd_pr__res_high_po_0p69 l=1
-xr25   div25  divs   vss  sky130_fd_pr__res_high_po_0p69 l=1
+xr23   div23  div22  vss  sky130_fd_pr__res_high_po_0p69 l=1
+xr24   div24  div23  vss  sky130_fd_pr__res_high_po_0p69 l=1
+xr25   div25  div24  vss  sky130_fd_pr__res_high_po_0p69 l=1
 xr26   div26  div25  vss  sky130_fd_pr__res_high_po_0p69 l=1
 xr27   div27  div26  vss  sky130_fd_pr__res_high_po_0p69 l=1
 xr28   div28  div27  vss  sky130_fd_pr__res_high_po_0p69 l=1
@@ -340,5 +341,73 @@ xr37   div37  div36  vss  sky130_fd_pr__res_high_po_0p69 l=1
 xr38   div38  div37  vss  sky130_fd_pr__res_high_po_0p69 l=1
 xr39   div39  div38  vss  sky130_fd_pr__res_high_po_0p69 l=1
 xr40   vdd    div39  vss  sky130_fd_pr__res_high_po_0p69 l=1
+
+* ------------------------------------------------------------------
+* Slow level chain
+* ------------------------------------------------------------------
+* The slow preset hangs from a diode copy of the cell load, so the
+* load's overdrive at that preset, and with it each band's slow end,
+* holds over temperature and supply. The wide diode runs near weak
+* inversion, where its drop falls fastest with temperature. The preset
+* sits 23 units up the 32-unit chain and the clamp tap one unit above
+* it, and the tap's 7 kohm settles as the fast divider does. The tap
+* keeps band 3's slow end under 20 ns at ss, so that a 50 MHz reference
+* still fails calibration.
+xs01   sl01     vss      vss  sky130_fd_pr__res_high_po_0p69 l=1 $ unit
+xs02   sl02     sl01     vss  sky130_fd_pr__res_high_po_0p69 l=1
+xs03   sl03     sl02     vss  sky130_fd_pr__res_high_po_0p69 l=1
+xs04   sl04     sl03     vss  sky130_fd_pr__res_high_po_0p69 l=1
+xs05   sl05     sl04     vss  sky130_fd_pr__res_high_po_0p69 l=1
+xs06   sl06     sl05     vss  sky130_fd_pr__res_high_po_0p69 l=1
+xs07   sl07     sl06     vss  sky130_fd_pr__res_high_po_0p69 l=1
+xs08   sl08     sl07     vss  sky130_fd_pr__res_high_po_0p69 l=1
+xs09   sl09     sl08     vss  sky130_fd_pr__res_high_po_0p69 l=1
+xs10   sl10     sl09     vss  sky130_fd_pr__res_high_po_0p69 l=1
+xs11   sl11     sl10     vss  sky130_fd_pr__res_high_po_0p69 l=1
+xs12   sl12     sl11     vss  sky130_fd_pr__res_high_po_0p69 l=1
+xs13   sl13     sl12     vss  sky130_fd_pr__res_high_po_0p69 l=1
+xs14   sl14     sl13     vss  sky130_fd_pr__res_high_po_0p69 l=1
+xs15   sl15     sl14     vss  sky130_fd_pr__res_high_po_0p69 l=1
+xs16   sl16     sl15     vss  sky130_fd_pr__res_high_po_0p69 l=1
+xs17   sl17     sl16     vss  sky130_fd_pr__res_high_po_0p69 l=1
+xs18   sl18     sl17     vss  sky130_fd_pr__res_high_po_0p69 l=1
+xs19   sl19     sl18     vss  sky130_fd_pr__res_high_po_0p69 l=1
+xs20   sl20     sl19     vss  sky130_fd_pr__res_high_po_0p69 l=1
+xs21   sl21     sl20     vss  sky130_fd_pr__res_high_po_0p69 l=1
+xs22   sl22     sl21     vss  sky130_fd_pr__res_high_po_0p69 l=1
+xs23   vsp      sl22     vss  sky130_fd_pr__res_high_po_0p69 l=1
+xs24   divs     vsp      vss  sky130_fd_pr__res_high_po_0p69 l=1
+xs25   sl25     divs     vss  sky130_fd_pr__res_high_po_0p69 l=1
+xs26   sl26     sl25     vss  sky130_fd_pr__res_high_po_0p69 l=1
+xs27   sl27     sl26     vss  sky130_fd_pr__res_high_po_0p69 l=1
+xs28   sl28     sl27     vss  sky130_fd_pr__res_high_po_0p69 l=1
+xs29   sl29     sl28     vss  sky130_fd_pr__res_high_po_0p69 l=1
+xs30   sl30     sl29     vss  sky130_fd_pr__res_high_po_0p69 l=1
+xs31   sl31     sl30     vss  sky130_fd_pr__res_high_po_0p69 l=1
+xs32   slow_top sl31     vss  sky130_fd_pr__res_high_po_0p69 l=1
+xpsl01 slow_top slow_top vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.35 as=0.35 pd=2.35 ps=2.35 $ load's L, 24 fingers of W 2 near weak inversion
+xpsl02 slow_top slow_top vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.35 as=0.35 pd=2.35 ps=2.35
+xpsl03 slow_top slow_top vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.35 as=0.35 pd=2.35 ps=2.35
+xpsl04 slow_top slow_top vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.35 as=0.35 pd=2.35 ps=2.35
+xpsl05 slow_top slow_top vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.35 as=0.35 pd=2.35 ps=2.35
+xpsl06 slow_top slow_top vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.35 as=0.35 pd=2.35 ps=2.35
+xpsl07 slow_top slow_top vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.35 as=0.35 pd=2.35 ps=2.35
+xpsl08 slow_top slow_top vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.35 as=0.35 pd=2.35 ps=2.35
+xpsl09 slow_top slow_top vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.35 as=0.35 pd=2.35 ps=2.35
+xpsl10 slow_top slow_top vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.35 as=0.35 pd=2.35 ps=2.35
+xpsl11 slow_top slow_top vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.35 as=0.35 pd=2.35 ps=2.35
+xpsl12 slow_top slow_top vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.35 as=0.35 pd=2.35 ps=2.35
+xpsl13 slow_top slow_top vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.35 as=0.35 pd=2.35 ps=2.35
+xpsl14 slow_top slow_top vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.35 as=0.35 pd=2.35 ps=2.35
+xpsl15 slow_top slow_top vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.35 as=0.35 pd=2.35 ps=2.35
+xpsl16 slow_top slow_top vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.35 as=0.35 pd=2.35 ps=2.35
+xpsl17 slow_top slow_top vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.35 as=0.35 pd=2.35 ps=2.35
+xpsl18 slow_top slow_top vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.35 as=0.35 pd=2.35 ps=2.35
+xpsl19 slow_top slow_top vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.35 as=0.35 pd=2.35 ps=2.35
+xpsl20 slow_top slow_top vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.35 as=0.35 pd=2.35 ps=2.35
+xpsl21 slow_top slow_top vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.35 as=0.35 pd=2.35 ps=2.35
+xpsl22 slow_top slow_top vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.35 as=0.35 pd=2.35 ps=2.35
+xpsl23 slow_top slow_top vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.35 as=0.35 pd=2.35 ps=2.35
+xpsl24 slow_top slow_top vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.35 as=0.35 pd=2.35 ps=2.35
 
 .ends cp_sb

@@ -365,7 +365,7 @@ def draw_tracks(draw, strips, landings, risers):
         if net not in strip.tracks:
             continue
         y = strip.track_y(net)
-        layer = kit.MET2 if name == "bus" else kit.MET1
+        layer = kit.MET2 if isinstance(strip, Bus) else kit.MET1
         draw.rect(layer, min(xs), y - 0.07, max(xs), y + 0.07)
 
 
@@ -379,7 +379,7 @@ def draw_risers(draw, strips, risers, ends, landings):
                 y = strip.track_y(net)
             else:
                 y = strip.rail_y(net)
-            if name != "bus":
+            if not isinstance(strip, Bus):
                 via1(draw, x, y)
                 # a landing close by shares one met1 pad with the via
                 for other in landings.get((name, net), []):
@@ -660,12 +660,13 @@ LOGIC_TRACKS = {"free": 0, "fast_hit": 0, "rail": 0, "vsp": 0, "en_a": 0,
                 "slow_ok": 6, "ps_n": 6, "off_c": 6,
                 "vctrl": 7, "fb": 8, "sb": 9}
 MILLER_TRACKS = {"comp": 0, "copy_out": 1}
-BUS_TRACKS = {"divf": 0, "vfp": 0, "vsp": 0, "divs": 0, "cbn": 1, "vss": 2, "vdd": 3}
+BUS_TRACKS = {"divf": 0, "vfp": 0, "cbn": 1, "vss": 2, "vdd": 3}
+LOW_TRACKS = {"vsp": 0, "divs": 1, "slow_top": 2, "vss": 2}
 
 # met3 risers: net, x, strips joined
 RISERS = [
     ("vdd",      0.6,  ["up", "dn", "logic", "bus"]),
-    ("vss",      1.6,  ["up", "copy", "bus"]),
+    ("vss",      1.6,  ["up", "copy", "bus", "low"]),
     ("divf",     4.8,  ["copy", "bus"]),
     ("vctrl",    11.2, ["up", "dn", "copy", "logic"]),
     ("vdum",     12.4, ["up", "dn"]),
@@ -673,10 +674,10 @@ RISERS = [
     ("up_on",    16.0, ["up", "logic"]),
     ("vfp",      17.2, ["logic", "bus"]),
     ("fb",       18.05, ["dn", "copy", "logic"]),
-    ("vsp",      18.9, ["logic", "bus"]),
+    ("vsp",      18.9, ["logic", "low"]),
     ("fa",       19.6, ["dn", "copy"]),
     ("sb",       21.0, ["dn", "copy", "logic"]),
-    ("divs",     26.0, ["dn", "bus"]),
+    ("divs",     26.0, ["dn", "low"]),
     ("cbp",      29.6, ["dn", "copy"]),
     ("sa",       31.0, ["dn", "copy"]),
     ("pbias",    34.3, ["up", "dn", "copy"]),
@@ -687,6 +688,9 @@ RISERS = [
     ("copy_out", 49.0, ["up", "copy"]),
     ("cbn",      65.0, ["up", "copy"]),
     ("amp_d",    63.0, ["up", "dn"]),
+    ("slow_top", 36.4, ["low", "diode"]),
+    ("vss",      37.4, ["bus", "diode"]),
+    ("vdd",      38.2, ["bus", "diode"]),
 ]
 
 
@@ -702,16 +706,21 @@ RCB_L     = 50.0
 MILLER_X  = 42.0
 
 # divider node: (net, unit whose head carries the tap)
-DIVIDER_TAPS = {0: ("vss", 1), 14: ("divf", 14), 15: ("vfp", 16), 23: ("vsp", 23),
-                24: ("divs", 25), 40: ("vdd", 40)}
+DIVIDER_TAPS = {0: ("vss", 1), 14: ("divf", 14), 15: ("vfp", 16), 40: ("vdd", 40)}
+
+# slow level chain under the low bus, and its diode right of it
+SLOW_UNITS = 32
+SLOW_TAPS = {0: ("vss", 1), 23: ("vsp", 23), 24: ("divs", 24), 32: ("slow_top", 32)}
+DIODE_X = 37.2
+DIODE_FINGERS = 24
 
 
 class Bus:
-    """met2 tracks between the logic strip and the resistors."""
+    """met2 tracks above a resistor row."""
 
-    def __init__(self, top):
-        self.name = "bus"
-        self.tracks = BUS_TRACKS
+    def __init__(self, top, name="bus", tracks=BUS_TRACKS):
+        self.name = name
+        self.tracks = tracks
         self.top = top
 
     def track_y(self, net):
@@ -777,14 +786,20 @@ def tap(draw, x, y, y_to, via=True):
         via1(draw, x, y_to)
 
 
-def draw_resistors(draw, bus):
-    """Divider under the bus, bias resistor under the divider."""
-    top = bus.bottom()
-    heads = chain(draw, DIV_X, top, 0.69, 1.0, 40, kit.RPM)
-    for node, (net, unit_number) in DIVIDER_TAPS.items():
+def chain_taps(draw, heads, taps, bus):
+    for node, (net, unit_number) in taps.items():
         low, high = heads[unit_number - 1]
         x, y = low if node % 2 == 0 else high
         tap(draw, x, y, bus.track_y(net))
+
+
+def draw_resistors(draw, bus, low):
+    """Divider under the bus, bias resistor under the divider, slow chain
+    under the low bus."""
+    heads = chain(draw, DIV_X, bus.bottom(), 0.69, 1.0, 40, kit.RPM)
+    chain_taps(draw, heads, DIVIDER_TAPS, bus)
+    heads = chain(draw, DIV_X, low.bottom(), 0.69, 1.0, SLOW_UNITS, kit.RPM)
+    chain_taps(draw, heads, SLOW_TAPS, low)
     # One bar, because the inner nodes of a chain stalled the operating point at ff
     low, high = bar(draw, RCB_X, RCB_Y, 0.35, RCB_L, kit.URPM)
     tap(draw, *low, bus.track_y("cbn"))
@@ -838,6 +853,15 @@ def build():
     miller.y0 = copy.y0
     strips["miller"] = miller
     strips["bus"] = Bus(logic.y(logic.y_vdd) - 0.3)
+
+    # slow level chain and its diode in a row under the bias resistor
+    low = Bus(RCB_Y - 0.47 - 0.25, "low", LOW_TRACKS)
+    strips["low"] = low
+    columns = [(P("slow_top", 2.0, 0.35, True), None)] * DIODE_FINGERS
+    pgaps = alternate("slow_top", "vdd", DIODE_FINGERS + 1)
+    diode = Strip("diode", DIODE_X, 0.0, columns, pgaps, [None] * (DIODE_FINGERS + 1), {"slow_top": 0}, pmax=2.0)
+    diode.y0 = low.bottom() - diode.y_vdd - 0.3
+    strips["diode"] = diode
     return strips
 
 
@@ -846,12 +870,13 @@ def main(path):
     strips = build()
     landings = {}
     for name, strip in strips.items():
-        if name != "bus":
+        if not isinstance(strip, Bus):
             strip.draw(draw, landings)
     logic, bus, up = strips["logic"], strips["bus"], strips["up"]
-    draw_resistors(draw, bus)
-    for net, x in (("divf", 14), ("vfp", 16), ("vsp", 23), ("divs", 25), ("vss", 1), ("vdd", 40)):
-        landings.setdefault(("bus", net), []).append(DIV_X + RES_PITCH * (x - 1) + 0.345)
+    draw_resistors(draw, bus, strips["low"])
+    for name, taps in (("bus", DIVIDER_TAPS), ("low", SLOW_TAPS)):
+        for net, unit_number in taps.values():
+            landings.setdefault((name, net), []).append(DIV_X + RES_PITCH * (unit_number - 1) + 0.345)
     landings.setdefault(("bus", "cbn"), []).append(RCB_X - HEAD + 0.25)
     landings.setdefault(("bus", "vdd"), []).append(RCB_X + RCB_L + HEAD - 0.25)
 

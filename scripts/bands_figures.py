@@ -6,8 +6,9 @@
 
 The deck holds one preset a run and steps the band while the reference
 runs, and writes one table a run with ck0, ck16 and the control inputs:
-the fast ends at 200 MHz and the slow ends at 100 MHz. Each setting is
-timed on the last edge that leaves and arrives inside its slot.
+the fast ends at 200 MHz and the slow ends at 100 MHz. The reference
+stops before each band change, so every edge launched in a setting
+leaves the line inside it. Each setting is timed on its last edge.
 """
 
 import os
@@ -17,6 +18,7 @@ from loop_figures import MeasureError, crossings, read_table, signal
 
 BANDS = 4
 PRESETS = ("fast", "slow")
+STEADY = 0.01
 
 
 def setting_at(columns, index, level):
@@ -29,38 +31,46 @@ def setting_at(columns, index, level):
     return band, "fast" if fast else "slow"
 
 
-def delays(columns, time_name, vdd):
-    """Last measured line delay of every band and preset, in seconds.
+def segments(columns, time, level):
+    """(setting, first time, last time) of each stretch of one setting."""
+    found = []
+    for index, moment in enumerate(time):
+        setting = setting_at(columns, index, level)
+        if found and found[-1][0] == setting:
+            found[-1][2] = moment
+        else:
+            found.append([setting, moment, moment])
+    return [tuple(stretch) for stretch in found if stretch[0] is not None]
 
-    Edge k of ck16 is edge k of ck0 after the whole line, counted from the
-    quiet start, so a delay longer than the reference period still pairs
-    the right edges. A count that differs by more than the edges still in
-    flight means a lost edge, and fails.
+
+def delays(columns, time_name, vdd):
+    """Line delay of the last edge of every band and preset, in seconds.
+
+    Edges are paired by count back from the end of each setting, so an
+    edge that the line swallows after the quiet gap does not shift the
+    pairing. The last two edges must agree within STEADY, or the delay
+    was still moving. A setting with fewer than two edges through the
+    line, or with more edges out than in, fails.
     """
     level = vdd / 2
     time = columns[time_name]
     starts = crossings(time, signal(columns, "ck0"), level, True)
     ends = crossings(time, signal(columns, "ck16"), level, True)
-    in_flight = len(starts) - len(ends)
-    if in_flight < 0 or in_flight > 3:
-        raise MeasureError(f"ck0 has {len(starts)} rising edges and ck16 {len(ends)}")
-
-    def index_at(moment):
-        low, high = 0, len(time) - 1
-        while low < high:
-            middle = (low + high + 1) // 2
-            if time[middle] <= moment:
-                low = middle
-            else:
-                high = middle - 1
-        return low
-
     found = {}
-    for start, end in zip(starts, ends):
-        setting = setting_at(columns, index_at(start), level)
-        if setting is None or setting_at(columns, index_at(end), level) != setting:
-            continue
-        found[setting] = end - start
+    for setting, first, last in segments(columns, time, level):
+        launches = [moment for moment in starts if first <= moment <= last]
+        arrivals = [moment for moment in ends if first <= moment <= last]
+        band, preset = setting
+        if len(arrivals) < 2 or len(arrivals) > len(launches):
+            raise MeasureError(f"band {band} {preset}: {len(launches)} edges in and {len(arrivals)} out")
+        if arrivals[0] < launches[0]:
+            raise MeasureError(f"band {band} {preset}: an edge left the line before the first one entered")
+        delay = arrivals[-1] - launches[-1]
+        before = arrivals[-2] - launches[-2]
+        if delay <= 0 or abs(delay - before) > STEADY * delay:
+            raise MeasureError(f"band {band} {preset}: the last two delays read {before * 1e9:.4f} and "
+                               f"{delay * 1e9:.4f} ns")
+        found[setting] = delay
     return found
 
 

@@ -20,7 +20,7 @@ SETTLE = 3e-9
 POINTS = 5
 TARGETS = {"d0p90": (0.90, 1, "dn"), "d1p25": (1.25, -1, "up")}   # delay, sign and name of the first pulse
 
-# Band and held vctrl range (shares of vdd, inside the presets) of the
+# Band and held vctrl range (shares of vdd, inside the clamps) of the
 # sweep for each start at each corner. The drop moves the line one band
 # slower while it is locked.
 BANDS = {

@@ -6,6 +6,7 @@ import os
 import subprocess
 
 import ngspice_log
+import presets
 import run_loop
 import spe_figures
 from loop_figures import MeasureError
@@ -13,8 +14,6 @@ from loop_figures import MeasureError
 EDGE = 80e-12
 QUIET = 1e-9
 STAGES = 16
-FAST_SHARE = 15 / 40
-SLOW_SHARE = 23 / 40
 BANDS = 4
 SEARCH_STEP = 50e-12
 REFINE_V = 20e-3
@@ -83,13 +82,13 @@ def pwl_text(points):
 # Search and cycle plans
 # ------------------------------------------------------------------
 
-def preset_settings(vdd):
+def preset_settings(fast_level, slow_level):
     """Every band at its slow preset, then at its fast preset.
 
     vctrl jumps once, so the first fast setting is held twice.
     """
-    slow = [(band, "slow", SLOW_SHARE * vdd) for band in range(BANDS)]
-    fast = [(band, "fast", FAST_SHARE * vdd) for band in reversed(range(BANDS))]
+    slow = [(band, "slow", slow_level) for band in range(BANDS)]
+    fast = [(band, "fast", fast_level) for band in reversed(range(BANDS))]
     return slow + fast[:1] + fast
 
 
@@ -227,9 +226,11 @@ def line_delays(root, folder, name, header, netlist, vdd, period, settings):
 
 def lock_point(root, folder, header, netlist, vdd, period):
     """Band and vctrl of one-period delay: presets first, then two points near lock."""
-    points = line_delays(root, folder, "search", header, netlist, vdd, period, preset_settings(vdd))
+    fast_level, slow_level = presets.read(root, folder, header, netlist, vdd)
+    points = line_delays(root, folder, "search", header, netlist, vdd, period,
+                         preset_settings(fast_level, slow_level))
     band, first = spe_figures.lock_point(period, points)
-    step = REFINE_V if first < SLOW_SHARE * vdd - REFINE_V else -REFINE_V
+    step = REFINE_V if first < slow_level - REFINE_V else -REFINE_V
     near = line_delays(root, folder, "refine", header, netlist, vdd, period,
                        [(band, "near", first), (band, "near", first), (band, "step", first + step)])
     vctrl = spe_figures.refine(period, near[(band, "near")], near[(band, "step")])

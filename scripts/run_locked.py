@@ -13,25 +13,28 @@ import ngspice_log
 PERIOD = 5e-9
 QUIET = 1e-9
 FAST_PRESET = 15 / 40
-SLOW_PRESET = 23 / 40
+SLOW_HELD = 23 / 40
 
 # ------------------------------------------------------------------
 # Held sweep schedule
 # ------------------------------------------------------------------
 
-# Three held points a band, the presets and their midpoint, in bands 0
-# and 1, one of which holds 200 MHz at each sign-off corner. Each slot
+# Three held points a band, in bands 0 and 1, one of which holds
+# 200 MHz at each sign-off corner: the fast preset, 23/40 of vdd and
+# their midpoint. The slow preset follows the load's threshold, and
+# 23/40 of vdd lies within about 20 mV of it, inside the slow clamp, at
+# the three sign-off corners. Each slot
 # lasts the settling time, one period and the longest delay expected at
 # that point. A step near the slow preset, where the bias current is
 # lowest, takes about 9 ns before the delay stops moving fast.
 SETTLE = 9e-9
 SWEEP = [
     (0, FAST_PRESET, 19e-9),
-    (0, (FAST_PRESET + SLOW_PRESET) / 2, 20e-9),
-    (0, SLOW_PRESET, 22e-9),
+    (0, (FAST_PRESET + SLOW_HELD) / 2, 20e-9),
+    (0, SLOW_HELD, 22e-9),
     (1, FAST_PRESET, 20e-9),
-    (1, (FAST_PRESET + SLOW_PRESET) / 2, 22e-9),
-    (1, SLOW_PRESET, 26e-9),
+    (1, (FAST_PRESET + SLOW_HELD) / 2, 22e-9),
+    (1, SLOW_HELD, 26e-9),
 ]
 
 # ------------------------------------------------------------------
@@ -149,9 +152,9 @@ def fast_end(points, band):
 
 
 def logic_band(points, period):
-    """The lowest band whose presets bracket the period, or the band above
-    it where that band brackets the period too and its fast preset reads
-    lead, as the calibration of dll_ctrl takes it."""
+    """The lowest band whose held points bracket the period, or the band
+    above it where that band brackets the period too and its fast preset
+    reads lead, as the calibration of dll_ctrl takes it."""
     bands = sorted({band for band, _, _ in points})
     lowest = next((band for band in bands if figures.brackets(points, band, period)), None)
     if lowest is None:

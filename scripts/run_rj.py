@@ -21,20 +21,22 @@ QUIET = 1e-9
 EDGE = 80e-12
 STAGES = 16
 FAST_PRESET = 15 / 40
-SLOW_PRESET = 23 / 40
+SLOW_HELD = 23 / 40
 LIMIT_PS = 6.0
 
 # ------------------------------------------------------------------
 # Held run
 # ------------------------------------------------------------------
 
-# Three held points a band at 100 steps a cycle. A slot lasts four
-# cycles, and the last cycle that starts at least SETTLE after the step
-# is timed, as in the held sweep of the locked-loop benches.
+# Three held points a band at 100 steps a cycle: the fast preset, 23/40
+# of vdd (within about 20 mV of the slow preset at the sign-off
+# corners) and their midpoint. A slot lasts four cycles, and the last
+# cycle that starts at least SETTLE after the step is timed, as in the
+# held sweep of the locked-loop benches.
 HELD_STEP = 50e-12
 SETTLE = 9e-9
 SLOT = 20e-9
-SHARES = (FAST_PRESET, (FAST_PRESET + SLOW_PRESET) / 2, SLOW_PRESET)
+SHARES = (FAST_PRESET, (FAST_PRESET + SLOW_HELD) / 2, SLOW_HELD)
 
 # ------------------------------------------------------------------
 # Kick run

@@ -24,21 +24,26 @@ def level(moment, start, width):
     return VDD * (min(max(rise + 0.5, 0.0), 1.0) - min(max(fall + 0.5, 0.0), 1.0))
 
 
-def write_table(path, delay, order=ORDER, period=PERIOD):
-    """ck0 at period from 2 ns, ck16 each ck0 pulse delayed by its own setting's delay."""
-    total = len(order) * CYCLES * period
+def write_table(path, delay, order=ORDER, period=PERIOD, drift=None, swallow=()):
+    """CYCLES edges of ck0 from 2 ns into each setting's slot, then a
+    quiet gap. ck16 is each pulse delayed by its setting's delay, plus
+    drift(k) for the slot's k-th edge; settings in swallow lose their
+    first edge."""
+    slot = (CYCLES + 2) * period
+    total = len(order) * slot
     launches = []
-    cycle = 0
-    while cycle * period + 2e-9 < total:
-        start = cycle * period + 2e-9
-        launches.append((start, delay[order[int(start // (CYCLES * period))]]))
-        cycle += 1
+    for number, setting in enumerate(order):
+        for cycle in range(CYCLES):
+            start = number * slot + 2e-9 + cycle * period
+            extra = drift(cycle) if drift else 0.0
+            lost = cycle == 0 and setting in swallow
+            launches.append((start, delay[setting] + extra, lost))
     rows = []
     moment = 0.0
     while moment < total:
-        band, preset = order[int(moment // (CYCLES * period))]
-        ck0 = max(level(moment, start, period / 2) for start, _ in launches)
-        ck16 = max(level(moment, start + d, period / 2) for start, d in launches)
+        band, preset = order[int(moment // slot)]
+        ck0 = max(level(moment, start, period / 2) for start, _, _ in launches)
+        ck16 = max(0.0, max(level(moment, start + d, period / 2) for start, d, lost in launches if not lost))
         rows.append([moment, ck0, ck16, VDD * (band & 1), VDD * (band >> 1),
                      VDD if preset == "fast" else 0.0, VDD if preset == "slow" else 0.0])
         moment += STEP
@@ -117,11 +122,30 @@ def test_lost_edges_fail(tmp_path):
     header, *lines = path.read_text().splitlines()
     rows = [line.split() for line in lines]
     for row in rows:
-        if 100e-9 < float(row[0]) < 180e-9:
+        if 100e-9 < float(row[0]) < 200e-9:
             row[2] = "0.0"
     path.write_text("\n".join([header] + [" ".join(row) for row in rows]) + "\n")
     with pytest.raises(MeasureError):
         measure(path)
+
+
+def test_swallowed_first_edge_keeps_the_pairing(tmp_path):
+    found = measure(write_table(tmp_path / "b.txt", DELAY, swallow={(3, "slow"), (0, "fast")}))
+    assert found[(3, "slow")] == pytest.approx(14.9e-9, abs=5e-12)
+    assert found[(0, "fast")] == pytest.approx(3.2e-9, abs=5e-12)
+
+
+def test_moving_delay_fails(tmp_path):
+    # the last two edges 3 % apart
+    path = write_table(tmp_path / "b.txt", DELAY, drift=lambda cycle: 0.03 * 3.2e-9 * cycle)
+    with pytest.raises(MeasureError):
+        measure(path)
+
+
+def test_settled_drift_passes(tmp_path):
+    # a first edge 5 % slow, the later ones equal
+    found = measure(write_table(tmp_path / "b.txt", DELAY, drift=lambda cycle: 0.16e-9 if cycle == 0 else 0.0))
+    assert found[(2, "fast")] == pytest.approx(6.0e-9, abs=5e-12)
 
 
 def test_missing_file_fails(tmp_path):

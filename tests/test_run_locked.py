@@ -37,7 +37,7 @@ def test_band_zero_alone_when_it_brackets(monkeypatch, capsys):
     band, vstart = run_locked.held_sweep("root", "folder", VDD)
     assert band == 0
     assert len(runs) == 1 and {band for band, _ in runs[0]} == {0}
-    assert run_locked.SLOW_PRESET * VDD > vstart > (run_locked.FAST_PRESET + run_locked.SLOW_PRESET) / 2 * VDD
+    assert run_locked.SLOW_HELD * VDD > vstart > (run_locked.FAST_PRESET + run_locked.SLOW_HELD) / 2 * VDD
     assert "held_b1" not in capsys.readouterr().out
 
 
@@ -58,7 +58,7 @@ def test_band_one_taken_from_the_whole_sweep_when_band_zero_is_long(monkeypatch)
     band, vstart = run_locked.held_sweep("root", "folder", VDD)
     assert band == 1
     assert len(runs) == 2 and {band for band, _ in runs[0]} == {0}
-    assert run_locked.FAST_PRESET * VDD < vstart < (run_locked.FAST_PRESET + run_locked.SLOW_PRESET) / 2 * VDD
+    assert run_locked.FAST_PRESET * VDD < vstart < (run_locked.FAST_PRESET + run_locked.SLOW_HELD) / 2 * VDD
 
 
 def test_no_band_brackets_fails(monkeypatch):
@@ -84,7 +84,7 @@ def test_power_takes_band_one_when_its_fast_end_reads_lead(monkeypatch, capsys):
     band, vstart = run_locked.held_sweep("root", "folder", VDD, above=True)
     assert band == 1
     assert len(runs) == 2 and [slot[:2] for slot in run_locked.SWEEP] == runs[1]
-    assert run_locked.FAST_PRESET * VDD < vstart < (run_locked.FAST_PRESET + run_locked.SLOW_PRESET) / 2 * VDD
+    assert run_locked.FAST_PRESET * VDD < vstart < (run_locked.FAST_PRESET + run_locked.SLOW_HELD) / 2 * VDD
     assert "logic_band = 1" in capsys.readouterr().out
 
 
