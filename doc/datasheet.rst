@@ -24,7 +24,9 @@ in the one-period window, so the loop never settles on two periods.
 
 Four switched-load bands cover the delay range. The pump's preset switches
 and clamps hold vctrl between the two presets of the band that calibration
-has judged. The synthesised controller dll_ctrl, clocked at a quarter of
+has judged. The fast preset is 15/40 of vdd from a resistor divider. The
+slow preset hangs from a diode copy of the delay cell's load, so the slow
+end of each band holds over process, temperature and supply. The synthesised controller dll_ctrl, clocked at a quarter of
 the reference, finds the band, releases the loop, qualifies lock and
 watches for its loss.
 

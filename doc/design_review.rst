@@ -355,7 +355,8 @@ table below lists both.
 The tree with pfd_dyn and bias_rep drawn was read again with every corner
 run (R17 to R29), the plan changed by those findings was read for faults
 (R30 to R35), and the tree with cp_sb drawn was read against a clean-clone
-CI run (R36 to R41). The table below lists the findings, the fix taken and
+CI run (R36 to R41). C1 came from a band run at a crossing of the supply
+and temperature ranges. The table below lists the findings, the fix taken and
 the test or run that covers each. A row that says "open" is held on the
 pending list with its reason.
 
@@ -606,3 +607,9 @@ pending list with its reason.
      - major
      - Not built yet.
      - Pending, with the power and ripple rows.
+   * - C1
+     - Fast devices at 1.89 V and 125 °C put band 3's slow end at 8.95 ns,
+       short of 100 MHz.
+     - major
+     - Slow preset from a diode copy of the cell load.
+     - Row lock_range_slow_hot, bench bands at ff and 125 °C.

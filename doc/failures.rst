@@ -2870,3 +2870,84 @@ Agreement (bench agree at 12.5 ps): 40.9 % (tt) and 37.3 % (ss) against
 loop run's operating point falls back to a transient one at ff and the
 bench refuses it. The seeded start that bench loop and spe's front end
 use (section 18.10) is not yet used by agree.
+
+19. Band range at the crossings
+===============================
+
+19.1 Band 3's slow end with fast devices at 1.89 V and 125 °C
+--------------------------------------------------------------
+
+Symptom: bench bands at ff, 1.89 V and 125 °C read band 3's slow preset at
+8.97 ns against 10 (signoff sim on commit 627ec0d, extracted pump and
+bias), so references from 100 to about 111 MHz could not lock there. The
+same end read 10.10 ns at ff, 1.71 V, 125 °C and 11.50 ns at tt, 1.89 V,
+125 °C. The sign-off corners take fast devices only at -40 °C.
+
+Cause: the slow preset sat at 23/40 of vdd. The load pfets' gate drive
+there is 17/40 of vdd less their threshold, which is largest at the high
+supply and with hot, fast devices.
+
+Fix: the slow preset and its clamp tap come from a chain of their own,
+32 units under a diode of 24 pfet_01v8_lvt fingers (W 2, L 0.35), with
+the preset 23 units up. Bench bands on the extraction at all twelve
+crossings of 1.71 and 1.89 V with -40 and 125 °C for tt, ss and ff
+devices read band 3's slow end at 11.19 to 18.94 ns, band 0's fast end at
+most 4.44 ns and every overlap at 26.8 % or more, apart from ss, -40 °C,
+1.71 V, which stays pending (signoff sim of commit 82d8739).
+
+19.2 The slow preset one unit higher
+------------------------------------
+
+Symptom: with the preset 24 units up the chain, band 3's slow end read
+20.68 ns at ss (extraction), a 50 MHz reference locked there
+(model_fail_50 and lock_time missed), and bench loop's long start at ss
+began at 13.5 ns, past 2.67 T at 200 MHz, and settled one period off
+(hold error 5,014 ps).
+
+Cause: band 3's slow end at ss must stay under 20 ns, and band 0's slow
+end at 200 MHz under 2.67 T, which leaves about 1.7:1 between ss at
+1.71 V and ff at 1.89 V.
+
+Fix: the preset 23 units up: 18.94 ns at ss and 11.19 ns at ff, 1.89 V,
+125 °C, with the model's rows and the loop's long start back to their
+earlier figures (signoff sim of model, loop and first_pulse).
+
+19.3 Cold lines lost edges at the old slow preset
+-------------------------------------------------
+
+Symptom: with the slow preset at 23/40 of vdd, bench bands (schematic)
+read the last two delays of band 3's slow end at tt, -40 °C, 1.71 V as
+13.54 and 10.25 ns, an edge lost on the way, and at ss, -40 °C, 1.89 V
+band 2's slow end passed one edge of five.
+
+Cause: the same share gives the cold load too little gate drive. Both
+crossings were outside the runs of the block benches at the crossings.
+
+Fix: the diode-referred preset of section 19.1. Both crossings now read
+17.20 and 18.33 ns.
+
+19.4 An edge swallowed at a band change shifted the bands bench's count
+------------------------------------------------------------------------
+
+Symptom: at ss, band 2's slow end read 28.3 ns, one period above its
+steady 18.3 ns.
+
+Cause: the bench paired edges by count from the quiet start, and an edge
+in flight when band 1 switched to band 2 did not leave the line.
+
+Fix: the reference stops before each band change, so the line empties,
+and edges are paired back from the end of each setting, with the last two
+delays held within 1 %. The first edge after such a stop is still
+swallowed in band 3 at ss at the slow preset, which the pairing from the
+end tolerates.
+
+19.5 The diode as one device with nf=24
+---------------------------------------
+
+Symptom: the schematic's slow preset read 15 to 20 mV below the extraction
+(1.048 against 1.066 V at tt with the preset 24 units up).
+
+Cause: one pfet of w=48 and nf=24 is not modelled as 24 separate fingers
+of W 2, which is what the drawing extracts to.
+
+Fix: the schematic repeats the finger 24 times, and its LVS still matches.
