@@ -5,27 +5,14 @@
 import os
 import subprocess
 
+import model_fits
 import ngspice_log
 from loop_figures import MeasureError
 
 
-def printed_levels(text):
-    """Every value that ngspice printed as 'v(vpre) = number', in order."""
-    values = []
-    for line in text.splitlines():
-        fields = line.split("=")
-        if len(fields) != 2 or fields[0].strip().lower() != "v(vpre)":
-            continue
-        try:
-            values.append(float(fields[1].split()[0]))
-        except (ValueError, IndexError):
-            raise MeasureError(f"unreadable preset level: {line.strip()}")
-    return values
-
-
 def levels(text, vdd):
     """(fast, slow) preset levels from a log of benches/presets.sp."""
-    found = printed_levels(text)
+    found = model_fits.printed_values(text, "v(vpre)")
     if len(found) != 2:
         raise MeasureError(f"{len(found)} preset levels printed, 2 expected")
     fast, slow = found
