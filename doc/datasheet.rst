@@ -1375,9 +1375,9 @@ plate area from a density of about 2 fF/µm², with no packing factor. The
 drawn blocks set the packing factor. pfd_dyn's devices sum to 56.4 µm²
 and it is drawn in 124.9 µm² (2.2 times), and bias_rep's sum to 405.7 µm²
 with its resistor for 870.5 µm² (2.1 times). cp_sb, with mirrored
-clusters, a 40-unit resistor divider and 221 µm² of MIM plates, holds
-588.7 µm² of devices and resistors in 3,804.3 µm², about 6.1 times once
-the plates are taken out.
+clusters, a 40-unit fast divider, a 32-unit slow chain with its diode and
+221 µm² of MIM plates, holds 697.7 µm² of devices and resistors in
+4,359.8 µm², about 5.9 times once the plates are taken out.
 
 The areas of the blocks are given below.
 
@@ -1395,8 +1395,8 @@ The areas of the blocks are given below.
      - layout, CI run of 01fcd9a
    * - cp_sb
      - drawn
-     - 3,804.3 µm²
-     - layout, CI run of 01fcd9a
+     - 4,359.8 µm²
+     - layout, CI run of 707eb94
    * - bias_rep
      - drawn
      - 870.5 µm²
@@ -1444,21 +1444,21 @@ The areas of the blocks are given below.
      - 10,000 µm²
      - routed layout, CI run of 01fcd9a
    * - Sum of the blocks
-     - 4,799.7 drawn + 10,000 routed + 6,925.9 estimated
-     - 21,725.6 µm²
+     - 5,355.2 drawn + 10,000 routed + 6,925.9 estimated
+     - 22,281.1 µm²
      - estimate
    * - Whole macro
-     - 21,725.6 µm² × 1.3 for the top-level routes of the 16 phases,
+     - 22,281.1 µm² × 1.3 for the top-level routes of the 16 phases,
        the bias rails and the supply straps
-     - about 28,200 µm² (0.028 mm²)
+     - about 29,000 µm² (0.029 mm²)
      - estimate
 
 The whole-macro figure is an estimate, and the top-level factor of 1.3 is
 an assumption. dll_ctrl's die is set by hand and its cells cover about a
 third of it, so a die fitted to them at half density would save about
-3,000 µm². If the line and the buffers packed as loosely as cp_sb (6.1
+3,000 µm². If the line and the buffers packed as loosely as cp_sb (5.9
 times in place of 2.5), their 1,765.1 µm² of devices would add about
-6,400 µm² before the top-level factor. Placing the MIM capacitors of
+6,000 µm² before the top-level factor. Placing the MIM capacitors of
 C_loop and ref_mon over other circuits would save up to their 995 µm²,
 which is not assumed here.
 
@@ -1494,10 +1494,8 @@ tt), not those of section 7.4.
 
    Estimated random jitter by source
 
-The layouts of the three drawn blocks are drawn from their GDS. The view
-of cp_sb shows its drawing at commit 82fe659, before the W 0.5 µm steering
-switches and the skewed output stages, which bring the current drawing to
-3,804.3 µm².
+The layouts of the three drawn blocks are drawn from their GDS by
+`make layout_png`.
 
 .. figure:: pfd_dyn_layout.png
    :width: 60 %
@@ -1507,7 +1505,7 @@ switches and the skewed output stages, which bring the current drawing to
 .. figure:: cp_sb_layout.png
    :width: 90 %
 
-   cp_sb at commit 82fe659, 3,621.7 µm²
+   cp_sb, 4,359.8 µm²
 
 .. figure:: bias_rep_layout.png
    :width: 70 %

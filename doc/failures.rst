@@ -2951,3 +2951,21 @@ Cause: one pfet of w=48 and nf=24 is not modelled as 24 separate fingers
 of W 2, which is what the drawing extracts to.
 
 Fix: the schematic repeats the finger 24 times, and its LVS still matches.
+
+19.6 The line fit's top level at ss timed too soon after its step
+-----------------------------------------------------------------
+
+Symptom: in the CI run of 707eb94 the planted pump-reference fault was not
+caught, because bench model at ss gave no value under it: band 2's line
+fit read 14.907 ns at the seventh level and 14.614 ns at the top one,
+against 17.39 ns at the top without the fault.
+
+Cause: each level was timed on the first edge launched 3.5 ns after its
+step. With the slow preset higher at ss, the top level lies where the
+line's delay still moves for several ns after the step, and the timed
+edge's launch moves with the plateau lengths that the pump's current sets.
+
+Fix: each level waits 8 ns. Bench model at every corner printed the same
+state of every row (bandwidth_low 1.453 % at ss against 1.461 %,
+gain_fit_check 9.35 %), and under the fault bandwidth_low reads 0.52 % at
+ss, so the fault is caught (signoff sim, schematic).

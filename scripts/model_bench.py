@@ -43,7 +43,9 @@ DELAY_EXPONENT = 0.66
 MARGINS = (1.8, 2.7)
 
 LINE_POINTS = 8
-SETTLE = 3.5e-9         # bias_rep settles a 20 mV step in under 5 ns
+# A level step near the slow clamp at ss moves the line's delay for
+# several ns after bias_rep has settled, so each level's edge waits 8 ns.
+SETTLE = 8e-9
 RAMP = 0.5e-9
 QUIET = 2e-9
 STEP = 50e-12
