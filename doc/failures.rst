@@ -2967,5 +2967,6 @@ edge's launch moves with the plateau lengths that the pump's current sets.
 
 Fix: each level waits 8 ns. Bench model at every corner printed the same
 state of every row (bandwidth_low 1.453 % at ss against 1.461 %,
-gain_fit_check 9.35 %), and under the fault bandwidth_low reads 0.52 % at
-ss, so the fault is caught (signoff sim, schematic).
+gain_fit_check 9.35 % against 8.87 %, loop_gain_max 0.2106 against
+0.2130), and under the fault bandwidth_low reads 0.52 % at ss, so the
+fault is caught (signoff sim).
