@@ -481,7 +481,7 @@ phase error and tap step) run 8 fixed seeds.
 ==============
 
 The figures below come from the CI sign-off run (`.ci/run` on a clean clone)
-of commit 01fcd9a on 2026-12-23. The run ended SIGNOFF OPEN for araneus and
+of commit 2ed89eb on 2026-12-23. The run ended SIGNOFF OPEN for araneus and
 cp_sb and SIGNOFF PASS for pfd_dyn and bias_rep. Every failing item of
 araneus stands on the pending list, and every planted fault was caught (3 of
 3 in araneus, one in each drawn block).
@@ -522,16 +522,24 @@ preset that calibration reads (bench bands).
      - met
    * - Slowest band at its slow preset (bands.slowest_ns)
      - ≥ 10.0 ns
-     - 16.08 ns
-     - 18.12 ns
-     - 12.21 ns
+     - 15.58 ns
+     - 18.94 ns
+     - 11.61 ns
+     - extracted layout
+     - met
+   * - Slowest band at its slow preset, ff at 1.89 V and 125 °C
+       (bands.slowest_ns)
+     - ≥ 10.0 ns
+     - not run
+     - not run
+     - 11.19 ns
      - extracted layout
      - met
    * - Smallest overlap of adjacent bands (bands.overlap_min_pct)
      - ≥ 5 %
-     - 35.7 %
-     - 30.4 %
-     - 35.1 %
+     - 33.2 %
+     - 33.7 %
+     - 31.9 %
      - extracted layout
      - met
 
@@ -571,22 +579,22 @@ agreement with the transistor loop is given in the last row.
    * - Lowest loop bandwidth (model.bw_pct_min)
      - ≥ 1 % of f_ref
      - 2.04 %
-     - 1.48 %
-     - 2.62 %
+     - 1.45 %
+     - 2.66 %
      - model
      - met
    * - Highest loop bandwidth (model.bw_pct_max)
      - ≤ 5 % of f_ref
-     - 2.60 %
+     - 2.59 %
      - 1.92 %
-     - 3.39 %
+     - 3.35 %
      - model
      - met
    * - Model against transistors, correction after a phase and a period
        step (agree.step_error_pct)
      - ≤ 20 %
      - 40.9 %
-     - 37.3 %
+     - 35.6 %
      - no value
      - model and extracted layout
      - missed (no value at ff)
@@ -626,8 +634,8 @@ cap from an operating point found in a short seeded run.
        (loop.hold_error_ps)
      - ≤ 30 ps
      - 15.0 ps
-     - 10.3 ps
-     - 4.6 ps
+     - 15.1 ps
+     - 4.3 ps
      - extracted layout
      - met
    * - Phase error at the start (loop.start_error_ps)
@@ -648,7 +656,7 @@ cap from an operating point found in a short seeded run.
 The project row cycle_jump holds at 2 ps the largest change of the phase
 error from one cycle to the next over the last 20 cycles of the worse start,
 so that the figures above are converged in time step. It reads 5.40 ps at
-tt, 0.27 ps at ss and 0.23 ps at ff (extracted layout), so it is missed at
+tt, 0.89 ps at ss and 0.23 ps at ff (extracted layout), so it is missed at
 tt.
 
 5.4 Timing accuracy
@@ -682,31 +690,29 @@ gives spe and line as the range over 8 seeds and the gap at 100 and
    * - Front-end static phase error, 8 seeds, 100 and 200 MHz
        (spe.static_error_ps)
      - ≤ 30 ps
-     - 0.9 to 44.8 ps
-     - 1.4 to 65.9 ps
-     - 1.5 to 23.8 ps (2 of 16 runs no value)
+     - 0.9 to 49.7 ps
+     - 0.4 to 84.8 ps
+     - 1.6 to 45.8 ps
      - extracted layout
-     - missed (2 runs no value at ff)
+     - missed
    * - Loop's gap to the front end, 100 and 200 MHz (gap.fe_gap_ps)
      - ≤ 5 ps
-     - 0.52, 1.17 ps
-     - 1.36, 1.14 ps
-     - 0.90, 1.01 ps
+     - 0.52, 1.18 ps
+     - 1.25, 1.17 ps
+     - 0.90, 1.00 ps
      - extracted layout
      - met
    * - Worst tap step, 8 seeds, 200 MHz (line.step_error_max_pct)
      - ≤ 10 % of T/16
      - not run
-     - 5.8 to 15.3 %
+     - 6.9 to 15.7 %
      - not run
      - extracted layout
      - missed
 
-At ff and 100 MHz seeds 1 and 2 of spe gave no value, because the search
-found no fine cycle within 0.25 ps of zero charge after four fine runs. The
-goal static_error_with_gap_ps therefore gave no figure in this run. The
-worst seed that gave a value (65.9 ps at ss) and the worst gap (1.36 ps) sum
-to 67.3 ps against 30 ps.
+Every seed gave a value. The goal static_error_with_gap_ps sums the worst
+seed (84.8 ps at ss, 100 MHz) and the worst gap (1.25 ps) to 86.0 ps
+against 30 ps.
 
 5.5 Jitter
 ----------
@@ -728,9 +734,9 @@ rms jitter that the line and buffers add at 200 MHz (bench rj).
      - State
    * - Supply jitter, 20 mV pk-pk at 20 MHz (ripple.dj_pkpk_ps)
      - ≤ 15 ps pk-pk
-     - 42.3 ps
-     - 38.1 ps
-     - 35.6 ps
+     - 43.5 ps
+     - 38.0 ps
+     - 36.3 ps
      - extracted layout
      - missed
    * - Random jitter at 200 MHz (rj.rj_rms_ps)
@@ -761,14 +767,14 @@ routed-netlist estimate of dll_ctrl.
      - State
    * - Power with buffers and lane loads (power.total_mw)
      - ≤ 6 mW
-     - 9.43 mW
+     - 9.51 mW
      - not run
      - not run
      - extracted layout and estimate
      - missed
    * - Power, stretch (power.total_mw)
      - ≤ 4 mW
-     - 9.43 mW
+     - 9.51 mW
      - not run
      - not run
      - extracted layout and estimate
@@ -945,7 +951,7 @@ lock_ok rises after 64 divided cycles. Lock therefore takes 232 reference
 cycles in band 0, 244 in band 1 and 256 in bands 2 and 3 (1.16 to 1.28 µs at
 200 MHz). Over the model's start grid the search takes band 3 at tt, band 1
 at ss and band 3 at ff at 100 MHz, and bands 0, 0 and 1 at tt, ss and ff at
-200 MHz (model, CI run of 01fcd9a). The model's worst case over the grid,
+200 MHz (model, CI run of 2ed89eb). The model's worst case over the grid,
 reference steps included, is 265, 301 and 265 reference cycles at tt, ss and
 ff (section 5.2), against 1,000. A time-out of 64 divided cycles (256
 reference cycles), counted from release through SETTLE, QUALIFY and RECLEAR,
@@ -956,8 +962,8 @@ In LOCKED, a dropped flag, lock low, or rail held is a loss of lock. Rail
 counts as held after 4 rail samples with no run of 8 quiet samples between
 them, because a loop pushed into a clamp parks on the rail threshold. Bench
 railed_pfd drives each clamp with the detector's own pulses and shows rail
-high 67 to 92 % of the time, with no low stretch longer than 20.5 ns against
-the 140 ns that would clear the count (extracted layout, CI run of 01fcd9a).
+high 62 to 89 % of the time, with no low stretch longer than 19.8 ns against
+the 140 ns that would clear the count (extracted layout, CI run of 2ed89eb).
 A loss drops lock_ok, sets loss_of_lock, and restarts calibration from the
 first band when auto_relock is set. lock_ok is asserted only with rail low,
 and stays low until a new calibration succeeds. After cal_fail the search
@@ -975,27 +981,27 @@ reset two clk_div edges after the clock returns and calibrates again.
 7.1 Static phase error
 ----------------------
 
-The front-end static phase error in section 5.4 lies between 0.9 and 65.9 ps
+The front-end static phase error in section 5.4 lies between 0.4 and 84.8 ps
 over the seeds and corners, against 30 ps. At 100 MHz the band of spe's lock
-point follows the seed at tt (bands 2 and 3) and at ss (bands 1 and 2),
-because band b + 1's fast end lies within a few thousandths of 0.8 T there
-(design review R36). The project's own rows of the same run show where the
+point is band 3 for every seed at tt and follows the seed at ss (bands 1
+and 2), because band 2's fast end lies within a few thousandths of 0.8 T
+there (design review R36). The project's own rows of the same run show where the
 error comes from. The skew of two phase buffers on one tap reads 12.9 to
 36.4 ps (tt), 14.1 to 48.5 ps (ss) and 9.9 to 22.6 ps (ff) against the
 project's 6 ps (bench phase_buf, 8 seeds at 100 and 200 MHz). The pump's
 zero-charge skew without mismatch, with the extracted pfd_dyn behind the
-local buffers, reads 2.56, 0.35 and 3.52 ps against 8 ps (bench pfd_cp), and
-the loop's gap to the front end 0.52 and 1.17 ps (tt), 1.36 and 1.14 ps (ss)
-and 0.90 and 1.01 ps (ff) at 100 and 200 MHz against 5 ps (bench gap,
-extracted layout, CI run of 01fcd9a). The mismatch of the ck0 and ck16 phase
+local buffers, reads 2.56, 0.36 and 3.52 ps against 8 ps (bench pfd_cp), and
+the loop's gap to the front end 0.52 and 1.18 ps (tt), 1.25 and 1.17 ps (ss)
+and 0.90 and 1.00 ps (ff) at 100 and 200 MHz against 5 ps (bench gap,
+extracted layout, CI run of 2ed89eb). The mismatch of the ck0 and ck16 phase
 buffers is therefore the largest term (design failures sections 14.2 and
 18.4). The error falls almost wholly on the wrap step from ph[0] to ph[1].
 
 7.2 Tap step
 ------------
 
-The worst tap step in section 5.4 is 5.8 to 15.3 % of T/16 at ss, a
-deviation of 18.0 to 47.8 ps from 312.5 ps, against 31.25 ps. It includes
+The worst tap step in section 5.4 is 6.9 to 15.7 % of T/16 at ss, a
+deviation of 21.5 to 49.1 ps from 312.5 ps, against 31.25 ps. It includes
 the wrap step and thus the static phase error of the same seed, with the 2
 ps gap bound added. Phase buffer mismatch dominates. The row is held at the
 slow corner only, so tt and ff are not run.
@@ -1003,9 +1009,9 @@ slow corner only, so tt and ff are not run.
 7.3 Supply jitter
 -----------------
 
-The supply jitter in section 5.5 is 35.6 to 42.3 ps pk-pk against 15 ps.
-Bench ripple splits it into the front end (8.5, 10.4 and 4.5 ps at tt, ss
-and ff) and the line between ck0 and ph0 (33.8, 29.7 and 35.3 ps). The
+The supply jitter in section 5.5 is 36.3 to 43.5 ps pk-pk against 15 ps.
+Bench ripple splits it into the front end (9.4, 10.4 and 4.2 ps at tt, ss
+and ff) and the line between ck0 and ph0 (34.1, 29.7 and 35.9 ps). The
 line's normalised supply sensitivity read about 0.4 to 0.6 against the 0.15
 that the budget allows in the earlier CI run of commit 1ad51f4 (design
 failures section 10.3).
@@ -1025,7 +1031,7 @@ buffers and ref_rx are counted from 1 MHz up, an assumed tracking bandwidth
 of the lanes' phase picker, and every source up to the top of the .noise
 sweep (about 20 GHz). The bias noise is referred to vctrl and taken through
 the line's delay slope, and it adds coherently over the 16 stages. The table
-below gives the rms jitter at the last tap from the CI run of 01fcd9a
+below gives the rms jitter at the last tap from the CI run of 2ed89eb
 (schematic with the extracted bias_rep), beside the share that the design
 budget allows. The bias leads at every corner, mostly from flicker noise in
 the tail of the vbp replica.
@@ -1159,14 +1165,13 @@ The clock's errors are counted against that allowance as follows.
   = 14.07 σ, with σ the rms figure. Half of it, 7.035 σ, falls on each
   side.
 
-The table below sets the figures of the CI run of 01fcd9a (extracted layout,
+The table below sets the figures of the CI run of 2ed89eb (extracted layout,
 and bench rj's estimate) against the allowance at each corner. The static
 phase error is the worst seed of bench spe over 100 and 200 MHz plus the
 worst gap of bench gap at the same corner, as the goal
-static_error_with_gap_ps sums them, at ff over the 14 runs that gave a
-value. The tap step is held at ss only, so its ss figure stands in at tt and
-ff. The last two rows give the margin left on each side and the largest rms
-random jitter that would still close it.
+static_error_with_gap_ps sums them. The tap step is held at ss only, so its
+ss figure stands in at tt and ff. The last two rows give the margin left on
+each side and the largest rms random jitter that would still close it.
 
 .. list-table::
    :header-rows: 1
@@ -1180,33 +1185,33 @@ random jitter that would still close it.
      - From
    * - Static phase error, worst seed with the loop's gap
      - 30.0
-     - 46.0
-     - 67.3
-     - 24.8
+     - 50.8
+     - 86.0
+     - 46.8
      - extracted layout
-   * - Worst tap step deviation (15.3 % of 312.5 ps at ss)
+   * - Worst tap step deviation (15.7 % of 312.5 ps at ss)
      - 31.25
-     - 47.8 (ss)
-     - 47.8
-     - 47.8 (ss)
+     - 49.1 (ss)
+     - 49.1
+     - 49.1 (ss)
      - extracted layout
    * - Supply jitter, half of pk-pk
      - 7.5
-     - 21.1
+     - 21.8
      - 19.0
-     - 17.8
+     - 18.2
      - extracted layout
    * - Sum without random jitter
      - 68.75
-     - 114.9
-     - 134.1
-     - 90.4
+     - 121.7
+     - 154.2
+     - 114.0
      -
    * - Left for random jitter, 256.25 less the sum
      - 187.5
-     - 141.3
-     - 122.2
-     - 165.8
+     - 134.5
+     - 102.1
+     - 142.2
      -
    * - Random jitter, 7.035 σ
      - 42.2 (σ = 6)
@@ -1216,27 +1221,27 @@ random jitter that would still close it.
      - estimate
    * - Margin left on each side
      - 145.3
-     - 107.8
-     - 92.5
-     - 128.4
+     - 101.0
+     - 72.4
+     - 104.8
      -
    * - Largest σ that closes the side, left / 7.035
      - 26.7
-     - 20.1
-     - 17.4
-     - 23.6
+     - 19.1
+     - 14.5
+     - 20.2
      -
 
 At its specification limits the IP would take 68.75 + 42.2 = 111.0 ps of the
 256.25 ps, leaving 145.3 ps (0.116 UI) on each side. With the figures of
-this run the side keeps 107.8 ps at tt, 92.5 ps at ss (0.074 UI) and 128.4
-ps at ff. At ss the static phase error and the tap step alone take 115.1 ps,
-the static phase error at 2.2 times its limit and the tap step at 1.5 times.
+this run the side keeps 101.0 ps at tt, 72.4 ps at ss (0.058 UI) and 104.8
+ps at ff. At ss the static phase error and the tap step alone take 135.2 ps,
+the static phase error at 2.9 times its limit and the tap step at 1.6 times.
 The lane therefore closes at every corner with these figures, with the
 random jitter estimate below its limit, but the margin rests on the assumed
-data jitter and sampler window. The supply jitter, at 2.4 to 2.8 times its
-limit, and the static phase error stand furthest from their limits, so the
-margin is recovered first there.
+data jitter and sampler window. The supply jitter, at 2.4 to 2.9 times
+its limit, and the static phase error stand furthest from their limits, so
+the margin is recovered first there.
 
 8.3 Faster lanes
 ----------------
@@ -1261,39 +1266,39 @@ jitter at its 6 ps limit (42.2 ps).
      - Allowance per side
      - Errors at the limits
      - Margin at the limits
-     - Margin with today's ss figures (176.3 ps)
+     - Margin with today's ss figures (196.4 ps)
    * - 800 Mb/s
      - 1,250 ps
      - 200 MHz
      - 256.3 ps
      - 111.0 ps
      - 145.3 ps
-     - 79.9 ps
+     - 59.9 ps
    * - 1 Gb/s
      - 1,000 ps
      - 250 MHz
      - 200.0 ps
      - 104.7 ps
      - 95.3 ps
-     - 23.7 ps
+     - 3.6 ps
    * - 1.25 Gb/s
      - 800 ps
      - 312.5 MHz
      - 155.0 ps
      - 99.7 ps
      - 55.3 ps
-     - −21.3 ps
+     - −41.4 ps
    * - 1.6 Gb/s
      - 625 ps
      - 400 MHz
      - 115.6 ps
      - 95.3 ps
      - 20.3 ps
-     - −60.7 ps
+     - −80.8 ps
 
 Running the lanes at 1 Gb/s and above needs three things. The static phase
 error and the tap step must come down towards their limits, because today's
-ss figures leave 23.7 ps at 1 Gb/s and none at 1.25 Gb/s. The line must
+ss figures leave 3.6 ps at 1 Gb/s and none at 1.25 Gb/s. The line must
 reach T = 4 UI, which is 4.0 ns at 1 Gb/s, while band 0's fast preset reads
 4.44 ns at ss (section 5.1, extracted layout), so band 0 needs more speed
 with margin for a drawn line. Above about 1.6 Gb/s the 30 ps static phase
@@ -1311,7 +1316,7 @@ detector, the divider and the monitor, and adds an estimate of dll_ctrl from
 its routed netlist. The loop is locked in the band that calibration takes
 (band 0 at tt and 200 MHz). The bench does not split the core's share by
 block. The table below gives the design budget of each block beside the
-figures that exist, at 200 MHz and tt, from the CI run of 01fcd9a.
+figures that exist, at 200 MHz and tt, from the CI run of 2ed89eb.
 
 .. list-table::
    :header-rows: 1
@@ -1340,7 +1345,7 @@ figures that exist, at 200 MHz and tt, from the CI run of 01fcd9a.
      - extracted layout
    * - Core, all of the above
      - 4.8 mW
-     - 9.18 mW
+     - 9.26 mW
      - extracted layout (total less the dll_ctrl estimate)
    * - dll_ctrl, routed netlist at 50 MHz
      - 0.15 mW
@@ -1348,7 +1353,7 @@ figures that exist, at 200 MHz and tt, from the CI run of 01fcd9a.
      - estimate
    * - Total
      - ≤ 6 mW (limit)
-     - 9.43 mW
+     - 9.51 mW
      - extracted layout and estimate
 
 The dll_ctrl estimate comes from OpenROAD on the routed netlist with its
@@ -1392,15 +1397,15 @@ The areas of the blocks are given below.
    * - pfd_dyn
      - drawn
      - 124.9 µm²
-     - layout, CI run of 01fcd9a
+     - layout, CI run of 2ed89eb
    * - cp_sb
      - drawn
      - 4,359.8 µm²
-     - layout, CI run of 707eb94
+     - layout, CI run of 2ed89eb
    * - bias_rep
      - drawn
      - 870.5 µm²
-     - layout, CI run of 01fcd9a
+     - layout, CI run of 2ed89eb
    * - Line, 18 vcdl_cell and the dummy load of stage 17
      - (18 × 42.34 + 10.14) µm² × 2.5
      - 1,930.7 µm²
@@ -1442,7 +1447,7 @@ The areas of the blocks are given below.
      - stock flow, 100 × 100 µm die holding 350 cells of
        3465.82 µm²
      - 10,000 µm²
-     - routed layout, CI run of 01fcd9a
+     - routed layout, CI run of 2ed89eb
    * - Sum of the blocks
      - 5,355.2 drawn + 10,000 routed + 6,925.9 estimated
      - 22,281.1 µm²
@@ -1520,14 +1525,14 @@ cut while one of them is open.
 
 Rows of the specification missed:
 
-* The static phase error exceeds 30 ps at tt and ss, led by the mismatch
-  of the ck0 and ck16 phase buffers. Two runs of spe gave no value at ff,
-  so the goal static_error_with_gap_ps gave no figure.
+* The static phase error exceeds 30 ps at every corner, led by the
+  mismatch of the ck0 and ck16 phase buffers.
 * The tap step exceeds 10 % of T/16 at ss, led by phase buffer mismatch.
 * The supply jitter exceeds 15 ps pk-pk at every corner, carried mostly by
   the line's own supply sensitivity.
 * The power exceeds 6 mW at tt, because of the heavier phase buffers, the
-  dummy inverters of the local buffers and the faster bias amplifier.
+  dummy inverters of the local buffers, the faster bias amplifier and the
+  slow preset's level chain.
 * The model and the transistor loop differ by more than 20 % after a step
   at tt and ss. Bench agree gave no value at ff, because its transistor
   loop run fell back to ngspice's transient operating point.
@@ -1557,8 +1562,8 @@ Review cases open:
 * Errors under about 30 ps close slowly, because the pump's charge is not
   proportional to skew for pulses under about 100 ps.
 * The loop of bench ripple is still settling from its operating point.
-* CI took 57.4 minutes and 353.3 CPU minutes on the clean clone of
-  01fcd9a, against its aim of about 30 minutes and at most 200.
+* CI took 68.2 minutes and 409.9 CPU minutes on the clean clone of
+  2ed89eb, against its aim of about 30 minutes and at most 200.
 
 Corner crossings not mended:
 
@@ -1572,6 +1577,6 @@ Corner crossings not mended:
 Drawn blocks:
 
 * cp_sb's offset on its extraction, driven by the extracted pfd_dyn at
-  four levels of every band, reads −7.79 ps (tt), 6.75 ps (ss) and
-  −11.01 ps (ff) against 5 ps, with the held up and dn currents within
-  0.05 % (signoff run of cp_sb in the CI run of 01fcd9a).
+  four levels of every band, reads −7.79 ps (tt), 6.99 ps (ss) and
+  −11.56 ps (ff) against 5 ps (signoff run of cp_sb in the CI run of
+  2ed89eb).

@@ -50,10 +50,12 @@ and, where the row names two frequencies, for each of them.
      - front end, then two starts with six held edges and 38 to 54 cycles
      - 627 (tt), 529 (ss)
    * - bands
-     - fast ends at 200 MHz (120 ns), slow ends at 100 MHz (160 ns),
-       seven traces saved
-     - 186 (tt), against 271 (tt), 179 (ss) and 288 (ff) with every node
-       saved
+     - fast ends at 200 MHz (160 ns), slow ends at 100 MHz (320 ns), the
+       reference stopped before each band change, seven traces saved
+     - about 167 a run, from 2,007 CPU seconds for the twelve crossings of
+       1.71 and 1.89 V with -40 and 125 °C at tt, ss and ff on eight cores
+       (extracted pump and bias). CI runs it at the three corners and at ff
+       at 125 °C. Before the stops, with 120 and 160 ns, 186 (tt)
    * - model
      - line fits in four runs, pump, clamp, PFD and C_loop fits, then the
        model over 184 grid runs in Icarus
@@ -163,8 +165,10 @@ and, where the row names two frequencies, for each of them.
      - 788 (tt), 714 (ss), 754 (ff) for both frequencies, of which the
        100 MHz runs take 444 to 478
    * - spe, charge search
-     - lock point, a coarse run of four cycles at a 40 ps cap with the
-       vctrl probe, then one to four fine one-cycle runs at a 10 ps cap
+     - cp_sb's two preset levels from an operating point (about 1.3 CPU
+       seconds, also in benches line and gap), lock point, a coarse run of
+       four cycles at a 40 ps cap with the vctrl probe, then one to four
+       fine one-cycle runs at a 10 ps cap
      - 432 for two seeds at each of the six corner and frequency cases,
        against 408 for the three-skew fit on the same netlists; 26 to 37 a
        sample at 100 MHz and 18 to 45 at 200 MHz
@@ -483,6 +487,15 @@ runs, with the CPU time that .ci/run prints.
      - 57.4 min
      - 353.3
      - SIGNOFF OPEN (two document helpers and a fresh-clone loop run on the machine)
+   * - 707eb94, 2026-12-23
+     - 65.5 min
+     - 397.3
+     - SIGNOFF FAIL (the planted pump-reference fault left bench model at ss
+       without a value, design failures section 19.6)
+   * - 2ed89eb, 2026-12-23
+     - 68.2 min
+     - 409.9
+     - SIGNOFF OPEN (no other simulation on the machine)
 
 The run on 28519f1 shared the machine with other simulations at the
 lowest priority. It gave bench bands a 30-minute limit in place of 10,
@@ -571,3 +584,12 @@ is high by an unmeasured amount, but bench gap (about 38 CPU minutes) and
 the 12.5 ps cap of bench loop (about 5) are real additions, and ci_budget
 stays on the pending list.
 
+The runs on 707eb94 and 2ed89eb add the diode-referred slow preset of
+cp_sb, bench bands at ff and 125 °C, the bands bench's stops before each
+band change (160 and 320 ns in place of 120 and 160 ns), an operating
+point of cp_sb in every front-end bench, and, on 2ed89eb, bench model's
+8 ns wait at each line-fit level. The spec check of 2ed89eb took 3,131 s
+and its faults 525 s. Which benches grew was not measured one by one. At
+409.9 CPU minutes the run is about 2 times the 200 CPU minutes and 2.3
+times the 30 minutes that CI may use, so ci_budget stays on the pending
+list.

@@ -54,7 +54,7 @@ simulated from their extracted layouts and every other block from its
 schematic, S from the schematic alone (estimated wire loads and junction
 areas), M from the real-number model fitted to such block runs at the same
 corner, and E from an estimate. Figures come from the sign-off run of
-`.ci/run` on a clean clone of commit 01fcd9a on 2026-12-23. Bench loop
+`.ci/run` on a clean clone of commit 2ed89eb on 2026-12-23. Bench loop
 runs at a 12.5 ps step cap at every corner (design failures section
 18.9). The IP's configuration ends SIGNOFF OPEN in this run, and a row
 marked open stands on `signoff/pending` with its reason.
@@ -62,22 +62,23 @@ marked open stands on `signoff/pending` with its reason.
 | Row (bench) | Limit | tt | ss | ff | From | State |
 |---|---|---|---|---|---|---|
 | Fastest band at its fast preset (bands) | ≤ 5 ns | 3.42 ns | 4.44 ns | 2.46 ns | X | met |
-| Slowest band at its slow preset (bands) | ≥ 10 ns | 16.08 ns | 18.12 ns | 12.21 ns | X | met |
-| Smallest band overlap (bands) | ≥ 5 % | 35.7 % | 30.4 % | 35.1 % | X | met |
+| Slowest band at its slow preset (bands) | ≥ 10 ns | 15.58 ns | 18.94 ns | 11.61 ns | X | met |
+| Slowest band at its slow preset, ff at 1.89 V and 125 °C (bands) | ≥ 10 ns | | | 11.19 ns | X | met |
+| Smallest band overlap (bands) | ≥ 5 % | 33.2 % | 33.7 % | 31.9 % | X | met |
 | Cycles to lock_ok, worst of the grid (model) | ≤ 1,000 | 265 | 301 | 265 | M | met |
 | False locks over the grid (model) | 0 | 0 | 0 | 0 | M | met |
-| Lowest loop bandwidth (model) | ≥ 1 % of f_ref | 2.04 % | 1.48 % | 2.62 % | M | met |
-| Highest loop bandwidth (model) | ≤ 5 % of f_ref | 2.60 % | 1.92 % | 3.39 % | M | met |
-| Model against transistors, step correction (agree) | ≤ 20 % | 40.9 % | 37.3 % | no value | M and X | open |
-| Hold error, last 20 cycles (loop) | ≤ 30 ps | 15.0 ps | 10.3 ps | 4.6 ps | X | met |
+| Lowest loop bandwidth (model) | ≥ 1 % of f_ref | 2.04 % | 1.45 % | 2.66 % | M | met |
+| Highest loop bandwidth (model) | ≤ 5 % of f_ref | 2.59 % | 1.92 % | 3.35 % | M | met |
+| Model against transistors, step correction (agree) | ≤ 20 % | 40.9 % | 35.6 % | no value | M and X | open |
+| Hold error, last 20 cycles (loop) | ≤ 30 ps | 15.0 ps | 15.1 ps | 4.3 ps | X | met |
 | Start error (loop) | ≥ 500 ps | 1,615 ps | 580 ps | 1,646 ps | X | met |
 | Lock held through the last 20 cycles (loop) | 1 | 1 | 1 | 1 | X | met |
-| Static phase error, worst of 8 seeds plus the near-lock gap, 100 and 200 MHz (spe and gap) | ≤ 30 ps | 44.8 + 1.17 = 46.0 ps | 65.9 + 1.36 = 67.3 ps | 23.8 + 1.01 = 24.8 ps, 2 seeds no value | X | open |
-| Worst tap step, 8 seeds, 200 MHz (line) | ≤ 10 % of T/16 | | 5.8 to 15.3 % | | X | open |
-| Supply jitter, 20 mV at 20 MHz (ripple) | ≤ 15 ps pk-pk | 42.3 ps | 38.1 ps | 35.6 ps | X | open |
+| Static phase error, worst of 8 seeds plus the near-lock gap, 100 and 200 MHz (spe and gap) | ≤ 30 ps | 49.7 + 1.18 = 50.8 ps | 84.8 + 1.25 = 86.0 ps | 45.8 + 1.00 = 46.8 ps | X | open |
+| Worst tap step, 8 seeds, 200 MHz (line) | ≤ 10 % of T/16 | | 6.9 to 15.7 % | | X | open |
+| Supply jitter, 20 mV at 20 MHz (ripple) | ≤ 15 ps pk-pk | 43.5 ps | 38.0 ps | 36.3 ps | X | open |
 | Random jitter added by line and buffers (rj) | ≤ 6 ps rms | 4.76 ps | 4.21 ps | 5.32 ps | E | met |
-| Power at 200 MHz with buffers (power) | ≤ 6 mW | 9.43 mW | | | X and E | open |
-| Power, stretch (power) | ≤ 4 mW | 9.43 mW | | | X and E | stretch, missed |
+| Power at 200 MHz with buffers (power) | ≤ 6 mW | 9.51 mW | | | X and E | open |
+| Power, stretch (power) | ≤ 4 mW | 9.51 mW | | | X and E | stretch, missed |
 | Duty of the 16 phases, stretch (loop) | 47 to 53 % | 51.5 to 52.4 % | 51.6 to 52.7 % | 51.5 to 52.1 % | X | stretch, met |
 | Logic bench failures, 43 cases (logic) | 0 | 0 | | | model | met |
 | Unknown outputs after reset (reset) | 0 | 0 | | | Icarus | met |
@@ -90,15 +91,14 @@ offsets at that corner (8 seeds at 100 and 200 MHz), then the worst gap of
 bench gap at that corner, and their sum. Bench gap starts the loop near
 lock without mismatch and compares its settled error with the front end's
 zero-charge skew. Both figures are magnitudes, so the sum bounds the error
-at the taps for either sign of either offset. The two seeds without a
-value are seeds 1 and 2 at ff and 100 MHz, whose search found no fine
-cycle within 0.25 ps after its four fine runs. The static phase error
-therefore has no figure in this run, and the goal reports none. Over the
-46 runs that gave a value, the worst seed (ss, 100 MHz, seed 1) and the
-worst gap (ss, 100 MHz) sum to 67.3 ps against 30.
+at the taps for either sign of either offset. Every seed gave a value in
+this run. The worst seed (ss, 100 MHz, seed 1, locked in band 1) and the
+worst gap (ss, 100 MHz) sum to 86.0 ps against 30. cp_sb's slow chain and
+its diode added devices to the netlist, so each seed's mismatch draw in
+benches spe and line differs from the earlier runs'.
 
 The power figure holds the transistor loop in lock with its 16 lane loads
-(schematic with the extracted pfd_dyn, cp_sb and bias_rep, 9.18 mW) and
+(schematic with the extracted pfd_dyn, cp_sb and bias_rep, 9.26 mW) and
 adds an estimate of dll_ctrl at 50 MHz from OpenROAD on its routed netlist
 with parasitics at the typical Liberty corner, every input toggling once
 in ten cycles (0.254 mW, of which the clock tree takes 0.086 mW). The
@@ -169,8 +169,8 @@ the resized bias amplifier came in with its drawing, and bench model's
 fits began to load vbn as dll_core does. A seed gives each device the
 offset of its place in the netlist, so the mismatch rows of the four runs
 are different draws (design failures section 14.2). Each figure of the
-mismatch rows is the run's worst. The table ends before the CI run of
-01fcd9a, whose loop runs at a 12.5 ps step cap and whose static phase
+mismatch rows is the run's worst. The table ends before the CI runs of
+01fcd9a and 2ed89eb, whose loop runs at a 12.5 ps step cap and whose static phase
 error includes the near-lock gap.
 
 | Row (bench) | Limit | tt S / X1 / X2 / X3 | ss S / X1 / X2 / X3 | ff S / X1 / X2 / X3 |
@@ -222,7 +222,7 @@ pump offset.
 | Block | Area | Wiring | DRC | LVS | Bench on the extraction | Limit | tt | ss | ff | State |
 |---|---|---|---|---|---|---|---|---|---|---|
 | pfd_dyn | 124.9 µm² | 24.8 fF | clean | match | up less dn pulse width, cp_sb on its outputs (pfd_edges) | ≤ 3 ps | 1.49 ps | 0.47 ps | 1.99 ps | met |
-| cp_sb | 3,804.3 µm² | 463.2 fF | clean | match | pump offset, driven by the extracted pfd_dyn, worst of 4 bands at 4 levels each (pump_charge) | ≤ 5 ps | 7.79 ps | 6.75 ps | 11.01 ps | open |
+| cp_sb | 4,359.8 µm² | 507.7 fF | clean | match | pump offset, driven by the extracted pfd_dyn, worst of 4 bands at 4 levels each (pump_charge) | ≤ 5 ps | 7.79 ps | 6.99 ps | 11.56 ps | open |
 | bias_rep | 870.5 µm² | 106.0 fF | clean | match | vbn settling after a 20 mV step with every gate on vbn (bias_step) | ≤ 5 ns | 3.36 ns | 4.29 ns | 2.58 ns | met |
 
 All three drawn blocks replace their schematics in every bench of the IP's
@@ -250,11 +250,14 @@ and at two inner levels, which stand in for the band's lock voltages at
 to cancel most of the drawn pump's fixed charge, but the fast and slow
 presets still differ in effective pulse width, which one skew can't cancel
 at every corner (design failures section 18.12). The worst level is band
-3's fast preset at tt (−7.8 ps), its slow preset at ss (+6.8 ps) and its
-inner level nearer the fast preset at ff (−11.0 ps), and the up pulse
-alone passes 0.83 of its charge or more. At ss the operating point of band
-2's inner level nearer the slow preset converged only through ngspice's
-transient fallback, which the configuration notes.
+3's fast preset at tt (−7.8 ps), band 1's slow preset at ss (+7.0 ps) and
+band 3's inner level nearer the fast preset at ff (−11.6 ps), and the up
+pulse alone passes 0.77 of its charge or more. One operating point of the
+bench converged only through ngspice's transient fallback, which the
+configuration notes. The slow preset hangs from a diode copy of the
+delay cell's load, a 32-unit chain under 24 pfet_01v8_lvt fingers, so
+that each band's slow end holds over process, temperature and supply
+(design failures section 19.1).
 
 bias_rep's reference resistor is drawn as one straight bar. Folded in four
 segments, it left three inner nets between the kit's voltage-dependent
