@@ -801,9 +801,9 @@ def draw_resistors(draw, bus, low):
     heads = chain(draw, DIV_X, low.bottom(), 0.69, 1.0, SLOW_UNITS, kit.RPM)
     chain_taps(draw, heads, SLOW_TAPS, low)
     # One bar, because the inner nodes of a chain stalled the operating point at ff
-    low, high = bar(draw, RCB_X, RCB_Y, 0.35, RCB_L, kit.URPM)
-    tap(draw, *low, bus.track_y("cbn"))
-    tap(draw, *high, bus.track_y("vdd"))
+    cbn_head, vdd_head = bar(draw, RCB_X, RCB_Y, 0.35, RCB_L, kit.URPM)
+    tap(draw, *cbn_head, bus.track_y("cbn"))
+    tap(draw, *vdd_head, bus.track_y("vdd"))
 
 
 # ------------------------------------------------------------------
