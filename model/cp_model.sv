@@ -13,6 +13,8 @@ module cp_model
 ) (
     input  logic       up,
     input  logic       dn,
+    input  logic       lead,                // forced dn, carried at the held current
+    input  logic       lag,                 // forced up, carried at the held current
     input  logic [1:0] band,
     input  logic       preset_fast_on,
     input  logic       preset_slow_on,
@@ -27,17 +29,22 @@ module cp_model
 );
 
     // inputs as they stood since the last update
-    logic       up_held, dn_held, fast_held, slow_held;
+    logic       up_held, dn_held, lead_held, lag_held, fast_held, slow_held;
     logic [1:0] band_held;
     real        v, t_last;
     bit         started = 0;
 
-    // current into C_loop from the pump switches that are on and the clamp
+    // Current into C_loop from the pump switches that are on and the clamp.
+    // A switch that the detector turns on alone, for the skew of a pulse
+    // pair, carries the held current times the fitted charge ratio; both
+    // switches on, in the pair's reset overlap, or a forced one carry the
+    // held currents.
     function automatic real net_current(input real vc);
-        real i;
+        real i, scale;
         i = clamp_current(vc);
-        if (dn_held) i += dn_current(band_held, vc);
-        if (up_held) i -= up_current(band_held, vc);
+        scale = (up_held != dn_held && !lead_held && !lag_held) ? charge_ratio(band_held, vc) : 1.0;
+        if (dn_held) i += dn_current(band_held, vc) * scale;
+        if (up_held) i -= up_current(band_held, vc) * scale;
         return i;
     endfunction
 
@@ -89,7 +96,7 @@ module cp_model
         vctrl_time     = 0.0;
     end
 
-    always @(up or dn or band or preset_fast_on or preset_slow_on or ck_ref or ck_fb) begin
+    always @(up or dn or lead or lag or band or preset_fast_on or preset_slow_on or ck_ref or ck_fb) begin
         if (!started) begin
             v       = vctrl_start;
             t_last  = $realtime;
@@ -100,6 +107,8 @@ module cp_model
         if (preset_fast_on === 1'b1 && preset_slow_on === 1'b1) preset_clashes++;
         up_held   = up === 1'b1;
         dn_held   = dn === 1'b1;
+        lead_held = lead === 1'b1;
+        lag_held  = lag === 1'b1;
         fast_held = preset_fast_on === 1'b1;
         slow_held = preset_slow_on === 1'b1 && !fast_held;
         band_held = $isunknown(band) ? 2'd0 : band;

@@ -64,7 +64,7 @@ module dll_model
     );
 
     cp_model pump (
-        .up(up), .dn(dn), .band(band),
+        .up(up), .dn(dn), .lead(lead), .lag(lag), .band(band),
         .preset_fast_on(preset_fast_on), .preset_slow_on(preset_slow_on),
         .ck_ref(ref_clk), .ck_fb(ck16), .vctrl_start(vctrl_start),
         .vctrl(vctrl), .vctrl_slope(vctrl_slope), .vctrl_time(vctrl_time),

@@ -27,6 +27,9 @@ package dll_params;
     real pump_up [0:BANDS*POINTS-1];
     real pump_dn [0:BANDS*POINTS-1];
     int  pump_n  [0:BANDS-1];
+    real charge_v [0:BANDS*POINTS-1];   // charge per unit of skew of a detector
+    real charge_r [0:BANDS*POINTS-1];   // pulse, over the held pump current
+    int  charge_n [0:BANDS-1];
     real clamp_v [0:POINTS-1];
     real clamp_i [0:POINTS-1];
     int  clamp_n;
@@ -58,6 +61,7 @@ package dll_params;
         real   a, b, c;
         real   last_line [0:BANDS-1];
         real   last_pump [0:BANDS-1];
+        real   last_charge [0:BANDS-1];
         real   last_clamp;
         bit    seen [0:7];
 
@@ -67,6 +71,7 @@ package dll_params;
         for (int i = 0; i < BANDS; i++) begin
             line_n[i] = 0;
             pump_n[i] = 0;
+            charge_n[i] = 0;
         end
         clamp_n = 0;
         for (int i = 0; i < 8; i++) seen[i] = 0;
@@ -121,6 +126,17 @@ package dll_params;
                 pump_dn[k] = c;
                 pump_n[band]++;
             end
+            else if (key == "charge") begin
+                code = $sscanf(text, "%s %d %f %f %s", key, band, a, b, extra);
+                if (code != 4) bad_record(file, number, text);
+                check_point(file, number, "charge", band, a, charge_n[band], last_charge[band]);
+                if (b <= 0.0) $fatal(1, "%s:%0d: charge ratio must be positive", file, number);
+                last_charge[band] = a;
+                k = band * POINTS + charge_n[band];
+                charge_v[k] = a;
+                charge_r[k] = b;
+                charge_n[band]++;
+            end
             else if (key == "clamp") begin
                 code = $sscanf(text, "%s %f %f %s", key, a, b, extra);
                 if (code != 3) bad_record(file, number, text);
@@ -140,6 +156,8 @@ package dll_params;
         for (int i = 0; i < BANDS; i++) begin
             if (line_n[i] < 8) $fatal(1, "%s: band %0d has %0d line points, 8 needed", file, i, line_n[i]);
             if (pump_n[i] < 2) $fatal(1, "%s: band %0d has %0d pump points, 2 needed", file, i, pump_n[i]);
+            if (charge_n[i] < 2)
+                $fatal(1, "%s: band %0d has %0d charge points, 2 needed", file, i, charge_n[i]);
         end
         if (clamp_n < 2) $fatal(1, "%s: %0d clamp points, 2 needed", file, clamp_n);
         if (c_loop <= 0.0) $fatal(1, "%s: c_loop must be positive", file);
@@ -180,6 +198,18 @@ package dll_params;
         if (v >= pump_v[last]) return pump_dn[last];
         while (v > pump_v[k+1]) k++;
         return pump_dn[k] + (pump_dn[k+1] - pump_dn[k]) * (v - pump_v[k]) / (pump_v[k+1] - pump_v[k]);
+    endfunction
+
+    // A detector pulse that one switch carries alone moves the held
+    // current's charge times this ratio, the fitted charge per unit of skew.
+    function automatic real charge_ratio(input int band, input real v);
+        int k, last;
+        k    = band * POINTS;
+        last = k + charge_n[band] - 1;
+        if (v <= charge_v[k])    return charge_r[k];
+        if (v >= charge_v[last]) return charge_r[last];
+        while (v > charge_v[k+1]) k++;
+        return charge_r[k] + (charge_r[k+1] - charge_r[k]) * (v - charge_v[k]) / (charge_v[k+1] - charge_v[k]);
     endfunction
 
     function automatic real clamp_current(input real v);

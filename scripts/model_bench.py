@@ -172,9 +172,10 @@ def pump_levels(vdd):
 
 def run_fits(root, folder, vdd, bands=tuple(range(model_fits.BANDS))):
     """Block runs at the corner, returning the model's parameters, with
-    line fits of the given bands alone."""
+    line and charge fits of the given bands alone."""
     fits = block_fits(root, folder, vdd)
     add_lines(root, folder, fits, bands)
+    add_charges(root, folder, fits, bands)
     return fits
 
 
@@ -275,6 +276,53 @@ def add_lines(root, folder, fits, bands):
     return fits
 
 
+# ------------------------------------------------------------------
+# Charge per unit of skew
+# ------------------------------------------------------------------
+
+CHARGE_PERIOD = 5e-9
+CHARGE_EDGE = 80e-12
+CHARGE_STEP = 5e-12         # as in bench pfd_cp, for the switches' charge spikes
+# The ratio of this charge to the held current moved by less than 7 %
+# from a tenth to nine tenths of the way between the presets, with a third
+# level halfway, in bands 1 and 3 at ff and band 3 at ss (these decks on
+# the extracted pump and bias), so two levels stand for a band.
+CHARGE_SHARES = (0.1, 0.9)
+
+
+def charge_levels(preset_fast, preset_slow):
+    """Held levels of the charge fit, spread between the presets, where
+    every lock level lies."""
+    return [preset_fast + (preset_slow - preset_fast) * share for share in CHARGE_SHARES]
+
+
+def add_charges(root, folder, fits, bands):
+    """The detector's and pump's charge per unit of skew at held levels
+    of each band, one run a level: fits["charge_q"][band] holds (vctrl, A)
+    rows and fits["charge"][band] the same over the held pump current."""
+    vdd = fits["vdd"]
+    levels = charge_levels(fits["preset_fast"], fits["preset_slow"])
+    waves, windows, stop = model_fits.charge_pattern(vdd, CHARGE_PERIOD, CHARGE_EDGE)
+    jobs = {}
+    for band in bands:
+        for number, level in enumerate(levels):
+            jobs[band, number] = write(
+                os.path.join(folder, f"fit_charge_b{band}_l{number}"), "charge.sp",
+                deck(root, "model_charge.sp", {"band0_on": band & 1, "band1_on": band >> 1, "level": f"{level:.5f}"},
+                     {"$CKREF": waves["ckref"], "$CKFB": waves["ckfb"],
+                      "$STEP": f"{CHARGE_STEP:.3g}", "$STOP": f"{stop:.6e}"}))
+    run_all(list(jobs.values()))
+    for band in bands:
+        charges = []
+        for number, level in enumerate(levels):
+            table = os.path.join(jobs[band, number][0], "charge.txt")
+            ngspice_log.check_table(table, stop)
+            charges.append((level, model_fits.charge_gain(table, windows, vdd)))
+        fits.setdefault("charge_q", {})[band] = charges
+        fits.setdefault("charge", {})[band] = model_fits.charge_ratios(charges, fits["pump"][band])
+    return fits
+
+
 def print_fits(fits):
     print(f"c_loop_pf = {fits['c_loop'] * 1e12:.4f}")
     print(f"preset_fast_v = {fits['preset_fast']:.4f}")
@@ -287,6 +335,10 @@ def print_fits(fits):
     for band, line in sorted(fits["line"].items()):
         print(f"d_b{band}_fast_clamp_ns = {line[0][1] * 1e9:.4f}")
         print(f"d_b{band}_slow_clamp_ns = {line[-1][1] * 1e9:.4f}")
+    for band, rows in sorted(fits.get("charge_q", {}).items()):
+        for number, ((_, gain), (_, ratio)) in enumerate(zip(rows, fits["charge"][band])):
+            print(f"q_b{band}_l{number}_ua = {gain * 1e6:.3f}")
+            print(f"q_b{band}_l{number}_ratio = {ratio:.4f}")
 
 
 # ------------------------------------------------------------------
@@ -316,7 +368,7 @@ def run_grid(root, folder, fits, params):
 
     # loop gain over bands and 100 to 200 MHz
     periods = model_grid.sweep_periods()
-    table = model_fits.gain_table(fits["line"], fits["pump"], fits["c_loop"], periods,
+    table = model_fits.gain_table(fits["line"], fits["pump"], fits["charge"], fits["c_loop"], periods,
                                   (fits["preset_fast"], fits["preset_slow"]))
     gains = [(band, period, gain) for band, rows in table.items() for period, gain in rows]
     if not gains:
@@ -336,6 +388,10 @@ def run_grid(root, folder, fits, params):
     figures["g_min_mhz"] = 1e-6 / low[1]
     figures["bw_pct_min"] = model_fits.bandwidth_pct(low[2])
     figures["bw_pct_max"] = model_fits.bandwidth_pct(top[2])
+
+    # The gain figures stand even where a later run of the grid fails.
+    print_figures(figures)
+    figures = {}
 
     # calibrations by reference period alone
     groups = {"sweep": [(period, model_grid.CONTROL_AUTO) for period in periods]}
@@ -468,6 +524,12 @@ def run_grid(root, folder, fits, params):
     return figures
 
 
+def print_figures(figures):
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    sys.stdout.flush()
+
+
 def runs_argv(runs, name):
     return next(argv for run_name, argv, _ in runs if run_name == name)
 
@@ -499,9 +561,9 @@ EDGE = 80e-12
 AGREE_STEP = 12.5e-12
 
 
-def agree_band(fits, period):
+def agree_choice(fits, period):
     """The band whose lock level for period and for the stretched period
-    lies farthest inside the presets, with that level and g."""
+    lies farthest inside the presets, with that level."""
     best = None
     for band, line in sorted(fits["line"].items()):
         found = model_agree.band_room(line, fits["preset_fast"], fits["preset_slow"],
@@ -510,39 +572,49 @@ def agree_band(fits, period):
             best = (found[0], band, found[1])
     if best is None:
         raise MeasureError(f"no band locks {period * 1e9:.2f} ns between its presets")
-    _, band, level = best
-    gain = model_fits.loop_gain(fits["line"][band], fits["pump"][band], fits["c_loop"], period)
+    return best[1], best[2]
+
+
+def agree_band(fits, period):
+    """The chosen band, its lock level and g."""
+    band, level = agree_choice(fits, period)
+    gain = model_fits.loop_gain(fits["line"][band], fits["pump"][band], fits["charge"][band], fits["c_loop"], period)
     return band, level, gain
 
 
 def agree_fits(root, folder, vdd, period):
     """The fits with the lines of bands 0 and 1, then of each higher band
-    that could still be chosen at period."""
-    fits = run_fits(root, folder, vdd, bands=(0, 1))
+    that could still be chosen at period, and the charge fit of the
+    chosen band alone."""
+    fits = block_fits(root, folder, vdd)
+    add_lines(root, folder, fits, (0, 1))
     periods = (period, period * AGREE_STRETCH)
     for band in range(2, model_fits.BANDS):
         if not model_agree.higher_band_may_win(fits["line"], fits["preset_fast"], fits["preset_slow"], periods):
             break
         add_lines(root, folder, fits, (band,))
     model_agree.check_band_order(fits["line"])
+    add_charges(root, folder, fits, (agree_choice(fits, period)[0],))
     return fits
 
 
 def agree_parameters(fits, period):
-    """Model parameters with the chosen band's line in place of each band
-    that was not fitted.
+    """Model parameters with the chosen band's line and charge in place of
+    each band that was not fitted.
 
-    The model takes every band's line, but the agree run holds the chosen
-    band from cycle 12 and steps only after cycle MODEL_JUMP_CYCLE, so the
-    stand-in lines shape none of the compared cycles.
+    The model takes every band's curves, but the agree run holds the
+    chosen band from cycle 12 and steps only after cycle MODEL_JUMP_CYCLE,
+    so the stand-ins shape none of the compared cycles.
     """
-    band = agree_band(fits, period)[0]
-    missing = [index for index in range(model_fits.BANDS) if index not in fits["line"]]
-    lines = {index: fits["line"].get(index, fits["line"][band]) for index in range(model_fits.BANDS)}
-    text = model_fits.parameter_text(dict(fits, line=lines))
-    if missing:
-        text = f"# line of band {band} stands in for bands {' '.join(map(str, missing))}, not fitted\n" + text
-    return text
+    band = agree_choice(fits, period)[0]
+    text = ""
+    stand_in = {}
+    for curve in ("line", "charge"):
+        missing = [index for index in range(model_fits.BANDS) if index not in fits[curve]]
+        stand_in[curve] = {index: fits[curve].get(index, fits[curve][band]) for index in range(model_fits.BANDS)}
+        if missing:
+            text += f"# {curve} of band {band} stands in for bands {' '.join(map(str, missing))}, not fitted\n"
+    return text + model_fits.parameter_text(dict(fits, **stand_in))
 
 
 def reference_edges(count, period, jump_edge, stretch_edge):
@@ -671,8 +743,7 @@ def main(argv):
             figures = run_agree(root, folder, fits, params)
         else:
             figures = {}
-        for key, value in figures.items():
-            print(f"{key} = {value:.6g}")
+        print_figures(figures)
     except (MeasureError, OSError, ValueError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1

@@ -214,6 +214,95 @@ def interpolate(points, x):
 
 
 # ------------------------------------------------------------------
+# Charge per unit of skew
+# ------------------------------------------------------------------
+
+# Each run holds one level from its own operating point: after a ramp of
+# vctrl from one level to the next, the pump and bias_rep moved charges of
+# 2 to 4 fC a cycle for over 50 ns at ss, ten times a skew's charge. A run
+# takes CHARGE_SETTLE cycles at zero skew, then one cycle at each skew in
+# turn, signs alternating so that a cycle's trace on the next cancels from
+# the fitted slope. A window runs from 1.5 ns before a reference rise to
+# 3.5 ns after it, as in bench pfd_cp.
+CHARGE_SKEWS = (-30e-12, 30e-12, -20e-12, 20e-12, -10e-12, 10e-12, 0.0)
+CHARGE_SETTLE = 2
+CHARGE_BEFORE = 1.5e-9
+CHARGE_AFTER = 3.5e-9
+
+
+def charge_pattern(vdd, period, edge):
+    """PWL texts of ckref and ckfb, the windows as (set skew, start, end),
+    and the stop time. ckfb rises skew after ckref."""
+    ref = [(0.0, 0.0)]
+    fb = [(0.0, 0.0)]
+    windows = []
+    rise = CHARGE_BEFORE
+    for position, skew in enumerate((0.0,) * CHARGE_SETTLE + CHARGE_SKEWS):
+        for points, shift in ((ref, 0.0), (fb, skew)):
+            start = rise + shift
+            points += [(start, 0.0), (start + edge, vdd), (start + period / 2, vdd),
+                       (start + period / 2 + edge, 0.0)]
+        if position >= CHARGE_SETTLE:
+            windows.append((skew, rise - CHARGE_BEFORE, rise + CHARGE_AFTER))
+        rise += period
+    stop = rise - period + CHARGE_AFTER
+    texts = {name: " ".join(f"{t:.6e} {v:.5g}" for t, v in points) for name, points in (("ckref", ref), ("ckfb", fb))}
+    return texts, windows, stop
+
+
+def window_charge(time, current, start, end):
+    """Charge of current between start and end by the trapezoidal rule,
+    with the ends interpolated."""
+    inside = [(t, i) for t, i in zip(time, current) if start < t < end]
+    if len(inside) < 4:
+        raise MeasureError(f"too few samples from {start * 1e9:.2f} to {end * 1e9:.2f} ns")
+    ends = [(moment, interpolate(list(zip(time, current)), moment)) for moment in (start, end)]
+    points = [ends[0]] + inside + [ends[1]]
+    return sum((t1 - t0) * (i0 + i1) / 2 for (t0, i0), (t1, i1) in zip(points, points[1:]))
+
+
+def fitted_slope(points):
+    """Least-squares slope of (x, y) points."""
+    count = len(points)
+    mean_x = sum(x for x, _ in points) / count
+    mean_y = sum(y for _, y in points) / count
+    spread = sum((x - mean_x) ** 2 for x, _ in points)
+    if count < 3 or spread <= 0:
+        raise MeasureError("too few distinct skews to fit a slope")
+    return sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
+
+
+def charge_gain(path, windows, vdd):
+    """Charge per unit of skew of one held level, in A, positive when a
+    late ckfb lowers vctrl.
+
+    The skew of each window is read at the detector's inputs, ck16_local's
+    rise less ck0_local's, and must lie within 3 ps of the set one. The
+    charge is the pump's charge into vctrl over the window.
+    """
+    columns, time_name = read_table(path)
+    time = columns[time_name]
+    current = signal(columns, "ictl")
+    ref_rises = crossings(time, signal(columns, "ck0"), vdd / 2, True)
+    fb_rises = crossings(time, signal(columns, "ck16"), vdd / 2, True)
+    points = []
+    for skew, start, end in windows:
+        ref = [edge for edge in ref_rises if start < edge < end]
+        fb = [edge for edge in fb_rises if start < edge < end]
+        if len(ref) != 1 or len(fb) != 1:
+            raise MeasureError(f"{path}: the window at {start * 1e9:.2f} ns holds {len(ref)} ck0 and "
+                               f"{len(fb)} ck16 rises, 1 each expected")
+        read = fb[0] - ref[0]
+        if abs(read - skew) > 3e-12:
+            raise MeasureError(f"{path}: skew {read * 1e12:.1f} ps at the detector, {skew * 1e12:.0f} ps set")
+        points.append((read, window_charge(time, current, start, end)))
+    gain = -fitted_slope(points)
+    if not gain > 0:
+        raise MeasureError(f"{path}: a late ckfb does not lower vctrl")
+    return gain
+
+
+# ------------------------------------------------------------------
 # PFD reset overlap
 # ------------------------------------------------------------------
 
@@ -269,19 +358,39 @@ def slope(line, vctrl):
     return interpolate(slopes, vctrl)
 
 
-def loop_gain(line, pump, c_loop, period, span=None):
+def held_current(pump, level):
+    """Mean of the held up and dn magnitudes at level, from (vctrl, i_up,
+    i_dn) rows."""
+    i_up = interpolate([(v, up) for v, up, _ in pump], level)
+    i_dn = interpolate([(v, dn) for v, _, dn in pump], level)
+    return 0.5 * (i_up + i_dn)
+
+
+def charge_ratios(charges, pump):
+    """(vctrl, ratio) rows of the charge per unit of skew over the held
+    current at the same level."""
+    rows = []
+    for level, gain in charges:
+        held = held_current(pump, level)
+        if not held > 0:
+            raise MeasureError(f"no held pump current at {level:.3f} V")
+        rows.append((level, gain / held))
+    return rows
+
+
+def loop_gain(line, pump, ratios, c_loop, period, span=None):
     """g = I_cp K_D / C_loop at the band's lock level for period.
 
-    I_cp is the mean of the up and dn magnitudes at that level, and pump
-    holds (vctrl, i_up, i_dn) rows. A lock level outside span, the presets
-    that calibration judges the band by, gives None.
+    I_cp is the charge per unit of skew of the detector's pulse pairs:
+    the mean of the held up and dn magnitudes at that level times the
+    fitted ratio there. pump holds (vctrl, i_up, i_dn) rows and ratios
+    (vctrl, ratio) rows. A lock level outside span, the presets that
+    calibration judges the band by, gives None.
     """
     level = lock_level(line, period)
     if level is None or span and not span[0] <= level <= span[1]:
         return None
-    i_up = interpolate([(v, up) for v, up, _ in pump], level)
-    i_dn = interpolate([(v, dn) for v, _, dn in pump], level)
-    return 0.5 * (i_up + i_dn) * slope(line, level) / c_loop
+    return held_current(pump, level) * interpolate(ratios, level) * slope(line, level) / c_loop
 
 
 def delayed_gain(gain):
@@ -299,14 +408,14 @@ def bandwidth_pct(gain):
     return 100.0 * gain / (2 * math.pi)
 
 
-def gain_table(lines, pumps, c_loop, periods, span=None):
+def gain_table(lines, pumps, ratios, c_loop, periods, span=None):
     """g of every band at every period that the band covers between its
     presets, as {band: [(period, g)]}."""
     table = {}
     for band, line in lines.items():
         rows = []
         for period in periods:
-            gain = loop_gain(line, pumps[band], c_loop, period, span)
+            gain = loop_gain(line, pumps[band], ratios[band], c_loop, period, span)
             if gain is not None:
                 rows.append((period, gain))
         table[band] = rows
@@ -335,6 +444,9 @@ def parameter_text(fits):
     for band in sorted(fits["pump"]):
         for vctrl, i_up, i_dn in fits["pump"][band]:
             out.append(f"pump  {band} {vctrl:.6g} {i_up:.6g} {i_dn:.6g}")
+    for band in sorted(fits["charge"]):
+        for vctrl, ratio in fits["charge"][band]:
+            out.append(f"charge {band} {vctrl:.6g} {ratio:.6g}")
     for vctrl, current in fits["clamp"]:
         out.append(f"clamp {vctrl:.6g} {current:.6g}")
     return "\n".join(out) + "\n"
@@ -343,7 +455,7 @@ def parameter_text(fits):
 def read_parameters(text):
     """Parse a parameter file back, failing on any unknown or short line."""
     scalars = ("vdd", "c_loop", "preset_fast", "preset_slow", "rail_fast", "rail_slow", "pfd_reset", "ref_delay")
-    fits = {"line": {}, "pump": {}, "clamp": []}
+    fits = {"line": {}, "pump": {}, "charge": {}, "clamp": []}
     for number, raw in enumerate(text.splitlines(), start=1):
         fields = raw.split("#")[0].split()
         if not fields:
@@ -356,6 +468,8 @@ def read_parameters(text):
                 fits["line"].setdefault(int(fields[1]), []).append((float(fields[2]), float(fields[3])))
             elif key == "pump" and len(fields) == 5:
                 fits["pump"].setdefault(int(fields[1]), []).append(tuple(float(f) for f in fields[2:]))
+            elif key == "charge" and len(fields) == 4:
+                fits["charge"].setdefault(int(fields[1]), []).append((float(fields[2]), float(fields[3])))
             elif key == "clamp" and len(fields) == 3:
                 fits["clamp"].append((float(fields[1]), float(fields[2])))
             else:
@@ -363,9 +477,14 @@ def read_parameters(text):
         except ValueError:
             raise MeasureError(f"parameter line {number} unreadable: {raw.strip()}")
     missing = [key for key in scalars if key not in fits]
-    if missing or sorted(fits["line"]) != list(range(BANDS)) or sorted(fits["pump"]) != list(range(BANDS)):
+    if missing or any(sorted(fits[curve]) != list(range(BANDS)) for curve in ("line", "pump", "charge")):
         raise MeasureError("parameter file lacks " + (", ".join(missing) or "a band"))
     for band, points in fits["line"].items():
         if len(points) < 8 or any(b[0] <= a[0] for a, b in zip(points, points[1:])):
             raise MeasureError(f"line of band {band} needs 8 ascending points")
+    for band, points in fits["charge"].items():
+        if len(points) < 2 or any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+            raise MeasureError(f"charge of band {band} needs 2 ascending points")
+        if any(not ratio > 0 for _, ratio in points):
+            raise MeasureError(f"charge of band {band} has a ratio that is not positive")
     return fits

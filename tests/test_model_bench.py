@@ -26,6 +26,7 @@ def fits(lines):
         "vdd": 1.8, "c_loop": 1.5e-12, "preset_fast": 0.7, "preset_slow": 0.9,
         "rail_fast": 0.65, "rail_slow": 0.95, "pfd_reset": 160e-12, "ref_delay": 1e-9,
         "line": lines, "pump": {band: pump for band in range(4)}, "clamp": [(v, 0.0) for v in LEVELS],
+        "charge": {band: [(0.6, 2.0), (1.0, 2.0)] for band in lines},
     }
 
 
@@ -36,7 +37,8 @@ def test_band_with_most_room_is_chosen_in_either_order():
 
 def test_chosen_line_stands_in_for_bands_not_fitted():
     text = model_bench.agree_parameters(fits({0: line(0.95), 1: line(0.8)}), PERIOD)
-    assert text.startswith("# line of band 1 stands in for bands 2 3, not fitted\n")
+    assert text.startswith("# line of band 1 stands in for bands 2 3, not fitted\n"
+                           "# charge of band 1 stands in for bands 2 3, not fitted\n")
     read = model_fits.read_parameters(text)
     assert sorted(read["line"]) == [0, 1, 2, 3]
     assert read["line"][2] == pytest.approx(read["line"][1])
@@ -92,6 +94,7 @@ def fake_runs(monkeypatch):
     monkeypatch.setattr(model_fits, "pfd_overlap", lambda *args: (160e-12, 204e-12))
     monkeypatch.setattr(model_fits, "plateau_delays", plateau_delays)
     monkeypatch.setattr(model_fits, "reference_delay", lambda *args: 1.05e-9)
+    monkeypatch.setattr(model_fits, "charge_gain", lambda path, windows, vdd: 41e-6)
     return runs, short, printed
 
 
@@ -103,10 +106,12 @@ def read(path):
 def test_added_band_reuses_the_block_fits(fake_runs, tmp_path):
     runs, _, _ = fake_runs
     fits = model_bench.run_fits(ROOT, str(tmp_path), 1.8, bands=(0, 1))
-    assert runs == [["fit_pump", "fit_pfd"], ["fit_line_b0", "fit_line_b1"]]
+    assert runs == [["fit_pump", "fit_pfd"], ["fit_line_b0", "fit_line_b1"], ["fit_charge_b0_l0", "fit_charge_b0_l1",
+                    "fit_charge_b1_l0", "fit_charge_b1_l1"]]
+    assert fits["charge"][1][0][1] == pytest.approx(2.0)
     band0 = list(fits["line"][0])
     model_bench.add_lines(ROOT, str(tmp_path), fits, (2,))
-    assert runs[2:] == [["fit_line_b2"]]
+    assert runs[3:] == [["fit_line_b2"]]
     assert sorted(fits["line"]) == [0, 1, 2]
     assert fits["line"][0] == band0
     assert fits["line"][2][0][1] == pytest.approx(9e-9)
@@ -127,7 +132,9 @@ def test_agree_fits_runs_the_block_fits_once(fake_runs, monkeypatch, tmp_path):
     runs, _, _ = fake_runs
     monkeypatch.setattr(model_bench.model_agree, "higher_band_may_win", lambda lines, *args: max(lines) < 2)
     fits = model_bench.agree_fits(ROOT, str(tmp_path), 1.8, PERIOD)
-    assert runs == [["fit_pump", "fit_pfd"], ["fit_line_b0", "fit_line_b1"], ["fit_line_b2"]]
+    assert runs == [["fit_pump", "fit_pfd"], ["fit_line_b0", "fit_line_b1"], ["fit_line_b2"],
+                    ["fit_charge_b0_l0", "fit_charge_b0_l1"]]
+    assert sorted(fits["charge"]) == [0]
     assert sorted(fits["line"]) == [0, 1, 2]
 
 
@@ -137,7 +144,7 @@ def test_short_plateau_runs_that_band_again_alone(fake_runs, tmp_path):
     first = read(tmp_path / "fit_line_b1" / "line.sp")
     short.add(2)
     model_bench.add_lines(ROOT, str(tmp_path), fits, (2,))
-    assert runs[2:] == [["fit_line_b2"], ["fit_line_b2"]]
+    assert runs[3:] == [["fit_line_b2"], ["fit_line_b2"]]
     assert sorted(fits["line"]) == [0, 1, 2]
     assert read(tmp_path / "fit_line_b1" / "line.sp") == first
 

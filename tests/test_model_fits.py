@@ -122,12 +122,20 @@ def test_pfd_overlap_and_skew(tmp_path):
 # ------------------------------------------------------------------
 
 LINE = [(0.6 + 0.1 * k, 4e-9 + 2e-9 * k) for k in range(8)]   # K_D = 20 ns/V
-PUMP = [(0.5 + 0.1 * k, 12e-6, 8e-6) for k in range(10)]        # I_cp = 10 uA
+PUMP = [(0.5 + 0.1 * k, 12e-6, 8e-6) for k in range(10)]        # held 10 uA
+RATIO = [(0.6, 2.0), (1.0, 1.0)]                                 # 1.75 at 0.7 V
 
 
-def test_loop_gain_from_slope_current_and_capacitance():
-    gain = model_fits.loop_gain(LINE, PUMP, 1.5e-12, 7e-9)
-    assert gain == pytest.approx(10e-6 * 20e-9 / 1.5e-12)
+def test_loop_gain_from_slope_charge_and_capacitance():
+    gain = model_fits.loop_gain(LINE, PUMP, RATIO, 1.5e-12, 7e-9)
+    assert gain == pytest.approx(1.625 * 10e-6 * 20e-9 / 1.5e-12)
+
+
+def test_charge_ratios_are_over_the_held_mean():
+    rows = model_fits.charge_ratios([(0.6, 20e-6), (0.9, 15e-6)], PUMP)
+    assert rows == [(0.6, pytest.approx(2.0)), (0.9, pytest.approx(1.5))]
+    with pytest.raises(MeasureError):
+        model_fits.charge_ratios([(0.6, 20e-6)], [(0.5, 0.0, 0.0), (1.0, 0.0, 0.0)])
 
 
 def test_lock_level_interpolates_and_refuses_outside():
@@ -140,7 +148,7 @@ def test_bandwidth_is_g_over_two_pi():
 
 
 def test_gain_table_keeps_only_covered_periods():
-    table = model_fits.gain_table({0: LINE}, {0: PUMP}, 1.5e-12, [5e-9, 10e-9, 20e-9])
+    table = model_fits.gain_table({0: LINE}, {0: PUMP}, {0: RATIO}, 1.5e-12, [5e-9, 10e-9, 20e-9])
     assert [period for period, _ in table[0]] == [5e-9, 10e-9]
 
 
@@ -154,6 +162,7 @@ def fits():
         "rail_fast": 0.63, "rail_slow": 1.08, "pfd_reset": 160e-12, "ref_delay": 0.0,
         "line": {band: [(v, d * (1 + band)) for v, d in LINE] for band in range(4)},
         "pump": {band: PUMP for band in range(4)},
+        "charge": {band: RATIO for band in range(4)},
         "clamp": [(0.5, 1e-9), (1.2, -1e-9)],
     }
 
@@ -164,6 +173,7 @@ def test_parameter_file_reads_back():
     assert back["c_loop"] == pytest.approx(1.47e-12)
     assert back["line"][3][2] == pytest.approx((LINE[2][0], LINE[2][1] * 4))
     assert back["pump"][1][0] == pytest.approx(PUMP[0])
+    assert back["charge"][2] == [pytest.approx(row) for row in RATIO]
 
 
 def test_a_garbled_parameter_file_fails():
@@ -174,6 +184,10 @@ def test_a_garbled_parameter_file_fails():
         model_fits.read_parameters("\n".join(line for line in text.splitlines() if not line.startswith("line  3")))
     with pytest.raises(MeasureError):
         model_fits.read_parameters(text + "pump 2 0.7\n")
+    with pytest.raises(MeasureError):
+        model_fits.read_parameters("\n".join(line for line in text.splitlines() if not line.startswith("charge 1")))
+    with pytest.raises(MeasureError):
+        model_fits.read_parameters(text.replace("charge 2 1 1", "charge 2 1 -1"))
 
 
 def test_printed_values_read_ngspice_prints():
@@ -184,7 +198,7 @@ def test_printed_values_read_ngspice_prints():
 
 
 def test_gain_table_keeps_lock_levels_between_the_presets():
-    table = model_fits.gain_table({0: LINE}, {0: PUMP}, 1.5e-12, [5e-9, 7e-9, 15e-9], (0.7, 1.0))
+    table = model_fits.gain_table({0: LINE}, {0: PUMP}, {0: RATIO}, 1.5e-12, [5e-9, 7e-9, 15e-9], (0.7, 1.0))
     assert [period for period, _ in table[0]] == [7e-9]
 
 
@@ -311,3 +325,77 @@ def test_a_level_with_no_launch_edge_fails(tmp_path):
     edge_table(path, [2e-9, 12e-9], [4e-9, 6e-9])
     with pytest.raises(model_fits.MeasureError):
         model_fits.plateau_delays(str(path), VDD, [(10e-9, 20e-9), (30e-9, 40e-9)])
+
+
+# ------------------------------------------------------------------
+# Charge per unit of skew
+# ------------------------------------------------------------------
+
+def charge_table(path, gain, offset=0.0, skew_error=0.0):
+    """A table of charge.txt from the charge pattern, where each pulse
+    pair moves -gain * skew + offset into vctrl as a 100 ps square pulse
+    after ck0's rise."""
+    waves, windows, stop = model_fits.charge_pattern(VDD, 5e-9, 80e-12)
+    step = 5e-12
+    time = [k * step for k in range(int(round(stop / step)) + 1)]
+    current = [0.0] * len(time)
+    ref = [0.0] * len(time)
+    fb = [0.0] * len(time)
+
+    def ramp(moment, edge):
+        """80 ps rise centred on edge, high for 2 ns."""
+        if not edge - 40e-12 < moment < edge + 2e-9:
+            return 0.0
+        return VDD * min(1.0, (moment - edge + 40e-12) / 80e-12)
+
+    for skew, start, end in windows:
+        rise = start + model_fits.CHARGE_BEFORE
+        charge = -gain * skew + offset
+        for k, moment in enumerate(time):
+            if rise <= moment < rise + 100e-12:
+                current[k] = charge / 100e-12
+            ref[k] = max(ref[k], ramp(moment, rise))
+            fb[k] = max(fb[k], ramp(moment, rise + skew + skew_error))
+    with open(path, "w") as handle:
+        handle.write("time ictl ck0 ck16\n")
+        for row in zip(time, current, ref, fb):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    return windows
+
+
+def test_charge_pattern_holds_each_skew_once():
+    waves, windows, stop = model_fits.charge_pattern(VDD, 5e-9, 80e-12)
+    assert sorted(skew for skew, _, _ in windows) == sorted(model_fits.CHARGE_SKEWS)
+    assert all(b[1] >= a[2] - 1e-15 for a, b in zip(windows, windows[1:]))
+    assert windows[0][1] >= model_fits.CHARGE_SETTLE * 5e-9 - 1e-15
+    assert windows[-1][2] <= stop + 1e-15
+
+
+def test_charge_gain_known_answer(tmp_path):
+    for gain in (30e-6, 60e-6):
+        path = tmp_path / f"charge_{gain * 1e6:.0f}.txt"
+        windows = charge_table(path, gain, offset=-0.2e-15)
+        assert model_fits.charge_gain(str(path), windows, VDD) == pytest.approx(gain, rel=0.03)
+
+
+def test_charge_gain_of_a_late_fb_raising_vctrl_fails(tmp_path):
+    path = tmp_path / "charge.txt"
+    windows = charge_table(path, -30e-6)
+    with pytest.raises(MeasureError):
+        model_fits.charge_gain(str(path), windows, VDD)
+
+
+def test_charge_gain_with_skew_off_its_set_value_fails(tmp_path):
+    path = tmp_path / "charge.txt"
+    windows = charge_table(path, 30e-6, skew_error=8e-12)
+    with pytest.raises(MeasureError):
+        model_fits.charge_gain(str(path), windows, VDD)
+
+
+def test_charge_gain_of_a_missing_table_fails(tmp_path):
+    waves, windows, stop = model_fits.charge_pattern(VDD, 5e-9, 80e-12)
+    with pytest.raises(MeasureError):
+        model_fits.charge_gain(str(tmp_path / "none.txt"), windows, VDD)
+    (tmp_path / "short.txt").write_text("time ictl ck0 ck16\n0 0 0 0\n1e-9 0 0 0\n")
+    with pytest.raises(MeasureError):
+        model_fits.charge_gain(str(tmp_path / "short.txt"), windows, VDD)
