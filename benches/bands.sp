@@ -60,7 +60,7 @@ xline refp refn
 xbias vctrl vbp vbn vdd 0 bias_rep
 xpump up dn vctrl vbn band0 band1 preset_fast preset_slow rail vdd 0 cp_sb
 crail rail 0 2f
-xcloop vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcloop vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ------------------------------------------------------------------
 * Phase buffers, lane loads on the two timed taps

@@ -13,7 +13,7 @@
 
 * Pump reference leg, xnref into its 13 diode units
 .subckt pump_load vbn vdd vss
-xnref pbias vbn vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xnref pbias vbn vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.5 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xpu01 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpu02 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpu03 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -44,7 +44,7 @@ vstep srcc 0 pwl(0 {fast*vdd} 30n {fast*vdd} 30.5n {fast*vdd+0.02}
 + 60n {fast*vdd+0.02} 60.5n {fast*vdd} 90n {fast*vdd} 90.5n {slow*vdd}
 + 130n {slow*vdd} 130.5n {slow*vdd+0.02} 160n {slow*vdd+0.02} 160.5n {slow*vdd})
 rctrl srcc vctrl 100
-xcloop vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcloop vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ------------------------------------------------------------------
 * Bias and its loads

@@ -77,7 +77,7 @@ crail rail 0 2f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=9 itl1=500 itl6=200
+option numdgt=12 itl1=500 itl6=200
 save ck0_local ck16_local vctrl i(vctl)
 tran $STEP $STOP 0 $STEP
 let ictl = i(vctl)

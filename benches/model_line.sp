@@ -81,11 +81,13 @@ cph15 ph15 0 5f
 xbuf16 t16p t16n ck16 vbn vdd 0 phase_buf
 xload16 ck16 vdd 0 lane_load
 
+* Twelve digits, because at seven a run at ff wrote three rows at one
+* time where ngspice cut its step at a level's ramp.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 save ck0 ck16 vctrl ref
 tran $STEP $STOP 0 $STEP
 let ck0 = v(ck0)

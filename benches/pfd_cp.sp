@@ -134,8 +134,8 @@ rlead  lead_s lead 1k
 * Each preset starts beyond the opposite preset.
 xpfast lo lo lo lo lo vcf vbn lo lo hi lo rpf vdd 0 front
 xpslow lo lo lo lo lo vcs vbn lo lo lo hi rps vdd 0 front
-xclf   vcf vdd sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-xcls   vcs vdd sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+xclf   vcf vdd sky130_fd_pr__cap_mim_m3_1 w=30.4 l=30.4
+xcls   vcs vdd sky130_fd_pr__cap_mim_m3_1 w=30.4 l=30.4
 .ic v(vcf)='vdd-0.5' v(vcs)='vdd-1.2'
 
 .save v(vcf) v(vcs) v(xpfast.xcp.vfp) v(xpslow.xcp.vsp) v(rov) i(vhsw) i(vhov)

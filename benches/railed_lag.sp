@@ -51,7 +51,7 @@ vps   ps     0 0
 xpfd ckref ckfb lead lag lock up dn vdd 0 pfd_dyn
 xcp  up dn vctrl vbn band0 band1 pf ps rail vdd 0 cp_sb
 xbias vctrl vbp vbn vdd 0 bias_rep
-xcloop vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcloop vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Gate loads of the line on the bias outputs (18 tails W 5 L 0.5, 36
 * loads W 1.1 L 0.35) as single wide devices, and 17 buffer tails on vbn

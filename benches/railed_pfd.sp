@@ -44,7 +44,7 @@ rps  ps    vss 1k
 xpfd ckref ckfb lead lag lock up dn vdd vss pfd_dyn
 xcp  up dn vctrl vbn band0 band1 pf ps rail vdd vss cp_sb
 xbias vctrl vbp vbn vdd vss bias_rep
-xcloop vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcloop vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Gate loads of the line on the bias outputs (18 tails W 5 L 0.5, 36
 * loads W 1.1 L 0.35) as single wide devices, and 17 buffer tails on vbn

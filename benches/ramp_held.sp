@@ -28,7 +28,7 @@ vdn dn 0 0
 xline ref vctrl band0 band1 ck0 ck16 vbn vdd 0 timed_line
 xpump up dn vctrl vbn band0 band1 preset_fast preset_slow rail vdd 0 cp_sb
 crail rail 0 2f
-xcloop vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcloop vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .control
 set num_threads=1

@@ -66,7 +66,7 @@ xpump up dn vctrl vbn band0 band1 0 0 rail vdd 0 cp_sb
 * returns vctrl to its held level long before each cycle's charge is
 * read, and keeps the source current smooth enough to integrate.
 rsense vhold vctrl 200
-xcloop vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcloop vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * logic inputs on the flags
 clogic_lead lead    0 5f

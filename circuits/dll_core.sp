@@ -53,7 +53,7 @@ xpump  up dn vctrl vbn band0 band1 preset_fast preset_slow rail vdd vss cp_sb
 xbias  vctrl vbp vbn vdd vss bias_rep
 
 * Loop capacitor, bottom plate on vdd so that vctrl follows a supply step
-xcloop vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27       $ 1.46 pF, loop gain about 0.2 a cycle at tt with the band 0 pump
+xcloop vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30       $ 1.82 pF at tt, sets the loop gain with cp_sb's reference; at 2.6 pF the presets settled too slowly for the calibration's end reads in the model
 
 * ------------------------------------------------------------------
 * Divider and reference monitor

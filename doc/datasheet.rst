@@ -549,6 +549,10 @@ preset that calibration reads (bench bands).
 Lock time, false lock and bandwidth come from the model over its start
 grid (every band, vctrl from clamp to clamp, 100 to 200 MHz, reference
 steps, a stopped reference and a reference below range). The model's
+pump gain is the charge that pfd_dyn's pulse pairs put through cp_sb per
+unit of skew at a held vctrl, fitted at two levels of every band, 1.47 to
+1.67 times the held current. The loop gain is g = I_cp K_D / C_loop with
+that charge gain as I_cp, and the bandwidth g f_ref / 2π. The model's
 agreement with the transistor loop is given in the last row.
 
 .. list-table::
@@ -1381,7 +1385,7 @@ drawn blocks set the packing factor. pfd_dyn's devices sum to 56.4 µm²
 and it is drawn in 124.9 µm² (2.2 times), and bias_rep's sum to 405.7 µm²
 with its resistor for 870.5 µm² (2.1 times). cp_sb, with mirrored
 clusters, a 40-unit fast divider, a 32-unit slow chain with its diode and
-221 µm² of MIM plates, holds 697.7 µm² of devices and resistors in
+221 µm² of MIM plates, holds 697.3 µm² of devices and resistors in
 4,359.8 µm², about 5.9 times once the plates are taken out.
 
 The areas of the blocks are given below.
@@ -1439,9 +1443,9 @@ The areas of the blocks are given below.
      - 23.83 µm² × 2.5
      - 59.6 µm²
      - estimate
-   * - C_loop, 1.46 pF of cap_mim_m3_1
-     - 1.46 pF / 2 fF/µm²
-     - 730 µm²
+   * - C_loop, 1.82 pF of cap_mim_m3_1
+     - 1.82 pF / 2 fF/µm²
+     - 910 µm²
      - estimate
    * - dll_ctrl, routed
      - stock flow, 100 × 100 µm die holding 350 cells of
@@ -1449,13 +1453,13 @@ The areas of the blocks are given below.
      - 10,000 µm²
      - routed layout, CI run of 2ed89eb
    * - Sum of the blocks
-     - 5,355.2 drawn + 10,000 routed + 6,925.9 estimated
-     - 22,281.1 µm²
+     - 5,355.2 drawn + 10,000 routed + 7,105.9 estimated
+     - 22,461.1 µm²
      - estimate
    * - Whole macro
-     - 22,281.1 µm² × 1.3 for the top-level routes of the 16 phases,
+     - 22,461.1 µm² × 1.3 for the top-level routes of the 16 phases,
        the bias rails and the supply straps
-     - about 29,000 µm² (0.029 mm²)
+     - about 29,200 µm² (0.029 mm²)
      - estimate
 
 The whole-macro figure is an estimate, and the top-level factor of 1.3 is
@@ -1464,7 +1468,7 @@ third of it, so a die fitted to them at half density would save about
 3,000 µm². If the line and the buffers packed as loosely as cp_sb (5.9
 times in place of 2.5), their 1,765.1 µm² of devices would add about
 6,000 µm² before the top-level factor. Placing the MIM capacitors of
-C_loop and ref_mon over other circuits would save up to their 995 µm²,
+C_loop and ref_mon over other circuits would save up to their 1,175 µm²,
 which is not assumed here.
 
 11. Plots

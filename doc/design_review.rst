@@ -613,3 +613,9 @@ pending list with its reason.
      - major
      - Slow preset from a diode copy of the cell load.
      - Row lock_range_slow_hot, bench bands at ff and 125 °C.
+   * - C2
+     - The model's pump gain was the held current; pulse pairs move 1.6
+       times its charge per unit of skew, so ff read 5.3 % of f_ref.
+     - major
+     - Gain fitted to that charge; xnref W 1.3, C_loop 30 µm square.
+     - Bench model, bandwidth rows.

@@ -2970,3 +2970,78 @@ state of every row (bandwidth_low 1.453 % at ss against 1.461 %,
 gain_fit_check 9.35 % against 8.87 %, loop_gain_max 0.2106 against
 0.2130), and under the fault bandwidth_low reads 0.52 % at ss, so the
 fault is caught (signoff sim).
+
+20. Loop bandwidth against the detector's charge
+================================================
+
+20.1 The model's pump gain was the held current
+-----------------------------------------------
+
+Symptom: the transistor loop corrected faster than the model (agreement
+row missed), and on the detector's own charge the loop's bandwidth lay
+above f_ref/20 at ff.
+
+Cause: bench model took the pump's gain from slow DC ramps of vctrl, the
+held current. pfd_dyn's pulse pairs move more charge per unit of skew:
+1.47 to 1.54 times the held current at tt, 1.56 to 1.66 at ss and 1.54
+to 1.60 at ff (bench model's charge fit, signoff sim of commit 3a53111,
+extracted detector, pump and bias). C_loop had been sized on the held
+current, so the fitted g reached 0.334 a cycle at ff (band 3, 100 MHz),
+5.31 % of f_ref, where the delayed loop rings and bench model gives no
+value.
+
+Fix: bench model fits the charge per unit of skew at two levels of every
+band, and the model carries the held current times that ratio while the
+detector turns one switch on alone. The circuit mend is in section 20.4.
+
+20.2 A ramped level in the charge fit
+-------------------------------------
+
+Symptom: the first charge fit ramped vctrl from level to level in one run
+and read ratios of 0.2 to 6.3, some with a late ckfb raising vctrl.
+
+Cause: after each ramp the pump and bias_rep moved 2 to 4 fC a cycle for
+over 50 ns at ss, ten times a skew's charge; the first level, from its
+operating point, read clean.
+
+Fix: one run a level, each from its own operating point. Band 1 at ff
+then needed gmin stepping before source stepping (signoff sim).
+
+20.3 A loop capacitor 1.77 times larger
+---------------------------------------
+
+Symptom: with C_loop at 36 µm square (2.61 pF at tt) and the model's
+preset time scaled to 27 ns, bench model's clamp case of band 0 (period
+0.99 of its slow preset's delay) raised cal_fail at tt and ff, bench model
+at ss gave no value (its settling check found one cycle of decay), and
+bench loop's long start at ss held 256.3 ps after 48 cycles against 30
+(signoff sim on the working tree of 3a53111).
+
+Cause: the presets settle through their divider into C_loop, and four
+divided cycles at 27 ns leave vctrl a few millivolts short of the slow
+preset, about the clamp case's margin; this was not traced cycle by
+cycle. The loop's gain fell to 0.084 a cycle at ss.
+
+Fix: not taken; section 20.4 splits the reduction between the pump and
+C_loop.
+
+20.4 Pump reference W 1.3 and C_loop 30 µm square
+-------------------------------------------------
+
+Symptom: with the pump reference alone at W 1.05 (gain 0.66 of before),
+the model's settle case in band 0 at ss held a static error of 31 ps with
+lock_ok high, against 30 (model_lock_ok_error 464 cycles, signoff sim).
+
+Cause: the leakage on vctrl (about 25 nA there) over the smaller charge
+per unit of skew.
+
+Fix: xnref at W 1.3 (0.81 of the current) and C_loop at 30 µm square
+(1.82 pF at tt, 1.23 times), with the model's preset time at 18.5 ns.
+Bench model (signoff sim, extracted blocks): g 0.129 to 0.160 at tt,
+0.096 to 0.124 at ss and 0.178 to 0.224 at ff, bandwidth 2.06 to 2.55,
+1.52 to 1.98 and 2.83 to 3.57 % of f_ref, gain_fit_check 5.0, 6.6 and
+15.3 %, and lock on release at most 1.140 T at ff. Bench loop's long
+start at ss held 134.3 ps after 42 cycles, so its counts grew by half;
+the hold errors then read 6.1 (tt), 10.2 (ss) and 4.7 ps (ff) and the
+cycle jump 0.09, 0.95 and 0.01 ps, which meets cycle_jump at every
+corner (signoff sim).

@@ -47,8 +47,9 @@ and, where the row names two frequencies, for each of them.
      - What it runs
      - CPU seconds a corner
    * - loop
-     - front end, then two starts with six held edges and 38 to 54 cycles
-     - 627 (tt), 529 (ss)
+     - front end, then two starts with six held edges and 57 to 96 cycles
+     - 627 (tt), 529 (ss) with the counts of 38 to 64 cycles, before the
+       loop's gain fell by a third and the counts grew by half
    * - bands
      - fast ends at 200 MHz (160 ns), slow ends at 100 MHz (320 ns), the
        reference stopped before each band change, seven traces saved
@@ -57,8 +58,9 @@ and, where the row names two frequencies, for each of them.
        (extracted pump and bias). CI runs it at the three corners and at ff
        at 125 °C. Before the stops, with 120 and 160 ns, 186 (tt)
    * - model
-     - line fits in four runs, pump, clamp, PFD and C_loop fits, then the
-       model over 184 grid runs in Icarus
+     - line fits in four runs, pump, clamp, PFD and C_loop fits, eight
+       charge runs (two held levels a band, 45 ns each at a 5 ps step),
+       then the model over 184 grid runs in Icarus
      - 476 (tt) with the line fits saving four traces, against 595 and 601
        (tt, two runs), 478 (ss) and 747 (ff) with every node saved, and
        984 (tt) and 846 (ss) when every line fit ran twice (design failures
@@ -66,7 +68,8 @@ and, where the row names two frequencies, for each of them.
    * - agree
      - pump, PFD and C_loop fits and the lines of bands 0 and 1, with a
        higher band's line added to the same fits only where that band
-       could still be chosen at 200 MHz (band 2 at ff), then one
+       could still be chosen at 200 MHz (band 2 at ff), the two charge
+       runs of the chosen band, then one
        transistor loop run at a 12.5 ps step cap with a phase step and a
        2 % period step that ends after its last compared edge, and the
        same steps on the model
@@ -217,6 +220,12 @@ div_mon and the bypass of lock_det the same runs took 127 (tt), 85 (ss)
 and 104 (ff) for div_mon and 159 (tt), 142 (ss) and 167 (ff) for lock_det.
 Bands stays above its 3-minute share at tt and ff, and pfd_cp and lock_det
 above half their earlier cost (design failures section 6.5).
+
+The charge runs of bench model took 339 (ff) to 383 (tt) seconds of wall
+time from the last line fit to the last charge table, two at a time with
+three model benches and a loop bench on the 8 cores (signoff sim, file
+times), so about 700 CPU seconds a corner, an estimate. Bench agree's two
+charge runs add about a quarter of that.
 
 In bench model at tt the four line fits took about 390 CPU seconds, the
 pump sweeps 38, the PFD run 8, and the Icarus grid with the scripts the

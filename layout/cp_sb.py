@@ -541,7 +541,7 @@ def up_strip():
     # reference units over the follower, its tail and the amplifier
     n_row = [sink("nbias")] * 2 + [
         N("vctrl", 2.0, 1.0, True), N("vctrl", 2.0, 1.0, True),
-        N("vdum", 2.0, 1.0, True), N("vdum", 2.0, 1.0, True), N("vbn", 1.6, 0.5),
+        N("vdum", 2.0, 1.0, True), N("vdum", 2.0, 1.0, True), N("vbn", 1.3, 0.5),
         N("copy_out", 2.0, 1.0, True), N("vctrl", 2.0, 1.0, True),
         N("vctrl", 2.0, 1.0, True), N("copy_out", 2.0, 1.0, True)] + [sink("cbn", 2.0)] * 2
     columns += [(unit(), dev) for dev in n_row]

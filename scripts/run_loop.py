@@ -19,15 +19,16 @@ from loop_figures import MeasureError
 # cycles). The short start takes a fast preset below 0.8 T where one
 # exists, so lead overrides; the long start takes a slow preset above
 # 1.33 T, so lag overrides. Each run ends once its last 20 cycles are
-# settled. Cut cycle by cycle at a 50 ps cap, the earlier runs of 48 to 64
-# cycles gave the same hold_error_ps within 0.3 ps down to these counts. The
-# matched-leg pump closes errors under about 30 ps by a few per cent a
-# cycle, so the long start at tt and the short one at ss run 64 cycles.
+# settled. Cut cycle by cycle at a 50 ps cap, earlier runs of 48 to 64
+# cycles gave the same hold_error_ps within 0.3 ps down to counts two
+# thirds of these. The loop's gain has since fallen by about a third, and
+# the long start at ss then held 134.3 ps after 42 cycles, so each count
+# grew by half, except the short start at ss, which held 10.2 ps at 64.
 STARTS = {
-    ("tt_1v80_27c", 200):  {"short": (0, "fast", 38), "long": (1, "slow", 64)},
-    ("ss_1v71_125c", 200): {"short": (0, "fast", 64), "long": (0, "slow", 42)},
-    ("ff_1v89_m40c", 200): {"short": (1, "fast", 43), "long": (2, "slow", 52)},
-    ("tt_1v80_27c", 100):  {"short": (3, "fast", 48)},
+    ("tt_1v80_27c", 200):  {"short": (0, "fast", 57), "long": (1, "slow", 96)},
+    ("ss_1v71_125c", 200): {"short": (0, "fast", 64), "long": (0, "slow", 63)},
+    ("ff_1v89_m40c", 200): {"short": (1, "fast", 65), "long": (2, "slow", 78)},
+    ("tt_1v80_27c", 100):  {"short": (3, "fast", 72)},
 }
 HOLD_CYCLES = 6
 
