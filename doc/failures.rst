@@ -3045,3 +3045,17 @@ start at ss held 134.3 ps after 42 cycles, so its counts grew by half;
 the hold errors then read 6.1 (tt), 10.2 (ss) and 4.7 ps (ff) and the
 cycle jump 0.09, 0.95 and 0.01 ps, which meets cycle_jump at every
 corner (signoff sim).
+
+20.5 pump_charge at ff with the narrower reference
+--------------------------------------------------
+
+Symptom: bench pump_charge at ff gave no pump_offset in the CI run of
+0f5de9a: a third of the way between the presets in bands 0 and 2 the lone
+up pulse carried 0.24 and 0.41 of its held current's charge, and the held
+up and dn currents there read 121 % apart.
+
+Cause: not found. signoff notes that one of the bench's operating points
+converged only by ngspice's transient fallback, which would give wrong
+held currents; the other 14 points read offsets up to 11.51 ps.
+
+Fix: none; pump_offset stays pending with its figures.

@@ -12,7 +12,11 @@ import run_loop
 import spe_figures
 from loop_figures import MeasureError
 
-CYCLES = 40
+# At 40 cycles the loop at ss and 200 MHz, whose gain fell by about a
+# third with the bandwidth mend, was still creeping back by 0.2 ps a
+# cycle from an overshoot of -12.5 ps, and the fit of its last 20 cycles
+# found no decay (CI run of 0f5de9a), so the run takes 64.
+CYCLES = 64
 FIT_CYCLES = 20
 RELEASE_CYCLES = 4.5
 QUIET = 10e-9
