@@ -72,8 +72,11 @@ rcke  cke_s cke  500
 xfast ckr1 ckl vc_fast rail_fast vdd 0 railed_front
 xslow ckr2 cke vc_slow rail_slow vdd 0 railed_front
 
-* vctrl starts at each preset of band 0, so the clamp is reached within
-* about 60 ns at ss. The run reads the presets from the taps first.
+* vctrl starts at each preset of band 0. The clamp is reached within
+* about 60 ns at ss with the pump and C_loop before the bandwidth mend,
+* and the slower slew after it had not raised rail at ss by 125 ns (CI
+* run of 0f5de9a), so the run lasts 325 ns and its last 100 are read.
+* The run reads the presets from the taps first.
 .ic v(vc_fast)={vf_start} v(vc_slow)={vs_start}
 
 .save v(vc_fast) v(vc_slow) v(rail_fast) v(rail_slow) v(xfast.xcp.vfp) v(xslow.xcp.vsp)
@@ -95,11 +98,11 @@ alterparam vf_start = $&tap_fast
 alterparam vs_start = $&tap_slow
 reset
 
-tran 50p 225n 0 100p
-meas tran vf_end  find v(vc_fast) at=225n
-meas tran vs_end  find v(vc_slow) at=225n
-meas tran vf_pre  find v(xfast.xcp.vfp) at=225n
-meas tran vs_pre  find v(xslow.xcp.vsp) at=225n
+tran 50p 325n 0 100p
+meas tran vf_end  find v(vc_fast) at=325n
+meas tran vs_end  find v(vc_slow) at=325n
+meas tran vf_pre  find v(xfast.xcp.vfp) at=325n
+meas tran vs_pre  find v(xslow.xcp.vsp) at=325n
 let f_margin  = (vf_pre - vf_end)*1e3
 let s_margin  = (vs_end - vs_pre)*1e3
 echo fast_margin_mv = $&f_margin

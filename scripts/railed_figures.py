@@ -18,8 +18,8 @@ import sys
 
 from loop_figures import MeasureError, crossings, read_table, signal
 
-WINDOW_START = 125e-9
-STOP_TIME = 225e-9
+WINDOW_START = 225e-9
+STOP_TIME = 325e-9
 SIDES = ("fast", "slow")
 
 

@@ -28,8 +28,9 @@ def rail(highs, stop=225e-9):
 
 
 def write(path, fast, slow):
-    time, rail_fast = rail(fast)
-    _, rail_slow = rail(slow)
+    """A table of the bench's length."""
+    time, rail_fast = rail(fast, railed_figures.STOP_TIME)
+    _, rail_slow = rail(slow, railed_figures.STOP_TIME)
     with open(path, "w") as handle:
         handle.write("time rail_fast rail_slow\n")
         for row in zip(time, rail_fast, rail_slow):
@@ -72,8 +73,8 @@ def test_rail_that_never_rose_fails():
 
 
 def test_worst_side_in_both_orders(tmp_path, monkeypatch, capsys):
-    held = [(20e-9, 300e-9)]
-    gapped = [(20e-9, 150e-9), (200e-9, 300e-9)]
+    held = [(20e-9, 400e-9)]
+    gapped = [(20e-9, 250e-9), (300e-9, 400e-9)]
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     for fast, slow in ((held, gapped), (gapped, held)):
