@@ -481,10 +481,14 @@ phase error and tap step) run 8 fixed seeds.
 ==============
 
 The figures below come from the CI sign-off run (`.ci/run` on a clean clone)
-of commit 2ed89eb on 2026-12-23. The run ended SIGNOFF OPEN for araneus and
-cp_sb and SIGNOFF PASS for pfd_dyn and bias_rep. Every failing item of
-araneus stands on the pending list, and every planted fault was caught (3 of
-3 in araneus, one in each drawn block).
+of commit 0f5de9a on 2026-12-24. Commit 54963f5 lengthens benches gap and
+railed_pfd, and no CI run of it had ended when these figures were written.
+In 0f5de9a cp_sb ended SIGNOFF OPEN
+and pfd_dyn and bias_rep SIGNOFF PASS, each with its planted fault caught.
+araneus failed its spec check on fe_gap, fe_gap_200 and railed_pfd_counted,
+whose benches were too short for the slower loop (design failures section
+20.6) and which 54963f5 lengthens; every other failing item stands on the
+pending list.
 
 The source of each figure is named in its row. "Extracted layout" means
 that pfd_dyn, cp_sb and bias_rep were simulated from their capacitance-only
@@ -523,8 +527,8 @@ preset that calibration reads (bench bands).
    * - Slowest band at its slow preset (bands.slowest_ns)
      - ≥ 10.0 ns
      - 15.58 ns
-     - 18.94 ns
-     - 11.61 ns
+     - 18.95 ns
+     - 11.62 ns
      - extracted layout
      - met
    * - Slowest band at its slow preset, ff at 1.89 V and 125 °C
@@ -582,30 +586,33 @@ agreement with the transistor loop is given in the last row.
      - met
    * - Lowest loop bandwidth (model.bw_pct_min)
      - ≥ 1 % of f_ref
-     - 2.04 %
-     - 1.45 %
-     - 2.66 %
+     - 2.06 %
+     - 1.52 %
+     - 2.83 %
      - model
      - met
    * - Highest loop bandwidth (model.bw_pct_max)
      - ≤ 5 % of f_ref
-     - 2.59 %
-     - 1.92 %
-     - 3.35 %
+     - 2.55 %
+     - 1.98 %
+     - 3.57 %
      - model
      - met
    * - Model against transistors, correction after a phase and a period
        step (agree.step_error_pct)
      - ≤ 20 %
-     - 40.9 %
-     - 35.6 %
+     - no value
+     - 147.7 %
      - no value
      - model and extracted layout
-     - missed (no value at ff)
+     - missed (no value at tt and ff)
 
-Bench agree at ff gave no value in this run, because the operating point of
-its transistor loop run fell back to ngspice's transient start, which the
-shared log check refuses.
+Bench agree at ss reads 147.7 %: after the phase step the transistor loop's
+correction decays by 0.277 a cycle and the model's by 0.127, while the
+period step agrees within 4.7 %. At tt the fit of the transistor loop's
+phase-step correction found one cycle of decay where it needs three, and at
+ff the operating point of its transistor loop run fell back to ngspice's
+transient start, which the shared log check refuses.
 
 5.3 Lock on transistors
 -----------------------
@@ -629,7 +636,7 @@ cap from an operating point found in a short seeded run.
    * - Phase error over the last 20 cycles, typical corner
        (loop.hold_error_ps)
      - ≤ 30 ps
-     - 15.0 ps
+     - 6.1 ps
      - not run
      - not run
      - extracted layout
@@ -637,16 +644,16 @@ cap from an operating point found in a short seeded run.
    * - Phase error over the last 20 cycles, every corner
        (loop.hold_error_ps)
      - ≤ 30 ps
-     - 15.0 ps
-     - 15.1 ps
-     - 4.3 ps
+     - 6.1 ps
+     - 10.2 ps
+     - 4.7 ps
      - extracted layout
      - met
    * - Phase error at the start (loop.start_error_ps)
      - ≥ 500 ps
-     - 1,615 ps
+     - 1,610 ps
      - 580 ps
-     - 1,646 ps
+     - 1,639 ps
      - extracted layout
      - met
    * - Lock held through the last 20 cycles (loop.lock_asserted)
@@ -659,9 +666,8 @@ cap from an operating point found in a short seeded run.
 
 The project row cycle_jump holds at 2 ps the largest change of the phase
 error from one cycle to the next over the last 20 cycles of the worse start,
-so that the figures above are converged in time step. It reads 5.40 ps at
-tt, 0.89 ps at ss and 0.23 ps at ff (extracted layout), so it is missed at
-tt.
+so that the figures above are converged in time step. It reads 0.09 ps at
+tt, 0.95 ps at ss and 0.01 ps at ff (extracted layout), so it is met.
 
 5.4 Timing accuracy
 -------------------
@@ -694,28 +700,28 @@ gives spe and line as the range over 8 seeds and the gap at 100 and
    * - Front-end static phase error, 8 seeds, 100 and 200 MHz
        (spe.static_error_ps)
      - ≤ 30 ps
-     - 0.9 to 49.7 ps
-     - 0.4 to 84.8 ps
-     - 1.6 to 45.8 ps
+     - 1.2 to 48.2 ps
+     - 0.3 to 85.5 ps
+     - 1.1 to 44.0 ps
      - extracted layout
      - missed
    * - Loop's gap to the front end, 100 and 200 MHz (gap.fe_gap_ps)
      - ≤ 5 ps
-     - 0.52, 1.18 ps
-     - 1.25, 1.17 ps
-     - 0.90, 1.00 ps
+     - 0.61, 0.37 ps
+     - 0.26, 5.36 ps
+     - 1.11, 0.84 ps
      - extracted layout
-     - met
+     - missed at ss (bench lengthened since)
    * - Worst tap step, 8 seeds, 200 MHz (line.step_error_max_pct)
      - ≤ 10 % of T/16
      - not run
-     - 6.9 to 15.7 %
+     - 6.4 to 16.6 %
      - not run
      - extracted layout
      - missed
 
 Every seed gave a value. The goal static_error_with_gap_ps sums the worst
-seed (84.8 ps at ss, 100 MHz) and the worst gap (1.25 ps) to 86.0 ps
+seed (85.5 ps at ss, 100 MHz) and the worst gap (5.36 ps) to 90.8 ps
 against 30 ps.
 
 5.5 Jitter
@@ -738,9 +744,9 @@ rms jitter that the line and buffers add at 200 MHz (bench rj).
      - State
    * - Supply jitter, 20 mV pk-pk at 20 MHz (ripple.dj_pkpk_ps)
      - ≤ 15 ps pk-pk
-     - 43.5 ps
-     - 38.0 ps
-     - 36.3 ps
+     - 36.8 ps
+     - 36.6 ps
+     - 36.7 ps
      - extracted layout
      - missed
    * - Random jitter at 200 MHz (rj.rj_rms_ps)
@@ -771,14 +777,14 @@ routed-netlist estimate of dll_ctrl.
      - State
    * - Power with buffers and lane loads (power.total_mw)
      - ≤ 6 mW
-     - 9.51 mW
+     - 9.46 mW
      - not run
      - not run
      - extracted layout and estimate
      - missed
    * - Power, stretch (power.total_mw)
      - ≤ 4 mW
-     - 9.51 mW
+     - 9.46 mW
      - not run
      - not run
      - extracted layout and estimate
@@ -955,7 +961,7 @@ lock_ok rises after 64 divided cycles. Lock therefore takes 232 reference
 cycles in band 0, 244 in band 1 and 256 in bands 2 and 3 (1.16 to 1.28 µs at
 200 MHz). Over the model's start grid the search takes band 3 at tt, band 1
 at ss and band 3 at ff at 100 MHz, and bands 0, 0 and 1 at tt, ss and ff at
-200 MHz (model, CI run of 2ed89eb). The model's worst case over the grid,
+200 MHz (model, CI run of 0f5de9a). The model's worst case over the grid,
 reference steps included, is 265, 301 and 265 reference cycles at tt, ss and
 ff (section 5.2), against 1,000. A time-out of 64 divided cycles (256
 reference cycles), counted from release through SETTLE, QUALIFY and RECLEAR,
@@ -965,9 +971,11 @@ from any state but IDLE.
 In LOCKED, a dropped flag, lock low, or rail held is a loss of lock. Rail
 counts as held after 4 rail samples with no run of 8 quiet samples between
 them, because a loop pushed into a clamp parks on the rail threshold. Bench
-railed_pfd drives each clamp with the detector's own pulses and shows rail
-high 62 to 89 % of the time, with no low stretch longer than 19.8 ns against
-the 140 ns that would clear the count (extracted layout, CI run of 2ed89eb).
+railed_pfd drives each clamp with the detector's own pulses. In the CI run of
+0f5de9a it showed rail high 68 to 96 % of the time at tt and ff, with no low
+stretch longer than 12.7 ns against the 140 ns that would clear the count,
+and gave no value at ss, where rail had not risen by its window; the bench
+now runs 325 ns (extracted layout).
 A loss drops lock_ok, sets loss_of_lock, and restarts calibration from the
 first band when auto_relock is set. lock_ok is asserted only with rail low,
 and stays low until a new calibration succeeds. After cal_fail the search
@@ -985,7 +993,7 @@ reset two clk_div edges after the clock returns and calibrates again.
 7.1 Static phase error
 ----------------------
 
-The front-end static phase error in section 5.4 lies between 0.4 and 84.8 ps
+The front-end static phase error in section 5.4 lies between 0.3 and 85.5 ps
 over the seeds and corners, against 30 ps. At 100 MHz the band of spe's lock
 point is band 3 for every seed at tt and follows the seed at ss (bands 1
 and 2), because band 2's fast end lies within a few thousandths of 0.8 T
@@ -994,18 +1002,18 @@ error comes from. The skew of two phase buffers on one tap reads 12.9 to
 36.4 ps (tt), 14.1 to 48.5 ps (ss) and 9.9 to 22.6 ps (ff) against the
 project's 6 ps (bench phase_buf, 8 seeds at 100 and 200 MHz). The pump's
 zero-charge skew without mismatch, with the extracted pfd_dyn behind the
-local buffers, reads 2.56, 0.36 and 3.52 ps against 8 ps (bench pfd_cp), and
-the loop's gap to the front end 0.52 and 1.18 ps (tt), 1.25 and 1.17 ps (ss)
-and 0.90 and 1.00 ps (ff) at 100 and 200 MHz against 5 ps (bench gap,
-extracted layout, CI run of 2ed89eb). The mismatch of the ck0 and ck16 phase
+local buffers, reads 2.49, 0.73 and 3.84 ps against 8 ps (bench pfd_cp), and
+the loop's gap to the front end 0.61 and 0.37 ps (tt), 0.26 and 5.36 ps (ss)
+and 1.11 and 0.84 ps (ff) at 100 and 200 MHz against 5 ps (bench gap,
+extracted layout, CI run of 0f5de9a). The mismatch of the ck0 and ck16 phase
 buffers is therefore the largest term (design failures sections 14.2 and
 18.4). The error falls almost wholly on the wrap step from ph[0] to ph[1].
 
 7.2 Tap step
 ------------
 
-The worst tap step in section 5.4 is 6.9 to 15.7 % of T/16 at ss, a
-deviation of 21.5 to 49.1 ps from 312.5 ps, against 31.25 ps. It includes
+The worst tap step in section 5.4 is 6.4 to 16.6 % of T/16 at ss, a
+deviation of 20.1 to 51.8 ps from 312.5 ps, against 31.25 ps. It includes
 the wrap step and thus the static phase error of the same seed, with the 2
 ps gap bound added. Phase buffer mismatch dominates. The row is held at the
 slow corner only, so tt and ff are not run.
@@ -1013,9 +1021,9 @@ slow corner only, so tt and ff are not run.
 7.3 Supply jitter
 -----------------
 
-The supply jitter in section 5.5 is 36.3 to 43.5 ps pk-pk against 15 ps.
-Bench ripple splits it into the front end (9.4, 10.4 and 4.2 ps at tt, ss
-and ff) and the line between ck0 and ph0 (34.1, 29.7 and 35.9 ps). The
+The supply jitter in section 5.5 is 36.6 to 36.8 ps pk-pk against 15 ps.
+Bench ripple splits it into the front end (8.4, 10.4 and 4.5 ps at tt, ss
+and ff) and the line between ck0 and ph0 (30.5, 28.1 and 36.1 ps). The
 line's normalised supply sensitivity read about 0.4 to 0.6 against the 0.15
 that the budget allows in the earlier CI run of commit 1ad51f4 (design
 failures section 10.3).
@@ -1035,7 +1043,7 @@ buffers and ref_rx are counted from 1 MHz up, an assumed tracking bandwidth
 of the lanes' phase picker, and every source up to the top of the .noise
 sweep (about 20 GHz). The bias noise is referred to vctrl and taken through
 the line's delay slope, and it adds coherently over the 16 stages. The table
-below gives the rms jitter at the last tap from the CI run of 2ed89eb
+below gives the rms jitter at the last tap from the CI run of 0f5de9a
 (schematic with the extracted bias_rep), beside the share that the design
 budget allows. The bias leads at every corner, mostly from flicker noise in
 the tail of the vbp replica.
@@ -1169,7 +1177,7 @@ The clock's errors are counted against that allowance as follows.
   = 14.07 σ, with σ the rms figure. Half of it, 7.035 σ, falls on each
   side.
 
-The table below sets the figures of the CI run of 2ed89eb (extracted layout,
+The table below sets the figures of the CI run of 0f5de9a (extracted layout,
 and bench rj's estimate) against the allowance at each corner. The static
 phase error is the worst seed of bench spe over 100 and 200 MHz plus the
 worst gap of bench gap at the same corner, as the goal
@@ -1189,33 +1197,33 @@ each side and the largest rms random jitter that would still close it.
      - From
    * - Static phase error, worst seed with the loop's gap
      - 30.0
-     - 50.8
-     - 86.0
-     - 46.8
+     - 48.8
+     - 90.8
+     - 45.1
      - extracted layout
-   * - Worst tap step deviation (15.7 % of 312.5 ps at ss)
+   * - Worst tap step deviation (16.6 % of 312.5 ps at ss)
      - 31.25
-     - 49.1 (ss)
-     - 49.1
-     - 49.1 (ss)
+     - 51.8 (ss)
+     - 51.8
+     - 51.8 (ss)
      - extracted layout
    * - Supply jitter, half of pk-pk
      - 7.5
-     - 21.8
-     - 19.0
-     - 18.2
+     - 18.4
+     - 18.3
+     - 18.3
      - extracted layout
    * - Sum without random jitter
      - 68.75
-     - 121.7
-     - 154.2
-     - 114.0
+     - 119.0
+     - 161.0
+     - 115.3
      -
    * - Left for random jitter, 256.25 less the sum
      - 187.5
-     - 134.5
-     - 102.1
-     - 142.2
+     - 137.2
+     - 95.3
+     - 141.0
      -
    * - Random jitter, 7.035 σ
      - 42.2 (σ = 6)
@@ -1225,25 +1233,25 @@ each side and the largest rms random jitter that would still close it.
      - estimate
    * - Margin left on each side
      - 145.3
-     - 101.0
-     - 72.4
-     - 104.8
+     - 103.8
+     - 65.7
+     - 103.5
      -
    * - Largest σ that closes the side, left / 7.035
      - 26.7
-     - 19.1
-     - 14.5
-     - 20.2
+     - 19.5
+     - 13.5
+     - 20.0
      -
 
 At its specification limits the IP would take 68.75 + 42.2 = 111.0 ps of the
 256.25 ps, leaving 145.3 ps (0.116 UI) on each side. With the figures of
-this run the side keeps 101.0 ps at tt, 72.4 ps at ss (0.058 UI) and 104.8
-ps at ff. At ss the static phase error and the tap step alone take 135.2 ps,
-the static phase error at 2.9 times its limit and the tap step at 1.6 times.
+this run the side keeps 103.8 ps at tt, 65.7 ps at ss (0.053 UI) and 103.5
+ps at ff. At ss the static phase error and the tap step alone take 142.7 ps,
+the static phase error at 3.0 times its limit and the tap step at 1.7 times.
 The lane therefore closes at every corner with these figures, with the
 random jitter estimate below its limit, but the margin rests on the assumed
-data jitter and sampler window. The supply jitter, at 2.4 to 2.9 times
+data jitter and sampler window. The supply jitter, at 2.4 to 2.5 times
 its limit, and the static phase error stand furthest from their limits, so
 the margin is recovered first there.
 
@@ -1320,7 +1328,7 @@ detector, the divider and the monitor, and adds an estimate of dll_ctrl from
 its routed netlist. The loop is locked in the band that calibration takes
 (band 0 at tt and 200 MHz). The bench does not split the core's share by
 block. The table below gives the design budget of each block beside the
-figures that exist, at 200 MHz and tt, from the CI run of 2ed89eb.
+figures that exist, at 200 MHz and tt, from the CI run of 0f5de9a.
 
 .. list-table::
    :header-rows: 1
@@ -1349,7 +1357,7 @@ figures that exist, at 200 MHz and tt, from the CI run of 2ed89eb.
      - extracted layout
    * - Core, all of the above
      - 4.8 mW
-     - 9.26 mW
+     - 9.20 mW
      - extracted layout (total less the dll_ctrl estimate)
    * - dll_ctrl, routed netlist at 50 MHz
      - 0.15 mW
@@ -1357,7 +1365,7 @@ figures that exist, at 200 MHz and tt, from the CI run of 2ed89eb.
      - estimate
    * - Total
      - ≤ 6 mW (limit)
-     - 9.51 mW
+     - 9.46 mW
      - extracted layout and estimate
 
 The dll_ctrl estimate comes from OpenROAD on the routed netlist with its
@@ -1401,15 +1409,15 @@ The areas of the blocks are given below.
    * - pfd_dyn
      - drawn
      - 124.9 µm²
-     - layout, CI run of 2ed89eb
+     - layout, CI run of 0f5de9a
    * - cp_sb
      - drawn
      - 4,359.8 µm²
-     - layout, CI run of 2ed89eb
+     - layout, CI run of 0f5de9a
    * - bias_rep
      - drawn
      - 870.5 µm²
-     - layout, CI run of 2ed89eb
+     - layout, CI run of 0f5de9a
    * - Line, 18 vcdl_cell and the dummy load of stage 17
      - (18 × 42.34 + 10.14) µm² × 2.5
      - 1,930.7 µm²
@@ -1451,7 +1459,7 @@ The areas of the blocks are given below.
      - stock flow, 100 × 100 µm die holding 350 cells of
        3465.82 µm²
      - 10,000 µm²
-     - routed layout, CI run of 2ed89eb
+     - routed layout, CI run of 0f5de9a
    * - Sum of the blocks
      - 5,355.2 drawn + 10,000 routed + 7,105.9 estimated
      - 22,461.1 µm²
@@ -1549,12 +1557,7 @@ Project rows missed:
   ss.
 * No line-short start under lead exists at ss, because band 0's fast preset
   lies above 0.8 T there.
-* The loop's largest change of phase error from one cycle to the next
-  exceeds 2 ps at tt (5.40 ps), where the line-short start is still settling
-  in its hold window.
 * The largest fitted loop gain exceeds 0.19 a cycle at ff.
-* Lock on release at the highest fitted gain rises above 1.2 T at ff.
-* The lowest loop bandwidth lies below the project's 1.5 % of f_ref at ss.
 * A lag held for 200 ns stops vctrl more than 80 mV past the fast preset at
   every corner.
 
@@ -1567,7 +1570,8 @@ Review cases open:
   proportional to skew for pulses under about 100 ps.
 * The loop of bench ripple is still settling from its operating point.
 * CI took 68.2 minutes and 409.9 CPU minutes on the clean clone of
-  2ed89eb, against its aim of about 30 minutes and at most 200.
+  2ed89eb, against its aim of about 30 minutes and at most 200, and the
+  spec check of 0f5de9a took 3,836 s against 3,131 s for 2ed89eb.
 
 Corner crossings not mended:
 
@@ -1581,6 +1585,6 @@ Corner crossings not mended:
 Drawn blocks:
 
 * cp_sb's offset on its extraction, driven by the extracted pfd_dyn at
-  four levels of every band, reads −7.79 ps (tt), 6.99 ps (ss) and
-  −11.56 ps (ff) against 5 ps (signoff run of cp_sb in the CI run of
-  2ed89eb).
+  four levels of every band, reads 7.84 ps (tt) and 6.95 ps (ss) against
+  5 ps and gives no value at ff, where two held points read a lone pulse's
+  share of 0.24 and 0.41 (signoff run of cp_sb in the CI run of 0f5de9a).

@@ -161,13 +161,15 @@ pulses instead of a forced lag. Two fronts of pfd_dyn, cp_sb in band 0,
 bias_rep, the loop capacitor and the line's gate loads run side by side
 with lock held high, one with ck16 late by T/8 (up pulses, fast clamp) and
 one with ck16 early by T/8 (dn pulses, slow clamp). vctrl starts at each
-preset, and the run lasts 225 ns at 200 MHz. Because cp_sb takes rail and
+preset, and the run lasts 325 ns at 200 MHz, 225 ns before the pump
+reference and C_loop of the bandwidth mend slowed vctrl's slew. Because cp_sb takes rail and
 the switch block from one comparator, a loop pushed into a clamp can park
 on the comparator's threshold. dll_ctrl clears its rail count only after
 eight quiet clk_div samples in a row, so a rail-low stretch must stay under
 seven divided periods (140 ns at 200 MHz) for a railed loop to count as a
-loss of lock. The table below gives the figures of `signoff sim` at each
-corner (extracted pfd_dyn, cp_sb and bias_rep), over the last 100 ns.
+loss of lock. The table below gives the figures of `signoff sim` of the
+225 ns run at each corner (extracted pfd_dyn, cp_sb and bias_rep), over
+its last 100 ns.
 
 .. list-table::
    :header-rows: 1

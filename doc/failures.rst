@@ -3059,3 +3059,18 @@ converged only by ngspice's transient fallback, which would give wrong
 held currents; the other 14 points read offsets up to 11.51 ps.
 
 Fix: none; pump_offset stays pending with its figures.
+
+20.6 Benches timed for the faster loop
+--------------------------------------
+
+Symptom: in the CI run of 0f5de9a fe_gap read 5.357 ps at ss and 200 MHz
+against 5 (and fe_gap_200 against 2), and bench railed_pfd at ss gave no
+value: rail had not risen before its window at 125 ns.
+
+Cause: the loop's gain and vctrl's slew fell by about a third. Bench gap's
+loop, 40 cycles long, was still creeping back by 0.2 ps a cycle from an
+overshoot of -12.5 ps, so the fit of its last 20 cycles found no decay and
+the last error stood. railed_pfd's vctrl had not reached the slow clamp.
+
+Fix: bench gap runs 64 cycles and bench railed_pfd 325 ns, its window
+starting at 225 ns.

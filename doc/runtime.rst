@@ -154,9 +154,9 @@ and, where the row names two frequencies, for each of them.
        dll_ctrl for its routed power estimate
      - 237 (tt), 203 s of wall time
    * - railed_pfd
-     - two fronts (PFD, pump, bias, C_loop) for 225 ns, the detector's
+     - two fronts (PFD, pump, bias, C_loop) for 325 ns, the detector's
        pulses driving vctrl into the fast and the slow clamp
-     - 45 (tt), 41 (ss), 68 (ff)
+     - 45 (tt), 41 (ss), 68 (ff) when the run lasted 225 ns
    * - loop, at 12.5 ps
      - a seed run for each start's operating point, then two starts at a
        12.5 ps step cap, the front end moved to bench gap
@@ -164,9 +164,9 @@ and, where the row names two frequencies, for each of them.
        one at a time on a shared machine
    * - gap
      - spe's front end without mismatch, then the loop started at its lock
-       point for 40 cycles at a 12.5 ps step cap, at 100 and 200 MHz
-     - 788 (tt), 714 (ss), 754 (ff) for both frequencies, of which the
-       100 MHz runs take 444 to 478
+       point for 64 cycles at a 12.5 ps step cap, at 100 and 200 MHz
+     - 788 (tt), 714 (ss), 754 (ff) for both frequencies at 40 cycles,
+       of which the 100 MHz runs take 444 to 478
    * - spe, charge search
      - cp_sb's two preset levels from an operating point (about 1.3 CPU
        seconds, also in benches line and gap), lock point, a coarse run of
@@ -505,6 +505,11 @@ runs, with the CPU time that .ci/run prints.
      - 68.2 min
      - 409.9
      - SIGNOFF OPEN (no other simulation on the machine)
+   * - 0f5de9a, 2026-12-24
+     - stopped
+     - not measured
+     - spec check failed after 3,836 s (fe_gap and fe_gap_200 at ss,
+       railed_pfd_counted at ss); stopped in its faults stage
 
 The run on 28519f1 shared the machine with other simulations at the
 lowest priority. It gave bench bands a 30-minute limit in place of 10,
@@ -602,3 +607,11 @@ and its faults 525 s. Which benches grew was not measured one by one. At
 409.9 CPU minutes the run is about 2 times the 200 CPU minutes and 2.3
 times the 30 minutes that CI may use, so ci_budget stays on the pending
 list.
+
+The run on 0f5de9a adds bench model's eight charge runs and bench
+agree's two, and bench loop's counts grown by half. Its spec check took
+3,836 s against 3,131 s for 2ed89eb; the run was stopped in its faults
+stage, so its whole time was not measured. Commit 54963f5 also runs bench
+gap for 64 cycles in place of 40 and bench railed_pfd for 325 ns in place
+of 225, whose costs were not measured. Which benches grew was not
+measured one by one.

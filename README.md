@@ -54,31 +54,34 @@ simulated from their extracted layouts and every other block from its
 schematic, S from the schematic alone (estimated wire loads and junction
 areas), M from the real-number model fitted to such block runs at the same
 corner, and E from an estimate. Figures come from the sign-off run of
-`.ci/run` on a clean clone of commit 2ed89eb on 2026-12-23. Bench loop
-runs at a 12.5 ps step cap at every corner (design failures section
-18.9). The IP's configuration ends SIGNOFF OPEN in this run, and a row
-marked open stands on `signoff/pending` with its reason.
+`.ci/run` on a clean clone of commit 0f5de9a on 2026-12-24. In it benches
+gap and railed_pfd, too short for the slower loop, failed fe_gap,
+fe_gap_200 and railed_pfd_counted (design failures section 20.6). Commit
+54963f5 lengthens both benches, and no CI run of it had ended when these
+figures were written, so their rows below are those of 0f5de9a. Bench loop runs at a 12.5 ps step cap at
+every corner (design failures section 18.9). A row marked open stands on
+`signoff/pending` with its reason.
 
 | Row (bench) | Limit | tt | ss | ff | From | State |
 |---|---|---|---|---|---|---|
 | Fastest band at its fast preset (bands) | ≤ 5 ns | 3.42 ns | 4.44 ns | 2.46 ns | X | met |
-| Slowest band at its slow preset (bands) | ≥ 10 ns | 15.58 ns | 18.94 ns | 11.61 ns | X | met |
+| Slowest band at its slow preset (bands) | ≥ 10 ns | 15.58 ns | 18.95 ns | 11.62 ns | X | met |
 | Slowest band at its slow preset, ff at 1.89 V and 125 °C (bands) | ≥ 10 ns | | | 11.19 ns | X | met |
 | Smallest band overlap (bands) | ≥ 5 % | 33.2 % | 33.7 % | 31.9 % | X | met |
 | Cycles to lock_ok, worst of the grid (model) | ≤ 1,000 | 265 | 301 | 265 | M | met |
 | False locks over the grid (model) | 0 | 0 | 0 | 0 | M | met |
-| Lowest loop bandwidth (model) | ≥ 1 % of f_ref | 2.04 % | 1.45 % | 2.66 % | M | met |
-| Highest loop bandwidth (model) | ≤ 5 % of f_ref | 2.59 % | 1.92 % | 3.35 % | M | met |
-| Model against transistors, step correction (agree) | ≤ 20 % | 40.9 % | 35.6 % | no value | M and X | open |
-| Hold error, last 20 cycles (loop) | ≤ 30 ps | 15.0 ps | 15.1 ps | 4.3 ps | X | met |
-| Start error (loop) | ≥ 500 ps | 1,615 ps | 580 ps | 1,646 ps | X | met |
+| Lowest loop bandwidth (model) | ≥ 1 % of f_ref | 2.06 % | 1.52 % | 2.83 % | M | met |
+| Highest loop bandwidth (model) | ≤ 5 % of f_ref | 2.55 % | 1.98 % | 3.57 % | M | met |
+| Model against transistors, step correction (agree) | ≤ 20 % | no value | 147.7 % | no value | M and X | open |
+| Hold error, last 20 cycles (loop) | ≤ 30 ps | 6.1 ps | 10.2 ps | 4.7 ps | X | met |
+| Start error (loop) | ≥ 500 ps | 1,610 ps | 580 ps | 1,639 ps | X | met |
 | Lock held through the last 20 cycles (loop) | 1 | 1 | 1 | 1 | X | met |
-| Static phase error, worst of 8 seeds plus the near-lock gap, 100 and 200 MHz (spe and gap) | ≤ 30 ps | 49.7 + 1.18 = 50.8 ps | 84.8 + 1.25 = 86.0 ps | 45.8 + 1.00 = 46.8 ps | X | open |
-| Worst tap step, 8 seeds, 200 MHz (line) | ≤ 10 % of T/16 | | 6.9 to 15.7 % | | X | open |
-| Supply jitter, 20 mV at 20 MHz (ripple) | ≤ 15 ps pk-pk | 43.5 ps | 38.0 ps | 36.3 ps | X | open |
+| Static phase error, worst of 8 seeds plus the near-lock gap, 100 and 200 MHz (spe and gap) | ≤ 30 ps | 48.2 + 0.61 = 48.8 ps | 85.5 + 5.36 = 90.8 ps | 44.0 + 1.11 = 45.1 ps | X | open |
+| Worst tap step, 8 seeds, 200 MHz (line) | ≤ 10 % of T/16 | | 6.4 to 16.6 % | | X | open |
+| Supply jitter, 20 mV at 20 MHz (ripple) | ≤ 15 ps pk-pk | 36.8 ps | 36.6 ps | 36.7 ps | X | open |
 | Random jitter added by line and buffers (rj) | ≤ 6 ps rms | 4.76 ps | 4.21 ps | 5.32 ps | E | met |
-| Power at 200 MHz with buffers (power) | ≤ 6 mW | 9.51 mW | | | X and E | open |
-| Power, stretch (power) | ≤ 4 mW | 9.51 mW | | | X and E | stretch, missed |
+| Power at 200 MHz with buffers (power) | ≤ 6 mW | 9.46 mW | | | X and E | open |
+| Power, stretch (power) | ≤ 4 mW | 9.46 mW | | | X and E | stretch, missed |
 | Duty of the 16 phases, stretch (loop) | 47 to 53 % | 51.5 to 52.4 % | 51.6 to 52.7 % | 51.5 to 52.1 % | X | stretch, met |
 | Logic bench failures, 43 cases (logic) | 0 | 0 | | | model | met |
 | Unknown outputs after reset (reset) | 0 | 0 | | | Icarus | met |
@@ -92,21 +95,20 @@ bench gap at that corner, and their sum. Bench gap starts the loop near
 lock without mismatch and compares its settled error with the front end's
 zero-charge skew. Both figures are magnitudes, so the sum bounds the error
 at the taps for either sign of either offset. Every seed gave a value in
-this run. The worst seed (ss, 100 MHz, seed 1, locked in band 1) and the
-worst gap (ss, 100 MHz) sum to 86.0 ps against 30. cp_sb's slow chain and
-its diode added devices to the netlist, so each seed's mismatch draw in
-benches spe and line differs from the earlier runs'.
+this run. The worst seed (ss, 100 MHz, seed 1) and the worst gap
+(ss, 200 MHz) sum to 90.8 ps against 30.
 
 The power figure holds the transistor loop in lock with its 16 lane loads
-(schematic with the extracted pfd_dyn, cp_sb and bias_rep, 9.26 mW) and
+(schematic with the extracted pfd_dyn, cp_sb and bias_rep, 9.20 mW) and
 adds an estimate of dll_ctrl at 50 MHz from OpenROAD on its routed netlist
 with parasitics at the typical Liberty corner, every input toggling once
 in ten cycles (0.254 mW, of which the clock tree takes 0.086 mW). The
 bench routes dll_ctrl itself. Each phase buffer draws about 131 µA with
 its lane load at tt and 200 MHz in bench phase_buf, since its pair and
-tail were widened (design failures section 18.4). Bench agree at ff gave
-no value. Its transistor loop run fell back to ngspice's transient
-operating point, which the bench refuses.
+tail were widened (design failures section 18.4). Bench agree gave no
+value at tt, where its fit of the transistor loop's correction after the
+phase step found one cycle of decay, and at ff, where the loop run fell
+back to ngspice's transient operating point, which the bench refuses.
 
 Random jitter is an estimate. ngspice has no periodic noise analysis and
 its devices are silent in transient, so bench rj puts a short line
@@ -140,23 +142,22 @@ run are in the table below, with the source letters of the first table.
 |---|---|---|---|---|---|---|
 | Buffer skew, two buffers on one tap, 8 seeds (phase_buf) | ≤ 6 ps | 12.9 to 36.4 ps | 14.1 to 48.5 ps | 9.9 to 22.6 ps | X | open |
 | Buffer delay change for a 20 mV supply step (phase_buf) | ≤ 3 ps | 2.17 to 2.92 ps | 3.37 to 3.89 ps | 0.75 to 1.98 ps | X | open at ss |
-| vbn settling with every gate on vbn (bias) | ≤ 5 ns | 3.50 ns | 4.31 ns | 2.72 ns | X | met |
-| Project bandwidth window (model) | 1.5 to 4 % | 2.04 to 2.60 % | 1.48 to 1.92 % | 2.62 to 3.39 % | M | open at ss |
-| Largest fitted loop gain a cycle (model) | ≤ 0.19 | 0.163 | 0.121 | 0.213 | M | open at ff |
-| Lock on release at the highest gain (model) | ≤ 1.2 T | 1.11 T | 1.05 T | 1.29 T | M | open at ff |
+| vbn settling with every gate on vbn (bias) | ≤ 5 ns | 3.50 ns | 4.32 ns | 2.72 ns | X | met |
+| Project bandwidth window (model) | 1.5 to 4 % | 2.06 to 2.55 % | 1.52 to 1.98 % | 2.83 to 3.57 % | M | met |
+| Largest fitted loop gain a cycle (model) | ≤ 0.19 | 0.160 | 0.124 | 0.224 | M | open at ff |
+| Lock on release at the highest gain (model) | ≤ 1.2 T | 1.00 T | 0.96 T | 1.14 T | M | met |
 | Lock held through the first cycle at 1.25 T (first_pulse) | 1 | 1 | 1 | | X | met |
-| Largest change of the error from one cycle to the next, last 20 cycles (loop) | ≤ 2 ps | 5.40 ps | 0.27 ps | 0.23 ps | X | open at tt |
-| Loop error less the front end's zero-charge skew, loop started near lock, 100 and 200 MHz (gap) | ≤ 5 ps | 0.52 and 1.17 ps | 1.36 and 1.14 ps | 0.90 and 1.01 ps | X | met |
-| The same gap at 200 MHz (gap) | ≤ 2 ps | 1.17 ps | 1.14 ps | 1.01 ps | X | met |
-| Pump zero-charge skew (pfd_cp) | ≤ 8 ps | 2.56 ps | 0.35 ps | 3.52 ps | X | met |
-| Lag held 200 ns, stop past the fast preset (railed_lag) | ≤ 80 mV | 125 mV | 95.7 mV | 145 mV | X | open |
-| Longest rail-low stretch, detector pulses into either clamp (railed_pfd) | ≤ 140 ns | 12.0 ns | 20.5 ns | 6.9 ns | X | met |
+| Largest change of the error from one cycle to the next, last 20 cycles (loop) | ≤ 2 ps | 0.09 ps | 0.95 ps | 0.01 ps | X | met |
+| Loop error less the front end's zero-charge skew, loop started near lock, 100 and 200 MHz (gap) | ≤ 5 ps | 0.61 and 0.37 ps | 0.26 and 5.36 ps | 1.11 and 0.84 ps | X | missed |
+| The same gap at 200 MHz (gap) | ≤ 2 ps | 0.37 ps | 5.36 ps | 0.84 ps | X | missed |
+| Pump zero-charge skew (pfd_cp) | ≤ 8 ps | 2.49 ps | 0.73 ps | 3.84 ps | X | met |
+| Lag held 200 ns, stop past the fast preset (railed_lag) | ≤ 80 mV | 106 mV | 81.8 mV | 126 mV | X | open |
+| Longest rail-low stretch, detector pulses into either clamp (railed_pfd) | ≤ 140 ns | 12.7 ns | no value | 11.5 ns | X | no value at ss |
 
-At tt the loop's line-short start is still settling in its hold window,
-where its error changes by up to 5.4 ps from one cycle to the next, and
-that start sets the hold error of 15.0 ps. The hand-over rows of bench
+Bench loop's starts run half as many cycles again as before the bandwidth
+mend, and every start has settled in its hold window. The hand-over rows of bench
 first_pulse are all met at tt and ss in this run, including the charge
-share of the cycle in which lock falls (0.56 and 0.60). Bench gap gave a
+share of the cycle in which lock falls (0.57 and 0.62). Bench gap gave a
 value in all six of its runs, and bench phase_buf in all 48.
 
 The table below sets rows of four CI runs side by side: every block a
@@ -170,7 +171,7 @@ fits began to load vbn as dll_core does. A seed gives each device the
 offset of its place in the netlist, so the mismatch rows of the four runs
 are different draws (design failures section 14.2). Each figure of the
 mismatch rows is the run's worst. The table ends before the CI runs of
-01fcd9a and 2ed89eb, whose loop runs at a 12.5 ps step cap and whose static phase
+01fcd9a, 2ed89eb and 0f5de9a, whose loop runs at a 12.5 ps step cap and whose static phase
 error includes the near-lock gap.
 
 | Row (bench) | Limit | tt S / X1 / X2 / X3 | ss S / X1 / X2 / X3 | ff S / X1 / X2 / X3 |
@@ -222,8 +223,8 @@ pump offset.
 | Block | Area | Wiring | DRC | LVS | Bench on the extraction | Limit | tt | ss | ff | State |
 |---|---|---|---|---|---|---|---|---|---|---|
 | pfd_dyn | 124.9 µm² | 24.8 fF | clean | match | up less dn pulse width, cp_sb on its outputs (pfd_edges) | ≤ 3 ps | 1.49 ps | 0.47 ps | 1.99 ps | met |
-| cp_sb | 4,359.8 µm² | 507.7 fF | clean | match | pump offset, driven by the extracted pfd_dyn, worst of 4 bands at 4 levels each (pump_charge) | ≤ 5 ps | 7.79 ps | 6.99 ps | 11.56 ps | open |
-| bias_rep | 870.5 µm² | 106.0 fF | clean | match | vbn settling after a 20 mV step with every gate on vbn (bias_step) | ≤ 5 ns | 3.36 ns | 4.29 ns | 2.58 ns | met |
+| cp_sb | 4,359.8 µm² | 507.7 fF | clean | match | pump offset, driven by the extracted pfd_dyn, worst of 4 bands at 4 levels each (pump_charge) | ≤ 5 ps | 7.84 ps | 6.95 ps | no value | open |
+| bias_rep | 870.5 µm² | 106.0 fF | clean | match | vbn settling after a 20 mV step with every gate on vbn (bias_step) | ≤ 5 ns | 3.39 ns | 4.32 ns | 2.61 ns | met |
 
 All three drawn blocks replace their schematics in every bench of the IP's
 configuration, the loop at every corner included.
