@@ -3073,4 +3073,6 @@ overshoot of -12.5 ps, so the fit of its last 20 cycles found no decay and
 the last error stood. railed_pfd's vctrl had not reached the slow clamp.
 
 Fix: bench gap runs 64 cycles and bench railed_pfd 325 ns, its window
-starting at 225 ns.
+starting at 225 ns. A signoff sim of bench gap at ss on commit 54963f5
+read 1.166 ps at 200 MHz, its loop fit decaying by 0.041 a cycle; the
+longer railed_pfd has not been run outside CI.
