@@ -3074,5 +3074,6 @@ the last error stood. railed_pfd's vctrl had not reached the slow clamp.
 
 Fix: bench gap runs 64 cycles and bench railed_pfd 325 ns, its window
 starting at 225 ns. A signoff sim of bench gap at ss on commit 54963f5
-read 1.166 ps at 200 MHz, its loop fit decaying by 0.041 a cycle; the
-longer railed_pfd has not been run outside CI.
+read 1.166 ps at 200 MHz, its loop fit decaying by 0.041 a cycle, and one
+of bench railed_pfd at ss read a longest rail-low stretch of 24.4 ns
+against 140.
