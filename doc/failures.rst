@@ -2977,103 +2977,78 @@ fault is caught (signoff sim).
 20.1 The model's pump gain was the held current
 -----------------------------------------------
 
-Symptom: the transistor loop corrected faster than the model (agreement
-row missed), and on the detector's own charge the loop's bandwidth lay
-above f_ref/20 at ff.
+Symptom: with the pump's gain fitted to the detector's own charge, g
+reached 0.334 a cycle at ff (band 3, 100 MHz), 5.31 % of f_ref against
+5 %, and bench model gave no value there (signoff sim on 4546698).
 
-Cause: bench model took the pump's gain from slow DC ramps of vctrl, the
-held current. pfd_dyn's pulse pairs move more charge per unit of skew:
-1.47 to 1.54 times the held current at tt, 1.56 to 1.66 at ss and 1.54
-to 1.60 at ff (bench model's charge fit, signoff sim of commit 3a53111,
-extracted detector, pump and bias). C_loop had been sized on the held
-current, so the fitted g reached 0.334 a cycle at ff (band 3, 100 MHz),
-5.31 % of f_ref, where the delayed loop rings and bench model gives no
-value.
+Cause: bench model took the gain from slow DC ramps, the held current,
+while pfd_dyn's pulse pairs move 1.47 to 1.66 times its charge per unit
+of skew; C_loop had been sized on the held current.
 
-Fix: bench model fits the charge per unit of skew at two levels of every
-band, and the model carries the held current times that ratio while the
-detector turns one switch on alone. The circuit mend is in section 20.4.
+Fix: bench model fits that charge at two levels of every band and the
+model carries it; the circuit mend is section 20.4.
 
 20.2 A ramped level in the charge fit
 -------------------------------------
 
-Symptom: the first charge fit ramped vctrl from level to level in one run
-and read ratios of 0.2 to 6.3, some with a late ckfb raising vctrl.
+Symptom: a charge fit that ramped vctrl from level to level read ratios of
+0.2 to 6.3 (signoff sim at ss and ff).
 
 Cause: after each ramp the pump and bias_rep moved 2 to 4 fC a cycle for
-over 50 ns at ss, ten times a skew's charge; the first level, from its
-operating point, read clean.
+over 50 ns, ten times a skew's charge.
 
-Fix: one run a level, each from its own operating point. Band 1 at ff
-then needed gmin stepping before source stepping (signoff sim).
+Fix: one run a level from its own operating point, which in band 1 at ff
+needs gmin stepping before source stepping.
 
 20.3 A loop capacitor 1.77 times larger
 ---------------------------------------
 
-Symptom: with C_loop at 36 µm square (2.61 pF at tt) and the model's
-preset time scaled to 27 ns, bench model's clamp case of band 0 (period
-0.99 of its slow preset's delay) raised cal_fail at tt and ff, bench model
-at ss gave no value (its settling check found one cycle of decay), and
-bench loop's long start at ss held 256.3 ps after 48 cycles against 30
-(signoff sim on the working tree of 3a53111).
+Symptom: with C_loop at 36 µm square and the model's preset time at 27 ns,
+the model's clamp case of band 0 raised cal_fail at tt and ff, and bench
+loop's long start at ss held 256.3 ps against 30 (signoff sim on the
+working tree of 4546698).
 
 Cause: the presets settle through their divider into C_loop, and four
-divided cycles at 27 ns leave vctrl a few millivolts short of the slow
-preset, about the clamp case's margin; this was not traced cycle by
-cycle. The loop's gain fell to 0.084 a cycle at ss.
+divided cycles left vctrl about the clamp case's margin short (not traced
+cycle by cycle).
 
-Fix: not taken; section 20.4 splits the reduction between the pump and
-C_loop.
+Fix: not taken; see section 20.4.
 
 20.4 Pump reference W 1.3 and C_loop 30 µm square
 -------------------------------------------------
 
-Symptom: with the pump reference alone at W 1.05 (gain 0.66 of before),
-the model's settle case in band 0 at ss held a static error of 31 ps with
-lock_ok high, against 30 (model_lock_ok_error 464 cycles, signoff sim).
+Symptom: with the pump reference alone at W 1.05, the model's settle case
+in band 0 at ss held 31 ps with lock_ok high, against 30 (signoff sim).
 
-Cause: the leakage on vctrl (about 25 nA there) over the smaller charge
-per unit of skew.
+Cause: the leakage on vctrl, about 25 nA there, over the smaller charge
+gain.
 
-Fix: xnref at W 1.3 (0.81 of the current) and C_loop at 30 µm square
-(1.82 pF at tt, 1.23 times), with the model's preset time at 18.5 ns.
-Bench model (signoff sim, extracted blocks): g 0.129 to 0.160 at tt,
-0.096 to 0.124 at ss and 0.178 to 0.224 at ff, bandwidth 2.06 to 2.55,
-1.52 to 1.98 and 2.83 to 3.57 % of f_ref, gain_fit_check 5.0, 6.6 and
-15.3 %, and lock on release at most 1.140 T at ff. Bench loop's long
-start at ss held 134.3 ps after 42 cycles, so its counts grew by half;
-the hold errors then read 6.1 (tt), 10.2 (ss) and 4.7 ps (ff) and the
-cycle jump 0.09, 0.95 and 0.01 ps, which meets cycle_jump at every
-corner (signoff sim).
+Fix: xnref W 1.3 and C_loop 30 µm square (1.82 pF), the model's preset time
+18.5 ns, and bench loop's counts half as long again. Bench model then reads
+2.06 to 2.55, 1.52 to 1.98 and 2.83 to 3.57 % of f_ref at tt, ss and ff
+(CI run of 0f5de9a).
 
 20.5 pump_charge at ff with the narrower reference
 --------------------------------------------------
 
-Symptom: bench pump_charge at ff gave no pump_offset in the CI run of
-0f5de9a: a third of the way between the presets in bands 0 and 2 the lone
-up pulse carried 0.24 and 0.41 of its held current's charge, and the held
-up and dn currents there read 121 % apart.
+Symptom: bench pump_charge at ff gave no pump_offset (CI run of 0f5de9a):
+at two held points the lone up pulse carried 0.24 and 0.41 of its held
+current's charge, with held up and dn currents 121 % apart.
 
-Cause: not found. signoff notes that one of the bench's operating points
-converged only by ngspice's transient fallback, which would give wrong
-held currents; the other 14 points read offsets up to 11.51 ps.
+Cause: not found; signoff notes an operating point that converged only by
+the transient fallback.
 
-Fix: none; pump_offset stays pending with its figures.
+Fix: none; pump_offset stays pending.
 
 20.6 Benches timed for the faster loop
 --------------------------------------
 
-Symptom: in the CI run of 0f5de9a fe_gap read 5.357 ps at ss and 200 MHz
-against 5 (and fe_gap_200 against 2), and bench railed_pfd at ss gave no
-value: rail had not risen before its window at 125 ns.
+Symptom: fe_gap read 5.357 ps at ss and 200 MHz, and bench railed_pfd gave
+no value at ss (CI run of 0f5de9a).
 
-Cause: the loop's gain and vctrl's slew fell by about a third. Bench gap's
-loop, 40 cycles long, was still creeping back by 0.2 ps a cycle from an
-overshoot of -12.5 ps, so the fit of its last 20 cycles found no decay and
-the last error stood. railed_pfd's vctrl had not reached the slow clamp.
+Cause: with the loop's gain and slew a third lower, bench gap's 40 cycles
+ended while the loop still crept back, and rail had not risen by
+railed_pfd's window at 125 ns.
 
-Fix: bench gap runs 64 cycles and bench railed_pfd 325 ns, its window
-starting at 225 ns. A signoff sim of bench gap at ss on commit 54963f5
-read 1.166 ps at 200 MHz, its loop fit decaying by 0.041 a cycle, and one
-of bench railed_pfd at ss read a longest rail-low stretch of 24.4 ns
-against 140.
+Fix: bench gap runs 64 cycles and railed_pfd 325 ns; at ss they read
+1.166 ps and 24.4 ns (signoff sim on 54963f5).
