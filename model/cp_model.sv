@@ -7,7 +7,7 @@
 module cp_model
     import dll_params::*;
 #(
-    parameter real PRESET_TAU = 18.5e-9,   // divider tap resistance into C_loop, estimate
+    parameter real PRESET_TAU = 18.5e-9,   // divider tap into C_loop: 15 ns at 1.47 pF scaled to 1.82 pF, estimate
     parameter real STEP_MAX   = 0.5e-9,    // longest integration step
     parameter real DV_MAX     = 1.0e-3     // largest vctrl change a step
 ) (
