@@ -977,14 +977,21 @@ stretch longer than 12.7 ns against the 140 ns that would clear the count,
 and gave no value at ss, where rail had not risen by its window; the bench
 now runs 325 ns (extracted layout).
 A loss drops lock_ok, sets loss_of_lock, and restarts calibration from the
-first band when auto_relock is set. lock_ok is asserted only with rail low,
+first band when auto_relock is set. The band is not changed in lock. A
+temperature or supply change after calibration, within the operating
+conditions, can move the period past the chosen band's preset; vctrl then
+stops on the clamp, rail is held, lock_ok drops, and calibration restarts
+with auto_relock set or waits in LOST without it. lock_ok is asserted only with rail low,
 and stays low until a new calibration succeeds. After cal_fail the search
 restarts from the first band by itself, so a reference that returns to a
 valid frequency ends in lock.
 
 clk_div stops with the reference. ref_mon then raises ref_lost within 200
 to 800 ns, which resets the sequencer asynchronously (lock_ok low,
-preset_fast high, band 0) and sets ref_lost_seen. The sequencer leaves
+preset_fast high, band 0) and sets ref_lost_seen. A reference held high at
+125 °C can let the divider's dynamic nodes leak into stray clk_div edges,
+which lower ref_lost until it trips again; ref_lost_seen still records the
+stop. The sequencer leaves
 reset two clk_div edges after the clock returns and calibrates again.
 
 7. Jitter
