@@ -481,14 +481,10 @@ phase error and tap step) run 8 fixed seeds.
 ==============
 
 The figures below come from the CI sign-off run (`.ci/run` on a clean clone)
-of commit 0f5de9a on 2026-12-24. Commit 54963f5 lengthens benches gap and
-railed_pfd, and no CI run of it had ended when these figures were written.
-In 0f5de9a cp_sb ended SIGNOFF OPEN
-and pfd_dyn and bias_rep SIGNOFF PASS, each with its planted fault caught.
-araneus failed its spec check on fe_gap, fe_gap_200 and railed_pfd_counted,
-whose benches were too short for the slower loop (design failures section
-20.6) and which 54963f5 lengthens; every other failing item stands on the
-pending list.
+of commit bb1aaaa on 2026-12-24. In it cp_sb ended SIGNOFF OPEN and
+pfd_dyn and bias_rep SIGNOFF PASS, each with its planted fault caught.
+araneus ended SIGNOFF OPEN: every item that failed its spec check stands
+on the pending list.
 
 The source of each figure is named in its row. "Extracted layout" means
 that pfd_dyn, cp_sb and bias_rep were simulated from their capacitance-only
@@ -707,11 +703,11 @@ gives spe and line as the range over 8 seeds and the gap at 100 and
      - missed
    * - Loop's gap to the front end, 100 and 200 MHz (gap.fe_gap_ps)
      - ≤ 5 ps
-     - 0.61, 0.37 ps
-     - 0.26, 5.36 ps
-     - 1.11, 0.84 ps
+     - 0.62, 0.85 ps
+     - 0.96, 1.17 ps
+     - 1.11, 1.26 ps
      - extracted layout
-     - missed at ss (bench lengthened since)
+     - met
    * - Worst tap step, 8 seeds, 200 MHz (line.step_error_max_pct)
      - ≤ 10 % of T/16
      - not run
@@ -721,8 +717,8 @@ gives spe and line as the range over 8 seeds and the gap at 100 and
      - missed
 
 Every seed gave a value. The goal static_error_with_gap_ps sums the worst
-seed (85.5 ps at ss, 100 MHz) and the worst gap (5.36 ps) to 90.8 ps
-against 30 ps.
+seed (85.5 ps at ss, 100 MHz) and the worst gap (1.26 ps at ff, 200 MHz)
+to 86.7 ps against 30 ps.
 
 5.5 Jitter
 ----------
@@ -961,7 +957,7 @@ lock_ok rises after 64 divided cycles. Lock therefore takes 232 reference
 cycles in band 0, 244 in band 1 and 256 in bands 2 and 3 (1.16 to 1.28 µs at
 200 MHz). Over the model's start grid the search takes band 3 at tt, band 1
 at ss and band 3 at ff at 100 MHz, and bands 0, 0 and 1 at tt, ss and ff at
-200 MHz (model, CI run of 0f5de9a). The model's worst case over the grid,
+200 MHz (model, CI run of bb1aaaa). The model's worst case over the grid,
 reference steps included, is 265, 301 and 265 reference cycles at tt, ss and
 ff (section 5.2), against 1,000. A time-out of 64 divided cycles (256
 reference cycles), counted from release through SETTLE, QUALIFY and RECLEAR,
@@ -971,11 +967,10 @@ from any state but IDLE.
 In LOCKED, a dropped flag, lock low, or rail held is a loss of lock. Rail
 counts as held after 4 rail samples with no run of 8 quiet samples between
 them, because a loop pushed into a clamp parks on the rail threshold. Bench
-railed_pfd drives each clamp with the detector's own pulses. In the CI run of
-0f5de9a it showed rail high 68 to 96 % of the time at tt and ff, with no low
-stretch longer than 12.7 ns against the 140 ns that would clear the count,
-and gave no value at ss, where rail had not risen by its window; the bench
-now runs 325 ns (extracted layout).
+railed_pfd drives each clamp with the detector's own pulses for 325 ns. In
+the CI run of bb1aaaa it showed rail high 52 to 87 % of its window from 225
+to 325 ns, with no low stretch longer than 24.4 ns (ss, slow clamp) against
+the 140 ns that would clear the count (extracted layout).
 A loss drops lock_ok, sets loss_of_lock, and restarts calibration from the
 first band when auto_relock is set. The band is not changed in lock. A
 temperature or supply change after calibration, within the operating
@@ -1010,9 +1005,9 @@ error comes from. The skew of two phase buffers on one tap reads 12.9 to
 project's 6 ps (bench phase_buf, 8 seeds at 100 and 200 MHz). The pump's
 zero-charge skew without mismatch, with the extracted pfd_dyn behind the
 local buffers, reads 2.49, 0.73 and 3.84 ps against 8 ps (bench pfd_cp), and
-the loop's gap to the front end 0.61 and 0.37 ps (tt), 0.26 and 5.36 ps (ss)
-and 1.11 and 0.84 ps (ff) at 100 and 200 MHz against 5 ps (bench gap,
-extracted layout, CI run of 0f5de9a). The mismatch of the ck0 and ck16 phase
+the loop's gap to the front end 0.62 and 0.85 ps (tt), 0.96 and 1.17 ps (ss)
+and 1.11 and 1.26 ps (ff) at 100 and 200 MHz against 5 ps (bench gap,
+extracted layout, CI run of bb1aaaa). The mismatch of the ck0 and ck16 phase
 buffers is therefore the largest term (design failures sections 14.2 and
 18.4). The error falls almost wholly on the wrap step from ph[0] to ph[1].
 
@@ -1050,7 +1045,7 @@ buffers and ref_rx are counted from 1 MHz up, an assumed tracking bandwidth
 of the lanes' phase picker, and every source up to the top of the .noise
 sweep (about 20 GHz). The bias noise is referred to vctrl and taken through
 the line's delay slope, and it adds coherently over the 16 stages. The table
-below gives the rms jitter at the last tap from the CI run of 0f5de9a
+below gives the rms jitter at the last tap from the CI run of bb1aaaa
 (schematic with the extracted bias_rep), beside the share that the design
 budget allows. The bias leads at every corner, mostly from flicker noise in
 the tail of the vbp replica.
@@ -1184,7 +1179,7 @@ The clock's errors are counted against that allowance as follows.
   = 14.07 σ, with σ the rms figure. Half of it, 7.035 σ, falls on each
   side.
 
-The table below sets the figures of the CI run of 0f5de9a (extracted layout,
+The table below sets the figures of the CI run of bb1aaaa (extracted layout,
 and bench rj's estimate) against the allowance at each corner. The static
 phase error is the worst seed of bench spe over 100 and 200 MHz plus the
 worst gap of bench gap at the same corner, as the goal
@@ -1204,9 +1199,9 @@ each side and the largest rms random jitter that would still close it.
      - From
    * - Static phase error, worst seed with the loop's gap
      - 30.0
-     - 48.8
-     - 90.8
-     - 45.1
+     - 49.0
+     - 86.7
+     - 45.3
      - extracted layout
    * - Worst tap step deviation (16.6 % of 312.5 ps at ss)
      - 31.25
@@ -1222,15 +1217,15 @@ each side and the largest rms random jitter that would still close it.
      - extracted layout
    * - Sum without random jitter
      - 68.75
-     - 119.0
-     - 161.0
-     - 115.3
+     - 119.2
+     - 156.8
+     - 115.4
      -
    * - Left for random jitter, 256.25 less the sum
      - 187.5
-     - 137.2
-     - 95.3
-     - 141.0
+     - 137.0
+     - 99.5
+     - 140.8
      -
    * - Random jitter, 7.035 σ
      - 42.2 (σ = 6)
@@ -1240,22 +1235,22 @@ each side and the largest rms random jitter that would still close it.
      - estimate
    * - Margin left on each side
      - 145.3
-     - 103.8
-     - 65.7
      - 103.5
+     - 69.8
+     - 103.4
      -
    * - Largest σ that closes the side, left / 7.035
      - 26.7
      - 19.5
-     - 13.5
+     - 14.1
      - 20.0
      -
 
 At its specification limits the IP would take 68.75 + 42.2 = 111.0 ps of the
 256.25 ps, leaving 145.3 ps (0.116 UI) on each side. With the figures of
-this run the side keeps 103.8 ps at tt, 65.7 ps at ss (0.053 UI) and 103.5
-ps at ff. At ss the static phase error and the tap step alone take 142.7 ps,
-the static phase error at 3.0 times its limit and the tap step at 1.7 times.
+this run the side keeps 103.5 ps at tt, 69.8 ps at ss (0.056 UI) and 103.4
+ps at ff. At ss the static phase error and the tap step alone take 138.5 ps,
+the static phase error at 2.9 times its limit and the tap step at 1.7 times.
 The lane therefore closes at every corner with these figures, with the
 random jitter estimate below its limit, but the margin rests on the assumed
 data jitter and sampler window. The supply jitter, at 2.4 to 2.5 times
@@ -1285,39 +1280,39 @@ jitter at its 6 ps limit (42.2 ps).
      - Allowance per side
      - Errors at the limits
      - Margin at the limits
-     - Margin with today's ss figures (196.4 ps)
+     - Margin with today's ss figures (199.0 ps)
    * - 800 Mb/s
      - 1,250 ps
      - 200 MHz
      - 256.3 ps
      - 111.0 ps
      - 145.3 ps
-     - 59.9 ps
+     - 57.3 ps
    * - 1 Gb/s
      - 1,000 ps
      - 250 MHz
      - 200.0 ps
      - 104.7 ps
      - 95.3 ps
-     - 3.6 ps
+     - 1.0 ps
    * - 1.25 Gb/s
      - 800 ps
      - 312.5 MHz
      - 155.0 ps
      - 99.7 ps
      - 55.3 ps
-     - −41.4 ps
+     - −44.0 ps
    * - 1.6 Gb/s
      - 625 ps
      - 400 MHz
      - 115.6 ps
      - 95.3 ps
      - 20.3 ps
-     - −80.8 ps
+     - −83.4 ps
 
 Running the lanes at 1 Gb/s and above needs three things. The static phase
 error and the tap step must come down towards their limits, because today's
-ss figures leave 3.6 ps at 1 Gb/s and none at 1.25 Gb/s. The line must
+ss figures leave 1.0 ps at 1 Gb/s and none at 1.25 Gb/s. The line must
 reach T = 4 UI, which is 4.0 ns at 1 Gb/s, while band 0's fast preset reads
 4.44 ns at ss (section 5.1, extracted layout), so band 0 needs more speed
 with margin for a drawn line. Above about 1.6 Gb/s the 30 ps static phase
@@ -1335,7 +1330,7 @@ detector, the divider and the monitor, and adds an estimate of dll_ctrl from
 its routed netlist. The loop is locked in the band that calibration takes
 (band 0 at tt and 200 MHz). The bench does not split the core's share by
 block. The table below gives the design budget of each block beside the
-figures that exist, at 200 MHz and tt, from the CI run of 0f5de9a.
+figures that exist, at 200 MHz and tt, from the CI run of bb1aaaa.
 
 .. list-table::
    :header-rows: 1
@@ -1416,15 +1411,15 @@ The areas of the blocks are given below.
    * - pfd_dyn
      - drawn
      - 124.9 µm²
-     - layout, CI run of 0f5de9a
+     - layout, CI run of bb1aaaa
    * - cp_sb
      - drawn
      - 4,359.8 µm²
-     - layout, CI run of 0f5de9a
+     - layout, CI run of bb1aaaa
    * - bias_rep
      - drawn
      - 870.5 µm²
-     - layout, CI run of 0f5de9a
+     - layout, CI run of bb1aaaa
    * - Line, 18 vcdl_cell and the dummy load of stage 17
      - (18 × 42.34 + 10.14) µm² × 2.5
      - 1,930.7 µm²
@@ -1466,7 +1461,7 @@ The areas of the blocks are given below.
      - stock flow, 100 × 100 µm die holding 350 cells of
        3465.82 µm²
      - 10,000 µm²
-     - routed layout, CI run of 0f5de9a
+     - routed layout, CI run of bb1aaaa
    * - Sum of the blocks
      - 5,355.2 drawn + 10,000 routed + 7,105.9 estimated
      - 22,461.1 µm²
@@ -1576,9 +1571,9 @@ Review cases open:
 * Errors under about 30 ps close slowly, because the pump's charge is not
   proportional to skew for pulses under about 100 ps.
 * The loop of bench ripple is still settling from its operating point.
-* CI took 68.2 minutes and 409.9 CPU minutes on the clean clone of
-  2ed89eb, against its aim of about 30 minutes and at most 200, and the
-  spec check of 0f5de9a took 3,836 s against 3,131 s for 2ed89eb.
+* CI took 89.6 minutes and 506.7 CPU minutes on the clean clone of
+  bb1aaaa, against its aim of about 30 minutes and at most 200 (spec
+  check 3,718 s, faults 1,301 s).
 
 Corner crossings not mended:
 
@@ -1594,4 +1589,4 @@ Drawn blocks:
 * cp_sb's offset on its extraction, driven by the extracted pfd_dyn at
   four levels of every band, reads 7.84 ps (tt) and 6.95 ps (ss) against
   5 ps and gives no value at ff, where two held points read a lone pulse's
-  share of 0.24 and 0.41 (signoff run of cp_sb in the CI run of 0f5de9a).
+  share of 0.24 and 0.41 (signoff run of cp_sb in the CI run of bb1aaaa).

@@ -510,6 +510,16 @@ runs, with the CPU time that .ci/run prints.
      - not measured
      - spec check failed after 3,836 s (fe_gap and fe_gap_200 at ss,
        railed_pfd_counted at ss); stopped in its faults stage
+   * - 54963f5, 2026-12-24
+     - stopped
+     - not measured
+     - spec check: bench loop at tt ran past its 30-minute limit, so its
+       rows gave errors (other simulations on the machine); stopped in its
+       faults stage
+   * - bb1aaaa, 2026-12-24
+     - 89.6 min
+     - 506.7
+     - SIGNOFF OPEN (no other simulation on the machine)
 
 The run on 28519f1 shared the machine with other simulations at the
 lowest priority. It gave bench bands a 30-minute limit in place of 10,
@@ -613,5 +623,11 @@ agree's two, and bench loop's counts grown by half. Its spec check took
 3,836 s against 3,131 s for 2ed89eb; the run was stopped in its faults
 stage, so its whole time was not measured. Commit 54963f5 also runs bench
 gap for 64 cycles in place of 40 and bench railed_pfd for 325 ns in place
-of 225, whose costs were not measured. Which benches grew was not
-measured one by one.
+of 225. In its CI run, which shared the machine with other simulations,
+bench loop at tt ran past its 30-minute limit (it had taken 25.6 minutes
+in the run on 0f5de9a), so 3683cbd gives bench loop 45 minutes. The run on
+bb1aaaa, whose benches are those of 3683cbd, had the machine to itself:
+its spec check took 3,718 s and its faults 1,301 s, for 89.6 minutes and
+506.7 CPU minutes in all, about 2.5 times the 200 CPU minutes and 3 times
+the 30 minutes that CI may use, so ci_budget stays on the pending list.
+Which benches grew was not measured one by one.

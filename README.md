@@ -54,12 +54,8 @@ simulated from their extracted layouts and every other block from its
 schematic, S from the schematic alone (estimated wire loads and junction
 areas), M from the real-number model fitted to such block runs at the same
 corner, and E from an estimate. Figures come from the sign-off run of
-`.ci/run` on a clean clone of commit 0f5de9a on 2026-12-24. In it benches
-gap and railed_pfd, too short for the slower loop, failed fe_gap,
-fe_gap_200 and railed_pfd_counted (design failures section 20.6). Commit
-54963f5 lengthens both benches, and no CI run of it had ended when these
-figures were written, so their rows below are those of 0f5de9a. Bench loop runs at a 12.5 ps step cap at
-every corner (design failures section 18.9). A row marked open stands on
+`.ci/run` on a clean clone of commit bb1aaaa on 2026-12-24. Bench loop
+runs at a 12.5 ps step cap at every corner (design failures section 18.9). A row marked open stands on
 `signoff/pending` with its reason.
 
 | Row (bench) | Limit | tt | ss | ff | From | State |
@@ -76,7 +72,7 @@ every corner (design failures section 18.9). A row marked open stands on
 | Hold error, last 20 cycles (loop) | ≤ 30 ps | 6.1 ps | 10.2 ps | 4.7 ps | X | met |
 | Start error (loop) | ≥ 500 ps | 1,610 ps | 580 ps | 1,639 ps | X | met |
 | Lock held through the last 20 cycles (loop) | 1 | 1 | 1 | 1 | X | met |
-| Static phase error, worst of 8 seeds plus the near-lock gap, 100 and 200 MHz (spe and gap) | ≤ 30 ps | 48.2 + 0.61 = 48.8 ps | 85.5 + 5.36 = 90.8 ps | 44.0 + 1.11 = 45.1 ps | X | open |
+| Static phase error, worst of 8 seeds plus the near-lock gap, 100 and 200 MHz (spe and gap) | ≤ 30 ps | 48.2 + 0.85 = 49.0 ps | 85.5 + 1.17 = 86.7 ps | 44.0 + 1.26 = 45.3 ps | X | open |
 | Worst tap step, 8 seeds, 200 MHz (line) | ≤ 10 % of T/16 | | 6.4 to 16.6 % | | X | open |
 | Supply jitter, 20 mV at 20 MHz (ripple) | ≤ 15 ps pk-pk | 36.8 ps | 36.6 ps | 36.7 ps | X | open |
 | Random jitter added by line and buffers (rj) | ≤ 6 ps rms | 4.76 ps | 4.21 ps | 5.32 ps | E | met |
@@ -96,7 +92,7 @@ lock without mismatch and compares its settled error with the front end's
 zero-charge skew. Both figures are magnitudes, so the sum bounds the error
 at the taps for either sign of either offset. Every seed gave a value in
 this run. The worst seed (ss, 100 MHz, seed 1) and the worst gap
-(ss, 200 MHz) sum to 90.8 ps against 30.
+(ff, 200 MHz) sum to 86.7 ps against 30.
 
 The power figure holds the transistor loop in lock with its 16 lane loads
 (schematic with the extracted pfd_dyn, cp_sb and bias_rep, 9.20 mW) and
@@ -171,8 +167,8 @@ fits began to load vbn as dll_core does. A seed gives each device the
 offset of its place in the netlist, so the mismatch rows of the four runs
 are different draws (design failures section 14.2). Each figure of the
 mismatch rows is the run's worst. The table ends before the CI runs of
-01fcd9a, 2ed89eb and 0f5de9a, whose loop runs at a 12.5 ps step cap and whose static phase
-error includes the near-lock gap.
+01fcd9a, 2ed89eb, 0f5de9a and bb1aaaa, whose loop runs at a 12.5 ps step
+cap and whose static phase error includes the near-lock gap.
 
 | Row (bench) | Limit | tt S / X1 / X2 / X3 | ss S / X1 / X2 / X3 | ff S / X1 / X2 / X3 |
 |---|---|---|---|---|
@@ -302,7 +298,11 @@ with rail low. Every count below is a parameter, in divided cycles.
 A time-out of 64 cycles after release restarts the search, and so does a
 relock write from any state. ref_lost resets the sequencer asynchronously
 (lock_ok low, preset_fast on), and the sequencer leaves reset through a
-two-flop synchroniser once clk_div returns. Every input from the reference
+two-flop synchroniser once clk_div returns. With a reference held high at
+125 °C the divider's dynamic nodes can leak into stray clk_div edges, which
+lower ref_lost until it trips again; ref_lost_seen still records the stop.
+The band is not changed in lock, so a temperature or supply drift that
+moves the period past the band's preset ends in a loss of lock. Every input from the reference
 domain passes a two-flop synchroniser, and band, clear and the presets leave
 through registers.
 
