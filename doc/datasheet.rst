@@ -976,8 +976,8 @@ first band when auto_relock is set. The band is not changed in lock. A
 temperature or supply change after calibration, within the operating
 conditions, can move the period past the chosen band's preset; vctrl then
 stops on the clamp, rail is held, lock_ok drops, and calibration restarts
-with auto_relock set or waits in LOST without it. lock_ok is asserted only with rail low,
-and stays low until a new calibration succeeds. After cal_fail the search
+with auto_relock set or waits in LOST without it. lock_ok is asserted only
+with rail low, and stays low until a new calibration succeeds. After cal_fail the search
 restarts from the first band by itself, so a reference that returns to a
 valid frequency ends in lock.
 
@@ -986,8 +986,8 @@ to 800 ns, which resets the sequencer asynchronously (lock_ok low,
 preset_fast high, band 0) and sets ref_lost_seen. A reference held high at
 125 °C can let the divider's dynamic nodes leak into stray clk_div edges,
 which lower ref_lost until it trips again; ref_lost_seen still records the
-stop. The sequencer leaves
-reset two clk_div edges after the clock returns and calibrates again.
+stop. The sequencer leaves reset two clk_div edges after the clock returns
+and calibrates again.
 
 7. Jitter
 =========

@@ -55,8 +55,8 @@ schematic, S from the schematic alone (estimated wire loads and junction
 areas), M from the real-number model fitted to such block runs at the same
 corner, and E from an estimate. Figures come from the sign-off run of
 `.ci/run` on a clean clone of commit bb1aaaa on 2026-12-24. Bench loop
-runs at a 12.5 ps step cap at every corner (design failures section 18.9). A row marked open stands on
-`signoff/pending` with its reason.
+runs at a 12.5 ps step cap at every corner (design failures section
+18.9). A row marked open stands on `signoff/pending` with its reason.
 
 | Row (bench) | Limit | tt | ss | ff | From | State |
 |---|---|---|---|---|---|---|
@@ -302,9 +302,9 @@ two-flop synchroniser once clk_div returns. With a reference held high at
 125 °C the divider's dynamic nodes can leak into stray clk_div edges, which
 lower ref_lost until it trips again; ref_lost_seen still records the stop.
 The band is not changed in lock, so a temperature or supply drift that
-moves the period past the band's preset ends in a loss of lock. Every input from the reference
-domain passes a two-flop synchroniser, and band, clear and the presets leave
-through registers.
+moves the period past the band's preset ends in a loss of lock. Every input
+from the reference domain passes a two-flop synchroniser, and band, clear
+and the presets leave through registers.
 
 The register port is synchronous to clk_div. lock_ok and cal_fail are also
 pins.
