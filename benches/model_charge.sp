@@ -52,6 +52,10 @@ rlag  lag_s  lag 1k
 vlead lead_s 0 pwl(0 {vdd} 0.5n {vdd} 0.52n 0)
 rlead lead_s lead 1k
 xpfd  ck0_local ck16_local lead lag lock up dn vdd 0 pfd_dyn
+* up and dn carry dll_core's wire estimate: the charge that the pump
+* passes per unit of skew depends on the load of these two nets.
+cw_up up 0 2f
+cw_dn dn 0 2f
 
 * vctl holds vctrl at the run's level from the operating point on. Its
 * current is the charge that the pump puts on the loop capacitor, positive

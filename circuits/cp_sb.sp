@@ -30,11 +30,11 @@ xnic   off_c    en_c        vss    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.1
 * xnref has the cell tail's length and 0.26 of its width. Its current
 * sets 13 pfet units in xpu, so band 0's 15 units carry about 0.24
 * I_tail. With C_loop in dll_core it sets the loop gain, taken from the
-* detector's charge per unit of skew, about 1.5 to 1.7 times the held
-* current: W 1.3 with 1.8 pF keeps g between 0.096 a cycle at ss and
-* 0.224 at ff (bench model), where W 1.6 with 1.46 pF reached 0.334 at
-* ff. At W 1.05 the static error that the leakage on vctrl leaves in
-* band 0 at ss rose to 31 ps in the model.
+* detector's charge per unit of skew with up and dn loaded as in
+* dll_core, 1.7 to 2.2 times the held current: W 1.3 with 1.8 pF gives g
+* from 0.114 a cycle at ss to 0.307 at ff (bench model), inside the
+* bandwidth window of f_ref/100 to f_ref/20. At W 1.05 the static error
+* that the leakage on vctrl leaves in band 0 at ss rose to 31 ps there.
 xnref  pbias    vbn         vss    vss  sky130_fd_pr__nfet_01v8     w=1.3  l=0.5  ad=0.377 as=0.377 pd=3.18 ps=3.18 $ same L as the cell tail, W sets the loop gain
 xpu01  pbias    pbias       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit, long for output resistance and matching
 xpu02  pbias    pbias       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58 ps=2.58 $ unit

@@ -619,3 +619,9 @@ pending list with its reason.
      - major
      - Gain fitted to that charge; xnref W 1.3, C_loop 30 µm square.
      - Bench model, bandwidth rows.
+   * - C3
+     - The charge fit left out dll_core's wire load on up and dn, so the
+       model read the loop gain about a quarter low.
+     - major
+     - The deck loads up and dn as dll_core does.
+     - Bench model, bandwidth and loop gain rows.

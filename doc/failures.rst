@@ -3052,3 +3052,27 @@ railed_pfd's window at 125 ns.
 
 Fix: bench gap runs 64 cycles and railed_pfd 325 ns; at ss they read
 1.166 ps and 24.4 ns (signoff sim on 54963f5).
+
+20.7 The charge fit left out the wire load on up and dn
+-------------------------------------------------------
+
+Symptom: at ff, band 3, vctrl at 0.475 of vdd, bench model's charge deck
+gave 20.6 µA of charge a cycle per unit of skew where dll_core with vctrl
+forced at that level gave 27.5 µA, so the model read the loop gain about
+a quarter low (0.224 a cycle at ff, CI run of bb1aaaa).
+
+Cause: the deck drove cp_sb from pfd_dyn without the 2 fF wire estimates
+that dll_core carries on up and dn; with them the same deck gave 27.7 µA.
+The pump's charge per unit of skew depends strongly on the load of these
+two nets. gain_fit_check compares the fitted gain with the model's own
+settling, never with dll_core, so no bench showed it.
+
+Fix: the deck carries the two wire estimates. Bench model then reads
+charge ratios of 1.72 to 2.19 times the held current, g of 0.191 (tt),
+0.143 (ss) and 0.307 a cycle (ff) and bandwidths of 2.41 to 3.04, 1.81 to
+2.27 and 3.69 to 4.88 % of f_ref, inside the specification's f_ref/100 to
+f_ref/20, so the circuit is not changed; loop_gain_max and
+bandwidth_window_high stay pending. At ff the settle case's gain lies
+where the delayed loop rings, so gain_fit_check has no value there and
+the bench now gives its other figures rather than stopping (signoff sim of
+the working tree at each corner).

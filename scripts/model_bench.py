@@ -478,6 +478,7 @@ def run_grid(root, folder, fits, params):
             lock_cycles[key] = max(lock_cycles.get(key, 0), locked)
 
     chosen = {5e-9: [], 10e-9: []}
+    settles = []
     for name, period, _ in single:
         result = model_grid.summary(outputs[name])
         if name.startswith("start_"):
@@ -503,11 +504,16 @@ def run_grid(root, folder, fits, params):
             jump = model_grid.jump_row(rows, period, 0.05 * period)
             values = model_grid.corrections_from_trace(rows, jump, 4, model_grid.settle_cycles(gain) - 2)
             settled = model_agree.phase_step_gain(values)
-            expected = model_fits.delayed_gain(gain)
             figures[f"{name}_g"] = settled
             figures[f"{name}_g_fit"] = gain
-            figures["g_check_pct"] = max(figures.get("g_check_pct", 0.0), 100 * abs(settled - expected) / expected)
+            settles.append((settled, gain))
 
+    # A gain where the delayed loop rings leaves g_check_pct out, so its row
+    # reads no value, while the grid's other figures still stand.
+    try:
+        figures["g_check_pct"] = model_fits.gain_check_pct(settles)
+    except MeasureError as error:
+        print(f"model_bench: no g_check_pct: {error}", file=sys.stderr)
     figures["band_100mhz"] = model_grid.chosen_band(chosen[10e-9])
     figures["band_200mhz"] = model_grid.chosen_band(chosen[5e-9])
 

@@ -403,6 +403,20 @@ def delayed_gain(gain):
     return (1 - math.sqrt(1 - 4 * gain)) / 2
 
 
+def gain_check_pct(settles):
+    """Worst difference, in %, between each settled decay a cycle and the
+    delayed loop's slow root of its fitted gain, over (settled, gain)
+    pairs. A gain where the delayed loop rings has no slow root, so the
+    check can't be made and MeasureError says which gain."""
+    if not settles:
+        raise MeasureError("no settle case to check the fitted gain against")
+    worst = 0.0
+    for settled, gain in settles:
+        expected = delayed_gain(gain)
+        worst = max(worst, 100 * abs(settled - expected) / expected)
+    return worst
+
+
 def bandwidth_pct(gain):
     """Loop bandwidth as a share of f_ref, g f_ref / 2 pi."""
     return 100.0 * gain / (2 * math.pi)

@@ -211,6 +211,23 @@ def test_delayed_gain_is_the_slow_root():
         model_fits.delayed_gain(0.3)
 
 
+def test_gain_check_is_the_worst_case_in_either_order():
+    near = model_fits.delayed_gain(0.08)    # settled decay equal to the slow root's
+    root = model_fits.delayed_gain(0.128)
+    off = (near, 0.08), (root * 1.1, 0.128)
+    for pairs in (off, off[::-1]):
+        assert model_fits.gain_check_pct(pairs) == pytest.approx(10.0, rel=1e-9)
+    # a settled decay half the expected one reads 50 %, not 100 or 25
+    assert model_fits.gain_check_pct([(root / 2, 0.128)]) == pytest.approx(50.0)
+
+
+def test_gain_check_refuses_a_ringing_gain_or_no_case():
+    with pytest.raises(MeasureError):
+        model_fits.gain_check_pct([(0.2, 0.128), (0.4, 0.307)])
+    with pytest.raises(MeasureError):
+        model_fits.gain_check_pct([])
+
+
 # ------------------------------------------------------------------
 # Pump ramps
 # ------------------------------------------------------------------
