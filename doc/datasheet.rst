@@ -550,10 +550,12 @@ Lock time, false lock and bandwidth come from the model over its start
 grid (every band, vctrl from clamp to clamp, 100 to 200 MHz, reference
 steps, a stopped reference and a reference below range). The model's
 pump gain is the charge that pfd_dyn's pulse pairs put through cp_sb per
-unit of skew at a held vctrl, fitted at two levels of every band, 1.47 to
-1.67 times the held current. The loop gain is g = I_cp K_D / C_loop with
-that charge gain as I_cp, and the bandwidth g f_ref / 2π. The model's
-agreement with the transistor loop is given in the last row.
+unit of skew at a held vctrl, with up and dn carrying dll_core's wire
+load, fitted at two levels of every band: 1.72 to 1.87 (tt), 1.79 to
+2.02 (ss) and 1.99 to 2.19 (ff) times the held current. The loop gain is
+g = I_cp K_D / C_loop with that charge gain as I_cp, and the bandwidth
+g f_ref / 2π. The model's agreement with the transistor loop is given in
+the last row.
 
 .. list-table::
    :header-rows: 1
@@ -582,33 +584,36 @@ agreement with the transistor loop is given in the last row.
      - met
    * - Lowest loop bandwidth (model.bw_pct_min)
      - ≥ 1 % of f_ref
-     - 2.06 %
-     - 1.52 %
-     - 2.83 %
+     - 2.41 %
+     - 1.81 %
+     - 3.69 %
      - model
      - met
    * - Highest loop bandwidth (model.bw_pct_max)
      - ≤ 5 % of f_ref
-     - 2.55 %
-     - 1.98 %
-     - 3.57 %
+     - 3.04 %
+     - 2.27 %
+     - 4.88 %
      - model
      - met
    * - Model against transistors, correction after a phase and a period
        step (agree.step_error_pct)
      - ≤ 20 %
      - no value
-     - 147.7 %
+     - no value
      - no value
      - model and extracted layout
-     - missed (no value at tt and ff)
+     - missed (no value)
 
-Bench agree at ss reads 147.7 %: after the phase step the transistor loop's
-correction decays by 0.277 a cycle and the model's by 0.127, while the
-period step agrees within 4.7 %. At tt the fit of the transistor loop's
-phase-step correction found one cycle of decay where it needs three, and at
-ff the operating point of its transistor loop run fell back to ngspice's
-transient start, which the shared log check refuses.
+The highest loop gain is 0.191 a cycle at tt, 0.143 at ss and 0.307 at
+ff, each in band 3 near 100 MHz; at ff the bandwidth comes within 0.12 %
+of f_ref of its limit. Bench agree gives no value at any corner. At tt and
+ss its transistor loop is still closing on lock from its start level when
+the phase step comes (at tt the line delay falls from 5,504 to 5,054 ps
+over the 15 cycles before it), so the correction after the step changes
+sign after its first cycle and has no decay to fit. At ff the operating
+point of its transistor loop run falls back to ngspice's transient start,
+which the shared log check refuses.
 
 5.3 Lock on transistors
 -----------------------
@@ -1547,9 +1552,9 @@ Rows of the specification missed:
 * The power exceeds 6 mW at tt, because of the heavier phase buffers, the
   dummy inverters of the local buffers, the faster bias amplifier and the
   slow preset's level chain.
-* The model and the transistor loop differ by more than 20 % after a step
-  at tt and ss. Bench agree gave no value at ff, because its transistor
-  loop run fell back to ngspice's transient operating point.
+* Bench agree gives no value at any corner: at tt and ss its transistor
+  loop is still closing on lock when the phase step comes, and at ff its
+  transistor loop run falls back to ngspice's transient operating point.
 
 Project rows missed:
 
@@ -1559,7 +1564,13 @@ Project rows missed:
   ss.
 * No line-short start under lead exists at ss, because band 0's fast preset
   lies above 0.8 T there.
-* The largest fitted loop gain exceeds 0.19 a cycle at ff.
+* The largest fitted loop gain exceeds 0.19 a cycle at tt (0.191) and ff
+  (0.307).
+* The highest loop bandwidth at ff, 4.88 % of f_ref, exceeds the project's
+  window of 4 %; it lies inside the specification's 5 %.
+* The fitted loop gain is not checked against the model's settling at ff,
+  because a gain of 0.307 lies where the loop, whose correction arrives a
+  cycle late, rings.
 * A lag held for 200 ns stops vctrl more than 80 mV past the fast preset at
   every corner.
 

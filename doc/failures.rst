@@ -3076,3 +3076,13 @@ bandwidth_window_high stay pending. At ff the settle case's gain lies
 where the delayed loop rings, so gain_fit_check has no value there and
 the bench now gives its other figures rather than stopping (signoff sim of
 the working tree at each corner).
+
+In the CI run of 4d1f732 the planted pump-reference fault was not caught:
+at ss the settle case at the highest gain (0.066) gave two cycles of decay
+where three are needed, which stopped bench model before bandwidth_low.
+A settle case that can't be fitted now also leaves only g_check_pct out,
+and under the fault bandwidth_low reads 0.83 % at ss (signoff sim of the
+patched copy). In the same run bench agree gave no value at tt and ss: its
+settle cycles follow the fitted gain, and with the higher gain the
+transistor loop is still closing on lock from its start level when the
+phase step comes (model_agreement stays pending).

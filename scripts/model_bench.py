@@ -479,6 +479,7 @@ def run_grid(root, folder, fits, params):
 
     chosen = {5e-9: [], 10e-9: []}
     settles = []
+    unsettled = []
     for name, period, _ in single:
         result = model_grid.summary(outputs[name])
         if name.startswith("start_"):
@@ -501,16 +502,23 @@ def run_grid(root, folder, fits, params):
             lock_cycles[name] = after
         elif name.startswith("settle_"):
             band, _, gain = top if name == "settle_max" else low
-            jump = model_grid.jump_row(rows, period, 0.05 * period)
-            values = model_grid.corrections_from_trace(rows, jump, 4, model_grid.settle_cycles(gain) - 2)
-            settled = model_agree.phase_step_gain(values)
-            figures[f"{name}_g"] = settled
-            figures[f"{name}_g_fit"] = gain
-            settles.append((settled, gain))
+            try:
+                jump = model_grid.jump_row(rows, period, 0.05 * period)
+                values = model_grid.corrections_from_trace(rows, jump, 4, model_grid.settle_cycles(gain) - 2)
+                settled = model_agree.phase_step_gain(values)
+            except MeasureError as error:
+                unsettled.append(f"{name}: {error}")
+            else:
+                figures[f"{name}_g"] = settled
+                figures[f"{name}_g_fit"] = gain
+                settles.append((settled, gain))
 
-    # A gain where the delayed loop rings leaves g_check_pct out, so its row
-    # reads no value, while the grid's other figures still stand.
+    # A settle case that can't be fitted, or a gain where the delayed loop
+    # rings, leaves g_check_pct out, so its row reads no value, while the
+    # grid's other figures still stand.
     try:
+        if unsettled:
+            raise MeasureError("; ".join(unsettled))
         figures["g_check_pct"] = model_fits.gain_check_pct(settles)
     except MeasureError as error:
         print(f"model_bench: no g_check_pct: {error}", file=sys.stderr)

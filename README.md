@@ -66,9 +66,9 @@ runs at a 12.5 ps step cap at every corner (design failures section
 | Smallest band overlap (bands) | ≥ 5 % | 33.2 % | 33.7 % | 31.9 % | X | met |
 | Cycles to lock_ok, worst of the grid (model) | ≤ 1,000 | 265 | 301 | 265 | M | met |
 | False locks over the grid (model) | 0 | 0 | 0 | 0 | M | met |
-| Lowest loop bandwidth (model) | ≥ 1 % of f_ref | 2.06 % | 1.52 % | 2.83 % | M | met |
-| Highest loop bandwidth (model) | ≤ 5 % of f_ref | 2.55 % | 1.98 % | 3.57 % | M | met |
-| Model against transistors, step correction (agree) | ≤ 20 % | no value | 147.7 % | no value | M and X | open |
+| Lowest loop bandwidth (model) | ≥ 1 % of f_ref | 2.41 % | 1.81 % | 3.69 % | M | met |
+| Highest loop bandwidth (model) | ≤ 5 % of f_ref | 3.04 % | 2.27 % | 4.88 % | M | met |
+| Model against transistors, step correction (agree) | ≤ 20 % | no value | no value | no value | M and X | open |
 | Hold error, last 20 cycles (loop) | ≤ 30 ps | 6.1 ps | 10.2 ps | 4.7 ps | X | met |
 | Start error (loop) | ≥ 500 ps | 1,610 ps | 580 ps | 1,639 ps | X | met |
 | Lock held through the last 20 cycles (loop) | 1 | 1 | 1 | 1 | X | met |
@@ -139,16 +139,17 @@ run are in the table below, with the source letters of the first table.
 | Buffer skew, two buffers on one tap, 8 seeds (phase_buf) | ≤ 6 ps | 12.9 to 36.4 ps | 14.1 to 48.5 ps | 9.9 to 22.6 ps | X | open |
 | Buffer delay change for a 20 mV supply step (phase_buf) | ≤ 3 ps | 2.17 to 2.92 ps | 3.37 to 3.89 ps | 0.75 to 1.98 ps | X | open at ss |
 | vbn settling with every gate on vbn (bias) | ≤ 5 ns | 3.50 ns | 4.32 ns | 2.72 ns | X | met |
-| Project bandwidth window (model) | 1.5 to 4 % | 2.06 to 2.55 % | 1.52 to 1.98 % | 2.83 to 3.57 % | M | met |
-| Largest fitted loop gain a cycle (model) | ≤ 0.19 | 0.160 | 0.124 | 0.224 | M | open at ff |
+| Project bandwidth window (model) | 1.5 to 4 % | 2.41 to 3.04 % | 1.81 to 2.27 % | 3.69 to 4.88 % | M | open at ff |
+| Largest fitted loop gain a cycle (model) | ≤ 0.19 | 0.191 | 0.143 | 0.307 | M | open at tt and ff |
+| Fitted loop gain against the model's own settling (model) | ≤ 20 % | 4.6 % | 7.9 % | no value | M | open at ff |
 | Lock on release at the highest gain (model) | ≤ 1.2 T | 1.00 T | 0.96 T | 1.14 T | M | met |
 | Lock held through the first cycle at 1.25 T (first_pulse) | 1 | 1 | 1 | | X | met |
 | Largest change of the error from one cycle to the next, last 20 cycles (loop) | ≤ 2 ps | 0.09 ps | 0.95 ps | 0.01 ps | X | met |
-| Loop error less the front end's zero-charge skew, loop started near lock, 100 and 200 MHz (gap) | ≤ 5 ps | 0.61 and 0.37 ps | 0.26 and 5.36 ps | 1.11 and 0.84 ps | X | missed |
-| The same gap at 200 MHz (gap) | ≤ 2 ps | 0.37 ps | 5.36 ps | 0.84 ps | X | missed |
+| Loop error less the front end's zero-charge skew, loop started near lock, 100 and 200 MHz (gap) | ≤ 5 ps | 0.62 and 0.85 ps | 0.96 and 1.17 ps | 1.11 and 1.26 ps | X | met |
+| The same gap at 200 MHz (gap) | ≤ 2 ps | 0.85 ps | 1.17 ps | 1.26 ps | X | met |
 | Pump zero-charge skew (pfd_cp) | ≤ 8 ps | 2.49 ps | 0.73 ps | 3.84 ps | X | met |
 | Lag held 200 ns, stop past the fast preset (railed_lag) | ≤ 80 mV | 106 mV | 81.8 mV | 126 mV | X | open |
-| Longest rail-low stretch, detector pulses into either clamp (railed_pfd) | ≤ 140 ns | 12.7 ns | no value | 11.5 ns | X | no value at ss |
+| Longest rail-low stretch, detector pulses into either clamp (railed_pfd) | ≤ 140 ns | 14.8 ns | 24.4 ns | 10.6 ns | X | met |
 
 Bench loop's starts run half as many cycles again as before the bandwidth
 mend, and every start has settled in its hold window. The hand-over rows of bench
