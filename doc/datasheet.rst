@@ -481,7 +481,7 @@ phase error and tap step) run 8 fixed seeds.
 ==============
 
 The figures below come from the CI sign-off run (`.ci/run` on a clean clone)
-of commit bb1aaaa on 2026-12-24. In it cp_sb ended SIGNOFF OPEN and
+of commit 92c2eb3 on 2026-12-24. In it cp_sb ended SIGNOFF OPEN and
 pfd_dyn and bias_rep SIGNOFF PASS, each with its planted fault caught.
 araneus ended SIGNOFF OPEN: every item that failed its spec check stands
 on the pending list.
@@ -606,8 +606,9 @@ the last row.
      - missed (no value)
 
 The highest loop gain is 0.191 a cycle at tt, 0.143 at ss and 0.307 at
-ff, each in band 3 near 100 MHz; at ff the bandwidth comes within 0.12 %
-of f_ref of its limit. Bench agree gives no value at any corner. At tt and
+ff, each in band 3 near 100 MHz, so at ff the highest bandwidth reads
+4.88 % of f_ref against the limit of 5 %. Bench agree gives no value at
+any corner. At tt and
 ss its transistor loop is still closing on lock from its start level when
 the phase step comes (at tt the line delay falls from 5,504 to 5,054 ps
 over the 15 cycles before it), so the correction after the step changes
@@ -1582,9 +1583,9 @@ Review cases open:
 * Errors under about 30 ps close slowly, because the pump's charge is not
   proportional to skew for pulses under about 100 ps.
 * The loop of bench ripple is still settling from its operating point.
-* CI took 89.6 minutes and 506.7 CPU minutes on the clean clone of
-  bb1aaaa, against its aim of about 30 minutes and at most 200 (spec
-  check 3,718 s, faults 1,301 s).
+* CI took 86.3 minutes and 496.9 CPU minutes on the clean clone of
+  92c2eb3, against its aim of about 30 minutes and at most 200 (spec
+  check 3,753 s, faults 971 s).
 
 Corner crossings not mended:
 

@@ -520,6 +520,19 @@ runs, with the CPU time that .ci/run prints.
      - 89.6 min
      - 506.7
      - SIGNOFF OPEN (no other simulation on the machine)
+   * - 72adc44, 2026-12-24
+     - 94.3 min
+     - 567.2
+     - SIGNOFF OPEN (no other simulation on the machine)
+   * - 4d1f732, 2026-12-24
+     - 94.1 min
+     - 534.9
+     - SIGNOFF FAIL (the planted pump-reference fault not caught, design
+       failures section 20.7; no other simulation on the machine)
+   * - 92c2eb3, 2026-12-24
+     - 86.3 min
+     - 496.9
+     - SIGNOFF OPEN (no other simulation on the machine)
 
 The run on 28519f1 shared the machine with other simulations at the
 lowest priority. It gave bench bands a 30-minute limit in place of 10,
@@ -631,3 +644,11 @@ its spec check took 3,718 s and its faults 1,301 s, for 89.6 minutes and
 506.7 CPU minutes in all, about 2.5 times the 200 CPU minutes and 3 times
 the 30 minutes that CI may use, so ci_budget stays on the pending list.
 Which benches grew was not measured one by one.
+
+72adc44 changes only documents after bb1aaaa: its spec check took 4,348 s
+and its faults 913 s. 4d1f732 loads up and dn in bench model's charge
+runs with two 2 fF capacitors, and its spec check took 4,104 s; the
+model bench's own cost was not measured apart. Apart from documents,
+92c2eb3 changes only how
+bench model reports a settle case that can't be fitted; its spec check
+took 3,753 s and its faults 971 s.

@@ -54,7 +54,7 @@ simulated from their extracted layouts and every other block from its
 schematic, S from the schematic alone (estimated wire loads and junction
 areas), M from the real-number model fitted to such block runs at the same
 corner, and E from an estimate. Figures come from the sign-off run of
-`.ci/run` on a clean clone of commit bb1aaaa on 2026-12-24. Bench loop
+`.ci/run` on a clean clone of commit 92c2eb3 on 2026-12-24. Bench loop
 runs at a 12.5 ps step cap at every corner (design failures section
 18.9). A row marked open stands on `signoff/pending` with its reason.
 
