@@ -649,6 +649,5 @@ Which benches grew was not measured one by one.
 and its faults 913 s. 4d1f732 loads up and dn in bench model's charge
 runs with two 2 fF capacitors, and its spec check took 4,104 s; the
 model bench's own cost was not measured apart. Apart from documents,
-92c2eb3 changes only how
-bench model reports a settle case that can't be fitted; its spec check
-took 3,753 s and its faults 971 s.
+92c2eb3 changes only how bench model reports a settle case that can't be
+fitted; its spec check took 3,753 s and its faults 971 s.
