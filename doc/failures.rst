@@ -3056,33 +3056,25 @@ Fix: bench gap runs 64 cycles and railed_pfd 325 ns; at ss they read
 20.7 The charge fit left out the wire load on up and dn
 -------------------------------------------------------
 
-Symptom: at ff, band 3, vctrl at 0.475 of vdd, bench model's charge deck
-gave 20.6 µA of charge a cycle per unit of skew where dll_core with vctrl
-forced at that level gave 27.5 µA, so the model read the loop gain about
-a quarter low (0.224 a cycle at ff, CI run of bb1aaaa).
+Symptom: bench model's charge deck gave 20.6 µA a unit of skew at ff, band
+3, where dll_core gave 27.5 µA, so g read 0.224 at ff (CI run of bb1aaaa).
 
-Cause: the deck drove cp_sb from pfd_dyn without the 2 fF wire estimates
-that dll_core carries on up and dn; with them the same deck gave 27.7 µA.
-The pump's charge per unit of skew depends strongly on the load of these
-two nets. gain_fit_check compares the fitted gain with the model's own
-settling, never with dll_core, so no bench showed it.
+Cause: the deck lacked dll_core's 2 fF wire estimates on up and dn (27.7 µA
+with them).
 
-Fix: the deck carries the two wire estimates. Bench model then reads
-charge ratios of 1.72 to 2.19 times the held current, g of 0.191 (tt),
-0.143 (ss) and 0.307 a cycle (ff) and bandwidths of 2.41 to 3.04, 1.81 to
-2.27 and 3.69 to 4.88 % of f_ref, inside the specification's f_ref/100 to
-f_ref/20, so the circuit is not changed; loop_gain_max and
-bandwidth_window_high stay pending. At ff the settle case's gain lies
-where the delayed loop rings, so gain_fit_check has no value there and
-the bench now gives its other figures rather than stopping (signoff sim of
-the working tree at each corner).
+Fix: the deck carries them; g reads 0.191, 0.143 and 0.307 at tt, ss and
+ff, inside f_ref/100 to f_ref/20 (CI run of 4d1f732).
 
-In the CI run of 4d1f732 the planted pump-reference fault was not caught:
-at ss the settle case at the highest gain (0.066) gave two cycles of decay
-where three are needed, which stopped bench model before bandwidth_low.
-A settle case that can't be fitted now also leaves only g_check_pct out,
-and under the fault bandwidth_low reads 0.83 % at ss (signoff sim of the
-patched copy). In the same run bench agree gave no value at tt and ss: its
-settle cycles follow the fitted gain, and with the higher gain the
-transistor loop is still closing on lock from its start level when the
-phase step comes (model_agreement stays pending).
+20.8 A settle case that can't be fitted stopped bench model
+-----------------------------------------------------------
+
+Symptom: the planted pump-reference fault was not caught, and bench agree
+gave no value at tt and ss (CI run of 4d1f732).
+
+Cause: under the fault the settle case's fit at ss found two cycles of
+decay, which stopped bench model before bandwidth_low; bench agree's settle
+cycles follow the now higher gain, so its transistor loop is still closing
+on lock at the phase step.
+
+Fix: a settle case that can't be fitted, or a ringing gain, leaves only
+g_check_pct out (CI run of 92c2eb3, fault caught); bench agree stays pending.

@@ -528,7 +528,7 @@ runs, with the CPU time that .ci/run prints.
      - 94.1 min
      - 534.9
      - SIGNOFF FAIL (the planted pump-reference fault not caught, design
-       failures section 20.7; no other simulation on the machine)
+       failures section 20.8; no other simulation on the machine)
    * - 92c2eb3, 2026-12-24
      - 86.3 min
      - 496.9
