@@ -17,7 +17,7 @@ DRAWN      := pfd_dyn cp_sb bias_rep
 LAYOUT_PY  ?= $(or $(PYTHON_EXE),python3)
 GDS        := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: jitter_plot twins driver_study spe_split line_split buffer_split tuning loop sim test unit signoff venv clean loop100 gap gap100 synth flow ramp crossings layout layout_png
+.PHONY: jitter_plot twins driver_study spe_split line_split buffer_split tuning loop sim test unit implants signoff venv clean loop100 gap gap100 synth flow ramp crossings layout layout_png
 
 # transistor loop at one corner, figures and lock transient
 # A missed row is reported, not fatal, so the plot is still drawn; a run
@@ -126,12 +126,17 @@ build/gds/%.gds: layout/%.py layout/kit.py
 layout_png: $(GDS)
 	for cell in $(DRAWN); do $(LAYOUT_PY) layout/plot.py build/gds/$$cell.gds doc/$${cell}_layout.png; done
 
+# nsdm and psdm enclose diffusion and tap by 0.125 um in every drawn block
+# (the kit's nsd.5a and psd.5a, which the sign-off's KLayout deck lacks)
+implants: $(GDS)
+	$(LAYOUT_PY) scripts/implant_enclosure.py $(GDS)
+
 # up and dn driver nodes of the drawn cp_sb within 10 % of each other
 twins: build/gds/cp_sb.gds
 	signoff extract signoff/cp_sb.toml cp_sb
 	$(PYTHON) scripts/node_caps.py build/extracted/cp_sb.spice
 
-test: unit twins signoff
+test: unit twins implants signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests

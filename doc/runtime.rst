@@ -410,6 +410,10 @@ shared the machine.
      - 57, with the planted layout fault, and 85 in a later run on two
        cores
 
+`make implants`, the own check of nsdm and psdm around diffusion and tap
+in the three drawn GDS, took 0.2 s (0.16 CPU s), and its unit tests 2.3 s
+(2.2 CPU s), measured with /usr/bin/time on this machine.
+
 The models configuration extracts pfd_dyn and bias_rep once for each run
 and simulates their extractions in every bench. Bench loop at tt took 548 CPU seconds with
 a drawn cp_sb and 627 on the schematic (signoff sim), so the

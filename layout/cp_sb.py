@@ -313,12 +313,16 @@ class Strip:
         found.append(x)
 
     def draw_rails(self, draw):
-        x0, x1 = self.x0 - 0.3, self.x1 + 0.3
+        # ends on the grid and drawn as they are, so the implants below
+        # enclose the tap by exactly 0.125 (a centred rail of odd width
+        # rounds an end outward)
+        x0 = math.floor((self.x0 - 0.3) / kit.GRID + 1e-6) * kit.GRID
+        x1 = math.ceil((self.x1 + 0.3) / kit.GRID - 1e-6) * kit.GRID
         for local, net in ((0.0, "vss"), (self.y_vdd, "vdd")):
             y = self.y(local)
-            draw.centred(kit.TAP, (x0 + x1) / 2, y, x1 - x0, TAP_H)
-            draw.centred(kit.LI, (x0 + x1) / 2, y, x1 - x0, TAP_H)
-            draw.centred(kit.MET1, (x0 + x1) / 2, y, x1 - x0, RAIL_H)
+            draw.rect(kit.TAP, x0, y - TAP_H / 2, x1, y + TAP_H / 2)
+            draw.rect(kit.LI, x0, y - TAP_H / 2, x1, y + TAP_H / 2)
+            draw.rect(kit.MET1, x0, y - RAIL_H / 2, x1, y + RAIL_H / 2)
             # contacts on a grid of the whole block, so shared rails agree
             first = math.ceil((x0 + 0.2) / 0.68)
             last = math.floor((x1 - 0.54) / 0.68)

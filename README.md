@@ -206,16 +206,19 @@ failures section 13.3.
 ## 3. Layout
 
 The phase detector, the charge pump and the replica bias are drawn by one
-short klayout.db script each (layout/), which places the devices in
-matched groups and wires them. `make layout` writes their GDS under
-build/gds, and each block has a sign-off configuration of its own
-(signoff/pfd_dyn.toml, signoff/cp_sb.toml and signoff/bias_rep.toml) that
-checks it in KLayout's and Magic's DRC decks, matches it in Netgen,
-extracts it (capacitance only) and runs its bench on the extraction, driven
-through a real source impedance and loaded by its next stage. The table
-below gives the figures of the CI run named in section 2, in which
-pfd_dyn and bias_rep end SIGNOFF PASS and cp_sb ends SIGNOFF OPEN on its
-pump offset.
+short klayout.db script each (layout/), which places the devices in matched
+groups and wires them. `make layout` writes their GDS under build/gds, and
+each block has a sign-off configuration of its own (signoff/pfd_dyn.toml,
+signoff/cp_sb.toml and signoff/bias_rep.toml) that checks it in KLayout's
+and Magic's DRC decks, matches it in Netgen, extracts it (capacitance only)
+and runs its bench on the extraction, driven through a real source
+impedance and loaded by its next stage. The kit's KLayout deck that the
+sign-off runs holds no rule on how far nsdm and psdm enclose diffusion and
+tap (nsd.5a and psd.5a, 0.125 µm), so `make implants`
+(scripts/implant_enclosure.py, run by `make test`) checks every drawn block
+for it. The table below gives the figures of the CI run named in section 2,
+in which pfd_dyn and bias_rep end SIGNOFF PASS and cp_sb ends SIGNOFF OPEN
+on its pump offset.
 
 | Block | Area | Wiring | DRC | LVS | Bench on the extraction | Limit | tt | ss | ff | State |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -334,7 +337,8 @@ the typical corner, prints its figures and writes the lock transient to
 
     make venv loop
 
-The tests run the measurement unit tests and the whole sign-off:
+The tests run the measurement unit tests, the drawn blocks' own checks
+(`make twins` and `make implants`) and the whole sign-off:
 
     make venv test
 
