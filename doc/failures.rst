@@ -2568,6 +2568,19 @@ follower.
 Fix: not yet. The next step is W 0.5 switches, checked for conduction at
 both clamps at ss, run at every corner, band and preset, then drawn.
 
+16.12 The tap rails ended short of their implant margin
+-------------------------------------------------------
+
+Symptom: nsdm and psdm enclosed two tap rail ends each by 0.12 um against
+the kit's 0.125 (nsd.5a, psd.5a), on the GDS of fad2b74; the sign-off's
+KLayout deck has no such rule, so its DRC passed.
+
+Cause: the rails were drawn centred, and a strip of odd width on the grid
+rounded one rail end 5 nm outward.
+
+Fix: the rail ends are snapped to the grid and drawn as they are; `make
+implants` finds no miss in any drawn block (commit 48d0e5e).
+
 
 17. Stock flow, random jitter and the railed loop
 =================================================
