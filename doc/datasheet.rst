@@ -1583,9 +1583,9 @@ Review cases open:
 * Errors under about 30 ps close slowly, because the pump's charge is not
   proportional to skew for pulses under about 100 ps.
 * The loop of bench ripple is still settling from its operating point.
-* CI took 86.3 minutes and 496.9 CPU minutes on the clean clone of
-  92c2eb3, against its aim of about 30 minutes and at most 200 (spec
-  check 3,753 s, faults 971 s).
+* CI took 97.3 minutes and 555.1 CPU minutes on the clean clone of
+  b427502, against its aim of about 30 minutes and at most 200 (spec
+  check 4,343 s, faults 1,105 s).
 
 Corner crossings not mended:
 

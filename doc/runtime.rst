@@ -537,6 +537,10 @@ runs, with the CPU time that .ci/run prints.
      - 86.3 min
      - 496.9
      - SIGNOFF OPEN (no other simulation on the machine)
+   * - b427502, 2026-12-26
+     - 97.3 min
+     - 555.1
+     - SIGNOFF OPEN (no other simulation on the machine)
 
 The run on 28519f1 shared the machine with other simulations at the
 lowest priority. It gave bench bands a 30-minute limit in place of 10,
@@ -655,3 +659,12 @@ runs with two 2 fF capacitors, and its spec check took 4,104 s; the
 model bench's own cost was not measured apart. Apart from documents,
 92c2eb3 changes only how bench model reports a settle case that can't be
 fitted; its spec check took 3,753 s and its faults 971 s.
+
+b427502 moves the ends of cp_sb's tap rails by up to 5 nm and adds `make
+implants` to `make test` (0.2 s). Its spec check took 4,343 s and its
+faults 1,105 s. The spec figures it printed that the README's table shows
+(read here: bands, model, loop, spe, line, ripple, rj, power and flow
+rows) equal those of the run on 92c2eb3, and cp_sb's pump_offset and
+wiring (507.7 fF) are unchanged. Where its 11 minutes more than the run
+on 92c2eb3 went was not traced; the run on 72adc44, which changed only
+documents, took 94.3 minutes.
