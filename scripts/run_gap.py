@@ -15,8 +15,12 @@ from loop_figures import MeasureError
 # At 40 cycles the loop at ss and 200 MHz, whose gain fell by about a
 # third with the bandwidth mend, was still creeping back by 0.2 ps a
 # cycle from an overshoot of -12.5 ps, and the fit of its last 20 cycles
-# found no decay (CI run of 0f5de9a), so the run takes 64.
+# found no decay (CI run of 0f5de9a), so the run takes 64. That creep
+# comes from the floating channels of switched-off band capacitors, and
+# band 3 switches both on: there the settled error after 32 cycles read
+# within 0.01 ps of the one after 64 at tt and ff (CI run of efba4b1).
 CYCLES = 64
+CYCLES_ALL_LOADS_ON = 32
 FIT_CYCLES = 20
 RELEASE_CYCLES = 4.5
 QUIET = 10e-9
@@ -26,10 +30,14 @@ QUIET = 10e-9
 # Loop started at the lock point
 # ------------------------------------------------------------------
 
+def cycles(band):
+    return CYCLES_ALL_LOADS_ON if band == 3 else CYCLES
+
+
 def deck(root, header, netlist, vdd, period, band, vctrl, cap):
     body = open(os.path.join(root, "benches", "gap.sp")).read().replace("$ROOT", root)
     title, _, rest = body.partition("\n")
-    stop = QUIET + (CYCLES + 1.5) * period
+    stop = QUIET + (cycles(band) + 1.5) * period
     return "\n".join([
         title,
         f".include {header}",

@@ -24,10 +24,14 @@ from loop_figures import MeasureError
 # thirds of these. The loop's gain has since fallen by about a third, and
 # the long start at ss then held 134.3 ps after 42 cycles, so each count
 # grew by half, except the short start at ss, which held 10.2 ps at 64.
+# Those counts left the long start at tt and both starts at ff settled
+# well before their ends: cut to the counts below, the same runs read a
+# hold error within 0.5 ps and a cycle jump under 0.06 ps (CI run of
+# efba4b1), so they end there.
 STARTS = {
-    ("tt_1v80_27c", 200):  {"short": (0, "fast", 57), "long": (1, "slow", 96)},
+    ("tt_1v80_27c", 200):  {"short": (0, "fast", 57), "long": (1, "slow", 70)},
     ("ss_1v71_125c", 200): {"short": (0, "fast", 64), "long": (0, "slow", 63)},
-    ("ff_1v89_m40c", 200): {"short": (1, "fast", 65), "long": (2, "slow", 78)},
+    ("ff_1v89_m40c", 200): {"short": (1, "fast", 45), "long": (2, "slow", 58)},
     ("tt_1v80_27c", 100):  {"short": (3, "fast", 72)},
 }
 HOLD_CYCLES = 6

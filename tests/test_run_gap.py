@@ -21,3 +21,12 @@ def test_deck_carries_cap_start_and_stop():
     assert stop == pytest.approx(run_gap.QUIET + (run_gap.CYCLES + 1.5) * PERIOD)
     assert f"tran 1.25e-11 {stop:.6e} 0 1.25e-11" in text
     assert "$ROOT" not in text
+
+
+def test_band_3_runs_the_shorter_count():
+    root = os.path.join(os.path.dirname(__file__), "..")
+    _, short = run_gap.deck(root, "h.spice", "c.spice", 1.8, PERIOD, 3, 0.8, 12.5e-12)
+    _, long = run_gap.deck(root, "h.spice", "c.spice", 1.8, PERIOD, 1, 0.8, 12.5e-12)
+    assert short == pytest.approx(run_gap.QUIET + (run_gap.CYCLES_ALL_LOADS_ON + 1.5) * PERIOD)
+    assert long == pytest.approx(run_gap.QUIET + (run_gap.CYCLES + 1.5) * PERIOD)
+    assert run_gap.CYCLES_ALL_LOADS_ON < run_gap.CYCLES
