@@ -49,7 +49,12 @@ SETTLE = 8e-9
 RAMP = 0.5e-9
 QUIET = 2e-9
 STEP = 50e-12
-PROCESSES = 2
+# The four line fits and the eight charge runs, which need only the pump
+# fit, run together and each take about a minute alone. A planted fault
+# reruns this bench at two corners at a time, so the bench's own wall
+# time sets the fault check's, and six ngspice processes run at once.
+PROCESSES = 6
+POLL = 5.0
 
 
 # ------------------------------------------------------------------
@@ -78,8 +83,17 @@ def run_all(jobs, processes=PROCESSES):
             running.append((subprocess.Popen(["ngspice", "-b", name], cwd=folder, stdout=log,
                                              stderr=subprocess.STDOUT), log, folder))
         process, log, folder = running.pop(0)
-        code = process.wait()
+        code = finish(process, os.path.join(folder, "run.log"))
         log.close()
+        if code is None:
+            # a failed run fails the bench, so the others stop with it
+            for other, other_log, _ in running:
+                other.kill()
+                other.wait()
+                other_log.close()
+            running = []
+            waiting = []
+            code = -1
         try:
             ngspice_log.check_log(os.path.join(folder, "run.log"))
             if code:
@@ -88,6 +102,24 @@ def run_all(jobs, processes=PROCESSES):
             problems.append(f"{os.path.basename(folder)}: {error}")
     if problems:
         raise MeasureError("; ".join(problems))
+
+
+def finish(process, log_path, poll=POLL):
+    """The exit code of process, or None once its log shows a failed run.
+
+    A fallback to a transient operating point shows at the start of a
+    run that then goes on for up to half an hour before check_log would
+    refuse it, so the log is read while the run goes on.
+    """
+    while True:
+        try:
+            return process.wait(timeout=poll)
+        except subprocess.TimeoutExpired:
+            with open(log_path, errors="replace") as handle:
+                if ngspice_log.trouble(handle.read()):
+                    process.kill()
+                    process.wait()
+                    return None
 
 
 def write(folder, name, text):
@@ -174,8 +206,9 @@ def run_fits(root, folder, vdd, bands=tuple(range(model_fits.BANDS))):
     """Block runs at the corner, returning the model's parameters, with
     line and charge fits of the given bands alone."""
     fits = block_fits(root, folder, vdd)
-    add_lines(root, folder, fits, bands)
-    add_charges(root, folder, fits, bands)
+    charge_jobs, read_charges = charge_runs(root, folder, fits, bands)
+    add_lines(root, folder, fits, bands, charge_jobs)
+    read_charges()
     return fits
 
 
@@ -237,10 +270,10 @@ def block_fits(root, folder, vdd):
     }
 
 
-def add_lines(root, folder, fits, bands):
+def add_lines(root, folder, fits, bands, extra=()):
     """Line fits of those bands that fits does not hold yet, one run a
     band, with a second try at longer plateaus. Band 0 also gives the
-    reference delay."""
+    reference delay. The extra jobs run beside the first try."""
     vdd = fits["vdd"]
     levels = line_levels(fits["preset_fast"], fits["preset_slow"], vdd)
     lines = fits["line"]
@@ -257,7 +290,8 @@ def add_lines(root, folder, fits, bands):
                              {"period": BAND_PERIODS[band], "band0_on": band & 1, "band1_on": band >> 1},
                              {"$PLATEAUS": pwl, "$STEP": f"{STEP:.3g}", "$STOP": f"{stop:.6g}"}))
             jobs[band] = (job, timed)
-        run_all([job for job, _ in jobs.values()])
+        run_all([job for job, _ in jobs.values()] + list(extra))
+        extra = ()
         short = []
         for band, ((job_folder, _), timed) in jobs.items():
             ngspice_log.check_table(os.path.join(job_folder, "line.txt"), timed[-1][1])
@@ -300,6 +334,14 @@ def add_charges(root, folder, fits, bands):
     """The detector's and pump's charge per unit of skew at held levels
     of each band, one run a level: fits["charge_q"][band] holds (vctrl, A)
     rows and fits["charge"][band] the same over the held pump current."""
+    jobs, read = charge_runs(root, folder, fits, bands)
+    run_all(jobs)
+    return read()
+
+
+def charge_runs(root, folder, fits, bands):
+    """The charge fit's jobs, and the function that reads them into fits
+    once they have run."""
     vdd = fits["vdd"]
     levels = charge_levels(fits["preset_fast"], fits["preset_slow"])
     waves, windows, stop = model_fits.charge_pattern(vdd, CHARGE_PERIOD, CHARGE_EDGE)
@@ -311,16 +353,19 @@ def add_charges(root, folder, fits, bands):
                 deck(root, "model_charge.sp", {"band0_on": band & 1, "band1_on": band >> 1, "level": f"{level:.5f}"},
                      {"$CKREF": waves["ckref"], "$CKFB": waves["ckfb"],
                       "$STEP": f"{CHARGE_STEP:.3g}", "$STOP": f"{stop:.6e}"}))
-    run_all(list(jobs.values()))
-    for band in bands:
-        charges = []
-        for number, level in enumerate(levels):
-            table = os.path.join(jobs[band, number][0], "charge.txt")
-            ngspice_log.check_table(table, stop)
-            charges.append((level, model_fits.charge_gain(table, windows, vdd)))
-        fits.setdefault("charge_q", {})[band] = charges
-        fits.setdefault("charge", {})[band] = model_fits.charge_ratios(charges, fits["pump"][band])
-    return fits
+
+    def read():
+        for band in bands:
+            charges = []
+            for number, level in enumerate(levels):
+                table = os.path.join(jobs[band, number][0], "charge.txt")
+                ngspice_log.check_table(table, stop)
+                charges.append((level, model_fits.charge_gain(table, windows, vdd)))
+            fits.setdefault("charge_q", {})[band] = charges
+            fits.setdefault("charge", {})[band] = model_fits.charge_ratios(charges, fits["pump"][band])
+        return fits
+
+    return list(jobs.values()), read
 
 
 def print_fits(fits):

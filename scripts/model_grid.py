@@ -26,7 +26,7 @@ SOURCES = [
 
 NOT_LOCKED = 100000     # lock cycles printed for a run that never locked
 CONTROL_AUTO = 0x11     # enable, auto-relock
-PROCESSES = 2
+PROCESSES = 4
 
 
 def control_override(band):

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import os
+import subprocess
 import sys
 
 import pytest
@@ -106,12 +107,12 @@ def read(path):
 def test_added_band_reuses_the_block_fits(fake_runs, tmp_path):
     runs, _, _ = fake_runs
     fits = model_bench.run_fits(ROOT, str(tmp_path), 1.8, bands=(0, 1))
-    assert runs == [["fit_pump", "fit_pfd"], ["fit_line_b0", "fit_line_b1"], ["fit_charge_b0_l0", "fit_charge_b0_l1",
+    assert runs == [["fit_pump", "fit_pfd"], ["fit_line_b0", "fit_line_b1", "fit_charge_b0_l0", "fit_charge_b0_l1",
                     "fit_charge_b1_l0", "fit_charge_b1_l1"]]
     assert fits["charge"][1][0][1] == pytest.approx(2.0)
     band0 = list(fits["line"][0])
     model_bench.add_lines(ROOT, str(tmp_path), fits, (2,))
-    assert runs[3:] == [["fit_line_b2"]]
+    assert runs[2:] == [["fit_line_b2"]]
     assert sorted(fits["line"]) == [0, 1, 2]
     assert fits["line"][0] == band0
     assert fits["line"][2][0][1] == pytest.approx(9e-9)
@@ -144,7 +145,7 @@ def test_short_plateau_runs_that_band_again_alone(fake_runs, tmp_path):
     first = read(tmp_path / "fit_line_b1" / "line.sp")
     short.add(2)
     model_bench.add_lines(ROOT, str(tmp_path), fits, (2,))
-    assert runs[3:] == [["fit_line_b2"], ["fit_line_b2"]]
+    assert runs[2:] == [["fit_line_b2"], ["fit_line_b2"]]
     assert sorted(fits["line"]) == [0, 1, 2]
     assert read(tmp_path / "fit_line_b1" / "line.sp") == first
 
@@ -182,7 +183,7 @@ class Finished:
         with open(os.path.join(CASES, "ngspice_abort.log")) as handle:
             stdout.write(handle.read() if os.path.basename(cwd) == "abort" else "No. of Data Rows : 10\n")
 
-    def wait(self):
+    def wait(self, timeout=None):
         return 0
 
 
@@ -209,3 +210,37 @@ def test_truncated_pump_table_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(model_bench, "run_all", run_all)
     with pytest.raises(MeasureError, match="before its stop time"):
         model_bench.block_fits(ROOT, str(tmp_path), 1.8)
+
+
+class Running:
+    """A run that writes a fallback line and goes on until it is killed."""
+
+    def __init__(self, argv, cwd, stdout, stderr, text=None):
+        stdout.write("Warning: source stepping failed\nNote: Transient op started\n")
+        stdout.flush()
+        self.killed = False
+
+    def wait(self, timeout=None):
+        if self.killed:
+            return -9
+        raise subprocess.TimeoutExpired("ngspice", timeout)
+
+    def kill(self):
+        self.killed = True
+
+
+def test_fallback_stops_the_run_early(monkeypatch, tmp_path):
+    monkeypatch.setattr(model_bench.subprocess, "Popen", Running)
+    (tmp_path / "loop").mkdir()
+    with pytest.raises(MeasureError, match="transient operating point"):
+        model_bench.run_all([(str(tmp_path / "loop"), "run.sp")])
+
+
+def test_short_plateau_retries_the_line_without_the_charges(fake_runs, tmp_path):
+    runs, short, _ = fake_runs
+    short.add(1)
+    fits = model_bench.run_fits(ROOT, str(tmp_path), 1.8, bands=(0, 1))
+    assert runs[1] == ["fit_line_b0", "fit_line_b1", "fit_charge_b0_l0", "fit_charge_b0_l1",
+                       "fit_charge_b1_l0", "fit_charge_b1_l1"]
+    assert runs[2:] == [["fit_line_b1"]]
+    assert sorted(fits["line"]) == [0, 1] and sorted(fits["charge"]) == [0, 1]
