@@ -141,10 +141,13 @@ test: unit twins implants signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# the drawn blocks alone first (short), then the IP
+# the drawn blocks' configurations and the IP's side by side, each
+# printed whole once it ends
 signoff: layout
-	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
-	signoff run $(CONFIG)
+	$(MAKE) --no-print-directory -j 4 -O $(DRAWN:%=signoff-%) signoff-araneus
+
+signoff-%:
+	signoff run signoff/$*.toml
 
 venv:
 	python3 -m venv build/venv
