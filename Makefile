@@ -141,10 +141,12 @@ test: unit twins implants signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# the drawn blocks' configurations and the IP's side by side, each
-# printed whole once it ends
+# The drawn blocks' configurations side by side, each printed whole once
+# it ends, then the IP's. Beside the IP's their benches ran six times as
+# long, which a slower machine would take past their time-outs.
 signoff: layout
-	$(MAKE) --no-print-directory -j 4 -O $(DRAWN:%=signoff-%) signoff-araneus
+	$(MAKE) --no-print-directory -j 3 -O $(DRAWN:%=signoff-%)
+	signoff run $(CONFIG)
 
 signoff-%:
 	signoff run signoff/$*.toml

@@ -52,8 +52,10 @@ STEP = 50e-12
 # The four line fits and the eight charge runs, which need only the pump
 # fit, run together and each take about a minute alone. A planted fault
 # reruns this bench at two corners at a time, so the bench's own wall
-# time sets the fault check's, and six ngspice processes run at once.
-PROCESSES = 6
+# time sets the fault check's. Six processes at once, three benches of
+# them beside the others at the spec check's start, slowed every run
+# there about fourfold, so four run at once.
+PROCESSES = 4
 POLL = 5.0
 
 
