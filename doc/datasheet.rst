@@ -681,7 +681,8 @@ search's band rule takes, finds the skew of zero net pump charge in one
 coarse and one to four fine runs, and adds a bound of the gap from vctrl
 ripple. Bench gap starts the loop near lock without mismatch at 100 and
 200 MHz and gives its settled error less the front end's zero-charge skew
-(rows fe_gap, 5 ps, and fe_gap_200, 2 ps). The tap step is the worst of
+(rows fe_gap, 5 ps, and fe_gap_200, 2 ps). CI makes its runs inside bench
+loop, whose figures the two rows read. The tap step is the worst of
 the 16 delivered steps at 200 MHz, the wrap through ph[0] included, as a
 share of T/16 = 312.5 ps (bench line). Bench line adds a 2 ps bound of
 the loop's gap to the wrap step with the worse sign. The table below
@@ -707,7 +708,7 @@ gives spe and line as the range over 8 seeds and the gap at 100 and
      - 1.1 to 44.0 ps
      - extracted layout
      - missed
-   * - Loop's gap to the front end, 100 and 200 MHz (gap.fe_gap_ps)
+   * - Loop's gap to the front end, 100 and 200 MHz (loop.fe_gap_ps)
      - ≤ 5 ps
      - 0.62, 0.85 ps
      - 0.96, 1.17 ps
@@ -1583,9 +1584,11 @@ Review cases open:
 * Errors under about 30 ps close slowly, because the pump's charge is not
   proportional to skew for pulses under about 100 ps.
 * The loop of bench ripple is still settling from its operating point.
-* CI took 97.3 minutes and 555.1 CPU minutes on the clean clone of
-  b427502, against its aim of about 30 minutes and at most 200 (spec
-  check 4,343 s, faults 1,105 s).
+* CI took 100.0 minutes and 565.1 CPU minutes on the clean clone of
+  efba4b1, against its aim of about 30 minutes and at most 200 (spec
+  check 4,366 s, faults 1,219 s), and passed its two hours on the
+  submitting machine. The cuts that followed are in design failures
+  section 6.7.
 
 Corner crossings not mended:
 

@@ -417,8 +417,8 @@ pending list with its reason.
        plus the loop's gap from a run started near lock at the same
        frequency (bench gap), summed by the goal
        static_error_with_gap_ps.
-     - Bench gap at 100 and 200 MHz at every corner (rows fe_gap 5 ps and
-       fe_gap_200 2 ps), and a unit test in which the two offsets add
+     - Bench gap's runs at 100 and 200 MHz at every corner, made inside
+       bench loop (rows fe_gap 5 ps and fe_gap_200 2 ps), and a unit test in which the two offsets add
        with both signs.
    * - R21
      - Without mismatch the front end read 10.9 ps (tt) and 13.8 ps (ss):

@@ -523,21 +523,26 @@ faults check's. Bench agree at ff ran its transistor loop to its end
 after the operating point had fallen back, which refuses the run. The
 drawn blocks' configurations ran one after another before the IP's.
 
-Fix: bench gap's rows lead the project's own and its limit is 45 minutes,
-its band 3 runs stop after 32 cycles, and bench loop's counts at tt (long
-start) and ff end where the earlier tables show their last 20 cycles
-settled (hold errors within 0.5 ps, cycle jumps under 0.06 ps). Bench
-model runs the line and charge fits together, four at a time, and every
-run of benches model and agree stops once its log shows a failed run.
-The drawn blocks' configurations run side by side before the IP's. Run
-beside the IP's, with bench model's fits six at a time, they took 25
-minutes against 4 and slowed the IP's first benches by about 40 %, because
-about 30 ngspice processes shared the 8 cores. Bench model at tt
-then printed every figure equal to the CI run of efba4b1 in 379 s of wall
-time, bench agree at ff gave up after 601 s against 1,433 s, and bench gap at
-tt and 100 MHz read fe_gap 0.612 ps after 32 cycles against 0.624 ps after
-64 (signoff sim, three benches on the machine). CI still uses over the
-200 CPU minutes of design review R28, so ci_budget stays open.
+Fix: bench loop now makes bench gap's runs at 100 and 200 MHz beside its
+two starts, three loop runs at a time with the 100 MHz run holding its
+slot from its front end on, so that they start with the lock rows' bench
+early in the spec check. With its rows ahead of the project's other rows
+alone, bench gap still started 2,781 s into the spec check of the CI run
+of a758fb9, because every bench of the specification's rows came first. The band 3 gap runs stop after
+32 cycles, and bench loop's counts at tt (long start) and ff end where the
+earlier tables show their last 20 cycles settled (hold errors within
+0.5 ps, cycle jumps under 0.06 ps). Bench model runs the line and charge
+fits together, four at a time, and every run of benches model and agree
+stops once its log shows a failed run. The drawn blocks' configurations
+run side by side before the IP's. Run beside the IP's, with bench model's
+fits six at a time, they took 25 minutes against 4 and slowed the IP's
+first benches by about 40 %, because about 30 ngspice processes shared the
+8 cores. Bench model at tt printed every figure equal to the CI run of
+efba4b1 in 379 s of wall time, bench agree at ff gave up after 601 s
+against 1,433 s, and bench gap at tt and 100 MHz read fe_gap 0.612 ps
+after 32 cycles against 0.624 ps after 64 (signoff sim, three benches on
+the machine). CI still uses over the 200 CPU minutes of design review
+R28, so ci_budget stays open.
 
 7. Control logic
 ==

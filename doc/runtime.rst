@@ -47,9 +47,12 @@ and, where the row names two frequencies, for each of them.
      - What it runs
      - CPU seconds a corner
    * - loop
-     - front end, then two starts with six held edges and 57 to 96 cycles
-     - 627 (tt), 529 (ss) with the counts of 38 to 64 cycles, before the
-       loop's gain fell by a third and the counts grew by half
+     - two starts with six held edges and 45 to 70 cycles, and at every
+       corner bench gap's runs at 100 and 200 MHz, three loop runs at a
+       time
+     - 627 (tt), 529 (ss) with the front end and the counts of 38 to 64
+       cycles, before the loop's gain fell by a third and the counts grew
+       by half
    * - bands
      - fast ends at 200 MHz (160 ns), slow ends at 100 MHz (320 ns), the
        reference stopped before each band change, seven traces saved
@@ -58,9 +61,9 @@ and, where the row names two frequencies, for each of them.
        (extracted pump and bias). CI runs it at the three corners and at ff
        at 125 °C. Before the stops, with 120 and 160 ns, 186 (tt)
    * - model
-     - line fits in four runs, pump, clamp, PFD and C_loop fits, eight
-       charge runs (two held levels a band, 45 ns each at a 5 ps step),
-       then the model over 184 grid runs in Icarus
+     - pump, clamp, PFD and C_loop fits, then line fits in four runs and
+       eight charge runs (two held levels a band, 45 ns each at a 5 ps
+       step) four at a time, then the model over 184 grid runs in Icarus
      - 476 (tt) with the line fits saving four traces, against 595 and 601
        (tt, two runs), 478 (ss) and 747 (ff) with every node saved, and
        984 (tt) and 846 (ss) when every line fit ran twice (design failures
@@ -72,7 +75,9 @@ and, where the row names two frequencies, for each of them.
        runs of the chosen band, then one
        transistor loop run at a 12.5 ps step cap with a phase step and a
        2 % period step that ends after its last compared edge, and the
-       same steps on the model
+       same steps on the model. A run whose log shows a failure, such as
+       the loop run's fallback to a transient operating point at ff, is
+       stopped at once
      - 1,104 (tt) at the 12.5 ps step cap, against 585 (tt) at 50 ps
        with the fits and the loop run saving only their traces, and 814
        (tt), 870 (ss) and 1,511 (ff, with a second pass of the pump, PFD
@@ -164,7 +169,8 @@ and, where the row names two frequencies, for each of them.
        one at a time on a shared machine
    * - gap
      - spe's front end without mismatch, then the loop started at its lock
-       point for 64 cycles at a 12.5 ps step cap, at 100 and 200 MHz
+       point for 64 cycles (32 in band 3) at a 12.5 ps step cap, at 100
+       and 200 MHz; CI makes these runs inside bench loop
      - 788 (tt), 714 (ss), 754 (ff) for both frequencies at 40 cycles,
        of which the 100 MHz runs take 444 to 478
    * - spe, charge search
@@ -300,8 +306,8 @@ their results.
        2983 ps, g 0.158 a cycle, hold error 9.5 ps, lock held (schematic)
      - 428
    * - make gap, gap100
-     - bench gap at one corner and frequency, which CI now runs at every
-       corner (section 2); before it joined CI, the same run at a 10 ps
+     - bench gap at one corner and frequency, whose runs CI makes at every
+       corner inside bench loop (section 2); before it joined CI, the same run at a 10 ps
        step took 600 (200 MHz) and 1,380 (100 MHz)
      - 310 to 478
    * - make ramp
@@ -541,6 +547,16 @@ runs, with the CPU time that .ci/run prints.
      - 97.3 min
      - 555.1
      - SIGNOFF OPEN (no other simulation on the machine)
+   * - efba4b1, 2026-12-26
+     - 100.0 min
+     - 565.1
+     - SIGNOFF OPEN (no other simulation on the machine); past CI's two
+       hours on the submitting machine (design failures section 6.7)
+   * - a758fb9, 2026-12-26
+     - stopped
+     - not measured
+     - spec check SIGNOFF OPEN as before in 4,634 s; stopped in its faults
+       stage (a single-corner loop bench shared its last 20 minutes)
 
 The run on 28519f1 shared the machine with other simulations at the
 lowest priority. It gave bench bands a 30-minute limit in place of 10,
@@ -668,3 +684,23 @@ rows) equal those of the run on 92c2eb3, and cp_sb's pump_offset and
 wiring (507.7 fF) are unchanged. Where its 11 minutes more than the run
 on 92c2eb3 went was not traced; the run on 72adc44, which changed only
 documents, took 94.3 minutes.
+
+The run on efba4b1 changed documents only. On the submitting machine it
+passed CI's two hours, with a spec check of 5,299 s and bench gap at ff
+and 100 MHz past its 30-minute limit, so the cuts of design failures
+section 6.7 followed: bench gap's runs inside bench loop, 32 cycles for
+its band 3 runs, shorter loop starts at tt and ff, bench model's fits four
+at a time, early stops on a failed run in benches model and agree, and
+the drawn blocks' configurations side by side. The run on a758fb9, which
+has all of them but the first, took 4,634 s for its spec check on a
+machine whose single benches ran 25 to 40 % slower than in the run on
+efba4b1 (bench line 103 to 137 s a seed against 73 to 102, bench rj 76 to
+96 s against 61 to 63), so the two spec checks can't be compared. Its
+bench model took 880 to 1,055 s against 866 to 1,004, bench agree at ff
+1,031 s against 1,433, and its band 3 gap runs stopped after 32 cycles,
+but bench gap again started only after every bench of the
+specification's rows, about 2,800 s in. Each ngspice process of the loop
+holds about 1 GB, so bench loop runs three loop runs at a time, about
+3 GB a corner. That run peaked at 14.3 GB of the machine's 24 with
+bench gap still apart.
+

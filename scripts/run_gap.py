@@ -66,6 +66,36 @@ def deck(root, header, netlist, vdd, period, band, vctrl, cap):
     ]), stop
 
 
+def measure(root, folder, corner, vdd, period, header, netlist, slots=None):
+    """Front end without mismatch at its own lock point, then the loop
+    released there; slots, where given, bounds the loop runs at once."""
+    # the front end's own search takes the band by the calibration rule
+    near = front_end.zero_charge(root, os.path.join(folder, "front"), header, netlist, vdd, period, probe=False)
+    text, stop = deck(root, header, netlist, vdd, period, near["band"], near["vctrl"], run_loop.STEP_CAPS[corner])
+    fallback = run_loop.run_deck(folder, "gap", text, "gap.txt", stop, slots=slots)
+    columns, time_name = loop_figures.read_table(os.path.join(folder, "gap.txt"))
+    errors = loop_figures.cycle_errors(columns[time_name], loop_figures.signal(columns, "ck0"),
+                                       loop_figures.signal(columns, "ck16"), vdd / 2)
+    final, gain = spe_figures.settled(errors, FIT_CYCLES)
+    return {"near": near, "fallback": fallback, "errors": errors, "final": final, "gain": gain,
+            "fe_gap": abs(final - near["zero_skew_buffered"])}
+
+
+def figure_lines(result, corner, prefix=""):
+    near = result["near"]
+    lines = [f"band = {near['band']}",
+             f"lock_vctrl_v = {near['vctrl']:.4g}",
+             f"step_cap_ps = {run_loop.STEP_CAPS[corner] * 1e12:g}",
+             f"seed_fallbacks = {result['fallback']}",
+             f"zero_skew_ps = {near['zero_skew'] * 1e12:.4g}",
+             f"zero_skew_buffered_ps = {near['zero_skew_buffered'] * 1e12:.4g}"]
+    lines += [f"error_{index:02d}_ps = {error * 1e12:.4g}" for index, error in enumerate(result["errors"])]
+    lines += [f"loop_gain = {result['gain']:.4g}",
+              f"settled_error_ps = {result['final'] * 1e12:.4g}",
+              f"fe_gap_ps = {result['fe_gap'] * 1e12:.4g}"]
+    return [prefix + line for line in lines]
+
+
 def main():
     root = os.getcwd()
     folder = os.environ["SIGNOFF_DIR"]
@@ -77,29 +107,11 @@ def main():
         print(f"run_gap: no step cap for corner {corner}", file=sys.stderr)
         return 2
     try:
-        # the front end's own search takes the band by the calibration rule
-        near = front_end.zero_charge(root, os.path.join(folder, "front"), header, netlist, vdd, period,
-                                     probe=False)
-        text, stop = deck(root, header, netlist, vdd, period, near["band"], near["vctrl"], run_loop.STEP_CAPS[corner])
-        fallback = run_loop.run_deck(folder, "gap", text, "gap.txt", stop)
-        columns, time_name = loop_figures.read_table(os.path.join(folder, "gap.txt"))
-        errors = loop_figures.cycle_errors(columns[time_name], loop_figures.signal(columns, "ck0"),
-                                           loop_figures.signal(columns, "ck16"), vdd / 2)
-        final, gain = spe_figures.settled(errors, FIT_CYCLES)
+        result = measure(root, folder, corner, vdd, period, header, netlist)
     except MeasureError as error:
         print(f"run_gap: {error}", file=sys.stderr)
         return 1
-    print(f"band = {near['band']}")
-    print(f"lock_vctrl_v = {near['vctrl']:.4g}")
-    print(f"step_cap_ps = {run_loop.STEP_CAPS[corner] * 1e12:g}")
-    print(f"seed_fallbacks = {fallback}")
-    print(f"zero_skew_ps = {near['zero_skew'] * 1e12:.4g}")
-    print(f"zero_skew_buffered_ps = {near['zero_skew_buffered'] * 1e12:.4g}")
-    for index, error in enumerate(errors):
-        print(f"error_{index:02d}_ps = {error * 1e12:.4g}")
-    print(f"loop_gain = {gain:.4g}")
-    print(f"settled_error_ps = {final * 1e12:.4g}")
-    print(f"fe_gap_ps = {abs(final - near['zero_skew_buffered']) * 1e12:.4g}")
+    print("\n".join(figure_lines(result, corner)))
     return 0
 
 

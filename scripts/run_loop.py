@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------
-# run_loop.py   two preset starts of the transistor loop
+# run_loop.py   preset starts and near-lock runs of the loop
 # ------------------------------------------------------------------
-"""Runs the line-short and line-long starts of benches/loop.sp side by side,
+"""Runs the line-short and line-long starts of benches/loop.sp and, at
+200 MHz, the near-lock runs of bench gap at 100 and 200 MHz side by side,
 one folder each, then prints the loop figures."""
 
 import os
@@ -13,6 +14,7 @@ import threading
 
 import loop_figures
 import ngspice_log
+import run_gap
 from loop_figures import MeasureError
 
 # Starts at each corner and reference frequency, as (band, preset,
@@ -49,6 +51,14 @@ STEP_CAPS = {
 
 SEED_NODES = 100
 FALLBACK = "transient operating point"
+
+# The near-lock runs of the loop's gap against the front end run in this
+# bench beside the two starts, because signoff starts benches in the order
+# of their first rows and a bench of its own would start only after every
+# bench of the specification's rows (design failures section 6.7). Three
+# loop runs at a time keep a corner near 3 GB.
+GAP_MHZ = (100, 200)
+HEAVY_RUNS = 3
 
 
 # ------------------------------------------------------------------
@@ -158,7 +168,7 @@ def ngspice(work, name):
                                env=dict(os.environ, ROOT=os.getcwd()))
 
 
-def run_deck(work, name, text, table, stop, seed=True):
+def run_deck(work, name, text, table, stop, seed=True, slots=None):
     """One deck, checked by its log and its table's stop time.
 
     With seed, a first run of the same circuit finds the operating point
@@ -166,8 +176,11 @@ def run_deck(work, name, text, table, stop, seed=True):
     converges directly. At ff the extracted pump fails gmin and source
     stepping, and ngspice would otherwise fall back to a transient
     operating point, which check_log refuses. Returns the seed's fallback
-    flag (0 without seed).
+    flag (0 without seed). slots, where given, is held for both runs.
     """
+    if slots is not None:
+        with slots:
+            return run_deck(work, name, text, table, stop, seed)
     os.makedirs(work, exist_ok=True)
     fallback = 0
     if seed:
@@ -202,23 +215,43 @@ def main():
         return 2
 
     results = {}
+    gaps = {}
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    slots = threading.BoundedSemaphore(HEAVY_RUNS)
 
     def start(name, band, preset, cycles):
-        text, stop = deck(root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                          band, preset, mhz, cycles, STEP_CAPS[corner])
+        text, stop = deck(root, header, netlist, band, preset, mhz, cycles, STEP_CAPS[corner])
         try:
-            results[name] = run_deck(os.path.join(folder, name), "loop", text, "loop.txt", stop)
+            results[name] = run_deck(os.path.join(folder, name), "loop", text, "loop.txt", stop, slots=slots)
         except MeasureError as error:
             results[name] = error
 
+    def gap(gap_mhz):
+        work = os.path.join(folder, f"gap_{gap_mhz}")
+        try:
+            if gap_mhz == GAP_MHZ[0]:
+                # the longest run holds its slot from its front end on,
+                # so that no other loop run takes it first
+                with slots:
+                    gaps[gap_mhz] = run_gap.measure(root, work, corner, vdd, 1e-6 / gap_mhz, header, netlist)
+            else:
+                gaps[gap_mhz] = run_gap.measure(root, work, corner, vdd, 1e-6 / gap_mhz, header, netlist, slots)
+        except MeasureError as error:
+            gaps[gap_mhz] = error
+
+    jobs = [(gap, (GAP_MHZ[0],))] if mhz == 200 else []
+    jobs += [(start, (name, band, preset, cycles)) for name, (band, preset, cycles) in STARTS[(corner, mhz)].items()]
+    jobs += [(gap, (gap_mhz,)) for gap_mhz in GAP_MHZ[1:]] if mhz == 200 else []
     threads = []
-    for name, (band, preset, cycles) in STARTS[(corner, mhz)].items():
-        thread = threading.Thread(target=start, args=(name, band, preset, cycles))
+    for target, args in jobs:
+        thread = threading.Thread(target=target, args=args)
         thread.start()
         threads.append(thread)
     for thread in threads:
         thread.join()
     problems = [f"{name} start: {result}" for name, result in results.items() if isinstance(result, MeasureError)]
+    problems += [f"gap at {gap_mhz} MHz: {result}" for gap_mhz, result in gaps.items()
+                 if isinstance(result, MeasureError)]
     if problems:
         print("run_loop: " + "; ".join(problems), file=sys.stderr)
         return 1
@@ -240,6 +273,11 @@ def main():
             starts.append(figures)
         for key, value in loop_figures.worst(starts).items():
             print(f"{key} = {value:.4g}")
+        if gaps:
+            for gap_mhz, result in sorted(gaps.items()):
+                print("\n".join(run_gap.figure_lines(result, corner, f"gap{gap_mhz}_")))
+            print(f"fe_gap_ps = {max(result['fe_gap'] for result in gaps.values()) * 1e12:.4g}")
+            print(f"fe_gap_200_ps = {gaps[200]['fe_gap'] * 1e12:.4g}")
     except MeasureError as error:
         print(f"run_loop: {error}", file=sys.stderr)
         return 1

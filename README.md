@@ -89,7 +89,8 @@ holds at 30 ps. Each cell gives the worst of bench spe's seeded front-end
 offsets at that corner (8 seeds at 100 and 200 MHz), then the worst gap of
 bench gap at that corner, and their sum. Bench gap starts the loop near
 lock without mismatch and compares its settled error with the front end's
-zero-charge skew. Both figures are magnitudes, so the sum bounds the error
+zero-charge skew. CI makes its runs at both frequencies inside bench loop,
+so that they start with the first benches. Both figures are magnitudes, so the sum bounds the error
 at the taps for either sign of either offset. Every seed gave a value in
 this run. The worst seed (ss, 100 MHz, seed 1) and the worst gap
 (ff, 200 MHz) sum to 86.7 ps against 30.
@@ -332,7 +333,8 @@ line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
 item is on the pending list (`signoff/pending`).
 
 The main job builds the drawn blocks' layouts, runs the transistor loop at
-the typical corner, prints its figures and writes the lock transient to
+the typical corner (its two preset starts and its near-lock runs at 100
+and 200 MHz), prints its figures and writes the lock transient to
 `build/lock_transient.png`:
 
     make venv loop
