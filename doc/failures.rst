@@ -505,44 +505,20 @@ ripple at tt), so a shorter lead-in would move dj_pkpk_ps.
 6.7 CI past its two hours on the submitting machine
 ---------------------------------------------------
 
-Symptom: the CI run of efba4b1 on the submitting machine did not end within
-CI's two hours. Its spec check took 5,299 s, and bench gap at ff and
-100 MHz passed its 30-minute limit. The same commit took 100.0 minutes
-and 565.1 CPU minutes here (clean clone, the machine to itself), with a
-spec check of 4,366 s and a faults check of 1,219 s.
+Symptom: the CI run of efba4b1 on the submitting machine passed CI's two
+hours (spec check 5,299 s, bench gap at ff and 100 MHz past its 30-minute
+limit).
 
 Cause: signoff starts benches in the order of their first rows, so bench
-gap, whose rows followed every block bench's, started 2,696 s into the
-spec check, and its 100 MHz runs of about 1,400 s each set its end. Two
-of those runs were in band 3, where the loop settles in about 20 cycles,
-yet ran 64 (the count that the band 0 and 1 runs need, section 10.2). The
-long start of bench loop at tt and both starts at ff ran 20 to 30 cycles
-past settling. Bench model ran its fits two at a time, and the faults
-check reruns it at two corners at a time, so its wall time set the
-faults check's. Bench agree at ff ran its transistor loop to its end
-after the operating point had fallen back, which refuses the run. The
-drawn blocks' configurations ran one after another before the IP's.
+gap, whose rows are the project's own, started only after every bench of
+the specification's rows, about 2,700 s in, and its 100 MHz runs set the
+end. Band 3 gap runs and some loop starts also ran well past settling.
 
-Fix: bench loop now makes bench gap's runs at 100 and 200 MHz beside its
-two starts, three loop runs at a time with the 100 MHz run holding its
-slot from its front end on, so that they start with the lock rows' bench
-early in the spec check. With its rows ahead of the project's other rows
-alone, bench gap still started 2,781 s into the spec check of the CI run
-of a758fb9, because every bench of the specification's rows came first. The band 3 gap runs stop after
-32 cycles, and bench loop's counts at tt (long start) and ff end where the
-earlier tables show their last 20 cycles settled (hold errors within
-0.5 ps, cycle jumps under 0.06 ps). Bench model runs the line and charge
-fits together, four at a time, and every run of benches model and agree
-stops once its log shows a failed run. The drawn blocks' configurations
-run side by side before the IP's. Run beside the IP's, with bench model's
-fits six at a time, they took 25 minutes against 4 and slowed the IP's
-first benches by about 40 %, because about 30 ngspice processes shared the
-8 cores. Bench model at tt printed every figure equal to the CI run of
-efba4b1 in 379 s of wall time, bench agree at ff gave up after 601 s
-against 1,433 s, and bench gap at tt and 100 MHz read fe_gap 0.612 ps
-after 32 cycles against 0.624 ps after 64 (signoff sim, three benches on
-the machine). CI still uses over the 200 CPU minutes of design review
-R28, so ci_budget stays open.
+Fix: bench loop makes bench gap's runs beside its starts, band 3 gap runs
+stop after 32 cycles, loop starts at tt and ff end where they had settled,
+and bench model runs its fits four at a time. The CI run of 8dadd93 then
+ended its spec check on the block benches, not on a gap run, with every
+gap figure within 0.02 ps of before. ci_budget stays open.
 
 7. Control logic
 ==

@@ -49,12 +49,10 @@ SETTLE = 8e-9
 RAMP = 0.5e-9
 QUIET = 2e-9
 STEP = 50e-12
-# The four line fits and the eight charge runs, which need only the pump
-# fit, run together and each take about a minute alone. A planted fault
-# reruns this bench at two corners at a time, so the bench's own wall
-# time sets the fault check's. Six processes at once, three benches of
-# them beside the others at the spec check's start, slowed every run
-# there about fourfold, so four run at once.
+# The line fits and the charge runs, which need only the pump fit, run
+# together. A planted fault reruns this bench at two corners at a time,
+# so four processes each keep the machine's cores full without crowding
+# the spec check's start.
 PROCESSES = 4
 POLL = 5.0
 
